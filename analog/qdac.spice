@@ -1,0 +1,308 @@
+* qdac: signed current dac for quantization-noise cancellation
+.subckt qdac vdd vss en win q0 q1 q2 q3 q4 q5 i0 i1 i2 i3 i4 i5 ib out
+
+* enable and window phases
+xen_p enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ minimum logic
+xen_n enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum logic
+xwin_p winb win vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ minimum logic
+xwin_n winb win vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum logic
+xsg_p q5b q5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ minimum logic
+xsg_n q5b q5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum logic
+cw_winb winb vss 2f $ wire estimate
+
+* sign decode: sinks for positive q, sources for negative q
+* Every cell runs all the time and is only steered, because switching a cell on would disturb its current line for longer than one VCO period.
+xpw_p0 pos_winb q5b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ static nand, minimum
+xpw_p1 pos_winb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ static nand, minimum
+xpw_p2 pos_winb win vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ static nand, minimum
+xpw_n0 pos_winb q5b pwx1 vss sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 as=0.1827 ad=0.1827 ps=1.84 pd=1.84 $ static nand
+xpw_n1 pwx1 en pwx2 vss sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 as=0.1827 ad=0.1827 ps=1.84 pd=1.84 $ series stack
+xpw_n2 pwx2 win vss vss sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 as=0.1827 ad=0.1827 ps=1.84 pd=1.84 $ series stack
+xpwi_p pos_win pos_winb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ minimum logic
+xpwi_n pos_win pos_winb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum logic
+xnw_p0 neg_winb q5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ static nand, minimum
+xnw_p1 neg_winb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ static nand, minimum
+xnw_p2 neg_winb win vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ static nand, minimum
+xnw_n0 neg_winb q5 nwx1 vss sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 as=0.1827 ad=0.1827 ps=1.84 pd=1.84 $ static nand
+xnw_n1 nwx1 en nwx2 vss sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 as=0.1827 ad=0.1827 ps=1.84 pd=1.84 $ series stack
+xnw_n2 nwx2 win vss vss sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 as=0.1827 ad=0.1827 ps=1.84 pd=1.84 $ series stack
+xnwi_p neg_win neg_winb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ minimum logic
+xnwi_n neg_win neg_winb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum logic
+
+* code bits gated by en
+xc0_p0 c0b i0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ static nand, minimum
+xc0_p1 c0b en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ static nand, minimum
+xc0_n0 c0b i0 c0x1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ static nand
+xc0_n1 c0x1 en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ series stack
+xc0i_p c0 c0b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ minimum logic
+xc0i_n c0 c0b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum logic
+xc1_p0 c1b i1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ static nand, minimum
+xc1_p1 c1b en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ static nand, minimum
+xc1_n0 c1b i1 c1x1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ static nand
+xc1_n1 c1x1 en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ series stack
+xc1i_p c1 c1b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ minimum logic
+xc1i_n c1 c1b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum logic
+xc2_p0 c2b i2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ static nand, minimum
+xc2_p1 c2b en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ static nand, minimum
+xc2_n0 c2b i2 c2x1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ static nand
+xc2_n1 c2x1 en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ series stack
+xc2i_p c2 c2b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ minimum logic
+xc2i_n c2 c2b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum logic
+xc3_p0 c3b i3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ static nand, minimum
+xc3_p1 c3b en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ static nand, minimum
+xc3_n0 c3b i3 c3x1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ static nand
+xc3_n1 c3x1 en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ series stack
+xc3i_p c3 c3b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ minimum logic
+xc3i_n c3 c3b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum logic
+xc4_p0 c4b i4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ static nand, minimum
+xc4_p1 c4b en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ static nand, minimum
+xc4_n0 c4b i4 c4x1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ static nand
+xc4_n1 c4x1 en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ series stack
+xc4i_p c4 c4b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ minimum logic
+xc4i_n c4 c4b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum logic
+xc5_p0 c5b i5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ static nand, minimum
+xc5_p1 c5b en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ static nand, minimum
+xc5_n0 c5b i5 c5x1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ static nand
+xc5_n1 c5x1 en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ series stack
+xc5i_p c5 c5b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ minimum logic
+xc5i_n c5 c5b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum logic
+cw_code c0 vss 1f $ wire estimate, one for the code bus
+
+* input diode, 1.0 uA from bias, equal to the pump's
+xmqd ib ib vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 m=5 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ five pump units, as the pump's diode
+xgp_n vbp en ib vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ line switch, static
+xgp_p vbp enb ib vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ line switch, static
+xgp_off vbp en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ holds the line off
+cw_vbp vbp vss 3f $ wire estimate
+
+* prescale line, 25 nA a unit, with cascodes at the drain voltages of the pump's sources
+xmpre pre vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ one pump unit, 200 nA
+xmprec vbs vcp pre vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ one steering unit
+xmns ns vbs vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=8 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ eight units share 200 nA
+xmnsc vbs vcn ns vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ one steering unit
+xgs_off vbs enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ holds the line off
+cw_pre pre vss 1f $ wire estimate
+cw_ns ns vss 1f $ wire estimate
+cw_vbs vbs vss 3f $ wire estimate
+
+* code array, 25 nA a step, so code 32 gives 800 nA
+xr0 ra gr0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ 1 prescale units
+xr1 ra gr1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=2 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ 2 prescale units
+xr2 ra gr2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ 4 prescale units
+xr3 ra gr3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=8 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ 8 prescale units
+xr4 ra gr4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=16 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ 16 prescale units
+xr5 ra gr5 vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=32 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ 32 prescale units
+xrac vbpq vcn ra vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 m=4 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ four steering units, density of xmnsc at code 32
+cw_ra ra vss 3f $ wire estimate
+xsr0_n gr0 c0 vbs vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ static switch, minimum
+xsr0_p gr0 c0b vbs vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ static switch, minimum
+xsr0_o gr0 c0b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ static switch, minimum
+xsr1_n gr1 c1 vbs vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ static switch, minimum
+xsr1_p gr1 c1b vbs vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ static switch, minimum
+xsr1_o gr1 c1b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ static switch, minimum
+xsr2_n gr2 c2 vbs vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ static switch, minimum
+xsr2_p gr2 c2b vbs vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ static switch, minimum
+xsr2_o gr2 c2b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ static switch, minimum
+xsr3_n gr3 c3 vbs vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ static switch, minimum
+xsr3_p gr3 c3b vbs vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ static switch, minimum
+xsr3_o gr3 c3b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ static switch, minimum
+xsr4_n gr4 c4 vbs vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ static switch, minimum
+xsr4_p gr4 c4b vbs vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ static switch, minimum
+xsr4_o gr4 c4b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ static switch, minimum
+xsr5_n gr5 c5 vbs vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ static switch, minimum
+xsr5_p gr5 c5b vbs vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ static switch, minimum
+xsr5_o gr5 c5b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ static switch, minimum
+
+* source line, 4 units carry 800 nA at code 32
+xmpq pq vbpq vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 m=4 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ four pump units, 200 nA each at code 32
+xmpqc vbpq vcp pq vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 m=4 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ four steering units, same density
+xgq_off vbpq en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ holds the line off
+cw_pq pq vss 1f $ wire estimate
+cw_vbpq vbpq vss 3f $ wire estimate
+
+* sink line, copied from the source line
+xmpc pc vbpq vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 m=4 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ four units, 800 nA at code 32
+xmpcc vbn vcp pc vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 m=4 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ four steering units, same density
+xmnq nq vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ four pump units, 200 nA each at code 32
+xmnqc vbn vcn nq vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 m=4 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ four steering units, same density
+xgn_off vbn enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ holds the line off
+cw_pc pc vss 1f $ wire estimate
+cw_nq nq vss 1f $ wire estimate
+cw_vbn vbn vss 3f $ wire estimate
+
+* cascode gate references, fixed currents from the input diode
+xmcnp vcn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 m=2 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ two units, 400 nA
+xmcn vcn vcn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ narrow diode, sets 0.25 V over the sinks
+xmcpn vcp vcn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ copy of xmcn, 400 nA
+xmcp vcp vcp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ narrow diode, sets 0.25 V under the sources
+xccn vcn vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 200 fF, quiet line
+xccp vcp vdd sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 200 fF, quiet line
+
+* steering gate rails, equal to vcn and vcp but apart from the mirrors
+* Every window edge moves up to 30 fF of steering gates onto these rails, so they are kept off the cascodes of the current lines.
+xmgnp vgn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 m=2 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ two units, 400 nA
+xmgn vgn vgn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ equal to xmcn
+xmgpn vgp vgn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ copy of xmgn, 400 nA
+xmgp vgp vgp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ equal to xmcp
+xcgn vgn vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 800 fF keeps the rail within 50 mV at a window edge
+xcgp vgp vdd sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 800 fF keeps the rail within 50 mV at a window edge
+
+* sink cells for q0 to q4, steered to out while q is positive
+xs0 ys0 vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ 1 units
+xs0o out gso0 ys0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ steering unit, cascode while on
+xs0d vdd gsd0 ys0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ equal to the out side
+cw_ys0 ys0 vss 1f $ wire estimate
+xs1 ys1 vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=2 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ 2 units
+xs1o out gso1 ys1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 m=2 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ steering unit, cascode while on
+xs1d vdd gsd1 ys1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 m=2 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ equal to the out side
+cw_ys1 ys1 vss 1f $ wire estimate
+xs2 ys2 vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ 4 units
+xs2o out gso2 ys2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 m=4 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ steering unit, cascode while on
+xs2d vdd gsd2 ys2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 m=4 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ equal to the out side
+cw_ys2 ys2 vss 1f $ wire estimate
+xs3 ys3 vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=8 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ 8 units
+xs3o out gso3 ys3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 m=8 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ steering unit, cascode while on
+xs3d vdd gsd3 ys3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 m=8 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ equal to the out side
+cw_ys3 ys3 vss 1f $ wire estimate
+xs4 ys4 vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=16 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ 16 units
+xs4o out gso4 ys4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 m=16 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ steering unit, cascode while on
+xs4d vdd gsd4 ys4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 m=16 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ equal to the out side
+cw_ys4 ys4 vss 1f $ wire estimate
+
+* sink steering gates swing between vss and vgn
+xso0_p0 so0b q0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ static nand, minimum
+xso0_p1 so0b pos_win vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ static nand, minimum
+xso0_n0 so0b q0 so0x1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ static nand
+xso0_n1 so0x1 pos_win vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ series stack
+xso0i_p so0 so0b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ minimum logic
+xso0i_n so0 so0b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum logic
+xgso0_s gso0 so0 vgn vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ low vt passes vgn at 1.71 V
+xgso0_n gso0 so0b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum
+xgsd0_s gsd0 so0b vgn vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ low vt passes vgn at 1.71 V
+xgsd0_n gsd0 so0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum
+xso1_p0 so1b q1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ static nand, minimum
+xso1_p1 so1b pos_win vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ static nand, minimum
+xso1_n0 so1b q1 so1x1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ static nand
+xso1_n1 so1x1 pos_win vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ series stack
+xso1i_p so1 so1b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ minimum logic
+xso1i_n so1 so1b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum logic
+xgso1_s gso1 so1 vgn vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ low vt passes vgn at 1.71 V
+xgso1_n gso1 so1b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum
+xgsd1_s gsd1 so1b vgn vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ low vt passes vgn at 1.71 V
+xgsd1_n gsd1 so1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum
+xso2_p0 so2b q2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ static nand, minimum
+xso2_p1 so2b pos_win vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ static nand, minimum
+xso2_n0 so2b q2 so2x1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ static nand
+xso2_n1 so2x1 pos_win vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ series stack
+xso2i_p so2 so2b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ minimum logic
+xso2i_n so2 so2b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum logic
+xgso2_s gso2 so2 vgn vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ low vt passes vgn at 1.71 V
+xgso2_n gso2 so2b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum
+xgsd2_s gsd2 so2b vgn vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ low vt passes vgn at 1.71 V
+xgsd2_n gsd2 so2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum
+xso3_p0 so3b q3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ static nand, minimum
+xso3_p1 so3b pos_win vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ static nand, minimum
+xso3_n0 so3b q3 so3x1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ static nand
+xso3_n1 so3x1 pos_win vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ series stack
+xso3i_p so3 so3b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ minimum logic
+xso3i_n so3 so3b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum logic
+xgso3_s gso3 so3 vgn vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ low vt passes vgn at 1.71 V
+xgso3_n gso3 so3b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum
+xgsd3_s gsd3 so3b vgn vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ low vt passes vgn at 1.71 V
+xgsd3_n gsd3 so3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum
+xso4_p0 so4b q4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ static nand, minimum
+xso4_p1 so4b pos_win vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ static nand, minimum
+xso4_n0 so4b q4 so4x1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ static nand
+xso4_n1 so4x1 pos_win vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ series stack
+xso4i_p so4 so4b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ minimum logic
+xso4i_n so4 so4b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum logic
+xgso4_s gso4 so4 vgn vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ low vt passes vgn at 1.71 V
+xgso4_n gso4 so4b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum
+xgsd4_s gsd4 so4b vgn vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ low vt passes vgn at 1.71 V
+xgsd4_n gsd4 so4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum
+
+* source cells for q0 to q4 and the extra unit, steered to out while q is negative
+* A negative word sources the inverted bits q4 to q0 plus one unit, which is exactly -q, so only one side drives out for any word.
+xp0 yp0 vbpq vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ 1 units
+xp0o out gpo0 yp0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ steering unit, cascode while on
+xp0d vss gpd0 yp0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ equal to the out side
+cw_yp0 yp0 vss 1f $ wire estimate
+xp1 yp1 vbpq vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 m=2 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ 2 units
+xp1o out gpo1 yp1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 m=2 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ steering unit, cascode while on
+xp1d vss gpd1 yp1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 m=2 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ equal to the out side
+cw_yp1 yp1 vss 1f $ wire estimate
+xp2 yp2 vbpq vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 m=4 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ 4 units
+xp2o out gpo2 yp2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 m=4 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ steering unit, cascode while on
+xp2d vss gpd2 yp2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 m=4 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ equal to the out side
+cw_yp2 yp2 vss 1f $ wire estimate
+xp3 yp3 vbpq vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 m=8 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ 8 units
+xp3o out gpo3 yp3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 m=8 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ steering unit, cascode while on
+xp3d vss gpd3 yp3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 m=8 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ equal to the out side
+cw_yp3 yp3 vss 1f $ wire estimate
+xp4 yp4 vbpq vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 m=16 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ 16 units
+xp4o out gpo4 yp4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 m=16 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ steering unit, cascode while on
+xp4d vss gpd4 yp4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 m=16 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ equal to the out side
+cw_yp4 yp4 vss 1f $ wire estimate
+xpx ypx vbpq vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ one unit, completes the two's complement
+xpxo out gpox ypx vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ steering unit, cascode while on
+xpxd vss gpdx ypx vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ equal to the out side
+cw_ypx ypx vss 1f $ wire estimate
+
+* source steering gates swing between vdd and vgp
+xpo0_pa po0x q0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ static nor, series stack
+xpo0_pb po0 neg_winb po0x vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ static nor, series stack
+xpo0_na po0 q0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ static nor, minimum
+xpo0_nb po0 neg_winb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ static nor, minimum
+xpo0i_p po0b po0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ minimum logic
+xpo0i_n po0b po0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum logic
+xgpo0_p gpo0 po0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum
+xgpo0_s gpo0 po0 vgp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ passes vgp with 1.1 V of drive
+xgpd0_p gpd0 po0b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum
+xgpd0_s gpd0 po0b vgp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ passes vgp with 1.1 V of drive
+xpo1_pa po1x q1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ static nor, series stack
+xpo1_pb po1 neg_winb po1x vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ static nor, series stack
+xpo1_na po1 q1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ static nor, minimum
+xpo1_nb po1 neg_winb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ static nor, minimum
+xpo1i_p po1b po1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ minimum logic
+xpo1i_n po1b po1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum logic
+xgpo1_p gpo1 po1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum
+xgpo1_s gpo1 po1 vgp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ passes vgp with 1.1 V of drive
+xgpd1_p gpd1 po1b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum
+xgpd1_s gpd1 po1b vgp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ passes vgp with 1.1 V of drive
+xpo2_pa po2x q2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ static nor, series stack
+xpo2_pb po2 neg_winb po2x vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ static nor, series stack
+xpo2_na po2 q2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ static nor, minimum
+xpo2_nb po2 neg_winb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ static nor, minimum
+xpo2i_p po2b po2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ minimum logic
+xpo2i_n po2b po2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum logic
+xgpo2_p gpo2 po2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum
+xgpo2_s gpo2 po2 vgp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ passes vgp with 1.1 V of drive
+xgpd2_p gpd2 po2b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum
+xgpd2_s gpd2 po2b vgp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ passes vgp with 1.1 V of drive
+xpo3_pa po3x q3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ static nor, series stack
+xpo3_pb po3 neg_winb po3x vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ static nor, series stack
+xpo3_na po3 q3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ static nor, minimum
+xpo3_nb po3 neg_winb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ static nor, minimum
+xpo3i_p po3b po3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ minimum logic
+xpo3i_n po3b po3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum logic
+xgpo3_p gpo3 po3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum
+xgpo3_s gpo3 po3 vgp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ passes vgp with 1.1 V of drive
+xgpd3_p gpd3 po3b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum
+xgpd3_s gpd3 po3b vgp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ passes vgp with 1.1 V of drive
+xpo4_pa po4x q4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ static nor, series stack
+xpo4_pb po4 neg_winb po4x vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ static nor, series stack
+xpo4_na po4 q4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ static nor, minimum
+xpo4_nb po4 neg_winb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ static nor, minimum
+xpo4i_p po4b po4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ minimum logic
+xpo4i_n po4b po4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum logic
+xgpo4_p gpo4 po4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum
+xgpo4_s gpo4 po4 vgp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ passes vgp with 1.1 V of drive
+xgpd4_p gpd4 po4b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum
+xgpd4_s gpd4 po4b vgp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ passes vgp with 1.1 V of drive
+xgpox_p gpox neg_win vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum
+xgpox_s gpox neg_win vgp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ passes vgp with 1.1 V of drive
+xgpdx_p gpdx neg_winb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum
+xgpdx_s gpdx neg_winb vgp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ passes vgp with 1.1 V of drive
+
+cw_out out vss 2f $ wire estimate
+.ends qdac

@@ -1,0 +1,86 @@
+"""Running ngspice decks from bench scripts and reading what they write."""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def signoff_env(name):
+    value = os.environ.get("SIGNOFF_" + name)
+    if not value:
+        raise SimulationError(f"SIGNOFF_{name} is not set; run the bench through signoff")
+    return value
+
+
+def corner():
+    return {
+        "name": signoff_env("CORNER"),
+        "vdd": float(signoff_env("VDD")),
+        "temp": float(signoff_env("TEMP")),
+        "header": signoff_env("HEADER"),
+        "netlist": signoff_env("NETLIST"),
+        "dir": Path(signoff_env("DIR")),
+    }
+
+
+def run(deck, name, workdir, timeout=3600):
+    """Write deck as NAME.sp in workdir, run ngspice in batch mode, return the log text."""
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    (workdir / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
+    path = workdir / f"{name}.sp"
+    path.write_text(deck)
+    log = workdir / f"{name}.log"
+    with open(log, "w") as out:
+        proc = subprocess.run(["ngspice", "-b", path.name], cwd=workdir, stdout=out,
+                              stderr=subprocess.STDOUT, timeout=timeout)
+    text = log.read_text(errors="replace")
+    bad = [line for line in text.splitlines()
+           if re.search(r"\berror\b|doAnalyses|simulation\(s\) aborted|Timestep too small", line, re.I)
+           and "No error" not in line]
+    if proc.returncode != 0 or bad:
+        raise SimulationError(f"ngspice failed on {path}: " + "; ".join(bad[:3] or [f"exit {proc.returncode}"]))
+    return text
+
+
+def read_wrdata(path):
+    """Columns of a file written by wrdata with wr_singlescale and wr_vecnames set."""
+    path = Path(path)
+    if not path.exists():
+        raise SimulationError(f"{path} was not written")
+    lines = path.read_text().split("\n")
+    names = lines[0].split()
+    if len(names) < 2:
+        raise SimulationError(f"{path} has no vector names")
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        if not line.strip():
+            continue
+        fields = line.split()
+        if len(fields) != len(names):
+            raise SimulationError(f"{path}:{number} has {len(fields)} fields, not {len(names)}")
+        try:
+            rows.append([float(x) for x in fields])
+        except ValueError as exc:
+            raise SimulationError(f"{path}:{number} is not numeric") from exc
+    if len(rows) < 2:
+        raise SimulationError(f"{path} holds fewer than two rows")
+    data = np.array(rows)
+    return {name: data[:, k] for k, name in enumerate(names)}
+
+
+def figure(name, value, fmt="{:.6g}"):
+    """Print one figure in the form that signoff reads."""
+    value = float(value)
+    if not np.isfinite(value):
+        raise SimulationError(f"figure {name} is not finite")
+    print(f"{name} = " + fmt.format(value), flush=True)

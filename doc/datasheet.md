@@ -1,0 +1,90 @@
+# needlo datasheet
+
+Every figure here is from a transistor-level schematic simulation in ngspice 45 with the sky130A models, with junction areas and estimated wire loads. No block is drawn yet, so no figure comes from an extracted layout, and the phase-domain model is not built yet, so no figure comes from a model. A figure names its bench and corner; unless a table says otherwise the run is `signoff sim signoff/needlo.toml BENCH --corner CORNER` on the tree of this revision. The crossings were run once by hand, outside CI, with headers made from the kit's corner files in the same way as signoff's.
+
+| Corner | Process | Supply | Temperature | Resistors and capacitors |
+|---|---|---|---|---|
+| typical | tt | 1.80 V | 27 C | typical |
+| slow | ss | 1.71 V | 85 C | high |
+| fast | ff | 1.89 V | -40 C | low |
+
+## Closed loop
+
+The loop bench (`benches/loop.py`) finds its codes at the corner: it runs the band search of the logic on the vco and bias (coarse bits, then fine bits, MSB first, at 0.85 V, with a last count of the neighbouring band), measures the gain from 0.70 to 1.00 V on the band it keeps, sets the pump code for a 90 kHz unity-gain frequency, and finds the lock voltage by secant. An open-loop run with the pump off gives the feedback edges' phase, and the reference is then started 20 ns ahead of them. The filter starts at the lock voltage, cancellation and dither are on, and the channel is 27.12 MHz (N.F = 27 + 125829/2^20). The run lasts 24 reference cycles of settling and 80 more (40 us) over which the LO frequency is averaged by a least-squares fit of its edge times.
+
+At typical the whole loop is transistors, with the modulator's RTL in Icarus through d_cosim. That run takes over an hour of CPU, more than the specification's 30 minutes a corner, so at slow and fast two runs stand in its place: the settling run with behavioural oscillator and dividers (`benches/behavioural/`, the vco fitted to its measured frequency and gain, the divider to its measured delay, both at that corner), and ten reference cycles on transistors alone started in lock, which check the divider's count against the modulator's words and the sign of the correction.
+
+LOOP_TABLE
+
+![lock transient at typical](plots/lock_typical.png)
+
+## VCO
+
+Bench `vco` (cells bias and vco). Each of the 4 coarse ranges and 32 bands is measured at 0.70 and 1.00 V, the window of settled tune voltage.
+
+| Figure | typical | slow | fast | Limit |
+|---|---|---|---|---|
+| cover_low_mhz | 26.10 | 22.14 | 30.19 | at most 53.0 |
+| cover_high_mhz | 124.13 | 93.41 | 158.96 | at least 54.6 |
+| band_overlap_pct | 72.4 | 45.5 | 74.4 | at least 10 |
+| band_step_pct (largest near the range) | 2.08 | 2.77 | 2.53 | plan: 2.5 |
+| kvco_mhz_per_v | 12.97 | 9.51 | 17.13 | plan: 9 to 13 |
+| power_uw (vco and bias, searched band) | 245.4 | 205.7 | 219.4 | plan: 300 |
+
+At the crossings (ss with high R and C at 1.71 V and -40 C; ff with low R and C at 1.71 V and 85 C; ff with high R and C at 1.89 V and -40 C; ss with low R and C at 1.71 V and 85 C) the range 53.0 to 54.6 MHz was covered with a least overlap of 39.3% and a largest fine step of 3.11%. KVCO spans 9.2 to 17.7 MHz/V there, which the pump trim takes up. On a neighbouring band of the typical corner the vco drew 303.5 uW, just over the plan's 300 uW.
+
+## LO divider and buffer
+
+Bench `lobuf`, 20 mismatch samples a corner, clock at 54.6 MHz, 200 fF on `lo`.
+
+| Figure | typical | slow | fast | Limit |
+|---|---|---|---|---|
+| duty_pct | 49.87 to 50.01 | 49.84 to 50.06 | 49.87 to 49.96 | 48 to 52 |
+| power_uw | 25.4 to 25.6 | 23.0 to 23.1 | 27.9 to 28.0 | plan: 90 |
+| lo_edge_ps | 294 to 307 | 346 to 361 | 251 to 260 | |
+
+## Multi-modulus divider
+
+Bench `mmd`. Every ratio from 16 to 31 divides correctly at 54.6 and 60 MHz at all three corners and at the ss cold and ff hot crossings. `out` is taken from the third cell, so that every program bit is read 4 to 11 clock edges after `out` rises. A word that reaches the pins within 71.7 ns of the rising edge of `out` sets the period that this edge opens, so the modulator's word set after a feedback edge governs the next division period.
+
+| Figure | typical | slow | fast |
+|---|---|---|---|
+| power_uw (P = 11, 54.6 MHz) | 10.05 | 9.18 | 10.92 |
+| out_delay_ns | 0.95 | 1.30 | 0.73 |
+| p_window_ns | 71.8 | 71.8 | 71.7 |
+
+## Detector, pump and DAC
+
+Bench `pfdcp` (cells bias, pfd, cp, qdac, lf). The reference runs at 6 MHz in this bench to shorten it, so its power carries three times the reference-rate switching.
+
+| Figure | typical | slow | fast | Plan |
+|---|---|---|---|---|
+| cp_mismatch_pct (out 0.45 to 1.25 V, 1.71 V) | 0.46 | -0.22 | 0.96 | 3 |
+| icp_ua (code 32, 0.85 V) | 6.22 | 6.08 | 6.27 | 6.4 |
+| qdac_gain_error_pct | -3.73 | -3.84 | -3.81 | 10 |
+| reset_delay_ns | 0.88 | 1.17 | 0.65 | about 1 |
+| win_ns | 37.04 | 37.04 | 37.03 | 2 VCO periods |
+| pd_gain_pct (charge slope over Icp, within 200 ps) | 84 | 84 | 77 | |
+| clk_to_fb_ps | 363 | 491 | 281 | |
+| power_uw (pfdcp) | 68.7 | 63.5 | 73.2 | 110 |
+
+The DAC window opens one VCO period after the retimed feedback edge and uses the word that the modulator set just after that edge, so the modulator delays its cancellation word by one reference cycle (CANCEL_DELAY = 1). A positive word sinks current.
+
+## Tune control
+
+Bench `tunectl` (cells bias, tunectl, lf). The middle voltage comes from a divider of the supply, so it stays within the settled tune window at every corner, and the low and high voltages sit 16 unit currents times the forcing resistor below and above it.
+
+| Figure | typical | slow | fast |
+|---|---|---|---|
+| vlo_v | 0.645 | 0.584 | 0.711 |
+| vmid_v | 0.846 | 0.804 | 0.888 |
+| vhi_v | 1.048 | 1.026 | 1.066 |
+| step_error_pct | +0.19 | -0.25 | +0.56 |
+| precharge_us (fin and fout) | 1.22 | 1.39 | 1.09 |
+| precharge_zero_us (the C1 node) | 48.0 | 60.6 | 36.9 |
+
+The filter's zero node charges only through R2, so a full precharge takes up to 63 us. The sequencer must hold `pchg` through band search and trim, which together take 144 us.
+
+## Bias
+
+Bench `bias`: ib_cp 2.014 uA, ib_vco 4.002 uA, ib_tune 1.007 uA at typical, 4.51 uW of its own, and a start-up within 9.5 us of a 10 us supply ramp at every corner and crossing.
