@@ -5,6 +5,8 @@ VENV ?= $(BUILD)/venv
 PY := $(VENV)/bin/python3
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 export TMPDIR ?= /tmp
+export PIP_NO_CACHE_DIR := 1
+export MPLCONFIGDIR := $(abspath $(BUILD))/matplotlib
 CORNER ?= typical
 
 .PHONY: all setup tools cosim loop bench test signoff check pending clean

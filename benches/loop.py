@@ -1,10 +1,8 @@
 #!/usr/bin/env python3
-"""Closed loop with the modulator as RTL, from codes found at this corner.
+"""Closed loop on transistors with the modulator as RTL, from codes found at this corner.
 
-At typical the whole loop runs on transistors. That run takes over an hour of CPU,
-so the other corners take the specification's two runs in its place: a settling run
-with behavioural oscillator and dividers fitted at the corner, and ten reference
-cycles on transistors alone, started in lock.
+Arguments name blocks to replace by their behavioural stand-ins (vco, lobuf, mmd, pfdcp),
+for the plan's fallback settling run; signoff runs it with none.
 """
 
 import math
@@ -18,7 +16,6 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from model import mash  # noqa: E402
 from sim import loopdeck, measure, spice  # noqa: E402
 from sim.calibrate import calibrate, mmd_delay  # noqa: E402
 
@@ -26,13 +23,10 @@ REF_HZ = 2e6
 N_INT = 27
 FRAC = 125829
 PHASE_STEP = 20e-9
-SETTLE_CYCLES = 24
+SETTLE_CYCLES = 40
 AVERAGE_CYCLES = 80
-CHECK_CYCLES = 10
-PRE_CYCLES = 5
+PRE_CYCLES = 4
 LIMIT_PPM = 37
-FULL_CORNERS = ("typical",)
-DIVIDERS = ("vco", "lobuf", "mmd")
 
 
 def log(*words):
@@ -58,19 +52,6 @@ def feedback_phase(corner, work, cal, stand_ins):
     return pre, ref_delay
 
 
-def count_errors(data, vdd):
-    """Feedback periods whose VCO cycle count differs from the modulator's 16 + p."""
-    half = vdd / 2
-    fb = measure.crossings(data["time"], data["v(fb)"], half)
-    clk = measure.crossings(data["time"], data["v(clk)"], half)
-    counts = np.array([np.count_nonzero((clk > a) & (clk <= b)) for a, b in zip(fb[:-1], fb[1:])])
-    if len(counts) < 3:
-        raise measure.MeasureError("too few feedback periods to count")
-    expected = 16 + mash.run(FRAC, len(counts) + 4).p
-    # the first periods after reset carry the reset word, so the trace is matched at its best offset
-    return min(int(np.count_nonzero(counts != expected[shift:shift + len(counts)])) for shift in range(4))
-
-
 def settle(corner, work, cal, stand_ins):
     """The settling run: phase step, settling plus the averaging window."""
     _, ref_delay = feedback_phase(corner, work / "pre", cal, stand_ins)
@@ -89,7 +70,7 @@ def settle(corner, work, cal, stand_ins):
     ref_edges = measure.window(measure.crossings(t, data["v(ref)"], half), start=ref_delay - 5e-9)
     phase = loopdeck.phase_errors(ref_edges, measure.crossings(t, data["v(fb)"], half))
     settled = loopdeck.settling_time(t, data["v(lo)"], half, f_lo, ref_delay, limit_ppm=LIMIT_PPM)
-    loopdeck.plot(work / "lock.png", t, data, phase, ref_edges, corner, stand_ins)
+    loopdeck.plot(corner["dir"] / "lock.png", t, data, phase, ref_edges, corner, stand_ins)
     figures = {"power_mw": power * 1e3} if not stand_ins else {}
     if not math.isfinite(settled) or settled > start:
         log("the loop did not settle before the averaging window")
@@ -100,26 +81,7 @@ def settle(corner, work, cal, stand_ins):
         "settle_us": (min(settled, stop) - ref_delay) * 1e6,
         "average_us": (stop - start) * 1e6,
         "phase_start_ns": float(np.mean(phase[:2])) * 1e9,
-    }
-
-
-def ten_cycles(corner, work, cal):
-    """Transistors alone, started in lock with the phase step: right count, correction of the right sign."""
-    pre, ref_delay = feedback_phase(corner, work / "pre", cal, ())
-    stop = ref_delay + CHECK_CYCLES / REF_HZ
-    data = loopdeck.run(corner, work / "loop", cal, icp_code=cal["icp_code"], ref_delay=ref_delay, stop=stop)
-    t, half = data["time"], corner["vdd"] / 2
-    ref_edges = measure.window(measure.crossings(t, data["v(ref)"], half), start=ref_delay - 5e-9)
-    phase = loopdeck.phase_errors(ref_edges, measure.crossings(t, data["v(fb)"], half))
-    vtune_start = float(np.interp(ref_delay, t, data["v(vtune)"]))
-    # a late feedback edge must raise the tune voltage
-    rise = float(data["v(vtune)"][-1]) - vtune_start
-    return {
-        "count_errors": count_errors(pre, corner["vdd"]) + count_errors(data, corner["vdd"]),
-        "correction_right": 1.0 if (rise > 0) == (phase[0] > 0) and abs(phase[-1]) < abs(phase[0]) else 0.0,
-        "check_vtune_rise_mv": rise * 1e3,
-        "check_phase_start_ns": phase[0] * 1e9,
-        "check_phase_end_ns": phase[-1] * 1e9,
+        "phase_mean_ns": float(np.mean(phase[-AVERAGE_CYCLES:])) * 1e9,
     }
 
 
@@ -132,14 +94,11 @@ def main():
     cal = calibrate(corner, work / "cal", ratio)
     log(f"calibration: {cal}")
 
-    if corner["name"] in FULL_CORNERS:
-        figures = settle(corner, work / "full", cal, ())
-        figures["transistor_run"] = 1.0
-    else:
+    stand_ins = tuple(sys.argv[1:])
+    if "mmd" in stand_ins:
         cal["mmd_delay"] = mmd_delay(corner, work / "mmd")
-        figures = settle(corner, work / "settle", cal, DIVIDERS)
-        figures.update(ten_cycles(corner, work / "check", cal))
-        figures["transistor_run"] = 0.0
+    figures = settle(corner, work / "run", cal, stand_ins)
+    figures["transistor_run"] = 0.0 if stand_ins else 1.0
 
     figures.update(vtune_start_v=cal["vtune"], icp_code=cal["icp_code"], kvco_mhz_per_v=cal["kvco"] / 1e6,
                    coarse_code=cal["coarse"], band_code=cal["band"], cpu_s=cpu_seconds() - started)

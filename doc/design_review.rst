@@ -47,7 +47,9 @@ Findings on the plan
      - The ladder carries 32 unit currents, and the filter precharges through
        its own low-impedance path before band search.
      - The tunectl bench measures the precharge time and the forced voltages.
-       The precharge step in the model's lock time is not built yet (pending).
+       It shows that the zero node behind R2 needs up to 63 us, so the
+       sequencer must hold the precharge through band search and trim. The
+       sequencer and the model's lock time are not built yet (pending).
    * - R4
      - A binary search leaves the target up to one band step off, and with the
        455 kHz receive offset and FSK the loop must tune 2.35 MHz from the middle
@@ -129,5 +131,6 @@ here by the shortest run or calculation that shows it.
      - The middle voltage comes from a res_high_po divider of the supply, held
        by a buffer. Only the low and high steps come from the 32 unit currents,
        so their difference still follows the pump current and the resistor.
-     - The tunectl bench prints the middle voltage at every corner, and it was
-       run once at the crossings.
+     - The tunectl bench prints the middle voltage at every corner, where the
+       rows tune_mid_window_low and tune_mid_window_high hold it to 0.70 to
+       1.00 V. It was run once at four crossings, giving 0.803 to 0.888 V.

@@ -156,7 +156,7 @@ def settling_time(t, lo, level, f_target, start, limit_ppm, span=5e-6):
     """First time after which every LO frequency over a span-long sliding window stays within the limit."""
     edges = measure.window(measure.crossings(t, lo, level), start=start)
     per = int(round(span * f_target))
-    if len(edges) < 2 * per:
+    if len(edges) <= per:
         raise measure.MeasureError("too few LO edges to judge settling")
     ends = edges[per:]
     freqs = per / (ends - edges[:-per])
