@@ -88,3 +88,16 @@ The filter's zero node charges only through R2, so a full precharge takes up to 
 ## Bias
 
 Bench `bias`: ib_cp 2.014 uA, ib_vco 4.002 uA, ib_tune 1.007 uA at typical, 4.51 uW of its own, and a start-up within 9.5 us of a 10 us supply ramp at every corner and crossing.
+
+## Crossings
+
+Each block's bench was run once outside CI at the crossings that the specification's ranges allow, with headers made by hand from the kit's corner files (mismatch off). Every block kept working at each crossing it was run at.
+
+| Crossing | vco (least overlap, largest step, KVCO) | lobuf (duty, power) | mmd (ratios at 60 MHz) | pfdcp (cp mismatch, Icp at code 32, qdac gain error) | tunectl (vmid, vlo, vhi) |
+|---|---|---|---|---|---|
+| ss, high R and C, 1.71 V, -40 C | 62.3%, 2.57%, 10.13 MHz/V | 49.83%, 22.7 uW | 0 errors | 0.37%, 4.48 uA, -4.49% | 0.803, 0.651, 0.960 V |
+| ff, low R and C, 1.71 V, 85 C | 53.0%, 2.99%, 10.98 MHz/V | 49.92%, 23.6 uW | 0 errors | 0.42%, 8.20 uA, -3.32% | 0.804, 0.562, 1.047 V |
+| ff, high R and C, 1.89 V, -40 C | 76.2%, 2.44%, 17.65 MHz/V | 49.90%, 27.9 uW | not run | 1.83%, 4.13 uA, -4.10% | 0.888, 0.730, 1.047 V |
+| ss, low R and C, 1.71 V, 85 C | 39.3%, 3.11%, 9.22 MHz/V | 49.90%, 23.1 uW | not run | -0.47%, 9.62 uA, -3.48% | 0.803, 0.546, 1.065 V |
+
+The lobuf runs of the last two rows were recorded only as ff with high R and C and ss with low R and C, and are placed in these rows by their power. The bias started from a 10 us supply ramp at every crossing, with its currents between 0.68 and 1.53 times their typical values. The spread of the pump current at the crossings comes from the bias, and the trim takes it up together with KVCO. The mmd was also run at the sf and fs corners at typical supply and temperature, with no wrong ratio.
