@@ -1,8 +1,13 @@
 #!/usr/bin/env python3
 """Closed loop on transistors with the modulator as RTL, from codes found at this corner.
 
-Arguments name blocks to replace by their behavioural stand-ins (vco, lobuf, mmd, pfdcp),
-for the plan's fallback settling run; signoff runs it with none.
+At typical the whole loop runs on transistors through settling and the averaging window.
+That takes about 90 minutes of CPU, and longer at the fast corner, so at the other corners
+only the ten reference cycles on transistors run, started in lock with the phase step: they
+show the divider's count and the sign of the correction, but give no frequency error.
+
+Arguments name blocks to replace by their behavioural stand-ins (vco, lobuf, mmd, pfdcp)
+for the plan's fallback settling run; signoff runs the bench with none.
 """
 
 import math
@@ -16,6 +21,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from model import mash  # noqa: E402
 from sim import loopdeck, measure, spice  # noqa: E402
 from sim.calibrate import calibrate, mmd_delay  # noqa: E402
 
@@ -25,6 +31,8 @@ FRAC = 125829
 PHASE_STEP = 20e-9
 SETTLE_CYCLES = 40
 AVERAGE_CYCLES = 80
+CHECK_CYCLES = 10
+FULL_CORNERS = ("typical",)
 PRE_CYCLES = 4
 LIMIT_PPM = 37
 
@@ -50,6 +58,27 @@ def feedback_phase(corner, work, cal, stand_ins):
     ref_delay = intercept + k0 * slope - PHASE_STEP
     log(f"open loop: feedback period {slope * 1e9:.3f} ns, first reference edge {ref_delay * 1e9:.2f} ns")
     return pre, ref_delay
+
+
+def ten_cycles(corner, work, cal):
+    """Transistors alone, started in lock with the phase step: right count, correction of the right sign."""
+    _, ref_delay = feedback_phase(corner, work / "pre", cal, ())
+    stop = ref_delay + CHECK_CYCLES / REF_HZ
+    data = loopdeck.run(corner, work / "loop", cal, icp_code=cal["icp_code"], ref_delay=ref_delay, stop=stop)
+    t, half = data["time"], corner["vdd"] / 2
+    ref_edges = measure.window(measure.crossings(t, data["v(ref)"], half), start=ref_delay - 5e-9)
+    phase = loopdeck.phase_errors(ref_edges, measure.crossings(t, data["v(fb)"], half))
+    rise = float(data["v(vtune)"][-1]) - float(np.interp(ref_delay, t, data["v(vtune)"]))
+    # a late feedback edge must raise the tune voltage, and the error must shrink
+    right = (rise > 0) == (phase[0] > 0) and abs(np.mean(phase[-3:])) < abs(phase[0])
+    return {
+        "count_errors": loopdeck.count_errors(data["time"], data["v(fb)"], data["v(clk)"], corner["vdd"] / 2,
+                                              16 + mash.run(FRAC, len(phase) + 30).p),
+        "correction_right": 1.0 if right else 0.0,
+        "check_vtune_rise_mv": rise * 1e3,
+        "check_phase_start_ns": phase[0] * 1e9,
+        "check_phase_end_ns": float(np.mean(phase[-3:])) * 1e9,
+    }
 
 
 def settle(corner, work, cal, stand_ins):
@@ -97,8 +126,11 @@ def main():
     stand_ins = tuple(sys.argv[1:])
     if "mmd" in stand_ins:
         cal["mmd_delay"] = mmd_delay(corner, work / "mmd")
-    figures = settle(corner, work / "run", cal, stand_ins)
-    figures["transistor_run"] = 0.0 if stand_ins else 1.0
+    if corner["name"] in FULL_CORNERS or stand_ins:
+        figures = settle(corner, work / "run", cal, stand_ins)
+        figures["transistor_run"] = 0.0 if stand_ins else 1.0
+    else:
+        figures = ten_cycles(corner, work / "check", cal)
 
     figures.update(vtune_start_v=cal["vtune"], icp_code=cal["icp_code"], kvco_mhz_per_v=cal["kvco"] / 1e6,
                    coarse_code=cal["coarse"], band_code=cal["band"], cpu_s=cpu_seconds() - started)

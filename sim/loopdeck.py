@@ -130,7 +130,9 @@ def run(corner, workdir, cal, icp_code, ref_delay, stop, stand_ins=()):
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     image = cosim.build(workdir / "cosim")
-    spice.run(deck(corner, cal, icp_code, ref_delay, stop, image, workdir, stand_ins), "loop", workdir)
+    # signoff's time-out for the bench bounds this run; a whole corner takes about 90 minutes
+    spice.run(deck(corner, cal, icp_code, ref_delay, stop, image, workdir, stand_ins), "loop", workdir,
+              timeout=4 * 3600)
     data = spice.read_wrdata(workdir / "loop.dat")
     data["v(vtune)"] = data.pop("v(xsynth.vtune)")
     data["v(pump)"] = data.pop("v(xsynth.pump)")
@@ -150,6 +152,24 @@ def phase_errors(ref_edges, fb_edges):
         candidates = [fb_edges[j] for j in (k - 1, k) if 0 <= j < len(fb_edges)]
         errors.append(min(candidates, key=lambda edge: abs(edge - ref)) - ref)
     return np.array(errors)
+
+
+def count_errors(t, fb, clk, level, expected, shifts=8):
+    """Feedback periods whose count of VCO cycles differs from the expected ratios.
+
+    The first periods after reset carry the reset word, so the expected trace is matched
+    at its best offset, up to shifts cycles.
+    """
+    fb_edges = measure.crossings(t, fb, level)
+    clk_edges = measure.crossings(t, clk, level)
+    counts = np.array([np.count_nonzero((clk_edges > a) & (clk_edges <= b))
+                       for a, b in zip(fb_edges[:-1], fb_edges[1:])])
+    if len(counts) < 3:
+        raise measure.MeasureError("too few feedback periods to count")
+    expected = np.asarray(expected)
+    if len(expected) < len(counts) + shifts:
+        raise measure.MeasureError("the expected trace is shorter than the run")
+    return min(int(np.count_nonzero(counts != expected[shift:shift + len(counts)])) for shift in range(shifts))
 
 
 def settling_time(t, lo, level, f_target, start, limit_ppm, span=5e-6):

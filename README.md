@@ -26,14 +26,24 @@ Every analog block is a hand-written SPICE subcircuit in `analog/`, the modulato
 
 Each figure names the run that made it. "Schematic" means the transistor-level blocks of `analog/` with junction areas and estimated wire loads; no block is drawn yet, and the phase-domain model is not built yet. The full list of open rows is `signoff/pending`.
 
-RESULTS_TABLE
+| Row | Limit | typical | slow | fast | Source |
+|---|---|---|---|---|---|
+| VCO range, low end of the bands' cover (MHz) | at most 53.0 | 26.13 | 22.12 | 30.03 | schematic, bench vco |
+| VCO range, high end (MHz) | at least 54.6 | 124.17 | 93.26 | 158.98 | schematic, bench vco |
+| Least overlap of adjacent bands (%) | at least 10 | 71.8 | 48.8 | 73.6 | schematic, bench vco |
+| LO duty cycle, 20 mismatch samples (%) | 48 to 52 | 49.86 to 49.96 | 49.79 to 50.00 | 49.78 to 49.95 | schematic, bench lobuf |
+| Band-search voltage (V) | 0.70 to 1.00 | 0.846 | 0.804 | 0.888 | schematic, bench tunectl |
+LOOP_ROWS| Bandwidth, phase margin, lock time, jitter, FSK deviation, model agreement | | | | | not built: the phase-domain model |
+| Reference spur | at most -35 dBc | | | | not built: the spur measurement, and the pfdcp layout |
+
+The block figures come from one run of `.ci/run` (`signoff run signoff/needlo.toml`) in a clean clone of revision 26ee665, on an 8-core machine. The blocks have not changed since. The datasheet has the other figures of each bench, the crossings and the block budgets.
 
 ## Commands
 
 Both commands install what they need (a Python virtual environment under `build/`) on a fresh machine that has the EDA tools listed below.
 
 ```
-make loop       # closed loop on transistors at typical: prints its figures, writes doc/plots/lock_typical.png
+make loop       # closed loop on transistors at typical (about 90 minutes of CPU): prints its figures, writes doc/plots/lock_typical.png
 make check      # the tests, the pending list, and signoff run on every configuration (what CI runs)
 ```
 

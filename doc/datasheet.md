@@ -1,6 +1,6 @@
 # needlo datasheet
 
-Every figure here is from a transistor-level schematic simulation in ngspice 45 with the sky130A models, with junction areas and estimated wire loads. No block is drawn yet, so no figure comes from an extracted layout, and the phase-domain model is not built yet, so no figure comes from a model. A figure names its bench and corner; unless a table says otherwise the run is `signoff sim signoff/needlo.toml BENCH --corner CORNER` on the tree of this revision. The crossings were run once by hand, outside CI, with headers made from the kit's corner files in the same way as signoff's.
+Every figure here is from a transistor-level schematic simulation in ngspice 45 with the sky130A models, with junction areas and estimated wire loads. No block is drawn yet, so no figure comes from an extracted layout, and the phase-domain model is not built yet, so no figure comes from a model. A figure names its bench and corner. The vco, lobuf, pfdcp, tunectl and loop figures at the three corners come from one run of `.ci/run` (which runs `signoff run signoff/needlo.toml`) in a clean clone of revision 26ee665; the circuits have not changed since. The mmd and bias figures come from `signoff sim signoff/needlo.toml BENCH --corner CORNER` on the same circuits, because no row runs those benches in CI. The crossings were run once by hand, outside CI, with headers made from the kit's corner files in the same way as signoff's.
 
 | Corner | Process | Supply | Temperature | Resistors and capacitors |
 |---|---|---|---|---|
@@ -24,12 +24,12 @@ Bench `vco` (cells bias and vco). Each of the 4 coarse ranges and 32 bands is me
 
 | Figure | typical | slow | fast | Limit |
 |---|---|---|---|---|
-| cover_low_mhz | 26.10 | 22.14 | 30.19 | at most 53.0 |
-| cover_high_mhz | 124.13 | 93.41 | 158.96 | at least 54.6 |
-| band_overlap_pct | 72.4 | 45.5 | 74.4 | at least 10 |
-| band_step_pct (largest near the range) | 2.08 | 2.77 | 2.53 | plan: 2.5 |
-| kvco_mhz_per_v | 12.97 | 9.51 | 17.13 | plan: 9 to 13 |
-| power_uw (vco and bias, searched band) | 245.4 | 205.7 | 219.4 | plan: 300 |
+| cover_low_mhz | 26.13 | 22.12 | 30.03 | at most 53.0 |
+| cover_high_mhz | 124.17 | 93.26 | 158.98 | at least 54.6 |
+| band_overlap_pct | 71.8 | 48.8 | 73.6 | at least 10 |
+| band_step_pct (largest near the range) | 2.18 | 2.74 | 2.80 | plan: 2.5 |
+| kvco_mhz_per_v (band nearest 53.8 MHz) | 11.67 | 9.12 | 16.49 | plan: 9 to 13 |
+| power_uw (vco and bias, searched band) | 245.2 | 205.8 | 217.7 | plan: 300 |
 
 At the crossings (ss with high R and C at 1.71 V and -40 C; ff with low R and C at 1.71 V and 85 C; ff with high R and C at 1.89 V and -40 C; ss with low R and C at 1.71 V and 85 C) the range 53.0 to 54.6 MHz was covered with a least overlap of 39.3% and a largest fine step of 3.11%. KVCO spans 9.2 to 17.7 MHz/V there, which the pump trim takes up. On a neighbouring band of the typical corner the vco drew 303.5 uW, just over the plan's 300 uW.
 
@@ -39,9 +39,9 @@ Bench `lobuf`, 20 mismatch samples a corner, clock at 54.6 MHz, 200 fF on `lo`.
 
 | Figure | typical | slow | fast | Limit |
 |---|---|---|---|---|
-| duty_pct | 49.87 to 50.01 | 49.84 to 50.06 | 49.87 to 49.96 | 48 to 52 |
-| power_uw | 25.4 to 25.6 | 23.0 to 23.1 | 27.9 to 28.0 | plan: 90 |
-| lo_edge_ps | 294 to 307 | 346 to 361 | 251 to 260 | |
+| duty_pct | 49.86 to 49.96 | 49.79 to 50.00 | 49.78 to 49.95 | 48 to 52 |
+| power_uw | 25.4 to 25.6 | 23.0 to 23.2 | 27.8 to 28.2 | plan: 90 |
+| lo_edge_ps | 318 to 339 | 373 to 421 | 259 to 281 | |
 
 ## Multi-modulus divider
 
@@ -61,12 +61,15 @@ Bench `pfdcp` (cells bias, pfd, cp, qdac, lf). The reference runs at 6 MHz in th
 |---|---|---|---|---|
 | cp_mismatch_pct (out 0.45 to 1.25 V, 1.71 V) | 0.46 | -0.22 | 0.96 | 3 |
 | icp_ua (code 32, 0.85 V) | 6.22 | 6.08 | 6.27 | 6.4 |
-| qdac_gain_error_pct | -3.73 | -3.84 | -3.81 | 10 |
-| reset_delay_ns | 0.88 | 1.17 | 0.65 | about 1 |
-| win_ns | 37.04 | 37.04 | 37.03 | 2 VCO periods |
-| pd_gain_pct (charge slope over Icp, within 200 ps) | 84 | 84 | 77 | |
-| clk_to_fb_ps | 363 | 491 | 281 | |
-| power_uw (pfdcp) | 68.7 | 63.5 | 73.2 | 110 |
+| qdac_gain_error_pct | -3.84 | -3.34 | -3.52 | 10 |
+| reset_delay_ns | 0.91 | 1.25 | 0.63 | about 1 |
+| win_ns | 37.02 | 37.04 | 37.01 | 2 VCO periods |
+| pd_gain_pct (charge slope over Icp, within 200 ps of zero) | 68 | 14 | 43 | no dead zone |
+| pd_linearity_pct | 26 | 74 | 17 | |
+| clk_to_fb_ps | 367 | 499 | 297 | |
+| power_uw (pfdcp) | 68.9 | 63.5 | 73.4 | 110 |
+
+The charge slope within 200 ps of zero phase is well below the pump current, and at the slow corner it is 14% of it. The charge does not stop below some phase, but near zero the gain is low and nonlinear. The design note on the pump's short-pulse gain traces it to the steering pairs' common node, which each pair dumps to a rail and which moves by 11 to 15 mV at every edge. Its fix is not simulated yet and the item is open.
 
 The DAC window opens one VCO period after the retimed feedback edge and uses the word that the modulator set just after that edge, so the modulator delays its cancellation word by one reference cycle (CANCEL_DELAY = 1). A positive word sinks current.
 
@@ -79,9 +82,10 @@ Bench `tunectl` (cells bias, tunectl, lf). The middle voltage comes from a divid
 | vlo_v | 0.645 | 0.584 | 0.711 |
 | vmid_v | 0.846 | 0.804 | 0.888 |
 | vhi_v | 1.048 | 1.026 | 1.066 |
-| step_error_pct | +0.19 | -0.25 | +0.56 |
+| step_error_pct | +0.14 | -0.06 | +0.39 |
 | precharge_us (fin and fout) | 1.22 | 1.39 | 1.09 |
 | precharge_zero_us (the C1 node) | 48.0 | 60.6 | 36.9 |
+| power_lock_nw | 2.7 | 7.2 | 0.46 |
 
 The filter's zero node charges only through R2, so a full precharge takes up to 63 us. The sequencer must hold `pchg` through band search and trim, which together take 144 us.
 
