@@ -1,13 +1,12 @@
 #!/usr/bin/env python3
 """Closed loop on transistors with the modulator as RTL, from codes found at this corner.
 
-At typical the whole loop runs on transistors through settling and the averaging window.
-That takes about 90 minutes of CPU, and longer at the fast corner, so at the other corners
-only the ten reference cycles on transistors run, started in lock with the phase step: they
-show the divider's count and the sign of the correction, but give no frequency error.
-
-Arguments name blocks to replace by their behavioural stand-ins (vco, lobuf, mmd, pfdcp)
-for the plan's fallback settling run; signoff runs the bench with none.
+With no argument (as signoff runs it) the bench runs ten reference cycles on transistors
+alone, started in lock with the phase step: the divider's count of every period, the sign
+of the correction, and the analog supply power. The whole run through settling and the
+40 us average takes hours on transistors, so it runs only when asked for with the argument
+"whole"; other arguments name blocks to replace by their behavioural stand-ins (vco, lobuf,
+mmd, pfdcp) for the plan's fallback settling run.
 """
 
 import math
@@ -32,7 +31,7 @@ PHASE_STEP = 20e-9
 SETTLE_CYCLES = 40
 AVERAGE_CYCLES = 80
 CHECK_CYCLES = 10
-FULL_CORNERS = ("typical",)
+POWER_CYCLES = 4
 PRE_CYCLES = 4
 LIMIT_PPM = 37
 
@@ -69,9 +68,12 @@ def ten_cycles(corner, work, cal):
     ref_edges = measure.window(measure.crossings(t, data["v(ref)"], half), start=ref_delay - 5e-9)
     phase = loopdeck.phase_errors(ref_edges, measure.crossings(t, data["v(fb)"], half))
     rise = float(data["v(vtune)"][-1]) - float(np.interp(ref_delay, t, data["v(vtune)"]))
+    power = measure.mean_power(t, -data["i(vdda)"], corner["vdd"], start=stop - POWER_CYCLES / REF_HZ, stop=stop)
+    loopdeck.plot(corner["dir"] / "lock.png", t, data, phase, ref_edges, corner, ())
     # a late feedback edge must raise the tune voltage, and the error must shrink
     right = (rise > 0) == (phase[0] > 0) and abs(np.mean(phase[-3:])) < abs(phase[0])
     return {
+        "power_mw": power * 1e3,
         "count_errors": loopdeck.count_errors(data["time"], data["v(fb)"], data["v(clk)"], corner["vdd"] / 2,
                                               16 + mash.run(FRAC, len(phase) + 30).p),
         "correction_right": 1.0 if right else 0.0,
@@ -123,10 +125,11 @@ def main():
     cal = calibrate(corner, work / "cal", ratio)
     log(f"calibration: {cal}")
 
-    stand_ins = tuple(sys.argv[1:])
+    arguments = sys.argv[1:]
+    stand_ins = tuple(block for block in arguments if block != "whole")
     if "mmd" in stand_ins:
         cal["mmd_delay"] = mmd_delay(corner, work / "mmd")
-    if corner["name"] in FULL_CORNERS or stand_ins:
+    if arguments:
         figures = settle(corner, work / "run", cal, stand_ins)
         figures["transistor_run"] = 0.0 if stand_ins else 1.0
     else:

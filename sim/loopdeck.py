@@ -66,8 +66,8 @@ def deck(corner, cal, icp_code, ref_delay, stop, cosim_dir, workdir, stand_ins=(
         *([] if "pfdcp" in stand_ins else [f".include {ROOT / 'analog/pfdcp.spice'}"]),
         *top_level(workdir, cal, stand_ins),
         f".include {STDCELLS}",
-        "* xspice would cut trtol to 1 and triple the points; 0.37 ns bounds the step instead",
-        ".options method=trap xtrtol=20 trtol=20 reltol=3e-3 klu bypass=1",
+        "* xspice would cut trtol to 1 and triple the points; looser than ngspice's defaults the divider miscounts",
+        ".options method=trap xtrtol=7 klu",
         "",
         "* supplies: analog core apart from the logic's drivers",
         f"vdda vdda 0 {vdd}",
@@ -130,7 +130,7 @@ def run(corner, workdir, cal, icp_code, ref_delay, stop, stand_ins=()):
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     image = cosim.build(workdir / "cosim")
-    # signoff's time-out for the bench bounds this run; a whole corner takes about 90 minutes
+    # signoff's time-out for the bench bounds this run; the whole loop takes hours
     spice.run(deck(corner, cal, icp_code, ref_delay, stop, image, workdir, stand_ins), "loop", workdir,
               timeout=4 * 3600)
     data = spice.read_wrdata(workdir / "loop.dat")

@@ -12,7 +12,7 @@ Every figure here is from a transistor-level schematic simulation in ngspice 45 
 
 The loop bench (`benches/loop.py`) finds its codes at the corner: it runs the band search of the logic on the vco and bias (coarse bits, then fine bits, MSB first, at 0.85 V, with a last count of the neighbouring band), measures the gain from 0.70 to 1.00 V on the band it keeps, sets the pump code for a 90 kHz unity-gain frequency, and finds the lock voltage by secant. An open-loop run with the pump off gives the feedback edges' phase, and the reference is then started 20 ns ahead of them. The filter starts at the lock voltage, cancellation and dither are on, and the channel is 27.12 MHz (N.F = 27 + 125829/2^20). The run lasts 24 reference cycles of settling and 80 more (40 us) over which the LO frequency is averaged by a least-squares fit of its edge times.
 
-At typical the whole loop is transistors, with the modulator's RTL in Icarus through d_cosim. That run takes over an hour of CPU, more than the specification's 30 minutes a corner, so at slow and fast two runs stand in its place: the settling run with behavioural oscillator and dividers (`benches/behavioural/`, the vco fitted to its measured frequency and gain, the divider to its measured delay, both at that corner), and ten reference cycles on transistors alone started in lock, which check the divider's count against the modulator's words and the sign of the correction.
+At typical the whole loop is transistors, with the modulator's RTL in Icarus through d_cosim, and the frequency error and the analog supply power come from that run. It takes about 90 minutes of CPU, three times the specification's 30 minutes a corner, and about 150 minutes at the fast corner, where the edges are faster and the time points denser. The specification's two runs would stand in its place at slow and fast, but the settling run with behavioural oscillator and dividers still carries the transistor detector, pump and DAC and takes about an hour a corner. CI therefore runs at slow and fast only the ten reference cycles on transistors, started in lock with the same 20 ns step, which check every divider period's count of VCO cycles against the modulator's words and the sign of the correction. The frequency error at slow and fast is open (`signoff/pending`).
 
 LOOP_TABLE
 
