@@ -21,7 +21,7 @@ $(VENV)/.done: requirements.txt
 setup: $(VENV)/.done tools
 
 tools:
-	@for tool in ngspice iverilog vvp signoff patch; do \
+	@for tool in ngspice iverilog vvp verilator yosys signoff patch; do \
 	  command -v $$tool >/dev/null || { echo "missing tool: $$tool" >&2; exit 1; }; done
 	@test -f /usr/local/lib/ngspice/ivlng.so || { echo "missing ngspice's ivlng.so (d_cosim)" >&2; exit 1; }
 

@@ -68,7 +68,9 @@ def ten_cycles(corner, work, cal):
     ref_edges = measure.window(measure.crossings(t, data["v(ref)"], half), start=ref_delay - 5e-9)
     phase = loopdeck.phase_errors(ref_edges, measure.crossings(t, data["v(fb)"], half))
     rise = float(data["v(vtune)"][-1]) - float(np.interp(ref_delay, t, data["v(vtune)"]))
-    power = measure.mean_power(t, -data["i(vdda)"], corner["vdd"], start=stop - POWER_CYCLES / REF_HZ, stop=stop)
+    # the run ends a rounding error short of the stop time that the deck was given
+    end = min(stop, float(t[-1]))
+    power = measure.mean_power(t, -data["i(vdda)"], corner["vdd"], start=end - POWER_CYCLES / REF_HZ, stop=end)
     loopdeck.plot(corner["dir"] / "lock.png", t, data, phase, ref_edges, corner, ())
     # a late feedback edge must raise the tune voltage, and the error must shrink
     right = (rise > 0) == (phase[0] > 0) and abs(np.mean(phase[-3:])) < abs(phase[0])
@@ -94,6 +96,7 @@ def settle(corner, work, cal, stand_ins):
     t, half = data["time"], corner["vdd"] / 2
     f_lo = (N_INT + FRAC / 2**20) * REF_HZ / 2
 
+    stop = min(stop, float(t[-1]))
     start = stop - AVERAGE_CYCLES / REF_HZ
     lo_edges = measure.window(measure.crossings(t, data["v(lo)"], half), start=start)
     error_ppm = (measure.fit_frequency(lo_edges) - f_lo) / f_lo * 1e6

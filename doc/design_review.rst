@@ -93,7 +93,10 @@ Findings on the plan
      - A 20 ns phase step, a run of the settling time plus 40 us with
        cancellation on, the error averaged over the last 40 us, and the CPU
        time recorded.
-     - The loop bench, at every corner, with its CPU time in the datasheet.
+     - The loop bench has the 20 ns step, cancellation on, the settling time
+       plus 40 us and the CPU time, but that whole run takes hours a corner on
+       transistors and has not been made. CI runs ten transistor cycles from
+       the step instead, and the lock rows are pending.
 
 Findings of the second review
 -----------------------------

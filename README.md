@@ -1,6 +1,6 @@
 # needlo
 
-needlo is a fractional-N LO synthesizer IP for the 27 MHz transceiver of a wireless mouse and keyboard, on SKY130 at 1.8 V. A five-stage current-starved ring VCO runs at 53.0 to 54.6 MHz and a master-slave divider halves it to the 26.50 to 27.30 MHz LO that drives the mixer's 200 fF. The loop is a type-II charge-pump PLL on a 2 MHz reference, with a multi-modulus divider of four static-CMOS 2/3 cells set every reference cycle by a dithered 20-bit MASH 1-1-1 modulator. A 6-bit current DAC made from the pump's own programmed current removes the modulator's accumulated quantization charge in the same reference cycle, and a band search with a pump-current trim holds the loop gain over process, supply and temperature. Transmit FSK steps the fractional word.
+needlo is a fractional-N LO synthesizer IP for the 27 MHz transceiver of a wireless mouse and keyboard, on SKY130 at 1.8 V. A five-stage current-starved ring VCO runs at 53.0 to 54.6 MHz and a master-slave divider halves it to the 26.50 to 27.30 MHz LO that drives the mixer's 200 fF. The loop is a type-II charge-pump PLL on a 2 MHz reference, with a multi-modulus divider of four static-CMOS 2/3 cells set every reference cycle by a dithered 20-bit MASH 1-1-1 modulator. A 6-bit current DAC made from the pump's own programmed current removes the modulator's accumulated quantization charge in the same reference cycle, and a band search with a pump-current trim is to hold the loop gain over process, supply and temperature (the logic that runs them is not built yet). Transmit FSK steps the fractional word.
 
 ```
   ref 2 MHz
@@ -33,21 +33,27 @@ Each figure names the run that made it. "Schematic" means the transistor-level b
 | Least overlap of adjacent bands (%) | at least 10 | 71.8 | 48.8 | 73.6 | schematic, bench vco |
 | LO duty cycle, 20 mismatch samples (%) | 48 to 52 | 49.86 to 49.96 | 49.79 to 50.00 | 49.78 to 49.95 | schematic, bench lobuf |
 | Band-search voltage (V) | 0.70 to 1.00 | 0.846 | 0.804 | 0.888 | schematic, bench tunectl |
-LOOP_ROWS| Bandwidth, phase margin, lock time, jitter, FSK deviation, model agreement | | | | | not built: the phase-domain model |
+| Analog supply power, last 4 of 10 reference cycles (mW) | at most 1.0, stretch 0.75 | 0.363 | 0.291 | 0.314 | schematic, bench loop; at typical and fast the loop was not in lock (see below) |
+| Mean LO frequency error over 40 us (ppm) | at most 37 | not measured | not measured | not measured | the whole transistor run takes about three hours a corner and has not been made |
+| Feedback periods counted wrong in the ten cycles | | 9 of 12 | 0 of 11 | 13 of 13 | schematic, bench loop |
+| Bandwidth, phase margin, lock time, jitter, FSK deviation, model agreement | | | | | not built: the phase-domain model |
 | Reference spur | at most -35 dBc | | | | not built: the spur measurement, and the pfdcp layout |
 
-The block figures come from one run of `.ci/run` (`signoff run signoff/needlo.toml`) in a clean clone of revision 26ee665, on an 8-core machine. The blocks have not changed since. The datasheet has the other figures of each bench, the crossings and the block budgets.
+The vco, lobuf and tunectl figures come from one run of `.ci/run` (`signoff run signoff/needlo.toml`) in a clean clone of revision 26ee665, and the loop figures from a run of `.ci/run` on revision 4d7fc50, both on an 8-core machine and with the same circuits. The typical loop figures of that run were read again from its waveforms with the bench's power window ending at the waveform's last point, as the bench now does. The datasheet has the other figures of each bench, the crossings and the block budgets.
+
+The closed loop is not signed off. Every block runs on transistors in it, with the modulator's RTL, but CI runs only ten reference cycles from the 20 ns step. At slow those cycles count every divider period exactly as the modulator's words give it. At typical and fast the VCO's output dropped an edge, the divider missed a feedback edge and the loop ran away, so no figure of the loop at those corners describes lock. The causes and what stays open are in `doc/notes/` and `signoff/pending`.
 
 ## Commands
 
 Both commands install what they need (a Python virtual environment under `build/`) on a fresh machine that has the EDA tools listed below.
 
 ```
-make loop       # closed loop on transistors at typical (about 90 minutes of CPU): prints its figures, writes doc/plots/lock_typical.png
+make loop       # closed loop on transistors at typical, ten reference cycles from the 20 ns step:
+                # prints its figures and writes doc/plots/lock_typical.png
 make check      # the tests, the pending list, and signoff run on every configuration (what CI runs)
 ```
 
-`make bench BENCH=vco CORNER=slow` runs one bench at one corner while designing.
+`make bench BENCH=vco CORNER=slow` runs one bench at one corner while designing. `make bench BENCH=loop_whole` runs the whole transistor loop through settling and the 40 us average, which takes hours.
 
 ## Tools
 
@@ -57,6 +63,7 @@ make check      # the tests, the pending list, and signoff run on every configur
 | ngspice 45 with XSPICE and d_cosim (`ivlng.so`) | every bench and the closed loop |
 | Icarus Verilog 13 | the modulator in the loop and its tests |
 | Yosys with read_slang | synthesis check of the modulator |
+| Verilator | the modulator's d_cosim image in one of its tests |
 | Python 3.11 with NumPy, SciPy, Matplotlib and pytest | bench scripts, measurements, tests (installed by `make setup` from `requirements.txt`) |
 | the sky130A PDK under `$PDK_ROOT` | device models and the standard cells that stand for the logic's drivers |
 

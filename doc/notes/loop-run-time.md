@@ -1,10 +1,10 @@
 # Closed-loop run time
 
-The first transistor loop ran at about 0.2 us of simulated time per minute of CPU, so the 60 us run would have taken five hours.
+The whole loop on transistors (about 950 BSIM4 devices with the logic's drivers) runs slowly in ngspice. With the deck's first options (trtol cut to 1 by the XSPICE bridges, reltol=1e-4) it ran at about 0.2 us of simulated time per minute of CPU, so the 60 us of a settling run and a 40 us average would take five hours.
 
-Two causes were found. ngspice cuts the transient tolerance trtol from 7 to 1 as soon as an XSPICE device is present (the d_cosim bridges), which triples the time points, and the deck carried reltol=1e-4. With every block as transistors a time point then cost about 30 ms, over four Newton iterations of about 950 BSIM4 devices.
+ngspice cuts trtol from 7 to 1 as soon as an XSPICE device is present, which triples the time points. The deck now restores 7 with `xtrtol=7`, uses KLU, drives the static code inputs through 2 kOhm (the output resistance of a buf_1) instead of 17 kit buffers, and loads the counter and logic clock pins with single gate pairs. Looser options were tried and gave wrong divider counts (see the note on the divider miscounts), so the tolerances stay at ngspice's defaults and the largest step at 0.37 ns, 1/50 of a VCO period.
 
-The deck now sets `xtrtol=20 trtol=20 reltol=3e-3` with KLU and device bypass. The largest step stays at 0.37 ns, 1/50 of a VCO period, and bounds the error that the looser truncation allows. The static code inputs are driven through 2 kOhm (the output resistance of a buf_1) instead of 17 kit buffers, and the counter and logic clock pins are single gate pairs. A profile of 0.3 us runs of each block (typical corner, same options) gave the share of the time:
+A profile of 0.3 us runs of each block (typical corner) gave the share of the time:
 
 | Part | Devices | Share |
 |---|---|---|
@@ -13,4 +13,4 @@ The deck now sets `xtrtol=20 trtol=20 reltol=3e-3` with KLU and device bypass. T
 | vco and bias | 90 | 5% |
 | tunectl and lf | 61 | 2% |
 
-The loop now runs at about 0.65 us a minute, so a corner takes about 90 minutes. That is over the specification's 30 minutes a corner, and CI takes longer than 30 minutes on 8 cores. The remaining cure is in the circuits, by fewer devices in pfd, cp and qdac, which switch at the VCO rate or carry 63 DAC cells.
+At these settings the whole loop still takes hours a corner, far over the specification's 30 minutes, so CI runs the ten transistor cycles started in lock and the frequency error stays open. The cure is in the circuits: fewer devices in pfd, cp and qdac, which switch at the VCO rate or carry 63 DAC cells.
