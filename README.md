@@ -39,7 +39,7 @@ Each figure names the run that made it. "Schematic" means the transistor-level b
 | Bandwidth, phase margin, lock time, jitter, FSK deviation, model agreement | | | | | not built: the phase-domain model |
 | Reference spur | at most -35 dBc | | | | not built: the spur measurement, and the pfdcp layout |
 
-The vco, lobuf and tunectl figures come from one run of `.ci/run` (`signoff run signoff/needlo.toml`) in a clean clone of revision 26ee665, and the loop figures from a run of `.ci/run` on revision 4d7fc50, both on an 8-core machine and with the same circuits. The typical loop figures of that run were read again from its waveforms with the bench's power window ending at the waveform's last point, as the bench now does. The datasheet has the other figures of each bench, the crossings and the block budgets.
+The vco, lobuf and tunectl figures come from one run of `.ci/run` (`signoff run signoff/needlo.toml`) in a clean clone of revision 26ee665, and the slow and fast loop figures from a run of `.ci/run` on revision 4d7fc50, all on an 8-core machine and with the same circuits. The typical loop figures come from a run of `.ci/run` on revision 9db03f0, where the bench's power window ends at the waveform's last point; the run on 4d7fc50 had stopped there. The datasheet has the other figures of each bench, the crossings and the block budgets.
 
 The closed loop is not signed off. Every block runs on transistors in it, with the modulator's RTL, but CI runs only ten reference cycles from the 20 ns step. At slow those cycles count every divider period exactly as the modulator's words give it. At typical and fast the VCO's output dropped an edge, the divider missed a feedback edge and the loop ran away, so no figure of the loop at those corners describes lock. The causes and what stays open are in `doc/notes/` and `signoff/pending`.
 
