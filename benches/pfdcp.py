@@ -174,7 +174,7 @@ vmeter out pump 0
 xlf 0 pump tune lf
 .ic v(pump)={OUT_V} v(out)={OUT_V} v(tune)={OUT_V} v(xlf.zero)={OUT_V}
 * start every flop of the detector cleared, so the operating point holds no half-open pump pulse
-.ic v(xdut.xpfd.uq)=0 v(xdut.xpfd.dq)=0 v(xdut.xpfd.fa)=0 v(xdut.xpfd.fbq)=0 v(xdut.xpfd.fcq)=0 v(xdut.xpfd.wq)=0
+.ic v(xdut.xpfd.xdet.uq)=0 v(xdut.xpfd.xdet.dq)=0 v(xdut.xpfd.fa)=0 v(xdut.xpfd.fbq)=0 v(xdut.xpfd.fcq)=0 v(xdut.xpfd.wq)=0
 .options method=trap
 .control
 set num_threads=1
