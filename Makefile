@@ -9,7 +9,7 @@ export PIP_NO_CACHE_DIR := 1
 export MPLCONFIGDIR := $(abspath $(BUILD))/matplotlib
 CORNER ?= typical
 
-.PHONY: all setup tools cosim loop bench test signoff check pending clean
+.PHONY: all setup tools cosim loop loop-whole loop-quarter mmd-long phase-noise bench test signoff check pending clean
 
 all: check
 
@@ -34,9 +34,32 @@ loop: setup cosim
 	mkdir -p doc/plots
 	cp $(BUILD)/signoff/needlo.sim.loop/spec/loop/$(CORNER)/lock.png doc/plots/lock_$(CORNER).png
 
+# not in CI: the whole transistor loop through settling (hours of CPU), and the ten cycles
+# again at a quarter of the deck's step; their results are kept in doc/notes/loop-run-time.md
+loop-whole: setup cosim
+	signoff sim signoff/needlo.toml loop_whole --corner $(CORNER)
+
+loop-quarter: setup cosim
+	signoff sim signoff/needlo.toml loop_quarter --corner $(CORNER)
+
+# not in CI: the mmd bench with the modulator's own sequence added, 39 periods at each step;
+# its results are kept in doc/blocks/mmd.md
+mmd-long: setup
+	signoff sim signoff/needlo.toml mmd_long --corner $(CORNER)
+
+# the model bench at typical, with its phase noise plot by source
+phase-noise: setup
+	signoff sim signoff/needlo.toml model --corner typical
+	mkdir -p doc/plots
+	cp $(BUILD)/signoff/needlo.sim.model/spec/model/typical/phase_noise.png doc/plots/phase_noise.png
+
 # any one bench while designing: make bench BENCH=vco CORNER=slow
 bench: setup cosim
 	signoff sim signoff/needlo.toml $(BENCH) --corner $(CORNER)
+
+# the loop bench's settling run again at a quarter of its steps, with both sets of figures
+settling-quarter: setup cosim
+	signoff sim signoff/needlo.toml settling_quarter --corner $(CORNER)
 
 test: setup cosim
 	$(PY) -m pytest -q

@@ -29,44 +29,20 @@ xnw_n2 nwx2 win vss vss sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 as=0.1827 ad=0.182
 xnwi_p neg_win neg_winb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ minimum logic
 xnwi_n neg_win neg_winb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum logic
 
-* code bits gated by en
-xc0_p0 c0b i0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ static nand, minimum
-xc0_p1 c0b en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ static nand, minimum
-xc0_n0 c0b i0 c0x1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ static nand
-xc0_n1 c0x1 en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ series stack
-xc0i_p c0 c0b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ minimum logic
-xc0i_n c0 c0b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum logic
-xc1_p0 c1b i1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ static nand, minimum
-xc1_p1 c1b en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ static nand, minimum
-xc1_n0 c1b i1 c1x1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ static nand
-xc1_n1 c1x1 en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ series stack
-xc1i_p c1 c1b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ minimum logic
-xc1i_n c1 c1b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum logic
-xc2_p0 c2b i2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ static nand, minimum
-xc2_p1 c2b en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ static nand, minimum
-xc2_n0 c2b i2 c2x1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ static nand
-xc2_n1 c2x1 en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ series stack
-xc2i_p c2 c2b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ minimum logic
-xc2i_n c2 c2b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum logic
-xc3_p0 c3b i3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ static nand, minimum
-xc3_p1 c3b en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ static nand, minimum
-xc3_n0 c3b i3 c3x1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ static nand
-xc3_n1 c3x1 en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ series stack
-xc3i_p c3 c3b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ minimum logic
-xc3i_n c3 c3b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum logic
-xc4_p0 c4b i4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ static nand, minimum
-xc4_p1 c4b en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ static nand, minimum
-xc4_n0 c4b i4 c4x1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ static nand
-xc4_n1 c4x1 en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ series stack
-xc4i_p c4 c4b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ minimum logic
-xc4i_n c4 c4b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum logic
-xc5_p0 c5b i5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ static nand, minimum
-xc5_p1 c5b en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ static nand, minimum
-xc5_n0 c5b i5 c5x1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ static nand
-xc5_n1 c5x1 en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ series stack
-xc5i_p c5 c5b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ minimum logic
-xc5i_n c5 c5b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum logic
-cw_code c0 vss 1f $ wire estimate, one for the code bus
+* code bits
+xc0_p c0b i0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ minimum logic
+xc0_n c0b i0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum logic
+xc1_p c1b i1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ minimum logic
+xc1_n c1b i1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum logic
+xc2_p c2b i2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ minimum logic
+xc2_n c2b i2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum logic
+xc3_p c3b i3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ minimum logic
+xc3_n c3b i3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum logic
+xc4_p c4b i4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ minimum logic
+xc4_n c4b i4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum logic
+xc5_p c5b i5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ minimum logic
+xc5_n c5b i5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum logic
+cw_code c0b vss 1f $ wire estimate, one for the code bus
 
 * input diode, 1.0 uA from bias, equal to the pump's
 xmqd ib ib vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 m=5 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ five pump units, as the pump's diode
@@ -75,98 +51,105 @@ xgp_p vbp enb ib vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 p
 xgp_off vbp en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ holds the line off
 cw_vbp vbp vss 3f $ wire estimate
 
-* prescale line, 25 nA a unit, with cascodes at the drain voltages of the pump's sources
+* prescale line, 6.25 nA a unit, with cascodes at the drain voltages of the pump's sources
 xmpre pre vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ one pump unit, 200 nA
 xmprec vbs vcp pre vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ one steering unit
-xmns ns vbs vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=8 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ eight units share 200 nA
+xmns ns vbs vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=32 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ 32 units share 200 nA
 xmnsc vbs vcn ns vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ one steering unit
 xgs_off vbs enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ holds the line off
 cw_pre pre vss 1f $ wire estimate
 cw_ns ns vss 1f $ wire estimate
 cw_vbs vbs vss 3f $ wire estimate
 
-* code array, 25 nA a step, so code 32 gives 800 nA
+* code array, 6.25 nA a step, so code 32 gives 200 nA
 xr0 ra gr0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ 1 prescale units
 xr1 ra gr1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=2 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ 2 prescale units
 xr2 ra gr2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ 4 prescale units
 xr3 ra gr3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=8 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ 8 prescale units
 xr4 ra gr4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=16 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ 16 prescale units
 xr5 ra gr5 vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=32 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ 32 prescale units
-xrac vbpq vcn ra vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 m=4 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ four steering units, density of xmnsc at code 32
+xrac vbpq vcn ra vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ one steering unit, density of xmnsc at code 32
 cw_ra ra vss 3f $ wire estimate
-xsr0_n gr0 c0 vbs vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ static switch, minimum
+xsr0_n gr0 i0 vbs vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ static switch, minimum
 xsr0_p gr0 c0b vbs vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ static switch, minimum
 xsr0_o gr0 c0b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ static switch, minimum
-xsr1_n gr1 c1 vbs vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ static switch, minimum
+xsr1_n gr1 i1 vbs vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ static switch, minimum
 xsr1_p gr1 c1b vbs vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ static switch, minimum
 xsr1_o gr1 c1b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ static switch, minimum
-xsr2_n gr2 c2 vbs vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ static switch, minimum
+xsr2_n gr2 i2 vbs vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ static switch, minimum
 xsr2_p gr2 c2b vbs vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ static switch, minimum
 xsr2_o gr2 c2b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ static switch, minimum
-xsr3_n gr3 c3 vbs vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ static switch, minimum
+xsr3_n gr3 i3 vbs vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ static switch, minimum
 xsr3_p gr3 c3b vbs vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ static switch, minimum
 xsr3_o gr3 c3b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ static switch, minimum
-xsr4_n gr4 c4 vbs vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ static switch, minimum
+xsr4_n gr4 i4 vbs vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ static switch, minimum
 xsr4_p gr4 c4b vbs vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ static switch, minimum
 xsr4_o gr4 c4b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ static switch, minimum
-xsr5_n gr5 c5 vbs vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ static switch, minimum
+xsr5_n gr5 i5 vbs vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ static switch, minimum
 xsr5_p gr5 c5b vbs vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ static switch, minimum
 xsr5_o gr5 c5b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ static switch, minimum
 
-* source line, 4 units carry 800 nA at code 32
-xmpq pq vbpq vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 m=4 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ four pump units, 200 nA each at code 32
-xmpqc vbpq vcp pq vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 m=4 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ four steering units, same density
+* source line, one unit of 200 nA at code 32
+xmpq pq vbpq vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ one pump unit
+xmpqc vbpq vcp pq vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ one steering unit
 xgq_off vbpq en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ holds the line off
 cw_pq pq vss 1f $ wire estimate
 cw_vbpq vbpq vss 3f $ wire estimate
 
 * sink line, copied from the source line
-xmpc pc vbpq vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 m=4 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ four units, 800 nA at code 32
-xmpcc vbn vcp pc vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 m=4 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ four steering units, same density
-xmnq nq vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ four pump units, 200 nA each at code 32
-xmnqc vbn vcn nq vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 m=4 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ four steering units, same density
+xmpc pc vbpq vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ one unit
+xmpcc vbn vcp pc vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ one steering unit
+xmnq nq vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ one pump unit
+xmnqc vbn vcn nq vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ one steering unit
 xgn_off vbn enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ holds the line off
 cw_pc pc vss 1f $ wire estimate
 cw_nq nq vss 1f $ wire estimate
 cw_vbn vbn vss 3f $ wire estimate
 
 * cascode gate references, fixed currents from the input diode
-xmcnp vcn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 m=2 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ two units, 400 nA
-xmcn vcn vcn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ narrow diode, sets 0.25 V over the sinks
-xmcpn vcp vcn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ copy of xmcn, 400 nA
-xmcp vcp vcp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ narrow diode, sets 0.25 V under the sources
+* Each diode is a stack of two, so 200 nA gives the voltages that one device gives the pump at 400 nA.
+xmcnp vcn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ one unit, 200 nA
+xmcn1 vcn vcn xcn vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ narrow diode, sets 0.25 V over the sinks
+xmcn2 xcn vcn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ lower half of the stack
+xmcpn1 vcp vcn xcpn vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ copy of the vcn stack, 200 nA
+xmcpn2 xcpn vcn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ lower half of the stack
+xmcp1 vcp vcp xcp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ narrow diode, sets 0.25 V under the sources
+xmcp2 xcp vcp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ upper half of the stack
 xccn vcn vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 200 fF, quiet line
 xccp vcp vdd sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 200 fF, quiet line
 
 * steering gate rails, equal to vcn and vcp but apart from the mirrors
 * Every window edge moves up to 30 fF of steering gates onto these rails, so they are kept off the cascodes of the current lines.
-xmgnp vgn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 m=2 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ two units, 400 nA
-xmgn vgn vgn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ equal to xmcn
-xmgpn vgp vgn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ copy of xmgn, 400 nA
-xmgp vgp vgp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ equal to xmcp
+xmgnp vgn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ one unit, 200 nA
+xmgn1 vgn vgn xgn vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ equal to the vcn stack
+xmgn2 xgn vgn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ lower half of the stack
+xmgpn1 vgp vgn xgpn vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ copy of the vgn stack, 200 nA
+xmgpn2 xgpn vgn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ lower half of the stack
+xmgp1 vgp vgp xgp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ equal to the vcp stack
+xmgp2 xgp vgp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ upper half of the stack
 xcgn vgn vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 800 fF keeps the rail within 50 mV at a window edge
 xcgp vgp vdd sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 800 fF keeps the rail within 50 mV at a window edge
 
 * sink cells for q0 to q4, steered to out while q is positive
 xs0 ys0 vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ 1 units
 xs0o out gso0 ys0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ steering unit, cascode while on
-xs0d vdd gsd0 ys0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ equal to the out side
+xs0d mid gsd0 ys0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ dumps into mid, equal to the out side
 cw_ys0 ys0 vss 1f $ wire estimate
 xs1 ys1 vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=2 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ 2 units
 xs1o out gso1 ys1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 m=2 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ steering unit, cascode while on
-xs1d vdd gsd1 ys1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 m=2 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ equal to the out side
+xs1d mid gsd1 ys1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 m=2 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ dumps into mid, equal to the out side
 cw_ys1 ys1 vss 1f $ wire estimate
 xs2 ys2 vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ 4 units
 xs2o out gso2 ys2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 m=4 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ steering unit, cascode while on
-xs2d vdd gsd2 ys2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 m=4 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ equal to the out side
+xs2d mid gsd2 ys2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 m=4 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ dumps into mid, equal to the out side
 cw_ys2 ys2 vss 1f $ wire estimate
 xs3 ys3 vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=8 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ 8 units
 xs3o out gso3 ys3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 m=8 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ steering unit, cascode while on
-xs3d vdd gsd3 ys3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 m=8 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ equal to the out side
+xs3d mid gsd3 ys3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 m=8 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ dumps into mid, equal to the out side
 cw_ys3 ys3 vss 1f $ wire estimate
 xs4 ys4 vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=16 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ 16 units
 xs4o out gso4 ys4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 m=16 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ steering unit, cascode while on
-xs4d vdd gsd4 ys4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 m=16 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ equal to the out side
+xs4d mid gsd4 ys4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 m=16 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ dumps into mid, equal to the out side
 cw_ys4 ys4 vss 1f $ wire estimate
 
 * sink steering gates swing between vss and vgn
@@ -225,27 +208,27 @@ xgsd4_n gsd4 so4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.12
 * A negative word sources the inverted bits q4 to q0 plus one unit, which is exactly -q, so only one side drives out for any word.
 xp0 yp0 vbpq vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ 1 units
 xp0o out gpo0 yp0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ steering unit, cascode while on
-xp0d vss gpd0 yp0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ equal to the out side
+xp0d mid gpd0 yp0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ dumps into mid, equal to the out side
 cw_yp0 yp0 vss 1f $ wire estimate
 xp1 yp1 vbpq vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 m=2 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ 2 units
 xp1o out gpo1 yp1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 m=2 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ steering unit, cascode while on
-xp1d vss gpd1 yp1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 m=2 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ equal to the out side
+xp1d mid gpd1 yp1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 m=2 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ dumps into mid, equal to the out side
 cw_yp1 yp1 vss 1f $ wire estimate
 xp2 yp2 vbpq vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 m=4 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ 4 units
 xp2o out gpo2 yp2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 m=4 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ steering unit, cascode while on
-xp2d vss gpd2 yp2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 m=4 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ equal to the out side
+xp2d mid gpd2 yp2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 m=4 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ dumps into mid, equal to the out side
 cw_yp2 yp2 vss 1f $ wire estimate
 xp3 yp3 vbpq vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 m=8 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ 8 units
 xp3o out gpo3 yp3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 m=8 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ steering unit, cascode while on
-xp3d vss gpd3 yp3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 m=8 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ equal to the out side
+xp3d mid gpd3 yp3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 m=8 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ dumps into mid, equal to the out side
 cw_yp3 yp3 vss 1f $ wire estimate
 xp4 yp4 vbpq vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 m=16 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ 16 units
 xp4o out gpo4 yp4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 m=16 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ steering unit, cascode while on
-xp4d vss gpd4 yp4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 m=16 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ equal to the out side
+xp4d mid gpd4 yp4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 m=16 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ dumps into mid, equal to the out side
 cw_yp4 yp4 vss 1f $ wire estimate
 xpx ypx vbpq vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ one unit, completes the two's complement
 xpxo out gpox ypx vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ steering unit, cascode while on
-xpxd vss gpdx ypx vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ equal to the out side
+xpxd mid gpdx ypx vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ dumps into mid, equal to the out side
 cw_ypx ypx vss 1f $ wire estimate
 
 * source steering gates swing between vdd and vgp
@@ -303,6 +286,19 @@ xgpox_p gpox neg_win vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=
 xgpox_s gpox neg_win vgp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ passes vgp with 1.1 V of drive
 xgpdx_p gpdx neg_winb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum
 xgpdx_s gpdx neg_winb vgp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ passes vgp with 1.1 V of drive
+
+* mid node between the two arrays
+* The sources dump into the sinks, so the cells draw 35 units instead of 66. Three surplus source units keep the
+* diode on through the mismatch of the arrays, and the capacitor holds mid while a window takes cells to out.
+xsx ysx vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ one unit, matches xpx
+xsxd mid vgn ysx vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ as a dump side, always on
+cw_ysx ysx vss 1f $ wire estimate
+xpy ypy vbpq vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 m=3 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ three surplus units
+xpyd mid vgp ypy vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 m=3 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ as a dump side, always on
+cw_ypy ypy vss 1f $ wire estimate
+xmid mid mid vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ sets mid near out
+xcmid mid vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF, a full-scale window moves mid by 0.12 V
+cw_mid mid vss 3f $ wire estimate
 
 cw_out out vss 2f $ wire estimate
 .ends qdac

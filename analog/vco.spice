@@ -2,26 +2,50 @@
 
 .subckt vco vdd vss en vtune ib c0 c1 b0 b1 b2 b3 b4 out
 
-* reference and tune current
-xmib ib ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ diode for the bias and the tune current
-xmtune ib vtune tsrc vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ low vt keeps headroom at 0.7 V
+* bias current, filtered
+xmib ib ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 m=7 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ seven units of the coarse mirrors, long for a low gm
+xrfix ib ibf vss sky130_fd_pr__res_high_po_0p35 l=8000 $ 7.4 Mohm, the bias flicker would otherwise set most of the jitter
+xcfix vdd ibf sky130_fd_pr__cap_mim_m3_1 w=80 l=80 $ 12.8 pF to vdd, with the mirror gates a pole near 1.3 kHz
+xsfix ib fast ibf vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ shorts xrfix after en rises, so the filter settles within the logic's bias wait
+cib ib vss 5f $ wire estimate
+cibf ibf vss 10f $ wire estimate
+
+* filter bypass window
+xrdly en dly vss sky130_fd_pr__res_high_po_0p35 l=6000 $ 5.6 Mohm
+xcdly dly vss sky130_fd_pr__cap_mim_m3_1 w=36 l=36 $ 2.6 pF, a window of about 8 us
+xpdi dlyb dly vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ long, limits the crowbar current on the slow edge
+xndi dlyb dly vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ long, limits the crowbar current on the slow edge
+xpfa fast en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ nand
+xpfb fast dlyb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ nand
+xnfa fast en fmid vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ nand
+xnfb fmid dlyb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ nand
+cdly dly vss 2f $ wire estimate
+cdlyb dlyb vss 2f $ wire estimate
+cfast fast vss 5f $ wire estimate
+
+* tune current
+xmtd itd itd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 m=16 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ own diode keeps vtune out of the filter, small units keep the node fast
+xmtune itd vtune tsrc vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ low vt keeps headroom at 0.7 V
 xrtune tsrc vss vss sky130_fd_pr__res_high_po_0p35 l=560 $ degeneration sets the gain
 ctsrc tsrc vss 2f $ wire estimate
+citd itd vss 2f $ wire estimate
 
 * coarse range, x1.5 for c0
-xmca nref ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 m=2 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ two units
-xmcb xc0 ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ one unit
-xsc0 xc0 c0 nref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ switch
-xmnref nref nref vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 m=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ diode
-cnref nref vss 2f $ wire estimate
+xmca nref ibf vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 m=16 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ 16/7 of ib, long for flicker
+xmcb xc0 ibf vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 m=8 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ half of xmca
+xmta nref itd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 m=26 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ 26/16 of the tune current, sets the gain
+xmtb xc0 itd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 m=13 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ half of xmta
+xsc0 xc0 c0 nref vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ switch, wide because nref sits high under the long diode
+xmnref nref nref vss vss sky130_fd_pr__nfet_01v8 w=3 l=8 m=4 as=0.87 ad=0.87 ps=6.58 pd=6.58 $ diode, long for flicker
+cnref nref vss 5f $ wire estimate
 
 * coarse range, x2.25 for c1
-xmcc pstarve nref vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 m=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ equal to the diode
-xmcd xc1 nref vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 m=5 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ adds 1.25 of the diode
+xmcc pstarve nref vss vss sky130_fd_pr__nfet_01v8 w=3 l=8 m=4 as=0.87 ad=0.87 ps=6.58 pd=6.58 $ equal to the diode
+xmcd xc1 nref vss vss sky130_fd_pr__nfet_01v8 w=3 l=8 m=5 as=0.87 ad=0.87 ps=6.58 pd=6.58 $ adds 1.25 of the diode
 xsc1 pstarve c1 xc1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ switch
-xmps pstarve pstarve vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ starve reference
-xmpn nstarve pstarve vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ copy for the nmos side
-xmns nstarve nstarve vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ starve reference
+xmps pstarve pstarve vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ starve reference, twice the ring's length for flicker; the ring stays short so the lines settle in a cycle
+xmpn nstarve pstarve vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ copy for the nmos side
+xmns nstarve nstarve vss vss sky130_fd_pr__nfet_01v8 w=3 l=3 as=0.87 ad=0.87 ps=6.58 pd=6.58 $ starve reference, three times the ring's length for flicker
 cps pstarve vss 5f $ wire estimate
 cns nstarve vss 5f $ wire estimate
 

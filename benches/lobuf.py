@@ -1,6 +1,7 @@
 """Testbench for the divide-by-two and LO buffer."""
 
 import os
+import resource
 import sys
 from pathlib import Path
 
@@ -9,7 +10,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from sim import measure, spice  # noqa: E402
-from sim.divider_measure import edge_times  # noqa: E402
+from sim.divider_measure import edge_times, race_margins  # noqa: E402
 
 KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
@@ -21,7 +22,15 @@ MEASURE_CYCLES = 16
 MARGIN_CYCLES = 12
 EDGE = 150e-12
 RAMP = 20e-9
+
+# the bench's largest step, and the check at a quarter of it
 MAX_STEP = 300e-12
+STEPS = (MAX_STEP, MAX_STEP / 4)
+AGREEMENT = 0.02
+
+# a source resistance behind the vco's output stage slows the clock edge to about 0.2 ns at
+# every corner, longer than the vco bench's own edges
+SOURCE_OHMS = 3000
 
 
 def clock_pwl(vdd):
@@ -41,7 +50,7 @@ def clock_pwl(vdd):
     return points, bounds, start
 
 
-def deck(corner, points, stop):
+def deck(corner, points, stop, step=MAX_STEP):
     vdd = corner["vdd"]
     pwl = " ".join(f"{t:.6e} {v:.4g}" for t, v in points)
     return f"""* lobuf bench
@@ -53,11 +62,18 @@ def deck(corner, points, stop):
 vsup vsup 0 {vdd}
 vdut vdd_dut 0 pwl(0 0 {RAMP:.3e} {vdd})
 
-* source and vco level restorer
+* vco output stage through a source resistance, with the loop's clock wire and the inputs of mmd and pfd
 vsrc src 0 pwl({pwl})
-xdrv_p clk src vsup vsup sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdrv_n clk src 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-cclk clk 0 20f
+xvo1_p ob src vsup vsup sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xvo1_n ob src 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xvo2_p drv ob vsup vsup sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xvo2_n drv ob 0 0 sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+rsrc drv clk {SOURCE_OHMS}
+cw_clk clk 0 15f
+xmi_p mmdx clk vsup vsup sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmi_n mmdx clk 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpi_p pfdx clk vsup vsup sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xpi_n pfdx clk 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 xdut vdd_dut 0 clk lo lo_dig lobuf
 
@@ -68,21 +84,19 @@ cw_dig lo_dig 0 5f
 
 .control
 set num_threads=1
-tran 10p {stop:.6e} 0 {MAX_STEP:.3e}
+tran 10p {stop:.6e} 0 {step:.3e}
 set wr_singlescale
 set wr_vecnames
-wrdata lobuf.dat v(clk) v(lo) v(lo_dig) i(vdut)
+wrdata lobuf.dat v(clk) v(lo) v(lo_dig) i(vdut) v(xdut.mp) v(xdut.mn) v(xdut.sn) v(xdut.sp) v(xdut.m) v(xdut.s2)
 .endc
 .end
 """
 
 
-def main():
-    corner = spice.corner()
+def measure_run(corner, points, bounds, stop, step, name):
     vdd = corner["vdd"]
-    points, bounds, stop = clock_pwl(vdd)
-    spice.run(deck(corner, points, stop), "lobuf", corner["dir"])
-    data = spice.read_wrdata(corner["dir"] / "lobuf.dat")
+    spice.run(deck(corner, points, stop, step), "lobuf", corner["dir"] / name)
+    data = spice.read_wrdata(corner["dir"] / name / "lobuf.dat")
     t = data["time"]
     lo = data["v(lo)"]
     half = vdd / 2
@@ -98,19 +112,48 @@ def main():
         raise measure.MeasureError(f"lo_dig runs at {digital / 1e6:.4f} MHz, not half of the clock")
 
     rises = measure.window(measure.crossings(t, lo, half, "rise"), begin, end)
-    duty = measure.duty(t, lo, half, rises[0], rises[-1])
-    power = measure.mean_power(t, -data["i(vdut)"], vdd, rises[0], rises[-1])
     rise = edge_times(t, lo, 0.1 * vdd, 0.9 * vdd, "rise", begin, end)
     fall = edge_times(t, lo, 0.1 * vdd, 0.9 * vdd, "fall", begin, end)
+    clk = edge_times(t, data["v(clk)"], 0.1 * vdd, 0.9 * vdd, "rise", begin, end)
+    settled = t >= begin
+    phase = {name: data[f"v(xdut.{name})"][settled] for name in ("mp", "mn", "sn", "sp", "s2", "m")}
+    hold = race_margins(t[settled], phase["mp"], phase["mn"], [phase["s2"]], half, 0.2 * vdd, 0.8 * vdd)
+    through = race_margins(t[settled], phase["sn"], phase["sp"], [phase["m"]], half, 0.2 * vdd, 0.8 * vdd)
 
     # margin stretch at 60 MHz
-    margin = measure.frequency(t, lo, half, bounds[1][0] + 4 / F_MARGIN, bounds[1][1])
-    if abs(margin * 2 / F_MARGIN - 1) > 1e-3:
-        raise measure.MeasureError(f"lo runs at {margin / 1e6:.4f} MHz with a 60 MHz clock")
+    margin_frequency = measure.frequency(t, lo, half, bounds[1][0] + 4 / F_MARGIN, bounds[1][1])
+    if abs(margin_frequency * 2 / F_MARGIN - 1) > 1e-3:
+        raise measure.MeasureError(f"lo runs at {margin_frequency / 1e6:.4f} MHz with a 60 MHz clock")
 
-    spice.figure("duty_pct", 100 * duty)
-    spice.figure("power_uw", 1e6 * power)
-    spice.figure("lo_edge_ps", 1e12 * measure.worst([np.mean(rise), np.mean(fall)], "max"))
+    return {
+        "duty_pct": 100 * measure.duty(t, lo, half, rises[0], rises[-1]),
+        "power_uw": 1e6 * measure.mean_power(t, -data["i(vdut)"], vdd, rises[0], rises[-1]),
+        "lo_edge_ps": 1e12 * measure.worst([np.mean(rise), np.mean(fall)], "max"),
+        "clk_edge_ps": 1e12 * float(np.mean(clk)),
+        "hold_margin_ps": 1e12 * float(hold.min()),
+        "through_margin_ps": 1e12 * float(through.min()),
+    }
+
+
+def main():
+    corner = spice.corner()
+    points, bounds, stop = clock_pwl(corner["vdd"])
+    coarse, fine = (measure_run(corner, points, bounds, stop, step, f"step_{step * 1e12:.0f}ps") for step in STEPS)
+    spread = abs(fine["duty_pct"] / coarse["duty_pct"] - 1)
+    if spread > AGREEMENT:
+        raise measure.MeasureError(f"duty {coarse['duty_pct']:.3f}% at {STEPS[0] * 1e12:.0f} ps and "
+                                   f"{fine['duty_pct']:.3f}% at {STEPS[1] * 1e12:.0f} ps differ by more than 2%")
+
+    for key, value in coarse.items():
+        spice.figure(key, value)
+    spice.figure("duty_quarter_pct", fine["duty_pct"])
+    spice.figure("duty_spread_pct", 100 * spread)
+    spice.figure("hold_margin_quarter_ps", fine["hold_margin_ps"])
+    spice.figure("through_margin_quarter_ps", fine["through_margin_ps"])
+    spice.figure("step_ps", 1e12 * STEPS[0])
+    spice.figure("quarter_step_ps", 1e12 * STEPS[1])
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    spice.figure("cpu_s", usage.ru_utime + usage.ru_stime)
 
 
 if __name__ == "__main__":

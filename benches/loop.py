@@ -1,18 +1,12 @@
 #!/usr/bin/env python3
-"""Closed loop on transistors with the modulator as RTL, from codes found at this corner.
-
-With no argument (as signoff runs it) the bench runs ten reference cycles on transistors
-alone, started in lock with the phase step: the divider's count of every period, the sign
-of the correction, and the analog supply power. The whole run through settling and the
-40 us average takes hours on transistors, so it runs only when asked for with the argument
-"whole"; other arguments name blocks to replace by their behavioural stand-ins (vco, lobuf,
-mmd, pfdcp) for the plan's fallback settling run.
-"""
+"""Closed loop at one corner: the settling run, then ten reference cycles on transistors started in lock."""
 
 import math
+import multiprocessing
 import resource
 import sys
 import time
+from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -21,19 +15,28 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from model import mash  # noqa: E402
-from sim import loopdeck, measure, spice  # noqa: E402
-from sim.calibrate import calibrate, mmd_delay  # noqa: E402
+from sim import cosim, loopdeck, measure, spice  # noqa: E402
+from sim.calibrate import calibrate  # noqa: E402
 
 REF_HZ = 2e6
+REF_PERIOD = 1 / REF_HZ
 N_INT = 27
 FRAC = 125829
+RATIO = N_INT + FRAC / 2**20
+UNIT_AMPS = 200e-9
+
+CYCLES = 10
+PHASE_ERROR = 10e-9
+POWER_CYCLES = 4
+START_STOP = 0.65e-6
+
 PHASE_STEP = 20e-9
 SETTLE_CYCLES = 40
 AVERAGE_CYCLES = 80
-CHECK_CYCLES = 10
-POWER_CYCLES = 4
-PRE_CYCLES = 4
 LIMIT_PPM = 37
+
+SETTLING_FIGURES = ["freq_error_ppm", "freq_offset_ppm", "freq_stderr_ppm", "window_start_us", "window_us",
+                    "settling_cpu_s"]
 
 
 def log(*words):
@@ -45,103 +48,221 @@ def cpu_seconds():
     return usage.ru_utime + usage.ru_stime
 
 
-def feedback_phase(corner, work, cal, stand_ins):
-    """Open-loop run with the pump off; returns its data and the first reference edge."""
-    pre = loopdeck.run(corner, work, cal, icp_code=0, ref_delay=None,
-                       stop=(PRE_CYCLES + 1.5) / REF_HZ, stand_ins=stand_ins)
-    fb = measure.window(measure.crossings(pre["time"], pre["v(fb)"], corner["vdd"] / 2), start=0.4e-6)
-    if len(fb) < PRE_CYCLES - 1:
-        raise spice.SimulationError(f"only {len(fb)} feedback edges in the open-loop run")
-    slope, intercept = np.polyfit(np.arange(len(fb)), fb, 1)
-    k0 = int(math.ceil((1e-6 - intercept) / slope))
-    ref_delay = intercept + k0 * slope - PHASE_STEP
-    log(f"open loop: feedback period {slope * 1e9:.3f} ns, first reference edge {ref_delay * 1e9:.2f} ns")
-    return pre, ref_delay
+def modulator(cycles):
+    trace = mash.run(FRAC, cycles, n_int=N_INT, cancel_delay=cosim.CANCEL_DELAY)
+    return trace, 16 + trace.p
 
 
-def ten_cycles(corner, work, cal):
-    """Transistors alone, started in lock with the phase step: right count, correction of the right sign."""
-    _, ref_delay = feedback_phase(corner, work / "pre", cal, ())
-    stop = ref_delay + CHECK_CYCLES / REF_HZ
-    data = loopdeck.run(corner, work / "loop", cal, icp_code=cal["icp_code"], ref_delay=ref_delay, stop=stop)
+def start_in_lock(corner, workdir, cal, phase_error, cycles, step):
+    """Reference edges that meet the predicted feedback edges with the given phase error.
+
+    The divider's first edge comes from the state that its flops take at the operating point,
+    so the deck's start is run alone up to START_STOP with the pump off, and the first feedback
+    edge and the vco edges are read from it. Past its end the vco edges are extrapolated at the
+    lock frequency, and the feedback edges follow the modulator's words. The ring runs off its
+    calibrated frequency on the loop's own load, so the filter voltage is moved by the error
+    that the start shows, over the calibrated gain.
+    """
+    trace, ratios = modulator(cycles + 4)
+    start = loopdeck.run(corner, workdir, cal, icp_code=0, ref_delay=None, stop=START_STOP, step=step)
+    half = corner["vdd"] / 2
+    clk = measure.crossings(start["time"], start["v(clk)"], half)
+    fb = measure.crossings(start["time"], start["v(fb)"], half)
+    if len(fb) == 0:
+        raise measure.MeasureError(f"no feedback edge within {START_STOP * 1e6:.2f} us of the start")
+    vco_period = 1 / (RATIO * REF_HZ)
+    settled = clk[len(clk) // 2:]
+    if len(settled) < 8:
+        raise measure.MeasureError("too few vco edges in the start run")
+    running = (len(settled) - 1) / (settled[-1] - settled[0])
+    lock = dict(cal, vtune=cal["vtune"] - (running - RATIO * REF_HZ) / cal["kvco"])
+    predicted = loopdeck.predict_feedback_from_start(clk, fb[0], vco_period, ratios[:cycles])
+    reference = loopdeck.reference_grid(predicted, trace.e[:len(predicted)], vco_period, REF_PERIOD, phase_error)
+    if abs(reference[0] - predicted[0]) > REF_PERIOD / 4:
+        raise measure.MeasureError("the first reference edge would not meet the first feedback edge")
+    log(f"start: first feedback edge {fb[0] * 1e9:.2f} ns, vco at {running / 1e6:.4f} MHz against "
+        f"{RATIO * REF_HZ / 1e6:.4f} MHz at lock, filter at {lock['vtune']:.4f} V, "
+        f"reference edges from {reference[0] * 1e9:.2f} ns")
+    return lock, trace, ratios, predicted, reference
+
+
+def ten_cycles(corner, workdir, cal, step=loopdeck.STEP):
+    """Transistors alone, started in lock with a phase error: counts, correction sign and power."""
+    used = cpu_seconds()
+    lock, trace, ratios, predicted, reference = start_in_lock(corner, workdir / "start", cal, PHASE_ERROR, CYCLES,
+                                                              step)
+    stop = reference[CYCLES - 1] + REF_PERIOD / 2
+    data = loopdeck.run(corner, workdir / "loop", lock, icp_code=cal["icp_code"], ref_delay=reference[0],
+                        stop=stop + 2e-9, step=step)
+    figures = measure_cycles(corner, data, trace, ratios, predicted, cal["icp_code"] * UNIT_AMPS,
+                             reference[0] - REF_PERIOD / 2, stop)
+    figures["check_vtune_moved_mv"] = (lock["vtune"] - cal["vtune"]) * 1e3
+    figures["cycles_cpu_s"] = cpu_seconds() - used
+    return figures
+
+
+def measure_cycles(corner, data, trace, ratios, predicted, pump_amps, start, stop):
     t, half = data["time"], corner["vdd"] / 2
-    ref_edges = measure.window(measure.crossings(t, data["v(ref)"], half), start=ref_delay - 5e-9)
-    phase = loopdeck.phase_errors(ref_edges, measure.crossings(t, data["v(fb)"], half))
-    rise = float(data["v(vtune)"][-1]) - float(np.interp(ref_delay, t, data["v(vtune)"]))
-    # the run ends a rounding error short of the stop time that the deck was given
-    end = min(stop, float(t[-1]))
-    power = measure.mean_power(t, -data["i(vdda)"], corner["vdd"], start=end - POWER_CYCLES / REF_HZ, stop=end)
-    loopdeck.plot(corner["dir"] / "lock.png", t, data, phase, ref_edges, corner, ())
-    # a late feedback edge must raise the tune voltage, and the error must shrink
-    right = (rise > 0) == (phase[0] > 0) and abs(np.mean(phase[-3:])) < abs(phase[0])
+
+    fb_edges, counts = loopdeck.period_counts(t, data["v(fb)"], data["v(clk)"], half)
+    reset_ratio = 16 + mash.P_RESET
+    errors = loopdeck.count_errors(counts, ratios, reset_ratio)
+    count_ppm = loopdeck.count_error_ppm(counts, ratios, reset_ratio)
+    log("counts: " + " ".join(str(c) for c in counts))
+    log("words:  " + " ".join(str(r) for r in ratios[:len(counts)]))
+
+    ref_edges = measure.window(measure.crossings(t, data["v(ref)"], half), start=start, stop=stop)
+    clk = measure.window(measure.crossings(t, data["v(clk)"], half), start=start, stop=stop)
+    vco_period = (clk[-1] - clk[0]) / (len(clk) - 1)
+    phase, charge = loopdeck.correction(t, data["i(charge)"], ref_edges, fb_edges, trace.e, trace.q, vco_period,
+                                        pump_amps, REF_PERIOD)
+    log("phase errors less the modulator (ns): " + " ".join(f"{p * 1e9:.2f}" for p in phase))
+
+    tune = data["v(vtune)"][t >= start]
+    power = measure.mean_power(t, -data["i(vdda)"], corner["vdd"], start=stop - POWER_CYCLES * REF_PERIOD, stop=stop)
+    loopdeck.plot(corner["dir"] / "lock.png", t, data, phase, ref_edges, corner)
     return {
         "power_mw": power * 1e3,
-        "count_errors": loopdeck.count_errors(data["time"], data["v(fb)"], data["v(clk)"], corner["vdd"] / 2,
-                                              16 + mash.run(FRAC, len(phase) + 30).p),
-        "correction_right": 1.0 if right else 0.0,
-        "check_vtune_rise_mv": rise * 1e3,
-        "check_phase_start_ns": phase[0] * 1e9,
-        "check_phase_end_ns": float(np.mean(phase[-3:])) * 1e9,
+        "count_errors": errors,
+        "count_error_ppm": count_ppm,
+        "periods_counted": len(counts),
+        "correction_right": loopdeck.correction_right(phase, charge),
+        "check_phase_first_ns": phase[0] * 1e9,
+        "check_phase_mean_ns": float(np.mean(phase)) * 1e9,
+        "check_charge_fc": charge * 1e15,
+        "check_predicted_first_ns": (fb_edges[1] - predicted[1]) * 1e9,
+        "check_vtune_rise_mv": (float(data["v(vtune)"][-1]) - float(np.interp(start, t, data["v(vtune)"]))) * 1e3,
+        "check_vco_period_min_ns": float(np.min(np.diff(clk))) * 1e9,
+        "check_vco_period_max_ns": float(np.max(np.diff(clk))) * 1e9,
+        "check_vtune_min_v": float(np.min(tune)),
+        "check_vtune_max_v": float(np.max(tune)),
+        "median_step_ps": float(np.median(np.diff(t))) * 1e12,
     }
 
 
-def settle(corner, work, cal, stand_ins):
-    """The settling run: phase step, settling plus the averaging window."""
-    _, ref_delay = feedback_phase(corner, work / "pre", cal, stand_ins)
-    stop = ref_delay + (SETTLE_CYCLES + AVERAGE_CYCLES) / REF_HZ
+def settling_run(corner, workdir, cal):
+    try:
+        from sim import settling
+    except ImportError as exc:
+        raise spice.SimulationError(f"the settling run is not built: {exc}") from exc
+    if not hasattr(settling, "run"):
+        raise spice.SimulationError("sim/settling.py has no run()")
+    result = settling.run(corner, workdir, cal)
+    missing = [name for name in SETTLING_FIGURES if not math.isfinite(float(result.get(name, math.nan)))]
+    if missing:
+        raise measure.MeasureError("the settling run gave no " + ", ".join(missing))
+    figures = {name: float(result[name]) for name in SETTLING_FIGURES}
+    # a failed comparison leaves model_error_pct unprinted, so its row fails, and the lock rows stay judged
+    try:
+        figures.update(agreement(corner, workdir / "model", result["traces_path"]))
+    except Exception as exc:  # noqa: BLE001
+        log(f"model agreement failed: {type(exc).__name__}: {exc}")
+    return figures
+
+
+def agreement(corner, workdir, traces_path):
+    """The model's step responses against the settling run's, with the model's parameters measured here."""
+    from model import params as model_params
+    from model.agreement import AgreementError, model_error_pct
+
+    used = cpu_seconds()
+    params = model_params.measure_plant(corner, workdir / "plant")
+    params["detector"] = model_params.measure_detector(corner, workdir / "detector", params["pump"])
+    try:
+        with np.load(traces_path) as traces:
+            error = model_error_pct(params, traces)
+    except (AgreementError, OSError, ValueError) as exc:
+        raise measure.MeasureError(f"model agreement: {exc}") from exc
+    return {"model_error_pct": error, "agreement_cpu_s": cpu_seconds() - used}
+
+
+def quarter_check(corner, workdir, cal):
+    """The ten cycles at the deck's step and at a quarter of it; counts must match and charge agree within 2%."""
+    runs = {}
+    for name, step in [("full", loopdeck.STEP), ("quarter", loopdeck.STEP / 4)]:
+        runs[name] = ten_cycles(corner, workdir / name, cal, step)
+    full, quarter = runs["full"], runs["quarter"]
+    figures = {f"{key}_{name}": runs[name][key] for name in runs
+               for key in ("count_errors", "check_charge_fc", "power_mw", "median_step_ps", "cycles_cpu_s")}
+    figures["quarter_charge_diff_pct"] = (abs(full["check_charge_fc"] - quarter["check_charge_fc"])
+                                          / abs(quarter["check_charge_fc"]) * 100)
+    return figures
+
+
+def whole(corner, workdir, cal):
+    """The whole transistor loop from the 20 ns step through settling and the average."""
+    lock, _, _, _, reference = start_in_lock(corner, workdir / "start", cal, PHASE_STEP, CYCLES, loopdeck.STEP)
+    stop = reference[0] + (SETTLE_CYCLES + AVERAGE_CYCLES) * REF_PERIOD
     wall = time.time()
-    data = loopdeck.run(corner, work / "loop", cal, icp_code=cal["icp_code"], ref_delay=ref_delay,
-                        stop=stop, stand_ins=stand_ins)
-    log(f"settling run: {time.time() - wall:.0f} s wall")
+    data = loopdeck.run(corner, workdir / "loop", lock, icp_code=cal["icp_code"], ref_delay=reference[0], stop=stop)
+    log(f"whole loop: {time.time() - wall:.0f} s wall")
     t, half = data["time"], corner["vdd"] / 2
-    f_lo = (N_INT + FRAC / 2**20) * REF_HZ / 2
+    f_lo = RATIO * REF_HZ / 2
 
     stop = min(stop, float(t[-1]))
-    start = stop - AVERAGE_CYCLES / REF_HZ
+    start = stop - AVERAGE_CYCLES * REF_PERIOD
     lo_edges = measure.window(measure.crossings(t, data["v(lo)"], half), start=start)
     error_ppm = (measure.fit_frequency(lo_edges) - f_lo) / f_lo * 1e6
     power = measure.mean_power(t, -data["i(vdda)"], corner["vdd"], start=start, stop=stop)
-    ref_edges = measure.window(measure.crossings(t, data["v(ref)"], half), start=ref_delay - 5e-9)
-    phase = loopdeck.phase_errors(ref_edges, measure.crossings(t, data["v(fb)"], half))
-    settled = loopdeck.settling_time(t, data["v(lo)"], half, f_lo, ref_delay, limit_ppm=LIMIT_PPM)
-    loopdeck.plot(corner["dir"] / "lock.png", t, data, phase, ref_edges, corner, stand_ins)
-    figures = {"power_mw": power * 1e3} if not stand_ins else {}
+    fb_edges, counts = loopdeck.period_counts(t, data["v(fb)"], data["v(clk)"], half)
+    _, ratios = modulator(len(counts) + 1)
+    settled = loopdeck.settling_time(t, data["v(lo)"], half, f_lo, reference[0], limit_ppm=LIMIT_PPM)
+    ref_edges = measure.window(measure.crossings(t, data["v(ref)"], half), start=reference[0] - 1e-9)
+    loopdeck.plot(corner["dir"] / "lock.png", t, data, loopdeck.phase_errors(ref_edges, fb_edges), ref_edges, corner,
+                  "fb - ref (ns)")
     if not math.isfinite(settled) or settled > start:
         log("the loop did not settle before the averaging window")
-    return figures | {
+    return {
         "freq_error_ppm": abs(error_ppm),
         "freq_offset_ppm": error_ppm,
+        "power_mw": power * 1e3,
+        "count_errors": loopdeck.count_errors(counts, ratios, 16 + mash.P_RESET),
         "settled_before_window": 1.0 if settled <= start else 0.0,
-        "settle_us": (min(settled, stop) - ref_delay) * 1e6,
+        "settle_us": (min(settled, stop) - reference[0]) * 1e6,
         "average_us": (stop - start) * 1e6,
-        "phase_start_ns": float(np.mean(phase[:2])) * 1e9,
-        "phase_mean_ns": float(np.mean(phase[-AVERAGE_CYCLES:])) * 1e9,
     }
 
 
 def main():
     corner = spice.corner()
     work = corner["dir"]
-    ratio = N_INT + FRAC / 2**20
     started = cpu_seconds()
-
-    cal = calibrate(corner, work / "cal", ratio)
+    cal = calibrate(corner, work / "cal", RATIO)
     log(f"calibration: {cal}")
+    figures = {"vtune_start_v": cal["vtune"], "icp_code": cal["icp_code"], "kvco_mhz_per_v": cal["kvco"] / 1e6,
+               "coarse_code": cal["coarse"], "band_code": cal["band"]}
 
-    arguments = sys.argv[1:]
-    stand_ins = tuple(block for block in arguments if block != "whole")
-    if "mmd" in stand_ins:
-        cal["mmd_delay"] = mmd_delay(corner, work / "mmd")
-    if arguments:
-        figures = settle(corner, work / "run", cal, stand_ins)
-        figures["transistor_run"] = 0.0 if stand_ins else 1.0
+    mode = sys.argv[1] if len(sys.argv) > 1 else ""
+    failure = None
+    if mode == "whole":
+        figures.update(whole(corner, work / "whole", cal))
+    elif mode == "quarter":
+        figures.update(quarter_check(corner, work / "quarter", cal))
+    elif mode:
+        raise SystemExit(f"unknown argument {mode!r}; use whole, quarter or none")
     else:
-        figures = ten_cycles(corner, work / "check", cal)
+        # the two runs go side by side in two processes; a missing settling run fails the bench,
+        # but the ten cycles still print
+        with ProcessPoolExecutor(max_workers=2, mp_context=multiprocessing.get_context("fork")) as pool:
+            settling = pool.submit(settling_run, corner, work / "settling", cal)
+            cycling = pool.submit(ten_cycles, corner, work / "cycles", cal)
+            try:
+                settled = settling.result()
+            except (spice.SimulationError, measure.MeasureError) as exc:
+                failure, settled = f"settling run: {exc}", None
+            cycles = cycling.result()
+        figures.update(cycles)
+        if settled is not None:
+            figures.update(settled)
+            figures["settling_error_ppm"] = settled["freq_error_ppm"]
+            figures["freq_error_ppm"] = max(settled["freq_error_ppm"], cycles["count_error_ppm"])
 
-    figures.update(vtune_start_v=cal["vtune"], icp_code=cal["icp_code"], kvco_mhz_per_v=cal["kvco"] / 1e6,
-                   coarse_code=cal["coarse"], band_code=cal["band"], cpu_s=cpu_seconds() - started)
+    figures["cpu_s"] = cpu_seconds() - started
     for name, value in figures.items():
         spice.figure(name, value)
+    if failure:
+        print(f"loop bench failed: {failure}", file=sys.stderr)
+        sys.exit(1)
 
 
 if __name__ == "__main__":

@@ -1,32 +1,59 @@
-"""Testbench of the detector, pump and cancellation DAC (pfdcp) with bias and loop filter."""
+"""Testbench of the detector, pump and cancellation DAC (pfdcp) with bias, loop filter and the vco's gain."""
 
+import resource
 import re
 import sys
 from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+# the project's root comes first, and the benches folder not at all, because its model.py would hide the model package
+sys.path = [str(Path(__file__).resolve().parent.parent)] + [
+    entry for entry in sys.path if Path(entry or ".").resolve() != Path(__file__).resolve().parent]
 
-from sim import spice  # noqa: E402
+from model import mash  # noqa: E402
+from sim import calibrate, cosim, spice  # noqa: E402
 from sim.measure import MeasureError, crossings, mean_power  # noqa: E402
-from sim.pfdcp_measure import charge, dac_gain_errors, line, pulse, worst_magnitude  # noqa: E402
+from sim.pfdcp_measure import (charge, dac_gain_errors, fm_sideband_dbc, fourier_amplitude,  # noqa: E402
+                               largest_step, line, monotonic, slope_near, worst_magnitude, zero_crossing)
 
 ROOT = spice.ROOT
+EDGE = 150e-12
+OUT_V = 0.85
+LOW_SUPPLY = 1.71
+PUMP_CODE = 32
+
+# The sweep runs its reference at 54/9 = 6 MHz to save time. Every figure of it is taken per
+# edge or per window, and the spur deck runs at the real 2 MHz.
 T_CLK = 1 / 54.0e6
-# The reference runs at 54/9 = 6 MHz to keep one corner near seven minutes of CPU.
-# Every figure but power_uw is taken per edge or per window. Power includes three times the
-# reference-rate switching of the real loop, which is small beside the 54 MHz clock and the standing currents.
 CYCLE = 9
 REF_HIGH = 80e-9
 Q_CHANGE = 110e-9
-OUT_V = 0.85
-LOW_SUPPLY = 1.71
-SETTLE = 3
-OFFSETS_PS = [-200, -100, 0, 100, 200]
-KNOWN_OFFSET_PS = 1000
+SETTLE = 1
+OFFSETS_PS = [-100, 0, 100, 200, 300, 400, 500]
 DAC_CODES = [16, -16, 31, -32]
 FB_DELAY = 0.45e-9
+GAIN_SPAN = 200e-12
+
+# Across the detector's pulses and the dac's window edges a 1 pF capacitor is driven by a sine of
+# STEP_CYCLES / step, whose truncation error holds every time step there near `step` without
+# breakpoints (a grid of breakpoints costs four points a step). The steps taken are measured.
+PULSE_STEP = 10e-12
+MAX_STEP = 2e-9
+STEP_CYCLES = 0.25
+PULSE_MARGIN = 0.2e-9
+EDGE_BEFORE = 0.1e-9
+EDGE_CHECKED = 0.3e-9
+
+# lock at 27.12 MHz on the LO, and the spur deck's run
+REF_HZ = 2e6
+N_INT = 27
+FRAC = 125829
+SPUR_SETTLE = 3
+SPUR_PERIODS = 2
+SPUR_STEP = 2e-9
+SPUR_DRIFT = 0.02
+LO_DIVIDE = 2
 
 # the devices of sky130_fd_sc_hd__inv_1
 INVERTER = """
@@ -41,6 +68,15 @@ xbias vdd 0 vdd ib ib_vco ib_tune bias
 xlv ib_vco ib_vco vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 m=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xlt ib_tune ib_tune vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 m=5 as=1.16 ad=1.16 ps=8.58 pd=8.58
 """
+
+
+def log(*words):
+    print(*words, file=sys.stderr, flush=True)
+
+
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
 
 def header(c):
@@ -59,8 +95,46 @@ def code_lines(prefix, value, bits, supply):
     return "\n".join(lines)
 
 
-def dc_deck(c):
-    """Pump currents against the output voltage, with up and down held by kit inverters."""
+def pwl(points):
+    return "pwl(" + " ".join(f"{t:.6e} {v:g}" for t, v in points) + ")"
+
+
+def word_sources(words, changes, vdd):
+    """Sources and kit inverters for the dac word q, which takes words[m] at changes[m]."""
+    lines = []
+    for k in range(6):
+        points = [(0, vdd if not ((words[0] + 64) >> k) & 1 else 0)]
+        level = points[0][1]
+        for word, when in zip(words[1:], changes[1:]):
+            new = 0 if ((word + 64) >> k) & 1 else vdd
+            if new != level:
+                points += [(when, level), (when + EDGE, new)]
+                level = new
+        lines.append(f"vq{k} q{k}_in 0 {pwl(points)}")
+        lines.append(f"xq{k} q{k}_in q{k} vdd 0 bench_inv")
+    return "\n".join(lines)
+
+
+def step_source(windows, step):
+    """A sine of STEP_CYCLES / step on a 1 pF capacitor, switched on inside the windows only."""
+    if not windows:
+        return ""
+    merged = []
+    for start, stop in sorted(windows):
+        if merged and start <= merged[-1][1]:
+            merged[-1][1] = max(merged[-1][1], stop)
+        else:
+            merged.append([start, stop])
+    envelope = [(0.0, 0.0)]
+    for start, stop in merged:
+        envelope += [(start - 1e-12, 0.0), (start, 1.0), (stop, 1.0), (stop + 1e-12, 0.0)]
+    return (f"venvelope envelope 0 {pwl(envelope)}\n"
+            f"bstep stepping 0 v = v(envelope) * sin({2 * np.pi * STEP_CYCLES / step:.6e} * time)\n"
+            "cstep stepping 0 1p")
+
+
+def dc_deck(c, code=PUMP_CODE):
+    """Pump currents at 0.85 V, then against the output voltage at the low supply, up and down held by kit inverters."""
     vdd = c["vdd"]
     return header(c) + f"""
 vsup vdd 0 {vdd}
@@ -71,7 +145,7 @@ xu1 upin upb vdd 0 bench_inv
 xu2 upb up vdd 0 bench_inv
 xd1 dnin dnb vdd 0 bench_inv
 xd2 dnb dn vdd 0 bench_inv
-{code_lines('i', 32, 6, 'vdd')}
+{code_lines('i', code, 6, 'vdd')}
 rq0 qz 0 1
 xcp vdd 0 vdd up upb dn dnb i0 i1 i2 i3 i4 i5 ib out cp
 xqdac vdd 0 vdd qz qz qz qz qz qz qz i0 i1 i2 i3 i4 i5 ib out qdac
@@ -105,82 +179,150 @@ wrdata down_sweep.txt idn
 """
 
 
+def dac_dc_deck(c, word, code=PUMP_CODE, supply=None):
+    """DAC current into out against the output voltage, with its window held open on a steady word.
+
+    The run writes dac_sweep.txt (idac, positive into out). With the window held open `mid`
+    leaves its range, which moves the dump side only, not the cells that drive out.
+    """
+    vdd = c["vdd"] if supply is None else supply
+    bits = "\n".join(f"vq{k} q{k} 0 {vdd if ((word + 64) >> k) & 1 else 0}" for k in range(6))
+    return header(c) + f"""
+vsup vdd 0 {vdd}
+{BIAS_LOADS}
+{code_lines('i', code, 6, 'vdd')}
+{bits}
+vwin win 0 {vdd}
+rup up 0 1
+rupb upb vdd 1
+rdn dn 0 1
+rdnb dnb vdd 1
+xcp vdd 0 vdd up upb dn dnb i0 i1 i2 i3 i4 i5 ib pump cp
+vpump pump 0 {OUT_V}
+xqdac vdd 0 vdd win q0 q1 q2 q3 q4 q5 i0 i1 i2 i3 i4 i5 ib out qdac
+vout out 0 {OUT_V}
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+dc vout 0.45 1.25 0.05
+let idac = i(vout)
+wrdata dac_sweep.txt idac
+.endc
+.end
+"""
+
+
 def fb_edge(m):
-    """Nominal time of the m-th retimed feedback edge."""
+    """Nominal time of the m-th retimed feedback edge of the sweep."""
     return (CYCLE * m + 6) * T_CLK + FB_DELAY
 
 
-def schedule():
-    """Phase offset and dac word of every reference cycle."""
-    plan = [(0, 0)] * SETTLE
-    plan += [(offset, 0) for offset in OFFSETS_PS]
-    plan += [(KNOWN_OFFSET_PS, 0)]
-    plan += [(0, code) for code in DAC_CODES]
-    plan += [(0, 0)]
+def schedule(centre=0.0):
+    """Phase offset (fb after ref, ps) and dac word of every reference cycle of the sweep.
+
+    The offsets are taken from centre, the offset at which up and dn rise together.
+    """
+    plan = [(centre, 0)] * SETTLE
+    plan += [(centre + offset, 0) for offset in OFFSETS_PS]
+    plan += [(centre, code) for code in DAC_CODES]
     return plan
 
 
-def pwl(points):
-    return "pwl(" + " ".join(f"{t:.6e} {v:g}" for t, v in points) + ")"
+def detector_timing(c, workdir):
+    """Times of the up and dn edges and of the window after the nominal fb edge at zero offset, from a short run."""
+    plan = schedule()[:SETTLE + 1]
+    edge = fb_edge(SETTLE)
+    spice.run(tran_deck(c, [(edge - 0.6e-9, edge + 5.5e-9)], plan=plan), "pfdcp_timing", workdir)
+    data = spice.read_wrdata(Path(workdir) / "tran.txt")
+    level = c["vdd"] / 2
+    fb_edges = crossings(data["time"], data["v(fb)"], level, "rise")
+    if len(fb_edges) != len(plan):
+        raise MeasureError(f"{len(fb_edges)} fb edges in the timing run of {len(plan)} cycles")
+    found = switching_edges(data, fb_edges, plan, level)[SETTLE]
+    up_rise, up_fall, dn_rise, dn_fall = found["pulse"]
+    return (up_rise - edge, dn_rise - edge, max(up_fall, dn_fall) - edge,
+            found["window"][0] - edge, found["window"][1] - edge)
 
 
-def tran_deck(c):
-    """Closed-form stimulus: ref edges placed around the expected fb edge, the dac word changed mid-cycle."""
+def centre(delays):
+    """Nominal offset, in ps, at which the detector's up and dn rise together."""
+    return round((delays[0] - delays[1]) * 1e12)
+
+
+def sweep_windows(plan, delays, cycles=None):
+    """Spans that hold every pulse of the sweep's cycles (or of the named ones), from the ref edge or the clk
+    edge that launches fb to beyond the reset, and the dac's window edges where a word is set."""
+    up_rise, dn_rise, fall, win_rise, win_fall = delays
+    windows = []
+    for m, (offset, code) in enumerate(plan):
+        edge = fb_edge(m)
+        if m < SETTLE:
+            continue
+        if code:
+            windows += [(edge + when - PULSE_MARGIN, edge + when + PULSE_MARGIN + EDGE_CHECKED)
+                        for when in (win_rise, win_fall)]
+        elif cycles is None or m in cycles:
+            rises = (edge - offset * 1e-12 + up_rise, edge + dn_rise)
+            windows.append((min(edge - offset * 1e-12, edge - FB_DELAY) - EDGE_BEFORE,
+                            max(rises) + fall - max(up_rise, dn_rise) + PULSE_MARGIN + EDGE_CHECKED))
+    return windows
+
+
+def checked_spans(edges, ports, pulse_cycles, window_cycles):
+    """From 20 ps before the ref or fb edge to 0.3 ns after the reset in some cycles, and after the window
+    edges of others."""
+    spans = [(min(edges[m]["pulse"] + list(ports[m])) - 0.02e-9, max(edges[m]["pulse"]) + EDGE_CHECKED)
+             for m in pulse_cycles]
+    for m in window_cycles:
+        spans += [(x - 0.02e-9, x + EDGE_CHECKED) for x in edges[m]["window"]]
+    return spans
+
+
+def tran_deck(c, windows=(), pulse_step=PULSE_STEP, max_step=MAX_STEP, code=PUMP_CODE, plan=None):
+    """The sweep: ref edges placed around the expected fb edge, then dac words changed between windows."""
     vdd = c["vdd"]
-    plan = schedule()
-    edge = 150e-12
+    plan = schedule() if plan is None else plan
 
     ref = [(0, vdd)]
     for m, (offset, _) in enumerate(plan):
         rise = fb_edge(m) - offset * 1e-12
-        ref += [(rise - edge, vdd), (rise, 0), (rise + REF_HIGH - edge, 0), (rise + REF_HIGH, vdd)]
+        ref += [(rise - EDGE, vdd), (rise, 0), (rise + REF_HIGH - EDGE, 0), (rise + REF_HIGH, vdd)]
 
     div = [(0, vdd)]
     for m in range(len(plan)):
         rise = (CYCLE * m + 5) * T_CLK + 1.5e-9
-        div += [(rise - edge, vdd), (rise, 0), (rise + 3 * T_CLK - edge, 0), (rise + 3 * T_CLK, vdd)]
+        div += [(rise - EDGE, vdd), (rise, 0), (rise + 3 * T_CLK - EDGE, 0), (rise + 3 * T_CLK, vdd)]
 
-    words = [code for _, code in plan]
-    q_sources = []
-    for k in range(6):
-        points = [(0, vdd)]
-        level = vdd
-        for m in range(1, len(plan)):
-            bit = ((words[m] + 64) >> k) & 1
-            new = 0 if bit else vdd
-            if new != level:
-                when = fb_edge(m - 1) + Q_CHANGE
-                points += [(when, level), (when + edge, new)]
-                level = new
-        q_sources.append(f"vq{k} q{k}_in 0 {pwl(points)}")
-        q_sources.append(f"xq{k} q{k}_in q{k} vdd 0 bench_inv")
-
+    words = [word for _, word in plan]
+    changes = [0.0] + [fb_edge(m - 1) + Q_CHANGE for m in range(1, len(plan))]
     stop = fb_edge(len(plan) - 1) + Q_CHANGE
     return header(c) + f"""
 vsup vdd 0 {vdd}
 vdut vdut 0 {vdd}
 {BIAS_LOADS}
-vclk clk_in 0 pulse({vdd} 0 0 {edge} {edge} {T_CLK / 2 - edge:.6e} {T_CLK:.6e})
+vclk clk_in 0 pulse({vdd} 0 0 {EDGE} {EDGE} {T_CLK / 2 - EDGE:.6e} {T_CLK:.6e})
 xck clk_in clk vdd 0 bench_inv wn=1 wp=2
 vref ref_in 0 {pwl(ref)}
 xref ref_in ref vdd 0 bench_inv
 vdiv div_in 0 {pwl(div)}
 xdiv div_in div vdd 0 bench_inv
-{code_lines('i', 32, 6, 'vdd')}
-{chr(10).join(q_sources)}
+{code_lines('i', code, 6, 'vdd')}
+{word_sources(words, changes, vdd)}
+{step_source(windows, pulse_step)}
 xdut vdut 0 vdd ref div clk i0 i1 i2 i3 i4 i5 q0 q1 q2 q3 q4 q5 ib out fb pfdcp
 cfb fb 0 5f
 vmeter out pump 0
 xlf 0 pump tune lf
 .ic v(pump)={OUT_V} v(out)={OUT_V} v(tune)={OUT_V} v(xlf.zero)={OUT_V}
-* start every flop of the detector cleared, so the operating point holds no half-open pump pulse
-.ic v(xdut.xpfd.xdet.uq)=0 v(xdut.xpfd.xdet.dq)=0 v(xdut.xpfd.fa)=0 v(xdut.xpfd.fbq)=0 v(xdut.xpfd.fcq)=0 v(xdut.xpfd.wq)=0
-.options method=trap
+* start both flops of the detector cleared, so the operating point holds no half-open pump pulse
+.ic v(xdut.xpfd.xdet.uq)=0 v(xdut.xpfd.xdet.dq)=0
+.options method=trap klu
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 0.1n {stop:.6e} 0 0.37n
+tran 0.1n {stop:.6e} 0 {max_step:.4e}
 wrdata tran.txt i(vmeter) i(vdut) v(ref) v(fb) v(clk) v(xdut.up) v(xdut.dn) v(xdut.win)
 .endc
 .end
@@ -194,101 +336,334 @@ def column(data, *names):
     raise spice.SimulationError(f"none of {names} was written")
 
 
+def run_sweep(c, workdir, delays, pulse_step=PULSE_STEP, max_step=MAX_STEP, code=PUMP_CODE, cycles=None):
+    """Run the sweep deck; returns its waveforms, the plan, edges and the charges of every cycle.
+
+    Every pulse of the sweep, from the ref or fb edge that starts it to 0.3 ns after its reset,
+    and the dac's window edges are held to pulse_step by windows around their predicted times.
+    With cycles named, only their pulses and the window edges are, which is how the quarter-step
+    run checks a figure at less cost.
+    """
+    plan = schedule(centre(delays))
+    dac_cycles = [m for m, (_, word) in enumerate(plan) if word]
+    windows = sweep_windows(plan, delays, cycles)
+    spice.run(tran_deck(c, windows, pulse_step, max_step, code, plan), "pfdcp_tran", workdir)
+    data = spice.read_wrdata(Path(workdir) / "tran.txt")
+    t = data["time"]
+    level = c["vdd"] / 2
+    ref_edges = crossings(t, data["v(ref)"], level, "rise")
+    fb_edges = crossings(t, data["v(fb)"], level, "rise")
+    if len(fb_edges) != len(plan) or len(ref_edges) != len(plan):
+        raise MeasureError(f"{len(fb_edges)} fb and {len(ref_edges)} ref edges for {len(plan)} cycles")
+    i_out = column(data, "i(vmeter)", "vmeter#branch")
+    found = switching_edges(data, fb_edges, plan, level)
+
+    # pulse charge up to the window, and the window's own charge
+    charges = np.array([charge(t, i_out, fb - 50e-9, found[m]["window"][0] - 2e-9) if m >= SETTLE else np.nan
+                        for m, fb in enumerate(fb_edges)])
+    windows_charge = np.array([charge(t, i_out, found[m]["window"][0] - 2e-9, found[m]["window"][1] + 6e-9)
+                               if m >= SETTLE else np.nan for m in range(len(plan))])
+
+    sweep_cycles = [m for m in range(SETTLE, len(plan)) if m not in dac_cycles] if cycles is None else cycles
+    spans = checked_spans(found, list(zip(ref_edges, fb_edges)), sweep_cycles, dac_cycles)
+    step = largest_step(t, spans)
+    if step > pulse_step * 1.01:
+        raise MeasureError(f"a step of {step * 1e12:.2f} ps crosses a pulse, above {pulse_step * 1e12:.2f} ps")
+    return {"data": data, "plan": plan, "ref": ref_edges, "fb": fb_edges, "charges": charges,
+            "window_charges": windows_charge, "offsets": fb_edges - ref_edges, "largest_step": step,
+            "edges": found}
+
+
+def switching_edges(data, fb_edges, plan, level):
+    """Rise and fall of up, dn and win in every cycle after the settling ones."""
+    t = data["time"]
+    found = {}
+    for m in range(SETTLE, len(plan)):
+        found[m] = {}
+        for group, names, start, stop in (("pulse", ("up", "dn"), -3e-9, 8e-9), ("window", ("win",), 5e-9, 80e-9)):
+            found[m][group] = []
+            for name in names:
+                for sense in ("rise", "fall"):
+                    x = crossings(t, data[f"v(xdut.{name})"], level, sense)
+                    x = x[(x > fb_edges[m] + start) & (x < fb_edges[m] + stop)]
+                    if len(x) != 1:
+                        raise MeasureError(f"cycle {m} has no single {sense} of {name}")
+                    found[m][group].append(float(x[0]))
+    return found
+
+
+def small_phase_gain(run, icp):
+    """Charge slope within GAIN_SPAN of zero net charge, as a share of icp, from a finished sweep."""
+    sweep = slice(SETTLE, SETTLE + len(OFFSETS_PS))
+    offsets, charges = run["offsets"][sweep], run["charges"][sweep]
+    centre = zero_crossing(offsets, charges)
+    if not (offsets[0] + GAIN_SPAN <= centre <= offsets[-1] - GAIN_SPAN):
+        raise MeasureError(f"zero charge at {centre * 1e12:.0f} ps leaves no 200 ps either side inside the sweep")
+    slope = slope_near(offsets, charges, centre, GAIN_SPAN)
+    near = [SETTLE + k for k, x in enumerate(offsets) if abs(x - centre) <= GAIN_SPAN * (1 + 1e-6)]
+    return {"gain": slope / icp, "centre": centre, "monotonic": monotonic(charges),
+            "offsets": offsets, "charges": charges, "cycles": near}
+
+
+def dac_errors(run, icp):
+    """Gain error of the dac's window charge at each code, against the window of the sweep's cycles."""
+    plan = run["plan"]
+    baseline = float(np.mean(run["window_charges"][SETTLE:SETTLE + len(OFFSETS_PS)]))
+    dac = [run["window_charges"][m] for m, (_, word) in enumerate(plan) if word]
+    # a positive word sinks, so the charge into the filter is -q units
+    return dac_gain_errors(dac, baseline, [-code for code in DAC_CODES], icp * T_CLK / 16)
+
+
+def modulator_error():
+    """Rms of the modulator's phase error in vco periods at the lock channel, from the model over 2^14 cycles."""
+    trace = mash.run(FRAC, 1 << 14, n_int=N_INT, cancel_delay=cosim.CANCEL_DELAY)
+    return float(np.sqrt(np.mean(trace.e[64:] ** 2)))
+
+
+def spur_plan(cycles, vtune, offset, error):
+    """Edges of the locked spur run with a periodic stand-in for the modulator.
+
+    Every fb edge falls on the vco clock at N_INT periods, and the ref edges around them are
+    moved so that fb lags by +error and -error vco periods in turn after the first cycle, with
+    the dac word round(16 error) of the same sign after each fb edge. Each cycle then carries
+    a pump pulse and its cancelling dac charge of the modulator's rms size, and the ripple
+    repeats every two cycles, so its 2 MHz component is that of the mean cycle.
+    """
+    t_vco = 1 / (REF_HZ * N_INT)
+    first = 2
+    counts = first + N_INT * np.arange(cycles + 1)
+    fb_nominal = counts * t_vco + FB_DELAY
+    # The first cycle has no error: its ref edge comes just ahead of fb, so a stray dn pulse
+    # from the retimer's start-up is cleared, and the fb edge falls inside that reset.
+    signs = np.where(np.arange(cycles + 1) % 2 == 1, 1, -1)
+    signs[0] = 0
+    ref = fb_nominal - offset - signs * error * t_vco
+    word = int(round(16 * error))
+    return {"t_vco": t_vco, "counts": counts, "fb": fb_nominal, "ref": ref, "q": signs * word,
+            "e": signs * error, "vtune": vtune}
+
+
+def spur_deck(c, plan, code, max_step=SPUR_STEP):
+    """pfdcp with the filter in lock: ref at 2 MHz, the divider's edges and dac words of the modulator."""
+    vdd = c["vdd"]
+    t_vco = plan["t_vco"]
+    ref = [(0, vdd)]
+    for rise in plan["ref"]:
+        ref += [(rise - EDGE, vdd), (rise, 0), (rise + 0.5 / REF_HZ - EDGE, 0), (rise + 0.5 / REF_HZ, vdd)]
+    div = [(0, vdd)]
+    for count in plan["counts"]:
+        fall = (count - 1) * t_vco + 1.5e-9
+        div += [(fall - EDGE, vdd), (fall, 0), (fall + 3 * t_vco - EDGE, 0), (fall + 3 * t_vco, vdd)]
+    changes = [0.0] + list(plan["fb"] + 0.3e-9)
+    words = [0] + list(plan["q"])
+    stop = plan["ref"][-1] + 0.5 / REF_HZ
+    v = plan["vtune"]
+    return header(c) + f"""
+vsup vdd 0 {vdd}
+vdut vdut 0 {vdd}
+{BIAS_LOADS}
+vclk clk_in 0 pulse({vdd} 0 0 {EDGE} {EDGE} {t_vco / 2 - EDGE:.6e} {t_vco:.6e})
+xck clk_in clk vdd 0 bench_inv wn=1 wp=2
+vref ref_in 0 {pwl(ref)}
+xref ref_in ref vdd 0 bench_inv
+vdiv div_in 0 {pwl(div)}
+xdiv div_in div vdd 0 bench_inv
+{code_lines('i', code, 6, 'vdd')}
+{word_sources(words, changes, vdd)}
+xdut vdut 0 vdd ref div clk i0 i1 i2 i3 i4 i5 q0 q1 q2 q3 q4 q5 ib out fb pfdcp
+cfb fb 0 5f
+xlf 0 out tune lf
+.ic v(out)={v:.4f} v(tune)={v:.4f} v(xlf.zero)={v:.4f}
+.ic v(xdut.xpfd.xdet.uq)=0 v(xdut.xpfd.xdet.dq)=0
+.options method=trap klu
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran 0.1n {stop:.6e} 0 {max_step:.4e}
+wrdata spur.txt v(tune) v(out) v(ref) v(fb)
+.endc
+.end
+"""
+
+
+def spur(c, workdir, plan, code, kvco, max_step=SPUR_STEP):
+    """Tune ripple at the reference frequency after settling, and the LO sideband it makes.
+
+    The ripple repeats every two reference cycles, and the Fourier window holds whole pairs.
+    """
+    spice.run(spur_deck(c, plan, code, max_step), "pfdcp_spur", workdir)
+    data = spice.read_wrdata(Path(workdir) / "spur.txt")
+    t = data["time"]
+    refs = crossings(t, data["v(ref)"], c["vdd"] / 2, "rise")
+    if len(refs) < SPUR_SETTLE + SPUR_PERIODS + 1:
+        raise MeasureError(f"only {len(refs)} reference edges in the spur run")
+    start = plan["ref"][SPUR_SETTLE]
+    amplitude = fourier_amplitude(t, data["v(tune)"], REF_HZ, start, SPUR_PERIODS)
+    stop = start + SPUR_PERIODS / REF_HZ
+    drift = float(abs(np.interp(stop, t, data["v(tune)"]) - np.interp(start, t, data["v(tune)"])))
+    if drift > SPUR_DRIFT:
+        raise MeasureError(f"the tune voltage drifts by {drift * 1e3:.1f} mV over the Fourier window, so the run is not in lock")
+    return {"amplitude": amplitude, "dbc": fm_sideband_dbc(kvco, amplitude, REF_HZ, LO_DIVIDE),
+            "vtune": float(np.mean(data["v(tune)"][t > start])), "drift": drift}
+
+
+def qdac_power_deck(c, code, words, vtune):
+    """qdac on its own supply beside the pump, at 2 MHz with the modulator's words and its real window."""
+    vdd = c["vdd"]
+    t_vco = 1 / (REF_HZ * (N_INT + FRAC / 2**20))
+    win, changes = [(0, 0)], [0.0]
+    for m in range(1, len(words)):
+        fb = m / REF_HZ
+        win += [(fb + t_vco, 0), (fb + t_vco + EDGE, vdd), (fb + 3 * t_vco, vdd), (fb + 3 * t_vco + EDGE, 0)]
+        changes.append(fb + 0.3e-9)
+    stop = len(words) / REF_HZ
+    return header(c) + f"""
+vsup vdd 0 {vdd}
+vpump vpump 0 {vdd}
+vdac vdac 0 {vdd}
+{BIAS_LOADS}
+{code_lines('i', code, 6, 'vdd')}
+{word_sources(words, changes, vdd)}
+vwin win_in 0 {pwl([(t, vdd - v) for t, v in win])}
+xwin win_in win vdd 0 bench_inv
+rup up 0 1
+rupb upb vdd 1
+rdn dn 0 1
+rdnb dnb vdd 1
+xcp vpump 0 vdd up upb dn dnb i0 i1 i2 i3 i4 i5 ib out cp
+xqdac vdac 0 vdd win q0 q1 q2 q3 q4 q5 i0 i1 i2 i3 i4 i5 ib out qdac
+vout out 0 {vtune:.4f}
+.options method=trap
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran 0.1n {stop:.6e} 0 1n
+wrdata qdac_power.txt i(vdac)
+.endc
+.end
+"""
+
+
+def device_count(cells):
+    """Kit devices in the files of the named blocks."""
+    return sum(len(re.findall(r"^x\S*\s.*\bsky130_fd_pr__", (ROOT / "analog" / f"{cell}.spice").read_text(), re.M))
+               for cell in cells)
+
+
 def main():
     c = spice.corner()
     work = c["dir"]
     vdd = c["vdd"]
+    started = cpu_seconds()
+    quarter_spur = "quarter" in sys.argv[1:]
 
-    log = spice.run(dc_deck(c), "pfdcp_dc", work)
-    values = dict(re.findall(r"^(icp_up|icp_dn) = (\S+)", log, re.M))
+    # pump currents and their mismatch
+    log_text = spice.run(dc_deck(c), "pfdcp_dc", work)
+    values = dict(re.findall(r"^(icp_up|icp_dn) = (\S+)", log_text, re.M))
     if set(values) != {"icp_up", "icp_dn"}:
         raise spice.SimulationError("pump currents at 0.85 V were not printed")
     icp = 0.5 * (float(values["icp_up"]) + float(values["icp_dn"]))
-    up_sweep = spice.read_wrdata(work / "up_sweep.txt")
-    down_sweep = spice.read_wrdata(work / "down_sweep.txt")
-    i_up = column(up_sweep, "iup")
-    i_down = column(down_sweep, "idn")
+    i_up = column(spice.read_wrdata(work / "up_sweep.txt"), "iup")
+    i_down = column(spice.read_wrdata(work / "down_sweep.txt"), "idn")
     if len(i_up) != len(i_down) or len(i_up) < 10:
         raise spice.SimulationError("the two sweeps differ in length")
     if min(i_up.min(), i_down.min()) <= 0:
         raise spice.SimulationError("a pump half gives no current")
     mismatch = 100 * (i_up - i_down) / (0.5 * (i_up + i_down))
 
-    spice.run(tran_deck(c), "pfdcp_tran", work)
-    data = spice.read_wrdata(work / "tran.txt")
-    t = data["time"]
-    i_out = column(data, "i(vmeter)", "vmeter#branch")
-    i_dut = -column(data, "i(vdut)", "vdut#branch")
-    level = vdd / 2
-    plan = schedule()
-    ref_edges = crossings(t, data["v(ref)"], level, "rise")
-    fb_edges = crossings(t, data["v(fb)"], level, "rise")
-    clk_edges = crossings(t, data["v(clk)"], level, "rise")
-    if len(fb_edges) != len(plan) or len(ref_edges) != len(plan):
-        raise MeasureError(f"{len(fb_edges)} fb and {len(ref_edges)} ref edges for {len(plan)} cycles")
+    # the sweep at the pulse step, then the cycles of its fit and the dac's windows at a quarter of it
+    delays = detector_timing(c, work / "detector")
+    run = run_sweep(c, work / "step", delays)
+    gain = small_phase_gain(run, icp)
+    fitted = gain["cycles"]
+    # the cycle before the fit is run finely too, because a coarse pulse there still moves the first fitted charge
+    quarter = run_sweep(c, work / "quarter", delays, PULSE_STEP / 4, cycles=[max(SETTLE, fitted[0] - 1)] + fitted)
+    gain_quarter = line(quarter["offsets"][fitted], quarter["charges"][fitted])[0] / icp
+    for sweep in (run, quarter):
+        log(f"largest step across the pulses {sweep['largest_step'] * 1e12:.2f} ps; offset ps, charge fC: "
+            + ", ".join(f"{sweep['offsets'][m] * 1e12:.0f} {sweep['charges'][m] * 1e15:.3f}"
+                        for m in range(SETTLE, SETTLE + len(OFFSETS_PS))))
+    log(f"zero charge at {gain['centre'] * 1e12:.0f} ps; fitted cycles {fitted}")
+    errors = [dac_errors(run, icp), dac_errors(quarter, icp)]
 
-    charges, offsets = [], []
-    for m in range(len(plan)):
-        charges.append(charge(t, i_out, fb_edges[m] - 50e-9, fb_edges[m] + 100e-9))
-        offsets.append(fb_edges[m] - ref_edges[m])
-    charges = np.array(charges)
-    offsets = np.array(offsets)
-
-    # detector gain and linearity over the offset sweep
-    sweep = range(SETTLE, SETTLE + len(OFFSETS_PS))
-    slope, _, residual = line(offsets[sweep], charges[sweep])
-    linearity = 100 * abs(residual) / (icp * 200e-12)
-
-    # pulse widths at a known phase offset
-    known = SETTLE + len(OFFSETS_PS)
-    start = min(ref_edges[known], fb_edges[known]) - 2e-9
-    up_start, up_width = pulse(t, data["v(xdut.up)"], level, start, start + 5e-9)
-    dn_start, dn_width = pulse(t, data["v(xdut.dn)"], level, start, start + 5e-9)
-
-    # reset delay: how long the later of up and dn stays high, at zero offset
+    # reset delay, pulse widths at the largest offset, and the window after the fb edge
+    data, fb_edges = run["data"], run["fb"]
+    t, level = data["time"], vdd / 2
     zero = SETTLE + OFFSETS_PS.index(0)
-    start = min(ref_edges[zero], fb_edges[zero]) - 2e-9
-    _, up_zero = pulse(t, data["v(xdut.up)"], level, start, start + 5e-9)
-    _, dn_zero = pulse(t, data["v(xdut.dn)"], level, start, start + 5e-9)
-    reset_delay = min(up_zero, dn_zero)
-
-    # window width and its place after the fb edge
-    win_start, win_width = pulse(t, data["v(xdut.win)"], level, fb_edges[zero], fb_edges[zero] + 60e-9)
-    before = clk_edges[clk_edges < fb_edges[zero]]
+    widest = SETTLE + len(OFFSETS_PS) - 1
+    up_rise, up_fall, dn_rise, dn_fall = run["edges"][zero]["pulse"]
+    reset_delay = min(up_fall - up_rise, dn_fall - dn_rise)
+    up_rise, up_fall, dn_rise, dn_fall = run["edges"][widest]["pulse"]
+    win_start, win_stop = run["edges"][zero]["window"]
+    before = crossings(t, data["v(clk)"], level, "rise")
+    before = before[before < fb_edges[zero]]
     if len(before) == 0:
         raise MeasureError("no clk edge before the fb edge")
-    clk_to_fb = fb_edges[zero] - before[-1]
+    power = mean_power(t, -column(data, "i(vdut)", "vdut#branch"), vdd,
+                       fb_edges[SETTLE] - 50e-9, fb_edges[widest] + 100e-9)
 
-    # dac charge against Icp Tvco / 16
-    baseline = 0.5 * (charges[zero] + charges[-1])
-    dac = [charges[known + 1 + k] for k in range(len(DAC_CODES))]
-    # a positive word sinks, so the charge into the filter is -q units
-    errors = dac_gain_errors(dac, baseline, [-code for code in DAC_CODES], icp * T_CLK / 16)
+    # the vco's gain on the band that calibration picks, the lock voltage and the trimmed pump code
+    cal = calibrate.calibrate(c, work / "cal", N_INT + FRAC / 2**20)
+    log(f"calibration: coarse {cal['coarse']}, band {cal['band']}, kvco {cal['kvco'] / 1e6:.3f} MHz/V, "
+        f"lock at {cal['vtune']:.3f} V, pump code {cal['icp_code']}")
 
-    power = mean_power(t, i_dut, vdd, fb_edges[SETTLE] - 50e-9, fb_edges[SETTLE + len(OFFSETS_PS)] - 50e-9)
+    # qdac power at 2 MHz with the modulator's words, at the nominal pump code
+    words = list(mash.run(FRAC, 8, n_int=N_INT, cancel_delay=cosim.CANCEL_DELAY).q)
+    spice.run(qdac_power_deck(c, PUMP_CODE, words, cal["vtune"]), "qdac_power", work)
+    supply = spice.read_wrdata(work / "qdac_power.txt")
+    qdac_power = mean_power(supply["time"], -column(supply, "i(vdac)", "vdac#branch"), vdd, 1 / REF_HZ,
+                            len(words) / REF_HZ)
+
+    # reference spur in lock, at the trimmed pump code and the zero-charge phase
+    sweep = slice(SETTLE, SETTLE + len(OFFSETS_PS))
+    nominal = np.array([offset for offset, _ in run["plan"][sweep]]) * 1e-12
+    lag = float(np.mean(run["offsets"][sweep] - nominal))
+    error = modulator_error()
+    lock = spur_plan(SPUR_SETTLE + SPUR_PERIODS, cal["vtune"], gain["centre"] - lag, error)
+    log(f"spur run: fb lags by +-{error:.4f} vco periods in turn, dac word +-{int(round(16 * error))}")
+    found = spur(c, work / "spur", lock, cal["icp_code"], cal["kvco"])
+    log(f"spur run at {SPUR_STEP * 1e9:.2f} ns: ripple {found['amplitude'] * 1e6:.2f} uV at 2 MHz, "
+        f"{found['dbc']:.2f} dBc at the LO, mean tune {found['vtune']:.4f} V, drift {found['drift'] * 1e3:.1f} mV")
+    if quarter_spur:
+        again = spur(c, work / "spur_quarter", lock, cal["icp_code"], cal["kvco"], SPUR_STEP / 4)
+        log(f"spur run at {SPUR_STEP / 4e-9:.2f} ns: ripple {again['amplitude'] * 1e6:.2f} uV, {again['dbc']:.2f} dBc")
+        spice.figure("ref_spur_quarter_dbc", again["dbc"])
+        spice.figure("ripple_step_change_pct", 100 * abs(again["amplitude"] / found["amplitude"] - 1))
 
     spice.figure("cp_mismatch_pct", worst_magnitude(mismatch))
     spice.figure("icp_ua", icp * 1e6)
-    spice.figure("qdac_gain_error_pct", worst_magnitude(errors))
+    spice.figure("pd_gain_pct", 100 * gain["gain"])
+    spice.figure("pd_gain_quarter_pct", 100 * gain_quarter)
+    spice.figure("pd_gain_step_change_pct", 100 * abs(gain_quarter / gain["gain"] - 1))
+    spice.figure("pd_monotonic", 1.0 if gain["monotonic"] and monotonic(quarter["charges"][fitted]) else 0.0)
+    spice.figure("pd_step_ps", run["largest_step"] * 1e12)
+    spice.figure("pd_quarter_step_ps", quarter["largest_step"] * 1e12)
+    spice.figure("pd_zero_ps", gain["centre"] * 1e12)
+    spice.figure("qdac_gain_error_pct", abs(worst_magnitude(errors[0])))
+    spice.figure("qdac_gain_step_change_pct", max(abs(a - b) for a, b in zip(errors[0], errors[1])))
+    spice.figure("qdac_power_uw", qdac_power * 1e6)
     spice.figure("reset_delay_ns", reset_delay * 1e9)
-    spice.figure("win_ns", win_width * 1e9)
+    spice.figure("win_ns", (win_stop - win_start) * 1e9)
     spice.figure("win_delay_ns", (win_start - fb_edges[zero]) * 1e9)
-    spice.figure("pd_gain_pct", 100 * slope / icp)
-    spice.figure("pd_linearity_pct", linearity)
-    spice.figure("known_offset_ps", offsets[known] * 1e12)
-    spice.figure("up_width_ns", up_width * 1e9)
-    spice.figure("dn_width_ns", dn_width * 1e9)
-    spice.figure("clk_to_fb_ps", clk_to_fb * 1e12)
+    spice.figure("widest_offset_ps", run["offsets"][widest] * 1e12)
+    spice.figure("up_width_ns", (up_fall - up_rise) * 1e9)
+    spice.figure("dn_width_ns", (dn_fall - dn_rise) * 1e9)
+    spice.figure("clk_to_fb_ps", (fb_edges[zero] - before[-1]) * 1e12)
     spice.figure("power_uw", power * 1e6)
-    for code, error in zip(DAC_CODES, errors):
-        print(f"qdac gain error at q {code:+d}: {error:.2f} %", file=sys.stderr)
-    print("offset ps, charge fC: " + ", ".join(f"{o * 1e12:.0f} {q * 1e15:.2f}" for o, q in zip(offsets[sweep], charges[sweep])),
-          file=sys.stderr)
+    spice.figure("kvco_mhz_per_v", cal["kvco"] / 1e6)
+    spice.figure("ripple_uv", found["amplitude"] * 1e6)
+    spice.figure("ref_spur_dbc", found["dbc"])
+    spice.figure("devices", device_count(["pfd", "cp", "qdac"]))
+    for code, error, again in zip(DAC_CODES, errors[0], errors[1]):
+        log(f"qdac gain error at q {code:+d}: {error:.2f} %, {again:.2f} % at a quarter of the step")
+    spice.figure("cpu_s", cpu_seconds() - started)
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (spice.SimulationError, MeasureError) as error:
+    except (spice.SimulationError, MeasureError, ValueError) as error:
         print(f"pfdcp bench failed: {error}", file=sys.stderr)
         sys.exit(1)

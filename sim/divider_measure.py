@@ -62,3 +62,65 @@ def ratio(period, clock_period, tolerance=0.1):
     if nearest < 1 or abs(cycles - nearest) > tolerance:
         raise MeasureError(f"period of {cycles:.3f} clock cycles is not a whole number")
     return int(nearest)
+
+
+def counts_between(clock_edges, marks):
+    """Clock edges in each interval (a, b] between consecutive marks."""
+    clock_edges = np.sort(np.asarray(clock_edges, dtype=float))
+    marks = np.asarray(marks, dtype=float)
+    if marks.ndim != 1 or len(marks) < 2:
+        raise MeasureError("fewer than two marks to count between")
+    if not np.all(np.isfinite(marks)) or np.any(np.diff(marks) <= 0):
+        raise MeasureError("marks are not finite and increasing")
+    if len(clock_edges) == 0 or clock_edges[0] > marks[0] or clock_edges[-1] < marks[-1]:
+        raise MeasureError("the clock does not span the marks")
+    below = np.searchsorted(clock_edges, marks, side="right")
+    return np.diff(below)
+
+
+def count_misses(counts, expected):
+    """Periods whose count differs from the expected one, position by position."""
+    counts = np.asarray(counts)
+    expected = np.asarray(expected)
+    if len(counts) != len(expected):
+        raise MeasureError(f"{len(counts)} periods counted against {len(expected)} expected")
+    if len(counts) == 0:
+        raise MeasureError("no periods to check")
+    return int(np.count_nonzero(counts != expected))
+
+
+def race_margins(t, lead, trail, inputs, level, low, high):
+    """Time from the trailing clock phase switching off to the first change of a master input, per lead edge.
+
+    lead and trail are a flop's two local phases (trail the inverse of lead, one inverter
+    behind), and inputs are the master inputs that flops on the same clock drive. The
+    trailing phase has switched off the devices that it gates once it passes low (falling)
+    or high (rising) after the lead crosses level. An input starts to change when it leaves
+    its rail by the same amount, rising through low or falling through high. Edges at which
+    no input changes before the next lead edge give no margin.
+    """
+    if not low < level < high:
+        raise MeasureError("switching levels do not bracket the crossing level")
+    if not inputs:
+        raise MeasureError("no master inputs to time")
+    lead_edges = np.sort(np.concatenate((crossings(t, lead, level, "rise"), crossings(t, lead, level, "fall"))))
+    if len(lead_edges) < 2:
+        raise MeasureError("the lead phase has fewer than two edges")
+    trail_low = crossings(t, trail, low, "fall")
+    trail_high = crossings(t, trail, high, "rise")
+    changes = np.sort(np.concatenate([np.concatenate((crossings(t, v, low, "rise"), crossings(t, v, high, "fall")))
+                                      for v in inputs]))
+    margins = []
+    for edge, following in zip(lead_edges[:-1], lead_edges[1:]):
+        settles = np.concatenate((trail_low[trail_low > edge], trail_high[trail_high > edge]))
+        if len(settles) == 0:
+            raise MeasureError("the trailing phase does not settle after a lead edge")
+        settled = np.min(settles)
+        if settled > following:
+            raise MeasureError("the trailing phase settles after the next lead edge")
+        moved = changes[(changes > edge) & (changes < following)]
+        if len(moved):
+            margins.append(moved[0] - settled)
+    if not margins:
+        raise MeasureError("no master input changed after any clock edge")
+    return np.array(margins)

@@ -64,3 +64,102 @@ def worst_magnitude(values):
     if not values or not all(np.isfinite(values)):
         raise MeasureError("no finite value to pick from")
     return max(values, key=abs)
+
+
+def zero_crossing(x, y):
+    """Abscissa at which y, sampled in increasing x, first crosses zero, by linear interpolation."""
+    x = np.asarray(x, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if x.shape != y.shape or x.ndim != 1 or len(x) < 2:
+        raise MeasureError("a crossing needs at least two paired points")
+    if not (np.all(np.isfinite(x)) and np.all(np.isfinite(y))):
+        raise MeasureError("a point is not finite")
+    if np.any(np.diff(x) <= 0):
+        raise MeasureError("the abscissae do not increase")
+    for k in range(len(x) - 1):
+        if y[k] == 0:
+            return float(x[k])
+        if y[k] * y[k + 1] < 0:
+            return float(x[k] - y[k] * (x[k + 1] - x[k]) / (y[k + 1] - y[k]))
+    if y[-1] == 0:
+        return float(x[-1])
+    raise MeasureError("the values never cross zero")
+
+
+def monotonic(values):
+    """True when the values rise or fall strictly from one to the next."""
+    steps = np.diff(np.asarray(values, dtype=float))
+    if len(steps) == 0 or not np.all(np.isfinite(steps)):
+        raise MeasureError("monotonicity needs at least two finite values")
+    return bool(np.all(steps > 0) or np.all(steps < 0))
+
+
+def slope_near(x, y, centre, half_width):
+    """Least-squares slope of the points whose abscissa lies within half_width of centre."""
+    x = np.asarray(x, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if x.shape != y.shape:
+        raise MeasureError("abscissae and values differ in shape")
+    near = np.abs(x - centre) <= half_width * (1 + 1e-6)
+    if np.count_nonzero(near) < 3:
+        raise MeasureError(f"only {np.count_nonzero(near)} points lie within {half_width:g} of {centre:g}")
+    slope, _, _ = line(x[near], y[near])
+    return slope
+
+
+def largest_step(t, windows):
+    """Largest time step of t that starts or ends inside any of the (start, stop) windows."""
+    t = np.asarray(t, dtype=float)
+    if t.ndim != 1 or len(t) < 2 or not np.all(np.isfinite(t)) or np.any(np.diff(t) < 0):
+        raise MeasureError("time must be finite and increasing")
+    steps = np.diff(t)
+    worst = 0.0
+    for start, stop in windows:
+        if not (t[0] <= start < stop <= t[-1]):
+            raise MeasureError("a window lies outside the waveform")
+        inside = (t[1:] > start) & (t[:-1] < stop)
+        worst = max(worst, float(steps[inside].max()))
+    return worst
+
+
+def fourier_amplitude(t, v, freq, start, periods):
+    """Peak amplitude of the component of v at freq over whole periods from start.
+
+    The line through the window's end points is taken out first, so that a steady drift of
+    the waveform, such as an uncancelled charge on the filter's large capacitor, adds nothing.
+    """
+    t, v = _checked(t, v)
+    if freq <= 0 or periods < 1 or int(periods) != periods:
+        raise MeasureError("a positive frequency and a whole number of periods are needed")
+    stop = start + periods / freq
+    if not (t[0] <= start and stop <= t[-1]):
+        raise MeasureError("the Fourier window lies outside the waveform")
+    inside = t[(t > start) & (t < stop)]
+    if len(inside) < 8 * periods:
+        raise MeasureError("too few points in the Fourier window")
+    grid = np.concatenate(([start], inside, [stop]))
+    x = np.interp(grid, t, v)
+    x = x - (x[0] + (x[-1] - x[0]) * (grid - start) / (stop - start))
+    phase = 2 * np.pi * freq * (grid - start)
+    span = stop - start
+    real = np.trapezoid(x * np.cos(phase), grid) * 2 / span
+    imag = np.trapezoid(x * np.sin(phase), grid) * 2 / span
+    return float(np.hypot(real, imag))
+
+
+def fm_sideband_dbc(kvco, amplitude, f_mod, divide=1):
+    """Narrow-band FM sideband, relative to the carrier, of a tune ripple of the given peak amplitude.
+
+    The deviation kvco * amplitude gives a modulation index beta = deviation / f_mod, and each
+    sideband lies at beta / 2. A divider by `divide` after the oscillator divides beta by it.
+    """
+    if not (np.isfinite(kvco) and np.isfinite(amplitude) and np.isfinite(f_mod)):
+        raise MeasureError("gain, amplitude and frequency must be finite")
+    if kvco <= 0 or f_mod <= 0 or divide < 1:
+        raise MeasureError("gain, frequency and division must be positive")
+    if amplitude <= 0:
+        raise MeasureError("the ripple has no component at the modulation frequency")
+    beta = kvco * amplitude / f_mod / divide
+    if beta > 0.2:
+        raise MeasureError(f"modulation index {beta:.3g} is outside the narrow-band approximation")
+    return float(20 * np.log10(beta / 2))

@@ -1,7 +1,8 @@
 import numpy as np
 import pytest
 
-from sim.divider_measure import edge_times, high_times, lag, ratio
+from sim.divider_measure import (count_misses, counts_between, edge_times, high_times, lag,
+                                  race_margins, ratio)
 from sim.measure import MeasureError
 
 
@@ -81,3 +82,98 @@ def test_ratio_counts_whole_cycles_only():
         ratio(27.5 * period, period)
     with pytest.raises(MeasureError):
         ratio(float("nan"), period)
+
+
+def test_counts_between_known_counts():
+    clock = np.arange(0.0, 100.0, 1.0)
+    assert list(counts_between(clock, [0.5, 27.5, 54.5, 77.5])) == [27, 27, 23]
+    # an edge on a mark belongs to the period that it closes
+    assert list(counts_between(clock, [0.0, 3.0, 10.0])) == [3, 7]
+
+
+def test_counts_between_rejects_bad_marks():
+    clock = np.arange(0.0, 100.0, 1.0)
+    with pytest.raises(MeasureError):
+        counts_between(clock, [5.0])
+    with pytest.raises(MeasureError):
+        counts_between(clock, [5.0, 3.0])
+    with pytest.raises(MeasureError):
+        counts_between(clock, [5.0, float("nan")])
+    with pytest.raises(MeasureError):
+        counts_between(clock, [50.0, 150.0])
+    with pytest.raises(MeasureError):
+        counts_between([], [1.0, 2.0])
+
+
+def test_count_misses():
+    assert count_misses([27, 27, 28, 26], [27, 28, 28, 26]) == 1
+    assert count_misses([27, 28, 28, 26], [27, 27, 28, 26]) == 1
+    assert count_misses([23, 31], [23, 31]) == 0
+    with pytest.raises(MeasureError):
+        count_misses([27, 27], [27, 27, 28])
+    with pytest.raises(MeasureError):
+        count_misses([], [])
+
+
+def ramps(t, edges, width, start_high=False, top=1.8):
+    """Square wave whose transitions are linear ramps of width, centred on the given times."""
+    v = np.full_like(t, top if start_high else 0.0)
+    high = start_high
+    for edge in edges:
+        ramp = np.clip((t - (edge - width / 2)) / width, 0, 1)
+        after = t >= edge - width / 2
+        v = np.where(after, top * (1 - ramp) if high else top * ramp, v)
+        high = not high
+    return v
+
+
+def phases(skew=50e-12, edge=60e-12):
+    t = np.arange(0, 40e-9, 1e-12)
+    lead_edges = np.arange(2e-9, 38e-9, 5e-9)
+    lead = ramps(t, lead_edges, edge)
+    trail = ramps(t, lead_edges + skew, edge, start_high=True)
+    return t, lead_edges, lead, trail
+
+
+def test_race_margin_known_answer():
+    t, lead_edges, lead, trail = phases()
+    # one output toggles 200 ps after each rising lead edge
+    output = ramps(t, lead_edges[::2] + 200e-12, 60e-12)
+    margins = race_margins(t, lead, trail, [output], 0.9, 0.36, 1.44)
+    # trail is off 50 - 30 + 48 ps after the lead's crossing, the output starts 200 - 30 + 12 ps after it
+    assert len(margins) == len(lead_edges[::2])
+    assert margins == pytest.approx(114e-12, abs=2e-12)
+    # a falling output is timed where it leaves the high rail
+    falling = race_margins(t, lead, trail, [1.8 - output], 0.9, 0.36, 1.44)
+    assert falling == pytest.approx(114e-12, abs=2e-12)
+
+
+def test_race_margin_goes_negative_for_a_fast_output():
+    t, lead_edges, lead, trail = phases(skew=150e-12)
+    output = ramps(t, lead_edges[::2] + 100e-12, 60e-12)
+    assert race_margins(t, lead, trail, [output], 0.9, 0.36, 1.44).max() == pytest.approx(-86e-12, abs=2e-12)
+
+
+def test_race_margin_takes_the_earliest_output_in_either_order():
+    t, lead_edges, lead, trail = phases()
+    slow = ramps(t, lead_edges[::2] + 300e-12, 60e-12)
+    fast = ramps(t, lead_edges[::2] + 200e-12, 60e-12)
+    first = race_margins(t, lead, trail, [slow, fast], 0.9, 0.36, 1.44)
+    second = race_margins(t, lead, trail, [fast, slow], 0.9, 0.36, 1.44)
+    assert first == pytest.approx(114e-12, abs=2e-12)
+    assert second == pytest.approx(first)
+
+
+def test_race_margin_rejects_bad_input():
+    t, lead_edges, lead, trail = phases()
+    output = ramps(t, lead_edges[::2] + 200e-12, 60e-12)
+    with pytest.raises(MeasureError):
+        race_margins(t, lead, trail, [], 0.9, 0.36, 1.44)
+    with pytest.raises(MeasureError):
+        race_margins(t, lead, trail, [output], 0.9, 1.44, 0.36)
+    with pytest.raises(MeasureError):
+        race_margins(t, lead, np.full_like(t, 1.8), [output], 0.9, 0.36, 1.44)
+    with pytest.raises(MeasureError):
+        race_margins(t, lead, trail, [np.zeros_like(t)], 0.9, 0.36, 1.44)
+    with pytest.raises(MeasureError):
+        race_margins(t, lead, trail, [output[:-1]], 0.9, 0.36, 1.44)

@@ -2,7 +2,8 @@ import numpy as np
 import pytest
 
 from sim.measure import MeasureError
-from sim.pfdcp_measure import charge, dac_gain_errors, line, pulse, worst_magnitude
+from sim.pfdcp_measure import (charge, dac_gain_errors, fm_sideband_dbc, fourier_amplitude, largest_step, line,
+                               monotonic, pulse, slope_near, worst_magnitude, zero_crossing)
 
 
 def test_charge_of_a_current_pulse():
@@ -78,3 +79,84 @@ def test_worst_magnitude_in_both_orders():
         worst_magnitude([])
     with pytest.raises(MeasureError):
         worst_magnitude([1.0, float("nan")])
+
+
+def test_zero_crossing_interpolates_either_sense():
+    x = np.array([-300.0, -200.0, -100.0, 0.0, 100.0])
+    assert zero_crossing(x, 2.0 * (x + 150.0)) == pytest.approx(-150.0)
+    assert zero_crossing(x, -2.0 * (x - 50.0)) == pytest.approx(50.0)
+    with pytest.raises(MeasureError):
+        zero_crossing(x, x + 1000.0)
+    with pytest.raises(MeasureError):
+        zero_crossing(x[::-1], x)
+    with pytest.raises(MeasureError):
+        zero_crossing(x, np.array([1.0, np.nan, -1.0, -2.0, -3.0]))
+
+
+def test_slope_near_uses_only_the_points_in_reach():
+    x = np.arange(-400.0, 401.0, 100.0)
+    y = np.where(np.abs(x) <= 200, 6.4 * x, 0.5 * x)
+    assert slope_near(x, y, 0.0, 200.0) == pytest.approx(6.4)
+    assert slope_near(x, 2 * y, 0.0, 200.0) == pytest.approx(12.8)
+    with pytest.raises(MeasureError):
+        slope_near(x, y, 0.0, 50.0)
+
+
+def test_monotonic_in_both_senses():
+    assert monotonic([1.0, 2.0, 3.5])
+    assert monotonic([3.0, 2.0, -1.0])
+    assert not monotonic([1.0, 3.0, 2.0])
+    assert not monotonic([1.0, 1.0, 2.0])
+    with pytest.raises(MeasureError):
+        monotonic([1.0])
+
+
+def test_largest_step_inside_windows():
+    t = np.concatenate((np.arange(0, 10e-9, 1e-9), np.arange(10e-9, 12e-9, 10e-12), np.arange(12e-9, 20e-9, 1e-9)))
+    assert largest_step(t, [(10.2e-9, 11.8e-9)]) == pytest.approx(10e-12, rel=1e-3)
+    assert largest_step(t, [(10.2e-9, 11.8e-9), (14.5e-9, 15.5e-9)]) == pytest.approx(1e-9, rel=1e-3)
+    with pytest.raises(MeasureError):
+        largest_step(t, [(15e-9, 30e-9)])
+    with pytest.raises(MeasureError):
+        largest_step(t[::-1], [(1e-9, 2e-9)])
+
+
+def test_fourier_amplitude_of_a_known_sinusoid_with_drift():
+    f = 2e6
+    t = np.sort(np.concatenate((np.linspace(0, 4e-6, 4001), np.random.default_rng(1).uniform(0, 4e-6, 500))))
+    v = 0.9 + 1e-3 * np.sin(2 * np.pi * f * t + 0.3) + 2e-4 * np.sin(2 * np.pi * 2 * f * t) + 50.0 * t
+    assert fourier_amplitude(t, v, f, 0.5e-6, 6) == pytest.approx(1e-3, rel=1e-3)
+    assert fourier_amplitude(t, 2 * (v - 0.9), f, 0.5e-6, 6) == pytest.approx(2e-3, rel=1e-3)
+    assert fourier_amplitude(t, v, 2 * f, 0.5e-6, 12) == pytest.approx(2e-4, rel=1e-2)
+
+
+def test_fourier_amplitude_rejects_garbled_input():
+    t = np.linspace(0, 4e-6, 4001)
+    v = np.sin(2 * np.pi * 2e6 * t)
+    with pytest.raises(MeasureError):
+        fourier_amplitude(t, v, 2e6, 1e-6, 8)
+    with pytest.raises(MeasureError):
+        fourier_amplitude(t, v, 2e6, 0, 2.5)
+    bad = v.copy()
+    bad[100] = np.nan
+    with pytest.raises(MeasureError):
+        fourier_amplitude(t, bad, 2e6, 0, 4)
+    with pytest.raises(MeasureError):
+        fourier_amplitude(t[::-1], v, 2e6, 0, 4)
+    with pytest.raises(MeasureError):
+        fourier_amplitude(t[:20], v[:20], 2e6, 0, 0.5e-6 * 2e6)
+
+
+def test_fm_sideband_of_a_known_ripple():
+    # 1 mV at 11 MHz/V is 11 kHz of deviation, beta 5.5e-3 at 2 MHz, each sideband at beta / 2
+    assert fm_sideband_dbc(11e6, 1e-3, 2e6) == pytest.approx(20 * np.log10(2.75e-3), abs=1e-6)
+    assert fm_sideband_dbc(11e6, 1e-3, 2e6, divide=2) == pytest.approx(20 * np.log10(2.75e-3) - 6.0206, abs=1e-3)
+    assert fm_sideband_dbc(11e6, 2e-3, 2e6) - fm_sideband_dbc(11e6, 1e-3, 2e6) == pytest.approx(6.0206, abs=1e-3)
+    with pytest.raises(MeasureError):
+        fm_sideband_dbc(11e6, 0.0, 2e6)
+    with pytest.raises(MeasureError):
+        fm_sideband_dbc(-11e6, 1e-3, 2e6)
+    with pytest.raises(MeasureError):
+        fm_sideband_dbc(11e6, float("nan"), 2e6)
+    with pytest.raises(MeasureError):
+        fm_sideband_dbc(11e6, 0.1, 2e6)

@@ -1,0 +1,251 @@
+#!/usr/bin/env python3
+"""Phase-domain model at one corner, with every parameter from block simulations in this run."""
+
+import json
+import math
+import resource
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from model import figures, linear, noise, params as blocks, sequence  # noqa: E402
+from model.pll import REF_HZ, T_REF, Synth, tune_curve  # noqa: E402
+from sim import measure, spice  # noqa: E402
+
+BIT_RATE = 4800
+FSK_BITS = 208
+FSK_SEED = 7
+JITTER_CYCLES = 8192
+PULSE_TAIL = 200
+TRIM_TARGET = 90e3
+
+
+def log(*words):
+    print(*words, file=sys.stderr, flush=True)
+
+
+def cpu_seconds():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+# loop gain of one settled channel
+
+def pump_current(params, code, volts):
+    pump = params["pump"]
+    up = np.interp(code, pump["codes"], pump["up_a"]) * np.interp(volts, pump["volts"], pump["up_volts_a"]) \
+        / np.interp(0.85, pump["volts"], pump["up_volts_a"])
+    down = np.interp(code, pump["codes"], pump["down_a"]) * np.interp(volts, pump["volts"], pump["down_volts_a"]) \
+        / np.interp(0.85, pump["volts"], pump["down_volts_a"])
+    return 0.5 * float(up + down)
+
+
+def vco_gain(params, coarse, band, volts):
+    """Slope of the same fitted tune curve that the cycle-by-cycle model runs on."""
+    surface = params["vco"]
+    middle = surface["middle_hz"][coarse][band]
+    return tune_curve(surface["volts"], [middle * r for r in surface["ratios"][coarse]])(volts)[1]
+
+
+def detector_gain(params, widths):
+    detector = params["detector"]
+    pump = params["pump"]
+    up = pump["up_a"][pump["codes"].index(32)]
+    down = pump["down_a"][pump["codes"].index(32)]
+    return figures.detector_gain(detector["offsets_s"], detector["correction_c"], up, down, widths)
+
+
+def loop_gain(params, cal, run):
+    volts = run["vtune"]
+    ratio = run["word"] / sequence.FRACTION
+    icp = pump_current(params, cal["icp"], volts)
+    kvco = vco_gain(params, cal["coarse"], cal["band"], volts)
+    gain = detector_gain(params, run["synth"].pulses[-PULSE_TAIL:])
+    delay = params["timing"]["clk_to_fb_s"]
+    fc, margin = linear.loop_figures(icp, gain, kvco, ratio, params["filter"], delay)
+    trimmed, _ = linear.loop_figures(icp, 1.0, kvco, ratio, params["filter"], delay)
+    return {"fc": fc, "margin": margin, "trim_error_pct": 100 * (trimmed / TRIM_TARGET - 1), "icp": icp,
+            "kvco": kvco, "pd_gain": gain, "ratio": ratio}
+
+
+# runs
+
+def channels(params):
+    rows = []
+    for index, carrier in enumerate(sequence.TX_CARRIERS_HZ):
+        cal, runs = sequence.cold_start(params, carrier, seed=index + 1, cycles=sequence.ACQUIRE_CYCLES)
+        for mode, run in runs.items():
+            row = {"carrier": carrier, "mode": mode, "cal": cal, "run": run} | loop_gain(params, cal, run)
+            if math.isinf(run["lock_s"]):
+                log(f"{carrier / 1e6:.3f} MHz {mode}: no lock within {sequence.ACQUIRE_CYCLES} reference periods")
+            log(f"{carrier / 1e6:.3f} MHz {mode}: coarse {cal['coarse']} band {cal['band']} icp {cal['icp']}, "
+                f"lock {run['lock_s'] * 1e6:.1f} us, vtune {run['vtune']:.3f} V, fc {row['fc'] / 1e3:.1f} kHz, "
+                f"margin {row['margin']:.1f} deg, detector gain {row['pd_gain']:.3f}")
+            rows.append(row)
+    return rows
+
+
+def fsk(params, carrier, seed=FSK_SEED):
+    """Errors of the mean LO frequency over the middle half of each bit against the set deviation, in percent."""
+    synth = Synth(params, seed=seed)
+    sequence.calibrate(synth, carrier)
+    tx = sequence.tx_word(carrier)
+    lead = sequence.ACQUIRE_CYCLES
+    bit_cycles = REF_HZ / BIT_RATE
+    total = lead + int(math.ceil(FSK_BITS * bit_cycles)) + 2
+    bits = np.random.default_rng(seed).integers(0, 2, FSK_BITS)
+    k = np.arange(total)
+    index = np.clip(np.floor((k - lead) / bit_cycles).astype(int), 0, FSK_BITS - 1)
+    sign = np.where(bits[index] > 0, 1, -1)
+    words = np.where(k < lead, tx, tx + sign * sequence.DEVIATION)
+    loop = sequence.close_loop(synth, words, total)
+    return figures.bit_errors(loop["phase"], T_REF, lead, bit_cycles, bits, sequence.lo_hz(tx),
+                              sequence.lo_hz(sequence.DEVIATION))
+
+
+def jitter_record(params, carrier, seed=1):
+    """Timing error of the vco at each reference edge in lock, from the modulator and the loop alone."""
+    synth = Synth(params, seed=seed)
+    sequence.calibrate(synth, carrier)
+    tx = sequence.tx_word(carrier)
+    total = sequence.ACQUIRE_CYCLES + JITTER_CYCLES
+    loop = sequence.close_loop(synth, tx, total)
+    ratio = tx / sequence.FRACTION
+    phase = loop["phase"][sequence.ACQUIRE_CYCLES:]
+    cycles = np.arange(len(phase))
+    return (phase - ratio * cycles) / (ratio * REF_HZ), synth
+
+
+# noise by source
+
+def jitter_budget(params, row, synth, record):
+    f_vco = row["ratio"] * REF_HZ
+    transfer = noise.Transfer(row["icp"], row["pd_gain"], row["kvco"], row["ratio"], params["filter"], f_vco,
+                              params["timing"]["clk_to_fb_s"])
+    freq = np.geomspace(noise.BAND[0], noise.BAND[1], 301)
+    sources = {}
+
+    # modulator, dither and every deterministic residue of the loop, from the cycle-by-cycle run
+    mod_freq, mod_density = noise.timing_density(record, REF_HZ)
+    sources["modulator"] = np.exp(np.interp(np.log(freq), np.log(mod_freq), np.log(np.maximum(mod_density, 1e-40))))
+
+    # vco devices through the loop's high-pass: the ring's stages, and its starve bias lines
+    vco = params["vco_noise"]
+    for name, key in (("vco_stages", "stage_phase_rad2_per_hz"), ("vco_lines", "line_phase_rad2_per_hz")):
+        free = np.exp(np.interp(np.log(freq), np.log(vco["hz"]), np.log(vco[key])))
+        sources[name] = free / (2 * np.pi * f_vco) ** 2 * transfer.vco(freq) ** 2
+
+    # pump and dac, each only while it conducts
+    pulses = np.asarray(synth.pulses[-JITTER_CYCLES:])
+    reset = params["detector"]["reset_s"]
+    pump_noise = params["pump_noise"]
+    hz = np.asarray(pump_noise["hz"])
+    words = np.abs(synth.dac_words[-JITTER_CYCLES:]) if synth.dac_words else np.zeros(1)
+    duty_up = (np.mean(np.maximum(pulses, 0)) + reset) / T_REF
+    duty_down = (np.mean(np.maximum(-pulses, 0)) + reset) / T_REF
+    duty_dac = params["timing"]["win_periods"] / f_vco / T_REF
+    current = (noise.duty_cycled(hz, pump_noise["up"], duty_up) + noise.duty_cycled(hz, pump_noise["down"], duty_down)
+               + np.mean(words) / 16 * noise.duty_cycled(hz, pump_noise["dac"], duty_dac))
+    current = np.exp(np.interp(np.log(freq), np.log(hz), np.log(current)))
+    sources["pump"] = current * transfer.current(freq) ** 2
+
+    # filter resistors and the idle blocks on the filter, as a voltage at the tune node
+    filt = params["filter"]
+    volts = np.exp(np.interp(np.log(freq), np.log(filt["noise_hz"]), np.log(filt["noise_v2_per_hz"])))
+    sources["filter"] = volts * transfer.voltage(freq) ** 2
+
+    jitters = {name: noise.jitter(freq, density) for name, density in sources.items()}
+    return freq, sources, jitters
+
+
+def plot(path, freq, sources, f_lo, corner):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    fig, ax = plt.subplots(figsize=(6.4, 4.0), dpi=100)
+    total = sum(sources.values())
+    for name, density in sources.items():
+        ax.semilogx(freq, noise.lo_phase_noise_dbc(density, f_lo), label=name)
+    ax.semilogx(freq, noise.lo_phase_noise_dbc(total, f_lo), "k", linewidth=2, label="total")
+    ax.set_xlabel("offset from the LO (Hz)")
+    ax.set_ylabel("L(f) at the LO (dBc/Hz)")
+    ax.set_title(f"needlo LO phase noise by source, model estimate, {corner}")
+    ax.grid(True, which="both", alpha=0.3)
+    ax.legend(fontsize=8)
+    fig.text(0.99, 0.01, "made by benches/model.py (make phase-noise)", ha="right", va="bottom", fontsize=7)
+    fig.tight_layout()
+    fig.savefig(path)
+    plt.close(fig)
+
+
+def main():
+    corner = spice.corner()
+    work = corner["dir"]
+    started = cpu_seconds()
+
+    params = blocks.measure(corner, work / "blocks")
+    (work / "params.json").write_text(json.dumps(params, indent=1))
+    measured = cpu_seconds()
+    log(f"block simulations: {measured - started:.0f} CPU s")
+    pump = params["pump"]
+    icp32 = 0.5 * (pump["up_a"][pump["codes"].index(32)] + pump["down_a"][pump["codes"].index(32)])
+    spice.figure("icp_ua", icp32 * 1e6)
+    # the dac's current into the filter for a word of +1, against the pump's unit; the design sinks on a positive word
+    spice.figure("dac_unit_ratio", -pump["dac_slope_a"] / (icp32 / 32))
+    spice.figure("pd_gain_small_pct", 100 * params["detector"]["pd_gain"])
+    spice.figure("vco_separable_error_pct", params["vco"]["separable_error_pct"])
+    spice.figure("precharge_us", params["tune"]["precharge_s"] * 1e6)
+
+    rows = channels(params)
+    fc = [row["fc"] for row in rows]
+    spice.figure("bandwidth_khz", figures.worst_bandwidth(fc) / 1e3)
+    spice.figure("bandwidth_min_khz", min(fc) / 1e3)
+    spice.figure("bandwidth_max_khz", max(fc) / 1e3)
+    spice.figure("phase_margin_deg", measure.worst([row["margin"] for row in rows], "min"))
+    spice.figure("trim_error_pct", max((row["trim_error_pct"] for row in rows), key=abs))
+    spice.figure("pd_gain_lock_pct", 100 * measure.worst([row["pd_gain"] for row in rows], "min"))
+    locks = [row["run"]["lock_s"] for row in rows]
+    longest = max(locks)
+    if math.isinf(longest):
+        longest = (max(row["cal"]["calibrated_at"] for row in rows) + sequence.ACQUIRE_CYCLES) * T_REF
+        log("a channel did not lock; lock_time_us is the run's length, a lower bound")
+    spice.figure("lock_time_us", longest * 1e6)
+    volts = [row["run"]["vtune"] for row in rows]
+    spice.figure("vtune_min_v", min(volts))
+    spice.figure("vtune_max_v", max(volts))
+
+    # FSK on the channel with the lowest bandwidth
+    slowest = min(rows, key=lambda row: row["fc"])
+    errors = fsk(params, slowest["carrier"])
+    spice.figure("fsk_error_pct", float(np.max(np.abs(errors))))
+    spice.figure("fsk_bits", len(errors))
+    log(f"FSK at {slowest['carrier'] / 1e6:.3f} MHz: rms error {np.sqrt(np.mean(errors ** 2)):.2f} %, "
+        f"{int(np.sum(np.abs(errors) > 5))} bits beyond 5 %")
+
+    # jitter at the middle channel
+    record, synth = jitter_record(params, sequence.NOISE_CARRIER_HZ)
+    row = next(r for r in rows if r["carrier"] == sequence.NOISE_CARRIER_HZ and r["mode"] == "tx")
+    freq, sources, jitters = jitter_budget(params, row, synth, record)
+    total = math.sqrt(sum(j ** 2 for j in jitters.values()))
+    log("jitter is an estimate from device noise (.noise at the cycle's points) and simulated sensitivities")
+    spice.figure("jitter_ps", total * 1e12)
+    for name, value in jitters.items():
+        spice.figure(f"jitter_{name}_ps", value * 1e12)
+    plot(work / "phase_noise.png", freq, sources, row["ratio"] * REF_HZ / 2, corner["name"])
+
+    spice.figure("cpu_s", cpu_seconds() - started)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, measure.MeasureError, blocks.MeasureError, sequence.CalibrationFailed,
+            figures.FigureError, ValueError, KeyError) as error:
+        print(f"model bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,891 @@
+"""Parameters of the phase-domain model, measured by block simulations at one corner."""
+
+import importlib.util
+import math
+import re
+from pathlib import Path
+
+import numpy as np
+from scipy.optimize import least_squares
+
+from sim import spice, vco_sweep
+from sim.measure import MeasureError, crossings
+from sim.measure import window as measure_window
+from sim.pfdcp_measure import charge, pulse
+from sim.tunectl_measure import mean_between, settle_time
+
+ROOT = spice.ROOT
+REF_HZ = 2e6
+
+COARSE = range(4)
+BANDS = range(32)
+VCO_VOLTS = [0.55, 0.70, 0.85, 1.00, 1.15]
+V_REF = 0.85
+VCO_STARTUP = 4
+VCO_SETTLE = 2
+VCO_COUNT = 4
+VOLT_COUNT = 12
+VCO_RAMP = 0.5e-9
+VCO_STEPS = 40
+RATIO_BAND = 16
+CHECK_BANDS = [(1, 31), (2, 0)]
+
+PUMP_CODES = [8, 16, 32, 63]
+PUMP_VOLTS = np.round(np.arange(0.45, 1.2501, 0.05), 3)
+DAC_WORDS = [-32, -16, -8, -1, 0, 1, 8, 16, 31]
+DAC_CHECK_CODES = [16, 63]
+OUT_V = 0.85
+
+FILTER_START = {"r2": 230e3, "c1": 46e-12, "c2": 1.0e-12, "r3": 130e3, "c3": 1.0e-12}
+
+DETECTOR_OFFSETS_PS = [-20000, -2000, -200, -100, 0, 100, 200, 2000, 20000]
+DETECTOR_CYCLE = 200e-9
+DETECTOR_COARSE = 1e-9
+DETECTOR_JOINED = 1e-9
+DETECTOR_FAR_STEP = 40e-12
+DETECTOR_SETTLE = 3
+DETECTOR_STEP = 10e-12
+SMALL_PHASE = 200e-12
+TIMING_STEP = 50e-12
+
+STAGES = ["n0", "n1", "n2", "n3", "n4"]
+BIAS_LINES = ["pstarve", "nstarve"]
+PROBED = STAGES + BIAS_LINES
+LINE_STEP = 0.010
+KICK_CHARGE = 2e-15
+KICK_EDGE = 10e-12
+ISF_KICKS = 24
+ISF_SPACING = 3
+ISF_STARTUP = 6
+ISF_STEPS = 200
+FROZEN_POINTS = 16
+
+# the devices of sky130_fd_sc_hd__inv_1
+INVERTER = """
+.subckt bench_inv a y vdd vss wn=0.65 wp=1.0
+xn y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 as={wn*0.29} ad={wn*0.29} ps={2*(wn+0.29)} pd={2*(wn+0.29)}
+xp y a vdd vdd sky130_fd_pr__pfet_01v8_hvt w={wp} l=0.15 as={wp*0.29} ad={wp*0.29} ps={2*(wp+0.29)} pd={2*(wp+0.29)}
+.ends bench_inv
+"""
+
+
+def bench_module(name):
+    """A bench script of the project, loaded for its deck functions."""
+    spec = importlib.util.spec_from_file_location(f"{name}_bench", ROOT / "benches" / f"{name}.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def header(corner, title):
+    return f"* {title} at {corner['name']}\n.include {corner['header']}\n.include {corner['netlist']}\n" + INVERTER
+
+
+def word_lines(prefix, value, bits, supply="vdd"):
+    """Kit inverters holding a binary word; each input is a source at the opposite level."""
+    lines = []
+    for k in range(bits):
+        level = 0 if (value >> k) & 1 else supply
+        lines.append(f"v{prefix}{k} {prefix}{k}_in 0 {level}")
+        lines.append(f"x{prefix}{k} {prefix}{k}_in {prefix}{k} vdd 0 bench_inv")
+    return "\n".join(lines)
+
+
+def word_alters(prefix, value, bits, vdd):
+    return [f"alter v{prefix}{k} dc = {0 if (value >> k) & 1 else vdd}" for k in range(bits)]
+
+
+def printed(log, names):
+    values = {}
+    for name, value in re.findall(r"^(\w+) = (\S+)", log, re.M):
+        if name in names:
+            values[name] = float(value)
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise spice.SimulationError(f"the deck printed no {missing[0]}")
+    return values
+
+
+# vco
+
+def vco_frequencies(corner, workdir, points, guesses):
+    """Frequency at each (coarse, band, vtune) on the vco bench's circuit, run again where the plan missed."""
+    vdd = corner["vdd"]
+    result = [None] * len(points)
+    pending = list(range(len(points)))
+    guesses = list(guesses)
+    for round_number in range(vco_sweep.ROUNDS):
+        jobs = [(points[k], *vco_sweep._plan(guesses[k], vco_sweep.COUNT_CYCLES)) for k in pending]
+        tables = vco_sweep._run_batch(corner, jobs, workdir, f"vco{round_number}", ["v(out)"])
+        again = []
+        for k, job, data in zip(pending, jobs, tables):
+            freq, seen = vco_sweep._count(data, vdd, vco_sweep.COUNT_CYCLES, job[2])
+            if freq is None:
+                guesses[k] = seen if seen is not None else guesses[k] / 4
+                again.append(k)
+            else:
+                result[k] = float(freq)
+        pending = again
+        if not pending:
+            return result
+    raise spice.SimulationError(f"no vco frequency at {points[pending[0]]}")
+
+
+def plateau_frequency(edges, start, stop):
+    """Mean frequency over the rising edges from start to stop, and the change between its halves in percent."""
+    inside = edges[(edges >= start) & (edges <= stop)]
+    if len(inside) < VCO_COUNT + 1:
+        raise MeasureError(f"only {len(inside)} vco edges on a plateau from {start:.3e} s")
+    half = len(inside) // 2
+    early = half / (inside[half] - inside[0])
+    late = (len(inside) - 1 - half) / (inside[-1] - inside[half])
+    return (len(inside) - 1) / (inside[-1] - inside[0]), 100.0 * (late / early - 1.0)
+
+
+def plateaus(first, lengths):
+    """Start times of consecutive plateaus, and the end of the last."""
+    times = [first]
+    for length in lengths:
+        times.append(times[-1] + length)
+    return times
+
+
+def staircase_run(corner, workdir, name, coarse, band, vtune, times, step, sources):
+    """One transient of the vco bench circuit with some of its code and tune sources stepped."""
+    circuit = vco_sweep._circuit(corner)
+    for source, points in sources.items():
+        old = next((line for line in circuit.splitlines() if line.startswith(source + " ")), None)
+        if old is None:
+            raise spice.SimulationError(f"the vco bench circuit has no source {source}")
+        node = old.split()[1]
+        wave = " ".join(f"{t:.6e} {v:.4f}" for t, v in points)
+        circuit = circuit.replace(old, f"{source} {node} 0 pwl({wave})")
+    lines = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "save v(out)"]
+    lines += [line for line in vco_sweep._settings((coarse, band, vtune), corner["vdd"])
+              if line.split()[1] not in sources]
+    lines += [f"tran {step:.4e} {times[-1]:.4e} 0 {step:.4e}", f"wrdata {name}.txt v(out)", ".endc", ".end", ""]
+    spice.run(circuit + "\n".join(lines), name, workdir)
+    data = spice.read_wrdata(Path(workdir) / f"{name}.txt")
+    return crossings(data["time"], data["v(out)"], corner["vdd"] / 2, "rise")
+
+
+def band_staircase(corner, workdir, coarse, guesses):
+    """Every band of one coarse range at the middle voltage, stepped through in one transient."""
+    vdd = corner["vdd"]
+    start = vco_sweep.EN_DELAY + VCO_STARTUP / (0.9 * guesses[0])
+    times = plateaus(start, [(VCO_SETTLE + VCO_COUNT + 1.5) / (0.9 * f) for f in guesses])
+    sources = {}
+    for bit in range(5):
+        points = [(0.0, 0.0)]
+        for band in BANDS[1:]:
+            level = vdd if band >> bit & 1 else 0.0
+            if level != points[-1][1]:
+                points += [(times[band], points[-1][1]), (times[band] + VCO_RAMP, level)]
+        sources[f"vb{bit}"] = points
+    step = 1.0 / (VCO_STEPS * 1.2 * max(guesses))
+    edges = staircase_run(corner, workdir, f"bands{coarse}", coarse, 0, V_REF, times, step, sources)
+    found = [plateau_frequency(edges, times[b] + VCO_SETTLE / (0.9 * guesses[b]), times[b + 1]) for b in BANDS]
+    return [f for f, _ in found], [d for _, d in found]
+
+
+def volt_staircase(corner, workdir, coarse, band, guess):
+    """One band over the tune voltages, stepped through in one transient."""
+    slowest, fastest = 0.85 * guess, 1.15 * guess
+    start = vco_sweep.EN_DELAY + VCO_STARTUP / slowest
+    times = plateaus(start, [(VCO_SETTLE + VOLT_COUNT + 1.5) / slowest] * len(VCO_VOLTS))
+    points = [(0.0, VCO_VOLTS[0])]
+    for k, volts in enumerate(VCO_VOLTS[1:], start=1):
+        points += [(times[k], VCO_VOLTS[k - 1]), (times[k] + VCO_RAMP, volts)]
+    step = 1.0 / (VCO_STEPS * fastest)
+    edges = staircase_run(corner, workdir, f"volts{coarse}_{band}", coarse, band, V_REF, times, step, {"vtune": points})
+    found = [plateau_frequency(edges, times[k] + VCO_SETTLE / slowest, times[k + 1]) for k in range(len(VCO_VOLTS))]
+    return [f for f, _ in found], [d for _, d in found]
+
+
+def measure_vco(corner, workdir):
+    """Every band at the middle voltage, and the tune curve of one band a coarse range.
+
+    The tune curve of a coarse range is taken as the same ratio to the middle voltage's frequency
+    on every band of that range; two more bands check it.
+    """
+    workdir = Path(workdir)
+    anchors = [(c, b, V_REF) for c in COARSE for b in (0, 16, 31)]
+    found = dict(zip(anchors, vco_frequencies(corner, workdir / "anchors", anchors, [40e6] * len(anchors))))
+
+    middle, ratios, drifts = [], [], []
+    for c in COARSE:
+        guesses = vco_sweep.period_guesses(found, [(c, b, V_REF) for b in BANDS])
+        freq, drift = band_staircase(corner, workdir, c, guesses)
+        middle.append(freq)
+        drifts += drift
+        curve, drift = volt_staircase(corner, workdir, c, RATIO_BAND, freq[RATIO_BAND])
+        ratios.append([f / curve[VCO_VOLTS.index(V_REF)] for f in curve])
+        drifts += drift
+    surface = {"volts": VCO_VOLTS, "middle_hz": middle, "ratios": ratios}
+
+    errors = []
+    for c, b in CHECK_BANDS:
+        curve, _ = volt_staircase(corner, workdir, c, b, middle[c][b])
+        errors += [100.0 * (vco_frequency(surface, c, b, v) / f - 1.0) for v, f in zip(VCO_VOLTS, curve)]
+    return surface | {"separable_error_pct": max(errors, key=abs), "plateau_drift_pct": max(drifts, key=abs)}
+
+
+def vco_frequency(surface, coarse, band, vtune):
+    return surface["middle_hz"][coarse][band] * float(np.interp(vtune, surface["volts"], surface["ratios"][coarse]))
+
+
+# tune control
+
+def measure_tunectl(corner, workdir):
+    """Forced voltages, their settling and the precharge, from the tunectl bench's sequence deck."""
+    bench = bench_module("tunectl")
+    here = dict(corner, dir=Path(workdir))
+    spice.run(bench.sequence_deck(here), "sequence", workdir)
+    w = spice.read_wrdata(Path(workdir) / "sequence.dat")
+    t, vtune = w["time"], w["v(vtune)"]
+    us = 1e-6
+    vmid = mean_between(t, vtune, (bench.T_LOW - 1) * us, bench.T_LOW * us)
+    vlo = mean_between(t, vtune, (bench.T_HIGH - 1) * us, bench.T_HIGH * us)
+    vhi = mean_between(t, vtune, (bench.T_LOCK - 1) * us, bench.T_LOCK * us)
+    tolerance = bench.TOLERANCE
+    step = settle_time(t, vtune, vhi, tolerance, bench.T_HIGH * us, bench.T_LOCK * us)
+    fin = settle_time(t, w["v(fin)"], vmid, tolerance, bench.T_PCHG * us, bench.T_LOW * us)
+    fout = settle_time(t, w["v(fout)"], vmid, tolerance, bench.T_PCHG * us, bench.T_LOW * us)
+    zero = settle_time(t, w["v(xlf.zero)"], vmid, tolerance, bench.T_PCHG * us, bench.T_LOW * us)
+    # first-order equivalents of the measured settling
+    force_tau = step / math.log(abs(vhi - vlo) / tolerance)
+    precharge = max(fin, fout)
+    return {
+        "lo": vlo, "mid": vmid, "hi": vhi,
+        "force_tau_s": force_tau,
+        "precharge_s": precharge,
+        "precharge_tau_s": precharge / math.log(vmid / tolerance),
+        "precharge_zero_s": zero,
+    }
+
+
+# pump and dac
+
+def pump_deck(corner):
+    vdd = corner["vdd"]
+    return header(corner, "pump and dac currents") + f"""
+vsup vdd 0 {vdd}
+xbias vdd 0 vdd ib ib_vco ib_tune bias
+xlv ib_vco ib_vco vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 m=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xlt ib_tune ib_tune vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 m=5 as=1.16 ad=1.16 ps=8.58 pd=8.58
+vupin upin 0 {vdd}
+vdnin dnin 0 0
+vwinin winin 0 {vdd}
+xu1 upin upb vdd 0 bench_inv
+xu2 upb up vdd 0 bench_inv
+xd1 dnin dnb vdd 0 bench_inv
+xd2 dnb dn vdd 0 bench_inv
+xw1 winin win vdd 0 bench_inv
+{word_lines('i', 32, 6)}
+{word_lines('q', 0, 6)}
+xcp vdd 0 vdd up upb dn dnb i0 i1 i2 i3 i4 i5 ib out cp
+xqdac vdd 0 vdd win q0 q1 q2 q3 q4 q5 i0 i1 i2 i3 i4 i5 ib out qdac
+vout out 0 {OUT_V}
+.options method=trap
+"""
+
+
+def pump_control(vdd):
+    """Up alone, down alone and the dac alone, over codes and words; then both pump halves over the output."""
+    lines = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
+
+    def state(up, down, window):
+        return [f"alter vupin dc = {vdd if up else 0}", f"alter vdnin dc = {vdd if down else 0}",
+                f"alter vwinin dc = {0 if window else vdd}"]
+
+    lines += state(False, False, False) + ["op", "let idle = i(vout)", "echo \"idle = $&idle\""]
+    for code in PUMP_CODES:
+        lines += word_alters("i", code, 6, vdd)
+        for name, up, down in (("up", True, False), ("down", False, True)):
+            lines += state(up, down, False) + ["op", f"let {name}{code} = i(vout)", f"echo \"{name}{code} = $&{name}{code}\""]
+    for code in [32] + DAC_CHECK_CODES:
+        lines += word_alters("i", code, 6, vdd)
+        words = DAC_WORDS if code == 32 else [-16, 16]
+        for word in words:
+            tag = f"dac{code}_{'m' if word < 0 else 'p'}{abs(word)}"
+            lines += word_alters("q", word & 63, 6, vdd) + state(False, False, True)
+            lines += ["op", f"let {tag} = i(vout)", f"echo \"{tag} = $&{tag}\""]
+    lines += word_alters("q", 0, 6, vdd) + word_alters("i", 32, 6, vdd)
+    lines += state(True, False, False)
+    lines += [f"dc vout {PUMP_VOLTS[0]} {PUMP_VOLTS[-1]} 0.05", "let iup = i(vout)", "wrdata up_sweep.txt iup"]
+    lines += state(False, True, False)
+    lines += [f"dc vout {PUMP_VOLTS[0]} {PUMP_VOLTS[-1]} 0.05", "let idn = -i(vout)", "wrdata down_sweep.txt idn"]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def measure_pump(corner, workdir):
+    """Pump and dac currents into the filter node, from transistor operating points."""
+    vdd = corner["vdd"]
+    log = spice.run(pump_deck(corner) + pump_control(vdd), "pump", workdir)
+    names = ["idle"] + [f"{side}{code}" for code in PUMP_CODES for side in ("up", "down")]
+    dac_names = {}
+    for code in [32] + DAC_CHECK_CODES:
+        for word in (DAC_WORDS if code == 32 else [-16, 16]):
+            dac_names[code, word] = f"dac{code}_{'m' if word < 0 else 'p'}{abs(word)}"
+    values = printed(log, names + list(dac_names.values()))
+    idle = values["idle"]
+    up = [values[f"up{code}"] - idle for code in PUMP_CODES]
+    down = [idle - values[f"down{code}"] for code in PUMP_CODES]
+    if min(up + down) <= 0:
+        raise MeasureError("a pump half gives no current into its side")
+    sweep_up = spice.read_wrdata(Path(workdir) / "up_sweep.txt")
+    sweep_down = spice.read_wrdata(Path(workdir) / "down_sweep.txt")
+    volts = [float(v) for v in sweep_up["v-sweep"]] if "v-sweep" in sweep_up else list(PUMP_VOLTS)
+    up_volts = [float(x) for x in sweep_up["iup"]]
+    down_volts = [float(x) for x in sweep_down["idn"]]
+    if len(up_volts) != len(volts) or len(down_volts) != len(volts):
+        raise MeasureError("the pump sweeps differ in length")
+
+    # dac: current into the filter against the word, at code 32
+    words = np.array(DAC_WORDS, dtype=float)
+    currents = np.array([values[dac_names[32, w]] - idle for w in DAC_WORDS])
+    slope, offset = np.polyfit(words, currents, 1)
+    residual = currents - (slope * words + offset)
+    checks = {code: (values[dac_names[code, 16]] - values[dac_names[code, -16]]) / 32.0 / slope
+              for code in DAC_CHECK_CODES}
+    unit = 0.5 * (up[PUMP_CODES.index(32)] + down[PUMP_CODES.index(32)]) / 32
+    return {
+        "codes": PUMP_CODES,
+        "up_a": up,
+        "down_a": down,
+        "volts": volts,
+        "up_volts_a": up_volts,
+        "down_volts_a": down_volts,
+        "unit_a": unit,
+        "leak_a": idle,
+        "dac_words": DAC_WORDS,
+        "dac_a": [float(x) for x in currents],
+        "dac_slope_a": float(slope),
+        "dac_offset_a": float(offset),
+        "dac_linearity_lsb": float(np.max(np.abs(residual)) / abs(slope)),
+        "dac_code_ratio": {str(code): float(ratio * 32 / code) for code, ratio in checks.items()},
+    }
+
+
+# loop filter
+
+def filter_deck(corner):
+    """The filter in place: pump, dac and tunectl idle on its input, tunectl and the vco tune gate on its output."""
+    vdd = corner["vdd"]
+    return header(corner, "loop filter in place") + f"""
+vsup vdd 0 {vdd}
+xbias vdd 0 vdd ib ib_vco ib_tune bias
+vlow low 0 0
+vhigh high 0 {vdd}
+xcp vdd 0 vdd low high low high low low low low low high ib pump cp
+xqdac vdd 0 vdd low low low low low low low low low low low low high ib pump qdac
+xtune vdd 0 ib_tune low low low low pump fout vtune tunectl
+xlf 0 pump fout lf
+xvco vdd 0 vdd vtune ib_vco low high low low low low high clk vco
+cw_pump pump 0 4f
+cw_fout fout 0 3f
+cw_vtune vtune 0 3f
+* the bench holds the pump node at 0.85 V through a choke, so the dc point is defined
+vhold hold 0 {OUT_V}
+lhold hold pump 1e9
+iac 0 pump dc 0 ac 1
+.options method=trap
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+op
+ac dec 10 1e3 1e8
+let zin_re = real(v(pump))
+let zin_im = imag(v(pump))
+let h_re = real(v(vtune)/v(pump))
+let h_im = imag(v(vtune)/v(pump))
+wrdata filter_ac.txt zin_re zin_im h_re h_im
+noise v(vtune) iac dec 10 1e2 1e8
+setplot noise1
+wrdata filter_noise.txt onoise_spectrum
+.endc
+.end
+"""
+
+
+def filter_response(values, s):
+    r2, c1, c2, r3, c3 = values
+    y_zero = 1.0 / (r2 + 1.0 / (s * c1))
+    y_out = 1.0 / (r3 + 1.0 / (s * c3))
+    z_in = 1.0 / (s * c2 + y_zero + y_out)
+    return z_in, 1.0 / (1.0 + s * r3 * c3)
+
+
+def fit_filter(freq, z_in, h):
+    """R2, C1, C2, R3 and C3 that reproduce the measured input impedance and output transfer."""
+    s = 2j * np.pi * np.asarray(freq)
+    names = ["r2", "c1", "c2", "r3", "c3"]
+    start = np.array([FILTER_START[n] for n in names])
+
+    def residual(logs):
+        model_z, model_h = filter_response(np.exp(logs), s)
+        return np.concatenate([np.log(model_z / z_in).view(float), np.log(model_h / h).view(float)])
+
+    fit = least_squares(residual, np.log(start), x_scale=1.0)
+    values = np.exp(fit.x)
+    error = float(np.max(np.abs(residual(fit.x))))
+    return dict(zip(names, (float(v) for v in values))), error
+
+
+def measure_filter(corner, workdir):
+    spice.run(filter_deck(corner), "filter", workdir)
+    ac = spice.read_wrdata(Path(workdir) / "filter_ac.txt")
+    freq = ac["frequency"]
+    z_in = ac["zin_re"] + 1j * ac["zin_im"]
+    h = ac["h_re"] + 1j * ac["h_im"]
+    values, error = fit_filter(freq, z_in, h)
+    noise = spice.read_wrdata(Path(workdir) / "filter_noise.txt")
+    return values | {
+        "fit_error": error,
+        "noise_hz": [float(x) for x in noise["frequency"]],
+        "noise_v2_per_hz": [float(x) ** 2 for x in noise["onoise_spectrum"]],
+    }
+
+
+def measure_plant(corner, workdir):
+    """What the logic bench needs: vco surface, forced voltages and precharge, pump and dac, filter."""
+    workdir = Path(workdir)
+    plant = {
+        "corner": corner["name"],
+        "vdd": corner["vdd"],
+        "temp": corner["temp"],
+        "ref_hz": REF_HZ,
+        "vco": measure_vco(corner, workdir / "vco"),
+        "tune": measure_tunectl(corner, workdir / "tunectl"),
+        "pump": measure_pump(corner, workdir / "pump"),
+        "filter": measure_filter(corner, workdir / "filter"),
+        "timing": measure_timing(corner, workdir / "timing"),
+    }
+    tune = plant["tune"]
+    tune["precharge_ohm"] = precharge_resistance(plant["filter"], tune["mid"], tune["precharge_s"])
+    return plant
+
+
+def precharge_resistance(values, vmid, settle, tolerance=0.010):
+    """Source resistance of the precharge that brings the pump node within tolerance of vmid in the measured time."""
+    from model.pll import Loop
+
+    def settle_time(ohm):
+        loop = Loop(values, precharge_ohm=ohm)
+        v = np.zeros(3)
+        g = loop.drive(0.0, vmid)
+        t, h = 0.0, settle / 200
+        while abs(v[Loop.PUMP] - vmid) > tolerance:
+            v, _ = loop.precharged.step(v, g, h)
+            t += h
+            if t > 100 * settle:
+                return math.inf
+        return t
+
+    low, high = math.log(10.0), math.log(1e6)
+    for _ in range(40):
+        middle = 0.5 * (low + high)
+        if settle_time(math.exp(middle)) > settle:
+            high = middle
+        else:
+            low = middle
+    return math.exp(0.5 * (low + high))
+
+
+# detector timing
+
+def timing_deck(corner, clk_hz, cycles):
+    """The pfd with the vco clock, and the divider output every eight clock periods."""
+    vdd = corner["vdd"]
+    period = 1.0 / clk_hz
+    edge = 150e-12
+    div = [(0.0, 0.0)]
+    for m in range(cycles):
+        rise = (8 * m + 4) * period + 0.3 * period
+        div += [(rise, 0.0), (rise + edge, vdd), (rise + 3 * period, vdd), (rise + 3 * period + edge, 0.0)]
+    stop = (8 * cycles + 4) * period
+    wave = " ".join(f"{t:.6e} {v:g}" for t, v in div)
+    return header(corner, "retimer and window") + f"""
+vsup vdd 0 {vdd}
+vclk clk_in 0 pulse({vdd} 0 0 {edge} {edge} {period / 2 - edge:.6e} {period:.6e})
+xck clk_in clk vdd 0 bench_inv wn=1 wp=2
+vdiv div_in 0 pwl({wave})
+xdv1 div_in div_b vdd 0 bench_inv
+xdv2 div_b div vdd 0 bench_inv
+vref ref 0 0
+xpfd vdd 0 ref div clk up upb dn dnb win fb pfd
+cfb fb 0 5f
+cwin win 0 5f
+.options method=trap
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran {TIMING_STEP:.3e} {stop:.6e} 0 {TIMING_STEP:.3e}
+wrdata timing.txt v(clk) v(fb) v(win)
+.endc
+.end
+"""
+
+
+def measure_timing(corner, workdir, clk_hz=54e6, cycles=2):
+    """Retimed feedback delay after the clock edge, and the dac window's start and length in clock periods."""
+    spice.run(timing_deck(corner, clk_hz, cycles), "timing", workdir)
+    data = spice.read_wrdata(Path(workdir) / "timing.txt")
+    t, half = data["time"], corner["vdd"] / 2
+    clk = crossings(t, data["v(clk)"], half, "rise")
+    fb = crossings(t, data["v(fb)"], half, "rise")
+    win_rise = crossings(t, data["v(win)"], half, "rise")
+    win_fall = crossings(t, data["v(win)"], half, "fall")
+    if len(fb) < cycles - 1:
+        raise MeasureError(f"only {len(fb)} feedback edges from {cycles} divider pulses")
+    period = 1.0 / clk_hz
+    delays, starts, lengths = [], [], []
+    for edge in fb[1:]:
+        before = clk[clk < edge]
+        opens = win_rise[win_rise > edge]
+        if len(before) == 0 or len(opens) == 0:
+            raise MeasureError("no clock edge before, or no window after, a feedback edge")
+        closes = win_fall[win_fall > opens[0]]
+        if len(closes) == 0:
+            raise MeasureError("the window never closes")
+        delays.append(edge - before[-1])
+        starts.append((opens[0] - edge) / period)
+        lengths.append((closes[0] - opens[0]) / period)
+    return {"clk_to_fb_s": float(np.mean(delays)), "win_delay_periods": float(np.mean(starts)),
+            "win_periods": float(np.mean(lengths)), "clk_hz": clk_hz}
+
+
+# detector charge against phase
+
+def detector_deck(corner, offsets, cycle):
+    """Tristate detector and pump into a held output, reference and feedback edges at chosen offsets.
+
+    The cycles are far apart, as in the loop, because the pump's charge falls by up to a fifth when
+    pulses come every 70 ns. A silent source puts a breakpoint every DETECTOR_STEP across the pulses
+    near zero (DETECTOR_FAR_STEP across the edges of the long ones), which holds the step there while
+    the quiet rest of each cycle runs at up to DETECTOR_COARSE.
+    """
+    vdd = corner["vdd"]
+    edge = 150e-12
+    settle = DETECTOR_SETTLE
+    ref = [(0.0, 0.0)]
+    fb = [(0.0, 0.0)]
+    marks = []
+    for m, offset in enumerate([0.0] * settle + list(offsets)):
+        base = (m + 0.5) * cycle
+        for wave, rise in ((ref, base), (fb, base + offset)):
+            wave += [(rise, 0.0), (rise + edge, vdd), (rise + cycle / 3, vdd), (rise + cycle / 3 + edge, 0.0)]
+        if abs(offset) <= DETECTOR_JOINED:
+            spans = [(min(base, base + offset) - 0.5e-9, max(base, base + offset) + 3.5e-9, DETECTOR_STEP)]
+        else:
+            spans = [(rise - 0.5e-9, rise + 3.5e-9, DETECTOR_FAR_STEP) for rise in (base, base + offset)]
+        for first, last, spacing in spans:
+            marks += list(np.arange(first, last, spacing))
+    stop = (settle + len(offsets) + 0.5) * cycle
+    marks = sorted(marks)
+    mark_wave = " ".join(f"{t:.7e} {1e-6 * (k % 2):g}" for k, t in enumerate(marks))
+    waves = {name: " ".join(f"{t:.6e} {v:g}" for t, v in points) for name, points in (("ref", ref), ("fb", fb))}
+    return header(corner, "detector and pump near zero phase") + f"""
+vsup vdd 0 {vdd}
+xbias vdd 0 vdd ib ib_vco ib_tune bias
+xlv ib_vco ib_vco vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 m=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xlt ib_tune ib_tune vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 m=5 as=1.16 ad=1.16 ps=8.58 pd=8.58
+vref ref_in 0 pwl({waves['ref']})
+xr1 ref_in ref_b vdd 0 bench_inv
+xr2 ref_b ref vdd 0 bench_inv
+vfb fa_in 0 pwl({waves['fb']})
+xf0 fa_in fa_b vdd 0 bench_inv
+xf1 fa_b fa vdd 0 bench_inv
+xf2 fa fbb vdd 0 bench_inv wn=0.42 wp=0.84
+xf3 fbb fbd vdd 0 bench_inv wn=0.42 wp=0.84
+xf4 fbb fbload vdd 0 bench_inv wn=0.84 wp=1.68
+{word_lines('i', 32, 6)}
+{word_lines('q', 0, 6)}
+vwinin winin 0 {vdd}
+xw1 winin win vdd 0 bench_inv
+xdet vdd 0 ref fbb fbd up upb dn dnb pfd_detector
+xcp vdd 0 vdd up upb dn dnb i0 i1 i2 i3 i4 i5 ib out cp
+xqdac vdd 0 vdd win q0 q1 q2 q3 q4 q5 i0 i1 i2 i3 i4 i5 ib out qdac
+cw_up up 0 3f
+cw_dn dn 0 3f
+vmeter out held 0
+vheld held 0 {OUT_V}
+vmark mark 0 pwl({mark_wave})
+rmark mark 0 1meg
+.options method=trap
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran {DETECTOR_STEP:.3e} {stop:.6e} 0 {DETECTOR_COARSE:.3e}
+wrdata detector.txt i(vmeter) v(ref) v(fbd) v(up) v(dn)
+.endc
+.end
+"""
+
+
+def detector_charges(corner, workdir, offsets, cycle, name):
+    """Measured offset of the detector's inputs and net charge into the output, one cycle each, and the reset delay."""
+    spice.run(detector_deck(corner, offsets, cycle), name, workdir)
+    data = spice.read_wrdata(Path(workdir) / "detector.txt")
+    t = data["time"]
+    half = corner["vdd"] / 2
+    ref = crossings(t, data["v(ref)"], half, "rise")
+    fb = crossings(t, data["v(fbd)"], half, "rise")
+    settle = DETECTOR_SETTLE
+    if len(ref) != settle + len(offsets) or len(fb) != settle + len(offsets):
+        raise MeasureError(f"{len(ref)} reference and {len(fb)} feedback edges for {settle + len(offsets)} cycles")
+    found = []
+    for m in range(settle, settle + len(offsets)):
+        found.append((float(fb[m] - ref[m]), charge(t, data["i(vmeter)"], m * cycle, (m + 1) * cycle)))
+    # reset delay: how long the later of up and dn stays high in the last settling cycle
+    start = min(ref[settle - 1], fb[settle - 1]) - 1e-9
+    reset = min(pulse(t, data["v(up)"], half, start, start + 5e-9)[1],
+                pulse(t, data["v(dn)"], half, start, start + 5e-9)[1])
+    return found, reset
+
+
+def measure_detector(corner, workdir, pump):
+    """Net charge into the filter against the feedback-minus-reference offset, at pump code 32 and 0.85 V."""
+    workdir = Path(workdir)
+    offsets = [ps * 1e-12 for ps in DETECTOR_OFFSETS_PS]
+    found, reset = detector_charges(corner, workdir, offsets, DETECTOR_CYCLE, "detector")
+    small = [point for nominal, point in zip(offsets, found) if abs(nominal) <= SMALL_PHASE + 1e-15]
+    points = sorted(found)
+    offsets = [o for o, _ in points]
+    charges = [q for _, q in points]
+    if np.any(np.diff(offsets) <= 0):
+        raise MeasureError("two detector offsets coincide")
+    up = pump["up_a"][pump["codes"].index(32)]
+    down = pump["down_a"][pump["codes"].index(32)]
+    icp = 0.5 * (up + down)
+    slope = np.polyfit([o for o, _ in small], [q for _, q in small], 1)[0]
+    return {
+        "offsets_s": offsets,
+        "charge_c": charges,
+        "correction_c": [q - (up if o > 0 else down) * o for o, q in points],
+        "pd_gain": float(slope / icp),
+        "reset_s": reset,
+        "step_s": DETECTOR_STEP,
+    }
+
+
+# noise of the pump and dac while they conduct
+
+def pump_noise(corner, workdir):
+    """Noise current into the held output with up on, down on, and the dac on at word 16."""
+    vdd = corner["vdd"]
+    deck = pump_deck(corner) + f"""hsense sense 0 vout 1
+vnin nin 0 dc 0 ac 1
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+"""
+    lines = []
+    states = {"up": (vdd, 0, vdd, 0), "down": (0, vdd, vdd, 0), "dac": (0, 0, 0, 16)}
+    for k, (name, (up_in, dn_in, win_in, word)) in enumerate(states.items()):
+        lines += [f"alter vupin dc = {up_in}", f"alter vdnin dc = {dn_in}", f"alter vwinin dc = {win_in}"]
+        lines += word_alters("q", word, 6, vdd)
+        lines += ["noise v(sense) vnin dec 5 1e2 1e9", f"setplot noise{2 * k + 1}",
+                  f"wrdata noise_{name}.txt onoise_spectrum"]
+    deck += "\n".join(lines) + "\n.endc\n.end\n"
+    spice.run(deck, "pump_noise", workdir)
+    result = {}
+    for name in states:
+        data = spice.read_wrdata(Path(workdir) / f"noise_{name}.txt")
+        result["hz"] = [float(x) for x in data["frequency"]]
+        result[name] = [float(x) ** 2 for x in data["onoise_spectrum"]]
+    return result
+
+
+# vco phase noise from its impulse sensitivity and the device noise at frozen points of the cycle
+
+def probe_circuit(corner):
+    """The vco bench circuit with the ring's five stage nodes brought out of a copy of the vco."""
+    netlist = Path(corner["netlist"]).read_text()
+    match = re.search(r"^\.subckt vco (.*?)$(.*?)^\.ends", netlist, re.M | re.S | re.I)
+    if match is None:
+        raise spice.SimulationError("the netlist holds no vco subcircuit")
+    ports = match.group(1).split()
+    probe = f".subckt vco_probe {' '.join(ports + PROBED)}{match.group(2)}.ends vco_probe\n"
+    circuit = vco_sweep._circuit(corner)
+    instance = next((line for line in circuit.splitlines() if line.startswith("xvco ")), None)
+    if instance is None or not instance.endswith(" vco"):
+        raise spice.SimulationError("the vco bench circuit has no vco instance")
+    circuit = circuit.replace(instance, instance[:-len(" vco")] + " " + " ".join(PROBED) + " vco_probe")
+    return circuit + probe
+
+
+def isf_deck(corner, coarse, band, vtune, stop, step, kicks):
+    """Two transients, without and with charge kicks into the first stage node."""
+    edge = KICK_EDGE
+    points = [(0.0, 0.0)]
+    for when in kicks:
+        points += [(when, 0.0), (when + edge, KICK_CHARGE / edge), (when + 2 * edge, 0.0)]
+    wave = " ".join(f"{t:.6e} {i:.6e}" for t, i in points)
+    lines = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+             "save " + " ".join(f"v({n})" for n in PROBED)]
+    lines += vco_sweep._settings((coarse, band, vtune), corner["vdd"])
+    lines += [f"tran {step:.4e} {stop:.6e} 0 {step:.4e}", "wrdata isf_free.txt " + " ".join(f"v({n})" for n in PROBED),
+              "destroy all", "alter ikick dc = 0", f"alter @ikick[pwl] = [ {wave} ]",
+              f"tran {step:.4e} {stop:.6e} 0 {step:.4e}", "wrdata isf_kicked.txt v(n0)", ".endc", ".end", ""]
+    return probe_circuit(corner) + "ikick 0 n0 pwl(0 0 1 0)\n" + "\n".join(lines)
+
+
+def frozen_deck(corner, coarse, band, vtune, levels, weights, lines_v):
+    """The ring held at one point of its cycle; output is the sensitivity-weighted sum of the held nodes' currents.
+
+    The starve bias lines are held too, so that their noise, common to every stage, is left to the
+    frequency-modulation path.
+    """
+    lines = [f"vhold{j} {node} 0 dc {levels[j]:.6f}" for j, node in enumerate(STAGES)]
+    lines += [f"vline_{node} {node} 0 dc {value:.6f}" for node, value in zip(BIAS_LINES, lines_v)]
+    controls = " ".join(f"vhold{j}" for j in range(len(STAGES)))
+    gains = " ".join(f"{w:.6e}" for w in weights)
+    lines += [f"hsense sense 0 poly({len(STAGES)}) {controls} 0 {gains}", "vnin nin 0 dc 0 ac 1"]
+    control = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
+    control += vco_sweep._settings((coarse, band, vtune), corner["vdd"])
+    control += ["noise v(sense) vnin dec 5 1e2 1e9", "setplot noise1", "wrdata frozen.txt onoise_spectrum",
+                ".endc", ".end", ""]
+    return probe_circuit(corner) + "\n".join(lines) + "\n" + "\n".join(control)
+
+
+def bias_line_gains(corner, workdir, coarse, band, vtune, bias, guess):
+    """Vco frequency change per volt on each starve bias line, from one transient that steps the held lines."""
+    vdd = corner["vdd"]
+    slowest = 0.9 * guess
+    plateau = (VCO_SETTLE + VCO_COUNT + 1.5) / slowest
+    start = vco_sweep.EN_DELAY + VCO_STARTUP / slowest
+    steps = []
+    for k in range(len(BIAS_LINES)):
+        for sign in (-1, 1):
+            steps.append([value + (sign * LINE_STEP if j == k else 0.0) for j, value in enumerate(bias)])
+    times = plateaus(start, [plateau] * len(steps))
+    sources = []
+    for j, node in enumerate(BIAS_LINES):
+        points = [(0.0, steps[0][j])]
+        for k in range(1, len(steps)):
+            points += [(times[k], steps[k - 1][j]), (times[k] + VCO_RAMP, steps[k][j])]
+        wave = " ".join(f"{t:.6e} {v:.6f}" for t, v in points)
+        sources.append(f"vline_{node} {node} 0 pwl({wave})")
+    lines = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "save v(out)"]
+    lines += vco_sweep._settings((coarse, band, vtune), vdd)
+    step = 1.0 / (VCO_STEPS * 1.2 * guess)
+    lines += [f"tran {step:.4e} {times[-1]:.6e} 0 {step:.4e}", "wrdata lines.txt v(out)", ".endc", ".end", ""]
+    spice.run(probe_circuit(corner) + "\n".join(sources) + "\n" + "\n".join(lines), "lines", workdir)
+    data = spice.read_wrdata(Path(workdir) / "lines.txt")
+    edges = crossings(data["time"], data["v(out)"], vdd / 2, "rise")
+    freq = [plateau_frequency(edges, times[k] + VCO_SETTLE / slowest, times[k + 1])[0] for k in range(len(steps))]
+    return [(freq[2 * k + 1] - freq[2 * k]) / (2 * LINE_STEP) for k in range(len(BIAS_LINES))]
+
+
+def bias_line_noise(corner, workdir, coarse, band, vtune, gains):
+    """Frequency noise density in Hz^2/Hz that the starve bias lines carry, at the ring's operating point."""
+    weights = " ".join(f"{g:.6e}" for g in gains)
+    controls = " ".join(f"{node} 0" for node in BIAS_LINES)
+    control = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
+    control += vco_sweep._settings((coarse, band, vtune), corner["vdd"])
+    control += ["noise v(fm) vnin dec 5 1e2 1e9", "setplot noise1", "wrdata line_noise.txt onoise_spectrum",
+                ".endc", ".end", ""]
+    deck = (probe_circuit(corner) + f"efm fm 0 poly({len(BIAS_LINES)}) {controls} 0 {weights}\n"
+            + "vnin nin 0 dc 0 ac 1\n" + "\n".join(control))
+    spice.run(deck, "line_noise", workdir)
+    data = spice.read_wrdata(Path(workdir) / "line_noise.txt")
+    return np.asarray(data["frequency"]), np.asarray(data["onoise_spectrum"]) ** 2
+
+
+def measure_vco_noise(corner, workdir, coarse, band, vtune):
+    """Free-running vco phase noise density in rad^2/Hz at the vco, from the sensitivity and frozen-point noise."""
+    workdir = Path(workdir)
+    vdd = corner["vdd"]
+    guess = 54e6
+    period = 1.0 / guess
+    first = vco_sweep.EN_DELAY + ISF_STARTUP * period
+    stop = first + (ISF_KICKS * ISF_SPACING + 3) * period
+    step = period / ISF_STEPS
+
+    # free run for the edge times, then kicks placed from them
+    spice.run(isf_deck(corner, coarse, band, vtune, stop, step, []), "isf_plan", workdir)
+    free = spice.read_wrdata(workdir / "isf_free.txt")
+    t = free["time"]
+    rises = measure_window(crossings(t, free["v(n0)"], vdd / 2, "rise"), first)
+    if len(rises) < ISF_KICKS * ISF_SPACING + 2:
+        raise MeasureError(f"only {len(rises)} ring periods in the sensitivity run")
+    period = float(np.mean(np.diff(rises[-ISF_KICKS * ISF_SPACING:])))
+    phases = np.arange(ISF_KICKS) / ISF_KICKS
+    kicks = [rises[k * ISF_SPACING] + phases[k] * period for k in range(ISF_KICKS)]
+    spice.run(isf_deck(corner, coarse, band, vtune, stop, step, kicks), "isf", workdir)
+    free = spice.read_wrdata(workdir / "isf_free.txt")
+    kicked = spice.read_wrdata(workdir / "isf_kicked.txt")
+    base = crossings(free["time"], free["v(n0)"], vdd / 2, "rise")
+    moved = crossings(kicked["time"], kicked["v(n0)"], vdd / 2, "rise")
+    count = min(len(base), len(moved))
+    shift = moved[:count] - base[:count]
+    sensitivity = []
+    for k, when in enumerate(kicks):
+        before = np.searchsorted(base, when) - 1
+        after = before + ISF_SPACING
+        if before < 0 or after >= count:
+            raise MeasureError("a kick has no edge before or after it")
+        sensitivity.append(-2 * np.pi * (shift[after] - shift[before]) / period / KICK_CHARGE)
+    sensitivity = np.array(sensitivity)
+
+    # delays of the other stages' rising edges after the first stage's
+    delays = []
+    for node in STAGES:
+        edges = crossings(free["time"], free[f"v({node})"], vdd / 2, "rise")
+        ref = base[len(base) // 2]
+        later = edges[edges >= ref]
+        delays.append(float((later[0] - ref) % period))
+
+    # frozen points: stage voltages at equal steps of the cycle, with each node's weight
+    cycle_start = base[len(base) // 2]
+    late = free["time"] > cycle_start
+    bias = [float(np.mean(free[f"v({node})"][late])) for node in BIAS_LINES]
+    density = None
+    for m in range(FROZEN_POINTS):
+        when = cycle_start + m * period / FROZEN_POINTS
+        levels = [float(np.interp(when, free["time"], free[f"v({node})"])) for node in STAGES]
+        weights = [float(np.interp(((m / FROZEN_POINTS) - delays[j] / period) % 1.0,
+                                   np.append(phases, 1.0), np.append(sensitivity, sensitivity[0])))
+                   for j in range(len(STAGES))]
+        spice.run(frozen_deck(corner, coarse, band, vtune, levels, weights, bias), f"frozen{m}", workdir)
+        data = spice.read_wrdata(workdir / "frozen.txt")
+        spectrum = np.asarray(data["onoise_spectrum"]) ** 2
+        density = spectrum if density is None else density + spectrum
+    freq = np.asarray(data["frequency"])
+    rate = density / FROZEN_POINTS
+    gains = bias_line_gains(corner, workdir, coarse, band, vtune, bias, 1.0 / period)
+    line_hz, line_density = bias_line_noise(corner, workdir, coarse, band, vtune, gains)
+    if not np.allclose(line_hz, freq):
+        raise MeasureError("the two noise runs differ in frequency")
+    return {
+        "hz": [float(x) for x in freq],
+        "phase_rad2_per_hz": [float(x) for x in (rate + (2 * np.pi) ** 2 * line_density) / (2 * np.pi * freq) ** 2],
+        "stage_phase_rad2_per_hz": [float(x) for x in rate / (2 * np.pi * freq) ** 2],
+        "line_phase_rad2_per_hz": [float(x) for x in line_density / freq ** 2],
+        "line_gains_hz_per_v": gains,
+        "isf_rad_per_c": [float(x) for x in sensitivity],
+        "period_s": period,
+        "stage_delays_s": delays,
+    }
+
+
+def measure(corner, workdir):
+    """Every parameter of the model; the vco's noise is taken on the band and at the voltage where the
+    middle channel locks in the model."""
+    from model import sequence
+
+    workdir = Path(workdir)
+    params = measure_plant(corner, workdir)
+    params["detector"] = measure_detector(corner, workdir / "detector", params["pump"])
+    params["pump_noise"] = pump_noise(corner, workdir / "pump_noise")
+    cal, runs = sequence.cold_start(params, sequence.NOISE_CARRIER_HZ, cycles=sequence.ACQUIRE_CYCLES)
+    vtune = runs["tx"]["vtune"]
+    params["vco_noise"] = measure_vco_noise(corner, workdir / "vco_noise", cal["coarse"], cal["band"], vtune)
+    params["vco_noise"] |= {"coarse": cal["coarse"], "band": cal["band"], "vtune": vtune}
+    return params

@@ -1,0 +1,341 @@
+import math
+
+import numpy as np
+import pytest
+
+from model import agreement, figures, linear, noise, params, pll, sequence
+
+FILTER = {"r2": 230e3, "c1": 46e-12, "c2": 1.0e-12, "r3": 130e3, "c3": 1.0e-12}
+SECOND_ORDER = {"r2": 230e3, "c1": 46e-12, "c2": 1e-24, "r3": 1e-6, "c3": 1e-24}
+
+
+def plant(dac_sign=-1.0, kvco_share=0.2):
+    """A plant with the design's values: 32 bands of 2.5 % steps, a tune gain of about 11 MHz/V."""
+    volts = [0.55, 0.70, 0.85, 1.00, 1.15]
+    middle = [[f0 * 1.025 ** band for band in range(32)] for f0 in (27e6, 39e6, 47e6, 69e6)]
+    ratios = [[1 + kvco_share * (v - 0.85) for v in volts] for _ in range(4)]
+    unit = 200e-9
+    codes = [8, 16, 32, 63]
+    return {
+        "vco": {"volts": volts, "middle_hz": middle, "ratios": ratios},
+        "tune": {"lo": 0.65, "mid": 0.85, "hi": 1.05, "force_tau_s": 20e-9, "precharge_s": 1.2e-6,
+                 "precharge_ohm": 3e3},
+        "pump": {"codes": codes, "up_a": [c * unit for c in codes], "down_a": [c * unit for c in codes],
+                 "volts": [0.45, 0.85, 1.25], "up_volts_a": [6.4e-6] * 3, "down_volts_a": [6.4e-6] * 3,
+                 "unit_a": unit, "leak_a": 0.0, "dac_slope_a": dac_sign * unit, "dac_offset_a": 0.0},
+        "filter": dict(FILTER),
+        "timing": {"clk_to_fb_s": 0.4e-9, "win_delay_periods": 1.0, "win_periods": 2.0},
+    }
+
+
+# linear loop
+
+def closed_form(icp, kvco, ratio, r, c):
+    a = icp * kvco / ratio
+    omega = math.sqrt((a * a * r * r + math.sqrt(a ** 4 * r ** 4 + 4 * a * a / (c * c))) / 2)
+    return omega / (2 * math.pi), math.degrees(math.atan(omega * r * c))
+
+
+def test_second_order_crossover_and_margin_match_closed_form():
+    fc, margin = linear.crossover(lambda f: linear.open_loop(f, 6.4e-6, 1.0, 11e6, 27.12, SECOND_ORDER))
+    expected_fc, expected_margin = closed_form(6.4e-6, 11e6, 27.12, 230e3, 46e-12)
+    assert fc == pytest.approx(expected_fc, rel=1e-6)
+    assert margin == pytest.approx(expected_margin, abs=1e-4)
+
+
+def test_doubled_pump_current_moves_crossover_as_closed_form():
+    fc, _ = linear.crossover(lambda f: linear.open_loop(f, 12.8e-6, 1.0, 11e6, 27.12, SECOND_ORDER))
+    single, _ = closed_form(6.4e-6, 11e6, 27.12, 230e3, 46e-12)
+    assert fc == pytest.approx(closed_form(12.8e-6, 11e6, 27.12, 230e3, 46e-12)[0], rel=1e-6)
+    assert fc > 1.8 * single
+
+
+def test_swapped_gain_sign_shows_as_negative_margin():
+    _, margin = linear.crossover(lambda f: linear.open_loop(f, 6.4e-6, 1.0, -11e6, 27.12, SECOND_ORDER))
+    assert margin < 0
+
+
+def test_sampling_costs_margin_and_vanishes_with_a_fast_reference():
+    fc, margin = linear.loop_figures(6.4e-6, 1.0, 11e6, 27.12, FILTER)
+    slow_fc, slow_margin = linear.loop_figures(6.4e-6, 1.0, 11e6, 27.12, FILTER, ref_hz=1e12)
+    continuous = linear.crossover(lambda f: linear.open_loop(f, 6.4e-6, 1.0, 11e6, 27.12, FILTER))
+    assert slow_fc == pytest.approx(continuous[0], rel=1e-4)
+    assert slow_margin == pytest.approx(continuous[1], abs=0.01)
+    assert margin < continuous[1]
+
+
+def test_crossover_outside_the_range_fails():
+    with pytest.raises(ValueError):
+        linear.crossover(lambda f: linear.open_loop(f, 6.4e-12, 1.0, 11e6, 27.12, FILTER))
+
+
+# filter network
+
+def test_charge_spreads_over_the_three_capacitors():
+    loop = pll.Loop(FILTER)
+    v = np.array([0.0, 1e-12 / FILTER["c2"], 0.0])
+    v, _ = loop.closed.step(v, loop.drive(0.0), 1e-3)
+    assert v == pytest.approx([1e-12 / 48e-12] * 3, rel=1e-6)
+
+
+def test_constant_current_charges_the_filter():
+    loop = pll.Loop(FILTER)
+    v, area = loop.closed.step(np.zeros(3), loop.drive(1e-6), 1e-3)
+    # 1 uA for 1 ms is 1 nC on the three capacitors; the output ramps at 1 uA / 48 pF and leads the
+    # mean by the share of the current that C1 draws through R2
+    assert float(loop.capacitance @ v) == pytest.approx(1e-9, rel=1e-9)
+    lead = (46e-12 / 48e-12) ** 2 * 230e3 * 1e-6
+    assert area[2] == pytest.approx(0.5 * 1e-9 / 48e-12 * 1e-3 + lead * 1e-3, rel=1e-3)
+
+
+def test_precharge_settles_in_the_measured_time():
+    ohm = params.precharge_resistance(FILTER, 0.85, 1.2e-6)
+    loop = pll.Loop(FILTER, precharge_ohm=ohm)
+    v, _ = loop.precharged.step(np.zeros(3), loop.drive(0.0, 0.85), 1.2e-6)
+    assert abs(v[1] - 0.85) == pytest.approx(0.010, rel=0.05)
+    assert params.precharge_resistance(FILTER, 0.85, 2.4e-6) > ohm
+
+
+# filter fit
+
+def test_filter_fit_recovers_its_values():
+    freq = np.geomspace(1e3, 1e8, 51)
+    values = dict(FILTER, c1=92e-12)
+    z, h = params.filter_response([values[k] for k in ("r2", "c1", "c2", "r3", "c3")], 2j * np.pi * freq)
+    fitted, error = params.fit_filter(freq, z, h)
+    for key in FILTER:
+        assert fitted[key] == pytest.approx(values[key], rel=1e-4)
+    assert error < 1e-6
+
+
+# vco surface
+
+def test_vco_frequency_scales_the_band_by_its_tune_ratio():
+    surface = plant()["vco"]
+    assert params.vco_frequency(surface, 1, 10, 0.85) == pytest.approx(39e6 * 1.025 ** 10)
+    assert params.vco_frequency(surface, 1, 10, 1.00) == pytest.approx(39e6 * 1.025 ** 10 * 1.03)
+
+
+def test_plateau_frequency_of_known_edges():
+    edges = np.arange(0, 40) * 20e-9
+    freq, drift = params.plateau_frequency(edges, 100e-9, 700e-9)
+    assert freq == pytest.approx(50e6)
+    assert drift == pytest.approx(0.0, abs=1e-9)
+    slowing = np.cumsum(np.linspace(18e-9, 22e-9, 40))
+    _, drift = params.plateau_frequency(slowing, slowing[2], slowing[-1])
+    assert drift < -3
+
+
+def test_plateau_with_too_few_edges_fails():
+    with pytest.raises(params.MeasureError):
+        params.plateau_frequency(np.array([0.0, 20e-9, 40e-9]), 0.0, 1e-6)
+
+
+# cycle-by-cycle model
+
+def test_forced_count_matches_the_band_frequency():
+    synth = pll.Synth(plant())
+    synth.coarse, synth.band, synth.force, synth.pchg = 2, 5, "hi", True
+    for _ in range(10):
+        synth.period(11, 0)
+    counted = sum(synth.period(11, 0)["lo_edges"] for _ in range(64))
+    f_lo = 0.5 * 47e6 * 1.025 ** 5 * (1 + 0.2 * 0.2)
+    assert abs(counted - f_lo * 32e-6) <= 1
+
+
+def test_period_rejects_words_out_of_range():
+    synth = pll.Synth(plant())
+    with pytest.raises(ValueError):
+        synth.period(16, 0)
+    with pytest.raises(ValueError):
+        synth.period(11, 32)
+
+
+def test_band_search_and_trim_known_answer():
+    synth = pll.Synth(plant())
+    cal = sequence.calibrate(synth, 27.12e6)
+    word = sequence.tx_word(27.12e6)
+    target = (sequence.lo_hz(word) + sequence.lo_hz(word - sequence.IF_OFFSET)) / 2 * 2
+    bands = {(c, b): plant()["vco"]["middle_hz"][c][b] for c in range(4) for b in range(32)}
+    coarse = cal["coarse"]
+    nearest = min(range(32), key=lambda b: abs(bands[coarse, b] - target))
+    assert abs(cal["band"] - nearest) <= 1
+    kvco = bands[coarse, cal["band"]] * 0.2
+    step = 0.5 * kvco * 0.4 * 32e-6
+    assert cal["icp"] == pytest.approx(sequence.TRIM_K / step, abs=1.5)
+
+
+def test_calibration_fails_above_the_top_band():
+    far = plant()
+    far["vco"]["middle_hz"] = [[f * 0.3 for f in row] for row in far["vco"]["middle_hz"]]
+    with pytest.raises(sequence.CalibrationFailed):
+        sequence.calibrate(pll.Synth(far), 27.12e6)
+
+
+def locked_residue(model, cycles=1500):
+    synth = pll.Synth(model)
+    sequence.calibrate(synth, 27.12e6)
+    loop = sequence.close_loop(synth, sequence.tx_word(27.12e6), 600 + cycles)
+    ratio = sequence.tx_word(27.12e6) / sequence.FRACTION
+    phase = loop["phase"][600:]
+    error = phase - ratio * np.arange(len(phase))
+    return np.std(error - np.polyval(np.polyfit(np.arange(len(error)), error, 1), np.arange(len(error))))
+
+
+def test_loop_locks_on_the_channel():
+    synth = pll.Synth(plant())
+    sequence.calibrate(synth, 27.12e6)
+    word = sequence.tx_word(27.12e6)
+    loop = sequence.close_loop(synth, word, 800)
+    frequency = sequence.window_frequency(loop["phase"])
+    assert abs(np.mean(frequency[-200:]) - sequence.lo_hz(word)) < 200
+
+
+def test_dac_of_the_wrong_sign_adds_to_the_residue():
+    right = locked_residue(plant(dac_sign=-1.0))
+    wrong = locked_residue(plant(dac_sign=+1.0))
+    assert wrong > 2 * right
+
+
+# lock time
+
+def test_settled_index_waits_for_the_last_excursion():
+    frequency = np.array([5e3, 2e3, 500, 1500, 200, 100, 50])
+    assert sequence.settled_index(frequency, 0.0) == 4
+    assert sequence.settled_index(frequency[::-1][:-1], 0.0) is None
+
+
+# noise
+
+def test_integrate_flat_density_over_the_band():
+    freq = np.geomspace(100, 1e8, 61)
+    assert noise.integrate(freq, np.full(61, 1e-30)) == pytest.approx(1e-30 * 999e3, rel=1e-3)
+
+
+def test_integrate_refuses_a_short_or_bad_density():
+    with pytest.raises(ValueError):
+        noise.integrate(np.geomspace(1e4, 1e8, 10), np.ones(10))
+    with pytest.raises(ValueError):
+        noise.integrate(np.geomspace(100, 1e8, 10), np.full(10, np.nan))
+
+
+def test_white_timing_record_gives_its_variance():
+    rng = np.random.default_rng(3)
+    record = rng.normal(0, 100e-12, 65536)
+    freq, density = noise.timing_density(record, 2e6)
+    assert noise.jitter(freq, density) == pytest.approx(100e-12 * math.sqrt(0.999), rel=0.05)
+    doubled = noise.jitter(*noise.timing_density(2 * record, 2e6))
+    assert doubled == pytest.approx(200e-12, rel=0.05)
+
+
+def test_short_timing_record_fails():
+    with pytest.raises(ValueError):
+        noise.timing_density(np.zeros(100), 2e6)
+
+
+def test_duty_cycle_scales_white_once_and_flicker_twice():
+    freq = np.geomspace(1e2, 1e9, 36)
+    density = 1e-24 + 1e-20 / freq
+    scaled = noise.duty_cycled(freq, density, 0.1)
+    white = float(np.median(density[-3:]))
+    assert scaled[0] == pytest.approx(0.1 * white + 0.01 * (density[0] - white), rel=1e-9)
+
+
+# figures
+
+def test_worst_bandwidth_in_both_orders():
+    assert figures.worst_bandwidth([95e3, 60e3, 120e3]) == 60e3
+    assert figures.worst_bandwidth([120e3, 60e3, 95e3]) == 60e3
+    assert figures.worst_bandwidth([135e3, 80e3]) == 135e3
+    assert figures.worst_bandwidth([80e3, 135e3]) == 135e3
+
+
+def test_worst_bandwidth_of_nothing_fails():
+    with pytest.raises(figures.FigureError):
+        figures.worst_bandwidth([])
+    with pytest.raises(figures.FigureError):
+        figures.worst_bandwidth([90e3, float("nan")])
+
+
+def test_detector_gain_of_a_linear_and_a_halved_curve():
+    offsets = [-2e-9, -1e-9, 0.0, 1e-9, 2e-9]
+    widths = [-0.5e-9, 0.5e-9]
+    assert figures.detector_gain(offsets, [0.0] * 5, 6e-6, 6e-6, widths) == pytest.approx(1.0)
+    halved = [-3e-6 * o for o in offsets]
+    assert figures.detector_gain(offsets, halved, 6e-6, 6e-6, widths) == pytest.approx(0.5)
+    assert figures.detector_gain(offsets, halved, 6e-6, 6e-6, [-20e-9, 20e-9]) == pytest.approx(1.0)
+
+
+def test_detector_gain_refuses_garbled_curves():
+    with pytest.raises(figures.FigureError):
+        figures.detector_gain([0.0, 1e-9], [0.0, 0.0], 6e-6, 6e-6, [0.0])
+    with pytest.raises(figures.FigureError):
+        figures.detector_gain([-1e-9, 0.0, 1e-9], [0.0] * 3, 6e-6, 6e-6, [])
+
+
+def test_bit_errors_of_exact_and_over_deviated_bits():
+    period, bit_cycles, centre, deviation = 0.5e-6, 416.667, 27.12e6, 10e3
+    bits = [1, 0, 0, 1]
+    for scale, expected in ((1.0, 0.0), (1.1, 10.0)):
+        k = np.arange(2000)
+        index = np.clip(np.floor((k - 10) / bit_cycles).astype(int), 0, 3)
+        lo = centre + scale * deviation * np.where(np.array(bits)[index] > 0, 1, -1)
+        phase = np.concatenate(([0.0], np.cumsum(2 * lo[:-1] * period)))
+        errors = figures.bit_errors(phase, period, 10, bit_cycles, bits, centre, deviation)
+        assert errors == pytest.approx(np.full(4, expected), abs=0.05)
+
+
+def test_bit_errors_of_a_short_run_fail():
+    with pytest.raises(figures.FigureError):
+        figures.bit_errors(np.zeros(100), 0.5e-6, 10, 416.667, [1], 27e6, 10e3)
+
+
+# agreement with the settling run
+
+def synthetic_traces(model, code=26, scale=1.0):
+    """Detector phase of the linear model for a 20 ns phase step and an FSK step, in the settling run's form."""
+    cycles = 120
+    kvco = 11e6
+    f_vco = 27.12 * 2e6
+    frac = np.full(cycles, 125829)
+    step = agreement.response(model, code, kvco * scale, f_vco, 20e-9, np.zeros(cycles))
+    fsk_frac = frac.copy()
+    fsk_frac[4:] += 10486
+    drift = (fsk_frac - fsk_frac[0]) / agreement.FRACTION / f_vco
+    fsk = agreement.response(model, code, kvco * scale, f_vco, 0.0, drift)
+    words = np.full(cycles, 11)
+    return {"phase_step_phase": step, "phase_step_frac": frac, "phase_step_vtune": np.full(cycles, 0.85),
+            "phase_step_words": words, "fsk_step_phase": fsk, "fsk_step_frac": fsk_frac,
+            "fsk_step_vtune": np.full(cycles, 0.85), "fsk_step_words": words,
+            "icp_code": code, "coarse": 1, "band": 20}
+
+
+def agreement_plant():
+    model = plant()
+    # a tune gain of exactly 11 MHz/V at 0.85 V on coarse 1, band 20
+    f = model["vco"]["middle_hz"][1][20]
+    model["vco"]["ratios"][1] = [1 + 11e6 / f * (v - 0.85) for v in model["vco"]["volts"]]
+    return model
+
+
+def test_model_agrees_with_itself():
+    model = agreement_plant()
+    assert agreement.model_error_pct(model, synthetic_traces(model)) == pytest.approx(0.0, abs=0.5)
+
+
+def test_factor_of_two_in_loop_gain_shows():
+    model = agreement_plant()
+    assert agreement.model_error_pct(model, synthetic_traces(model, scale=2.0)) > 20
+
+
+def test_missing_or_garbled_traces_fail():
+    model = agreement_plant()
+    traces = synthetic_traces(model)
+    del traces["fsk_step_phase"]
+    with pytest.raises(agreement.AgreementError):
+        agreement.model_error_pct(model, traces)
+    traces = synthetic_traces(model)
+    traces["phase_step_phase"] = traces["phase_step_phase"].copy()
+    traces["phase_step_phase"][5] = np.nan
+    with pytest.raises(agreement.AgreementError):
+        agreement.model_error_pct(model, traces)

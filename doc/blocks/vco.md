@@ -4,9 +4,13 @@ The vco is a ring of five current-starved inverters. Each stage has an lvt PMOS 
 
 ## Starving current
 
-The bias sinks `ib_vco` (4.0 uA) from the lvt PMOS diode on `ib`. The tune transconductor, an lvt NMOS (2/1) with 560 um of `res_high_po_0p35` in its source, sinks its current (0.36, 0.56 and 0.77 uA at 0.70, 0.85 and 1.00 V at typical) from the same diode, so the diode carries the fixed and the tuning part together. Two mirror stages then scale the sum by the coarse range: c0 adds half again (x1.5) into the NMOS diode `nref`, and c1 adds 1.25 times again (x2.25) into the PMOS diode `pstarve`. `nstarve` is a copy of `pstarve` for the NMOS side. Because the tuning part is scaled with the fixed part, the gain as a share of frequency is about the same in every coarse range and band.
+The bias sinks `ib_vco` (4.0 uA) from an lvt PMOS diode on `ib`, seven units of 4/8. Its gate line reaches the coarse mirrors through a low-pass filter of 8000 um of `res_high_po_0p35` (7.4 Mohm) and an 80 x 80 um MIM capacitor (12.8 pF) to vdd, which with the mirrors' gates puts its pole at 1.26 kHz in an AC run at typical. The bias's own flicker noise, which the vco used to copy into every starve source, is therefore cut well inside the loop's bandwidth, where the loop cannot take it out (see Noise). The coarse mirrors are 16 units into `nref` and 8 more switched in by c0, so `nref` carries 16/7 of `ib`.
 
-| c1 c0 | Starving current (of the `ib` diode current) |
+The tune transconductor, an lvt NMOS (2/1) with 560 um of `res_high_po_0p35` in its source, sinks its current (0.37 and 0.78 uA at 0.70 and 1.00 V at typical) from a diode of its own, sixteen lvt PMOS units of 1/1. Mirrors of 26 and 13 units add 26/16 of it into `nref` beside the fixed part, with the same c0 switching, so the tune path never passes through the filter. In an AC run from `vtune` to the starve lines at the model's operating point, the tune path lags by 1.3 degrees at 100 kHz and 13 degrees at 1 MHz (0.4 and 3.9 degrees with the earlier shared diode).
+
+Two mirror stages then scale the sum by the coarse range: c0 adds half again (x1.5) into the NMOS diode `nref`, and c1 adds 1.25 times again (x2.25) into the PMOS diode `pstarve`. `nstarve` is a copy of `pstarve` for the NMOS side. Because the tuning part is scaled with the fixed part, the gain as a share of frequency is about the same in every coarse range and band.
+
+| c1 c0 | Starving current (relative to coarse code 0) |
 |---|---|
 | 0 0 | 1 |
 | 0 1 | 1.5 |
@@ -14,6 +18,14 @@ The bias sinks `ib_vco` (4.0 uA) from the lvt PMOS diode on `ib`. The tune trans
 | 1 1 | 3.375 |
 
 The ring's frequency rises as about the 0.8th power of the starving current, so the coarse codes step the frequency by about 1.35 each, 2.55:1 over the four codes at typical.
+
+## Noise
+
+The references of the starve lines are long, for low flicker noise: the `nref` diode and its mirrors are units of 3/8, and `xmps`, `xmpn` (4/2) and `xmns` (3/3) are twice and three times the length of the ring's starve sources (2/1 and 1/1) at the same W/L. The ring's own starve sources stay short. Larger ring devices were tried, and their gate charge kicked the lines at enable with a settling time of several cycles, so the frequency of the first cycles read 3% high. With short ring devices and long references the mirror ratio depends a little on the process, which the coarse range and the band search take up.
+
+Because the filter's time constant is about 140 us, a PMOS switch (1/0.15) shorts its resistor from the rising edge of `en` until a delay of 6000 um of `res_high_po_0p35` and a 2.6 pF MIM plate crosses the threshold of a long inverter. The bias's 4 uA slews the filter capacitor at only about 0.25 V/us, so the window is long: 7.9, 10.5 and 5.7 us at typical, slow and fast, and in each the filtered line is within 0.12 mV of `ib` before the logic's bias wait of 10 us ends. A window that outlasts the bias wait costs only noise during the search. With `en` low the switch is off.
+
+The model bench puts the LO jitter at 362.8 ps at typical, of which the starve lines give 266.6 ps and the ring's stages 208.9 ps, and at 337.7 and 496.8 ps at slow and fast (`signoff sim signoff/needlo.toml model --corner NAME`, schematic).
 
 ## Band bank
 
@@ -23,19 +35,19 @@ MIM capacitors were chosen over MOS capacitors because the ring nodes swing from
 
 ## Enable and output
 
-With `en` low, a PMOS holds `n0` high and an NMOS in the stage-0 stack is open, so the ring rests with `n0`, `n2`, `n4` high and `n1`, `n3` low, and `out` is low. No ring current flows in that state, but the reference chain (about 31 uA at typical) keeps running while the bias is on, so the bias's own `en` must be low to turn the vco off. The ring starts on the rising edge of `en`, and the first rising edge of `out` follows 7.0 ns after the edge of the bench's enable source at typical. The first period is 0.6% longer than the settled ones.
+With `en` low, a PMOS holds `n0` high and an NMOS in the stage-0 stack is open, so the ring rests with `n0`, `n2`, `n4` high and `n1`, `n3` low, and `out` is low. No ring current flows in that state, but the reference chain keeps running while the bias is on (57 uA from the supply at typical and coarse 1, with the bias and its other clients, against 50 uA before the starve references were redesigned), so the bias's own `en` must be low to turn the vco off. The ring starts on the rising edge of `en`. In a deck of the bench's circuit at coarse 1, band 18, the second and third periods together are 0.4% longer than the settled ones.
 
-The level restorer takes `n2` and `n3`, which are nearly complementary, through two inverters (1 um PMOS, 0.5 um NMOS) tied by a weak latch of 0.42/0.5 devices. The `n2` side drives `out` through two inverters (the last with 3 um PMOS and 1.5 um NMOS), and the `n3` side drives a dummy inverter that balances the latch. `out` is full swing with 10 to 90% edges of about 0.17 ns (rise) and 0.12 ns (fall) into its load, and its duty cycle is 44.5% at typical.
+The level restorer takes `n2` and `n3`, which are nearly complementary, through two inverters (1 um PMOS, 0.5 um NMOS) tied by a weak latch of 0.42/0.5 devices. The `n2` side drives `out` through two inverters (the last with 3 um PMOS and 1.5 um NMOS), and the `n3` side drives a dummy inverter that balances the latch. `out` is full swing with 10 to 90% edges of about 0.17 ns (rise) and 0.12 ns (fall) into its load, and its duty cycle was 44.5% at typical on the circuit before the starve references were redesigned (not measured since).
 
 ## Ports
 
 | Port | Direction | Meaning |
 |---|---|---|
 | vdd, vss | supply | 1.8 V supply and ground |
-| en | logic input | high to run; two gates (0.42/0.15 PMOS, 2/0.15 NMOS) |
+| en | logic input | high to run; four gates (three 0.42/0.15 and one 2/0.15) and 6000 um of `res_high_po_0p35` into 2.6 pF, which draws up to 0.32 uA for some microseconds after each edge |
 | vtune | analog input | gate of the tune transconductor (lvt NMOS 2/1, about 20 fF), no DC load |
-| ib | sunk current | drain and gate of an lvt PMOS diode (4/2) to vdd, for `ib_vco` |
-| c0, c1 | logic input | coarse range, one 0.42/0.15 NMOS gate each |
+| ib | sunk current | drain and gate of an lvt PMOS diode (seven 4/8 units) to vdd, for `ib_vco` |
+| c0, c1 | logic input | coarse range, one NMOS gate each (2/0.15 for c0, 0.42/0.15 for c1) |
 | b0 to b4 | logic input | band, b0 the LSB; five PMOS gates each of 0.42, 0.42, 0.84, 1.68 and 3.36 um width at 0.15 um |
 | out | output | full-swing clock, rising edges active |
 
@@ -58,23 +70,18 @@ Schematic (transistors), from `benches/vco.py`. The CI corners come from `signof
 
 | Run | cover (MHz) | overlap (%) | step (%) | KVCO (MHz/V) | power (uW) | lock (coarse/band, MHz) | CPU (s) |
 |---|---|---|---|---|---|---|---|
-| typical (tt, 1.80 V, 27 C) | 26.10 to 124.13 | 72.4 | 2.08 | 12.97 | 245.4 | 1/20, 53.54 | 425 |
-| slow (ss, high R and C, 1.71 V, 85 C) | 22.14 to 93.41 | 45.5 | 2.77 | 9.51 | 205.7 | 1/29, 53.90 | 368 |
-| fast (ff, low R and C, 1.89 V, -40 C) | 30.19 to 158.96 | 74.4 | 2.53 | 17.13 | 219.4 | 0/31, 54.13 | 458 |
-| ss, high R and C, 1.71 V, -40 C | 16.69 to 75.25 | 62.3 | 2.57 | 10.13 | 229.2 | 3/18, 54.26 | 445 |
-| ff, low R and C, 1.71 V, 85 C | 39.68 to 149.50 | 53.0 | 2.99 | 10.98 | 231.7 | 0/18, 53.85 | 274 |
-| ff, high R and C, 1.89 V, -40 C | 15.72 to 96.32 | 76.2 | 2.44 | 17.65 | 273.7 | 2/23, 53.89 | 461 |
-| ss, low R and C, 1.71 V, 85 C | 41.48 to 117.38 | 39.3 | 3.11 | 9.22 | 216.8 | 0/16, 54.45 | 318 |
-| ss, high R and C, 1.89 V, -40 C | 16.75 to 93.95 | 72.4 | 2.51 | 15.82 | 254.8 | 2/23, 54.24 | 417 |
+| typical (tt, 1.80 V, 27 C) | 26.84 to 130.34 | 63.8 | 2.40 | 10.54 | 258.8 | 1/18, 53.84 | 118 |
+| slow (ss, high R and C, 1.71 V, 85 C) | 22.27 to 85.33 | 29.7 | 2.91 | 9.47 | 217.7 | 1/28, 53.99 | 96 |
+| fast (ff, low R and C, 1.89 V, -40 C) | 31.69 to 169.08 | 65.0 | 2.93 | 15.61 | 227.7 | 0/28, 53.82 | 130 |
 
-Every run covers 53.0 to 54.6 MHz with bands whose settled tune voltage lies in 0.70 to 1.00 V, with at least 39% overlap. The block budget of 9 to 13 MHz/V and steps of at most 2.5% are met at typical. Away from typical the gain ranges from 9.2 to 17.7 MHz/V and the steps reach 3.1%. The pump trim absorbs the gain (codes 8 to 63 hold the loop for 5.6 to 44 MHz/V, taking code 32 at 11 MHz/V), and the overlap shows that the larger steps leave no gap in the window.
+The crossings were run on the circuit before the starve references were redesigned for flicker noise and have not been run on this one.
 
-At typical the gain is at the top of its range (12.97 MHz/V in coarse range 1, against 11.4 MHz/V in coarse range 2 at the same frequency). Note that the power at typical depends on the band chosen. At coarse range 2, band 1 (53.9 MHz) it was 303.5 uW in an earlier run of the same circuit, over the 300 uW budget, against 245.4 uW at the band that the search keeps.
+Every CI corner covers 53.0 to 54.6 MHz with at least 29% overlap. The block budget of 9 to 13 MHz/V and steps of at most 2.5% are met at typical. At slow and fast the gain is 9.5 and 15.6 MHz/V and the steps reach 2.9%. The pump trim absorbs the gain (codes 8 to 63 hold the loop for 5.6 to 44 MHz/V, taking code 32 at 11 MHz/V), and the overlap shows that the larger steps leave no gap in the window. The power is measured at the band that the search keeps. It was not measured at coarse range 2, where the earlier circuit drew 303.5 uW at band 1.
 
 ## Planted fault
 
-`tests/faults/vco_bank_swap.patch` crosses the gates of the b2 and b3 bank switches in every stage. With it applied to a copy of the tree, the typical run gives band_overlap_pct = -107.7 (a gap between bands) and band_step_pct = 13.5, while the cover is unchanged (26.10 to 124.13 MHz).
+`tests/faults/vco_bank_swap.patch` crosses the gates of the b2 and b3 bank switches in every stage. With it applied to a copy of the tree, the typical run on the circuit before the starve references were redesigned gave band_overlap_pct = -107.7 (a gap between bands) and band_step_pct = 13.5, while the cover was unchanged. The patch was not run on this circuit. It applies to it unchanged apart from its line numbers.
 
 ## Simulation cost
 
-Each bench run sweeps 264 points and takes 4.5 to 7.7 minutes of ngspice CPU time (7.1 minutes at typical). The vco and bias hold 88 transistors, of which 25 are bank switches. `frequencies(points, workdir)` in `sim/vco_sweep.py` serves the loop bench's calibration as well.
+Each bench run sweeps 264 points and took 96 to 130 s of ngspice CPU time on this machine (118 s at typical). The vco and bias hold 98 transistors, of which 25 are bank switches. `frequencies(points, workdir)` in `sim/vco_sweep.py` serves the loop bench's calibration as well.

@@ -1,16 +1,37 @@
 # Closed-loop run time
 
-The whole loop on transistors (about 950 BSIM4 devices with the logic's drivers) runs slowly in ngspice. With the deck's first options (trtol cut to 1 by the XSPICE bridges, reltol=1e-4) it ran at about 0.2 us of simulated time per minute of CPU, so the 60 us of a settling run and a 40 us average would take five hours.
+The whole loop on transistors runs slowly in ngspice, because the divider, the retimer, the window counter and the LO divider switch on every VCO edge, and a deck with XSPICE parts keeps trtol at 1. A looser trtol (`xtrtol=7`) with a 0.37 ns largest step stepped through the clock edges and made the divider miscount (see the note on the lost feedback edges), so the loop deck keeps trtol at 1 and takes a largest step of 100 ps.
 
-ngspice cuts trtol from 7 to 1 as soon as an XSPICE device is present, which triples the time points. The deck now restores 7 with `xtrtol=7`, uses KLU, drives the static code inputs through 2 kOhm (the output resistance of a buf_1) instead of 17 kit buffers, and loads the counter and logic clock pins with single gate pairs. Looser options were tried and gave wrong divider counts (see the note on the divider miscounts), so the tolerances stay at ngspice's defaults and the largest step at 0.37 ns, 1/50 of a VCO period.
+The settling and the 40 us average therefore cannot run on transistors in CI. The bench `loop` runs the specification's two runs in their place: the settling run with behavioural VCO and dividers (`sim/settling.py`, planned at about 15 CPU minutes a corner and not yet run in this bench) and the ten reference cycles on transistors alone, started in lock. The bench's budget is 45 CPU minutes a corner, so the ten cycles may take about 28.
 
-A profile of 0.3 us runs of each block (typical corner) gave the share of the time:
+## Ten cycles
 
-| Part | Devices | Share |
+Each corner runs the deck's start alone to 0.65 us and then the closed loop for ten reference cycles, about 4.85 us. The CPU time counts both runs (bench loop, schematic, 8-core machine shared with other runs).
+
+| Corner | Simulated | Median step | CPU time |
+|---|---|---|---|
+| typical | 0.65 + 4.84 us | 100 ps | 30.7 min |
+| slow | 0.65 + 5.21 us | 100 ps | 28.6 min |
+| fast | 0.65 + 4.84 us | 100 ps | 28.9 min |
+
+That is about 0.18 us of simulated time a CPU minute, and up to 10% over the 28 minutes. The median step equals the largest, so the step limit and not trtol sets the number of points.
+
+## Quarter step
+
+`make loop-quarter` reruns the ten cycles at a 25 ps largest step. It was run once at typical on a first version of the deck, which started from enable and wrote the pump code after the first reference edge (see the note on the pump's sink after enable). Both steps ran the same circuits and start.
+
+| Figure | 100 ps | 25 ps |
 |---|---|---|
-| pfd, cp and qdac | 520 | 45% |
-| mmd and lobuf | 210 | 20% |
-| vco and bias | 90 | 5% |
-| tunectl and lf | 61 | 2% |
+| Counts of the ten periods | 27 27 28 26 28 26 29 25 28 28 | the same |
+| Median step | 100 ps | 25 ps |
+| First phase error, less the modulator | 9.23 ns | 9.17 ns |
+| Last phase error, less the modulator | -13.21 ns | -13.76 ns |
+| Net charge, modulator taken out | 151.0 fC | 144.1 fC |
+| Power over the last four cycles | 0.3119 mW | 0.3118 mW |
+| CPU time of the closed-loop run | not recorded | 67 min |
 
-At these settings the whole loop still takes hours a corner, far over the specification's 30 minutes, so CI runs the ten transistor cycles started in lock and the frequency error stays open. The cure is in the circuits: fewer devices in pfd, cp and qdac, which switch at the VCO rate or carry 63 DAC cells.
+The counts agree exactly, and the power within 0.1%. The net charge differs by 4.8%, which misses the 2% that a charge figure needs, so the 100 ps step is not shown to be fine enough for the charge. The phase errors drift apart by up to 0.55 ns over the ten cycles, and the net charge follows them. The check has not been repeated on the deck that starts in lock.
+
+## Whole loop
+
+`make loop-whole` runs the whole transistor loop from the 20 ns step through 40 cycles of settling and an 80-cycle average, about 60 us. At the ten cycles' rate that is about 5.6 CPU hours a corner. It has not been run, so no result is recorded.

@@ -30,11 +30,11 @@ The mod signal travels from the last cell to the first, so the first cell's `mo`
 
 A word that reaches the `p` pins before the setup time of edge 4 sets the period that this `out` edge opens. A word that arrives after edge 11 sets the following period, whole. A change between the two gives a mixed ratio and must be avoided. The logic's update at one clock plus a few ns lies well inside the first range. The rise of `out` still comes one flop delay and two buffers after a clock edge, and its high time grows from 4 to 7 clock periods (73 ns or more at 54.6 MHz), which the retiming flop samples easily.
 
-The mmd testbench sets each word 4 ns after one clock period past the `out` rise, checks every ratio from 16 to 31 at 54.6 MHz and at 60 MHz, and searches the latest delay at the pins that a full-word step (P = 7 to 8, every bit changing) still meets. It then checks the opposite step at that delay.
+The first mmd testbench set each word 4 ns after one clock period past the `out` rise, checked every ratio from 16 to 31 at 54.6 MHz and at 60 MHz, and searched the latest delay at the pins that a full-word step (P = 7 to 8, every bit changing) still met.
 
 ## Results
 
-Transistor-level schematic, from `signoff sim signoff/needlo.toml mmd --corner typical,slow,fast`. The window is the pin delay of the last step that was taken, so it lies within the search resolution (1.4 ns) below the true limit.
+Transistor-level schematic of the first version, with transmission-gate flops, from `signoff sim signoff/needlo.toml mmd --corner typical,slow,fast`. The window is the pin delay of the last step that was taken, so it lies within the search resolution (1.4 ns) below the true limit. The cells have since been rebuilt (note on the flops that raced through on slow clock edges), and the present bench and its figures are described in the block's page.
 
 | Corner | ratio_errors | power_uw (P = 11) | out_delay_ns | out_width_ns | p_window_ns |
 |---|---|---|---|---|---|

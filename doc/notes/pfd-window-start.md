@@ -10,4 +10,4 @@ With `win` rising on the `fb` edge itself, the DAC would have worked with the ol
 
 ## Fix
 
-`win` is a flop output that rises on the first rising edge of `clk` after the `fb` edge and falls exactly two `clk` periods later. Its D input is `(a & !b) | (b & !c)` from the retiming flop `a` and the two flops `b` and `c` behind it, so the window holds for every width of `fb` of at least one period. The word `q` therefore has one full VCO period (18.5 ns) to settle before the window, and the DAC uses the word set after the same `fb` edge. The modulator's alignment must be set for that: the word set after edge k acts on the error that edge k carries.
+`win` is a flop output that rises on the first rising edge of `clk` after the `fb` edge and falls exactly two `clk` periods later. Its D input is `a & !c`, from the retiming flop `a` and the flop `c` that follows it two periods later through `b`, so the window holds for every width of `fb` of at least three periods. `div` is high for at least four. The word `q` therefore has one full VCO period (18.5 ns) to settle before the window, and the DAC uses the word set after the same `fb` edge. The modulator's alignment must be set for that: the word set after edge k acts on the error that edge k carries.
