@@ -5,7 +5,8 @@ The plan was reviewed before design work by reviewers who had only the
 specification and the plan. Each finding below was worked as a concrete case,
 and the plan was changed to remove it. No limit was eased. The last column says
 which test or run covers the finding today, or that the part it needs is not
-built yet and stands in ``signoff/pending``.
+built yet and stands in ``signoff/pending``. Rows named here are rows of
+``signoff run signoff/needlo.toml``, which CI runs.
 
 Findings on the plan
 --------------------
@@ -27,9 +28,9 @@ Findings on the plan
      - Quantization-noise cancellation: a 6-bit DAC made from the programmed
        pump current removes the accumulated error charge in the same reference
        cycle.
-     - The DAC (qdac) and the cancellation word of the modulator are built and
-       run in the transistor loop. The model's FSK run and the planted
-       DAC-sign fault are not built yet (pending).
+     - The model bench's ``fsk_deviation`` row at every corner (at least 200
+       bits), and the planted fault ``qdac_sign.patch``, which crosses the
+       DAC's sign decode and must fail that row.
    * - R2
      - At the slow corner R times C is 1.31 of typical. With a trim that holds
        the unity-gain frequency, the zero and poles move down and the margin
@@ -37,8 +38,9 @@ Findings on the plan
      - high
      - Filter placed for R times C from 0.74 to 1.31 with the trim error held
        to 8%: C1 46 pF, R2 230 kOhm, C2 1.0 pF, R3 130 kOhm, C3 1.0 pF.
-     - The filter (lf) is built with these values. The model's phase-margin row
-       is not built yet (pending).
+     - The model bench's ``phase_margin`` row at every corner, with the
+       measured delays, parasitics and detector gain, and ``trim_error_pct``
+       printed beside it.
    * - R3
      - A precharge from the forcing ladder (312.5 nA) needs at least 141 us for
        the 44 pC of C1, drags the middle tap during band search and makes the
@@ -48,8 +50,8 @@ Findings on the plan
        its own low-impedance path before band search.
      - The tunectl bench measures the precharge time and the forced voltages.
        It shows that the zero node behind R2 needs up to 63 us, so the
-       sequencer must hold the precharge through band search and trim. The
-       sequencer and the model's lock time are not built yet (pending).
+       sequencer must hold the precharge through band search and trim, which
+       it does (R13). The model's ``lock_time`` row includes the precharge.
    * - R4
      - A binary search leaves the target up to one band step off, and with the
        455 kHz receive offset and FSK the loop must tune 2.35 MHz from the middle
@@ -57,8 +59,9 @@ Findings on the plan
      - high
      - A last count of the neighbouring band, fine steps of at most 2.5%,
        KVCO of 9 to 13 MHz/V, and a settled tune voltage held to 0.70 to 1.00 V.
-     - The vco bench judges coverage only inside 0.70 to 1.00 V. The model's
-       check of the settled voltage on every channel is not built yet (pending).
+     - The vco bench judges coverage only inside 0.70 to 1.00 V, and the model
+       bench's rows ``vtune_window_low`` and ``vtune_window_high`` hold the
+       settled voltage of every channel in TX and RX to 0.70 to 1.00 V.
    * - R5
      - The starving current follows the bias (about T^1.3/R^2), so the ring
        must span 3.9:1 across the crossings while a 5-bit bank reaches about
@@ -75,8 +78,9 @@ Findings on the plan
      - medium
      - Latch the feedback count on the reference's falling edge, accept a
        difference of 1 and declare loss at 2 or more.
-     - The lock detector is not built yet (pending), and finding L1 below
-       changes this rule.
+     - The logic bench's case that holds a locked model loop with dither and
+       cancellation for 1 ms (lost lock never asserted), and the planted fault
+       ``logic_lock_edge.patch`` (first stage latched on the rising edge).
    * - R7
      - A VCO too slow even at band 0 gives the same trace as a legal band 0,
        band 31 is never checked at the low forced voltage, and an 8-bit counter
@@ -84,7 +88,8 @@ Findings on the plan
      - medium
      - Count an edge band once more at the extreme forced voltage and fail if
        the target is still out of reach, and make every counter saturate.
-     - Logic not built yet (pending).
+     - The logic bench's cases with the target below band 0, above band 31
+       and a first count above 255, each expecting calibration failed.
    * - R8
      - The frequency error settles only after 41 to 46 us, leaving 14 to 19 us
        to average in a 60 us run, and a 100 ns reference step moves the pump
@@ -93,10 +98,8 @@ Findings on the plan
      - A 20 ns phase step, a run of the settling time plus 40 us with
        cancellation on, the error averaged over the last 40 us, and the CPU
        time recorded.
-     - The loop bench has the 20 ns step, cancellation on, the settling time
-       plus 40 us and the CPU time, but that whole run takes hours a corner on
-       transistors and has not been made. CI runs ten transistor cycles from
-       the step instead, and the lock rows are pending.
+     - Replaced by R11: the loop bench's settling run, with the window of
+       R15.
 
 Findings of the second review
 -----------------------------
@@ -122,9 +125,9 @@ here by the shortest run or calculation that shows it.
      - high
      - Carry the count difference from window to window without resetting it.
        Declare lock only while it stays constant, and loss on any change.
-     - The lock detector is not built yet. The rule is in the logic's
-       description and the case (a steady 0.5% error must never show lock) is
-       on the pending list.
+     - The logic bench's case with a steady 0.5% frequency error, which must
+       never show lock. Loss of lock is declared when the carried difference
+       reaches 2, as the plan's loss rule gives it.
    * - L2
      - Forced voltages made as I times R from a beta multiplier rise at least
        with absolute temperature: a 0.85 V middle voltage at 27 C becomes
@@ -137,3 +140,105 @@ here by the shortest run or calculation that shows it.
      - The tunectl bench prints the middle voltage at every corner, where the
        rows tune_mid_window_low and tune_mid_window_high hold it to 0.70 to
        1.00 V. It was run once at four crossings, giving 0.803 to 0.888 V.
+
+Findings of the review of the first loop
+----------------------------------------
+
+These were found by reading the first closed loop's netlists, waveforms and
+documents, and by rerunning its decks with one option changed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 27 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R9
+     - With ``xtrtol=7`` the loop deck stepped through the 0.4 ns clock edges
+       at its 0.37 ns largest step, and the static divider counted 27, 24, 40,
+       26, 20 where the words gave 27, 27, 28, 26, 28.
+     - high
+     - The loop deck keeps the trtol of 1 that its XSPICE parts set, with a
+       100 ps largest step. Every flop at the VCO rate (mmd cells, retimer,
+       window, lobuf) is a clocked-inverter flop with its own sharpened,
+       non-overlapping phases, so no count hangs on a sub-step detail.
+     - The mmd bench's ``ratio_errors`` row (every word 23 to 31 and the
+       largest steps, at the loop's step and a quarter of it), and the loop
+       bench's ``count_errors`` row over the ten transistor cycles.
+   * - R10
+     - The detector gain near zero phase read 68% of Icp at a 0.37 ns step
+       and 84.8% at 0.093 ns, so neither figure was converged.
+     - high
+     - Every timing figure is measured at a step that resolves its edges and
+       rerun at a quarter of it. The detector's reset delay was lengthened so
+       the pump currents settle before reset.
+     - The pfdcp bench's ``pd_gain`` (at least 80% at a step of at most
+       10 ps), ``pd_gain_step`` and ``pd_monotonic`` rows, the mmd bench's two
+       steps, and the lobuf bench's duty at both steps.
+   * - R11
+     - The whole transistor loop can't run through settling and a window in
+       CI, and the ten-cycle stand-in started from a miscounted pre-run.
+     - high
+     - The bench ``loop`` runs the settling run (transistor detector, pump,
+       DAC, filter, tune control and bias, with event-driven VCO, dividers,
+       retimer and window fitted at the corner) and ten transistor cycles
+       started in lock from the modulator's predicted edges.
+     - ``lock_typical`` and ``lock_corners`` from the settling run, and the
+       ``count_errors`` and ``correction_right`` rows from the ten cycles,
+       with the CPU time of each run printed.
+   * - R12
+     - The DAC ran all 63 cells continuously, about 32 uW against 20 uW.
+     - medium
+     - The source cells dump into the sink cells through an inner node held
+       by three surplus units, with 200 nA lines.
+     - The pfdcp bench's ``qdac_power`` (at most 20 uW at typical) and
+       ``qdac_gain`` (at most 10% at every corner) rows.
+   * - R13
+     - The filter's zero node charges only through R2, in up to 61 us.
+     - medium
+     - The sequencer holds the precharge through band search and trim.
+     - The logic bench's cold-start cases at every corner, and the model's
+       ``lock_time`` row, which includes the measured precharge.
+   * - R14
+     - The loop bench could not fit its CPU budget with the retimer and
+       window on transistors in the settling run.
+     - medium
+     - The retimer and window are event-driven in the settling run, the
+       quarter-step checks run on the block benches, and the settling run
+       and the ten cycles run side by side.
+     - The CPU time printed for each run. CI's total is over the 200 CPU
+       minutes that a two-core machine needs, and stands in
+       ``signoff/pending`` (``ci_cpu_budget``).
+   * - R15
+     - A fit over 15 to 25 us after the step reads about -70 ppm on the
+       step's R2 C1 tail.
+     - medium
+     - The window runs from 45 to 65 us after the step.
+     - The settling run prints ``window_start_us`` and ``window_us`` beside
+       ``freq_error_ppm``.
+   * - R16
+     - The white-noise formula gives about 2 ppm where the spread of windows
+       is 7.8 ppm.
+     - medium
+     - The standard error comes from the residual's lag-one autocorrelation.
+     - ``freq_stderr_ppm`` printed by the settling run, and its test with a
+       correlated residual of known spread.
+   * - R17
+     - A divider that miscounts passes the lock rows when only the
+       behavioural settling run is judged.
+     - medium
+     - ``freq_error_ppm`` is the larger of the settling run's error and the
+       error that the ten cycles' counts imply.
+     - The loop bench's ``freq_error_ppm``, and the mmd bench's
+       ``ratio_errors`` row.
+   * - R18
+     - A 20 ns step can't show a detector with low gain within a nanosecond
+       of zero.
+     - medium
+     - The comparison adds a frequency step of the FSK swing, and the model
+       takes the detector's small-phase curve from a converged run.
+     - ``model_error_pct`` from the loop bench at every corner (pending with
+       its figure), and the model's use of the measured detector curve.

@@ -1,6 +1,6 @@
 # needlo
 
-needlo is a fractional-N LO synthesizer IP for the 27 MHz transceiver of a wireless mouse and keyboard, on SKY130 at 1.8 V. A five-stage current-starved ring VCO runs at 53.0 to 54.6 MHz and a master-slave divider halves it to the 26.50 to 27.30 MHz LO that drives the mixer's 200 fF. The loop is a type-II charge-pump PLL on a 2 MHz reference, with a multi-modulus divider of four static-CMOS 2/3 cells set every reference cycle by a dithered 20-bit MASH 1-1-1 modulator. A 6-bit current DAC made from the pump's own programmed current removes the modulator's accumulated quantization charge in the same reference cycle, and a band search with a pump-current trim is to hold the loop gain over process, supply and temperature (the logic that runs them is not built yet). Transmit FSK steps the fractional word.
+needlo is a fractional-N LO synthesizer IP for the 27 MHz transceiver of a wireless mouse and keyboard, on SKY130 at 1.8 V. A five-stage current-starved ring VCO runs at 53.0 to 54.6 MHz and a master-slave divider halves it to the 26.50 to 27.30 MHz LO that drives the mixer's 200 fF. The loop is a type-II charge-pump PLL on a 2 MHz reference, with a multi-modulus divider of four static-CMOS 2/3 cells set every reference cycle by a dithered 20-bit MASH 1-1-1 modulator. A 6-bit current DAC made from the pump's own programmed current removes the modulator's accumulated quantization charge in the same reference cycle, and a band search with a pump-current trim holds the loop gain over process, supply and temperature. Transmit FSK steps the fractional word.
 
 ```
   ref 2 MHz
@@ -20,40 +20,45 @@ needlo is a fractional-N LO synthesizer IP for the 27 MHz transceiver of a wirel
   bias: beta multiplier with start-up, sunk reference currents to cp, qdac, vco and tunectl
 ```
 
-Every analog block is a hand-written SPICE subcircuit in `analog/`, the modulator is SystemVerilog in `rtl/`, and the closed loop runs the RTL inside ngspice through d_cosim. The datasheet is `doc/datasheet.md`, the design review `doc/design_review.rst`, and design failures with their fixes are in `doc/notes/`.
+Every analog block is a hand-written SPICE subcircuit in `analog/`, the logic and the modulator are SystemVerilog in `rtl/`, the phase-domain model is Python in `model/`, and the closed loop runs the modulator's RTL inside ngspice through d_cosim. The datasheet is `doc/datasheet.md`, the design review `doc/design_review.rst`, and design failures with their fixes are in `doc/notes/`.
 
 ## Results
 
-Each figure names the run that made it. "Schematic" means the transistor-level blocks of `analog/` with junction areas and estimated wire loads; no block is drawn yet, and the phase-domain model is not built yet. The full list of open rows is `signoff/pending`.
+Each figure names its source: "schematic" is the transistor netlists of `analog/` with junction areas and estimated wire loads, and "model" is the phase-domain model with parameters measured at the same corner in the same bench run. No block is drawn yet. Every figure below comes from one run of `.ci/run` (`signoff run signoff/needlo.toml`) in a clean clone of revision c53f271 on an 8-core machine. That run ended SIGNOFF OPEN, and the open rows are listed in `signoff/pending`.
 
 | Row | Limit | typical | slow | fast | Source |
 |---|---|---|---|---|---|
-| VCO range, low end of the bands' cover (MHz) | at most 53.0 | 26.13 | 22.12 | 30.03 | schematic, bench vco |
-| VCO range, high end (MHz) | at least 54.6 | 124.17 | 93.26 | 158.98 | schematic, bench vco |
-| Least overlap of adjacent bands (%) | at least 10 | 71.8 | 48.8 | 73.6 | schematic, bench vco |
-| LO duty cycle, 20 mismatch samples (%) | 48 to 52 | 49.86 to 49.96 | 49.79 to 50.00 | 49.78 to 49.95 | schematic, bench lobuf |
-| Band-search voltage (V) | 0.70 to 1.00 | 0.846 | 0.804 | 0.888 | schematic, bench tunectl |
-| Analog supply power, last 4 of 10 reference cycles (mW) | at most 1.0, stretch 0.75 | 0.363 | 0.291 | 0.314 | schematic, bench loop; at typical and fast the loop was not in lock (see below) |
-| Mean LO frequency error over 40 us (ppm) | at most 37 | not measured | not measured | not measured | the whole transistor run takes about three hours a corner and has not been made |
-| Feedback periods counted wrong in the ten cycles | | 9 of 12 | 0 of 11 | 13 of 13 | schematic, bench loop |
-| Bandwidth, phase margin, lock time, jitter, FSK deviation, model agreement | | | | | not built: the phase-domain model |
-| Reference spur | at most -35 dBc | | | | not built: the spur measurement, and the pfdcp layout |
+| VCO cover, low end (MHz) | at most 53.0 | 27.05 | 22.27 | 31.78 | schematic, bench vco |
+| VCO cover, high end (MHz) | at least 54.6 | 130.27 | 85.41 | 169.42 | schematic, bench vco |
+| Least band overlap (%) | at least 10 | 66.1 | 27.9 | 70.4 | schematic, bench vco |
+| Bandwidth after trim (kHz) | 70 to 130 | 86.9 | 84.1 | 84.2 | model |
+| Phase margin after trim (deg) | at least 50 | 62.2 | 59.8 | 63.0 | model |
+| Lock time from a cold start (us) | at most 400 | 224 | 232.5 | 216 | model |
+| Integrated jitter, 1 kHz to 1 MHz (ps rms) | at most 1000, stretch 600 | 365 | 338 | 497 | model estimate from device noise and simulated sensitivities |
+| Reference spur at the LO (dBc) | at most -35 | -59.9 | -61.8 | -58.7 | schematic, bench pfdcp (not yet on an extracted layout) |
+| LO duty cycle, 20 mismatch samples (%) | 48 to 52 | 50.00 to 50.33 | 50.05 to 50.43 | 49.96 to 50.14 | schematic, bench lobuf |
+| FSK deviation error, worst bit (%) | at most 5 | 1.52 | 1.55 | 1.97 | model, 208 bits |
+| Analog power in lock (mW) | at most 1.0, stretch 0.75 | 0.365 | 0.320 | 0.338 | schematic, bench loop (ten cycles) |
+| LO frequency error in lock (ppm) | at most 37 | 0.76 | 3.24 | 1.57 | bench loop (settling run, and the ten cycles' counts) |
+| Model against transistors (%) | at most 20 | 96.8 | 92.8 | 92.8 | bench loop, not met |
+| Logic bench failures, reset unknowns | 0, 0 | 0, 0 | | | bench logic, 31 cases |
+| Flow setup and hold slack, violations | | | | | not built |
 
-The vco, lobuf and tunectl figures come from one run of `.ci/run` (`signoff run signoff/needlo.toml`) in a clean clone of revision 26ee665, and the slow and fast loop figures from a run of `.ci/run` on revision 4d7fc50, all on an 8-core machine and with the same circuits. The typical loop figures come from a run of `.ci/run` on revision 9db03f0, where the bench's power window ends at the waveform's last point; the run on 4d7fc50 had stopped there. The datasheet has the other figures of each bench, the crossings and the block budgets.
+Every binding row is met at every corner except the model's agreement with the transistors. The stretch rows for jitter and power are met at typical. The reference spur is met on the schematic but not yet on the extracted block, and the logic has not been through the OpenROAD flow. The datasheet has every figure of each bench, and the design review (`doc/design_review.rst`) names the test or run that covers each finding.
 
-The closed loop is not signed off. Every block runs on transistors in it, with the modulator's RTL, but CI runs only ten reference cycles from the 20 ns step. At slow those cycles count every divider period exactly as the modulator's words give it. At typical and fast the VCO's output dropped an edge, the divider missed a feedback edge and the loop ran away, so no figure of the loop at those corners describes lock. The causes and what stays open are in `doc/notes/` and `signoff/pending`.
+The closed loop runs as the specification's two runs. The settling run keeps the detector, pump, DAC, filter, tune control and bias on transistors with an event-driven VCO and dividers fitted at the corner, and settles from a 20 ns phase step to within 3.3 ppm over 45 to 65 us. The ten cycles run every block on transistors with the modulator's RTL, started in lock, and count every divider period exactly as the modulator's words give it at every corner, with a correction of the right sign.
 
 ## Commands
 
 Both commands install what they need (a Python virtual environment under `build/`) on a fresh machine that has the EDA tools listed below.
 
 ```
-make loop       # closed loop on transistors at typical, ten reference cycles from the 20 ns step:
+make loop       # the closed loop at typical: settling run and ten transistor cycles,
                 # prints its figures and writes doc/plots/lock_typical.png
 make check      # the tests, the pending list, and signoff run on every configuration (what CI runs)
 ```
 
-`make bench BENCH=vco CORNER=slow` runs one bench at one corner while designing. `make bench BENCH=loop_whole` runs the whole transistor loop through settling and the 40 us average, which takes hours.
+`make bench BENCH=vco CORNER=slow` runs one bench at one corner while designing. Longer runs are make targets whose results are recorded in the notes and block documents, and no CI row runs them: `make loop-whole` (the whole transistor loop through settling, hours of CPU), `make loop-quarter` and `make settling-quarter` (the loop's runs again at a quarter of their step), `make mmd-long` (the divider over the modulator's own sequence), and `make phase-noise` (the model's plot of phase noise by source).
 
 ## Tools
 
@@ -61,10 +66,10 @@ make check      # the tests, the pending list, and signoff run on every configur
 |---|---|
 | `signoff` | the project's sign-off command. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending` |
 | ngspice 45 with XSPICE and d_cosim (`ivlng.so`) | every bench and the closed loop |
-| Icarus Verilog 13 | the modulator in the loop and its tests |
-| Yosys with read_slang | synthesis check of the modulator |
+| Icarus Verilog 13 | the modulator in the loop, the logic's bench and reset test |
+| Yosys with read_slang | synthesis of the logic for sky130hd |
 | Verilator | the modulator's d_cosim image in one of its tests |
-| Python 3.11 with NumPy, SciPy, Matplotlib and pytest | bench scripts, measurements, tests (installed by `make setup` from `requirements.txt`) |
+| Python 3.11 with NumPy, SciPy, Matplotlib, pytest and cocotb | bench scripts, measurements, the model, tests (installed by `make setup` from `requirements.txt`) |
 | the sky130A PDK under `$PDK_ROOT` | device models and the standard cells that stand for the logic's drivers |
 
 ## Layout of the tree
@@ -72,9 +77,9 @@ make check      # the tests, the pending list, and signoff run on every configur
 | Folder | Contents |
 |---|---|
 | `analog/` | bias, vco, lobuf, mmd, pfd, cp, qdac, pfdcp, lf, tunectl, and the top `synth` |
-| `rtl/` | the MASH 1-1-1 modulator with its cancellation word |
-| `model/` | bit-exact Python model of the modulator |
-| `benches/` | bench scripts run by signoff, the d_cosim wrapper, and behavioural stand-ins for the plan's fallback run |
+| `rtl/` | the logic: registers, sequencer with band search and trim, lock detector, clock-domain crossings, and the MASH 1-1-1 modulator with its cancellation word |
+| `model/` | the phase-domain model, its parameter measurements, and the bit-exact model of the modulator |
+| `benches/` | bench scripts run by signoff, the d_cosim wrappers, and the event-driven stand-ins of the settling run |
 | `sim/` | measurement code, the deck runner, band search and pump code for the loop bench |
 | `signoff/` | the configuration, the locked limits and the pending list |
-| `tests/` | tests of the measurement code and the modulator, and the planted faults |
+| `tests/` | tests of the measurement code, the model and the modulator, the logic's bench, and the planted faults |

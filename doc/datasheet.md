@@ -1,6 +1,8 @@
 # needlo datasheet
 
-Every figure here is from a transistor-level schematic simulation in ngspice 45 with the sky130A models, with junction areas and estimated wire loads. No block is drawn yet, so no figure comes from an extracted layout, and the phase-domain model is not built yet, so no figure comes from a model. A figure names its bench and corner. The vco, lobuf, pfdcp and tunectl figures at the three corners come from one run of `.ci/run` (which runs `signoff run signoff/needlo.toml`) in a clean clone of revision 26ee665, and the loop figures from a run of `.ci/run` on revision 4d7fc50 (slow and fast) and on revision 9db03f0 (typical, whose run on 4d7fc50 had stopped at the power window); the circuits are the same in all of them. The mmd and bias figures come from `signoff sim signoff/needlo.toml BENCH --corner CORNER` on the same circuits, because no row runs those benches in CI. The crossings were run once by hand, outside CI, with headers made from the kit's corner files in the same way as signoff's.
+needlo is a fractional-N LO synthesizer for the 27 MHz transceiver of a wireless mouse and keyboard, on SKY130 at 1.8 V. A five-stage current-starved ring VCO at 53.0 to 54.6 MHz is divided by two to the 26.50 to 27.30 MHz LO. The loop is a type-II charge-pump PLL on a 2 MHz reference with a 16 + P multi-modulus divider, a dithered 20-bit MASH 1-1-1 modulator, and a 6-bit DAC that removes the modulator's quantization charge in the same reference cycle. A band search and a pump trim in the logic set the band and hold the loop gain over process, supply and temperature.
+
+Unless a figure says otherwise it comes from one run of `.ci/run` (which runs `signoff run signoff/needlo.toml`) in a clean clone of revision c53f271 on an 8-core machine. "Schematic" means the transistor netlists of `analog/` with junction areas and estimated wire loads, simulated in ngspice 45 with the sky130A models. "Model" means the phase-domain model of `model/`, whose parameters come from block simulations made at the same corner in the same bench run. No block is drawn yet, so no figure comes from an extracted layout.
 
 | Corner | Process | Supply | Temperature | Resistors and capacitors |
 |---|---|---|---|---|
@@ -8,87 +10,156 @@ Every figure here is from a transistor-level schematic simulation in ngspice 45 
 | slow | ss | 1.71 V | 85 C | high |
 | fast | ff | 1.89 V | -40 C | low |
 
+## Summary
+
+| Row | Limit | typical | slow | fast | Source |
+|---|---|---|---|---|---|
+| VCO cover, low end (MHz) | at most 53.0 | 27.05 | 22.27 | 31.78 | schematic, vco |
+| VCO cover, high end (MHz) | at least 54.6 | 130.27 | 85.41 | 169.42 | schematic, vco |
+| Least band overlap (%) | at least 10 | 66.1 | 27.9 | 70.4 | schematic, vco |
+| Bandwidth after trim, worst channel (kHz) | 70 to 130 | 86.9 | 84.1 | 84.2 | model |
+| Phase margin after trim, worst channel (deg) | at least 50 | 62.2 | 59.8 | 63.0 | model |
+| Lock time from a cold start (us) | at most 400 | 224 | 232.5 | 216 | model |
+| Integrated jitter at the LO, 1 kHz to 1 MHz (ps rms) | at most 1000, stretch 600 | 365 | 338 | 497 | model estimate |
+| Reference spur at the LO (dBc) | at most -35 | -59.9 | -61.8 | -58.7 | schematic, pfdcp |
+| LO duty cycle, 20 mismatch samples (%) | 48 to 52 | 50.00 to 50.33 | 50.05 to 50.43 | 49.96 to 50.14 | schematic, lobuf |
+| FSK deviation error, worst of 208 bits (%) | at most 5 | 1.52 | 1.55 | 1.97 | model |
+| Analog power in lock (mW) | at most 1.0, stretch 0.75 | 0.365 | 0.320 | 0.338 | schematic, loop (ten cycles) |
+| LO frequency error in lock (ppm) | at most 37 | 0.76 | 3.24 | 1.57 | settling run and ten cycles, loop |
+| Model against transistors (%) | at most 20 | 96.8 | 92.8 | 92.8 | loop and model, not met |
+
+The jitter is an estimate from device noise (ngspice `.noise` at the cycle's bias points) and simulated sensitivities (charge kicks into the ring), with the modulator's own sequence; ngspice's devices are silent in transient, so no noiseless run is quoted as random jitter. The specification states jitter and power at typical only. The model's agreement with the transistors is not met and stands in `signoff/pending`, with the reference spur on an extracted layout, the flow and the layout.
+
 ## Closed loop
 
-The loop bench (`benches/loop.py`) finds its codes at the corner: it runs the band search of the logic on the vco and bias (coarse bits, then fine bits, MSB first, at 0.85 V, with a last count of the neighbouring band), measures the gain from 0.70 to 1.00 V on the band it keeps, sets the pump code for a 90 kHz unity-gain frequency, and finds the lock voltage by secant. An open-loop run with the pump off gives the phase of the feedback edges, and the reference is started 20 ns ahead of them. The filter starts at the lock voltage, cancellation and dither are on, the channel is 27.12 MHz (N.F = 27 + 125829/2^20), and every analog block is transistors with the modulator's RTL in Icarus through d_cosim.
+The bench `loop` finds its codes at the corner, as the logic does: the band search on the transistor VCO and bias (coarse bits, then fine bits, MSB first, at the middle forced voltage, with a last count of the neighbouring band), the gain on the band it keeps, the pump code for a 90 kHz unity-gain frequency, and the lock voltage. It then runs two runs side by side, as the specification allows where the whole transistor loop would take over 30 minutes a corner. The channel is 27.12 MHz (N.F = 27 + 125829/2^20) with dither and cancellation on.
 
-In CI the closed loop runs for ten reference cycles. The bench checks every divider period's count of VCO cycles against the modulator's words, checks that the correction has the right sign and shrinks the error, and measures the analog supply power over the last four cycles. The whole run through settling and the 40 us average (`python3 benches/loop.py whole` under `signoff sim`) takes hours a corner at tolerances that keep the divider right, so no frequency error has been measured yet, and lock_typical and lock_corners are open.
+The settling run keeps the tristate detector with its reset delay, the pump, the DAC, the filter, the tune control and the bias on transistors. The VCO is an event-driven oscillator whose table of frequency against tune voltage is measured on the transistor VCO at the searched band, and the divide-by-two, the divider, the retimer and the window are event-driven in Verilog with delays measured on their transistor blocks at the corner. The modulator is the RTL. A 20 ns reference phase step starts the run from the predicted lock voltage, and the LO frequency is the least-squares fit over 45 to 65 us after the step, with its standard error from the residual's autocorrelation. A second run steps the fractional word by the default FSK deviation.
+
+The ten cycles run every block on transistors with the modulator's RTL, started in lock with the filter at the lock voltage, the reference placed from the feedback edges that the modulator's words predict, and a 10 ns phase error. The deck keeps the trtol of 1 that its XSPICE parts set, with a 100 ps largest step. `freq_error_ppm` is the larger of the settling run's error and the error that the ten cycles' counts imply.
 
 | Figure | typical | slow | fast |
 |---|---|---|---|
-| coarse_code, band_code (band search) | 1, 20 | 1, 29 | 0, 31 |
-| kvco_mhz_per_v (searched band) | 12.49 | 9.22 | 17.51 |
-| icp_code | 27 | 36 | 19 |
-| vtune_start_v (lock voltage by secant) | 0.910 | 0.898 | 0.854 |
-| count_errors (feedback periods with the wrong count) | 9 of 12 | 0 of 11 | 13 of 13 |
-| check_phase_start_ns, check_phase_end_ns | -36.0, 47.5 | 16.0, 22.5 | -150.9, 106.5 |
-| check_vtune_rise_mv over ten cycles | +229 | -2.0 | +140 |
-| correction_right | 0 | 0 | 0 |
-| power_mw (last four cycles) | 0.363 | 0.291 | 0.314 |
-| cpu_s of the bench | 1434 | 1272 | 2007 |
+| coarse_code, band_code | 1, 18 | 1, 28 | 0, 28 |
+| kvco_mhz_per_v (searched band) | 11.38 | 9.49 | 12.92 |
+| icp_code | 29 | 35 | 26 |
+| vtune_start_v | 0.892 | 0.883 | 0.863 |
+| freq_error_ppm (settling run, 45 to 65 us) | 0.76 | 3.24 | 1.57 |
+| freq_offset_ppm | -0.76 | -3.24 | +1.57 |
+| freq_stderr_ppm | 2.22 | 2.10 | 2.52 |
+| settling_cpu_s | 597 | 577 | 673 |
+| count_errors (of 9 periods) | 0 | 0 | 0 |
+| correction_right | 1 | 1 | 1 |
+| first phase error, modulator removed (ns) | 11.29 | 11.55 | 7.88 |
+| mean phase error at the end (ns) | 3.70 | 3.31 | 1.35 |
+| net charge, modulator removed (fC) | 180.9 | 192.3 | 50.5 |
+| VCO period, least to greatest (ns) | 18.32 to 18.62 | 18.32 to 18.46 | 18.30 to 18.73 |
+| tune voltage, least to greatest (V) | 0.868 to 0.914 | 0.854 to 0.904 | 0.855 to 0.902 |
+| power_mw (last four cycles) | 0.365 | 0.320 | 0.338 |
+| cycles_cpu_s | 1418 | 1461 | 1477 |
+| model_error_pct | 96.8 | 92.8 | 92.8 |
+| cpu_s of the bench | 2285 | 2299 | 2454 |
 
-At slow the counts were 27, 27, 28, 26, 28, 26, 29, 25, 28, 28 and 26, exactly the modulator's words, so the divider, the retiming flop and the modulator's timing work together on transistors. The correction check compares single feedback edges, each of which moves by up to 37 ns with the modulator, so at slow it cannot judge the 20 ns step and reads 0 without showing a wrong sign. At typical the VCO's output stayed high for 33.7 ns, about two periods, after 2 us, the divider missed a feedback edge, and the loop ran away to about 60 MHz, so the typical and fast figures do not describe lock and the power there was measured with the VCO above its range. The cause is open (doc/notes, the VCO's lost edges).
+Every divider period of the ten cycles held exactly the modulator's word (27, 27, 28, 26, 28, 26, 29, 25, 28). The settling run's divider is behavioural and counts exactly by construction, so the transistor divider's count is judged by the ten cycles and by the mmd bench. The settling run rerun at a quarter of its step at typical (`make settling-quarter`, outside CI) moved the frequency offset by 0.32 ppm and both phase traces by less than 2%. The ten cycles at a quarter of the 100 ps step (`make loop-quarter`, outside CI, on the earlier deck that started from enable) gave the same counts and power, and a net charge 4.8% apart, which is over the 2% that a charge figure needs (pending). ngspice reports "time reversal" at some of d_cosim's output edges in the settling decks (16 to 59 a deck, the largest 1.95 ns); the bench checks every divider count, window and DAC word against the bit-exact model and fails on any difference or on a reversal longer than half a VCO period.
 
-The plots are the loop bench's own output (`lock.png` in its run folder) for the two runs above. The slow one is from the CI run on revision 4d7fc50; the typical one was drawn by the bench's code from that run's waveforms, because the run had stopped at the power window before plotting. The run of `.ci/run` on revision 9db03f0 gave the same typical figures.
+The model's step responses differ from the settling run's by 93 to 97% of the step, against the specification's 20%. The comparison takes the worse of the phase step and the FSK-sized frequency step. On a shorter development trace the phase step agreed within 4%, and the FSK step is the one that differs: its detector phase, after the modulator's displacement is taken out, still moves about 0.3 ns a cycle against a response of about 1 ns.
 
-![ten reference cycles at slow](plots/lock_slow.png)
+The plots are the bench's own, from the CI run's typical and slow corners (schematic).
 
 ![ten reference cycles at typical](plots/lock_typical.png)
 
+![ten reference cycles at slow](plots/lock_slow.png)
+
 ## VCO
 
-Bench `vco` (cells bias and vco). Each of the 4 coarse ranges and 32 bands is measured at 0.70 and 1.00 V, the window of settled tune voltage.
+Bench `vco` (cells bias and vco). Each of the 4 coarse ranges and 32 bands is measured at 0.70 and 1.00 V, the window of settled tune voltage. The bias current reaches the coarse mirrors through a 1.3 kHz filter of res_high_po and MIM capacitance, which a switch bypasses for about 8 us after `en` rises, and the tune transconductor has its own mirrors, so the tune path carries no filter.
 
 | Figure | typical | slow | fast | Limit |
 |---|---|---|---|---|
-| cover_low_mhz | 26.13 | 22.12 | 30.03 | at most 53.0 |
-| cover_high_mhz | 124.17 | 93.26 | 158.98 | at least 54.6 |
-| band_overlap_pct | 71.8 | 48.8 | 73.6 | at least 10 |
-| band_step_pct (largest near the range) | 2.18 | 2.74 | 2.80 | plan: 2.5 |
-| kvco_mhz_per_v (band nearest 53.8 MHz) | 11.67 | 9.12 | 16.49 | plan: 9 to 13 |
-| power_uw (vco and bias, searched band) | 245.2 | 205.8 | 217.7 | plan: 300 |
+| cover_low_mhz | 27.05 | 22.27 | 31.78 | at most 53.0 |
+| cover_high_mhz | 130.27 | 85.41 | 169.42 | at least 54.6 |
+| band_overlap_pct | 66.1 | 27.9 | 70.4 | at least 10 |
+| band_step_pct (largest near the range) | 2.34 | 2.71 | 2.68 | plan: 2.5 |
+| kvco_mhz_per_v (band nearest 53.8 MHz) | 11.50 | 9.39 | 14.55 | plan: 9 to 13 |
+| power_uw (vco and bias, searched band) | 259.0 | 217.5 | 228.7 | plan: 300 |
+| band kept by the search (coarse, band) | 1, 18 | 1, 28 | 0, 28 | |
 
-At the crossings (ss with high R and C at 1.71 V and -40 C; ff with low R and C at 1.71 V and 85 C; ff with high R and C at 1.89 V and -40 C; ss with low R and C at 1.71 V and 85 C) the range 53.0 to 54.6 MHz was covered with a least overlap of 39.3% and a largest fine step of 3.11%. KVCO spans 9.2 to 17.7 MHz/V there, which the pump trim takes up. On a neighbouring band of the typical corner the vco drew 303.5 uW, just over the plan's 300 uW.
+The crossings of the earlier VCO are in the last section. The VCO was changed for flicker noise since then, and its crossings have not been rerun.
+
+## Phase-domain model
+
+Bench `model` (every block). It measures the VCO surface against coarse range, band and tune voltage, the pump and DAC currents against code and output voltage, the detector's charge near zero phase at a step of at most 10 ps, the divider, retimer and window delays, the filter with its parasitics, the forced voltages and precharge time, and noise from `.noise` with the VCO's impulse sensitivity from 24 charge kicks. It then runs the logic's calibration, the cycle-by-cycle loop with the bit-exact modulator and cancellation, and the noise integration, on every channel in TX (26.957 to 27.283 MHz) and RX (455 kHz below).
+
+| Figure | typical | slow | fast | Limit |
+|---|---|---|---|---|
+| bandwidth_khz (worst channel; greatest) | 86.9; 88.6 | 84.1; 89.0 | 84.2; 88.1 | 70 to 130 |
+| phase_margin_deg | 62.2 | 59.8 | 63.0 | at least 50 |
+| trim_error_pct | +1.05 | -2.69 | +2.57 | plan: 8 |
+| lock_time_us | 224 | 232.5 | 216 | at most 400 |
+| fsk_error_pct (208 bits at 4.8 kbit/s) | 1.52 | 1.55 | 1.97 | at most 5 |
+| vtune_min_v, vtune_max_v | 0.792, 0.924 | 0.739, 0.905 | 0.815, 0.970 | 0.70 to 1.00 |
+| jitter_ps | 365 | 338 | 497 | at most 1000 at typical |
+| modulator and dither after cancellation (ps) | 119 | 108 | 135 | |
+| VCO stages (ps) | 211 | 205 | 296 | |
+| VCO starve lines (ps) | 269 | 242 | 371 | |
+| pump and DAC (ps) | 45 | 40 | 54 | |
+| filter resistors (ps) | 11 | 11 | 13 | |
+| pd_gain_small_pct | 93.4 | 73.0 | 89.1 | |
+| dac_unit_ratio (DAC unit over Icp/32) | 1.010 | 1.009 | 1.012 | |
+| cpu_s | 416 | 398 | 450 | |
+
+The trim constant K = 2320 of the logic puts the trimmed loop near 90 kHz with the measured filter. The plot below is the bench's own, from the CI run's typical corner.
+
+![phase noise by source at typical](plots/phase_noise.png)
 
 ## LO divider and buffer
 
-Bench `lobuf`, 20 mismatch samples a corner, clock at 54.6 MHz, 200 fF on `lo`.
+Bench `lobuf`, 20 mismatch samples a corner, clock at 54.6 MHz, 200 fF on `lo`. The divide-by-two is a clocked-inverter flop with its own sharpened, non-overlapping clock phases. Every sample is run at a 300 ps step and again at 75 ps.
 
 | Figure | typical | slow | fast | Limit |
 |---|---|---|---|---|
-| duty_pct | 49.86 to 49.96 | 49.79 to 50.00 | 49.78 to 49.95 | 48 to 52 |
-| power_uw | 25.4 to 25.6 | 23.0 to 23.2 | 27.8 to 28.2 | plan: 90 |
-| lo_edge_ps | 318 to 339 | 373 to 421 | 259 to 281 | |
+| duty_pct (300 ps step) | 50.00 to 50.33 | 50.05 to 50.43 | 49.96 to 50.14 | 48 to 52 |
+| duty_pct (75 ps step) | 50.05 to 50.23 | 50.06 to 50.31 | 49.95 to 50.27 | |
+| power_uw with the load | 30.7 to 31.1 | 27.9 to 28.2 | 33.6 to 33.9 | plan: 90 |
 
-## Multi-modulus divider
+## Multi-modulus divider and retimer
 
-Bench `mmd`. Every ratio from 16 to 31 divides correctly at 54.6 and 60 MHz at all three corners and at the ss cold and ff hot crossings. `out` is taken from the third cell, so that every program bit is read 4 to 11 clock edges after `out` rises. A word that reaches the pins within 71.7 ns of the rising edge of `out` sets the period that this edge opens, so the modulator's word set after a feedback edge governs the next division period.
+Bench `mmd` (cells mmd and pfd). The divider is clocked from a replica of the VCO's output stage through 3 kOhm, its words change through kit buffers after each feedback edge, and `out` drives the pfd with its retimer and window. The words step through every ratio from 23 to 31 and the modulator's largest steps, and every period is counted at the loop's 0.37 ns step and again at 0.0925 ns.
 
 | Figure | typical | slow | fast |
 |---|---|---|---|
-| power_uw (P = 11, 54.6 MHz) | 10.05 | 9.18 | 10.92 |
-| out_delay_ns | 0.95 | 1.30 | 0.73 |
-| p_window_ns | 71.8 | 71.8 | 71.7 |
+| ratio_errors (22 periods) | 0 | 0 | 0 |
+| out_delay_ns (quarter step) | 2.35 | 3.13 | 1.80 |
+| fb_delay_ns (quarter step) | 0.97 | 1.30 | 0.71 |
+| window_ns | 36.56 | 36.53 | 36.56 |
+| race margins, mmd (ps) | 265, 191 | 278, 262 | 117, 145 |
+| race margins, pfd (ps) | 348, 335 | 472, 441 | 246, 224 |
+| power_uw (mmd; pfd) | 19.3; 14.3 | 17.6; 13.1 | 21.0; 15.7 |
+| cpu_s | 749 | 756 | 797 |
+
+The race margins are the time from the master being shut to the first change at its input, and from the slave being shut to the first change at the master's node. The bench was also run by hand at ss with 1.71 V and -40 C and at ff with 1.71 V and 85 C, with no wrong count (the mmd block document). `make mmd-long` adds the modulator's own sequence and counted 78 periods right at typical.
 
 ## Detector, pump and DAC
 
-Bench `pfdcp` (cells bias, pfd, cp, qdac, lf). The reference runs at 6 MHz in this bench to shorten it, so its power carries three times the reference-rate switching.
+Bench `pfdcp` (cells bias, pfd, cp, qdac, lf and vco). The detector's reset delay lets both pump halves settle before reset, so the charge slope near zero phase is close to Icp. The DAC's source cells dump into its sink cells through an inner node, so it draws little standing current.
 
-| Figure | typical | slow | fast | Plan |
+| Figure | typical | slow | fast | Limit |
 |---|---|---|---|---|
-| cp_mismatch_pct (out 0.45 to 1.25 V, 1.71 V) | 0.46 | -0.22 | 0.96 | 3 |
-| icp_ua (code 32, 0.85 V) | 6.22 | 6.08 | 6.27 | 6.4 |
-| qdac_gain_error_pct | -3.84 | -3.34 | -3.52 | 10 |
-| reset_delay_ns | 0.91 | 1.25 | 0.63 | about 1 |
-| win_ns | 37.02 | 37.04 | 37.01 | 2 VCO periods |
-| pd_gain_pct (charge slope over Icp, within 200 ps of zero) | 68 | 14 | 43 | no dead zone |
-| pd_linearity_pct | 26 | 74 | 17 | |
-| clk_to_fb_ps | 367 | 499 | 297 | |
-| power_uw (pfdcp) | 68.9 | 63.5 | 73.4 | 110 |
+| pd_gain_pct (within 200 ps of zero net charge, steps of 8 ps) | 93.1 | 94.9 | 92.5 | at least 80 |
+| pd_gain_pct at a quarter of the step | 93.1 | 95.2 | 92.4 | within 2 |
+| zero net charge at a feedback lag of (ps) | 370 | 419 | 306 | |
+| reset_delay_ns | 2.61 | 3.42 | 1.93 | |
+| qdac_gain_error_pct | 3.26 | 3.29 | 3.52 | at most 10 |
+| qdac_power_uw | 16.8 | 15.6 | 17.9 | at most 20 at typical |
+| cp_mismatch_pct (out 0.45 to 1.25 V, 1.71 V) | 0.46 | -0.22 | 0.96 | plan: 3 |
+| icp_ua (code 32, 0.85 V) | 6.22 | 6.08 | 6.27 | plan: 6.4 |
+| ripple_uv at 2 MHz on vtune | 708 | 688 | 715 | |
+| kvco_mhz_per_v (searched band) | 11.38 | 9.49 | 12.92 | |
+| ref_spur_dbc at the LO | -59.9 | -61.8 | -58.7 | at most -35 |
+| power_uw (pfdcp) | 63.8 | 58.8 | 67.9 | plan: 110 |
+| devices in pfd, cp and qdac | 528 | 528 | 528 | |
 
-The charge slope within 200 ps of zero phase is well below the pump current, and at the slow corner it is 14% of it. The charge does not stop below some phase, but near zero the gain is low and nonlinear. The design note on the pump's short-pulse gain traces it to the steering pairs' common node, which each pair dumps to a rail and which moves by 11 to 15 mV at every edge. Its fix is not simulated yet and the item is open.
-
-The DAC window opens one VCO period after the retimed feedback edge and uses the word that the modulator set just after that edge, so the modulator delays its cancellation word by one reference cycle (CANCEL_DELAY = 1). A positive word sinks current.
+The spur run drives the detector in lock with the feedback lagging by plus and minus the modulator's rms error in turn and the DAC word that cancels it, because a steady word would miss the pulse-and-cancellation doublet that sets the ripple. The spur is the narrow-band FM sideband of the 2 MHz ripple on the tune voltage with the VCO gain measured at the corner, 6 dB lower at the LO. It is met on the schematic; the specification asks for it on the extracted block, which is not drawn yet.
 
 ## Tune control
 
@@ -104,21 +175,38 @@ Bench `tunectl` (cells bias, tunectl, lf). The middle voltage comes from a divid
 | precharge_zero_us (the C1 node) | 48.0 | 60.6 | 36.9 |
 | power_lock_nw | 2.7 | 7.2 | 0.46 |
 
-The filter's zero node charges only through R2, so a full precharge takes up to 63 us. The sequencer must hold `pchg` through band search and trim, which together take 144 us.
+The filter's zero node charges only through R2, so the sequencer holds `pchg` through band search and trim.
+
+## Logic
+
+Bench `logic` (no corner). The logic is described in `doc/blocks/logic.md`. Its self-checking bench (cocotb on Icarus) closes the logic's loops around the phase-domain model with the plant measured at typical, slow and fast in the same run, and its reset test fails on any unknown output after reset. Yosys with read_slang maps the logic to sky130hd.
+
+| Figure | Value | Limit |
+|---|---|---|
+| failures (31 cases) | 0 | 0 |
+| reset_unknowns | 0 | 0 |
+| cells (sky130hd, no latch) | 2850 | |
+| cpu_s | 596 | |
+
+The cases are cold start at every corner, the edges of the band in TX and RX, TX/RX switches, FSK data, a locked loop held for 1 ms with dither and cancellation (lost lock never asserted), a target below band 0 and above band 31, a first count above 255, and a steady 0.5% frequency error that must never show lock.
 
 ## Bias
 
-Bench `bias`: ib_cp 2.014 uA, ib_vco 4.002 uA, ib_tune 1.007 uA at typical, 4.51 uW of its own, and a start-up within 9.5 us of a 10 us supply ramp at every corner and crossing.
+Bench `bias` (by hand, no row): ib_cp 2.014 uA, ib_vco 4.002 uA, ib_tune 1.007 uA at typical, 4.51 uW of its own, and a start-up within 9.5 us of a 10 us supply ramp at every corner and crossing.
 
 ## Crossings
 
-Each block's bench was run once outside CI at the crossings that the specification's ranges allow, with headers made by hand from the kit's corner files (mismatch off). Every block kept working at each crossing it was run at.
+Each block's bench was run once outside CI at the crossings that the specification's ranges allow, with headers made by hand from the kit's corner files (mismatch off). The vco, lobuf, pfdcp and tunectl columns are from the first loop's circuits; the VCO, the lobuf flop, the detector's reset delay and the DAC have changed since, and those crossings have not been rerun. The mmd column is from the current divider and retimer.
 
-| Crossing | vco (least overlap, largest step, KVCO) | lobuf (duty, power) | mmd (ratios at 60 MHz) | pfdcp (cp mismatch, Icp at code 32, qdac gain error) | tunectl (vmid, vlo, vhi) |
+| Crossing | vco (least overlap, largest step, KVCO) | lobuf (duty, power) | mmd (wrong counts, both steps) | pfdcp (cp mismatch, Icp at code 32, qdac gain error) | tunectl (vmid, vlo, vhi) |
 |---|---|---|---|---|---|
-| ss, high R and C, 1.71 V, -40 C | 62.3%, 2.57%, 10.13 MHz/V | 49.83%, 22.7 uW | 0 errors | 0.37%, 4.48 uA, -4.49% | 0.803, 0.651, 0.960 V |
-| ff, low R and C, 1.71 V, 85 C | 53.0%, 2.99%, 10.98 MHz/V | 49.92%, 23.6 uW | 0 errors | 0.42%, 8.20 uA, -3.32% | 0.804, 0.562, 1.047 V |
+| ss, high R and C, 1.71 V, -40 C | 62.3%, 2.57%, 10.13 MHz/V | 49.83%, 22.7 uW | 0 | 0.37%, 4.48 uA, -4.49% | 0.803, 0.651, 0.960 V |
+| ff, low R and C, 1.71 V, 85 C | 53.0%, 2.99%, 10.98 MHz/V | 49.92%, 23.6 uW | 0 | 0.42%, 8.20 uA, -3.32% | 0.804, 0.562, 1.047 V |
 | ff, high R and C, 1.89 V, -40 C | 76.2%, 2.44%, 17.65 MHz/V | 49.90%, 27.9 uW | not run | 1.83%, 4.13 uA, -4.10% | 0.888, 0.730, 1.047 V |
 | ss, low R and C, 1.71 V, 85 C | 39.3%, 3.11%, 9.22 MHz/V | 49.90%, 23.1 uW | not run | -0.47%, 9.62 uA, -3.48% | 0.803, 0.546, 1.065 V |
 
-The lobuf runs of the last two rows were recorded only as ff with high R and C and ss with low R and C, and are placed in these rows by their power. The bias started from a 10 us supply ramp at every crossing, with its currents between 0.68 and 1.53 times their typical values. The spread of the pump current at the crossings comes from the bias, and the trim takes it up together with KVCO. The mmd was also run at the sf and fs corners at typical supply and temperature, with no wrong ratio.
+The mmd crossings are at ss with 1.71 V and -40 C and at ff with 1.71 V and 85 C (the divider has no kit resistors or capacitors, so the passives do not apply to it).
+
+## CPU time
+
+By the CPU times that the benches print, CI's run on revision c53f271 took about 270 CPU minutes with its three faults (vco bank swap, DAC sign, lock detector edge), which rerun their rows, and 51 minutes of wall time on 8 cores. That is over the 200 CPU minutes that keep CI within 120 minutes on a two-core machine, and stands in `signoff/pending`. The loop bench took 38 to 41 CPU minutes a corner, within its 45.

@@ -7,7 +7,7 @@ The model's jitter estimate at typical is 1.82 ns at the LO from 1 kHz to 1 MHz 
 The vco's noise is estimated in two parts. The ring's own devices are taken at 16 frozen points of the cycle, with the five stage nodes and both bias lines held at their transient voltages, and the output of each `.noise` run is the sum of the held nodes' currents weighted by the impulse sensitivity that 24 charge kicks of 2 fC into the first stage give. The bias lines are taken as frequency modulation: one transient steps each held line by 10 mV for its gain (at typical -110 MHz/V on `pstarve` and +122 MHz/V on `nstarve`), and one `.noise` run at the ring's operating point gives the noise of the two lines combined with those gains. At 100 kHz the lines give -62 dBc/Hz at the vco and the stages -82 dBc/Hz. Inside the loop's bandwidth the loop takes most of it out, but at typical the lines' flicker noise still leaves 1.81 ns, and the stages 0.19 ns. The stages' slow noise is weighted by the sensitivity's rms over the cycle rather than its mean, which can only overstate it. No other method has checked the lines' figure.
 
 ## Cause
-The starve references `xmps` (2 x 1 um) and `xmns` (1 x 1 um) are small, so their flicker noise is large, and every stage's starving device copies it, so it moves the frequency of the whole ring at once. The lines carry no filtering capacitance beyond 5 fF of wire.
+The lines carry the bias block's flicker noise as well as their own. Split by device, 73% of the lines' noise came from the beta multiplier's devices, which the vco copied from `ib_vco` into all five stages, and the vco's small references xmps and xmns gave only about 8%.
 
 ## Fix
-Open. The vco's owner has the choice, for example larger starve reference devices, or an RC filter on the starve lines well below the loop's 90 kHz, which the band switching and the coarse range must then wait for.
+The vco's bias line now passes through a 1.3 kHz filter of res_high_po and MIM, bypassed for a window after `en` rises, and the tune current has its own mirrors so the tune path carries no filter (the note on the vco's flicker noise). The model's estimate at typical fell to 363 ps.
