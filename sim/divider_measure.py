@@ -89,35 +89,35 @@ def count_misses(counts, expected):
     return int(np.count_nonzero(counts != expected))
 
 
-def race_margins(t, lead, trail, inputs, level, low, high):
-    """Time from the trailing clock phase switching off to the first change of a master input, per lead edge.
+def race_margins(t, leading, trail, inputs, level, low, high):
+    """Time from the trailing clock phase switching off to the first change of a master input, per leading edge.
 
-    lead and trail are a flop's two local phases (trail the inverse of lead, one inverter
+    leading and trail are a flop's two local phases (trail the inverse of leading, one inverter
     behind), and inputs are the master inputs that flops on the same clock drive. The
     trailing phase has switched off the devices that it gates once it passes low (falling)
-    or high (rising) after the lead crosses level. An input starts to change when it leaves
+    or high (rising) after the leading phase crosses level. An input starts to change when it leaves
     its rail by the same amount, rising through low or falling through high. Edges at which
-    no input changes before the next lead edge give no margin.
+    no input changes before the next leading edge give no margin.
     """
     if not low < level < high:
         raise MeasureError("switching levels do not bracket the crossing level")
     if not inputs:
         raise MeasureError("no master inputs to time")
-    lead_edges = np.sort(np.concatenate((crossings(t, lead, level, "rise"), crossings(t, lead, level, "fall"))))
-    if len(lead_edges) < 2:
-        raise MeasureError("the lead phase has fewer than two edges")
+    leading_edges = np.sort(np.concatenate((crossings(t, leading, level, "rise"), crossings(t, leading, level, "fall"))))
+    if len(leading_edges) < 2:
+        raise MeasureError("the leading phase has fewer than two edges")
     trail_low = crossings(t, trail, low, "fall")
     trail_high = crossings(t, trail, high, "rise")
     changes = np.sort(np.concatenate([np.concatenate((crossings(t, v, low, "rise"), crossings(t, v, high, "fall")))
                                       for v in inputs]))
     margins = []
-    for edge, following in zip(lead_edges[:-1], lead_edges[1:]):
+    for edge, following in zip(leading_edges[:-1], leading_edges[1:]):
         settles = np.concatenate((trail_low[trail_low > edge], trail_high[trail_high > edge]))
         if len(settles) == 0:
-            raise MeasureError("the trailing phase does not settle after a lead edge")
+            raise MeasureError("the trailing phase does not settle after a leading edge")
         settled = np.min(settles)
         if settled > following:
-            raise MeasureError("the trailing phase settles after the next lead edge")
+            raise MeasureError("the trailing phase settles after the next leading edge")
         moved = changes[(changes > edge) & (changes < following)]
         if len(moved):
             margins.append(moved[0] - settled)

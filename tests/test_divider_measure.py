@@ -129,51 +129,51 @@ def ramps(t, edges, width, start_high=False, top=1.8):
 
 def phases(skew=50e-12, edge=60e-12):
     t = np.arange(0, 40e-9, 1e-12)
-    lead_edges = np.arange(2e-9, 38e-9, 5e-9)
-    lead = ramps(t, lead_edges, edge)
-    trail = ramps(t, lead_edges + skew, edge, start_high=True)
-    return t, lead_edges, lead, trail
+    leading_edges = np.arange(2e-9, 38e-9, 5e-9)
+    leading = ramps(t, leading_edges, edge)
+    trail = ramps(t, leading_edges + skew, edge, start_high=True)
+    return t, leading_edges, leading, trail
 
 
 def test_race_margin_known_answer():
-    t, lead_edges, lead, trail = phases()
-    # one output toggles 200 ps after each rising lead edge
-    output = ramps(t, lead_edges[::2] + 200e-12, 60e-12)
-    margins = race_margins(t, lead, trail, [output], 0.9, 0.36, 1.44)
-    # trail is off 50 - 30 + 48 ps after the lead's crossing, the output starts 200 - 30 + 12 ps after it
-    assert len(margins) == len(lead_edges[::2])
+    t, leading_edges, leading, trail = phases()
+    # one output toggles 200 ps after each rising leading edge
+    output = ramps(t, leading_edges[::2] + 200e-12, 60e-12)
+    margins = race_margins(t, leading, trail, [output], 0.9, 0.36, 1.44)
+    # trail is off 50 - 30 + 48 ps after the leading phase's crossing, the output starts 200 - 30 + 12 ps after it
+    assert len(margins) == len(leading_edges[::2])
     assert margins == pytest.approx(114e-12, abs=2e-12)
     # a falling output is timed where it leaves the high rail
-    falling = race_margins(t, lead, trail, [1.8 - output], 0.9, 0.36, 1.44)
+    falling = race_margins(t, leading, trail, [1.8 - output], 0.9, 0.36, 1.44)
     assert falling == pytest.approx(114e-12, abs=2e-12)
 
 
 def test_race_margin_goes_negative_for_a_fast_output():
-    t, lead_edges, lead, trail = phases(skew=150e-12)
-    output = ramps(t, lead_edges[::2] + 100e-12, 60e-12)
-    assert race_margins(t, lead, trail, [output], 0.9, 0.36, 1.44).max() == pytest.approx(-86e-12, abs=2e-12)
+    t, leading_edges, leading, trail = phases(skew=150e-12)
+    output = ramps(t, leading_edges[::2] + 100e-12, 60e-12)
+    assert race_margins(t, leading, trail, [output], 0.9, 0.36, 1.44).max() == pytest.approx(-86e-12, abs=2e-12)
 
 
 def test_race_margin_takes_the_earliest_output_in_either_order():
-    t, lead_edges, lead, trail = phases()
-    slow = ramps(t, lead_edges[::2] + 300e-12, 60e-12)
-    fast = ramps(t, lead_edges[::2] + 200e-12, 60e-12)
-    first = race_margins(t, lead, trail, [slow, fast], 0.9, 0.36, 1.44)
-    second = race_margins(t, lead, trail, [fast, slow], 0.9, 0.36, 1.44)
+    t, leading_edges, leading, trail = phases()
+    slow = ramps(t, leading_edges[::2] + 300e-12, 60e-12)
+    fast = ramps(t, leading_edges[::2] + 200e-12, 60e-12)
+    first = race_margins(t, leading, trail, [slow, fast], 0.9, 0.36, 1.44)
+    second = race_margins(t, leading, trail, [fast, slow], 0.9, 0.36, 1.44)
     assert first == pytest.approx(114e-12, abs=2e-12)
     assert second == pytest.approx(first)
 
 
 def test_race_margin_rejects_bad_input():
-    t, lead_edges, lead, trail = phases()
-    output = ramps(t, lead_edges[::2] + 200e-12, 60e-12)
+    t, leading_edges, leading, trail = phases()
+    output = ramps(t, leading_edges[::2] + 200e-12, 60e-12)
     with pytest.raises(MeasureError):
-        race_margins(t, lead, trail, [], 0.9, 0.36, 1.44)
+        race_margins(t, leading, trail, [], 0.9, 0.36, 1.44)
     with pytest.raises(MeasureError):
-        race_margins(t, lead, trail, [output], 0.9, 1.44, 0.36)
+        race_margins(t, leading, trail, [output], 0.9, 1.44, 0.36)
     with pytest.raises(MeasureError):
-        race_margins(t, lead, np.full_like(t, 1.8), [output], 0.9, 0.36, 1.44)
+        race_margins(t, leading, np.full_like(t, 1.8), [output], 0.9, 0.36, 1.44)
     with pytest.raises(MeasureError):
-        race_margins(t, lead, trail, [np.zeros_like(t)], 0.9, 0.36, 1.44)
+        race_margins(t, leading, trail, [np.zeros_like(t)], 0.9, 0.36, 1.44)
     with pytest.raises(MeasureError):
-        race_margins(t, lead, trail, [output[:-1]], 0.9, 0.36, 1.44)
+        race_margins(t, leading, trail, [output[:-1]], 0.9, 0.36, 1.44)
