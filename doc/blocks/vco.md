@@ -66,21 +66,21 @@ The level restorer takes `n2` and `n3`, which are nearly complementary, through 
 
 ## Results
 
-Schematic (transistors), from `benches/vco.py`. The CI corners come from `signoff sim signoff/needlo.toml vco --corner NAME`. The crossings come from the same script run by hand with headers built from the kit's combined library (process section, res and cap corner, supply and temperature as listed). CPU time is the ngspice time of the whole bench.
+Schematic (transistors), from `benches/vco.py` in the run of `.ci/run` on revision c53f271. CPU time is the ngspice time of the whole bench, from an earlier `signoff sim` run of the same circuit.
 
-| Run | cover (MHz) | overlap (%) | step (%) | KVCO (MHz/V) | power (uW) | lock (coarse/band, MHz) | CPU (s) |
+| Corner | cover (MHz) | overlap (%) | step (%) | KVCO (MHz/V) | power (uW) | lock (coarse/band, MHz) | CPU (s) |
 |---|---|---|---|---|---|---|---|
-| typical (tt, 1.80 V, 27 C) | 26.84 to 130.34 | 63.8 | 2.40 | 10.54 | 258.8 | 1/18, 53.84 | 118 |
-| slow (ss, high R and C, 1.71 V, 85 C) | 22.27 to 85.33 | 29.7 | 2.91 | 9.47 | 217.7 | 1/28, 53.99 | 96 |
-| fast (ff, low R and C, 1.89 V, -40 C) | 31.69 to 169.08 | 65.0 | 2.93 | 15.61 | 227.7 | 0/28, 53.82 | 130 |
+| typical (tt, 1.80 V, 27 C) | 27.05 to 130.27 | 66.1 | 2.34 | 11.50 | 259.0 | 1/18, 53.83 | 118 |
+| slow (ss, high R and C, 1.71 V, 85 C) | 22.27 to 85.41 | 27.9 | 2.71 | 9.39 | 217.5 | 1/28, 54.00 | 96 |
+| fast (ff, low R and C, 1.89 V, -40 C) | 31.78 to 169.42 | 70.4 | 2.68 | 14.55 | 228.7 | 0/28, 53.80 | 130 |
 
 The crossings were run on the circuit before the starve references were redesigned for flicker noise and have not been run on this one.
 
-Every CI corner covers 53.0 to 54.6 MHz with at least 29% overlap. The block budget of 9 to 13 MHz/V and steps of at most 2.5% are met at typical. At slow and fast the gain is 9.5 and 15.6 MHz/V and the steps reach 2.9%. The pump trim absorbs the gain (codes 8 to 63 hold the loop for 5.6 to 44 MHz/V, taking code 32 at 11 MHz/V), and the overlap shows that the larger steps leave no gap in the window. The power is measured at the band that the search keeps. It was not measured at coarse range 2, where the earlier circuit drew 303.5 uW at band 1.
+Every CI corner covers 53.0 to 54.6 MHz with at least 27% overlap. The block budget of 9 to 13 MHz/V and steps of at most 2.5% are met at typical. At slow and fast the gain is 9.4 and 14.6 MHz/V and the steps reach 2.7%. The pump trim absorbs the gain (codes 8 to 63 hold the loop for 5.6 to 44 MHz/V, taking code 32 at 11 MHz/V), and the overlap shows that the larger steps leave no gap in the window. The power is measured at the band that the search keeps. It was not measured at coarse range 2, where the earlier circuit drew 303.5 uW at band 1.
 
 ## Planted fault
 
-`tests/faults/vco_bank_swap.patch` crosses the gates of the b2 and b3 bank switches in every stage. With it applied to a copy of the tree, the typical run on the circuit before the starve references were redesigned gave band_overlap_pct = -107.7 (a gap between bands) and band_step_pct = 13.5, while the cover was unchanged. The patch was not run on this circuit. It applies to it unchanged apart from its line numbers.
+`tests/faults/vco_bank_swap.patch` crosses the gates of the b2 and b3 bank switches in every stage. Applied to a copy of the tree with this circuit, the typical run gave band_overlap_pct = -140.9 (a gap between bands) while the cover was unchanged, and signoff's fault check in the run on revision c53f271 caught it.
 
 ## Simulation cost
 
