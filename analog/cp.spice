@@ -1,10 +1,6 @@
 * cp: cascoded charge pump, current = code x 200 nA
 .subckt cp vdd vss en up upb dn dnb i0 i1 i2 i3 i4 i5 ib out
 
-* enable
-xen_p enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ minimum logic
-xen_n enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum logic
-
 * code bits gated by en
 xc0_pa c0b i0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ static nand, minimum
 xc0_pb c0b en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ static nand, minimum
@@ -46,32 +42,28 @@ cw_code c0 vss 1f $ wire estimate, one for the code bus
 
 * input diode, 1.0 uA from bias
 xmpd ib ib vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 m=5 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ five pump units, 200 nA each
-xgp_n vbp en ib vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ line switch, static
-xgp_p vbp enb ib vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ line switch, static
-xgp_off vbp en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ holds the line off
-cw_vbp vbp vss 3f $ wire estimate
+cw_ib ib vss 3f $ wire estimate, line over the array
 
 * copy into the nmos side
-xmpc pc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 m=5 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ five units, 1.0 uA
+xmpc pc ib vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 m=5 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ five units, 1.0 uA
 xmpcc vbn vcp pc vdd sky130_fd_pr__pfet_01v8 w=0.625 l=0.25 as=0.1813 ad=0.1813 ps=1.83 pd=1.83 $ density of the up steering at code 32
 xmnd nd vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=5 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ five pump units, 200 nA each
 xmndc vbn vcn nd vss sky130_fd_pr__nfet_01v8 w=0.625 l=0.25 as=0.1813 ad=0.1813 ps=1.83 pd=1.83 $ density of the down steering at code 32
-xgn_off vbn enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ holds the line off
 cw_pc pc vss 1f $ wire estimate
 cw_nd nd vss 1f $ wire estimate
 cw_vbn vbn vss 3f $ wire estimate
 
 * cascode gate references
-xmcpn vcp vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=2 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ two units, 400 nA
+xmcpn vcp vcn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ copy of xmcn, 400 nA, kept off vbn because vbn can only start once vcp is down
 xmcp vcp vcp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ narrow diode, sets 0.25 V under the sources
-xmcnp vcn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 m=2 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ two units, 400 nA
+xmcnp vcn ib vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 m=2 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ two units, 400 nA
 xmcn vcn vcn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ narrow diode, sets 0.25 V over the sinks
 xccp vcp vdd sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 200 fF, quiet line
 xccn vcn vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 200 fF, quiet line
 
 * steering gate rails, equal to vcn and vcp but apart from the mirror
 * Every up or down edge moves about 10 fF of steering gate onto these rails, so they are kept off the cascodes of the nmos copy.
-xmgnp vgn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 m=2 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ two units, 400 nA
+xmgnp vgn ib vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 m=2 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ two units, 400 nA
 xmgn vgn vgn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ equal to xmcn
 xmgpn vgp vgn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ copy of xmgn, 400 nA
 xmgp vgp vgp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ equal to xmcp
@@ -79,62 +71,45 @@ xcgp vgp vdd sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ 400 fF keeps the rail within
 xcgn vgn vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ 400 fF keeps the rail within 40 mV at an edge
 
 * up sources, binary by code
-xmu0 yp gu0 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 m=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ one unit
-xmu1 yp gu1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 m=2 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ two units
-xmu2 yp gu2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 m=4 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ four units
-xmu3 yp gu3 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 m=8 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ eight units
-xmu4 yp gu4 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 m=16 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ sixteen units
-xmu5 yp gu5 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 m=32 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ thirty-two units
+* Each unit keeps its gate on its line (ib or vbn) and is switched at its drain. Switched gates put
+* their charge on the lines at every code change and at en, and the lines' own small currents then
+* took up to a microsecond to restore them.
+xmu0 su0 ib vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 m=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ one unit
+xmu1 su1 ib vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 m=2 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ two units
+xmu2 su2 ib vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 m=4 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ four units
+xmu3 su3 ib vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 m=8 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ eight units
+xmu4 su4 ib vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 m=16 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ sixteen units
+xmu5 su5 ib vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 m=32 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ thirty-two units
 cw_yp yp vss 5f $ wire estimate, long bus over the array
+* Without the off units' drains on yp and yn the steering edges gave short pulses more charge and
+* moved the detector's zero by 130 ps, so xcyp and xcyn put that capacitance back.
+xcyp yp vss sky130_fd_pr__cap_mim_m3_1 w=5.8 l=5.8 $ 71 fF, the drains that code 32 leaves off the bus in a gate-switched array
 
-* up source gates
-xsu0_n gu0 c0 vbp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ static switch, minimum
-xsu0_p gu0 c0b vbp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ static switch, minimum
-xsu0_o gu0 c0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ static switch, minimum
-xsu1_n gu1 c1 vbp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ static switch, minimum
-xsu1_p gu1 c1b vbp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ static switch, minimum
-xsu1_o gu1 c1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ static switch, minimum
-xsu2_n gu2 c2 vbp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ static switch, minimum
-xsu2_p gu2 c2b vbp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ static switch, minimum
-xsu2_o gu2 c2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ static switch, minimum
-xsu3_n gu3 c3 vbp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ static switch, minimum
-xsu3_p gu3 c3b vbp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ static switch, minimum
-xsu3_o gu3 c3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ static switch, minimum
-xsu4_n gu4 c4 vbp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ static switch, minimum
-xsu4_p gu4 c4b vbp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ static switch, minimum
-xsu4_o gu4 c4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ static switch, minimum
-xsu5_n gu5 c5 vbp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ static switch, minimum
-xsu5_p gu5 c5b vbp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ static switch, minimum
-xsu5_o gu5 c5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ static switch, minimum
+* up source switches
+xsu0 yp c0b su0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum, at most 10 mV across it at typical
+xsu1 yp c1b su1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum, at most 10 mV across it at typical
+xsu2 yp c2b su2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum, at most 10 mV across it at typical
+xsu3 yp c3b su3 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ width doubles with the weight, so the drop stays near 10 mV
+xsu4 yp c4b su4 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94 $ width doubles with the weight, so the drop stays near 10 mV
+xsu5 yp c5b su5 vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 as=0.9744 ad=0.9744 ps=7.3 pd=7.3 $ width doubles with the weight, so the drop stays near 10 mV
 
 * down sinks, binary by code
-xmd0 yn gd0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ one unit
-xmd1 yn gd1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=2 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ two units
-xmd2 yn gd2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ four units
-xmd3 yn gd3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=8 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ eight units
-xmd4 yn gd4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=16 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ sixteen units
-xmd5 yn gd5 vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=32 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ thirty-two units
+xmd0 sd0 vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ one unit
+xmd1 sd1 vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=2 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ two units
+xmd2 sd2 vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ four units
+xmd3 sd3 vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=8 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ eight units
+xmd4 sd4 vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=16 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ sixteen units
+xmd5 sd5 vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=32 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ thirty-two units
 cw_yn yn vss 5f $ wire estimate, long bus over the array
+xcyn yn vss sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5 $ 27 fF, as xcyp
 
-* down sink gates
-xsd0_n gd0 c0 vbn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ static switch, minimum
-xsd0_p gd0 c0b vbn vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ static switch, minimum
-xsd0_o gd0 c0b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ static switch, minimum
-xsd1_n gd1 c1 vbn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ static switch, minimum
-xsd1_p gd1 c1b vbn vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ static switch, minimum
-xsd1_o gd1 c1b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ static switch, minimum
-xsd2_n gd2 c2 vbn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ static switch, minimum
-xsd2_p gd2 c2b vbn vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ static switch, minimum
-xsd2_o gd2 c2b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ static switch, minimum
-xsd3_n gd3 c3 vbn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ static switch, minimum
-xsd3_p gd3 c3b vbn vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ static switch, minimum
-xsd3_o gd3 c3b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ static switch, minimum
-xsd4_n gd4 c4 vbn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ static switch, minimum
-xsd4_p gd4 c4b vbn vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ static switch, minimum
-xsd4_o gd4 c4b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ static switch, minimum
-xsd5_n gd5 c5 vbn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ static switch, minimum
-xsd5_p gd5 c5b vbn vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ static switch, minimum
-xsd5_o gd5 c5b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ static switch, minimum
+* down sink switches
+xsd0 yn c0 sd0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum, at most 5 mV across it at typical
+xsd1 yn c1 sd1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum, at most 5 mV across it at typical
+xsd2 yn c2 sd2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum, at most 5 mV across it at typical
+xsd3 yn c3 sd3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum, at most 5 mV across it at typical
+xsd4 yn c4 sd4 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ width doubles with the weight, so the drop stays under 5 mV
+xsd5 yn c5 sd5 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94 $ width doubles with the weight, so the drop stays under 5 mV
 
 * up steering; each side is the cascode of the sources while it conducts
 xmuo out guo yp vdd sky130_fd_pr__pfet_01v8 w=4 l=0.25 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ weak inversion at 6.4 uA for headroom, small gate
