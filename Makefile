@@ -9,7 +9,7 @@ export PIP_NO_CACHE_DIR := 1
 export MPLCONFIGDIR := $(abspath $(BUILD))/matplotlib
 CORNER ?= typical
 
-.PHONY: all setup tools cosim loop loop-whole loop-quarter mmd-long phase-noise bench test signoff check pending clean
+.PHONY: all setup tools cosim loop loop-whole loop-quarter settling-quarter mmd-long phase-noise crossings bench test signoff check pending clean
 
 all: check
 
@@ -52,6 +52,15 @@ phase-noise: setup
 	signoff sim signoff/needlo.toml model --corner typical
 	mkdir -p doc/plots
 	cp $(BUILD)/signoff/needlo.sim.model/spec/model/typical/phase_noise.png doc/plots/phase_noise.png
+
+# not in CI: the block benches at the four crossings of process, supply, temperature and passives,
+# recorded in the datasheet; make crossings BENCHES=pfdcp CROSSINGS=slow_hot_low_rc runs one alone
+BENCHES ?= vco lobuf pfdcp tunectl
+CROSSINGS ?=
+JOBS ?= 1
+crossings: setup
+	@status=0; for bench in $(BENCHES); do \
+	  $(PY) benches/crossings.py $$bench $(CROSSINGS) --jobs $(JOBS) || status=1; done; exit $$status
 
 # any one bench while designing: make bench BENCH=vco CORNER=slow
 bench: setup cosim

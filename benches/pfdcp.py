@@ -14,8 +14,9 @@ sys.path = [str(Path(__file__).resolve().parent.parent)] + [
 from model import mash  # noqa: E402
 from sim import calibrate, cosim, spice  # noqa: E402
 from sim.measure import MeasureError, crossings, mean_power  # noqa: E402
-from sim.pfdcp_measure import (charge, dac_gain_errors, fm_sideband_dbc, fourier_amplitude,  # noqa: E402
-                               largest_step, line, monotonic, slope_near, worst_magnitude, zero_crossing)
+from sim.pfdcp_measure import (centring_shift, charge, dac_gain_errors, fm_sideband_dbc,  # noqa: E402
+                               fourier_amplitude, largest_step, line, monotonic, slope_near, worst_magnitude,
+                               zero_crossing)
 
 ROOT = spice.ROOT
 EDGE = 150e-12
@@ -336,15 +337,17 @@ def column(data, *names):
     raise spice.SimulationError(f"none of {names} was written")
 
 
-def run_sweep(c, workdir, delays, pulse_step=PULSE_STEP, max_step=MAX_STEP, code=PUMP_CODE, cycles=None):
+def run_sweep(c, workdir, delays, pulse_step=PULSE_STEP, max_step=MAX_STEP, code=PUMP_CODE, cycles=None, shift=0,
+              plan=None):
     """Run the sweep deck; returns its waveforms, the plan, edges and the charges of every cycle.
 
     Every pulse of the sweep, from the ref or fb edge that starts it to 0.3 ns after its reset,
     and the dac's window edges are held to pulse_step by windows around their predicted times.
     With cycles named, only their pulses and the window edges are, which is how the quarter-step
-    run checks a figure at less cost.
+    run checks a figure at less cost. shift (ps) moves every offset of the sweep, and a plan of
+    (offset, dac word) cycles may replace the sweep's own.
     """
-    plan = schedule(centre(delays))
+    plan = schedule(centre(delays) + shift) if plan is None else plan
     dac_cycles = [m for m, (_, word) in enumerate(plan) if word]
     windows = sweep_windows(plan, delays, cycles)
     spice.run(tran_deck(c, windows, pulse_step, max_step, code, plan), "pfdcp_tran", workdir)
@@ -380,7 +383,9 @@ def switching_edges(data, fb_edges, plan, level):
     found = {}
     for m in range(SETTLE, len(plan)):
         found[m] = {}
-        for group, names, start, stop in (("pulse", ("up", "dn"), -3e-9, 8e-9), ("window", ("win",), 5e-9, 80e-9)):
+        ahead = plan[m][0] * 1e-12
+        pulse = (-3e-9 - max(ahead, 0.0), 8e-9 + max(-ahead, 0.0))
+        for group, names, (start, stop) in (("pulse", ("up", "dn"), pulse), ("window", ("win",), (5e-9, 80e-9))):
             found[m][group] = []
             for name in names:
                 for sense in ("rise", "fall"):
@@ -390,6 +395,12 @@ def switching_edges(data, fb_edges, plan, level):
                         raise MeasureError(f"cycle {m} has no single {sense} of {name}")
                     found[m][group].append(float(x[0]))
     return found
+
+
+def sweep_shift(run):
+    """Whole ps that centre the sweep on its zero of net charge, or 0 where it needs no move."""
+    sweep = slice(SETTLE, SETTLE + len(OFFSETS_PS))
+    return int(round(centring_shift(run["offsets"][sweep], run["charges"][sweep], GAIN_SPAN) * 1e12))
 
 
 def small_phase_gain(run, icp):
@@ -576,10 +587,15 @@ def main():
     # the sweep at the pulse step, then the cycles of its fit and the dac's windows at a quarter of it
     delays = detector_timing(c, work / "detector")
     run = run_sweep(c, work / "step", delays)
+    shift = sweep_shift(run)
+    if shift:
+        log(f"zero charge lies within {GAIN_SPAN * 1e12:.0f} ps of the sweep's end: sweep again {shift:+d} ps later")
+        run = run_sweep(c, work / "step_shifted", delays, shift=shift)
     gain = small_phase_gain(run, icp)
     fitted = gain["cycles"]
     # the cycle before the fit is run finely too, because a coarse pulse there still moves the first fitted charge
-    quarter = run_sweep(c, work / "quarter", delays, PULSE_STEP / 4, cycles=[max(SETTLE, fitted[0] - 1)] + fitted)
+    quarter = run_sweep(c, work / "quarter", delays, PULSE_STEP / 4, cycles=[max(SETTLE, fitted[0] - 1)] + fitted,
+                        shift=shift)
     gain_quarter = line(quarter["offsets"][fitted], quarter["charges"][fitted])[0] / icp
     for sweep in (run, quarter):
         log(f"largest step across the pulses {sweep['largest_step'] * 1e12:.2f} ps; offset ps, charge fC: "

@@ -163,3 +163,21 @@ def fm_sideband_dbc(kvco, amplitude, f_mod, divide=1):
     if beta > 0.2:
         raise MeasureError(f"modulation index {beta:.3g} is outside the narrow-band approximation")
     return float(20 * np.log10(beta / 2))
+
+
+def centring_shift(offsets, charges, span):
+    """Move that centres a sweep of offsets on the zero of a straight line through its charges, or 0
+    where that zero already lies span inside both ends of the sweep."""
+    offsets = np.asarray(offsets, dtype=float)
+    charges = np.asarray(charges, dtype=float)
+    if offsets.shape != charges.shape or offsets.ndim != 1 or len(offsets) < 3:
+        raise MeasureError("a sweep needs three or more paired points")
+    if not (np.all(np.isfinite(offsets)) and np.all(np.isfinite(charges))) or np.any(np.diff(offsets) <= 0):
+        raise MeasureError("the sweep's points are not finite, or its offsets do not increase")
+    slope, intercept = np.polyfit(offsets, charges, 1)
+    if not slope > 0:
+        raise MeasureError("the sweep's charge does not rise with the phase offset")
+    zero = -intercept / slope
+    if offsets[0] + span <= zero <= offsets[-1] - span:
+        return 0.0
+    return float(zero - 0.5 * (offsets[0] + offsets[-1]))

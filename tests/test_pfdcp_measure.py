@@ -2,8 +2,8 @@ import numpy as np
 import pytest
 
 from sim.measure import MeasureError
-from sim.pfdcp_measure import (charge, dac_gain_errors, fm_sideband_dbc, fourier_amplitude, largest_step, line,
-                               monotonic, pulse, slope_near, worst_magnitude, zero_crossing)
+from sim.pfdcp_measure import (centring_shift, charge, dac_gain_errors, fm_sideband_dbc, fourier_amplitude,
+                               largest_step, line, monotonic, pulse, slope_near, worst_magnitude, zero_crossing)
 
 
 def test_charge_of_a_current_pulse():
@@ -160,3 +160,31 @@ def test_fm_sideband_of_a_known_ripple():
         fm_sideband_dbc(11e6, float("nan"), 2e6)
     with pytest.raises(MeasureError):
         fm_sideband_dbc(11e6, 0.1, 2e6)
+
+
+OFFSETS = np.arange(7) * 100e-12 + 90e-12
+
+
+@pytest.mark.parametrize("zero, shift", [
+    (370e-12, 0.0),
+    (300e-12, 0.0),
+    (480e-12, 0.0),
+    (569e-12, 569e-12 - 390e-12),
+    (200e-12, 200e-12 - 390e-12),
+    (-150e-12, -150e-12 - 390e-12),
+])
+def test_centring_shift_moves_only_a_zero_near_an_end(zero, shift):
+    charges = 6e-6 * (OFFSETS - zero)
+    assert centring_shift(OFFSETS, charges, 200e-12) == pytest.approx(shift, abs=1e-15)
+
+
+@pytest.mark.parametrize("offsets, charges", [
+    (OFFSETS[:2], OFFSETS[:2]),
+    (OFFSETS, OFFSETS[:6]),
+    (OFFSETS[::-1], OFFSETS),
+    (OFFSETS, np.where(OFFSETS > 400e-12, np.nan, OFFSETS)),
+    (OFFSETS, -(OFFSETS - 300e-12)),
+])
+def test_centring_shift_refuses_short_garbled_or_falling_sweeps(offsets, charges):
+    with pytest.raises(MeasureError):
+        centring_shift(offsets, charges, 200e-12)
