@@ -163,17 +163,30 @@ def settling_run(corner, workdir, cal):
 def agreement(corner, workdir, traces_path):
     """The model's step responses against the settling run's, with the model's parameters measured here."""
     from model import params as model_params
-    from model.agreement import AgreementError, model_error_pct
+    from model.agreement import AgreementError, step_errors
 
+    # the model runs on the settling run's own vco table, so that the two differ in the loop alone
     used = cpu_seconds()
-    params = model_params.measure_plant(corner, workdir / "plant")
-    params["detector"] = model_params.measure_detector(corner, workdir / "detector", params["pump"])
     try:
         with np.load(traces_path) as traces:
-            error = model_error_pct(params, traces)
-    except (AgreementError, OSError, ValueError) as exc:
+            vco = model_params.band_surface(int(traces["coarse"]), int(traces["band"]), traces["vco_volts"],
+                                            traces["vco_hz"])
+            params = model_params.measure_plant(corner, workdir / "plant", vco)
+            params["detector"] = model_params.measure_detector(corner, workdir / "detector", params["pump"],
+                                                               code=int(traces["icp_code"]))
+            steps = step_errors(params, traces)
+    except (AgreementError, KeyError, OSError, ValueError) as exc:
         raise measure.MeasureError(f"model agreement: {exc}") from exc
-    return {"model_error_pct": error, "agreement_cpu_s": cpu_seconds() - used}
+    figures = {}
+    for name, step in steps.items():
+        log(f"agreement, {name}: model peak {step['model_peak_s'] * 1e9:.3f} ns, "
+            f"run peak {step['run_peak_s'] * 1e9:.3f} ns, largest difference {step['difference_s'] * 1e9:.3f} ns at cycle {step['cycle']}, "
+            f"{step['error_pct']:.1f}% of {step['size_s'] * 1e9:.3f} ns")
+        figures[f"check_agreement_{name}_pct"] = step["error_pct"]
+    error = max(figures.values())
+    if not math.isfinite(error):
+        raise measure.MeasureError("model agreement gave no finite error")
+    return figures | {"model_error_pct": error, "agreement_cpu_s": cpu_seconds() - used}
 
 
 def quarter_check(corner, workdir, cal):

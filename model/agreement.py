@@ -1,114 +1,154 @@
-"""The model's step responses against the settling run's detector phase."""
+"""The cycle-by-cycle model against the settling run's detector phase, both started from the run's own state."""
 
 import numpy as np
-from scipy.optimize import brentq
 
-from model.pll import T_REF, Loop, tune_curve
+from model import mash
+from model.pll import T_REF, Synth
+from sim import cosim
 
-FRACTION = 1 << 20
 STEPS = ("phase_step", "fsk_step")
+PLANT = ("vco", "pump", "filter", "tune", "timing", "detector")
+LEAST_CYCLES = 8
+REF_TOLERANCE = 50e-12
 
 
 class AgreementError(ValueError):
     pass
 
 
-def detector(params, code):
-    """Charge into the filter for a feedback-minus-reference offset, at a pump code.
+def loaded(traces, name):
+    try:
+        value = np.asarray(traces[name], dtype=float)
+    except KeyError as error:
+        raise AgreementError(f"the settling traces hold no {name}") from error
+    if not np.all(np.isfinite(value)):
+        raise AgreementError(f"the settling traces' {name} is not finite")
+    return value
 
-    Beyond the measured offsets the charge grows with the pump current; near zero it follows the
-    measured curve, whose slope is the detector's small-phase gain.
+
+def modulator(frac):
+    """Divider and dac words of the deck's modulator, and the error in vco periods that each feedback edge carries."""
+    frac = [int(value) for value in frac]
+    cycles = len(frac)
+    words = mash.run(frac, cycles, cancel_delay=cosim.CANCEL_DELAY)
+    error = mash.run(frac, cycles).e
+    carried = np.concatenate(([0.0], error[:-1]))
+    return words.p, words.q, carried
+
+
+def model_phase(plant, frac, start, cycles):
+    """Detector phase of the model at each reference edge, with the modulator's displacement removed.
+
+    start holds the run's tune voltage, its detector phase at the first reference edge, and its
+    pump code, coarse range and band.
     """
-    pump = params["pump"]
-    up = float(np.interp(code, pump["codes"], pump["up_a"]))
-    down = float(np.interp(code, pump["codes"], pump["down_a"]))
-    curve = params.get("detector")
-    scale = code / 32.0
-
-    def charge(offset):
-        linear = (up if offset > 0 else down) * offset
-        if curve is None:
-            return linear
-        return linear + scale * float(np.interp(offset, curve["offsets_s"], curve["correction_c"]))
-
-    return charge
-
-
-def static_offset(params, code):
-    """The phase at which the detector and pump deliver no net charge, where the loop rests in lock."""
-    charge = detector(params, code)
-    if charge(-20e-9) >= 0 or charge(20e-9) <= 0:
-        raise AgreementError("the detector's charge does not change sign within 20 ns")
-    return brentq(charge, -20e-9, 20e-9, xtol=1e-15)
-
-
-def response(params, code, kvco_hz, f_vco, start, drift):
-    """Detector phase at each reference edge of the linear loop from an initial phase and a per-cycle drift.
-
-    drift[k] is the feedback edge's own movement in cycle k in seconds, from a frequency step of the word.
-    """
-    loop = Loop(params["filter"])
-    charge = detector(params, code)
-    v = np.zeros(3)
-    phase = np.empty(len(drift))
-    phase[0] = start
-    for k in range(len(drift) - 1):
-        width = abs(phase[k])
-        q = charge(phase[k])
-        lift = 0.0
-        if width > 0:
-            v, area = loop.closed.step(v, loop.drive(q / width), width)
-            lift += area[Loop.OUT]
-            v, area = loop.closed.step(v, loop.drive(0.0), T_REF - width)
-        else:
-            v = v + np.array([0.0, q / loop.capacitance[1], 0.0])
-            v, area = loop.closed.step(v, loop.drive(0.0), T_REF)
-        lift += area[Loop.OUT]
-        phase[k + 1] = phase[k] + drift[k] - kvco_hz * lift / f_vco
+    p, q, carried = modulator(frac)
+    synth = Synth({key: plant[key] for key in PLANT})
+    synth.start_in_lock(start["vtune"], start["offset"], start["coarse"], start["band"], start["code"])
+    phase = np.empty(cycles)
+    for k in range(cycles):
+        out = synth.period(int(p[k]), int(q[k]))
+        if out["fb_edges"] != 1:
+            raise AgreementError(f"the model has {out['fb_edges']} feedback edges in cycle {k}")
+        phase[k] = out["fb_offset"] - carried[k] * out["fb_period"]
     return phase
 
 
-def loaded(traces, name):
-    try:
-        return np.asarray(traces[name], dtype=float)
-    except KeyError as error:
-        raise AgreementError(f"the settling traces hold no {name}") from error
-
-
-def step_error(params, traces, name, code, coarse, band):
-    """Largest difference of model and transistors as a share of the step, in percent."""
+def compared(plant, traces, name, start):
+    """The model's and the run's detector phase for one step, the fraction words and the model's start."""
     phase = loaded(traces, f"{name}_phase")
+    raw = loaded(traces, f"{name}_raw")
+    ref = loaded(traces, f"{name}_ref")
     frac = loaded(traces, f"{name}_frac")
-    vtune = loaded(traces, f"{name}_vtune")
     words = loaded(traces, f"{name}_words")
-    if len(phase) < 8 or not np.all(np.isfinite(phase)):
-        raise AgreementError(f"the {name} phase is short or not finite")
-    if len(frac) < len(phase) or len(words) < len(phase) - 1:
+    cycles = len(phase)
+    if cycles < LEAST_CYCLES or len(raw) != cycles or len(ref) != cycles:
+        raise AgreementError(f"the {name} phase is short, or its edges and phase differ in length")
+    if np.any(np.abs(np.diff(ref) - T_REF) > REF_TOLERANCE):
+        raise AgreementError(f"the {name} reference edges are not one reference period apart")
+    if len(frac) < cycles or len(words) != len(frac):
         raise AgreementError(f"the {name} words do not cover its phase")
-    n_int = round(16 + float(np.mean(words[:len(phase) - 1])) - frac[0] / FRACTION)
-    f_vco = (n_int + frac[0] / FRACTION) / T_REF
-    surface = params["vco"]
-    middle = surface["middle_hz"][coarse][band]
-    kvco = tune_curve(surface["volts"], [middle * r for r in surface["ratios"][coarse]])(float(vtune[0]))[1]
-    drift = (frac[:len(phase)] - frac[0]) / FRACTION / f_vco
-    if name == "fsk_step":
-        # both sides are compared from the phase at which each rested before the step
-        moved = np.nonzero(frac[:len(phase)] != frac[0])[0]
-        if len(moved) == 0:
-            raise AgreementError("the FSK step's word never changes")
-        rest = static_offset(params, code)
-        phase = phase - float(np.mean(phase[:moved[0]]))
-        model = response(params, code, kvco, f_vco, rest, drift) - rest
-    else:
-        model = response(params, code, kvco, f_vco, phase[0], drift)
-    difference = float(np.max(np.abs(model - phase)))
+    if np.any(frac != np.round(frac)) or np.any(frac < 0) or np.any(frac >= mash.MODULUS):
+        raise AgreementError(f"the {name} fraction words are not 20-bit integers")
+    if not np.array_equal(modulator(frac)[0], words):
+        raise AgreementError(f"the {name} divider words differ from the modulator's for its fraction words")
+    start = dict(start, offset=float(raw[0]))
+    return model_phase(plant, frac, start, cycles), phase, frac, start
+
+
+def largest(model, run):
+    """The largest difference of model and run, and the reference cycle where it lies."""
+    difference = np.abs(model - run)
+    cycle = int(np.argmax(difference))
+    return float(difference[cycle]), cycle
+
+
+def step_error(plant, traces, name, start):
+    """Largest difference of model and transistors over the trace as a share of the step, in percent, with its parts.
+
+    The phase step's size is the run's phase at the first reference edge. The FSK step's size is the
+    peak of the model's response to the frequency step alone: the model with the step less the
+    same model without it, from the same state.
+    """
+    model, run, frac, start = compared(plant, traces, name, start)
+    difference, cycle = largest(model, run)
     if name == "phase_step":
-        size = abs(phase[0])
+        size = abs(float(run[0]))
     else:
-        size = float(np.max(np.abs(model)))
-    if size <= 0:
+        moved = np.nonzero(frac != frac[0])[0]
+        if len(moved) == 0 or moved[0] >= len(run):
+            raise AgreementError("the FSK step's fraction word never changes within its phase")
+        still = model_phase(plant, np.full(len(frac), frac[0]), start, len(run))
+        size = float(np.max(np.abs(model - still)))
+    if not size > 0:
         raise AgreementError(f"the {name} has no step to compare")
-    return 100.0 * difference / size
+    return {"error_pct": 100.0 * difference / size, "difference_s": difference, "cycle": cycle, "size_s": size,
+            "model_peak_s": float(np.max(np.abs(model))), "run_peak_s": float(np.max(np.abs(run))),
+            "model": model, "run": run}
+
+
+def starting_state(plant, traces, code=None, coarse=None, band=None):
+    """Pump code, coarse range and band of the settling run, unless given, and the model's tune voltage.
+
+    The deck's vco interpolates its table of fitted points linearly, while the model fits a cubic
+    through the same points, which misses them by a few hundred ppm. The model therefore starts at
+    the tune voltage where its own vco runs at the deck's starting frequency, because a start that
+    is off in frequency adds a phase ramp to the step's response.
+    """
+    def setting(value, key):
+        if value is not None:
+            return int(value)
+        found = loaded(traces, key)
+        if found.shape != () or found != round(float(found)):
+            raise AgreementError(f"the settling traces' {key} is not one whole number")
+        return int(found)
+
+    start = {"code": setting(code, "icp_code"), "coarse": setting(coarse, "coarse"), "band": setting(band, "band")}
+    volts = loaded(traces, "vco_volts")
+    hz = loaded(traces, "vco_hz")
+    vtune = float(loaded(traces, "vtune_start"))
+    if len(volts) < 2 or len(hz) != len(volts) or np.any(np.diff(volts) <= 0) or not volts[0] <= vtune <= volts[-1]:
+        raise AgreementError("the deck's vco table is garbled or does not hold its starting tune voltage")
+    target = float(np.interp(vtune, volts, hz))
+    synth = Synth({key: plant[key] for key in PLANT})
+    synth.coarse, synth.band = start["coarse"], start["band"]
+    for _ in range(20):
+        freq, slope = synth.vco(vtune)
+        if abs(freq - target) < 1e-3:
+            return dict(start, vtune=vtune)
+        if not slope > 0:
+            raise AgreementError(f"the model's vco does not rise with the tune voltage at {vtune:.3f} V")
+        vtune -= (freq - target) / slope
+    raise AgreementError("the model's vco does not reach the deck's starting frequency")
+
+
+def step_errors(params, traces, code=None, coarse=None, band=None):
+    """Each step's comparison, keyed by step."""
+    missing = [key for key in PLANT if key not in params]
+    if missing:
+        raise AgreementError("the plant has no " + ", ".join(missing))
+    start = starting_state(params, traces, code, coarse, band)
+    return {name: step_error(params, traces, name, start) for name in STEPS}
 
 
 def model_error_pct(params, traces, code=None, coarse=None, band=None):
@@ -117,12 +157,4 @@ def model_error_pct(params, traces, code=None, coarse=None, band=None):
     traces is the settling run's .npz (or a dict of its arrays); the pump code and the vco's coarse
     range and band are taken from it unless given.
     """
-    def setting(value, key):
-        if value is not None:
-            return int(value)
-        return int(loaded(traces, key))
-
-    code = setting(code, "icp_code")
-    coarse = setting(coarse, "coarse")
-    band = setting(band, "band")
-    return max(step_error(params, traces, name, code, coarse, band) for name in STEPS)
+    return max(result["error_pct"] for result in step_errors(params, traces, code, coarse, band).values())

@@ -11,7 +11,7 @@ from scipy.optimize import least_squares
 from sim import spice, vco_sweep
 from sim.measure import MeasureError, crossings
 from sim.measure import window as measure_window
-from sim.pfdcp_measure import charge, pulse
+from sim.pfdcp_measure import charge
 from sim.tunectl_measure import mean_between, settle_time
 
 ROOT = spice.ROOT
@@ -38,13 +38,9 @@ OUT_V = 0.85
 
 FILTER_START = {"r2": 230e3, "c1": 46e-12, "c2": 1.0e-12, "r3": 130e3, "c3": 1.0e-12}
 
-DETECTOR_OFFSETS_PS = [-20000, -2000, -200, -100, 0, 100, 200, 2000, 20000]
-DETECTOR_CYCLE = 200e-9
-DETECTOR_COARSE = 1e-9
-DETECTOR_JOINED = 1e-9
-DETECTOR_FAR_STEP = 40e-12
-DETECTOR_SETTLE = 3
-DETECTOR_STEP = 10e-12
+DETECTOR_CYCLE_CLOCKS = 27
+DETECTOR_HELD_PS = 2000
+DETECTOR_OFFSETS_PS = [-20000, -10000, -5000, -2000, -200, -100, 0, 100, 200, 2000, 5000, 10000, 20000]
 SMALL_PHASE = 200e-12
 TIMING_STEP = 50e-12
 
@@ -449,15 +445,19 @@ def measure_filter(corner, workdir):
     }
 
 
-def measure_plant(corner, workdir):
-    """What the logic bench needs: vco surface, forced voltages and precharge, pump and dac, filter."""
+def measure_plant(corner, workdir, vco=None):
+    """What the logic bench needs: vco surface, forced voltages and precharge, pump and dac, filter.
+
+    A vco surface measured elsewhere (one band's, from band_surface) may be given in place of the
+    whole bank's.
+    """
     workdir = Path(workdir)
     plant = {
         "corner": corner["name"],
         "vdd": corner["vdd"],
         "temp": corner["temp"],
         "ref_hz": REF_HZ,
-        "vco": measure_vco(corner, workdir / "vco"),
+        "vco": measure_vco(corner, workdir / "vco") if vco is None else vco,
         "tune": measure_tunectl(corner, workdir / "tunectl"),
         "pump": measure_pump(corner, workdir / "pump"),
         "filter": measure_filter(corner, workdir / "filter"),
@@ -466,6 +466,20 @@ def measure_plant(corner, workdir):
     tune = plant["tune"]
     tune["precharge_ohm"] = precharge_resistance(plant["filter"], tune["mid"], tune["precharge_s"])
     return plant
+
+
+def band_surface(coarse, band, volts, hz):
+    """A vco surface that holds one band's tune curve, measured elsewhere; every other band is unknown (nan)."""
+    volts = [float(v) for v in volts]
+    hz = np.asarray(hz, dtype=float)
+    if len(volts) != len(hz) or len(hz) < 4 or not np.all(np.isfinite(hz)) or np.any(np.diff(volts) <= 0):
+        raise MeasureError("the band's tune curve needs four or more finite points at rising voltages")
+    middle = float(hz[len(hz) // 2])
+    unknown = [[math.nan] * len(BANDS) for _ in COARSE]
+    unknown[coarse][band] = middle
+    ratios = [[math.nan] * len(volts) for _ in COARSE]
+    ratios[coarse] = [float(f / middle) for f in hz]
+    return {"volts": volts, "middle_hz": unknown, "ratios": ratios}
 
 
 def precharge_resistance(values, vmid, settle, tolerance=0.010):
@@ -560,116 +574,50 @@ def measure_timing(corner, workdir, clk_hz=54e6, cycles=2):
 
 # detector charge against phase
 
-def detector_deck(corner, offsets, cycle):
-    """Tristate detector and pump into a held output, reference and feedback edges at chosen offsets.
+def measure_detector(corner, workdir, pump, code=32, step_scale=1):
+    """Net charge into the filter against the feedback-minus-reference offset, at a pump code.
 
-    The cycles are far apart, as in the loop, because the pump's charge falls by up to a fifth when
-    pulses come every 70 ns. A silent source puts a breakpoint every DETECTOR_STEP across the pulses
-    near zero (DETECTOR_FAR_STEP across the edges of the long ones), which holds the step there while
-    the quiet rest of each cycle runs at up to DETECTOR_COARSE.
+    The cycles are those of the pfdcp bench's sweep, with the model's offsets in place of the
+    bench's, and a reference period apart as in the loop, because the pump's charge depends on the
+    time since its last pulse. Pulses up to DETECTOR_HELD_PS are held to the bench's step, and
+    longer ones are left to the simulator's own step control (their charge moved by at most 0.21 fC
+    at a quarter of every step, slow and fast). A cycle's charge is taken over the whole cycle, so
+    a pulse pair that ends after the dac's window opens is counted whole.
     """
-    vdd = corner["vdd"]
-    edge = 150e-12
-    settle = DETECTOR_SETTLE
-    ref = [(0.0, 0.0)]
-    fb = [(0.0, 0.0)]
-    marks = []
-    for m, offset in enumerate([0.0] * settle + list(offsets)):
-        base = (m + 0.5) * cycle
-        for wave, rise in ((ref, base), (fb, base + offset)):
-            wave += [(rise, 0.0), (rise + edge, vdd), (rise + cycle / 3, vdd), (rise + cycle / 3 + edge, 0.0)]
-        if abs(offset) <= DETECTOR_JOINED:
-            spans = [(min(base, base + offset) - 0.5e-9, max(base, base + offset) + 3.5e-9, DETECTOR_STEP)]
-        else:
-            spans = [(rise - 0.5e-9, rise + 3.5e-9, DETECTOR_FAR_STEP) for rise in (base, base + offset)]
-        for first, last, spacing in spans:
-            marks += list(np.arange(first, last, spacing))
-    stop = (settle + len(offsets) + 0.5) * cycle
-    marks = sorted(marks)
-    mark_wave = " ".join(f"{t:.7e} {1e-6 * (k % 2):g}" for k, t in enumerate(marks))
-    waves = {name: " ".join(f"{t:.6e} {v:g}" for t, v in points) for name, points in (("ref", ref), ("fb", fb))}
-    return header(corner, "detector and pump near zero phase") + f"""
-vsup vdd 0 {vdd}
-xbias vdd 0 vdd ib ib_vco ib_tune bias
-xlv ib_vco ib_vco vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 m=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xlt ib_tune ib_tune vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 m=5 as=1.16 ad=1.16 ps=8.58 pd=8.58
-vref ref_in 0 pwl({waves['ref']})
-xr1 ref_in ref_b vdd 0 bench_inv
-xr2 ref_b ref vdd 0 bench_inv
-vfb fa_in 0 pwl({waves['fb']})
-xf0 fa_in fa_b vdd 0 bench_inv
-xf1 fa_b fa vdd 0 bench_inv
-xf2 fa fbb vdd 0 bench_inv wn=0.42 wp=0.84
-xf3 fbb fbd vdd 0 bench_inv wn=0.42 wp=0.84
-xf4 fbb fbload vdd 0 bench_inv wn=0.84 wp=1.68
-{word_lines('i', 32, 6)}
-{word_lines('q', 0, 6)}
-vwinin winin 0 {vdd}
-xw1 winin win vdd 0 bench_inv
-xdet vdd 0 ref fbb fbd up upb dn dnb pfd_detector
-xcp vdd 0 vdd up upb dn dnb i0 i1 i2 i3 i4 i5 ib out cp
-xqdac vdd 0 vdd win q0 q1 q2 q3 q4 q5 i0 i1 i2 i3 i4 i5 ib out qdac
-cw_up up 0 3f
-cw_dn dn 0 3f
-vmeter out held 0
-vheld held 0 {OUT_V}
-vmark mark 0 pwl({mark_wave})
-rmark mark 0 1meg
-.options method=trap
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-tran {DETECTOR_STEP:.3e} {stop:.6e} 0 {DETECTOR_COARSE:.3e}
-wrdata detector.txt i(vmeter) v(ref) v(fbd) v(up) v(dn)
-.endc
-.end
-"""
-
-
-def detector_charges(corner, workdir, offsets, cycle, name):
-    """Measured offset of the detector's inputs and net charge into the output, one cycle each, and the reset delay."""
-    spice.run(detector_deck(corner, offsets, cycle), name, workdir)
-    data = spice.read_wrdata(Path(workdir) / "detector.txt")
-    t = data["time"]
-    half = corner["vdd"] / 2
-    ref = crossings(t, data["v(ref)"], half, "rise")
-    fb = crossings(t, data["v(fbd)"], half, "rise")
-    settle = DETECTOR_SETTLE
-    if len(ref) != settle + len(offsets) or len(fb) != settle + len(offsets):
-        raise MeasureError(f"{len(ref)} reference and {len(fb)} feedback edges for {settle + len(offsets)} cycles")
-    found = []
-    for m in range(settle, settle + len(offsets)):
-        found.append((float(fb[m] - ref[m]), charge(t, data["i(vmeter)"], m * cycle, (m + 1) * cycle)))
-    # reset delay: how long the later of up and dn stays high in the last settling cycle
-    start = min(ref[settle - 1], fb[settle - 1]) - 1e-9
-    reset = min(pulse(t, data["v(up)"], half, start, start + 5e-9)[1],
-                pulse(t, data["v(dn)"], half, start, start + 5e-9)[1])
-    return found, reset
-
-
-def measure_detector(corner, workdir, pump):
-    """Net charge into the filter against the feedback-minus-reference offset, at pump code 32 and 0.85 V."""
+    bench = bench_module("pfdcp")
+    bench.CYCLE = DETECTOR_CYCLE_CLOCKS
     workdir = Path(workdir)
-    offsets = [ps * 1e-12 for ps in DETECTOR_OFFSETS_PS]
-    found, reset = detector_charges(corner, workdir, offsets, DETECTOR_CYCLE, "detector")
-    small = [point for nominal, point in zip(offsets, found) if abs(nominal) <= SMALL_PHASE + 1e-15]
+    delays = bench.detector_timing(corner, workdir / "timing")
+    middle = bench.centre(delays)
+    plan = [(middle, 0)] * bench.SETTLE + [(middle + ps, 0) for ps in DETECTOR_OFFSETS_PS]
+    held = [m + bench.SETTLE for m, ps in enumerate(DETECTOR_OFFSETS_PS) if abs(ps) <= DETECTOR_HELD_PS]
+    run = bench.run_sweep(corner, workdir, delays, bench.PULSE_STEP / step_scale, bench.MAX_STEP / step_scale,
+                          code, cycles=held, plan=plan)
+    t, current = run["data"]["time"], bench.column(run["data"], "i(vmeter)", "vmeter#branch")
+    # from half a cycle before each fb edge to shortly before the deck's end after the last one
+    before, after = bench.CYCLE * bench.T_CLK / 2, bench.Q_CHANGE - 10e-9
+    found = [(float(run["offsets"][m]), charge(t, current, run["fb"][m] - before, run["fb"][m] + after))
+             for m in range(bench.SETTLE, len(plan))]
+    small = [point for nominal, point in zip(DETECTOR_OFFSETS_PS, found)
+             if abs(nominal) * 1e-12 <= SMALL_PHASE + 1e-15]
     points = sorted(found)
     offsets = [o for o, _ in points]
     charges = [q for _, q in points]
     if np.any(np.diff(offsets) <= 0):
         raise MeasureError("two detector offsets coincide")
-    up = pump["up_a"][pump["codes"].index(32)]
-    down = pump["down_a"][pump["codes"].index(32)]
-    icp = 0.5 * (up + down)
+    up = float(np.interp(code, pump["codes"], pump["up_a"]))
+    down = float(np.interp(code, pump["codes"], pump["down_a"]))
     slope = np.polyfit([o for o, _ in small], [q for _, q in small], 1)[0]
+    level = DETECTOR_OFFSETS_PS.index(0) + bench.SETTLE
+    up_rise, up_fall, down_rise, down_fall = run["edges"][level]["pulse"]
     return {
         "offsets_s": offsets,
         "charge_c": charges,
         "correction_c": [q - (up if o > 0 else down) * o for o, q in points],
-        "pd_gain": float(slope / icp),
-        "reset_s": reset,
-        "step_s": DETECTOR_STEP,
+        "pd_gain": float(slope / (0.5 * (up + down))),
+        "reset_s": min(up_fall - up_rise, down_fall - down_rise),
+        "step_s": run["largest_step"],
+        "code": code,
     }
 
 

@@ -141,6 +141,7 @@ class Synth:
         if detector is not None:
             self.correction_offsets = np.asarray(detector["offsets_s"])
             self.correction_charge = np.asarray(detector["correction_c"])
+            self.correction_code = detector.get("code", CODE_REFERENCE)
         else:
             self.correction_offsets = None
 
@@ -170,6 +171,27 @@ class Synth:
         self.pulses = []
         self.dac_words = []
         self.dac_word = 0
+        self.fb_period = None
+
+    def start_in_lock(self, vtune, fb_offset, coarse, band, icp):
+        """Close the loop with every filter node at vtune, and place the next feedback edge at the
+        detector fb_offset after this period's reference edge. Call before the first period."""
+        self.coarse, self.band, self.icp = int(coarse), int(band), int(icp)
+        self.force, self.pchg, self._was_open = None, False, False
+        self.v = np.full(3, float(vtune))
+        self.vtune = float(vtune)
+        self.pfd, self.pulse_start = 0, None
+        self.crossed = self.fb_event = None
+        self.dac_on = self.dac_off = None
+        self.dac_current = 0.0
+
+        # the vco phase that meets the divider's crossing one retiming delay before the edge
+        crossing = self.k * T_REF + fb_offset - self.fb_delay
+        h = crossing - self.t
+        if not 0 < h < T_REF:
+            raise ValueError(f"a feedback edge {fb_offset * 1e9:.2f} ns from the reference edge lies outside this period")
+        _, _, phase_at, _ = self._advance(h)
+        self.phase = self.next_fb - phase_at(h)[0]
 
     # plant pieces
 
@@ -190,10 +212,11 @@ class Synth:
         return 0.0
 
     def detector_correction(self, width):
-        """Measured charge of a pulse pair beyond the pump current times its width, at this pump code."""
+        """Measured charge of a pulse pair beyond the pump current times its width, scaled from the
+        curve's own pump code to this one."""
         if self.correction_offsets is None:
             return 0.0
-        return float(np.interp(width, self.correction_offsets, self.correction_charge)) * self.icp / CODE_REFERENCE
+        return float(np.interp(width, self.correction_offsets, self.correction_charge)) * self.icp / self.correction_code
 
     # integration
 
@@ -293,6 +316,7 @@ class Synth:
         tc = self.t
         period = 1.0 / self.vco(self.vtune)[0]
         if first:
+            self.fb_period = period
             self.ratio = 16 + int(p)
             word = int(q) if self.cancel else 0
             self.dac_words.append(word)
@@ -362,4 +386,5 @@ class Synth:
             "fb_edges": len(fb_times),
             "vtune": float(self.vtune),
             "f_lo": 0.5 * f_vco,
+            "fb_period": self.fb_period if fb_times else None,
         }

@@ -34,9 +34,12 @@ MAX_STEP = 5e-9
 TIMING_STEP = 20e-12
 LIMIT_STDERR_PPM = 7
 
-# tune voltages of the vco table around the lock voltage
+# tune voltages of the vco table around the lock voltage; a count that starts within a few cycles
+# of enable reads up to 0.13% off and scatters by 400 ppm from point to point
 TABLE_OFFSETS = (-0.15, -0.10, -0.05, 0.0, 0.05, 0.10, 0.15)
-TABLE_CYCLES = 8
+TABLE_SKIP = 10
+TABLE_CYCLES = 32
+TABLE_POINTS = 61
 
 # one-ps dumps; the d_cosim output delay is the least that it takes
 COSIM_DELAY = 1e-12
@@ -54,16 +57,25 @@ def cpu_seconds():
 
 
 def vco_table(corner, workdir, cal):
-    """Frequency of the transistor vco against tune voltage on the searched band."""
+    """Frequency of the transistor vco against tune voltage on the searched band, smoothed.
+
+    The stand-in interpolates its table linearly, so the measured points' scatter would become
+    steps of its gain. The table is therefore a cubic least-squares fit through the points,
+    given at TABLE_POINTS voltages, which the model's own cubic fit reproduces exactly.
+    """
     volts = [cal["vtune"] + offset for offset in TABLE_OFFSETS]
     points = [(cal["coarse"], cal["band"], v) for v in volts]
     guesses = [cal["f_lock_mid"] + cal["kvco"] * (v - calibrate.V_MID) for v in volts]
-    freqs = vco_sweep.frequencies(points, workdir, guesses=guesses, cycles=TABLE_CYCLES)
-    freqs = np.array(freqs)
-    if np.any(np.diff(freqs) <= 0):
+    freqs = np.array(vco_sweep.frequencies(points, workdir, guesses=guesses, cycles=TABLE_CYCLES, skip=TABLE_SKIP))
+    fit = np.polyfit(volts, freqs, 3)
+    scatter = np.max(np.abs(freqs / np.polyval(fit, volts) - 1)) * 1e6
+    dense = np.linspace(volts[0], volts[-1], TABLE_POINTS)
+    table = np.polyval(fit, dense)
+    if np.any(np.diff(table) <= 0):
         raise spice.SimulationError("the vco frequency does not rise with the tune voltage: "
                                     + ", ".join(f"{f / 1e6:.4f}" for f in freqs))
-    return np.array(volts), freqs
+    log(f"vco table: {len(volts)} points, largest distance from their cubic {scatter:.0f} ppm")
+    return dense, table
 
 
 def divider_pulse(freq):
@@ -358,7 +370,6 @@ def settling_deck(corner, cal, table, timing, image, times, stop, max_step):
 
 
 REVERSAL = re.compile(r"Error: time reversal \(([-+0-9.e]+)->([-+0-9.e]+)\) in Icarus Shim VPI!")
-SOUGHT = re.compile(r"\berror\b|doAnalyses|simulation\(s\) aborted|Timestep too small", re.I)
 
 
 def run_deck(deck, name, workdir, timeout=3 * 3600):
@@ -368,22 +379,8 @@ def run_deck(deck, name, workdir, timeout=3 * 3600):
     outputs, after Icarus has run up to it. Such lines are counted, not failed, because the run's
     event dump is checked edge by edge afterwards. Every other error fails.
     """
-    workdir = Path(workdir)
-    workdir.mkdir(parents=True, exist_ok=True)
-    (workdir / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
-    path = workdir / f"{name}.sp"
-    path.write_text(deck)
-    log = workdir / f"{name}.log"
-    with open(log, "w") as out:
-        proc = subprocess.run(["ngspice", "-b", path.name], cwd=workdir, stdout=out,
-                              stderr=subprocess.STDOUT, timeout=timeout)
-    text = log.read_text(errors="replace")
-    reversals = [float(a) - float(b) for a, b in REVERSAL.findall(text)]
-    bad = [line for line in text.splitlines()
-           if SOUGHT.search(REVERSAL.sub("", line)) and "No error" not in line]
-    if proc.returncode != 0 or bad:
-        raise spice.SimulationError(f"ngspice failed on {path}: " + "; ".join(bad[:3] or [f"exit {proc.returncode}"]))
-    return text, reversals
+    text = spice.run(deck, name, workdir, timeout, tolerated=REVERSAL)
+    return text, [float(a) - float(b) for a, b in REVERSAL.findall(text)]
 
 
 def modulator(cycles, fsk_cycle=None):

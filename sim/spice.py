@@ -32,8 +32,14 @@ def corner():
     }
 
 
-def run(deck, name, workdir, timeout=3600):
-    """Write deck as NAME.sp in workdir, run ngspice in batch mode, return the log text."""
+ERROR = re.compile(r"\berror\b|doAnalyses|simulation\(s\) aborted|Timestep too small", re.I)
+
+
+def run(deck, name, workdir, timeout=3600, tolerated=None):
+    """Write deck as NAME.sp in workdir, run ngspice in batch mode, return the log text.
+
+    Any error line fails the run, except what the pattern tolerated matches within a line.
+    """
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     (workdir / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
@@ -45,8 +51,7 @@ def run(deck, name, workdir, timeout=3600):
                               stderr=subprocess.STDOUT, timeout=timeout)
     text = log.read_text(errors="replace")
     bad = [line for line in text.splitlines()
-           if re.search(r"\berror\b|doAnalyses|simulation\(s\) aborted|Timestep too small", line, re.I)
-           and "No error" not in line]
+           if ERROR.search(tolerated.sub("", line) if tolerated else line) and "No error" not in line]
     if proc.returncode != 0 or bad:
         raise SimulationError(f"ngspice failed on {path}: " + "; ".join(bad[:3] or [f"exit {proc.returncode}"]))
     return text

@@ -72,9 +72,9 @@ def _settings(point, vdd):
     return lines
 
 
-def _plan(guess_hz, cycles):
+def _plan(guess_hz, cycles, skip=SKIP_CYCLES):
     """Stop time and largest step for a run expected near guess_hz."""
-    stop = EN_DELAY + 1.15 * (SKIP_CYCLES + cycles + 1.5) / guess_hz
+    stop = EN_DELAY + 1.15 * (skip + cycles + 1.5) / guess_hz
     step = 1.0 / (STEPS_PER_CYCLE * 1.15 * guess_hz)
     return stop, step
 
@@ -93,28 +93,29 @@ def _run_batch(corner, jobs, workdir, name, vectors):
     return [spice.read_wrdata(Path(workdir) / f"{name}_{k}.txt") for k in range(len(jobs))]
 
 
-def _count(data, vdd, cycles, step):
-    """Frequency over cycles after SKIP_CYCLES, or the reason to run again with a new plan."""
+def _count(data, vdd, cycles, step, skip=SKIP_CYCLES):
+    """Frequency over cycles after skip cycles, or the reason to run again with a new plan."""
     t, v = data["time"], data["v(out)"]
     edges = measure.window(measure.crossings(t, v, vdd / 2, "rise"), start=EN_DELAY)
     if len(edges) >= 2:
         seen = (len(edges) - 1) / (edges[-1] - edges[0])
     else:
         seen = None
-    if len(edges) < SKIP_CYCLES + cycles + 1:
+    if len(edges) < skip + cycles + 1:
         return None, seen
-    first, last = edges[SKIP_CYCLES], edges[SKIP_CYCLES + cycles]
+    first, last = edges[skip], edges[skip + cycles]
     freq = measure.frequency(t, v, vdd / 2, start=first - 1e-13, stop=last + 1e-13, least_cycles=cycles)
     if step * STEPS_PER_CYCLE * freq > 1.0:
         return None, freq
     return freq, freq
 
 
-def frequencies(points, workdir, guesses=None, cycles=COUNT_CYCLES):
+def frequencies(points, workdir, guesses=None, cycles=COUNT_CYCLES, skip=SKIP_CYCLES):
     """Frequency in Hz at each (coarse, band, vtune) point, from one transient a point.
 
     A guess per point sets the run's length and step. A point whose run is too short for
-    the counted cycles, or too coarse in time for what it ran at, is run again.
+    the counted cycles after the skipped ones, or too coarse in time for what it ran at, is
+    run again.
     """
     corner = spice.corner()
     vdd = corner["vdd"]
@@ -125,11 +126,11 @@ def frequencies(points, workdir, guesses=None, cycles=COUNT_CYCLES):
     result = [None] * len(points)
     pending = list(range(len(points)))
     for round_number in range(ROUNDS):
-        jobs = [(points[k], *_plan(guesses[k], cycles)) for k in pending]
+        jobs = [(points[k], *_plan(guesses[k], cycles, skip)) for k in pending]
         tables = _run_batch(corner, jobs, workdir, f"sweep{round_number}", ["v(out)"])
         again = []
         for k, job, data in zip(pending, jobs, tables):
-            freq, seen = _count(data, vdd, cycles, job[2])
+            freq, seen = _count(data, vdd, cycles, job[2], skip)
             if freq is not None:
                 result[k] = freq
                 continue

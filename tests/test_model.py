@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from model import agreement, figures, linear, noise, params, pll, sequence
+from model import figures, linear, noise, params, pll, sequence
 
 FILTER = {"r2": 230e3, "c1": 46e-12, "c2": 1.0e-12, "r3": 130e3, "c3": 1.0e-12}
 SECOND_ORDER = {"r2": 230e3, "c1": 46e-12, "c2": 1e-24, "r3": 1e-6, "c3": 1e-24}
@@ -151,6 +151,40 @@ def test_period_rejects_words_out_of_range():
         synth.period(11, 32)
 
 
+def test_start_in_lock_places_the_first_edge_and_holds_it():
+    model = plant()
+    model["vco"]["middle_hz"][1][20] = 54e6
+    for offset in (5e-9, -3e-9):
+        synth = pll.Synth(model)
+        synth.start_in_lock(0.85, offset, 1, 20, 32)
+        assert synth.period(11, 0)["fb_offset"] == pytest.approx(offset, abs=1e-12)
+    synth = pll.Synth(model)
+    synth.start_in_lock(0.85, 0.0, 1, 20, 32)
+    held = [synth.period(11, 0) for _ in range(20)]
+    assert max(abs(out["fb_offset"]) for out in held) < 1e-12
+    assert held[-1]["vtune"] == pytest.approx(0.85, abs=1e-9)
+    assert held[-1]["fb_period"] == pytest.approx(1 / 54e6)
+
+
+def test_start_in_lock_refuses_an_edge_outside_the_period():
+    with pytest.raises(ValueError):
+        pll.Synth(plant()).start_in_lock(0.85, 0.3e-6, 1, 20, 32)
+
+
+def test_detector_correction_scales_from_its_own_code():
+    model = plant()
+    model["detector"] = {"offsets_s": [-20e-9, 20e-9], "correction_c": [-2e-15, -2e-15]}
+    synth = pll.Synth(model)
+    synth.icp = 16
+    assert synth.detector_correction(0.0) == pytest.approx(-1e-15)
+    model["detector"]["code"] = 16
+    synth = pll.Synth(model)
+    synth.icp = 16
+    assert synth.detector_correction(0.0) == pytest.approx(-2e-15)
+    synth.icp = 32
+    assert synth.detector_correction(0.0) == pytest.approx(-4e-15)
+
+
 def test_band_search_and_trim_known_answer():
     synth = pll.Synth(plant())
     cal = sequence.calibrate(synth, 27.12e6)
@@ -288,54 +322,3 @@ def test_bit_errors_of_exact_and_over_deviated_bits():
 def test_bit_errors_of_a_short_run_fail():
     with pytest.raises(figures.FigureError):
         figures.bit_errors(np.zeros(100), 0.5e-6, 10, 416.667, [1], 27e6, 10e3)
-
-
-# agreement with the settling run
-
-def synthetic_traces(model, code=26, scale=1.0):
-    """Detector phase of the linear model for a 20 ns phase step and an FSK step, in the settling run's form."""
-    cycles = 120
-    kvco = 11e6
-    f_vco = 27.12 * 2e6
-    frac = np.full(cycles, 125829)
-    step = agreement.response(model, code, kvco * scale, f_vco, 20e-9, np.zeros(cycles))
-    fsk_frac = frac.copy()
-    fsk_frac[4:] += 10486
-    drift = (fsk_frac - fsk_frac[0]) / agreement.FRACTION / f_vco
-    fsk = agreement.response(model, code, kvco * scale, f_vco, 0.0, drift)
-    words = np.full(cycles, 11)
-    return {"phase_step_phase": step, "phase_step_frac": frac, "phase_step_vtune": np.full(cycles, 0.85),
-            "phase_step_words": words, "fsk_step_phase": fsk, "fsk_step_frac": fsk_frac,
-            "fsk_step_vtune": np.full(cycles, 0.85), "fsk_step_words": words,
-            "icp_code": code, "coarse": 1, "band": 20}
-
-
-def agreement_plant():
-    model = plant()
-    # a tune gain of exactly 11 MHz/V at 0.85 V on coarse 1, band 20
-    f = model["vco"]["middle_hz"][1][20]
-    model["vco"]["ratios"][1] = [1 + 11e6 / f * (v - 0.85) for v in model["vco"]["volts"]]
-    return model
-
-
-def test_model_agrees_with_itself():
-    model = agreement_plant()
-    assert agreement.model_error_pct(model, synthetic_traces(model)) == pytest.approx(0.0, abs=0.5)
-
-
-def test_factor_of_two_in_loop_gain_shows():
-    model = agreement_plant()
-    assert agreement.model_error_pct(model, synthetic_traces(model, scale=2.0)) > 20
-
-
-def test_missing_or_garbled_traces_fail():
-    model = agreement_plant()
-    traces = synthetic_traces(model)
-    del traces["fsk_step_phase"]
-    with pytest.raises(agreement.AgreementError):
-        agreement.model_error_pct(model, traces)
-    traces = synthetic_traces(model)
-    traces["phase_step_phase"] = traces["phase_step_phase"].copy()
-    traces["phase_step_phase"][5] = np.nan
-    with pytest.raises(agreement.AgreementError):
-        agreement.model_error_pct(model, traces)

@@ -39,3 +39,25 @@ def test_figure_refuses_nan(capsys):
     assert capsys.readouterr().out == "duty_pct = 50.2\n"
     with pytest.raises(spice.SimulationError):
         spice.figure("duty_pct", float("nan"))
+
+
+def echo_deck(line):
+    return f"* log lines\nv1 a 0 1\nr1 a 0 1k\n.control\nop\necho \"{line}\"\n.endc\n.end\n"
+
+
+REVERSED = "Error: time reversal (2.0e-06->1.5e-06) in Icarus Shim VPI!"
+
+
+def test_run_fails_on_an_error_line(tmp_path):
+    spice.run(echo_deck("all quiet"), "quiet", tmp_path)
+    with pytest.raises(spice.SimulationError):
+        spice.run(echo_deck(REVERSED), "reversed", tmp_path)
+
+
+def test_settling_runs_count_time_reversals_and_fail_on_other_errors(tmp_path):
+    from sim import settling
+
+    _, reversals = settling.run_deck(echo_deck(REVERSED), "reversed", tmp_path)
+    assert reversals == pytest.approx([0.5e-6])
+    with pytest.raises(spice.SimulationError):
+        settling.run_deck(echo_deck(REVERSED + " Error: singular matrix"), "both", tmp_path)

@@ -1,0 +1,32 @@
+# Model against the settling run: the FSK step
+
+## What failed
+
+The loop bench's `model_error_pct` read 96.8% at typical and 92.8% at slow and fast against 20% (CI run of revision c53f271). The 20 ns phase step agreed within a few percent, the FSK-sized frequency step (fraction word 125829 to 136315) did not.
+
+## Cause
+
+Four faults, found one behind the other.
+
+1. The comparison ran a linear loop without the modulator, started at rest, and measured the transistor trace from the mean of its first four cycles. The transistor trace starts near 0 ns and settles toward the loop's rest offset (about +0.37 ns at typical), and it carries a cycle-to-cycle residual of 0.1 to 0.2 ns from the requantized DAC word, against an FSK response of about 1 ns. Neither side matched the other.
+2. The settling run's VCO table counted 8 cycles straight after enable, and its points lay up to 420 ppm from a smooth curve (see the note on the VCO count after enable). The stand-in interpolates the table linearly, so its gain stepped by up to 20% between segments, while the model fits a cubic through the same points.
+3. The model's detector curve was measured at pump code 32 and scaled to the run's code (29, 35 and 26 at typical, slow and fast), with no point between 2 and 20 ns, where the modulator's wide pulses lie.
+4. That curve came from a deck of its own, which held the step near the pulses with a grid of breakpoints. At a quarter of every step its small-phase gain at slow moved from 90% to 72% of Icp and its correction by up to 2.2 fC, so it was not converged. A breakpoint makes ngspice cut the step to a tenth and drop to first order, as the pfdcp bench had found before.
+
+## Fix
+
+- The comparison runs the cycle-by-cycle model (`Synth`, with the bit-exact modulator and its cancellation) from the settling run's own state: tune voltage, pump code, band and the detector phase at the first reference edge, driven by the run's own fraction words. It fails if the regenerated divider words differ from the run's. The model's detector phase has the modulator's displacement removed in the same way as the run's. The size of the FSK step is the peak of the model's response to the frequency step alone (the model with the step less the same model without it).
+- The model runs on the settling run's own VCO table. The table counts 32 cycles after skipping 10, and the stand-in gets a cubic fit through its seven points at 61 voltages, which the model's cubic reproduces.
+- The model's detector curve is measured at the run's pump code, with points at 0, +-0.1, +-0.2, +-2, +-5, +-10 and +-20 ns, on the pfdcp bench's sweep deck (a gated sine holds the step across the short pulses), into the loop filter, with pulses a reference period apart as in the loop. At a quarter of every step the correction moved by at most 0.21 fC at slow and fast, and the small-phase gain by 0.1 point.
+
+## Results
+
+Development runs of the settling run and the comparison at each corner on this revision's circuits (schematic, headers of the CI run; model parameters measured in the same run), with 17 detector offsets (the list above and +-0.5 and +-1 ns, which moved no figure at fast and were dropped):
+
+| Corner | Phase step | FSK step: model peak, run peak, largest difference | model_error_pct |
+|---|---|---|---|
+| typical | 0.7% | 1.311, 1.210, 0.102 ns | 11.1% |
+| slow | 0.8% | 1.345, 1.200, 0.159 ns | 17.2% |
+| fast | 0.6% | 1.196, 0.985, 0.219 ns | 24.3% |
+
+The row is met at typical and slow and missed at fast, where the model's response to the frequency step peaks about 20% higher than the transistors'. The model reproduces the run's cycle-to-cycle pattern at every corner, so what is left is a loop gain near 1 ns of phase that is lower in the model than in the transistor loop at fast. The curve measured with the breakpoint deck (held output, 200 ns apart, not converged) had given 9.9% at fast and 17.7% at slow, so the figure at fast hangs on how the detector's charge is measured there, which has not been resolved.
