@@ -238,7 +238,13 @@ documents, and by rerunning its decks with one option changed.
      - A 20 ns step can't show a detector with low gain within a nanosecond
        of zero.
      - medium
-     - The comparison adds a frequency step of the FSK swing, and the model
-       takes the detector's small-phase curve from a converged run.
-     - ``model_error_pct`` from the loop bench at every corner (pending with
-       its figure), and the model's use of the measured detector curve.
+     - The comparison adds a frequency step of the FSK swing. The
+       cycle-by-cycle model runs from the settling run's own state and words,
+       with the modulator's displacement removed on both sides, on the run's
+       own VCO table, and with a detector curve measured at the run's pump
+       code on the pfdcp bench's sweep deck, which moves by at most 0.21 fC
+       when run again at a quarter of its step.
+     - ``model_error_pct`` from the loop bench at every corner, with each
+       step's share printed beside it (pending with its figure, missed at
+       fast), and the agreement tests: the model against itself, a factor of
+       two in loop gain, a swapped sign, and garbled traces.

@@ -58,7 +58,7 @@ make loop       # the closed loop at typical: settling run and ten transistor cy
 make check      # the tests, the pending list, and signoff run on every configuration (what CI runs)
 ```
 
-`make bench BENCH=vco CORNER=slow` runs one bench at one corner while designing. Longer runs are make targets whose results are recorded in the notes and block documents, and no CI row runs them: `make loop-whole` (the whole transistor loop through settling, hours of CPU), `make loop-quarter` and `make settling-quarter` (the loop's runs again at a quarter of their step), `make mmd-long` (the divider over the modulator's own sequence), and `make phase-noise` (the model's plot of phase noise by source).
+`make bench BENCH=vco CORNER=slow` runs one bench at one corner while designing. Longer runs are make targets whose results are recorded in the notes and block documents, and no CI row runs them: `make loop-whole` (the whole transistor loop through settling, hours of CPU), `make loop-quarter` and `make settling-quarter` (the loop's runs again at a quarter of their step), `make mmd-long` (the divider over the modulator's own sequence), `make phase-noise` (the model's plot of phase noise by source), and `make crossings` (the vco, lobuf, pfdcp and tunectl benches at the four crossings of process, supply, temperature and passives, in the datasheet).
 
 ## Tools
 
