@@ -589,7 +589,7 @@ def main():
     run = run_sweep(c, work / "step", delays)
     shift = sweep_shift(run)
     if shift:
-        log(f"zero charge lies within {GAIN_SPAN * 1e12:.0f} ps of the sweep's end: sweep again {shift:+d} ps later")
+        log(f"zero charge lies within {GAIN_SPAN * 1e12:.0f} ps of the sweep's end: sweep again, moved by {shift:+d} ps")
         run = run_sweep(c, work / "step_shifted", delays, shift=shift)
     gain = small_phase_gain(run, icp)
     fitted = gain["cycles"]

@@ -196,16 +196,52 @@ Bench `bias` (by hand, no row): ib_cp 2.014 uA, ib_vco 4.002 uA, ib_tune 1.007 u
 
 ## Crossings
 
-Each block's bench was run once outside CI at the crossings that the specification's ranges allow, with headers made by hand from the kit's corner files (mismatch off). The vco, lobuf, pfdcp and tunectl columns are from the first loop's circuits; the VCO, the lobuf flop, the detector's reset delay and the DAC have changed since, and those crossings have not been rerun. The mmd column is from the current divider and retimer.
+Each block's bench is run once outside CI at the four crossings that the specification's ranges allow. `make crossings` runs `benches/crossings.py` for the vco, lobuf, pfdcp and tunectl benches. For each crossing the script writes a header from the kit's corner files with mismatch off (so lobuf runs once, not 20 samples), sets the variables that signoff gives a command bench, runs the bench's own command, and collects the figures it prints.
 
-| Crossing | vco (least overlap, largest step, KVCO) | lobuf (duty, power) | mmd (wrong counts, both steps) | pfdcp (cp mismatch, Icp at code 32, qdac gain error) | tunectl (vmid, vlo, vhi) |
+| Crossing | Process | Supply | Temperature | Resistors and capacitors |
+|---|---|---|---|---|
+| slow_cold_high_rc | ss | 1.71 V | -40 C | high |
+| fast_hot_low_rc | ff | 1.71 V | 85 C | low |
+| fast_cold_high_rc | ff | 1.89 V | -40 C | high |
+| slow_hot_low_rc | ss | 1.71 V | 85 C | low |
+
+The vco, lobuf and tunectl figures below come from one run of the script for each bench (two crossings at a time, as `make crossings JOBS=2` runs it) on the schematic circuits of revision cbdec55, whose analog netlists are those of c53f271. The pfdcp figures come from a later run of the script on the circuits and bench of revision a3aca07 (schematic). The mmd row is from the earlier hand-made run at ss with 1.71 V and -40 C and at ff with 1.71 V and 85 C, which are the first two crossings for a block without kit resistors or capacitors. For such a block the last two crossings are the CI corners fast and slow, where ratio_errors is 0. A figure marked "not met" misses its row.
+
+| Bench, figure | Limit | slow_cold_high_rc | fast_hot_low_rc | fast_cold_high_rc | slow_hot_low_rc |
 |---|---|---|---|---|---|
-| ss, high R and C, 1.71 V, -40 C | 62.3%, 2.57%, 10.13 MHz/V | 49.83%, 22.7 uW | 0 | 0.37%, 4.48 uA, -4.49% | 0.803, 0.651, 0.960 V |
-| ff, low R and C, 1.71 V, 85 C | 53.0%, 2.99%, 10.98 MHz/V | 49.92%, 23.6 uW | 0 | 0.42%, 8.20 uA, -3.32% | 0.804, 0.562, 1.047 V |
-| ff, high R and C, 1.89 V, -40 C | 76.2%, 2.44%, 17.65 MHz/V | 49.90%, 27.9 uW | not run | 1.83%, 4.13 uA, -4.10% | 0.888, 0.730, 1.047 V |
-| ss, low R and C, 1.71 V, 85 C | 39.3%, 3.11%, 9.22 MHz/V | 49.90%, 23.1 uW | not run | -0.47%, 9.62 uA, -3.48% | 0.803, 0.546, 1.065 V |
+| vco, cover_low_mhz | at most 53.0 | 14.53 | 44.08 | 16.11 | 42.51 |
+| vco, cover_high_mhz | at least 54.6 | 85.57 | 140.9 | 102.4 | 95.62 |
+| vco, band_overlap_pct | at least 10 | 57.2 | 67.4 | 71.8 | -7.2, not met |
+| vco, band_step_pct | plan: 2.5 | 3.18 | 1.76 | 2.56 | 2.97 |
+| vco, kvco_mhz_per_v | plan: 9 to 13 | 13.03 | 9.24 | 17.44 | 7.68 |
+| vco, band kept (coarse, band) | | 2, 27 | 0, 12 | 2, 20 | 0, 14 |
+| vco, power_uw | plan: 300 | 201.9 | 249.8 | 288.2 | 228.1 |
+| lobuf, duty_pct (300 ps step) | 48 to 52 | 50.27 | 50.22 | 49.99 | 50.09 |
+| lobuf, duty_pct (75 ps step) | | 50.16 | 50.09 | 50.11 | 50.16 |
+| lobuf, power_uw with the load | plan: 90 | 27.3 | 29.4 | 33.6 | 28.0 |
+| mmd, ratio_errors (both steps) | 0 | 0 | 0 | not run | not run |
+| pfdcp, cp_mismatch_pct | plan: 3 | 0.46 | 0.63 | 1.99 | -0.22 |
+| pfdcp, icp_ua (code 32, 0.85 V) | plan: 6.4 | 4.47 | 8.24 | 4.13 | 9.61 |
+| pfdcp, pd_gain_pct | at least 80 | 65.9, not met | 98.1 | 82.3 | 91.1 |
+| pfdcp, pd_gain_step_change_pct | at most 2 | 0.005 | 0.007 | 0.08 | 1.15 |
+| pfdcp, pd_zero_ps | | 529 | 346 | 173 | 303 |
+| pfdcp, qdac_gain_error_pct | at most 10 | 4.52 | 3.08 | 2.75 | 3.89 |
+| pfdcp, qdac_power_uw | at most 20 at typical | 11.5 | 21.6 | 11.9 | 24.4 |
+| pfdcp, ref_spur_dbc | at most -35 | -64.3 | -55.9 | -66.7 | -54.6 |
+| tunectl, vmid_v | 0.70 to 1.00 | 0.804 | 0.804 | 0.889 | 0.803 |
+| tunectl, vlo_v, vhi_v | | 0.651, 0.960 | 0.562, 1.046 | 0.730, 1.047 | 0.546, 1.065 |
+| tunectl, step_error_pct | | -1.40 | +0.39 | +1.00 | -0.93 |
+| tunectl, precharge_zero_us | | 57.8 | 38.1 | 62.4 | 35.8 |
+| tunectl, power_lock_nw | | 0.002 | 507.6 | 0.46 | 7.2 |
+| CPU time (s): vco, lobuf, pfdcp, tunectl | | 110, 8, 515, 5 | 96, 9, 338, 4 | 126, 9, 510, 5 | 84, 8, 564, 4 |
 
-The mmd crossings are at ss with 1.71 V and -40 C and at ff with 1.71 V and 85 C (the divider has no kit resistors or capacitors, so the passives do not apply to it).
+The VCO's least band overlap is not met at slow_hot_low_rc, where bands 1 and 2 of coarse range 1 leave a gap of 0.05 MHz near 54.3 MHz. On that range each band tunes only 1.3 to 1.5% over the window, no more than the step between bands there. The bench counts two VCO cycles a point, and a recount of coarse range 1, bands 0 to 3, over 16 cycles at the same crossing (the bench's own sweep code, run once outside the bench) gave an overlap of 15.5% for the same pair. The band search keeps coarse range 0 at this crossing, where the least overlap near the range is 32.9%. The fine step is above the plan's 2.5% at three crossings and the VCO gain is outside the plan's 9 to 13 MHz/V at three, neither of which is a limit.
+
+In that revision the pump's units are switched at their drains (see the note on the pump's sink after enable), and the bench's sweep follows its zero of net charge (see the note on the pfdcp sweep). At three crossings the zero lay near an end of the first sweep, and the bench swept again 178 ps later at slow_cold_high_rc, 144 ps earlier at fast_cold_high_rc and 147 ps earlier at slow_hot_low_rc. The first run, on the earlier pump with the fixed sweep, stopped at those three crossings.
+
+The detector and pump's gain near zero phase misses its 80% at slow_cold_high_rc (65.9% of Icp, 65.9% again at a quarter of the step). There the pump current at code 32 is 4.47 uA and the detector's reset lasts 3.2 ns, and the zero of net charge lies 529 ps after the point where up and dn rise together. The row holds at the three CI corners and at the other three crossings. At fast_hot_low_rc and slow_hot_low_rc the DAC draws 21.6 and 24.4 uW, above the 20 uW that holds at typical only.
+
+The tune control's middle voltage stays inside the settled tune window at every crossing, and the duty cycle at the LO is met at every crossing.
 
 ## CPU time
 
