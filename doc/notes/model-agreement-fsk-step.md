@@ -17,11 +17,11 @@ Four faults, found one behind the other.
 
 - The comparison runs the cycle-by-cycle model (`Synth`, with the bit-exact modulator and its cancellation) from the settling run's own state: tune voltage, pump code, band and the detector phase at the first reference edge, driven by the run's own fraction words. It fails if the regenerated divider words differ from the run's. The model's detector phase has the modulator's displacement removed in the same way as the run's. The size of the FSK step is the peak of the model's response to the frequency step alone (the model with the step less the same model without it).
 - The model runs on the settling run's own VCO table. The table counts 32 cycles after skipping 10, and the stand-in gets a cubic fit through its seven points at 61 voltages, which the model's cubic reproduces.
-- The model's detector curve is measured at the run's pump code, with points at 0, +-0.1, +-0.2, +-2, +-5, +-10 and +-20 ns, on the pfdcp bench's sweep deck (a gated sine holds the step across the short pulses), into the loop filter, with pulses a reference period apart as in the loop. At a quarter of every step the correction moved by at most 0.21 fC at slow and fast, and the small-phase gain by 0.1 point.
+- The model's detector curve is measured at the run's pump code, with points at 0, +-0.1, +-0.2, +-2, +-5, +-10 and +-20 ns, on the pfdcp bench's sweep deck (a gated sine holds the step across the short pulses), into the loop filter, with pulses a reference period apart as in the loop. At a quarter of every step the correction moved by at most 0.21 fC at slow and fast, and the small-phase gain by 0.1 point (development runs on the circuits of revision c53f271).
 
 ## Results
 
-Development runs of the settling run and the comparison at each corner on this revision's circuits (schematic, headers of the CI run; model parameters measured in the same run), with 17 detector offsets (the list above and +-0.5 and +-1 ns, which moved no figure at fast and were dropped):
+Development runs of the settling run and the comparison at each corner on the circuits of revision a3aca07 (schematic; model parameters measured in the same run), with 17 detector offsets (the list above and +-0.5 and +-1 ns, which moved no figure at fast and were dropped):
 
 | Corner | Phase step | FSK step: model peak, run peak, largest difference | model_error_pct |
 |---|---|---|---|
