@@ -2,7 +2,7 @@
 
 needlo is a fractional-N LO synthesizer for the 27 MHz transceiver of a wireless mouse and keyboard, on SKY130 at 1.8 V. A five-stage current-starved ring VCO at 53.0 to 54.6 MHz is divided by two to the 26.50 to 27.30 MHz LO. The loop is a type-II charge-pump PLL on a 2 MHz reference with a 16 + P multi-modulus divider, a dithered 20-bit MASH 1-1-1 modulator, and a 6-bit DAC that removes the modulator's quantization charge in the same reference cycle. A band search and a pump trim in the logic set the band and hold the loop gain over process, supply and temperature.
 
-Unless a figure says otherwise it comes from one run of `.ci/run` (which runs `signoff run signoff/needlo.toml`) in a clean clone of revision c53f271 on an 8-core machine. "Schematic" means the transistor netlists of `analog/` with junction areas and estimated wire loads, simulated in ngspice 45 with the sky130A models. "Model" means the phase-domain model of `model/`, whose parameters come from block simulations made at the same corner in the same bench run. No block is drawn yet, so no figure comes from an extracted layout.
+Unless a figure says otherwise it comes from one run of `.ci/run` (which runs `signoff run signoff/needlo.toml`) in a clean clone of revision a3aca07 on an 8-core machine. "Schematic" means the transistor netlists of `analog/` with junction areas and estimated wire loads, simulated in ngspice 45 with the sky130A models. "Model" means the phase-domain model of `model/`, whose parameters come from block simulations made at the same corner in the same bench run. No block is drawn yet, so no figure comes from an extracted layout.
 
 | Corner | Process | Supply | Temperature | Resistors and capacitors |
 |---|---|---|---|---|
@@ -17,18 +17,18 @@ Unless a figure says otherwise it comes from one run of `.ci/run` (which runs `s
 | VCO cover, low end (MHz) | at most 53.0 | 27.05 | 22.27 | 31.78 | schematic, vco |
 | VCO cover, high end (MHz) | at least 54.6 | 130.27 | 85.41 | 169.42 | schematic, vco |
 | Least band overlap (%) | at least 10 | 66.1 | 27.9 | 70.4 | schematic, vco |
-| Bandwidth after trim, worst channel (kHz) | 70 to 130 | 86.9 | 84.1 | 84.2 | model |
-| Phase margin after trim, worst channel (deg) | at least 50 | 62.2 | 59.8 | 63.0 | model |
-| Lock time from a cold start (us) | at most 400 | 224 | 232.5 | 216 | model |
-| Integrated jitter at the LO, 1 kHz to 1 MHz (ps rms) | at most 1000, stretch 600 | 365 | 338 | 497 | model estimate |
-| Reference spur at the LO (dBc) | at most -35 | -59.9 | -61.8 | -58.7 | schematic, pfdcp |
+| Bandwidth after trim, worst channel (kHz) | 70 to 130 | 86.9 | 84.6 | 85.4 | model |
+| Phase margin after trim, worst channel (deg) | at least 50 | 62.1 | 59.9 | 62.9 | model |
+| Lock time from a cold start (us) | at most 400 | 224 | 233.5 | 216 | model |
+| Integrated jitter at the LO, 1 kHz to 1 MHz (ps rms) | at most 1000, stretch 600 | 361 | 346 | 490 | model estimate |
+| Reference spur at the LO (dBc) | at most -35 | -59.9 | -61.9 | -58.7 | schematic, pfdcp |
 | LO duty cycle, 20 mismatch samples (%) | 48 to 52 | 50.00 to 50.33 | 50.05 to 50.43 | 49.96 to 50.14 | schematic, lobuf |
-| FSK deviation error, worst of 208 bits (%) | at most 5 | 1.52 | 1.55 | 1.97 | model |
+| FSK deviation error, worst of 208 bits (%) | at most 5 | 1.55 | 1.59 | 1.85 | model |
 | Analog power in lock (mW) | at most 1.0, stretch 0.75 | 0.365 | 0.320 | 0.338 | schematic, loop (ten cycles) |
-| LO frequency error in lock (ppm) | at most 37 | 0.76 | 3.24 | 1.57 | settling run and ten cycles, loop |
-| Model against transistors (%) | at most 20 | 96.8 | 92.8 | 92.8 | loop and model, not met |
+| LO frequency error in lock (ppm) | at most 37 | 0.75 | 3.57 | 1.63 | settling run and ten cycles, loop |
+| Model against transistors (%) | at most 20 | 11.2 | 17.3 | 24.4 | loop and model, not met at fast |
 
-The jitter is an estimate from device noise (ngspice `.noise` at the cycle's bias points) and simulated sensitivities (charge kicks into the ring), with the modulator's own sequence; ngspice's devices are silent in transient, so no noiseless run is quoted as random jitter. The specification states jitter and power at typical only. The model's agreement with the transistors is not met and stands in `signoff/pending`, with the reference spur on an extracted layout, the flow and the layout.
+The jitter is an estimate from device noise (ngspice `.noise` at the cycle's bias points) and simulated sensitivities (charge kicks into the ring), with the modulator's own sequence; ngspice's devices are silent in transient, so no noiseless run is quoted as random jitter. The specification states jitter and power at typical only. The model's agreement with the transistors is not met at fast and stands in `signoff/pending`, with the reference spur on an extracted layout, the flow and the layout.
 
 ## Closed loop
 
@@ -44,25 +44,26 @@ The ten cycles run every block on transistors with the modulator's RTL, started 
 | kvco_mhz_per_v (searched band) | 11.38 | 9.49 | 12.92 |
 | icp_code | 29 | 35 | 26 |
 | vtune_start_v | 0.892 | 0.883 | 0.863 |
-| freq_error_ppm (settling run, 45 to 65 us) | 0.76 | 3.24 | 1.57 |
-| freq_offset_ppm | -0.76 | -3.24 | +1.57 |
-| freq_stderr_ppm | 2.22 | 2.10 | 2.52 |
-| settling_cpu_s | 597 | 577 | 673 |
+| freq_error_ppm (settling run, 45 to 65 us) | 0.75 | 3.57 | 1.63 |
+| freq_offset_ppm | -0.75 | -3.57 | +1.63 |
+| freq_stderr_ppm | 1.85 | 1.93 | 2.27 |
+| settling_cpu_s | 625 | 620 | 698 |
 | count_errors (of 9 periods) | 0 | 0 | 0 |
 | correction_right | 1 | 1 | 1 |
 | first phase error, modulator removed (ns) | 11.29 | 11.55 | 7.88 |
-| mean phase error at the end (ns) | 3.70 | 3.31 | 1.35 |
-| net charge, modulator removed (fC) | 180.9 | 192.3 | 50.5 |
-| VCO period, least to greatest (ns) | 18.32 to 18.62 | 18.32 to 18.46 | 18.30 to 18.73 |
+| mean phase error at the end (ns) | 3.70 | 3.36 | 1.34 |
+| net charge, modulator removed (fC) | 180.1 | 191.1 | 49.6 |
+| VCO period, least to greatest (ns) | 18.32 to 18.62 | 18.32 to 18.46 | 18.31 to 18.73 |
 | tune voltage, least to greatest (V) | 0.868 to 0.914 | 0.854 to 0.904 | 0.855 to 0.902 |
 | power_mw (last four cycles) | 0.365 | 0.320 | 0.338 |
-| cycles_cpu_s | 1418 | 1461 | 1477 |
-| model_error_pct | 96.8 | 92.8 | 92.8 |
-| cpu_s of the bench | 2285 | 2299 | 2454 |
+| cycles_cpu_s | 1615 | 1656 | 1679 |
+| model_error_pct (phase step; FSK step) | 11.2 (0.7; 11.2) | 17.3 (0.8; 17.3) | 24.4 (0.6; 24.4) |
+| agreement_cpu_s | 269 | 268 | 279 |
+| cpu_s of the bench | 2528 | 2562 | 2676 |
 
-Every divider period of the ten cycles held exactly the modulator's word (27, 27, 28, 26, 28, 26, 29, 25, 28). The settling run's divider is behavioural and counts exactly by construction, so the transistor divider's count is judged by the ten cycles and by the mmd bench. The settling run rerun at a quarter of its step at typical (`make settling-quarter`, outside CI) moved the frequency offset by 0.32 ppm and both phase traces by less than 2%. The ten cycles at a quarter of the 100 ps step (`make loop-quarter`, outside CI, on the earlier deck that started from enable) gave the same counts and power, and a net charge 4.8% apart, which is over the 2% that a charge figure needs (pending). ngspice reports "time reversal" at some of d_cosim's output edges in the settling decks (16 to 59 a deck, the largest 1.95 ns); the bench checks every divider count, window and DAC word against the bit-exact model and fails on any difference or on a reversal longer than half a VCO period.
+Every divider period of the ten cycles held exactly the modulator's word (27, 27, 28, 26, 28, 26, 29, 25, 28). The settling run's divider is behavioural and counts exactly by construction, so the transistor divider's count is judged by the ten cycles and by the mmd bench. The settling run rerun at a quarter of its step at typical (`make settling-quarter`, outside CI) moved the frequency offset by 0.32 ppm and both phase traces by less than 2%. The ten cycles at a quarter of the 100 ps step (`make loop-quarter` at typical, outside CI, on revision a3aca07's circuits) gave the same counts, a net charge 0.81% apart and the same power (the note on the loop's run time). ngspice reports "time reversal" at some of d_cosim's output edges in the settling decks (16 to 59 a deck, the largest 1.95 ns); the bench checks every divider count, window and DAC word against the bit-exact model and fails on any difference or on a reversal longer than half a VCO period.
 
-The model's step responses differ from the settling run's by 93 to 97% of the step, against the specification's 20%. The comparison takes the worse of the phase step and the FSK-sized frequency step. On a shorter development trace the phase step agreed within 4%, and the FSK step is the one that differs: its detector phase, after the modulator's displacement is taken out, still moves about 0.3 ns a cycle against a response of about 1 ns.
+The model is compared with the settling run on the detector phase with the modulator's displacement removed: the cycle-by-cycle model starts from the run's own tune voltage, phase, pump code and band, takes the run's own fraction words and VCO table, and measures its detector curve at the run's pump code in the same bench run. The phase step agrees within 0.8% of its 20 ns at every corner. The FSK step's largest difference is 11.2%, 17.3% and 24.4% of the model's response to the step (about 0.9 ns), so the row is missed at fast, where the model's response peaks at 1.20 ns against the transistors' 0.99 ns (the note on the model's FSK step). The ten cycles' CPU times were taken while a quarter-step loop run shared the machine, and the same typical deck took 1382 s alone.
 
 The plots are the bench's own, from the CI run's typical and slow corners (schematic).
 
@@ -84,29 +85,29 @@ Bench `vco` (cells bias and vco). Each of the 4 coarse ranges and 32 bands is me
 | power_uw (vco and bias, searched band) | 259.0 | 217.5 | 228.7 | plan: 300 |
 | band kept by the search (coarse, band) | 1, 18 | 1, 28 | 0, 28 | |
 
-The crossings of the earlier VCO are in the last section. The VCO was changed for flicker noise since then, and its crossings have not been rerun.
+The VCO's figures at the four crossings are in the last section. At slow_hot_low_rc the bench's least band overlap reads -7.2%, which a count over more cycles puts at 15.5% (the note on the VCO count after enable).
 
 ## Phase-domain model
 
-Bench `model` (every block). It measures the VCO surface against coarse range, band and tune voltage, the pump and DAC currents against code and output voltage, the detector's charge near zero phase at a step of at most 10 ps, the divider, retimer and window delays, the filter with its parasitics, the forced voltages and precharge time, and noise from `.noise` with the VCO's impulse sensitivity from 24 charge kicks. It then runs the logic's calibration, the cycle-by-cycle loop with the bit-exact modulator and cancellation, and the noise integration, on every channel in TX (26.957 to 27.283 MHz) and RX (455 kHz below).
+Bench `model` (every block). It measures the VCO surface against coarse range, band and tune voltage, the pump and DAC currents against code and output voltage, the detector's charge against phase on the pfdcp bench's sweep deck with pulses 500 ns apart (short pulses at a step of at most 10 ps), the divider, retimer and window delays, the filter with its parasitics, the forced voltages and precharge time, and noise from `.noise` with the VCO's impulse sensitivity from 24 charge kicks. It then runs the logic's calibration, the cycle-by-cycle loop with the bit-exact modulator and cancellation, and the noise integration, on every channel in TX (26.957 to 27.283 MHz) and RX (455 kHz below).
 
 | Figure | typical | slow | fast | Limit |
 |---|---|---|---|---|
-| bandwidth_khz (worst channel; greatest) | 86.9; 88.6 | 84.1; 89.0 | 84.2; 88.1 | 70 to 130 |
-| phase_margin_deg | 62.2 | 59.8 | 63.0 | at least 50 |
-| trim_error_pct | +1.05 | -2.69 | +2.57 | plan: 8 |
-| lock_time_us | 224 | 232.5 | 216 | at most 400 |
-| fsk_error_pct (208 bits at 4.8 kbit/s) | 1.52 | 1.55 | 1.97 | at most 5 |
+| bandwidth_khz (worst channel; greatest) | 86.9; 88.8 | 84.6; 88.8 | 85.4; 89.9 | 70 to 130 |
+| phase_margin_deg | 62.1 | 59.9 | 62.9 | at least 50 |
+| trim_error_pct | +0.98 | -2.76 | +2.48 | plan: 8 |
+| lock_time_us | 224 | 233.5 | 216 | at most 400 |
+| fsk_error_pct (208 bits at 4.8 kbit/s) | 1.55 | 1.59 | 1.85 | at most 5 |
 | vtune_min_v, vtune_max_v | 0.792, 0.924 | 0.739, 0.905 | 0.815, 0.970 | 0.70 to 1.00 |
-| jitter_ps | 365 | 338 | 497 | at most 1000 at typical |
-| modulator and dither after cancellation (ps) | 119 | 108 | 135 | |
-| VCO stages (ps) | 211 | 205 | 296 | |
-| VCO starve lines (ps) | 269 | 242 | 371 | |
-| pump and DAC (ps) | 45 | 40 | 54 | |
+| jitter_ps | 361 | 346 | 490 | at most 1000 at typical |
+| modulator and dither after cancellation (ps) | 118 | 128 | 127 | |
+| VCO stages (ps) | 211 | 206 | 295 | |
+| VCO starve lines (ps) | 263 | 243 | 366 | |
+| pump and DAC (ps) | 45 | 40 | 53 | |
 | filter resistors (ps) | 11 | 11 | 13 | |
-| pd_gain_small_pct | 93.4 | 73.0 | 89.1 | |
-| dac_unit_ratio (DAC unit over Icp/32) | 1.010 | 1.009 | 1.012 | |
-| cpu_s | 416 | 398 | 450 | |
+| pd_gain_small_pct | 94.1 | 96.8 | 89.7 | |
+| dac_unit_ratio (DAC unit over Icp/32) | 1.011 | 1.010 | 1.013 | |
+| cpu_s | 524 | 528 | 567 | |
 
 The trim constant K = 2320 of the logic puts the trimmed loop near 90 kHz with the measured filter. The plot below is the bench's own, from the CI run's typical corner.
 
@@ -133,31 +134,32 @@ Bench `mmd` (cells mmd and pfd). The divider is clocked from a replica of the VC
 | fb_delay_ns (quarter step) | 0.97 | 1.30 | 0.71 |
 | window_ns | 36.56 | 36.53 | 36.56 |
 | race margins, mmd (ps) | 265, 191 | 278, 262 | 117, 145 |
-| race margins, pfd (ps) | 348, 335 | 472, 441 | 246, 224 |
+| race margins, pfd (ps) | 348, 344 | 472, 441 | 246, 236 |
 | power_uw (mmd; pfd) | 19.3; 14.3 | 17.6; 13.1 | 21.0; 15.7 |
-| cpu_s | 749 | 756 | 797 |
+| cpu_s | 766 | 776 | 829 |
 
 The race margins are the time from the master being shut to the first change at its input, and from the slave being shut to the first change at the master's node. The bench was also run by hand at ss with 1.71 V and -40 C and at ff with 1.71 V and 85 C, with no wrong count (the mmd block document). `make mmd-long` adds the modulator's own sequence and counted 78 periods right at typical.
 
 ## Detector, pump and DAC
 
-Bench `pfdcp` (cells bias, pfd, cp, qdac, lf and vco). The detector's reset delay lets both pump halves settle before reset, so the charge slope near zero phase is close to Icp. The DAC's source cells dump into its sink cells through an inner node, so it draws little standing current.
+Bench `pfdcp` (cells bias, pfd, cp, qdac, lf and vco). The detector's reset delay lets both pump halves settle before reset, so the charge slope near zero phase is close to Icp. The pump's units keep their gates on their mirror lines and are switched at their drains, so both halves deliver their charge in the first reference cycle after `en` rises or the code changes (the note on the pump's sink after enable). Where the zero of net charge lies less than 200 ps inside an end of the sweep, the bench sweeps again centred on it. The DAC's source cells dump into its sink cells through an inner node, so it draws little standing current.
 
 | Figure | typical | slow | fast | Limit |
 |---|---|---|---|---|
-| pd_gain_pct (within 200 ps of zero net charge, steps of 8 ps) | 93.1 | 94.9 | 92.5 | at least 80 |
-| pd_gain_pct at a quarter of the step | 93.1 | 95.2 | 92.4 | within 2 |
-| zero net charge at a feedback lag of (ps) | 370 | 419 | 306 | |
+| pd_gain_pct (within 200 ps of zero net charge, steps of 8 ps) | 91.7 | 93.8 | 90.9 | at least 80 |
+| pd_gain_pct at a quarter of the step | 91.7 | 94.2 | 90.8 | within 2 |
+| zero net charge at a feedback lag of (ps) | 376 | 440 | 298 | |
 | reset_delay_ns | 2.61 | 3.42 | 1.93 | |
-| qdac_gain_error_pct | 3.26 | 3.29 | 3.52 | at most 10 |
+| qdac_gain_error_pct | 3.18 | 3.21 | 3.43 | at most 10 |
 | qdac_power_uw | 16.8 | 15.6 | 17.9 | at most 20 at typical |
-| cp_mismatch_pct (out 0.45 to 1.25 V, 1.71 V) | 0.46 | -0.22 | 0.96 | plan: 3 |
-| icp_ua (code 32, 0.85 V) | 6.22 | 6.08 | 6.27 | plan: 6.4 |
-| ripple_uv at 2 MHz on vtune | 708 | 688 | 715 | |
+| cp_mismatch_pct (out 0.45 to 1.25 V, 1.71 V) | 0.55 | 0.26 | 1.06 | plan: 3 |
+| icp_ua (code 32, 0.85 V) | 6.21 | 6.08 | 6.26 | plan: 6.4 |
+| ripple_uv at 2 MHz on vtune | 711 | 678 | 721 | |
 | kvco_mhz_per_v (searched band) | 11.38 | 9.49 | 12.92 | |
-| ref_spur_dbc at the LO | -59.9 | -61.8 | -58.7 | at most -35 |
-| power_uw (pfdcp) | 63.8 | 58.8 | 67.9 | plan: 110 |
-| devices in pfd, cp and qdac | 528 | 528 | 528 | |
+| ref_spur_dbc at the LO | -59.9 | -61.9 | -58.7 | at most -35 |
+| power_uw (pfdcp) | 63.7 | 58.7 | 67.8 | plan: 110 |
+| devices in pfd, cp and qdac | 500 | 500 | 500 | |
+| cpu_s | 435 | 471 | 460 | |
 
 The spur run drives the detector in lock with the feedback lagging by plus and minus the modulator's rms error in turn and the DAC word that cancels it, because a steady word would miss the pulse-and-cancellation doublet that sets the ripple. The spur is the narrow-band FM sideband of the 2 MHz ripple on the tune voltage with the VCO gain measured at the corner, 6 dB lower at the LO. It is met on the schematic; the specification asks for it on the extracted block, which is not drawn yet.
 
@@ -186,7 +188,7 @@ Bench `logic` (no corner). The logic is described in `doc/blocks/logic.md`. Its 
 | failures (31 cases) | 0 | 0 |
 | reset_unknowns | 0 | 0 |
 | cells (sky130hd, no latch) | 2850 | |
-| cpu_s | 596 | |
+| cpu_s | 625 | |
 
 The cases are cold start at every corner, the edges of the band in TX and RX, TX/RX switches, FSK data, a locked loop held for 1 ms with dither and cancellation (lost lock never asserted), a target below band 0 and above band 31, a first count above 255, and a steady 0.5% frequency error that must never show lock.
 
@@ -245,4 +247,4 @@ The tune control's middle voltage stays inside the settled tune window at every 
 
 ## CPU time
 
-By the CPU times that the benches print, CI's run on revision c53f271 took about 270 CPU minutes with its three faults (vco bank swap, DAC sign, lock detector edge), which rerun their rows, and 51 minutes of wall time on 8 cores. That is over the 200 CPU minutes that keep CI within 120 minutes on a two-core machine, and stands in `signoff/pending`. The loop bench took 38 to 41 CPU minutes a corner, within its 45.
+CI's run on revision a3aca07 took 283.0 CPU minutes of user and 3.6 of system time by `.ci/run`'s own count, and 65 minutes of wall time on 8 cores, with a `make loop-quarter` run sharing the machine throughout. Its three faults (vco bank swap, DAC sign, lock detector edge) rerun their rows. That is over the 200 CPU minutes that keep CI within 120 minutes on a two-core machine, and stands in `signoff/pending`. The loop bench took 42 to 45 CPU minutes a corner, within its 45, of which the ten cycles took 27 to 28 (23 at typical with the machine to itself). The note on CI's CPU budget splits the time by bench.

@@ -30,7 +30,20 @@ That is about 0.18 us of simulated time a CPU minute, and up to 10% over the 28 
 | Power over the last four cycles | 0.3119 mW | 0.3118 mW |
 | CPU time of the closed-loop run | not recorded | 67 min |
 
-The counts agree exactly, and the power within 0.1%. The net charge differs by 4.8%, which misses the 2% that a charge figure needs, so the 100 ps step is not shown to be fine enough for the charge. The phase errors drift apart by up to 0.55 ns over the ten cycles, and the net charge follows them. The check has not been repeated on the deck that starts in lock.
+The counts agree exactly, and the power within 0.1%. The net charge differs by 4.8%, which misses the 2% that a charge figure needs, so the 100 ps step is not shown to be fine enough for the charge. The phase errors drift apart by up to 0.55 ns over the ten cycles, and the net charge follows them.
+
+`make loop-quarter` was run again at typical on the deck that starts in lock, on the circuits of revision a3aca07 (schematic, with the pump whose units are switched at their drains). Each step runs its own start, so the quarter-step run's reference edges and filter voltage come from its own start run (89.42 ns and 0.8799 V against 89.49 ns and 0.8805 V).
+
+| Figure | 100 ps | 25 ps |
+|---|---|---|
+| Counts of the nine periods | 27 27 28 26 28 26 29 25 28 | the same |
+| First phase error, less the modulator | 11.29 ns | 11.37 ns |
+| Last phase error, less the modulator | -1.19 ns | -1.18 ns |
+| Net charge, modulator taken out | 180.12 fC | 181.59 fC |
+| Power over the last four cycles | 0.3652 mW | 0.3651 mW |
+| CPU time of the ten cycles | 1382 s | 3369 s |
+
+The counts agree exactly, the net charge within 0.81% and the power within 0.03%, so the deck's 100 ps step holds for the ten cycles' figures at typical. The check was not run at slow or fast.
 
 ## Whole loop
 

@@ -1,0 +1,34 @@
+# CI over its CPU budget
+
+## What failed
+
+CI must stay under 200 CPU minutes, so that it ends within 120 minutes on a two-core machine. `.ci/run` now prints its own CPU time when it ends. The run on revision a3aca07 (clean clone, 8-core machine) took 283.0 minutes of user and 3.6 of system CPU, 65 minutes of wall time, with a `make loop-quarter` run sharing the machine for the whole of it. The run on revision c53f271, alone on the machine, had summed to about 270 minutes by the CPU times that its benches print.
+
+## Cause
+
+By the benches' own CPU times in the run of revision a3aca07 (minutes, the three corners together):
+
+| Part | CPU | Note |
+|---|---|---|
+| loop: ten transistor cycles | 82 | 1615 to 1679 s a corner; the same typical deck took 1382 s alone |
+| loop: settling run | 32 | fit, phase step and FSK step |
+| loop: model agreement | 14 | plant and detector curve, 268 to 279 s a corner |
+| mmd, with its quarter-step rerun | 40 | two thirds in the rerun at 0.0925 ns |
+| pfdcp, with its quarter-step rerun | 23 | |
+| model | 27 | 413 to 501 s of block simulations a corner |
+| model again under the DAC-sign fault | 25 | every corner of fsk_deviation |
+| logic, and again under the lock-edge fault | 19 | 500 to 590 s of it is the plant at three corners |
+| lobuf, 60 samples at two steps | 9 | |
+| vco, tunectl, tests, builds | about 12 | |
+
+The transistor runs that the specification and its review set (the ten cycles and the settling run at every corner, the quarter-step reruns of mmd, pfdcp and lobuf, the lobuf samples and the vco sweep) come to about 190 minutes on their own. The model's parameters (plant, detector curve and, in the model bench, noise) are measured afresh by every bench that needs them (model, logic and loop, and again under two faults), which is about 80 minutes.
+
+## Attempts
+
+1. The settling run and the ten cycles run side by side, and the quarter-step checks of the loop are make targets (the review's R14). The loop bench stays within its 45 CPU minutes a corner.
+2. The loop's agreement measures no VCO surface: it runs on the settling run's own VCO table, which saves about 100 s a corner. The detector curve that the model needs was then moved to a converged deck with pulses 500 ns apart, which costs about 90 s a corner more in the loop and in the model bench, because the faster deck was shown not to hold at a quarter of its step.
+3. Counting with fewer VCO steps a period was tried on the model's band staircase (20 against 40 points a period): it saved 30% of that run and moved the band frequencies by up to 1.3%, so it was not kept.
+
+## Status
+
+Open in `signoff/pending` as `ci_cpu_budget`. What is left to try: measuring the model's plant once per corner for the model, logic and loop benches, which signoff runs as separate commands, and a divider bench that reruns only its fastest words at a quarter of the step.
