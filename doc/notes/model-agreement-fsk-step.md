@@ -30,3 +30,5 @@ Development runs of the settling run and the comparison at each corner on the ci
 | fast | 0.6% | 1.196, 0.985, 0.219 ns | 24.3% |
 
 The row is met at typical and slow and missed at fast, where the model's response to the frequency step peaks about 20% higher than the transistors'. The model reproduces the run's cycle-to-cycle pattern at every corner, so what is left is a loop gain near 1 ns of phase that is lower in the model than in the transistor loop at fast. The curve measured with the breakpoint deck (held output, 200 ns apart, not converged) had given 9.9% at fast and 17.7% at slow, so the figure at fast hangs on how the detector's charge is measured there, which has not been resolved.
+
+What is left for the next attempt, by reading these runs: the largest difference is 0.10 to 0.22 ns at every corner in both steps (0.12 ns at cycle 48 of the phase step at fast), which the 20 ns step hides and the FSK step's 0.9 ns does not. Two charges that the model takes from DC figures are candidates: the DAC's window, whose switching adds up to 0.43 fC a window beyond its DC current at code 29 (about 0.08 ns of rest offset at Icp), and the pump's charge at the run's own tune voltage rather than at 0.85 V. Neither has been measured into the model yet.
