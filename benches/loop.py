@@ -180,7 +180,8 @@ def agreement(corner, workdir, traces_path):
     figures = {}
     for name, step in steps.items():
         log(f"agreement, {name}: model peak {step['model_peak_s'] * 1e9:.3f} ns, "
-            f"run peak {step['run_peak_s'] * 1e9:.3f} ns, largest difference {step['difference_s'] * 1e9:.3f} ns at cycle {step['cycle']}, "
+            f"run peak {step['run_peak_s'] * 1e9:.3f} ns, "
+            f"largest difference {step['difference_s'] * 1e9:.3f} ns at cycle {step['cycle']}, "
             f"{step['error_pct']:.1f}% of {step['size_s'] * 1e9:.3f} ns")
         figures[f"check_agreement_{name}_pct"] = step["error_pct"]
     error = max(figures.values())

@@ -28,12 +28,7 @@ def loaded(traces, name):
 
 def modulator(frac):
     """Divider and dac words of the deck's modulator, and the error in vco periods that each feedback edge carries."""
-    frac = [int(value) for value in frac]
-    cycles = len(frac)
-    words = mash.run(frac, cycles, cancel_delay=cosim.CANCEL_DELAY)
-    error = mash.run(frac, cycles).e
-    carried = np.concatenate(([0.0], error[:-1]))
-    return words.p, words.q, carried
+    return mash.loop_words(frac, cosim.CANCEL_DELAY)
 
 
 def model_phase(plant, frac, start, cycles):

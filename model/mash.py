@@ -106,3 +106,13 @@ def run(frac, cycles, n_int=27, dither_en=True, cancel_en=True, cancel_delay=0):
         e=e,
         q_ideal=16 * e,
     )
+
+
+def loop_words(frac, cancel_delay):
+    """Divider and dac words for a per-cycle fraction word, and the error in vco periods that each
+    feedback edge carries, which is the error of the cycles before it."""
+    frac = [int(value) for value in frac]
+    cycles = len(frac)
+    words = run(frac, cycles, cancel_delay=cancel_delay)
+    error = run(frac, cycles).e
+    return words.p, words.q, np.concatenate(([0.0], error[:-1]))

@@ -584,6 +584,7 @@ def measure_detector(corner, workdir, pump, code=32, step_scale=1):
     at a quarter of every step, slow and fast). A cycle's charge is taken over the whole cycle, so
     a pulse pair that ends after the dac's window opens is counted whole.
     """
+    # a copy of the bench loaded for this call alone, so its cycle can be lengthened here
     bench = bench_module("pfdcp")
     bench.CYCLE = DETECTOR_CYCLE_CLOCKS
     workdir = Path(workdir)

@@ -189,7 +189,8 @@ class Synth:
         crossing = self.k * T_REF + fb_offset - self.fb_delay
         h = crossing - self.t
         if not 0 < h < T_REF:
-            raise ValueError(f"a feedback edge {fb_offset * 1e9:.2f} ns from the reference edge lies outside this period")
+            raise ValueError(f"a feedback edge {fb_offset * 1e9:.2f} ns from the reference edge lies outside "
+                             "this period")
         _, _, phase_at, _ = self._advance(h)
         self.phase = self.next_fb - phase_at(h)[0]
 
@@ -216,7 +217,8 @@ class Synth:
         curve's own pump code to this one."""
         if self.correction_offsets is None:
             return 0.0
-        return float(np.interp(width, self.correction_offsets, self.correction_charge)) * self.icp / self.correction_code
+        charge = float(np.interp(width, self.correction_offsets, self.correction_charge))
+        return charge * self.icp / self.correction_code
 
     # integration
 

@@ -388,11 +388,8 @@ def modulator(cycles, fsk_cycle=None):
     frac = np.full(cycles, FRAC)
     if fsk_cycle is not None:
         frac[fsk_cycle:] += DEVIATION
-    words = mash.run(frac, cycles, cancel_delay=cosim.CANCEL_DELAY)
-    error = mash.run(frac, cycles).e
-    # edge k is displaced by the words of the cycles before it
-    carried = np.concatenate(([0.0], error[:-1]))
-    return words.p, words.q, carried, frac
+    words, dac, carried = mash.loop_words(frac, cosim.CANCEL_DELAY)
+    return words, dac, carried, frac
 
 
 def simulate(corner, workdir, cal, table, timing, image, phase_step, fsk_cycle, length, max_step):
