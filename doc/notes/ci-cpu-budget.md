@@ -4,6 +4,8 @@
 
 CI must stay under 200 CPU minutes, so that it ends within 120 minutes on a two-core machine. `.ci/run` now prints its own CPU time when it ends. The run on revision a3aca07 (clean clone, 8-core machine) took 283.0 minutes of user and 3.6 of system CPU, 65 minutes of wall time, with a `make loop-quarter` run sharing the machine for the whole of it. The run on revision c53f271, alone on the machine, had summed to about 270 minutes by the CPU times that its benches print.
 
+A second run on revision 6a46b1d, alone on the machine, gave the same figures in 70 minutes of wall time and took 332.5 minutes of user and 3.9 of system CPU, and its loop bench took 50 to 54 CPU minutes a corner (the ten cycles 1887 to 2040 s), over the bench's 45, where the first run's took 42 to 45. The CPU time of the same deck moves by over a third from run to run on this shared machine, so the split below is a guide, not a measurement to a few percent.
+
 ## Cause
 
 By the benches' own CPU times in the run of revision a3aca07 (minutes, the three corners together):
