@@ -30,7 +30,11 @@ The transistor runs that the specification and its review set (the ten cycles an
 1. The settling run and the ten cycles run side by side, and the quarter-step checks of the loop are make targets (the review's R14). The loop bench stays within its 45 CPU minutes a corner.
 2. The loop's agreement measures no VCO surface: it runs on the settling run's own VCO table, which saves about 100 s a corner. The detector curve that the model needs was then moved to a converged deck with pulses 500 ns apart, which costs about 90 s a corner more in the loop and in the model bench, because the faster deck was shown not to hold at a quarter of its step.
 3. Counting with fewer VCO steps a period was tried on the model's band staircase (20 against 40 points a period): it saved 30% of that run and moved the band frequencies by up to 1.3%, so it was not kept.
+4. The ten cycles at a 200 ps largest step in place of 100 ps (development runs at typical and slow, circuits of revision 738dbde, with the quarter-step runs at 50 ps stopped before their end). The counts were right at both corners, but the net charge at typical read 171.9 fC against 181.6 fC at 25 ps (the note on the loop's run time), 5.3% apart against the 2% that a charge figure needs, and 187.0 fC at slow against 191.1 fC at 100 ps in CI. The step control then took a median step of 43 ps at typical and 58 ps at slow, so the run was only about a fifth cheaper. Not kept.
+5. The mmd bench's deck solves with KLU in place of ngspice's default solver. At typical every figure that the bench prints was the same to the printed digits, and its CPU time fell from 1350 s to 1257 s (7%, development runs on a loaded machine). Kept.
+
+Measured on one circuit, this machine's speed moves a lot: the mmd bench at typical took 766 CPU s in CI on revision a3aca07 and 1350 s alone on the same circuits on the day of attempts 4 and 5, 1.76 times as long. The CPU time of a whole CI run on such a day is that much longer too.
 
 ## Status
 
-Open in `signoff/pending` as `ci_cpu_budget`. What is left to try: measuring the model's plant once per corner for the model, logic and loop benches, which signoff runs as separate commands, and a divider bench that reruns only its fastest words at a quarter of the step.
+Open in `signoff/pending` as `ci_cpu_budget`. The model's parameters can't be measured once and shared between benches: a fault such as the DAC's sign runs the model bench alone on the faulty netlist, and must measure its parameters on that netlist. The ten cycles' step is as long as the charge check allows. What is left is fewer devices in the loop's slowest blocks (the detector, pump and DAC are 500 of about 950, and the model's detector curve, a 14-cycle transient of them, took 448 CPU s at typical run alone on the slow day above, about 250 s at the speed of CI's run on revision a3aca07, and runs in the loop bench and again in the model bench), and a divider bench that reruns only its fastest words at a quarter of the step.

@@ -48,3 +48,5 @@ The counts agree exactly, the net charge within 0.81% and the power within 0.03%
 ## Whole loop
 
 `make loop-whole` runs the whole transistor loop from the 20 ns step through 40 cycles of settling and an 80-cycle average, about 60 us. At the ten cycles' rate that is about 5.6 CPU hours a corner. It has not been run, so no result is recorded.
+
+The ten cycles were also run at a 200 ps largest step at typical and slow (development runs, circuits of revision 738dbde), to see whether a longer step would hold. The counts were right at both corners. The net charge read 171.9 fC at typical, 5.3% from the 25 ps run above, and 187.0 fC at slow against 191.1 fC at 100 ps in CI, so the 200 ps step fails the charge check and the deck keeps 100 ps. The runs at 50 ps were stopped before they ended.
