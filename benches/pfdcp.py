@@ -253,7 +253,8 @@ def centre(delays):
 
 def sweep_windows(plan, delays, cycles=None):
     """Spans that hold every pulse of the sweep's cycles (or of the named ones), from the ref edge or the clk
-    edge that launches fb to beyond the reset, and the dac's window edges where a word is set."""
+    edge that launches fb to beyond the reset, and the dac's window edges where a word is set. Unnamed,
+    a cycle with a word has only its window held; a named one has its pulse held too."""
     up_rise, dn_rise, fall, win_rise, win_fall = delays
     windows = []
     for m, (offset, code) in enumerate(plan):
@@ -263,7 +264,7 @@ def sweep_windows(plan, delays, cycles=None):
         if code:
             windows += [(edge + when - PULSE_MARGIN, edge + when + PULSE_MARGIN + EDGE_CHECKED)
                         for when in (win_rise, win_fall)]
-        elif cycles is None or m in cycles:
+        if (cycles is None and not code) or (cycles is not None and m in cycles):
             rises = (edge - offset * 1e-12 + up_rise, edge + dn_rise)
             windows.append((min(edge - offset * 1e-12, edge - FB_DELAY) - EDGE_BEFORE,
                             max(rises) + fall - max(up_rise, dn_rise) + PULSE_MARGIN + EDGE_CHECKED))

@@ -40,7 +40,12 @@ FILTER_START = {"r2": 230e3, "c1": 46e-12, "c2": 1.0e-12, "r3": 130e3, "c3": 1.0
 
 DETECTOR_CYCLE_CLOCKS = 27
 DETECTOR_HELD_PS = 2000
-DETECTOR_OFFSETS_PS = [-20000, -10000, -5000, -2000, -200, -100, 0, 100, 200, 2000, 5000, 10000, 20000]
+# out to 30 ns, the modulator's reach: its carried error spans about +-1.6 vco periods
+DETECTOR_OFFSETS_PS = [-30000, -20000, -10000, -5000, -2000, -200, -100, 0, 100, 200, 2000, 5000, 10000, 20000,
+                       30000]
+DAC_PER_PERIOD = 16
+# the pump code at which measure_pump takes the dac's currents
+DAC_MEASURED_CODE = 32
 SMALL_PHASE = 200e-12
 TIMING_STEP = 50e-12
 
@@ -579,10 +584,13 @@ def measure_detector(corner, workdir, pump, code=32, step_scale=1):
 
     The cycles are those of the pfdcp bench's sweep, with the model's offsets in place of the
     bench's, and a reference period apart as in the loop, because the pump's charge depends on the
-    time since its last pulse. Pulses up to DETECTOR_HELD_PS are held to the bench's step, and
-    longer ones are left to the simulator's own step control (their charge moved by at most 0.21 fC
-    at a quarter of every step, slow and fast). A cycle's charge is taken over the whole cycle, so
-    a pulse pair that ends after the dac's window opens is counted whole.
+    time since its last pulse. In the loop a wide pulse is the modulator's carried error, and the
+    dac's window after it carries the word that cancels it, so each offset's cycle sets that word
+    (DAC_PER_PERIOD a vco period of offset), and the correction is what the cycle delivers beyond
+    the pump's and the dac's DC currents over the pulse and the window. Pulses up to
+    DETECTOR_HELD_PS are held to the bench's step, and longer ones are left to the simulator's own
+    step control. A cycle's charge is taken over the whole cycle, so a pulse pair that ends after
+    the dac's window opens is counted whole.
     """
     # a copy of the bench loaded for this call alone, so its cycle can be lengthened here
     bench = bench_module("pfdcp")
@@ -590,7 +598,8 @@ def measure_detector(corner, workdir, pump, code=32, step_scale=1):
     workdir = Path(workdir)
     delays = bench.detector_timing(corner, workdir / "timing")
     middle = bench.centre(delays)
-    plan = [(middle, 0)] * bench.SETTLE + [(middle + ps, 0) for ps in DETECTOR_OFFSETS_PS]
+    words = [cancelling_word(ps * 1e-12, bench.T_CLK) for ps in DETECTOR_OFFSETS_PS]
+    plan = [(middle, 0)] * bench.SETTLE + [(middle + ps, word) for ps, word in zip(DETECTOR_OFFSETS_PS, words)]
     held = [m + bench.SETTLE for m, ps in enumerate(DETECTOR_OFFSETS_PS) if abs(ps) <= DETECTOR_HELD_PS]
     run = bench.run_sweep(corner, workdir, delays, bench.PULSE_STEP / step_scale, bench.MAX_STEP / step_scale,
                           code, cycles=held, plan=plan)
@@ -599,6 +608,12 @@ def measure_detector(corner, workdir, pump, code=32, step_scale=1):
     before, after = bench.CYCLE * bench.T_CLK / 2, bench.Q_CHANGE - 10e-9
     found = [(float(run["offsets"][m]), charge(t, current, run["fb"][m] - before, run["fb"][m] + after))
              for m in range(bench.SETTLE, len(plan))]
+    # the dac's DC charge over each cycle's own window, at its word and this pump code, as the model adds it
+    dac = [float(np.interp(word, pump["dac_words"], pump["dac_a"])) * code / DAC_MEASURED_CODE
+           * (run["edges"][m + bench.SETTLE]["window"][1] - run["edges"][m + bench.SETTLE]["window"][0])
+           for m, word in enumerate(words)]
+    beyond = {o: q - d for (o, q), d in zip(found, dac)}
+    word_at = {o: word for (o, _), word in zip(found, words)}
     small = [point for nominal, point in zip(DETECTOR_OFFSETS_PS, found)
              if abs(nominal) * 1e-12 <= SMALL_PHASE + 1e-15]
     points = sorted(found)
@@ -614,12 +629,18 @@ def measure_detector(corner, workdir, pump, code=32, step_scale=1):
     return {
         "offsets_s": offsets,
         "charge_c": charges,
-        "correction_c": [q - (up if o > 0 else down) * o for o, q in points],
+        "correction_c": [beyond[o] - (up if o > 0 else down) * o for o, _ in points],
+        "dac_words": [word_at[o] for o, _ in points],
         "pd_gain": float(slope / (0.5 * (up + down))),
         "reset_s": min(up_fall - up_rise, down_fall - down_rise),
         "step_s": run["largest_step"],
         "code": code,
     }
+
+
+def cancelling_word(offset, vco_period):
+    """The dac word that the modulator's cancellation sets beside a pulse of the given offset, within the dac's range."""
+    return int(max(-32, min(31, round(DAC_PER_PERIOD * offset / vco_period))))
 
 
 # noise of the pump and dac while they conduct
