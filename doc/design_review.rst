@@ -242,9 +242,9 @@ documents, and by rerunning its decks with one option changed.
        cycle-by-cycle model runs from the settling run's own state and words,
        with the modulator's displacement removed on both sides, on the run's
        own VCO table, and with a detector curve measured at the run's pump
-       code on the pfdcp bench's sweep deck, which moves by at most 0.21 fC
-       when run again at a quarter of its step.
+       code on the pfdcp bench's sweep deck, out to the modulator's 30 ns,
+       each pulse with the DAC word that cancels it, as in the loop.
      - ``model_error_pct`` from the loop bench at every corner, with each
-       step's share printed beside it (pending with its figure, missed at
-       fast), and the agreement tests: the model against itself, a factor of
+       step's share printed beside it (met at every corner in the CI run of
+       revision 75ddaff, 17.5% at fast), and the agreement tests: the model against itself, a factor of
        two in loop gain, a swapped sign, and garbled traces.

@@ -2,7 +2,7 @@
 
 needlo is a fractional-N LO synthesizer for the 27 MHz transceiver of a wireless mouse and keyboard, on SKY130 at 1.8 V. A five-stage current-starved ring VCO at 53.0 to 54.6 MHz is divided by two to the 26.50 to 27.30 MHz LO. The loop is a type-II charge-pump PLL on a 2 MHz reference with a 16 + P multi-modulus divider, a dithered 20-bit MASH 1-1-1 modulator, and a 6-bit DAC that removes the modulator's quantization charge in the same reference cycle. A band search and a pump trim in the logic set the band and hold the loop gain over process, supply and temperature.
 
-Unless a figure says otherwise it comes from one run of `.ci/run` (which runs `signoff run signoff/needlo.toml`) in a clean clone of revision a3aca07 on an 8-core machine. "Schematic" means the transistor netlists of `analog/` with junction areas and estimated wire loads, simulated in ngspice 45 with the sky130A models. "Model" means the phase-domain model of `model/`, whose parameters come from block simulations made at the same corner in the same bench run. No block is drawn yet, so no figure comes from an extracted layout.
+Unless a figure says otherwise it comes from one run of `.ci/run` (which runs `signoff run signoff/needlo.toml`) in a clean clone of revision a3aca07 on an 8-core machine; the model bench's figures and the loop bench's model_error_pct come from the CI run of revision 75ddaff, where the model's detector curve is measured as the loop drives it (that run's vco, pfdcp and tunectl figures were the same as a3aca07's). "Schematic" means the transistor netlists of `analog/` with junction areas and estimated wire loads, simulated in ngspice 45 with the sky130A models. "Model" means the phase-domain model of `model/`, whose parameters come from block simulations made at the same corner in the same bench run. No block is drawn yet, so no figure comes from an extracted layout.
 
 | Corner | Process | Supply | Temperature | Resistors and capacitors |
 |---|---|---|---|---|
@@ -17,18 +17,18 @@ Unless a figure says otherwise it comes from one run of `.ci/run` (which runs `s
 | VCO cover, low end (MHz) | at most 53.0 | 27.05 | 22.27 | 31.78 | schematic, vco |
 | VCO cover, high end (MHz) | at least 54.6 | 130.27 | 85.41 | 169.42 | schematic, vco |
 | Least band overlap (%) | at least 10 | 66.1 | 27.9 | 70.4 | schematic, vco |
-| Bandwidth after trim, worst channel (kHz) | 70 to 130 | 86.9 | 84.6 | 85.4 | model |
-| Phase margin after trim, worst channel (deg) | at least 50 | 62.1 | 59.9 | 62.9 | model |
-| Lock time from a cold start (us) | at most 400 | 224 | 233.5 | 216 | model |
-| Integrated jitter at the LO, 1 kHz to 1 MHz (ps rms) | at most 1000, stretch 600 | 361 | 346 | 490 | model estimate |
+| Bandwidth after trim, worst channel (kHz) | 70 to 130 | 88.1 | 86.0 | 86.4 | model |
+| Phase margin after trim, worst channel (deg) | at least 50 | 62.0 | 59.6 | 62.9 | model |
+| Lock time from a cold start (us) | at most 400 | 225 | 232 | 216 | model |
+| Integrated jitter at the LO, 1 kHz to 1 MHz (ps rms) | at most 1000, stretch 600 | 358 | 332 | 487 | model estimate |
 | Reference spur at the LO (dBc) | at most -35 | -59.9 | -61.9 | -58.7 | schematic, pfdcp |
 | LO duty cycle, 20 mismatch samples (%) | 48 to 52 | 50.00 to 50.33 | 50.05 to 50.43 | 49.96 to 50.14 | schematic, lobuf |
-| FSK deviation error, worst of 208 bits (%) | at most 5 | 1.55 | 1.59 | 1.85 | model |
+| FSK deviation error, worst of 208 bits (%) | at most 5 | 1.58 | 1.37 | 1.95 | model |
 | Analog power in lock (mW) | at most 1.0, stretch 0.75 | 0.365 | 0.320 | 0.338 | schematic, loop (ten cycles) |
 | LO frequency error in lock (ppm) | at most 37 | 0.75 | 3.57 | 1.63 | settling run and ten cycles, loop |
-| Model against transistors (%) | at most 20 | 11.2 | 17.3 | 24.4 | loop and model, not met at fast |
+| Model against transistors (%) | at most 20 | 12.4 | 13.7 | 17.5 | loop and model |
 
-The jitter is an estimate from device noise (ngspice `.noise` at the cycle's bias points) and simulated sensitivities (charge kicks into the ring), with the modulator's own sequence; ngspice's devices are silent in transient, so no noiseless run is quoted as random jitter. The specification states jitter and power at typical only. The model's agreement with the transistors is not met at fast and stands in `signoff/pending`, with the reference spur on an extracted layout, the flow and the layout.
+The jitter is an estimate from device noise (ngspice `.noise` at the cycle's bias points) and simulated sensitivities (charge kicks into the ring), with the modulator's own sequence; ngspice's devices are silent in transient, so no noiseless run is quoted as random jitter. The specification states jitter and power at typical only. The reference spur on an extracted layout, the flow and the layout stand in `signoff/pending`.
 
 ## Closed loop
 
@@ -57,13 +57,13 @@ The ten cycles run every block on transistors with the modulator's RTL, started 
 | tune voltage, least to greatest (V) | 0.868 to 0.914 | 0.854 to 0.904 | 0.855 to 0.902 |
 | power_mw (last four cycles) | 0.365 | 0.320 | 0.338 |
 | cycles_cpu_s | 1615 | 1656 | 1679 |
-| model_error_pct (phase step; FSK step) | 11.2 (0.7; 11.2) | 17.3 (0.8; 17.3) | 24.4 (0.6; 24.4) |
+| model_error_pct (phase step; FSK step), run of 75ddaff | 12.4 (0.6; 12.4) | 13.7 (0.6; 13.7) | 17.5 (0.8; 17.5) |
 | agreement_cpu_s | 269 | 268 | 279 |
 | cpu_s of the bench | 2528 | 2562 | 2676 |
 
 Every divider period of the ten cycles held exactly the modulator's word (27, 27, 28, 26, 28, 26, 29, 25, 28). The settling run's divider is behavioural and counts exactly by construction, so the transistor divider's count is judged by the ten cycles and by the mmd bench. The settling run rerun at a quarter of its step at typical (`make settling-quarter`, outside CI) moved the frequency offset by 0.32 ppm and both phase traces by less than 2%. The ten cycles at a quarter of the 100 ps step (`make loop-quarter` at typical, outside CI, on revision a3aca07's circuits) gave the same counts, a net charge 0.81% apart and the same power (the note on the loop's run time). ngspice reports "time reversal" at some of d_cosim's output edges in the settling decks (16 to 59 a deck, the largest 1.95 ns); the bench checks every divider count, window and DAC word against the bit-exact model and fails on any difference or on a reversal longer than half a VCO period.
 
-The model is compared with the settling run on the detector phase with the modulator's displacement removed: the cycle-by-cycle model starts from the run's own tune voltage, phase, pump code and band, takes the run's own fraction words and VCO table, and measures its detector curve at the run's pump code in the same bench run. The phase step agrees within 0.8% of its 20 ns at every corner. The FSK step's largest difference is 11.2%, 17.3% and 24.4% of the model's response to the step (about 0.9 ns), so the row is missed at fast, where the model's response peaks at 1.20 ns against the transistors' 0.99 ns (the note on the model's FSK step). The ten cycles' CPU times were taken while a quarter-step loop run shared the machine, and the same typical deck took 1382 s alone.
+The model is compared with the settling run on the detector phase with the modulator's displacement removed: the cycle-by-cycle model starts from the run's own tune voltage, phase, pump code and band, takes the run's own fraction words and VCO table, and measures its detector curve at the run's pump code in the same bench run. The detector curve is measured as the loop drives it: out to the modulator's 30 ns, each pulse with the DAC word that cancels it in the window after it, and its correction leaves out the pump's and the DAC's DC charge, which the model adds itself. In the CI run of revision 75ddaff the phase step agrees within 0.8% of its 20 ns at every corner, and the FSK step's largest difference is 12.4%, 13.7% and 17.5% of the model's response to the step (about 0.95 ns), so the row is met at every corner, with least margin at fast. The same curve at a quarter of every step moved the figure at fast to 18.5% (a development run; the note on the model's FSK step). With the curve taken at DAC word 0 and out to 20 ns (the run of a3aca07) the figures were 11.2%, 17.3% and 24.4%. The ten cycles' CPU times were taken while a quarter-step loop run shared the machine, and the same typical deck took 1382 s alone.
 
 The plots are the bench's own, from the CI run's typical and slow corners (schematic).
 
@@ -89,27 +89,27 @@ The VCO's figures at the four crossings are in the last section. At slow_hot_low
 
 ## Phase-domain model
 
-Bench `model` (every block). It measures the VCO surface against coarse range, band and tune voltage, the pump and DAC currents against code and output voltage, the detector's charge against phase on the pfdcp bench's sweep deck with pulses 500 ns apart (short pulses at a step of at most 10 ps), the divider, retimer and window delays, the filter with its parasitics, the forced voltages and precharge time, and noise from `.noise` with the VCO's impulse sensitivity from 24 charge kicks. It then runs the logic's calibration, the cycle-by-cycle loop with the bit-exact modulator and cancellation, and the noise integration, on every channel in TX (26.957 to 27.283 MHz) and RX (455 kHz below).
+Bench `model` (every block). It measures the VCO surface against coarse range, band and tune voltage, the pump and DAC currents against code and output voltage, the detector's charge against phase on the pfdcp bench's sweep deck with pulses 500 ns apart, out to 30 ns, each with the DAC word that cancels it in the window after it as in the loop (short pulses at a step of at most 10 ps), the divider, retimer and window delays, the filter with its parasitics, the forced voltages and precharge time, and noise from `.noise` with the VCO's impulse sensitivity from 24 charge kicks. It then runs the logic's calibration, the cycle-by-cycle loop with the bit-exact modulator and cancellation, and the noise integration, on every channel in TX (26.957 to 27.283 MHz) and RX (455 kHz below).
 
 | Figure | typical | slow | fast | Limit |
 |---|---|---|---|---|
-| bandwidth_khz (worst channel; greatest) | 86.9; 88.8 | 84.6; 88.8 | 85.4; 89.9 | 70 to 130 |
-| phase_margin_deg | 62.1 | 59.9 | 62.9 | at least 50 |
+| bandwidth_khz (worst channel; greatest) | 88.1; 90.1 | 86.0; 90.4 | 86.4; 90.8 | 70 to 130 |
+| phase_margin_deg | 62.0 | 59.6 | 62.9 | at least 50 |
 | trim_error_pct | +0.98 | -2.76 | +2.48 | plan: 8 |
-| lock_time_us | 224 | 233.5 | 216 | at most 400 |
-| fsk_error_pct (208 bits at 4.8 kbit/s) | 1.55 | 1.59 | 1.85 | at most 5 |
+| lock_time_us | 225 | 232 | 216 | at most 400 |
+| fsk_error_pct (208 bits at 4.8 kbit/s) | 1.58 | 1.37 | 1.95 | at most 5 |
 | vtune_min_v, vtune_max_v | 0.792, 0.924 | 0.739, 0.905 | 0.815, 0.970 | 0.70 to 1.00 |
-| jitter_ps | 361 | 346 | 490 | at most 1000 at typical |
-| modulator and dither after cancellation (ps) | 118 | 128 | 127 | |
-| VCO stages (ps) | 211 | 206 | 295 | |
-| VCO starve lines (ps) | 263 | 243 | 366 | |
-| pump and DAC (ps) | 45 | 40 | 53 | |
-| filter resistors (ps) | 11 | 11 | 13 | |
-| pd_gain_small_pct | 94.1 | 96.8 | 89.7 | |
+| jitter_ps | 358 | 332 | 487 | at most 1000 at typical |
+| modulator and dither after cancellation (ps) | 128 | 114 | 140 | |
+| VCO stages (ps) | 209 | 203 | 289 | |
+| VCO starve lines (ps) | 258 | 232 | 362 | |
+| pump and DAC (ps) | 44 | 40 | 52 | |
+| filter resistors (ps) | 11 | 11 | 12 | |
+| pd_gain_small_pct | 89.7 | 91.9 | 85.7 | |
 | dac_unit_ratio (DAC unit over Icp/32) | 1.011 | 1.010 | 1.013 | |
-| cpu_s | 524 | 528 | 567 | |
+| cpu_s (on a day when the same decks took 1.6 to 1.9 times as long as in a3aca07's run, where it was 524, 528 and 567) | 1422 | 1391 | 1460 | |
 
-The trim constant K = 2320 of the logic puts the trimmed loop near 90 kHz with the measured filter. The plot below is the bench's own, from the CI run's typical corner.
+The trim constant K = 2320 of the logic puts the trimmed loop near 90 kHz with the measured filter. The plot below is the bench's own, from the typical corner of the CI run of revision a3aca07, before the detector curve carried the DAC's words.
 
 ![phase noise by source at typical](plots/phase_noise.png)
 

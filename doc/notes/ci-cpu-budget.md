@@ -33,6 +33,10 @@ The transistor runs that the specification and its review set (the ten cycles an
 4. The ten cycles at a 200 ps largest step in place of 100 ps (development runs at typical and slow, circuits of revision 738dbde, with the quarter-step runs at 50 ps stopped before their end). The counts were right at both corners, but the net charge at typical read 171.9 fC against 181.6 fC at 25 ps (the note on the loop's run time), 5.3% apart against the 2% that a charge figure needs, and 187.0 fC at slow against 191.1 fC at 100 ps in CI. The step control then took a median step of 43 ps at typical and 58 ps at slow, so the run was only about a fifth cheaper. Not kept.
 5. The mmd bench's deck solves with KLU in place of ngspice's default solver. At typical every figure that the bench prints was the same to the printed digits, and its CPU time fell from 1350 s to 1257 s (7%, development runs on a loaded machine). Kept.
 
+The CI run of revision 4f39584 (same circuits, mmd on KLU) was stopped during its last fault, so it printed no total, but its benches' own CPU times show the slow day: mmd 1261, 1260 and 1351 s (766 to 829 s in the run of revision a3aca07), pfdcp 865 to 899 s (435 to 471), model 933 to 1041 s (524 to 567), and the loop bench 4087 to 4322 s a corner (2528 to 2676), while the loop, pfdcp, mmd and model figures that were compared read the same as in the run of a3aca07.
+
+The model's detector curve with the cancelling DAC words (the note on the model's FSK step) costs more: two more cycles, and the DAC's window edges held at the fine step in every cycle that carries a word. In the CI run of revision 75ddaff, on the same slow day, the model bench took 1422, 1391 and 1460 CPU s against 966, 933 and 1041 s in the run of 4f39584, about 440 s more a corner, and the model bench runs again under the DAC-sign fault, and the curve once more in the loop bench's agreement.
+
 Measured on one circuit, this machine's speed moves a lot: the mmd bench at typical took 766 CPU s in CI on revision a3aca07 and 1350 s alone on the same circuits on the day of attempts 4 and 5, 1.76 times as long. The CPU time of a whole CI run on such a day is that much longer too.
 
 ## Status

@@ -31,4 +31,24 @@ Development runs of the settling run and the comparison at each corner on the ci
 
 The row is met at typical and slow and missed at fast, where the model's response to the frequency step peaks about 20% higher than the transistors'. The model reproduces the run's cycle-to-cycle pattern at every corner, so what is left is a loop gain near 1 ns of phase that is lower in the model than in the transistor loop at fast. The curve measured with the breakpoint deck (held output, 200 ns apart, not converged) had given 9.9% at fast and 17.7% at slow, so the figure at fast hangs on how the detector's charge is measured there, which has not been resolved.
 
-What is left for the next attempt, by reading these runs: the largest difference is 0.10 to 0.22 ns at every corner in both steps (0.12 ns at cycle 48 of the phase step at fast), which the 20 ns step hides and the FSK step's 0.9 ns does not. Two charges that the model takes from DC figures are candidates: the DAC's window, whose switching adds up to 0.43 fC a window beyond its DC current at code 29 (about 0.08 ns of rest offset at Icp), and the pump's charge at the run's own tune voltage rather than at 0.85 V. Neither has been measured into the model yet.
+What was left for the next attempt, by reading these runs: the largest difference is 0.10 to 0.22 ns at every corner in both steps (0.12 ns at cycle 48 of the phase step at fast), which the 20 ns step hides and the FSK step's 0.9 ns does not. Two charges that the model takes from DC figures are candidates: the DAC's window, whose switching adds up to 0.43 fC a window beyond its DC current at code 29 (about 0.08 ns of rest offset at Icp), and the pump's charge at the run's own tune voltage rather than at 0.85 V. Neither has been measured into the model yet.
+
+## Fifth attempt: the detector curve as the loop drives it
+
+A 1 ns step of the phase rides on pulses that the modulator makes up to 30 ns wide, and in the loop each wide pulse comes with the DAC word that cancels it in the window after it. Replaying the comparison from one run's files with single parameters changed showed what the FSK step hangs on: removing the detector's correction moved the model's peak at typical from 1.31 to 0.83 ns, and the pump current, VCO gain and filter values moved it by far less than they moved the phase step. The step's size is mostly the shift of the loop's rest offset when the new fraction word changes the mix of pulse widths, so the model's correction must be right at the widths and words that the loop uses.
+
+The curve had been measured with the DAC word at 0 for every offset and only out to 20 ns, while the modulator's carried error spans about -1.6 to +1.6 VCO periods (-30 to +30 ns) and its DAC words -24 to +25 (words read from the settling run's fraction words at typical). Now each offset's cycle carries the word that cancels it (16 a VCO period of offset, so 2 at 2 ns and 26 at 30 ns), the offsets reach 30 ns, and the correction is what each cycle delivers beyond the pump's DC current over the pulse and the DAC's DC current over that cycle's own window. The pulses of the named short cycles are held to the bench's step whether or not their cycle carries a word.
+
+Replayed from the settling runs of CI on revision 4f39584 (same circuits; the model's other parameters read back from that run's own logs, the detector curve simulated again):
+
+| Corner | Phase step | FSK step: model peak, run peak, largest difference | model_error_pct, word 0 to 20 ns | with cancelling words to 30 ns |
+|---|---|---|---|---|
+| typical | 0.6% | 1.329, 1.210, 0.119 ns | 11.2% | 12.4% |
+| slow | 0.6% | 1.330, 1.200, 0.130 ns | 17.3% | 13.7% |
+| fast | 0.8% | 1.148, 0.985, 0.164 ns | 24.4% | 17.5% |
+
+The same curve without its 30 ns points gave 12.8%, 16.3% and 16.9%. The small-phase gain of the curve (pd_gain at the run's pump code) fell from 93.5%, 97.1% and 88.1% to 89.1%, 92.2% and 84.1% of Icp. Those cycles carry word 0 as before, but the cycles before them now carry DAC words; why their gain moved was not traced further. The model bench's detector curve is measured the same way.
+
+The new curve was measured again at a quarter of every step at fast (development run, same replay): its corrections moved by at most 0.14 fC (at -20 ns and +30 ns), its small-phase gain from 84.12% to 84.14% of Icp, and the comparison at fast from 17.5% to 18.5%. The row is then met with 1.5 to 2.5 points to spare at fast; slow and typical were not rerun at the quarter step.
+
+The CI run of revision 75ddaff, which runs the settling run and the comparison afresh with this curve, gave the same figures: 12.4%, 13.7% and 17.5% (phase step 0.6%, 0.6% and 0.8%).
