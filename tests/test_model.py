@@ -322,3 +322,15 @@ def test_bit_errors_of_exact_and_over_deviated_bits():
 def test_bit_errors_of_a_short_run_fail():
     with pytest.raises(figures.FigureError):
         figures.bit_errors(np.zeros(100), 0.5e-6, 10, 416.667, [1], 27e6, 10e3)
+
+
+def test_cancelling_word_follows_the_offset_in_sixteenths_of_a_period_and_clamps():
+    cancelling_word = params.cancelling_word
+    period = 1 / 54e6
+    assert cancelling_word(0.0, period) == 0
+    assert cancelling_word(2e-9, period) == 2
+    assert cancelling_word(-2e-9, period) == -2
+    assert cancelling_word(30e-9, period) == 26
+    assert cancelling_word(-30e-9, period) == -26
+    assert cancelling_word(60e-9, period) == 31
+    assert cancelling_word(-60e-9, period) == -32
