@@ -24,7 +24,8 @@ BENCH = ROOT / "tests" / "logic"
 RTL_FILES = ROOT / "rtl" / "logic.f"
 TOP = "needlo_logic"
 CORNER_NAMES = ["typical", "slow", "fast"]
-MODEL_WORKERS = 2
+# the three corners' plants side by side, each with its own block simulations side by side
+MODEL_WORKERS = 3
 
 RES_CAP = {None: "nom", "high": "high", "low": "low"}
 RES_CAP_FILE = {None: "typical", "high": "high", "low": "low"}

@@ -171,9 +171,8 @@ def agreement(corner, workdir, traces_path):
         with np.load(traces_path) as traces:
             vco = model_params.band_surface(int(traces["coarse"]), int(traces["band"]), traces["vco_volts"],
                                             traces["vco_hz"])
-            params = model_params.measure_plant(corner, workdir / "plant", vco)
-            params["detector"] = model_params.measure_detector(corner, workdir / "detector", params["pump"],
-                                                               code=int(traces["icp_code"]))
+            params = model_params.measure_plant_and_detector(corner, workdir / "plant", workdir / "detector", vco,
+                                                             code=int(traces["icp_code"]))
             steps = step_errors(params, traces)
     except (AgreementError, KeyError, OSError, ValueError) as exc:
         raise measure.MeasureError(f"model agreement: {exc}") from exc

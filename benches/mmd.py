@@ -1,8 +1,10 @@
 """Testbench for the multi-modulus divider, clocked, programmed and loaded as in the loop."""
 
+import multiprocessing
 import os
 import resource
 import sys
+from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -141,6 +143,12 @@ def simulate(corner, name, freq, schedule, stop, step=STEP, saved=BASIC):
     return data
 
 
+def run_words(corner, step, schedule, stop, start, expected, period):
+    """The word sweep at one step: its count errors and its timing figures."""
+    data = simulate(corner, f"words_{step * 1e12:.0f}ps", F_LOOP, schedule, stop, step, BASIC + INNER)
+    return period_errors(data, start, expected, period), timing(corner, data, start, expected, period)
+
+
 def cpu_seconds():
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     return usage.ru_utime + usage.ru_stime
@@ -238,13 +246,12 @@ def main():
     start = first_feedback(corner, F_LOOP)
     schedule, end = schedule_from(start, expected, period)
 
-    errors = 0
-    found = []
-    for step in STEPS:
-        name = f"words_{step * 1e12:.0f}ps"
-        data = simulate(corner, name, F_LOOP, schedule, end + 2 * period, step, BASIC + INNER)
-        errors += period_errors(data, start, expected, period)
-        found.append(timing(corner, data, start, expected, period))
+    # the two steps side by side, each in a process and a folder of its own
+    with ProcessPoolExecutor(max_workers=len(STEPS), mp_context=multiprocessing.get_context("fork")) as pool:
+        runs = [pool.submit(run_words, corner, step, schedule, end + 2 * period, start, expected, period)
+                for step in STEPS]
+    errors = sum(run.result()[0] for run in runs)
+    found = [run.result()[1] for run in runs]
 
     spread = max(abs(found[1][key] / found[0][key] - 1) for key in
                  ("out_delay_ns", "fb_delay_ns", "win_delay_ns", "window_ns"))

@@ -2,7 +2,9 @@
 
 import importlib.util
 import math
+import multiprocessing
 import re
+from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -48,6 +50,10 @@ DAC_PER_PERIOD = 16
 DAC_MEASURED_CODE = 32
 SMALL_PHASE = 200e-12
 TIMING_STEP = 50e-12
+
+# block simulations that don't depend on each other run side by side, each ngspice on one thread in a
+# folder of its own; two processes, because the detector's sweep alone is as long as the rest together
+WORKERS = 2
 
 STAGES = ["n0", "n1", "n2", "n3", "n4"]
 BIAS_LINES = ["pstarve", "nstarve"]
@@ -450,26 +456,66 @@ def measure_filter(corner, workdir):
     }
 
 
+def side_by_side(calls, workers=WORKERS):
+    """The results of independent calls, {name: (function, *args)}, each run in a process of its own.
+
+    At most workers run at once, started in the order given, so the longest should come first. The
+    first call that raises fails the whole, once every call has ended.
+    """
+    with ProcessPoolExecutor(max_workers=max(1, min(workers, len(calls))),
+                             mp_context=multiprocessing.get_context("fork")) as pool:
+        futures = {name: pool.submit(function, *args) for name, (function, *args) in calls.items()}
+    return {name: future.result() for name, future in futures.items()}
+
+
+def plant_calls(corner, workdir, vco=None):
+    """The block simulations of the plant, longest first; the vco's only where no surface is given."""
+    workdir = Path(workdir)
+    calls = {} if vco is not None else {"vco": (measure_vco, corner, workdir / "vco")}
+    return calls | {
+        "pump": (measure_pump, corner, workdir / "pump"),
+        "timing": (measure_timing, corner, workdir / "timing"),
+        "filter": (measure_filter, corner, workdir / "filter"),
+        "tune": (measure_tunectl, corner, workdir / "tunectl"),
+    }
+
+
+def assemble_plant(corner, found, vco=None):
+    plant = {
+        "corner": corner["name"],
+        "vdd": corner["vdd"],
+        "temp": corner["temp"],
+        "ref_hz": REF_HZ,
+        "vco": found["vco"] if vco is None else vco,
+        "tune": found["tune"],
+        "pump": found["pump"],
+        "filter": found["filter"],
+        "timing": found["timing"],
+    }
+    tune = plant["tune"]
+    tune["precharge_ohm"] = precharge_resistance(plant["filter"], tune["mid"], tune["precharge_s"])
+    return plant
+
+
 def measure_plant(corner, workdir, vco=None):
     """What the logic bench needs: vco surface, forced voltages and precharge, pump and dac, filter.
 
     A vco surface measured elsewhere (one band's, from band_surface) may be given in place of the
     whole bank's.
     """
-    workdir = Path(workdir)
-    plant = {
-        "corner": corner["name"],
-        "vdd": corner["vdd"],
-        "temp": corner["temp"],
-        "ref_hz": REF_HZ,
-        "vco": measure_vco(corner, workdir / "vco") if vco is None else vco,
-        "tune": measure_tunectl(corner, workdir / "tunectl"),
-        "pump": measure_pump(corner, workdir / "pump"),
-        "filter": measure_filter(corner, workdir / "filter"),
-        "timing": measure_timing(corner, workdir / "timing"),
-    }
-    tune = plant["tune"]
-    tune["precharge_ohm"] = precharge_resistance(plant["filter"], tune["mid"], tune["precharge_s"])
+    return assemble_plant(corner, side_by_side(plant_calls(corner, workdir, vco)), vco)
+
+
+def measure_plant_and_detector(corner, workdir, detector_dir, vco=None, code=32):
+    """The plant, with the detector's curve at a pump code under "detector".
+
+    The detector's sweep is the longest block simulation, and it needs nothing from the others, so
+    it starts first and runs beside them; its correction takes the pump's dac currents afterwards.
+    """
+    calls = {"sweep": (detector_sweep, corner, detector_dir, code)} | plant_calls(corner, workdir, vco)
+    found = side_by_side(calls)
+    plant = assemble_plant(corner, found, vco)
+    plant["detector"] = detector_curve(found["sweep"], plant["pump"], code)
     return plant
 
 
@@ -592,6 +638,11 @@ def measure_detector(corner, workdir, pump, code=32, step_scale=1):
     step control. A cycle's charge is taken over the whole cycle, so a pulse pair that ends after
     the dac's window opens is counted whole.
     """
+    return detector_curve(detector_sweep(corner, workdir, code, step_scale), pump, code)
+
+
+def detector_sweep(corner, workdir, code=32, step_scale=1):
+    """The detector's transistor sweep of measure_detector: each cycle's offset, charge, dac word and window."""
     # a copy of the bench loaded for this call alone, so its cycle can be lengthened here
     bench = bench_module("pfdcp")
     bench.CYCLE = DETECTOR_CYCLE_CLOCKS
@@ -606,12 +657,25 @@ def measure_detector(corner, workdir, pump, code=32, step_scale=1):
     t, current = run["data"]["time"], bench.column(run["data"], "i(vmeter)", "vmeter#branch")
     # from half a cycle before each fb edge to shortly before the deck's end after the last one
     before, after = bench.CYCLE * bench.T_CLK / 2, bench.Q_CHANGE - 10e-9
-    found = [(float(run["offsets"][m]), charge(t, current, run["fb"][m] - before, run["fb"][m] + after))
-             for m in range(bench.SETTLE, len(plan))]
+    cycles = range(bench.SETTLE, len(plan))
+    level = DETECTOR_OFFSETS_PS.index(0) + bench.SETTLE
+    return {
+        "offsets_s": [float(run["offsets"][m]) for m in cycles],
+        "charge_c": [charge(t, current, run["fb"][m] - before, run["fb"][m] + after) for m in cycles],
+        "words": words,
+        "windows_s": [list(run["edges"][m]["window"]) for m in cycles],
+        "zero_pulse_s": list(run["edges"][level]["pulse"]),
+        "step_s": run["largest_step"],
+    }
+
+
+def detector_curve(sweep, pump, code):
+    """The detector's curve from its sweep, with the pump's and the dac's DC charge taken out."""
+    found = list(zip(sweep["offsets_s"], sweep["charge_c"]))
+    words = sweep["words"]
     # the dac's DC charge over each cycle's own window, at its word and this pump code, as the model adds it
     dac = [float(np.interp(word, pump["dac_words"], pump["dac_a"])) * code / DAC_MEASURED_CODE
-           * (run["edges"][m + bench.SETTLE]["window"][1] - run["edges"][m + bench.SETTLE]["window"][0])
-           for m, word in enumerate(words)]
+           * (window[1] - window[0]) for word, window in zip(words, sweep["windows_s"])]
     beyond = {o: q - d for (o, q), d in zip(found, dac)}
     word_at = {o: word for (o, _), word in zip(found, words)}
     small = [point for nominal, point in zip(DETECTOR_OFFSETS_PS, found)
@@ -624,8 +688,7 @@ def measure_detector(corner, workdir, pump, code=32, step_scale=1):
     up = float(np.interp(code, pump["codes"], pump["up_a"]))
     down = float(np.interp(code, pump["codes"], pump["down_a"]))
     slope = np.polyfit([o for o, _ in small], [q for _, q in small], 1)[0]
-    level = DETECTOR_OFFSETS_PS.index(0) + bench.SETTLE
-    up_rise, up_fall, down_rise, down_fall = run["edges"][level]["pulse"]
+    up_rise, up_fall, down_rise, down_fall = sweep["zero_pulse_s"]
     return {
         "offsets_s": offsets,
         "charge_c": charges,
@@ -633,7 +696,7 @@ def measure_detector(corner, workdir, pump, code=32, step_scale=1):
         "dac_words": [word_at[o] for o, _ in points],
         "pd_gain": float(slope / (0.5 * (up + down))),
         "reset_s": min(up_fall - up_rise, down_fall - down_rise),
-        "step_s": run["largest_step"],
+        "step_s": sweep["step_s"],
         "code": code,
     }
 
@@ -851,8 +914,7 @@ def measure(corner, workdir):
     from model import sequence
 
     workdir = Path(workdir)
-    params = measure_plant(corner, workdir)
-    params["detector"] = measure_detector(corner, workdir / "detector", params["pump"])
+    params = measure_plant_and_detector(corner, workdir, workdir / "detector")
     params["pump_noise"] = pump_noise(corner, workdir / "pump_noise")
     cal, runs = sequence.cold_start(params, sequence.NOISE_CARRIER_HZ, cycles=sequence.ACQUIRE_CYCLES)
     vtune = runs["tx"]["vtune"]

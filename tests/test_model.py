@@ -334,3 +334,76 @@ def test_cancelling_word_follows_the_offset_in_sixteenths_of_a_period_and_clamps
     assert cancelling_word(-30e-9, period) == -26
     assert cancelling_word(60e-9, period) == 31
     assert cancelling_word(-60e-9, period) == -32
+
+
+def detector_pump(up, down, dac_per_word):
+    """A pump with its dac's DC current linear in the word, measured at DAC_MEASURED_CODE."""
+    words = [-32, 0, 31]
+    return {"codes": [8, 32, 63], "up_a": [up * c / 32 for c in (8, 32, 63)],
+            "down_a": [down * c / 32 for c in (8, 32, 63)],
+            "dac_words": words, "dac_a": [w * dac_per_word for w in words]}
+
+
+def detector_sweep(up, down, dac_per_word, code, extra=None):
+    """A sweep whose charge is the pump's over the offset plus the dac's over a 40 ns window, plus extra."""
+    offsets = [ps * 1e-12 for ps in params.DETECTOR_OFFSETS_PS]
+    words = [params.cancelling_word(o, 1 / 54e6) for o in offsets]
+    scale = code / params.DAC_MEASURED_CODE
+    charges = [(up if o > 0 else down) * scale * o + w * dac_per_word * scale * 40e-9 + (extra or {}).get(k, 0.0)
+               for k, (o, w) in enumerate(zip(offsets, words))]
+    return {"offsets_s": offsets, "charge_c": charges, "words": words,
+            "windows_s": [[100e-9, 140e-9]] * len(offsets), "zero_pulse_s": [0.0, 0.3e-9, 0.05e-9, 0.4e-9],
+            "step_s": 10e-12}
+
+
+def test_detector_curve_takes_out_the_pump_and_dac_charge_on_each_side():
+    # unequal halves, so that the wrong half on a side leaves a correction
+    up, down, dac = 6.0e-6, 5.0e-6, -0.2e-6
+    curve = params.detector_curve(detector_sweep(up, down, dac, 32), detector_pump(up, down, dac), 32)
+    assert curve["offsets_s"] == sorted(curve["offsets_s"])
+    assert np.max(np.abs(curve["correction_c"])) < 1e-20
+    # the small-phase slope lies between the halves' currents, as a share of their mean
+    assert 5.0 / 5.5 < curve["pd_gain"] < 6.0 / 5.5
+    assert curve["reset_s"] == pytest.approx(0.3e-9)
+    assert curve["dac_words"][0] == -26 and curve["dac_words"][-1] == 26
+
+
+def test_detector_curve_keeps_a_cycle_charge_beyond_the_dc_currents_at_its_offset():
+    up, down, dac = 6.0e-6, 5.0e-6, -0.2e-6
+    at = params.DETECTOR_OFFSETS_PS.index(-10000)
+    curve = params.detector_curve(detector_sweep(up, down, dac, 16, {at: 1e-15}),
+                                  detector_pump(up, down, dac), 16)
+    corrections = dict(zip(curve["offsets_s"], curve["correction_c"]))
+    assert corrections[-10e-9] == pytest.approx(1e-15, rel=1e-6)
+    assert max(abs(c) for o, c in corrections.items() if o != -10e-9) < 1e-20
+    # a dac of the other sign leaves twice its charge in every cycle that carries a word
+    flipped = params.detector_curve(detector_sweep(up, down, dac, 16), detector_pump(up, down, -dac), 16)
+    words = dict(zip(flipped["offsets_s"], flipped["dac_words"]))
+    for offset, correction in zip(flipped["offsets_s"], flipped["correction_c"]):
+        assert correction == pytest.approx(2 * words[offset] * dac * 0.5 * 40e-9, abs=1e-21)
+
+
+def test_detector_curve_refuses_coinciding_offsets():
+    sweep = detector_sweep(6e-6, 5e-6, -0.2e-6, 32)
+    sweep["offsets_s"][1] = sweep["offsets_s"][0]
+    with pytest.raises(params.MeasureError):
+        params.detector_curve(sweep, detector_pump(6e-6, 5e-6, -0.2e-6), 32)
+
+
+def square(x):
+    return x * x
+
+
+def refuse(x):
+    raise params.MeasureError(f"refused {x}")
+
+
+def test_side_by_side_returns_each_result_under_its_name():
+    found = params.side_by_side({"b": (square, 3), "a": (square, 4), "c": (square, -2)})
+    assert found == {"b": 9, "a": 16, "c": 4}
+    assert list(found) == ["b", "a", "c"]
+
+
+def test_side_by_side_fails_when_one_call_fails():
+    with pytest.raises(params.MeasureError, match="refused 2"):
+        params.side_by_side({"a": (square, 1), "b": (refuse, 2)})

@@ -37,8 +37,13 @@ The CI run of revision 4f39584 (same circuits, mmd on KLU) was stopped during it
 
 The model's detector curve with the cancelling DAC words (the note on the model's FSK step) costs more: two more cycles, and the DAC's window edges held at the fine step in every cycle that carries a word. In the CI run of revision 75ddaff, on the same slow day, the model bench took 1422, 1391 and 1460 CPU s against 966, 933 and 1041 s in the run of 4f39584, about 440 s more a corner, and the model bench runs again under the DAC-sign fault, and the curve once more in the loop bench's agreement.
 
+The CI run of revision 3ee181e (the same circuits and figures as 75ddaff, with one more test) did not end within CI's 120 minutes. Its specification check had printed every row, and it was stopped while the three faults ran. The faults run side by side, each with a share of the machine's cores, and the DAC-sign fault runs the model bench at three corners, each corner's blocks one after another, so the model bench's own length sets the end of the run.
+
+6. ngspice's device bypass (`.options bypass=1`), which skips a transistor's evaluation while its terminal voltages stand still (development runs at typical on the circuits of revision 3ee181e). The ten cycles' start run took 180 CPU s against 242 s (both timed on a shared machine), but its VCO ran 0.5% faster (18.30 ns periods against 18.39 ns) and its first feedback edge moved by 0.5 ns; the model's detector sweep took 270 CPU s against 343 s, and its cycle charges moved by up to 2.6 fC. Not kept: both are far beyond what the figures built on them allow.
+7. Block simulations that don't depend on each other run side by side, each in a process and a folder of its own and each ngspice on one thread (`side_by_side` in `model/params.py`). The model bench runs the detector's sweep, its longest run (343 CPU s at typical), beside the VCO surface, pump, timing, filter and tune control, which together take about as long; the loop bench's agreement runs the detector's sweep beside its plant; the logic bench measures its three corners' plants at once, each with its blocks side by side; and the mmd bench runs its two steps at once. The figures are the same: the model bench at typical printed every figure as before to the last digit, and the agreement replayed on the typical settling run of the same day gave 12.4% again. This shortens the runs that stand one after another (the model bench's three corners under its fault above all), not their CPU time, which grows a little where processes share a core. Kept.
+
 Measured on one circuit, this machine's speed moves a lot: the mmd bench at typical took 766 CPU s in CI on revision a3aca07 and 1350 s alone on the same circuits on the day of attempts 4 and 5, 1.76 times as long. The CPU time of a whole CI run on such a day is that much longer too.
 
 ## Status
 
-Open in `signoff/pending` as `ci_cpu_budget`. The model's parameters can't be measured once and shared between benches: a fault such as the DAC's sign runs the model bench alone on the faulty netlist, and must measure its parameters on that netlist. The ten cycles' step is as long as the charge check allows. What is left is fewer devices in the loop's slowest blocks (the detector, pump and DAC are 500 of about 950, and the model's detector curve, a 14-cycle transient of them, took 448 CPU s at typical run alone on the slow day above, about 250 s at the speed of CI's run on revision a3aca07, and runs in the loop bench and again in the model bench), and a divider bench that reruns only its fastest words at a quarter of the step.
+Open in `signoff/pending` as `ci_cpu_budget`. Attempt 7 shortens CI's wall time, but not its CPU time. The model's parameters can't be measured once and shared between benches: a fault such as the DAC's sign runs the model bench alone on the faulty netlist, and must measure its parameters on that netlist. The ten cycles' step is as long as the charge check allows. What is left is fewer devices in the loop's slowest blocks (the detector, pump and DAC are 500 of about 950, and the model's detector curve, a 14-cycle transient of them, took 448 CPU s at typical run alone on the slow day above, about 250 s at the speed of CI's run on revision a3aca07, and runs in the loop bench and again in the model bench), and a divider bench that reruns only its fastest words at a quarter of the step.
