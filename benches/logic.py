@@ -11,11 +11,12 @@ import sys
 import time
 import tomllib
 import xml.etree.ElementTree as ElementTree
-from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+
+from sim import workers  # noqa: E402
 
 PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A"
 COMBINED = PDK / "libs.tech" / "combined"
@@ -24,7 +25,7 @@ BENCH = ROOT / "tests" / "logic"
 RTL_FILES = ROOT / "rtl" / "logic.f"
 TOP = "needlo_logic"
 CORNER_NAMES = ["typical", "slow", "fast"]
-# the three corners' plants side by side, each with its own block simulations side by side
+# the three corners' plants side by side where the machine has cores idle, each with its blocks side by side
 MODEL_WORKERS = 3
 
 RES_CAP = {None: "nom", "high": "high", "low": "low"}
@@ -126,13 +127,11 @@ def measure_corner(name, workdir):
 
 def measure_plants(workdir):
     plants, cpu = {}, 0.0
-    with ProcessPoolExecutor(max_workers=MODEL_WORKERS) as pool:
-        jobs = [pool.submit(measure_corner, name, workdir) for name in CORNER_NAMES]
-        for job in jobs:
-            name, plant, seconds = job.result()
-            plants[name] = plant
-            cpu += seconds
-            log(f"plant measured at {name} in {seconds:.0f} s of CPU")
+    found = workers.side_by_side({name: (measure_corner, name, workdir) for name in CORNER_NAMES}, MODEL_WORKERS)
+    for name, plant, seconds in found.values():
+        plants[name] = plant
+        cpu += seconds
+        log(f"plant measured at {name} in {seconds:.0f} s of CPU")
     return plants, cpu
 
 

@@ -1,10 +1,8 @@
 """Testbench for the multi-modulus divider, clocked, programmed and loaded as in the loop."""
 
-import multiprocessing
 import os
 import resource
 import sys
-from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -14,7 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path[:] = [str(ROOT)] + [entry for entry in sys.path if Path(entry or ".").resolve() != ROOT / "benches"]
 
 from model import mash  # noqa: E402
-from sim import measure, spice  # noqa: E402
+from sim import measure, spice, workers  # noqa: E402
 from sim.divider_measure import (  # noqa: E402
     count_misses, counts_between, edge_times, high_times, lag, race_margins)
 
@@ -246,12 +244,11 @@ def main():
     start = first_feedback(corner, F_LOOP)
     schedule, end = schedule_from(start, expected, period)
 
-    # the two steps side by side, each in a process and a folder of its own
-    with ProcessPoolExecutor(max_workers=len(STEPS), mp_context=multiprocessing.get_context("fork")) as pool:
-        runs = [pool.submit(run_words, corner, step, schedule, end + 2 * period, start, expected, period)
-                for step in STEPS]
-    errors = sum(run.result()[0] for run in runs)
-    found = [run.result()[1] for run in runs]
+    # the two steps side by side where the machine has a core idle, each in a folder of its own
+    runs = workers.side_by_side({step: (run_words, corner, step, schedule, end + 2 * period, start, expected, period)
+                                 for step in STEPS}, len(STEPS))
+    errors = sum(runs[step][0] for step in STEPS)
+    found = [runs[step][1] for step in STEPS]
 
     spread = max(abs(found[1][key] / found[0][key] - 1) for key in
                  ("out_delay_ns", "fb_delay_ns", "win_delay_ns", "window_ns"))

@@ -2,15 +2,13 @@
 
 import importlib.util
 import math
-import multiprocessing
 import re
-from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 import numpy as np
 from scipy.optimize import least_squares
 
-from sim import spice, vco_sweep
+from sim import spice, vco_sweep, workers
 from sim.measure import MeasureError, crossings
 from sim.measure import window as measure_window
 from sim.pfdcp_measure import charge
@@ -51,8 +49,9 @@ DAC_MEASURED_CODE = 32
 SMALL_PHASE = 200e-12
 TIMING_STEP = 50e-12
 
-# block simulations that don't depend on each other run side by side, each ngspice on one thread in a
-# folder of its own; two processes, because the detector's sweep alone is as long as the rest together
+# block simulations that don't depend on each other run side by side where the machine has cores idle,
+# each ngspice on one thread in a folder of its own; two processes at most, because the detector's
+# sweep alone is as long as the rest together
 WORKERS = 2
 
 STAGES = ["n0", "n1", "n2", "n3", "n4"]
@@ -456,16 +455,9 @@ def measure_filter(corner, workdir):
     }
 
 
-def side_by_side(calls, workers=WORKERS):
-    """The results of independent calls, {name: (function, *args)}, each run in a process of its own.
-
-    At most workers run at once, started in the order given, so the longest should come first. The
-    first call that raises fails the whole, once every call has ended.
-    """
-    with ProcessPoolExecutor(max_workers=max(1, min(workers, len(calls))),
-                             mp_context=multiprocessing.get_context("fork")) as pool:
-        futures = {name: pool.submit(function, *args) for name, (function, *args) in calls.items()}
-    return {name: future.result() for name, future in futures.items()}
+def side_by_side(calls):
+    """Independent block simulations, {name: (function, *args)}, side by side on the idle cores (sim.workers)."""
+    return workers.side_by_side(calls, WORKERS)
 
 
 def plant_calls(corner, workdir, vco=None):

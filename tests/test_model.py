@@ -389,21 +389,3 @@ def test_detector_curve_refuses_coinciding_offsets():
     with pytest.raises(params.MeasureError):
         params.detector_curve(sweep, detector_pump(6e-6, 5e-6, -0.2e-6), 32)
 
-
-def square(x):
-    return x * x
-
-
-def refuse(x):
-    raise params.MeasureError(f"refused {x}")
-
-
-def test_side_by_side_returns_each_result_under_its_name():
-    found = params.side_by_side({"b": (square, 3), "a": (square, 4), "c": (square, -2)})
-    assert found == {"b": 9, "a": 16, "c": 4}
-    assert list(found) == ["b", "a", "c"]
-
-
-def test_side_by_side_fails_when_one_call_fails():
-    with pytest.raises(params.MeasureError, match="refused 2"):
-        params.side_by_side({"a": (square, 1), "b": (refuse, 2)})

@@ -40,7 +40,7 @@ The model's detector curve with the cancelling DAC words (the note on the model'
 The CI run of revision 3ee181e (the same circuits and figures as 75ddaff, with one more test) did not end within CI's 120 minutes. Its specification check had printed every row, and it was stopped while the three faults ran. The faults run side by side, each with a share of the machine's cores, and the DAC-sign fault runs the model bench at three corners, each corner's blocks one after another, so the model bench's own length sets the end of the run.
 
 6. ngspice's device bypass (`.options bypass=1`), which skips a transistor's evaluation while its terminal voltages stand still (development runs at typical on the circuits of revision 3ee181e). The ten cycles' start run took 180 CPU s against 242 s (both timed on a shared machine), but its VCO ran 0.5% faster (18.30 ns periods against 18.39 ns) and its first feedback edge moved by 0.5 ns; the model's detector sweep took 270 CPU s against 343 s, and its cycle charges moved by up to 2.6 fC. Not kept: both are far beyond what the figures built on them allow.
-7. Block simulations that don't depend on each other run side by side, each in a process and a folder of its own and each ngspice on one thread (`side_by_side` in `model/params.py`). The model bench runs the detector's sweep, its longest run (343 CPU s at typical), beside the VCO surface, pump, timing, filter and tune control, which together take about as long; the loop bench's agreement runs the detector's sweep beside its plant; the logic bench measures its three corners' plants at once, each with its blocks side by side; and the mmd bench runs its two steps at once. The figures are the same: the model bench at typical printed every figure as before to the last digit, and the agreement replayed on the typical settling run of the same day gave 12.4% again. This shortens the runs that stand one after another (the model bench's three corners under its fault above all), not their CPU time, which grows a little where processes share a core. Kept.
+7. Block simulations that don't depend on each other run side by side, each in a process and a folder of its own and each ngspice on one thread (`sim/workers.py`). The model bench runs the detector's sweep, its longest run (343 CPU s at typical), beside the VCO surface, pump, timing, filter and tune control, which together take about as long; the loop bench's agreement runs the detector's sweep beside its plant; the logic bench measures its three corners' plants at once, each with its blocks side by side; and the mmd bench runs its two steps at once. The figures are the same: the model bench at typical printed every figure as before to the last digit, and the agreement replayed on the typical settling run of the same day gave 12.4% again. A first CI run with these processes always started (revision 6b6fd0d) was stopped after 32 minutes: signoff already runs a bench on each of the 8 cores, so the machine ran about 15 processes at once, and the benches' CPU times grew with the sharing (model 1343 to 1456 s against 824 s alone, pfdcp 1067 to 1127 s against 435 to 471 s in the run of a3aca07), which slows the loop bench's ten cycles, the longest run of all. The benches now start more processes only on the cores that the machine's load leaves idle (`free_cores`), so they run their calls in turn on a full machine and side by side where it isn't, as under the faults, where three faults share the cores. This shortens the runs that stand one after another (the model bench's three corners under the DAC-sign fault above all), not their CPU time. Kept.
 
 Measured on one circuit, this machine's speed moves a lot: the mmd bench at typical took 766 CPU s in CI on revision a3aca07 and 1350 s alone on the same circuits on the day of attempts 4 and 5, 1.76 times as long. The CPU time of a whole CI run on such a day is that much longer too.
 
