@@ -77,14 +77,10 @@ pending:
 	@echo "signoff/pending: figures not yet met and parts not yet built"
 	@cat signoff/pending
 
-# signoff queues the bench runs in the order of the specification's rows, which puts the loop bench,
-# the longest run, behind about seventy short ones; half as many slots again as cores start it within
-# minutes of the beginning, and give each fault a larger share of the machine
-SIGNOFF_JOBS ?= $(shell echo $$(( $$(nproc) * 3 / 2 )))
 signoff: setup cosim
 	@set -e; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
-	  signoff run $$config -j $(SIGNOFF_JOBS); done
+	  signoff run $$config; done
 
 check: test pending signoff
 

@@ -25,7 +25,7 @@ BENCH = ROOT / "tests" / "logic"
 RTL_FILES = ROOT / "rtl" / "logic.f"
 TOP = "needlo_logic"
 CORNER_NAMES = ["typical", "slow", "fast"]
-# the three corners' plants side by side where the machine has cores idle, each with its blocks side by side
+# the three corners' plants side by side, each with its blocks side by side
 MODEL_WORKERS = 3
 
 RES_CAP = {None: "nom", "high": "high", "low": "low"}

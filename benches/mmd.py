@@ -244,7 +244,7 @@ def main():
     start = first_feedback(corner, F_LOOP)
     schedule, end = schedule_from(start, expected, period)
 
-    # the two steps side by side where the machine has a core idle, each in a folder of its own
+    # the two steps side by side, each in a process and a folder of its own
     runs = workers.side_by_side({step: (run_words, corner, step, schedule, end + 2 * period, start, expected, period)
                                  for step in STEPS}, len(STEPS))
     errors = sum(runs[step][0] for step in STEPS)

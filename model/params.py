@@ -49,9 +49,8 @@ DAC_MEASURED_CODE = 32
 SMALL_PHASE = 200e-12
 TIMING_STEP = 50e-12
 
-# block simulations that don't depend on each other run side by side where the machine has cores idle,
-# each ngspice on one thread in a folder of its own; two processes at most, because the detector's
-# sweep alone is as long as the rest together
+# block simulations that don't depend on each other run side by side, each ngspice on one thread in a
+# folder of its own; two processes, because the detector's sweep alone is as long as the rest together
 WORKERS = 2
 
 STAGES = ["n0", "n1", "n2", "n3", "n4"]
@@ -456,7 +455,7 @@ def measure_filter(corner, workdir):
 
 
 def side_by_side(calls):
-    """Independent block simulations, {name: (function, *args)}, side by side on the idle cores (sim.workers)."""
+    """Independent block simulations, {name: (function, *args)}, WORKERS at a time (sim.workers)."""
     return workers.side_by_side(calls, WORKERS)
 
 

@@ -113,7 +113,7 @@ The modulator is held in reset until the fb domain has taken its first word, so 
 
 ## Testbench
 
-`benches/logic.py` is the command bench `logic`. It synthesises the logic, runs the reset test, measures the model's plant at typical, slow and fast at once where the machine has cores idle, with `model.params.measure_plant`, whose block simulations run side by side likewise (headers built from the corners of the limits file and the kit's combined library, and the analog cells of the library), and then runs the cases of `tests/logic/cases.py` in Icarus under cocotb. The testbench `tests/logic/logic_tb.sv` makes `ref_clk`, and at each falling edge of it the cases pass the logic's codes, forced voltage, precharge and words to `model.pll.Synth`. The LO edges that the model reports for the period are spread evenly over it on `lo_dig`, and its feedback edges are placed on `fb` at the reported times. A failed case writes its per-period records to `records_NAME.json` in the run folder.
+`benches/logic.py` is the command bench `logic`. It synthesises the logic, runs the reset test, measures the model's plant at typical, slow and fast at once with `model.params.measure_plant`, whose block simulations run side by side (headers built from the corners of the limits file and the kit's combined library, and the analog cells of the library), and then runs the cases of `tests/logic/cases.py` in Icarus under cocotb. The testbench `tests/logic/logic_tb.sv` makes `ref_clk`, and at each falling edge of it the cases pass the logic's codes, forced voltage, precharge and words to `model.pll.Synth`. The LO edges that the model reports for the period are spread evenly over it on `lo_dig`, and its feedback edges are placed on `fb` at the reported times. A failed case writes its per-period records to `records_NAME.json` in the run folder.
 
 | Case | Corners | Expected |
 |---|---|---|

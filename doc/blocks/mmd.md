@@ -75,4 +75,4 @@ The counts do not depend on the step between 0.37 and 0.0925 ns with ngspice's d
 
 The long run at typical (`make mmd-long`, 39 periods at each step with the modulator's own sequence) counted all 78 periods right, with the same delays and margins as the short run, in 43.6 CPU minutes.
 
-The bench takes about 13 to 17 CPU minutes a corner, about two thirds of it in the quarter-step run, because each of its 111,000 time points (typical) evaluates about 460 transistors, at about 9 ms a point. The two steps run side by side where the machine has a core idle, each in a process of its own, and the bench's wall time is then about that of the quarter-step run.
+The bench takes about 13 to 17 CPU minutes a corner, about two thirds of it in the quarter-step run, because each of its 111,000 time points (typical) evaluates about 460 transistors, at about 9 ms a point. The two steps run side by side, each in a process of its own, so the bench's wall time is about that of the quarter-step run.

@@ -40,10 +40,11 @@ The model's detector curve with the cancelling DAC words (the note on the model'
 The CI run of revision 3ee181e (the same circuits and figures as 75ddaff, with one more test) did not end within CI's 120 minutes. Its specification check had printed every row, and it was stopped while the three faults ran. The faults run side by side, each with a share of the machine's cores, and the DAC-sign fault runs the model bench at three corners, each corner's blocks one after another, so the model bench's own length sets the end of the run.
 
 6. ngspice's device bypass (`.options bypass=1`), which skips a transistor's evaluation while its terminal voltages stand still (development runs at typical on the circuits of revision 3ee181e). The ten cycles' start run took 180 CPU s against 242 s (both timed on a shared machine), but its VCO ran 0.5% faster (18.30 ns periods against 18.39 ns) and its first feedback edge moved by 0.5 ns; the model's detector sweep took 270 CPU s against 343 s, and its cycle charges moved by up to 2.6 fC. Not kept: both are far beyond what the figures built on them allow.
-7. Block simulations that don't depend on each other run side by side, each in a process and a folder of its own and each ngspice on one thread (`sim/workers.py`). The model bench runs the detector's sweep, its longest run (343 CPU s at typical), beside the VCO surface, pump, timing, filter and tune control, which together take about as long; the loop bench's agreement runs the detector's sweep beside its plant; the logic bench measures its three corners' plants at once, each with its blocks side by side; and the mmd bench runs its two steps at once. The figures are the same: the model bench at typical printed every figure as before to the last digit, and the agreement replayed on the typical settling run of the same day gave 12.4% again. A first CI run with these processes always started (revision 6b6fd0d) was stopped after 32 minutes: signoff already runs a bench on each of the 8 cores, so the machine ran about 15 processes at once, and the benches' CPU times grew with the sharing (model 1343 to 1456 s against 824 s alone, pfdcp 1067 to 1127 s against 435 to 471 s in the run of a3aca07), which slows the loop bench's ten cycles, the longest run of all. The benches now start more processes only on the cores that the machine's load leaves idle (`free_cores`), so they run their calls in turn on a full machine and side by side where it isn't, as under the faults, where three faults share the cores. This shortens the runs that stand one after another (the model bench's three corners under the DAC-sign fault above all), not their CPU time. Kept.
+7. Block simulations that don't depend on each other run side by side, each in a process and a folder of its own and each ngspice on one thread (`sim/workers.py`). The model bench runs the detector's sweep, its longest run (343 CPU s at typical), beside the VCO surface, pump, timing, filter and tune control, which together take about as long; the loop bench's agreement runs the detector's sweep beside its plant; the logic bench measures its three corners' plants at once, each with its blocks side by side; and the mmd bench runs its two steps at once. The figures are the same: the model bench at typical printed every figure as before to the last digit, and the agreement replayed on the typical settling run of the same day gave 12.4% again. This shortens the runs that stand one after another, above all the model bench's corners under the DAC-sign fault, which signoff runs two at a time once the specification's rows are done; it does not lower the CPU time. Two development CI runs on revisions 6b6fd0d and b113cb0 (the second started the extra processes only on cores that the machine's load left idle) were stopped after 32 and 51 minutes, before their loop benches ended. In both, with signoff running a bench on every one of the 8 cores, the benches' CPU times were about twice their times alone (model 1343 to 1466 s against 824 s, pfdcp 1067 to 1167 s against 435 to 471 s in the run of a3aca07), whether the extra processes ran or not, so the sharing of the machine, not the extra processes, sets them. The load-aware start was dropped, because on a loaded machine it ran every bench's calls in turn. Kept, without it.
+8. signoff given half as many slots again as cores (`-j 12` on 8), so that the loop bench, queued behind about seventy short runs in the order of the specification's rows, would start sooner (a development CI run on revision 3c5658a, stopped after 54 minutes). The loop benches started 12 minutes in against 18 to 23, but with about 16 processes on the 8 cores the pfdcp bench at every corner and the model bench at typical and fast ran past their time-outs (30 and 40 minutes), which fails their rows. Not kept. The longer benches' time-outs now leave room for a loaded machine (60 minutes for mmd, pfdcp, model and logic, 120 for the loop), because in the run of b113cb0 at signoff's own `-j 8` the model bench at fast ended between 28 and 38 minutes after it started (the run was looked at every ten minutes), against its 40.
 
 Measured on one circuit, this machine's speed moves a lot: the mmd bench at typical took 766 CPU s in CI on revision a3aca07 and 1350 s alone on the same circuits on the day of attempts 4 and 5, 1.76 times as long. The CPU time of a whole CI run on such a day is that much longer too.
 
 ## Status
 
-Open in `signoff/pending` as `ci_cpu_budget`. Attempt 7 shortens CI's wall time, but not its CPU time. The model's parameters can't be measured once and shared between benches: a fault such as the DAC's sign runs the model bench alone on the faulty netlist, and must measure its parameters on that netlist. The ten cycles' step is as long as the charge check allows. What is left is fewer devices in the loop's slowest blocks (the detector, pump and DAC are 500 of about 950, and the model's detector curve, a 14-cycle transient of them, took 448 CPU s at typical run alone on the slow day above, about 250 s at the speed of CI's run on revision a3aca07, and runs in the loop bench and again in the model bench), and a divider bench that reruns only its fastest words at a quarter of the step.
+Open in `signoff/pending` as `ci_cpu_budget`. Attempt 7 shortens the runs that stand one after another, but not the CPU time. The model's parameters can't be measured once and shared between benches: a fault such as the DAC's sign runs the model bench alone on the faulty netlist, and must measure its parameters on that netlist. The ten cycles' step is as long as the charge check allows. What is left is fewer devices in the loop's slowest blocks (the detector, pump and DAC are 500 of about 950, and the model's detector curve, a 14-cycle transient of them, took 448 CPU s at typical run alone on the slow day above, about 250 s at the speed of CI's run on revision a3aca07, and runs in the loop bench and again in the model bench), and a divider bench that reruns only its fastest words at a quarter of the step.
