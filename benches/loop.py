@@ -53,7 +53,7 @@ def modulator(cycles):
     return trace, 16 + trace.p
 
 
-def start_in_lock(corner, workdir, cal, phase_error, cycles, step):
+def start_in_lock(corner, workdir, cal, phase_error, cycles, step, trtol=loopdeck.TRTOL):
     """Reference edges that meet the predicted feedback edges with the given phase error.
 
     The divider's first edge comes from the state that its flops take at the operating point,
@@ -64,7 +64,7 @@ def start_in_lock(corner, workdir, cal, phase_error, cycles, step):
     that the start shows, over the calibrated gain.
     """
     trace, ratios = modulator(cycles + 4)
-    start = loopdeck.run(corner, workdir, cal, icp_code=0, ref_delay=None, stop=START_STOP, step=step)
+    start = loopdeck.run(corner, workdir, cal, icp_code=0, ref_delay=None, stop=START_STOP, step=step, trtol=trtol)
     half = corner["vdd"] / 2
     clk = measure.crossings(start["time"], start["v(clk)"], half)
     fb = measure.crossings(start["time"], start["v(fb)"], half)
@@ -86,19 +86,19 @@ def start_in_lock(corner, workdir, cal, phase_error, cycles, step):
     return lock, trace, ratios, predicted, reference
 
 
-def ten_cycles(corner, workdir, cal, step=loopdeck.STEP):
+def ten_cycles(corner, workdir, cal, step=loopdeck.STEP, trtol=loopdeck.TRTOL):
     """Transistors alone, started in lock with a phase error: counts, correction sign and power."""
     used = cpu_seconds()
     lock, trace, ratios, predicted, reference = start_in_lock(corner, workdir / "start", cal, PHASE_ERROR, CYCLES,
-                                                              step)
+                                                              step, trtol)
     stop = reference[CYCLES - 1] + REF_PERIOD / 2
     data = loopdeck.run(corner, workdir / "loop", lock, icp_code=cal["icp_code"], ref_delay=reference[0],
-                        stop=stop + 2e-9, step=step)
-    figures = measure_cycles(corner, data, trace, ratios, predicted, cal["icp_code"] * UNIT_AMPS,
-                             reference[0] - REF_PERIOD / 2, stop)
+                        stop=stop + 2e-9, step=step, trtol=trtol)
+    figures, counts = measure_cycles(corner, data, trace, ratios, predicted, cal["icp_code"] * UNIT_AMPS,
+                                     reference[0] - REF_PERIOD / 2, stop)
     figures["check_vtune_moved_mv"] = (lock["vtune"] - cal["vtune"]) * 1e3
     figures["cycles_cpu_s"] = cpu_seconds() - used
-    return figures
+    return figures, counts
 
 
 def measure_cycles(corner, data, trace, ratios, predicted, pump_amps, start, stop):
@@ -121,7 +121,7 @@ def measure_cycles(corner, data, trace, ratios, predicted, pump_amps, start, sto
     tune = data["v(vtune)"][t >= start]
     power = measure.mean_power(t, -data["i(vdda)"], corner["vdd"], start=stop - POWER_CYCLES * REF_PERIOD, stop=stop)
     loopdeck.plot(corner["dir"] / "lock.png", t, data, phase, ref_edges, corner)
-    return {
+    figures = {
         "power_mw": power * 1e3,
         "count_errors": errors,
         "count_error_ppm": count_ppm,
@@ -137,7 +137,9 @@ def measure_cycles(corner, data, trace, ratios, predicted, pump_amps, start, sto
         "check_vtune_min_v": float(np.min(tune)),
         "check_vtune_max_v": float(np.max(tune)),
         "median_step_ps": float(np.median(np.diff(t))) * 1e12,
+        "points": len(t),
     }
+    return figures, [int(c) for c in counts]
 
 
 def settling_run(corner, workdir, cal):
@@ -189,16 +191,27 @@ def agreement(corner, workdir, traces_path):
     return figures | {"model_error_pct": error, "agreement_cpu_s": cpu_seconds() - used}
 
 
-def quarter_check(corner, workdir, cal):
-    """The ten cycles at the deck's step and at a quarter of it; counts must match and charge agree within 2%."""
-    runs = {}
-    for name, step in [("full", loopdeck.STEP), ("quarter", loopdeck.STEP / 4)]:
-        runs[name] = ten_cycles(corner, workdir / name, cal, step)
-    full, quarter = runs["full"], runs["quarter"]
-    figures = {f"{key}_{name}": runs[name][key] for name in runs
-               for key in ("count_errors", "check_charge_fc", "power_mw", "median_step_ps", "cycles_cpu_s")}
-    figures["quarter_charge_diff_pct"] = (abs(full["check_charge_fc"] - quarter["check_charge_fc"])
-                                          / abs(quarter["check_charge_fc"]) * 100)
+def quarter_check(corner, workdir, cal, trtols):
+    """The ten cycles at the deck's step and each trtol, against trtol 1 at a quarter of the step.
+
+    A run passes where every count equals the quarter-step run's and the net charge over the ten
+    cycles is within 2% of it.
+    """
+    runs = [(f"trtol{trtol or 1:g}", loopdeck.STEP, trtol) for trtol in trtols] + [("quarter", loopdeck.STEP / 4, None)]
+    with ProcessPoolExecutor(max_workers=len(runs), mp_context=multiprocessing.get_context("fork")) as pool:
+        jobs = {name: pool.submit(ten_cycles, corner, workdir / name, cal, step, trtol) for name, step, trtol in runs}
+        results = {name: job.result() for name, job in jobs.items()}
+    quarter, quarter_counts = results.pop("quarter")
+    log("counts at a quarter of the step: " + " ".join(map(str, quarter_counts)))
+    figures = {f"{key}_quarter": quarter[key]
+               for key in ("count_errors", "check_charge_fc", "power_mw", "median_step_ps", "points", "cycles_cpu_s")}
+    for name, (run, counts) in results.items():
+        log(f"counts at {name}: " + " ".join(map(str, counts)))
+        for key in ("count_errors", "check_charge_fc", "power_mw", "median_step_ps", "points", "cycles_cpu_s"):
+            figures[f"{key}_{name}"] = run[key]
+        figures[f"counts_equal_{name}"] = 1 if counts == quarter_counts else 0
+        figures[f"charge_diff_pct_{name}"] = (abs(run["check_charge_fc"] - quarter["check_charge_fc"])
+                                             / abs(quarter["check_charge_fc"]) * 100)
     return figures
 
 
@@ -250,7 +263,8 @@ def main():
     if mode == "whole":
         figures.update(whole(corner, work / "whole", cal))
     elif mode == "quarter":
-        figures.update(quarter_check(corner, work / "quarter", cal))
+        trtols = [float(word) if float(word) != 1 else None for word in sys.argv[2:]] or [loopdeck.TRTOL]
+        figures.update(quarter_check(corner, work / "quarter", cal, trtols))
     elif mode:
         raise SystemExit(f"unknown argument {mode!r}; use whole, quarter or none")
     else:
@@ -263,7 +277,7 @@ def main():
                 settled = settling.result()
             except (spice.SimulationError, measure.MeasureError) as exc:
                 failure, settled = f"settling run: {exc}", None
-            cycles = cycling.result()
+            cycles, _ = cycling.result()
         figures.update(cycles)
         if settled is not None:
             figures.update(settled)
