@@ -209,9 +209,8 @@ def quarter_check(corner, workdir, cal, trtols):
         log(f"counts at {name}: " + " ".join(map(str, counts)))
         for key in ("count_errors", "check_charge_fc", "power_mw", "median_step_ps", "points", "cycles_cpu_s"):
             figures[f"{key}_{name}"] = run[key]
-        figures[f"counts_equal_{name}"] = 1 if counts == quarter_counts else 0
-        figures[f"charge_diff_pct_{name}"] = (abs(run["check_charge_fc"] - quarter["check_charge_fc"])
-                                             / abs(quarter["check_charge_fc"]) * 100)
+        figures[f"counts_equal_{name}"], figures[f"charge_diff_pct_{name}"] = loopdeck.step_agreement(
+            counts, run["check_charge_fc"], quarter_counts, quarter["check_charge_fc"])
     return figures
 
 

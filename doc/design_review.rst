@@ -248,3 +248,82 @@ documents, and by rerunning its decks with one option changed.
        step's share printed beside it (met at every corner in the CI run of
        revision 75ddaff, 17.5% at fast), and the agreement tests: the model against itself, a factor of
        two in loop gain, a swapped sign, and garbled traces.
+
+Findings of the review of the logic, model and corners
+------------------------------------------------------
+
+These were found by reading the landed logic, model and two-run loop against
+their code and a CI run, and by working cases by hand. No circuit fault was
+found. R19 to R24 are not repaired yet, and each stands in ``signoff/pending``
+under its own key until its test is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 27 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R19
+     - The loop bench sets its pump code from typed-in values (R2, the unit
+       current, gain points at 0.70 and 1.00 V) and searches at 0.85 V, not
+       at the tune control's forced voltages with the logic's counts, so its
+       codes agree with the RTL's only by the coincidence of nominal values.
+     - high
+     - The loop bench searches at the forced middle voltage and trims from
+       counts at the forced low and high voltages with the RTL's arithmetic,
+       all measured at the corner in the same run.
+     - Not built yet (``review_loop_calibration`` in ``signoff/pending``).
+   * - R20
+     - The FSK step's size in the agreement is the model's own peak, so a
+       model that overshoots more earns a larger denominator (17.5% at fast).
+     - medium
+     - The size is the transistors' response, the run less the model's
+       prediction without the step, and both peaks are printed.
+     - Not built yet (``review_fsk_step_size`` in ``signoff/pending``).
+   * - R21
+     - The logic bench never shows loss of lock, so ``lost`` tied low passes
+       every case.
+     - high
+     - Cases that hold the plant's LO 0.5% off once locked, and that stop the
+       reference for ten cycles, each through lost lock, recalibration and
+       relock.
+     - Not built yet (``review_loss_of_lock`` in ``signoff/pending``).
+   * - R22
+     - The logic bench checks only that calibration ends locked with a code
+       inside 8 to 63, so a trim one step short or a band pick that keeps the
+       farther band passes.
+     - medium
+     - Each lock case checks the band, the code against the RTL's formula
+       and the model's calibration, and the settled tune voltage.
+     - Not built yet (``review_calibration_results`` in
+       ``signoff/pending``).
+   * - R23
+     - The model's calibration takes fewer reference cycles than the RTL's
+       sequence (308 against 354 to 377 periods), so ``lock_time`` reads short.
+     - medium
+     - The model takes its cycle counts from the RTL's sequence, state by
+       state, and the logic bench checks the time to calibration done.
+     - Not built yet (``review_model_sequence`` in ``signoff/pending``).
+   * - R24
+     - The sequencer can wait in CLOSED for ever, and a VCO that stops during
+       a count hangs it with a forced voltage held.
+     - high
+     - A lock time-out in CLOSED with one retry and then calibration failed,
+       and a reference-side time-out in DRAIN that returns a count of zero.
+     - Not built yet (``review_hang_states`` in ``signoff/pending``).
+   * - R25
+     - CI ran for 114.7 minutes of its 120 (a81c9c4), with the loop bench
+       queued 14 minutes behind shorter runs and the DAC-sign fault rerunning
+       the model bench at three corners.
+     - high
+     - The locked rows list the loop's rows first and the project's rows
+       follow with the mmd and pfdcp benches first. The DAC-sign fault is
+       caught through the ``jitter`` row, which runs at typical alone. The
+       ten cycles run at a trtol that the quarter-step check at every corner
+       allows.
+     - ``.ci/run`` prints its wall and CPU time, and the final run of each
+       landing is held to 60 minutes on 8 cores (RUN_RESULT). The quarter-step
+       check is ``make loop-quarter`` (the note on the loop's run time).

@@ -11,8 +11,8 @@ from sim import cosim, measure, spice
 ROOT = spice.ROOT
 STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 STEP = 100e-12
-# trtol that the ten cycles run at; None keeps the 1 that the xspice parts set
-TRTOL = None
+# trtol of the ten cycles, held by make loop-quarter at every corner; None keeps the xspice parts' 1
+TRTOL = 3
 EDGE = 150e-12
 RESET = 5e-9
 
@@ -283,6 +283,17 @@ def correction_right(phase, charge):
         raise measure.MeasureError("no finite phase error or charge")
     total = float(np.sum(phase))
     return 1 if total * charge > 0 else 0
+
+
+def step_agreement(counts, charge, reference_counts, reference_charge):
+    """1 or 0 for equal period counts, and the net charge's difference from the reference run in percent."""
+    counts = [int(c) for c in counts]
+    reference_counts = [int(c) for c in reference_counts]
+    if not counts or not reference_counts:
+        raise measure.MeasureError("a run has no period counts")
+    if not (np.isfinite(charge) and np.isfinite(reference_charge)) or reference_charge == 0:
+        raise measure.MeasureError("a net charge is not finite, or the reference's is zero")
+    return (1 if counts == reference_counts else 0), abs(charge - reference_charge) / abs(reference_charge) * 100
 
 
 def settling_time(t, lo, level, f_target, start, limit_ppm, span=5e-6):

@@ -2,7 +2,10 @@
 
 import os
 import re
+import resource
 import subprocess
+import sys
+import time
 from pathlib import Path
 
 import numpy as np
@@ -46,15 +49,23 @@ def run(deck, name, workdir, timeout=3600, tolerated=None):
     path = workdir / f"{name}.sp"
     path.write_text(deck)
     log = workdir / f"{name}.log"
+    used, started = _children_cpu(), time.time()
     with open(log, "w") as out:
         proc = subprocess.run(["ngspice", "-b", path.name], cwd=workdir, stdout=out,
                               stderr=subprocess.STDOUT, timeout=timeout)
+    print(f"ngspice {path}: {_children_cpu() - used:.1f} CPU s, {time.time() - started:.1f} s", file=sys.stderr,
+          flush=True)
     text = log.read_text(errors="replace")
     bad = [line for line in text.splitlines()
            if ERROR.search(tolerated.sub("", line) if tolerated else line) and "No error" not in line]
     if proc.returncode != 0 or bad:
         raise SimulationError(f"ngspice failed on {path}: " + "; ".join(bad[:3] or [f"exit {proc.returncode}"]))
     return text
+
+
+def _children_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
 
 def read_wrdata(path):

@@ -230,3 +230,30 @@ def test_correction_window_starts_with_the_waveform():
     current = pump_current(t, [(r, 5e-9) for r in ref], amps)
     phase, charge = loopdeck.correction(t, current, ref, fb, np.zeros(3), np.zeros(3), period, amps, 500e-9)
     assert charge == pytest.approx(3 * amps * 5e-9, rel=0.02)
+
+
+def test_step_agreement_known_difference():
+    equal, diff = loopdeck.step_agreement([27, 28, 26], 153.0, [27, 28, 26], 150.0)
+    assert equal == 1
+    assert diff == pytest.approx(2.0)
+
+
+def test_step_agreement_is_taken_against_the_reference_in_both_orders():
+    _, larger = loopdeck.step_agreement([27], 150.0, [27], 100.0)
+    _, smaller = loopdeck.step_agreement([27], 100.0, [27], 150.0)
+    assert larger == pytest.approx(50.0)
+    assert smaller == pytest.approx(100 / 3)
+
+
+def test_step_agreement_sees_a_moved_or_missing_count():
+    assert loopdeck.step_agreement([27, 28, 26], 150.0, [27, 27, 27], 150.0)[0] == 0
+    assert loopdeck.step_agreement([27, 28], 150.0, [27, 28, 26], 150.0)[0] == 0
+
+
+def test_step_agreement_garbled_input_fails():
+    with pytest.raises(measure.MeasureError):
+        loopdeck.step_agreement([], 150.0, [27], 150.0)
+    with pytest.raises(measure.MeasureError):
+        loopdeck.step_agreement([27], float("nan"), [27], 150.0)
+    with pytest.raises(measure.MeasureError):
+        loopdeck.step_agreement([27], 150.0, [27], 0.0)
