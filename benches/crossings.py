@@ -89,7 +89,7 @@ def environment(corner, header, netlist, folder, base=None):
         "SIGNOFF_DIR": str(folder),
     })
 
-    # the benches' command is plain python3, which must be the interpreter that runs this script
+    # the benches' commands call python3 from PATH, which must be the interpreter that runs this script
     env["PATH"] = str(Path(sys.executable).parent) + os.pathsep + env.get("PATH", "")
     return env
 

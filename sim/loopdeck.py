@@ -11,8 +11,9 @@ from sim import cosim, measure, spice
 ROOT = spice.ROOT
 STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 STEP = 100e-12
-# trtol of the ten cycles, held by make loop-quarter at every corner; None keeps the xspice parts' 1
-TRTOL = 3
+# None keeps the trtol of 1 that the xspice parts set, since xtrtol 3 failed the quarter-step check at
+# fast (the note on the loop's run time)
+TRTOL = None
 EDGE = 150e-12
 RESET = 5e-9
 
