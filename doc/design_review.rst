@@ -322,8 +322,12 @@ under its own key until its test is built.
      - The locked rows list the loop's rows first and the project's rows
        follow with the mmd and pfdcp benches first. The DAC-sign fault is
        caught through the ``jitter`` row, which runs at typical alone. The
-       ten cycles run at a trtol that the quarter-step check at every corner
-       allows.
+       ten cycles were tried at ``xtrtol`` 2 and 3 against the quarter-step
+       check at every corner, and both moved the net charge at fast by over
+       2%, so the deck keeps trtol 1. Every bench but the loop runs at a lower
+       priority, so that the ten cycles keep a core each.
      - ``.ci/run`` prints its wall and CPU time, and the final run of each
-       landing is held to 60 minutes on 8 cores (RUN_RESULT). The quarter-step
-       check is ``make loop-quarter`` (the note on the loop's run time).
+       landing is held to 60 minutes on 8 cores: 33.5 minutes in the CI run of
+       revision 641dfce, with the DAC-sign fault caught at 8698 ps against
+       358 ps. The quarter-step check is ``make loop-quarter`` (the note on
+       the loop's run time). The CPU total stays in ``signoff/pending``.

@@ -24,7 +24,7 @@ Every analog block is a hand-written SPICE subcircuit in `analog/`, the logic an
 
 ## Results
 
-Each figure names its source: "schematic" is the transistor netlists of `analog/` with junction areas and estimated wire loads, and "model" is the phase-domain model with parameters measured at the same corner in the same bench run. No block is drawn yet. Every figure below comes from one run of `.ci/run` (`signoff run signoff/needlo.toml`) in a clean clone of revision a3aca07 on an 8-core machine, except the model's rows (bandwidth, phase margin, lock time, jitter, FSK and the model against the transistors), which come from the CI run of revision 75ddaff, where the model's detector curve is measured as the loop drives it. That run's vco, pfdcp and tunectl benches printed the same figures as a3aca07's. The open rows are listed in `signoff/pending`.
+Each figure names its source: "schematic" is the transistor netlists of `analog/` with junction areas and estimated wire loads, and "model" is the phase-domain model with parameters measured at the same corner in the same bench run. No block is drawn yet. Every figure below comes from one run of `.ci/run` (`signoff run signoff/needlo.toml`) in a clean clone of revision 641dfce on an 8-core machine, which took 33.5 minutes of wall time and 220 CPU minutes. Every figure in it is the same as in the earlier CI runs of revisions a3aca07 and 75ddaff. The open rows are listed in `signoff/pending`.
 
 | Row | Limit | typical | slow | fast | Source |
 |---|---|---|---|---|---|

@@ -2,7 +2,7 @@
 
 needlo is a fractional-N LO synthesizer for the 27 MHz transceiver of a wireless mouse and keyboard, on SKY130 at 1.8 V. A five-stage current-starved ring VCO at 53.0 to 54.6 MHz is divided by two to the 26.50 to 27.30 MHz LO. The loop is a type-II charge-pump PLL on a 2 MHz reference with a 16 + P multi-modulus divider, a dithered 20-bit MASH 1-1-1 modulator, and a 6-bit DAC that removes the modulator's quantization charge in the same reference cycle. A band search and a pump trim in the logic set the band and hold the loop gain over process, supply and temperature.
 
-Unless a figure says otherwise it comes from one run of `.ci/run` (which runs `signoff run signoff/needlo.toml`) in a clean clone of revision a3aca07 on an 8-core machine; the model bench's figures and the loop bench's model_error_pct come from the CI run of revision 75ddaff, where the model's detector curve is measured as the loop drives it (that run's vco, pfdcp and tunectl figures were the same as a3aca07's). "Schematic" means the transistor netlists of `analog/` with junction areas and estimated wire loads, simulated in ngspice 45 with the sky130A models. "Model" means the phase-domain model of `model/`, whose parameters come from block simulations made at the same corner in the same bench run. No block is drawn yet, so no figure comes from an extracted layout.
+Unless a figure says otherwise it comes from one run of `.ci/run` (which runs `signoff run signoff/needlo.toml`) in a clean clone of revision 641dfce on an 8-core machine. Every bench figure of that run is the same as in the CI runs of revisions a3aca07 and 75ddaff, which earlier versions of this datasheet quoted, so a figure that names one of those runs has the same value in 641dfce's. "Schematic" means the transistor netlists of `analog/` with junction areas and estimated wire loads, simulated in ngspice 45 with the sky130A models. "Model" means the phase-domain model of `model/`, whose parameters come from block simulations made at the same corner in the same bench run. No block is drawn yet, so no figure comes from an extracted layout.
 
 | Corner | Process | Supply | Temperature | Resistors and capacitors |
 |---|---|---|---|---|
@@ -61,7 +61,7 @@ The ten cycles run every block on transistors with the modulator's RTL, started 
 | agreement_cpu_s | 269 | 268 | 279 |
 | cpu_s of the bench | 2528 | 2562 | 2676 |
 
-Every divider period of the ten cycles held exactly the modulator's word (27, 27, 28, 26, 28, 26, 29, 25, 28). The settling run's divider is behavioural and counts exactly by construction, so the transistor divider's count is judged by the ten cycles and by the mmd bench. The settling run rerun at a quarter of its step at typical (`make settling-quarter`, outside CI) moved the frequency offset by 0.32 ppm and both phase traces by less than 2%. The ten cycles at a quarter of the 100 ps step (`make loop-quarter` at typical, outside CI, on revision a3aca07's circuits) gave the same counts, a net charge 0.81% apart and the same power (the note on the loop's run time). ngspice reports "time reversal" at some of d_cosim's output edges in the settling decks (16 to 59 a deck, the largest 1.95 ns); the bench checks every divider count, window and DAC word against the bit-exact model and fails on any difference or on a reversal longer than half a VCO period.
+Every divider period of the ten cycles held exactly the modulator's word (27, 27, 28, 26, 28, 26, 29, 25, 28). The settling run's divider is behavioural and counts exactly by construction, so the transistor divider's count is judged by the ten cycles and by the mmd bench. The settling run rerun at a quarter of its step at typical (`make settling-quarter`, outside CI) moved the frequency offset by 0.32 ppm and both phase traces by less than 2%. The ten cycles at a quarter of the 100 ps step (`make loop-quarter` at typical, outside CI, on revision a3aca07's circuits) gave the same counts, a net charge 0.81% apart and the same power. Run again at every corner on the same circuits (revision 2ed960e), every count and the correction's sign held, and the net charge was 0.81% apart at typical and 0.96% at slow, but 4.66% at fast, where the net charge is only about 50 fC. That misses the 2% that a charge figure needs and stands in `signoff/pending` (the note on the loop's run time). ngspice reports "time reversal" at some of d_cosim's output edges in the settling decks (16 to 59 a deck, the largest 1.95 ns); the bench checks every divider count, window and DAC word against the bit-exact model and fails on any difference or on a reversal longer than half a VCO period.
 
 The model is compared with the settling run on the detector phase with the modulator's displacement removed: the cycle-by-cycle model starts from the run's own tune voltage, phase, pump code and band, takes the run's own fraction words and VCO table, and measures its detector curve at the run's pump code in the same bench run. The detector curve is measured as the loop drives it: out to the modulator's 30 ns, each pulse with the DAC word that cancels it in the window after it, and its correction leaves out the pump's and the DAC's DC charge, which the model adds itself. In the CI run of revision 75ddaff the phase step agrees within 0.8% of its 20 ns at every corner, and the FSK step's largest difference is 12.4%, 13.7% and 17.5% of the model's response to the step (about 0.95 ns), so the row is met at every corner, with least margin at fast. The same curve at a quarter of every step moved the figure at fast to 18.5% (a development run; the note on the model's FSK step). With the curve taken at DAC word 0 and out to 20 ns (the run of a3aca07) the figures were 11.2%, 17.3% and 24.4%. The ten cycles' CPU times were taken while a quarter-step loop run shared the machine, and the same typical deck took 1382 s alone.
 
@@ -247,4 +247,4 @@ The tune control's middle voltage stays inside the settled tune window at every 
 
 ## CPU time
 
-CI's run on revision a3aca07 took 283.0 CPU minutes of user and 3.6 of system time by `.ci/run`'s own count, and 65 minutes of wall time on 8 cores, with a `make loop-quarter` run sharing the machine throughout. Its three faults (vco bank swap, DAC sign, lock detector edge) rerun their rows. That is over the 200 CPU minutes that keep CI within 120 minutes on a two-core machine, and stands in `signoff/pending`. The loop bench took 42 to 45 CPU minutes a corner, within its 45, of which the ten cycles took 27 to 28 (23 at typical with the machine to itself). The note on CI's CPU budget splits the time by bench.
+CI's run on revision 641dfce took 33.5 minutes of wall time and 217.0 CPU minutes of user and 2.8 of system time by `.ci/run`'s own count, alone on 8 cores. The specification's rows took 26.7 minutes and the three faults 5.3 (the vco bank swap, the DAC sign caught by the jitter row at typical, and the lock detector edge). The loop bench starts first and runs at normal priority, while every other bench runs at nice 10, so its ten cycles keep a core each. The loop bench took 21.9 to 23.7 minutes of wall time and 33 to 36 CPU minutes a corner, within its 45, of which the ten cycles took 21 to 23. The CPU total is over the 200 minutes that keep CI within 120 minutes on a two-core machine, and stands in `signoff/pending`. The note on CI's CPU budget splits the time by bench.

@@ -45,6 +45,34 @@ The CI run of revision 3ee181e (the same circuits and figures as 75ddaff, with o
 
 Measured on one circuit, this machine's speed moves a lot: the mmd bench at typical took 766 CPU s in CI on revision a3aca07 and 1350 s alone on the same circuits on the day of attempts 4 and 5, 1.76 times as long. The CPU time of a whole CI run on such a day is that much longer too.
 
+9. The locked rows now list the loop's rows first, so that signoff starts the three loop benches at once, and the project's own rows list the mmd and pfdcp benches first. The DAC-sign fault is caught through the jitter row, which runs at typical alone: under the fault the model bench printed 8698 ps against 358 ps, so one corner of the model bench runs in the faults in place of three. Kept.
+10. The ten cycles at `xtrtol=3`, and at `xtrtol=2` at fast, against trtol 1 at a quarter of the step at every corner (the note on the loop's run time). At typical xtrtol 3 took 19% fewer points and 20% less wall time, and held the counts and the net charge (1.30% from the quarter-step run). At fast it moved the net charge 3.89% and xtrtol 2 3.24%, both past the 2% that the check allows, so the deck stays at trtol 1. Not kept.
+11. A development CI run on revision 47d7dba (attempts 9 and 10, with five quarter-step runs sharing the machine for most of it) took 46.5 minutes of wall time and 265 CPU minutes. Its loop benches took 38 to 40 minutes of wall time for about 40 CPU minutes each: with about 16 processes on the 8 cores, the ten cycles got 58 to 61% of a core, and the loop benches ended last.
+12. Every bench but the loop runs at nice 10 (the commands in `signoff/needlo.toml`), so that the loop bench's ten cycles, the longest chain in the run, keep a core each while the machine is full, and the other benches take what is left. In the CI run of revision 641dfce the ten cycles took 97% of a core, the loop benches ended 22 to 24 minutes after they started, and the specification's rows took 26.7 minutes against 39.6 in attempt 11. Kept.
+
+Each bench log now carries a line for every ngspice run with its CPU and wall time.
+
+## CI run of revision 641dfce
+
+A clean clone with a read-only copy of shared/ beside it, HOME empty and CI=true, alone on the 8-core machine. `.ci/run` took 2011 s (33.5 minutes) of wall time and 217.0 CPU minutes of user and 2.8 of system time. Setup and the 268 tests took about 2 minutes, the specification's rows 1604 s and the faults 315 s.
+
+| Bench | Started | Ended | CPU (min, three corners) |
+|---|---|---|---|
+| loop | 0 | 21.9 to 23.7 | 102.3 |
+| model | 0 | 16.7 to 16.9 | 28.6 |
+| logic (no corners) | 0 | 13.2 | 10.1 |
+| pfdcp | 0 to 16.7 | 17.0 to 22.8 | 19.4 |
+| vco | 16.7 | 18.3 to 19.1 | 5.2 |
+| lobuf, 60 samples | 18.4 | 21.2 | 8.5 |
+| mmd | 21.1 | 26.5 to 26.7 | 23.8 |
+| tunectl | 21.2 | 21.4 | 0.2 |
+
+Minutes from the start of the specification's rows, from the times of each run's logs, and CPU from the benches' own counts. The faults ran side by side: the lock-detector edge fault's logic bench took 2.5 minutes, the vco bank swap's vco bench 3.3 and the DAC-sign fault's model bench at typical 5.2, which ended the run.
+
+The side-by-side block simulations of attempt 7 stay, because in this run each shortened the part of the run that it ends. The DAC-sign fault's model bench took 5.2 minutes of wall time for 7.3 CPU minutes, and the lock-edge fault's logic bench 2.5 minutes for 7.5, while they shared the machine with the vco bench. The mmd bench, which ends the specification's rows, took 5.4 to 5.6 minutes for 7.6 to 8.1 CPU minutes a corner. At nice 10 the extra processes no longer slow the loop bench.
+
+On that day a 60 ns loop deck took 17.3 CPU s alone and 15.0 to 20.2 s as one of eight copies at once (a development check), so the machine gave about eight cores' worth. On the slow days of earlier runs each run took 1.6 to 1.9 times as long, which would put this run at about 55 to 64 minutes.
+
 ## Status
 
-Open in `signoff/pending` as `ci_cpu_budget`. Attempt 7 shortens the runs that stand one after another, but not the CPU time. The model's parameters can't be measured once and shared between benches: a fault such as the DAC's sign runs the model bench alone on the faulty netlist, and must measure its parameters on that netlist. The ten cycles' step is as long as the charge check allows. What is left is fewer devices in the loop's slowest blocks (the detector, pump and DAC are 500 of about 950, and the model's detector curve, a 14-cycle transient of them, took 448 CPU s at typical run alone on the slow day above, about 250 s at the speed of CI's run on revision a3aca07, and runs in the loop bench and again in the model bench), and a divider bench that reruns only its fastest words at a quarter of the step.
+CI's wall time is 33.5 minutes, within the 60 that leave room for a slow day, and over the specification's aim of 30; that stands in `signoff/pending` as `ci_wall_time`. The CPU time, 219.8 minutes, is still over the 200 that keep CI within 120 minutes on a two-core machine (`ci_cpu_budget`). The mmd bench now ends the specification's rows, because it starts only after the lobuf samples, and the DAC-sign fault's model bench ends the faults. The model's parameters can't be measured once and shared between benches, since a fault such as the DAC's sign runs the model bench alone on the faulty netlist. What is left is fewer devices in the loop's slowest blocks, and a divider bench that reruns only its fastest words at a quarter of the step.

@@ -45,6 +45,27 @@ The counts agree exactly, and the power within 0.1%. The net charge differs by 4
 
 The counts agree exactly, the net charge within 0.81% and the power within 0.03%, so the deck's 100 ps step holds for the ten cycles' figures at typical. The check was not run at slow or fast.
 
+## Looser trtol at every corner
+
+`make loop-quarter` now runs the ten cycles at the deck's step with each trtol it is given, side by side with the run at trtol 1 and a quarter of the step, and prints for each whether every period count equals the quarter-step run's and how far its net charge lies from it. A looser trtol may stay only where the counts are equal and the net charge is within 2% at every corner. The runs below used the circuits of revision 2ed960e, whose analog netlists are those of a3aca07 (schematic, development runs on the 8-core machine, two to seven at once, part of the time beside a CI run). The slow run at trtol 1 and 100 ps is the loop bench's own in the CI run of revision 641dfce, on the same circuits, calibration and start. The figures at slow and fast were read again from the runs' data after the bench's plot step had stopped on a missing Matplotlib, with the same measurement code.
+
+| Corner | Run | Net charge (fC) | From the 25 ps run | Points | Power (mW) |
+|---|---|---|---|---|---|
+| typical | trtol 1, 100 ps | 180.12 | 0.81% | 69599 | 0.3652 |
+| typical | xtrtol 3, 100 ps | 179.23 | 1.30% | 56127 | 0.3653 |
+| typical | trtol 1, 25 ps | 181.59 | | 196569 | 0.3651 |
+| slow | trtol 1, 100 ps | 191.14 | 0.96% | 71125 | 0.3200 |
+| slow | xtrtol 3, 100 ps | 191.49 | 0.78% | 57610 | 0.3200 |
+| slow | trtol 1, 25 ps | 193.00 | | 209575 | 0.3198 |
+| fast | trtol 1, 100 ps | 49.62 | 4.66% | 72482 | 0.3381 |
+| fast | xtrtol 2, 100 ps | 50.36 | 3.24% | 63058 | 0.3382 |
+| fast | xtrtol 3, 100 ps | 50.02 | 3.89% | 58374 | 0.3383 |
+| fast | trtol 1, 25 ps | 52.05 | | 199869 | 0.3380 |
+
+Every run counted 27 27 28 26 28 26 29 25 28, as the words give, and every run's correction has the right sign. At typical xtrtol 3 took 19% fewer points than trtol 1 and 17.1 minutes of wall time against 21.4, start and closed loop together, with the two runs side by side. At fast xtrtol 2 took 1107 CPU s and trtol 1 1269 s, side by side with little else running.
+
+xtrtol 3 fails the check at fast, and so does xtrtol 2, so the deck keeps trtol 1. The deck's own trtol 1 at 100 ps is 4.66% from the quarter-step run at fast as well. The net charge at fast is about 50 fC, a quarter of that at typical and slow, while the difference between the steps is of the same size at every corner (1.5 to 2.4 fC), so the share crosses 2% at fast only. The 100 ps step therefore holds the counts, the power and the correction's sign at every corner, but not the net charge at fast within 2%. That stands in `signoff/pending` as `loop_quarter_step_fast`.
+
 ## Whole loop
 
 `make loop-whole` runs the whole transistor loop from the 20 ns step through 40 cycles of settling and an 80-cycle average, about 60 us. At the ten cycles' rate that is about 5.6 CPU hours a corner. It has not been run, so no result is recorded.
