@@ -3,7 +3,6 @@
 
 import math
 import multiprocessing
-import resource
 import sys
 import time
 from concurrent.futures import ProcessPoolExecutor
@@ -43,17 +42,12 @@ def log(*words):
     print(*words, file=sys.stderr, flush=True)
 
 
-def cpu_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
-
 def modulator(cycles):
     trace = mash.run(FRAC, cycles, n_int=N_INT, cancel_delay=cosim.CANCEL_DELAY)
     return trace, 16 + trace.p
 
 
-def start_in_lock(corner, workdir, cal, phase_error, cycles, step, trtol=loopdeck.TRTOL):
+def start_in_lock(corner, workdir, cal, phase_error, cycles, step):
     """Reference edges that meet the predicted feedback edges with the given phase error.
 
     The divider's first edge comes from the state that its flops take at the operating point,
@@ -64,7 +58,7 @@ def start_in_lock(corner, workdir, cal, phase_error, cycles, step, trtol=loopdec
     that the start shows, over the calibrated gain.
     """
     trace, ratios = modulator(cycles + 4)
-    start = loopdeck.run(corner, workdir, cal, icp_code=0, ref_delay=None, stop=START_STOP, step=step, trtol=trtol)
+    start = loopdeck.run(corner, workdir, cal, icp_code=0, ref_delay=None, stop=START_STOP, step=step)
     half = corner["vdd"] / 2
     clk = measure.crossings(start["time"], start["v(clk)"], half)
     fb = measure.crossings(start["time"], start["v(fb)"], half)
@@ -86,18 +80,18 @@ def start_in_lock(corner, workdir, cal, phase_error, cycles, step, trtol=loopdec
     return lock, trace, ratios, predicted, reference
 
 
-def ten_cycles(corner, workdir, cal, step=loopdeck.STEP, trtol=loopdeck.TRTOL):
+def ten_cycles(corner, workdir, cal, step=loopdeck.STEP):
     """Transistors alone, started in lock with a phase error: counts, correction sign and power."""
-    used = cpu_seconds()
+    used = spice.cpu_seconds()
     lock, trace, ratios, predicted, reference = start_in_lock(corner, workdir / "start", cal, PHASE_ERROR, CYCLES,
-                                                              step, trtol)
+                                                              step)
     stop = reference[CYCLES - 1] + REF_PERIOD / 2
     data = loopdeck.run(corner, workdir / "loop", lock, icp_code=cal["icp_code"], ref_delay=reference[0],
-                        stop=stop + 2e-9, step=step, trtol=trtol)
+                        stop=stop + 2e-9, step=step)
     figures, counts = measure_cycles(corner, data, trace, ratios, predicted, cal["icp_code"] * UNIT_AMPS,
                                      reference[0] - REF_PERIOD / 2, stop)
     figures["check_vtune_moved_mv"] = (lock["vtune"] - cal["vtune"]) * 1e3
-    figures["cycles_cpu_s"] = cpu_seconds() - used
+    figures["cycles_cpu_s"] = spice.cpu_seconds() - used
     return figures, counts
 
 
@@ -168,7 +162,7 @@ def agreement(corner, workdir, traces_path):
     from model.agreement import AgreementError, step_errors
 
     # the model runs on the settling run's own vco table, so that the two differ in the loop alone
-    used = cpu_seconds()
+    used = spice.cpu_seconds()
     try:
         with np.load(traces_path) as traces:
             vco = model_params.band_surface(int(traces["coarse"]), int(traces["band"]), traces["vco_volts"],
@@ -188,29 +182,26 @@ def agreement(corner, workdir, traces_path):
     error = max(figures.values())
     if not math.isfinite(error):
         raise measure.MeasureError("model agreement gave no finite error")
-    return figures | {"model_error_pct": error, "agreement_cpu_s": cpu_seconds() - used}
+    return figures | {"model_error_pct": error, "agreement_cpu_s": spice.cpu_seconds() - used}
 
 
-def quarter_check(corner, workdir, cal, trtols):
-    """The ten cycles at the deck's step and each trtol, against trtol 1 at a quarter of the step.
+def quarter_check(corner, workdir, cal):
+    """The ten cycles at the deck's step and at a quarter of it, side by side.
 
-    A run passes where every count equals the quarter-step run's and the net charge over the ten
-    cycles is within 2% of it.
+    The step holds where every period count is equal and the net charge agrees within 2%.
     """
-    runs = [(f"trtol{trtol or 1:g}", loopdeck.STEP, trtol) for trtol in trtols] + [("quarter", loopdeck.STEP / 4, None)]
+    runs = {"full": loopdeck.STEP, "quarter": loopdeck.STEP / 4}
     with ProcessPoolExecutor(max_workers=len(runs), mp_context=multiprocessing.get_context("fork")) as pool:
-        jobs = {name: pool.submit(ten_cycles, corner, workdir / name, cal, step, trtol) for name, step, trtol in runs}
+        jobs = {name: pool.submit(ten_cycles, corner, workdir / name, cal, step) for name, step in runs.items()}
         results = {name: job.result() for name, job in jobs.items()}
-    quarter, quarter_counts = results.pop("quarter")
-    log("counts at a quarter of the step: " + " ".join(map(str, quarter_counts)))
-    figures = {f"{key}_quarter": quarter[key]
-               for key in ("count_errors", "check_charge_fc", "power_mw", "median_step_ps", "points", "cycles_cpu_s")}
+    figures = {}
     for name, (run, counts) in results.items():
-        log(f"counts at {name}: " + " ".join(map(str, counts)))
+        log(f"counts at the {name} step: " + " ".join(map(str, counts)))
         for key in ("count_errors", "check_charge_fc", "power_mw", "median_step_ps", "points", "cycles_cpu_s"):
             figures[f"{key}_{name}"] = run[key]
-        figures[f"counts_equal_{name}"], figures[f"charge_diff_pct_{name}"] = loopdeck.step_agreement(
-            counts, run["check_charge_fc"], quarter_counts, quarter["check_charge_fc"])
+    (full, full_counts), (quarter, quarter_counts) = results["full"], results["quarter"]
+    figures["quarter_counts_equal"], figures["quarter_charge_diff_pct"] = loopdeck.step_agreement(
+        full_counts, full["check_charge_fc"], quarter_counts, quarter["check_charge_fc"])
     return figures
 
 
@@ -251,7 +242,7 @@ def whole(corner, workdir, cal):
 def main():
     corner = spice.corner()
     work = corner["dir"]
-    started = cpu_seconds()
+    started = spice.cpu_seconds()
     cal = calibrate(corner, work / "cal", RATIO)
     log(f"calibration: {cal}")
     figures = {"vtune_start_v": cal["vtune"], "icp_code": cal["icp_code"], "kvco_mhz_per_v": cal["kvco"] / 1e6,
@@ -262,8 +253,7 @@ def main():
     if mode == "whole":
         figures.update(whole(corner, work / "whole", cal))
     elif mode == "quarter":
-        trtols = [float(word) if float(word) != 1 else None for word in sys.argv[2:]] or [loopdeck.TRTOL]
-        figures.update(quarter_check(corner, work / "quarter", cal, trtols))
+        figures.update(quarter_check(corner, work / "quarter", cal))
     elif mode:
         raise SystemExit(f"unknown argument {mode!r}; use whole, quarter or none")
     else:
@@ -283,7 +273,7 @@ def main():
             figures["settling_error_ppm"] = settled["freq_error_ppm"]
             figures["freq_error_ppm"] = max(settled["freq_error_ppm"], cycles["count_error_ppm"])
 
-    figures["cpu_s"] = cpu_seconds() - started
+    figures["cpu_s"] = spice.cpu_seconds() - started
     for name, value in figures.items():
         spice.figure(name, value)
     if failure:

@@ -1,7 +1,6 @@
 """Testbench for the multi-modulus divider, clocked, programmed and loaded as in the loop."""
 
 import os
-import resource
 import sys
 from pathlib import Path
 
@@ -147,11 +146,6 @@ def run_words(corner, step, schedule, stop, start, expected, period):
     return period_errors(data, start, expected, period), timing(corner, data, start, expected, period)
 
 
-def cpu_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
-
 def first_feedback(corner, freq):
     """A regular fb rise with the reset word held, from which the words are timed."""
     period = 1.0 / freq
@@ -239,7 +233,7 @@ def timing(corner, data, start, expected, period):
 def main():
     corner = spice.corner()
     period = 1.0 / F_LOOP
-    started = cpu_seconds()
+    started = spice.cpu_seconds()
     expected = ratios(long="long" in sys.argv[1:])
     start = first_feedback(corner, F_LOOP)
     schedule, end = schedule_from(start, expected, period)
@@ -263,7 +257,7 @@ def main():
         spice.figure(key.replace("_ns", "_quarter_ns").replace("_ps", "_quarter_ps").replace("_uw", "_quarter_uw"),
                      value)
     spice.figure("delay_spread_pct", 100 * spread)
-    spice.figure("cpu_s", cpu_seconds() - started)
+    spice.figure("cpu_s", spice.cpu_seconds() - started)
 
 
 if __name__ == "__main__":

@@ -1,6 +1,5 @@
 """Testbench of the detector, pump and cancellation DAC (pfdcp) with bias, loop filter and the vco's gain."""
 
-import resource
 import re
 import sys
 from pathlib import Path
@@ -73,11 +72,6 @@ xlt ib_tune ib_tune vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 m=5 as=1.16 ad=1.16 
 
 def log(*words):
     print(*words, file=sys.stderr, flush=True)
-
-
-def cpu_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
 
 
 def header(c):
@@ -568,7 +562,7 @@ def main():
     c = spice.corner()
     work = c["dir"]
     vdd = c["vdd"]
-    started = cpu_seconds()
+    started = spice.cpu_seconds()
     quarter_spur = "quarter" in sys.argv[1:]
 
     # pump currents and their mismatch
@@ -675,7 +669,7 @@ def main():
     spice.figure("devices", device_count(["pfd", "cp", "qdac"]))
     for code, error, again in zip(DAC_CODES, errors[0], errors[1]):
         log(f"qdac gain error at q {code:+d}: {error:.2f} %, {again:.2f} % at a quarter of the step")
-    spice.figure("cpu_s", cpu_seconds() - started)
+    spice.figure("cpu_s", spice.cpu_seconds() - started)
 
 
 if __name__ == "__main__":

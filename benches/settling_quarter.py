@@ -27,7 +27,7 @@ def main():
     corner = spice.corner()
     work = corner["dir"]
     cal = calibrate.calibrate(corner, work / "cal", settling.RATIO)
-    started = settling.cpu_seconds()
+    started = spice.cpu_seconds()
 
     # retimer and window delays at the timing run's step and at a quarter of it
     fitted = settling.fit(corner, work / "fit", cal)
@@ -53,7 +53,7 @@ def main():
     spice.figure("phase_step_trace_change_pct", 100 * step_change / settling.PHASE_STEP)
     spice.figure("fsk_step_trace_change_pct", 100 * fsk_change / fsk_peak)
     spice.figure("freq_offset_change_ppm", quarter["freq_offset_ppm"] - normal["freq_offset_ppm"])
-    spice.figure("quarter_cpu_s", settling.cpu_seconds() - started)
+    spice.figure("quarter_cpu_s", spice.cpu_seconds() - started)
 
 
 if __name__ == "__main__":

@@ -11,9 +11,6 @@ from sim import cosim, measure, spice
 ROOT = spice.ROOT
 STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 STEP = 100e-12
-# None keeps the trtol of 1 that the xspice parts set, since xtrtol 3 failed the quarter-step check at
-# fast (the note on the loop's run time)
-TRTOL = None
 EDGE = 150e-12
 RESET = 5e-9
 
@@ -50,9 +47,8 @@ def top_level(workdir):
     return [f".include {path}"]
 
 
-def deck(corner, cal, icp_code, ref_delay, stop, cosim_dir, workdir, step=STEP, trtol=None):
+def deck(corner, cal, icp_code, ref_delay, stop, cosim_dir, workdir, step=STEP):
     vdd = corner["vdd"]
-    options = ".options method=trap klu" + (f" xtrtol={trtol:g}" if trtol else "")
     lines = [
         "* needlo closed loop",
         f".include {corner['header']}",
@@ -60,9 +56,8 @@ def deck(corner, cal, icp_code, ref_delay, stop, cosim_dir, workdir, step=STEP, 
         f".include {ROOT / 'analog/pfdcp.spice'}",
         *top_level(workdir),
         f".include {STDCELLS}",
-        "* at a trtol of 7 the divider miscounts, so a looser trtol than the xspice parts' 1 stands",
-        "* only where the ten cycles at a quarter of the step agree",
-        options,
+        "* trtol stays at the 1 that the xspice parts set, because at 7 the divider miscounts",
+        ".options method=trap klu",
         "",
         "* supplies: analog core apart from the logic's drivers",
         f"vdda vdda 0 {vdd}",
@@ -128,12 +123,12 @@ def deck(corner, cal, icp_code, ref_delay, stop, cosim_dir, workdir, step=STEP, 
     return "\n".join(lines) + "\n"
 
 
-def run(corner, workdir, cal, icp_code, ref_delay, stop, step=STEP, trtol=None):
+def run(corner, workdir, cal, icp_code, ref_delay, stop, step=STEP):
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     image = cosim.build(workdir / "cosim")
     # signoff's time-out for the bench bounds this run; the whole loop takes hours
-    log = spice.run(deck(corner, cal, icp_code, ref_delay, stop, image, workdir, step, trtol), "loop", workdir,
+    log = spice.run(deck(corner, cal, icp_code, ref_delay, stop, image, workdir, step), "loop", workdir,
                     timeout=12 * 3600)
     if "IC on non-existent node" in log:
         raise spice.SimulationError("an initial condition names a node that the circuit no longer has")

@@ -3,7 +3,6 @@
 import math
 import os
 import re
-import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -49,11 +48,6 @@ FLOP_DELAY = 300e-12
 
 def log(*words):
     print(*words, file=sys.stderr, flush=True)
-
-
-def cpu_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
 
 
 def vco_table(corner, workdir, cal):
@@ -397,10 +391,10 @@ def simulate(corner, workdir, cal, table, timing, image, phase_step, fsk_cycle, 
     workdir = Path(workdir)
     times = plan(table, timing, phase_step, fsk_cycle)
     stop = times["ref_edge"] + length
-    started = cpu_seconds()
+    started = spice.cpu_seconds()
     _, reversals = run_deck(settling_deck(corner, cal, table, timing, image, times, stop, max_step),
                             "settling", workdir)
-    cpu = cpu_seconds() - started
+    cpu = spice.cpu_seconds() - started
     data = spice.read_wrdata(workdir / "settling.dat")
     events = settling_measure.read_vcd(workdir / "settling.vcd")
     for name in ("clk", "lo", "fb_d", "win_d", *(f"q{bit}_d" for bit in range(6))):
@@ -452,7 +446,7 @@ def simulate(corner, workdir, cal, table, timing, image, phase_step, fsk_cycle, 
 def fit(corner, workdir, cal, timing_step=TIMING_STEP):
     """The stand-ins' parameters at this corner: vco table, divider, retimer and window timing, and the image."""
     workdir = Path(workdir)
-    started = cpu_seconds()
+    started = spice.cpu_seconds()
     table = vco_table(corner, workdir / "vco", cal)
     f_vco = RATIO * REF_HZ
     timing = clock_timing(corner, workdir / "timing", f_vco, timing_step)
@@ -462,7 +456,7 @@ def fit(corner, workdir, cal, timing_step=TIMING_STEP):
     image = build(workdir / "cosim", timing["div"])
     log(f"settling fit: vco {len(table[0])} points, divider {timing['div'] * 1e9:.3f} ns, "
         f"retimer {timing['fbd_open'] * 1e9:.3f} ns, window {timing['win_open'] * 1e9:.3f} ns, "
-        f"{cpu_seconds() - started:.0f} CPU s")
+        f"{spice.cpu_seconds() - started:.0f} CPU s")
     return {"table": table, "timing": timing, "image": image}
 
 
@@ -523,9 +517,9 @@ def run(corner, workdir, cal):
     when a run or a measurement fails, and MeasureError when the standard error is not below 7 ppm.
     """
     workdir = Path(workdir)
-    started = cpu_seconds()
+    started = spice.cpu_seconds()
     figures = settle(corner, workdir, cal, fit(corner, workdir, cal))
-    figures["settling_cpu_s"] = cpu_seconds() - started
+    figures["settling_cpu_s"] = spice.cpu_seconds() - started
     log(f"settling run: {figures['settling_cpu_s']:.0f} CPU s in all")
     if figures["freq_stderr_ppm"] >= LIMIT_STDERR_PPM:
         raise measure.MeasureError(f"the frequency's standard error of {figures['freq_stderr_ppm']:.2f} ppm "

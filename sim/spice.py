@@ -49,11 +49,11 @@ def run(deck, name, workdir, timeout=3600, tolerated=None):
     path = workdir / f"{name}.sp"
     path.write_text(deck)
     log = workdir / f"{name}.log"
-    used, started = _children_cpu(), time.time()
+    used, started = cpu_seconds(), time.time()
     with open(log, "w") as out:
         proc = subprocess.run(["ngspice", "-b", path.name], cwd=workdir, stdout=out,
                               stderr=subprocess.STDOUT, timeout=timeout)
-    print(f"ngspice {path}: {_children_cpu() - used:.1f} CPU s, {time.time() - started:.1f} s", file=sys.stderr,
+    print(f"ngspice {path}: {cpu_seconds() - used:.1f} CPU s, {time.time() - started:.1f} s", file=sys.stderr,
           flush=True)
     text = log.read_text(errors="replace")
     bad = [line for line in text.splitlines()
@@ -63,7 +63,8 @@ def run(deck, name, workdir, timeout=3600, tolerated=None):
     return text
 
 
-def _children_cpu():
+def cpu_seconds():
+    """CPU time of the finished child processes, such as ngspice runs."""
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     return usage.ru_utime + usage.ru_stime
 

@@ -61,7 +61,7 @@ The ten cycles run every block on transistors with the modulator's RTL, started 
 | agreement_cpu_s | 269 | 268 | 279 |
 | cpu_s of the bench | 2528 | 2562 | 2676 |
 
-Every divider period of the ten cycles held exactly the modulator's word (27, 27, 28, 26, 28, 26, 29, 25, 28). The settling run's divider is behavioural and counts exactly by construction, so the transistor divider's count is judged by the ten cycles and by the mmd bench. The settling run rerun at a quarter of its step at typical (`make settling-quarter`, outside CI) moved the frequency offset by 0.32 ppm and both phase traces by less than 2%. The ten cycles at a quarter of the 100 ps step (`make loop-quarter` at typical, outside CI, on revision a3aca07's circuits) gave the same counts, a net charge 0.81% apart and the same power. Run again at every corner on the same circuits (revision 2ed960e), every count and the correction's sign held, and the net charge was 0.81% apart at typical and 0.96% at slow, but 4.66% at fast, where the net charge is only about 50 fC. That misses the 2% that a charge figure needs and stands in `signoff/pending` (the note on the loop's run time). ngspice reports "time reversal" at some of d_cosim's output edges in the settling decks (16 to 59 a deck, the largest 1.95 ns); the bench checks every divider count, window and DAC word against the bit-exact model and fails on any difference or on a reversal longer than half a VCO period.
+Every divider period of the ten cycles held exactly the modulator's word (27, 27, 28, 26, 28, 26, 29, 25, 28). The settling run's divider is behavioural and counts exactly by construction, so the transistor divider's count is judged by the ten cycles and by the mmd bench. The settling run rerun at a quarter of its step at typical (`make settling-quarter`, outside CI) moved the frequency offset by 0.32 ppm and both phase traces by less than 2%. The ten cycles at a quarter of the 100 ps step (`make loop-quarter` at typical, outside CI, on revision a3aca07's circuits) gave the same counts, a net charge 0.81% apart and the same power. Run again at every corner on the same circuits (revision 2ed960e, schematic, development runs outside CI), every count and the correction's sign held, and the net charge was 0.81% apart at typical and 0.96% at slow, but 4.66% at fast, where the net charge is only about 50 fC. That misses the 2% that a charge figure needs and stands in `signoff/pending` (the note on the loop's run time). ngspice reports "time reversal" at some of d_cosim's output edges in the settling decks (16 to 59 a deck, the largest 1.95 ns); the bench checks every divider count, window and DAC word against the bit-exact model and fails on any difference or on a reversal longer than half a VCO period.
 
 The model is compared with the settling run on the detector phase with the modulator's displacement removed: the cycle-by-cycle model starts from the run's own tune voltage, phase, pump code and band, takes the run's own fraction words and VCO table, and measures its detector curve at the run's pump code in the same bench run. The detector curve is measured as the loop drives it: out to the modulator's 30 ns, each pulse with the DAC word that cancels it in the window after it, and its correction leaves out the pump's and the DAC's DC charge, which the model adds itself. In the CI run of revision 75ddaff the phase step agrees within 0.8% of its 20 ns at every corner, and the FSK step's largest difference is 12.4%, 13.7% and 17.5% of the model's response to the step (about 0.95 ns), so the row is met at every corner, with least margin at fast. The same curve at a quarter of every step moved the figure at fast to 18.5% (a development run; the note on the model's FSK step). With the curve taken at DAC word 0 and out to 20 ns (the run of a3aca07) the figures were 11.2%, 17.3% and 24.4%. The ten cycles' CPU times were taken while a quarter-step loop run shared the machine, and the same typical deck took 1382 s alone.
 

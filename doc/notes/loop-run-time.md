@@ -47,7 +47,7 @@ The counts agree exactly, the net charge within 0.81% and the power within 0.03%
 
 ## Looser trtol at every corner
 
-`make loop-quarter` now runs the ten cycles at the deck's step with each trtol it is given, side by side with the run at trtol 1 and a quarter of the step, and prints for each whether every period count equals the quarter-step run's and how far its net charge lies from it. A looser trtol may stay only where the counts are equal and the net charge is within 2% at every corner. The runs below used the circuits of revision 2ed960e, whose analog netlists are those of a3aca07 (schematic, development runs on the 8-core machine, two to seven at once, part of the time beside a CI run). The slow run at trtol 1 and 100 ps is the loop bench's own in the CI run of revision 641dfce, on the same circuits, calibration and start. The figures at slow and fast were read again from the runs' data after the bench's plot step had stopped on a missing Matplotlib, with the same measurement code.
+`make loop-quarter` runs the ten cycles at the deck's step and at a quarter of it side by side, and prints whether every period count is equal and how far the net charge lies from the quarter-step run's. A looser trtol was tried against that check, each run at 100 ps with the `xtrtol` option beside trtol 1 at 25 ps, by a version of the bench (revision 2ed960e) that took the trtol as an argument; that argument was removed once the trial failed. A looser trtol could have stayed only where the counts were equal and the net charge within 2% at every corner. The runs below used the circuits of revision 2ed960e, whose analog netlists are those of a3aca07 (schematic, development runs on the 8-core machine, two to seven at once, part of the time beside a CI run). The slow run at trtol 1 and 100 ps is the loop bench's own in the CI run of revision 641dfce, on the same circuits, calibration and start. The figures at slow and fast were read again from the runs' data after the bench's plot step had stopped on a missing Matplotlib, with the same measurement code.
 
 | Corner | Run | Net charge (fC) | From the 25 ps run | Points | Power (mW) |
 |---|---|---|---|---|---|
