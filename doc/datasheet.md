@@ -2,7 +2,7 @@
 
 needlo is a fractional-N LO synthesizer for the 27 MHz transceiver of a wireless mouse and keyboard, on SKY130 at 1.8 V. A five-stage current-starved ring VCO at 53.0 to 54.6 MHz is divided by two to the 26.50 to 27.30 MHz LO. The loop is a type-II charge-pump PLL on a 2 MHz reference with a 16 + P multi-modulus divider, a dithered 20-bit MASH 1-1-1 modulator, and a 6-bit DAC that removes the modulator's quantization charge in the same reference cycle. A band search and a pump trim in the logic set the band and hold the loop gain over process, supply and temperature.
 
-Unless a figure says otherwise it comes from one run of `.ci/run` (which runs `signoff run signoff/needlo.toml`) in a clean clone of revision 641dfce on an 8-core machine. Every bench figure of that run is the same as in the CI runs of revisions a3aca07 and 75ddaff, which earlier versions of this datasheet quoted, so a figure that names one of those runs has the same value in 641dfce's. "Schematic" means the transistor netlists of `analog/` with junction areas and estimated wire loads, simulated in ngspice 45 with the sky130A models. "Model" means the phase-domain model of `model/`, whose parameters come from block simulations made at the same corner in the same bench run. No block is drawn yet, so no figure comes from an extracted layout.
+Unless a figure says otherwise it comes from one run of `.ci/run` (which runs `signoff run signoff/needlo.toml`) in a clean clone of revision 641dfce on an 8-core machine. Every bench figure of that run but the CPU times is the same as in the CI runs of revisions a3aca07 and 75ddaff, which earlier versions of this datasheet quoted, so a figure that names one of those runs has the same value in 641dfce's. The CPU times in the tables are 641dfce's, with every bench but the loop at nice 10 on an otherwise idle 8-core machine. "Schematic" means the transistor netlists of `analog/` with junction areas and estimated wire loads, simulated in ngspice 45 with the sky130A models. "Model" means the phase-domain model of `model/`, whose parameters come from block simulations made at the same corner in the same bench run. No block is drawn yet, so no figure comes from an extracted layout.
 
 | Corner | Process | Supply | Temperature | Resistors and capacitors |
 |---|---|---|---|---|
@@ -47,7 +47,7 @@ The ten cycles run every block on transistors with the modulator's RTL, started 
 | freq_error_ppm (settling run, 45 to 65 us) | 0.75 | 3.57 | 1.63 |
 | freq_offset_ppm | -0.75 | -3.57 | +1.63 |
 | freq_stderr_ppm | 1.85 | 1.93 | 2.27 |
-| settling_cpu_s | 625 | 620 | 698 |
+| settling_cpu_s | 440 | 441 | 497 |
 | count_errors (of 9 periods) | 0 | 0 | 0 |
 | correction_right | 1 | 1 | 1 |
 | first phase error, modulator removed (ns) | 11.29 | 11.55 | 7.88 |
@@ -56,14 +56,14 @@ The ten cycles run every block on transistors with the modulator's RTL, started 
 | VCO period, least to greatest (ns) | 18.32 to 18.62 | 18.32 to 18.46 | 18.31 to 18.73 |
 | tune voltage, least to greatest (V) | 0.868 to 0.914 | 0.854 to 0.904 | 0.855 to 0.902 |
 | power_mw (last four cycles) | 0.365 | 0.320 | 0.338 |
-| cycles_cpu_s | 1615 | 1656 | 1679 |
-| model_error_pct (phase step; FSK step), run of 75ddaff | 12.4 (0.6; 12.4) | 13.7 (0.6; 13.7) | 17.5 (0.8; 17.5) |
-| agreement_cpu_s | 269 | 268 | 279 |
-| cpu_s of the bench | 2528 | 2562 | 2676 |
+| cycles_cpu_s | 1263 | 1300 | 1366 |
+| model_error_pct (phase step; FSK step) | 12.4 (0.6; 12.4) | 13.7 (0.6; 13.7) | 17.5 (0.8; 17.5) |
+| agreement_cpu_s | 257 | 254 | 275 |
+| cpu_s of the bench | 1975 | 2008 | 2154 |
 
 Every divider period of the ten cycles held exactly the modulator's word (27, 27, 28, 26, 28, 26, 29, 25, 28). The settling run's divider is behavioural and counts exactly by construction, so the transistor divider's count is judged by the ten cycles and by the mmd bench. The settling run rerun at a quarter of its step at typical (`make settling-quarter`, outside CI) moved the frequency offset by 0.32 ppm and both phase traces by less than 2%. The ten cycles at a quarter of the 100 ps step (`make loop-quarter` at typical, outside CI, on revision a3aca07's circuits) gave the same counts, a net charge 0.81% apart and the same power. Run again at every corner on the same circuits (revision 2ed960e, schematic, development runs outside CI), every count and the correction's sign held, and the net charge was 0.81% apart at typical and 0.96% at slow, but 4.66% at fast, where the net charge is only about 50 fC. That misses the 2% that a charge figure needs and stands in `signoff/pending` (the note on the loop's run time). ngspice reports "time reversal" at some of d_cosim's output edges in the settling decks (16 to 59 a deck, the largest 1.95 ns); the bench checks every divider count, window and DAC word against the bit-exact model and fails on any difference or on a reversal longer than half a VCO period.
 
-The model is compared with the settling run on the detector phase with the modulator's displacement removed: the cycle-by-cycle model starts from the run's own tune voltage, phase, pump code and band, takes the run's own fraction words and VCO table, and measures its detector curve at the run's pump code in the same bench run. The detector curve is measured as the loop drives it: out to the modulator's 30 ns, each pulse with the DAC word that cancels it in the window after it, and its correction leaves out the pump's and the DAC's DC charge, which the model adds itself. In the CI run of revision 75ddaff the phase step agrees within 0.8% of its 20 ns at every corner, and the FSK step's largest difference is 12.4%, 13.7% and 17.5% of the model's response to the step (about 0.95 ns), so the row is met at every corner, with least margin at fast. The same curve at a quarter of every step moved the figure at fast to 18.5% (a development run; the note on the model's FSK step). With the curve taken at DAC word 0 and out to 20 ns (the run of a3aca07) the figures were 11.2%, 17.3% and 24.4%. The ten cycles' CPU times were taken while a quarter-step loop run shared the machine, and the same typical deck took 1382 s alone.
+The model is compared with the settling run on the detector phase with the modulator's displacement removed: the cycle-by-cycle model starts from the run's own tune voltage, phase, pump code and band, takes the run's own fraction words and VCO table, and measures its detector curve at the run's pump code in the same bench run. The detector curve is measured as the loop drives it: out to the modulator's 30 ns, each pulse with the DAC word that cancels it in the window after it, and its correction leaves out the pump's and the DAC's DC charge, which the model adds itself. In the CI run of revision 75ddaff the phase step agrees within 0.8% of its 20 ns at every corner, and the FSK step's largest difference is 12.4%, 13.7% and 17.5% of the model's response to the step (about 0.95 ns), so the row is met at every corner, with least margin at fast. The same curve at a quarter of every step moved the figure at fast to 18.5% (a development run; the note on the model's FSK step). With the curve taken at DAC word 0 and out to 20 ns (the run of a3aca07) the figures were 11.2%, 17.3% and 24.4%.
 
 The plots are the bench's own, from the CI run's typical and slow corners (schematic).
 
@@ -107,7 +107,7 @@ Bench `model` (every block). It measures the VCO surface against coarse range, b
 | filter resistors (ps) | 11 | 11 | 12 | |
 | pd_gain_small_pct | 89.7 | 91.9 | 85.7 | |
 | dac_unit_ratio (DAC unit over Icp/32) | 1.011 | 1.010 | 1.013 | |
-| cpu_s (on a day when the same decks took 1.6 to 1.9 times as long as in a3aca07's run, where it was 524, 528 and 567) | 1422 | 1391 | 1460 | |
+| cpu_s | 569 | 561 | 585 | |
 
 The trim constant K = 2320 of the logic puts the trimmed loop near 90 kHz with the measured filter. The plot below is the bench's own, from the typical corner of the CI run of revision a3aca07, before the detector curve carried the DAC's words.
 
@@ -136,7 +136,7 @@ Bench `mmd` (cells mmd and pfd). The divider is clocked from a replica of the VC
 | race margins, mmd (ps) | 265, 191 | 278, 262 | 117, 145 |
 | race margins, pfd (ps) | 348, 344 | 472, 441 | 246, 236 |
 | power_uw (mmd; pfd) | 19.3; 14.3 | 17.6; 13.1 | 21.0; 15.7 |
-| cpu_s | 766 | 776 | 829 |
+| cpu_s | 487 | 459 | 484 |
 
 The race margins are the time from the master being shut to the first change at its input, and from the slave being shut to the first change at the master's node. The bench was also run by hand at ss with 1.71 V and -40 C and at ff with 1.71 V and 85 C, with no wrong count (the mmd block document). `make mmd-long` adds the modulator's own sequence and counted 78 periods right at typical.
 
@@ -159,7 +159,7 @@ Bench `pfdcp` (cells bias, pfd, cp, qdac, lf and vco). The detector's reset dela
 | ref_spur_dbc at the LO | -59.9 | -61.9 | -58.7 | at most -35 |
 | power_uw (pfdcp) | 63.7 | 58.7 | 67.8 | plan: 110 |
 | devices in pfd, cp and qdac | 500 | 500 | 500 | |
-| cpu_s | 435 | 471 | 460 | |
+| cpu_s | 411 | 392 | 360 | |
 
 The spur run drives the detector in lock with the feedback lagging by plus and minus the modulator's rms error in turn and the DAC word that cancels it, because a steady word would miss the pulse-and-cancellation doublet that sets the ripple. The spur is the narrow-band FM sideband of the 2 MHz ripple on the tune voltage with the VCO gain measured at the corner, 6 dB lower at the LO. It is met on the schematic; the specification asks for it on the extracted block, which is not drawn yet.
 
@@ -188,7 +188,7 @@ Bench `logic` (no corner). The logic is described in `doc/blocks/logic.md`. Its 
 | failures (31 cases) | 0 | 0 |
 | reset_unknowns | 0 | 0 |
 | cells (sky130hd, no latch) | 2850 | |
-| cpu_s | 625 | |
+| cpu_s | 608 | |
 
 The cases are cold start at every corner, the edges of the band in TX and RX, TX/RX switches, FSK data, a locked loop held for 1 ms with dither and cancellation (lost lock never asserted), a target below band 0 and above band 31, a first count above 255, and a steady 0.5% frequency error that must never show lock.
 
