@@ -199,14 +199,16 @@ def reset_unknowns(workdir):
 
 # cases around the model
 
-def run_cases(plants, workdir, synth_module="model.pll", testcase=None):
+def run_cases(plants, workdir, synth_module="model.pll", testcase=None, root=ROOT, environment=None):
+    """Passed and failed cases; root holds the rtl/ to build, which a fault test points at a patched copy."""
     from cocotb_tools.runner import get_runner
 
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     plants_file = workdir / "plants.json"
     plants_file.write_text(json.dumps(plants))
-    sources = [ROOT / line for line in RTL_FILES.read_text().split()] + [BENCH / "logic_tb.sv"]
+    root = Path(root)
+    sources = [root / line for line in (root / "rtl" / "logic.f").read_text().split()] + [BENCH / "logic_tb.sv"]
     runner = get_runner("icarus")
     runner.build(sources=sources, hdl_toplevel="logic_tb", build_dir=workdir / "sim_build",
                  timescale=("1ps", "1ps"), always=True, log_file=workdir / "build.log")
@@ -218,7 +220,7 @@ def run_cases(plants, workdir, synth_module="model.pll", testcase=None):
         sys.path.insert(0, str(BENCH))
     runner.test(test_module="cases", hdl_toplevel="logic_tb", build_dir=workdir / "sim_build",
                 test_dir=workdir, results_xml=str(results), test_filter=testcase, seed=1,
-                extra_env={"LOGIC_PLANTS": str(plants_file), "LOGIC_SYNTH": synth_module},
+                extra_env={"LOGIC_PLANTS": str(plants_file), "LOGIC_SYNTH": synth_module, **(environment or {})},
                 log_file=workdir / "cases.log")
     return read_results(results)
 

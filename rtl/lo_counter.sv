@@ -13,13 +13,20 @@ module lo_counter (
 
   typedef enum logic [1:0] {IDLE, SETTLE, GATE, DRAIN} phase_t;
 
+  // The busy flag falls three lo_dig edges and two ref edges after the gate closes, which takes
+  // three cycles at any band. An LO that stops inside the gate never lets it fall, so DRAIN gives
+  // up after 16 cycles (any LO above 0.4 MHz drains in that time), answers zero and clears the
+  // lo_dig side, so that a count after lo_dig resumes starts from zero.
+  localparam logic [6:0] DRAIN_CYCLES = 7'd16;
+
   phase_t     phase;
   logic [6:0] timer;
   logic       gate;
   logic       busy_meta, busy_ref, seen_busy;
+  logic       lo_clear;
 
   // lo_dig domain
-  logic       gate_meta, gate_lo, running;
+  logic       gate_meta, gate_lo, running, lo_clear_n;
   logic [9:0] lo_count;
 
   // gate timing on ref
@@ -31,8 +38,10 @@ module lo_counter (
       seen_busy <= 1'b0;
       done      <= 1'b0;
       count     <= '0;
+      lo_clear  <= 1'b0;
     end else begin
-      done <= 1'b0;
+      done     <= 1'b0;
+      lo_clear <= 1'b0;
       if (start) begin
         // a new request drops any gate still open
         phase <= SETTLE;
@@ -55,6 +64,7 @@ module lo_counter (
           if (timer == '0) begin
             phase <= DRAIN;
             gate  <= 1'b0;
+            timer <= DRAIN_CYCLES - 7'd1;
           end else begin
             timer <= timer - 7'd1;
           end
@@ -62,12 +72,18 @@ module lo_counter (
         DRAIN:
           // lo_count is stable once the synchronised busy flag has fallen.
           // A gate that lo_dig never saw reads as zero.
-          if (busy_ref)
-            seen_busy <= 1'b1;
-          else begin
+          if (!busy_ref) begin
             phase <= IDLE;
             done  <= 1'b1;
             count <= seen_busy ? lo_count : '0;
+          end else if (timer == '0) begin
+            phase    <= IDLE;
+            done     <= 1'b1;
+            count    <= '0;
+            lo_clear <= 1'b1;
+          end else begin
+            seen_busy <= 1'b1;
+            timer     <= timer - 7'd1;
           end
         default: phase <= IDLE;
       endcase
@@ -84,9 +100,13 @@ module lo_counter (
     end
   end
 
+  // The clear is a register and the gate is low while it lasts, so each lo_dig flop is held at
+  // the value it would load anyway and its release needs no synchroniser.
+  assign lo_clear_n = lo_rst_n && !lo_clear;
+
   // saturating edge counter on lo_dig
-  always_ff @(posedge lo_dig or negedge lo_rst_n) begin
-    if (!lo_rst_n) begin
+  always_ff @(posedge lo_dig or negedge lo_clear_n) begin
+    if (!lo_clear_n) begin
       gate_meta <= 1'b0;
       gate_lo   <= 1'b0;
       running   <= 1'b0;

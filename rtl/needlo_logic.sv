@@ -77,7 +77,7 @@ module needlo_logic #(
     .measured(measured), .count(count),
     .analog_en(en), .pump_en(pump_en), .pchg(pchg),
     .frc_lo(frc_lo), .frc_mid(frc_mid), .frc_hi(frc_hi), .vco_code(vco_code),
-    .loop_closed(loop_closed), .lost(lost),
+    .loop_closed(loop_closed), .locked(locked), .lost(lost),
     .band_load(band_load), .band_result(band_result),
     .icp_load(icp_load), .icp_result(icp_result),
     .cal_done(cal_done), .cal_failed(cal_failed)

@@ -31,6 +31,7 @@ module sequencer #(
 
   // loop and results
   output logic        loop_closed,
+  input  logic        locked,
   input  logic        lost,
   output logic        band_load,
   output logic [6:0]  band_result,
@@ -48,6 +49,11 @@ module sequencer #(
   // 63 us, so the loop never closes before 70 us of precharge.
   localparam logic [7:0] PRECHARGE_CYCLES = 8'd140;
 
+  // Lock time-out of eight detector windows (512 cycles) from closing. The detector needs five
+  // windows to lock (one to prime, four without change), which leaves three windows at slow, and
+  // with about 190 us of calibration ahead of it the time-out falls past the 400 us lock time.
+  localparam logic [8:0] LOCK_TIMEOUT = 9'd511;
+
   typedef enum logic [3:0] {
     OFF, BIAS, SEARCH, NEIGHBOUR, PICK, EDGE, TRIM, TRIM_LOW, TRIM_HIGH, DIVIDE, CLOSED, FAILED
   } state_t;
@@ -62,6 +68,10 @@ module sequencer #(
   logic [9:0] low_count, high_count;
   logic       low_known, neighbour_high;
   logic [7:0] precharged;
+  logic [8:0] lock_timer;
+  logic       retried, lock_expired;
+
+  assign lock_expired = loop_closed && !locked && lock_timer == LOCK_TIMEOUT;
 
   // target: 16 reference periods of the LO halfway between TX and RX, in
   // sixteenths of a count
@@ -90,7 +100,19 @@ module sequencer #(
   assign delta   = $signed({1'b0, count}) - $signed({1'b0, low_count});
   assign partial = {remainder, dividend[13]};
 
-  always_ff @(posedge clk or negedge rst_n) begin
+  // The analog controls are registered from the next state, so they change together on the
+  // clock edge that changes the state, with no decode glitch between forcing levels.
+  always_ff @(posedge clk or negedge rst_n) begin : step
+    state_t next_state;
+    force_t next_force;
+    logic   next_done, next_closed, next_pchg;
+
+    next_state  = OFF;
+    next_force  = NONE;
+    next_done   = 1'b0;
+    next_closed = 1'b0;
+    next_pchg   = 1'b0;
+
     if (!rst_n) begin
       state          <= OFF;
       force_level    <= NONE;
@@ -117,24 +139,52 @@ module sequencer #(
       remainder      <= '0;
       quotient       <= '0;
       steps          <= '0;
+      lock_timer     <= '0;
+      retried        <= 1'b0;
+      analog_en      <= 1'b0;
+      pump_en        <= 1'b0;
+      loop_closed    <= 1'b0;
+      pchg           <= 1'b0;
+      frc_lo         <= 1'b0;
+      frc_mid        <= 1'b0;
+      frc_hi         <= 1'b0;
     end else begin
-      measure   <= 1'b0;
-      band_load <= 1'b0;
-      icp_load  <= 1'b0;
+      next_state = state;
+      next_force = force_level;
+      next_done  = cal_done;
+      measure    <= 1'b0;
+      band_load  <= 1'b0;
+      icp_load   <= 1'b0;
+
+      if (loop_closed && !locked && lock_timer != LOCK_TIMEOUT)
+        lock_timer <= lock_timer + 9'd1;
+      else if (!loop_closed || locked)
+        lock_timer <= '0;
+
+      if (!enable || start || locked)
+        retried <= 1'b0;
 
       if (!enable) begin
-        state       <= OFF;
-        force_level <= NONE;
-        cal_done    <= 1'b0;
-        cal_failed  <= 1'b0;
-      end else if (start || state == OFF || (state == CLOSED && lost)) begin
-        // bias start and precharge, also the way back after loss of lock
-        state       <= BIAS;
-        force_level <= MID;
-        timer       <= BIAS_CYCLES - 5'd1;
-        precharged  <= '0;
-        cal_done    <= 1'b0;
-        cal_failed  <= 1'b0;
+        next_state = OFF;
+        next_force = NONE;
+        next_done  = 1'b0;
+        cal_failed <= 1'b0;
+      end else if (!start && state == CLOSED && lock_expired && retried) begin
+        next_state = FAILED;
+        next_force = NONE;
+        next_done  = 1'b0;
+        cal_failed <= 1'b1;
+      end else if (start || state == OFF || (state == CLOSED && (lost || lock_expired))) begin
+        // bias start and precharge, also the way back after loss of lock and the one retry
+        // after the lock time-out
+        next_state = BIAS;
+        next_force = MID;
+        next_done  = 1'b0;
+        timer      <= BIAS_CYCLES - 5'd1;
+        precharged <= '0;
+        cal_failed <= 1'b0;
+        if (!start && state == CLOSED && lock_expired)
+          retried <= 1'b1;
       end else begin
         if (pchg && precharged != '1)
           precharged <= precharged + 8'd1;
@@ -144,10 +194,10 @@ module sequencer #(
             if (timer != '0) begin
               timer <= timer - 5'd1;
             end else if (hold_band) begin
-              state <= TRIM;
+              next_state = TRIM;
             end else begin
               // coarse bits at the middle fine band, then the fine bits
-              state       <= SEARCH;
+              next_state  = SEARCH;
               code        <= 7'b10_10000;
               bit_index   <= 3'd6;
               low_known   <= 1'b0;
@@ -177,9 +227,9 @@ module sequencer #(
               end else if (at_or_below) begin
                 low_code <= code;
                 if (code[4:0] == 5'd31) begin
-                  state <= PICK;
+                  next_state = PICK;
                 end else begin
-                  state          <= NEIGHBOUR;
+                  next_state     = NEIGHBOUR;
                   neighbour_high <= 1'b1;
                   code           <= code + 7'd1;
                   measure        <= 1'b1;
@@ -187,10 +237,10 @@ module sequencer #(
               end else begin
                 low_code <= {code[6:1], 1'b0};
                 if (low_known) begin
-                  state <= PICK;
+                  next_state = PICK;
                 end else begin
                   // every fine trial was fast: count band 0 as well
-                  state          <= NEIGHBOUR;
+                  next_state     = NEIGHBOUR;
                   neighbour_high <= 1'b0;
                   code           <= {code[6:1], 1'b0};
                   measure        <= 1'b1;
@@ -204,7 +254,7 @@ module sequencer #(
                 high_count <= count;
               else
                 low_count <= count;
-              state <= PICK;
+              next_state = PICK;
             end
 
           PICK: begin
@@ -213,7 +263,7 @@ module sequencer #(
               code <= low_code + 7'd1;
             else
               code <= low_code;
-            state <= EDGE;
+            next_state = EDGE;
           end
 
           EDGE:
@@ -223,27 +273,27 @@ module sequencer #(
               if (code[4:0] == 5'd0 || code[4:0] == 5'd31) begin
                 // an edge band is counted again at its extreme voltage
                 if (code[4:0] == 5'd0)
-                  force_level <= LOW;
+                  next_force = LOW;
                 else
-                  force_level <= HIGH;
+                  next_force = HIGH;
                 measure     <= 1'b1;
                 settle      <= SETTLE_FORCE;
               end else begin
-                state <= TRIM;
+                next_state = TRIM;
               end
             end else if (measured) begin
               if (force_level == LOW ? !at_or_below : count16 < target)
-                state <= FAILED;
+                next_state = FAILED;
               else
-                state <= TRIM;
+                next_state = TRIM;
             end
 
           TRIM:
             if (hold_pump) begin
-              state <= CLOSED;
+              next_state = CLOSED;
             end else begin
-              state       <= TRIM_LOW;
-              force_level <= LOW;
+              next_state  = TRIM_LOW;
+              next_force  = LOW;
               measure     <= 1'b1;
               settle      <= SETTLE_FORCE;
               long_window <= 1'b1;
@@ -251,23 +301,23 @@ module sequencer #(
 
           TRIM_LOW:
             if (measured) begin
-              low_count   <= count;
-              state       <= TRIM_HIGH;
-              force_level <= HIGH;
-              measure     <= 1'b1;
+              low_count  <= count;
+              next_state = TRIM_HIGH;
+              next_force = HIGH;
+              measure    <= 1'b1;
             end
 
           TRIM_HIGH:
             if (measured) begin
               if (delta <= 11'sd0) begin
-                state <= FAILED;
+                next_state = FAILED;
               end else begin
-                state     <= DIVIDE;
-                dividend  <= 14'(2 * TRIM_K) + {4'd0, delta[9:0]};
-                divisor   <= {1'b0, delta[9:0], 1'b0};
-                remainder <= '0;
-                quotient  <= '0;
-                steps     <= 4'd13;
+                next_state = DIVIDE;
+                dividend   <= 14'(2 * TRIM_K) + {4'd0, delta[9:0]};
+                divisor    <= {1'b0, delta[9:0], 1'b0};
+                remainder  <= '0;
+                quotient   <= '0;
+                steps      <= 4'd13;
               end
             end
 
@@ -283,42 +333,49 @@ module sequencer #(
             if (steps != '0) begin
               steps <= steps - 4'd1;
             end else begin
-              state <= CLOSED;
+              next_state = CLOSED;
             end
           end
 
           CLOSED:
             if (!cal_done && !cal_failed && precharged >= PRECHARGE_CYCLES) begin
               if (!hold_pump && (quotient < 14'd8 || quotient > 14'd63)) begin
-                state      <= FAILED;
+                next_state = FAILED;
                 cal_failed <= 1'b1;
               end else begin
-                cal_done    <= 1'b1;
-                icp_load    <= !hold_pump;
-                icp_result  <= quotient[5:0];
-                force_level <= NONE;
+                next_done  = 1'b1;
+                icp_load   <= !hold_pump;
+                icp_result <= quotient[5:0];
+                next_force = NONE;
               end
             end
 
           FAILED: begin
-            cal_failed  <= 1'b1;
-            force_level <= NONE;
+            cal_failed <= 1'b1;
+            next_force = NONE;
           end
 
-          default: state <= OFF;
+          default: next_state = OFF;
         endcase
       end
+
+      state       <= next_state;
+      force_level <= next_force;
+      cal_done    <= next_done;
+
+      // the analog blocks are switched off once calibration has failed
+      next_closed = next_state == CLOSED && next_done;
+      next_pchg   = next_state != OFF && next_state != FAILED && !next_closed;
+      analog_en   <= next_state != OFF && next_state != FAILED;
+      loop_closed <= next_closed;
+      pump_en     <= next_closed;
+      pchg        <= next_pchg;
+      frc_mid     <= next_pchg && next_force == MID;
+      frc_lo      <= next_pchg && next_force == LOW;
+      frc_hi      <= next_pchg && next_force == HIGH;
     end
   end
 
-  // outputs
-  assign vco_code    = hold_band ? band : code;
-  assign analog_en   = state != OFF;
-  assign loop_closed = state == CLOSED && cal_done;
-  assign pump_en     = loop_closed;
-  assign pchg        = state != OFF && state != FAILED && !loop_closed;
-  assign frc_mid     = pchg && force_level == MID;
-  assign frc_lo      = pchg && force_level == LOW;
-  assign frc_hi      = pchg && force_level == HIGH;
+  assign vco_code = hold_band ? band : code;
 
 endmodule

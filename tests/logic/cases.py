@@ -11,10 +11,16 @@ import cocotb
 from cocotb.triggers import FallingEdge, RisingEdge
 from cocotb.utils import get_sim_time
 
+from model import calibration, sequence
+
 with open(os.environ["LOGIC_PLANTS"]) as plants_file:
     PLANTS = json.load(plants_file)
 CORNERS = ["typical", "slow", "fast"]
 synth_module = importlib.import_module(os.environ.get("LOGIC_SYNTH", "model.pll"))
+
+# The fault test runs the loss cases for their loss checks alone and turns this off; the bench
+# always compares.
+COMPARE_TIME = os.environ.get("LOGIC_COMPARE_TIME", "1") != "0"
 
 REF_HZ = 2e6
 REF_PS = 500000
@@ -39,6 +45,25 @@ SETTLED_PERIODS = 128
 SETTLE_AFTER_LOCK = 200
 PRECHARGE_US = 65
 PHASE_LIMIT_PS = 200000
+
+# sequencer states and counter phases, in the order of their enums
+OFF, BIAS, SEARCH, NEIGHBOUR, PICK, EDGE, TRIM, TRIM_LOW, TRIM_HIGH, DIVIDE, CLOSED, FAILED = range(12)
+STATE_NAMES = ["OFF", "BIAS", "SEARCH", "NEIGHBOUR", "PICK", "EDGE", "TRIM", "TRIM_LOW", "TRIM_HIGH", "DIVIDE",
+               "CLOSED", "FAILED"]
+PHASE_NAMES = ["decide", "settle", "gate", "drain"]
+
+# calibration results
+SEARCH_PERIODS = 16
+COUNT_TOLERANCE = 1
+CODE_TOLERANCE = 1
+TIME_TOLERANCE = 2
+VTUNE_RANGE = (0.70, 1.00)
+DIVIDER_WORD = 11
+
+# loss of lock, the lock time-out and a stopped LO, in reference cycles
+WINDOW = 64
+LOCK_TIMEOUT_CYCLES = 8 * WINDOW
+CALIBRATION_BOUND = 400
 
 
 def channel_word(carrier_mhz):
@@ -98,7 +123,9 @@ class StuckTune:
         return getattr(self.synth, name)
 
     def period(self, p, q):
+        # a recalibration starts the held edges afresh when the loop closes again
         if self.synth.force is not None:
+            self.next_edge = None
             return self.synth.period(p, q)
         f_vco = 2 * self.f_lo
         edges = []
@@ -113,6 +140,36 @@ class StuckTune:
         self.lo_phase += self.f_lo / REF_HZ
         return {"lo_edges": math.floor(self.lo_phase) - before, "fb_edges_s": edges,
                 "vtune": self.synth.vtune, "f_lo": self.f_lo}
+
+
+class HeldOff(StuckTune):
+    """The plain plant until holding is set; then the closed loop's LO is held at f_lo like StuckTune's."""
+
+    def __init__(self, synth, f_lo):
+        super().__init__(synth, f_lo)
+        object.__setattr__(self, "holding", False)
+
+    def period(self, p, q):
+        if not self.holding:
+            self.next_edge = None
+            return self.synth.period(p, q)
+        return super().period(p, q)
+
+
+def period_without_reference(synth, p, q):
+    """One period of the plant in which its detector sees the feedback edges and no reference edge."""
+    edge = synth._edge
+    synth._edge = lambda sign: edge(sign) if sign < 0 else None
+    try:
+        return synth.period(p, q)
+    finally:
+        del synth._edge
+
+
+def plant_count(synth, code, force, periods):
+    """lo_dig edges over periods at a code and forced voltage, from the plant's own tune curve."""
+    synth.coarse, synth.band = code >> 5, code & 31
+    return periods * synth.vco(synth.forced[force])[0] / 2 / REF_HZ
 
 
 def feedback_times(reference_ps, result, p):
@@ -134,17 +191,26 @@ def feedback_times(reference_ps, result, p):
 class Bench:
     """Drives the logic's clocks from the plant once a reference period and records what it reports."""
 
-    def __init__(self, dut, plant):
+    def __init__(self, dut, plant, fresh):
         self.dut = dut
         self.synth = plant
+        self.fresh = fresh
+        self.channel = CHANNEL_DEFAULT
         self.writing = False
         self.records = []
+        self.counts = []
+        self.calibrations = []
+        self.misses = []
         self.slot = 0
         self.periods = 0
         self.fb_queue = collections.deque()
         self.last_edge = 0
         self.started_ps = 0
         self.fired = 0
+        self.reference = True
+        self.lo_running = True
+        self.last_state = OFF
+        self.last_done = 0
 
     async def reset(self):
         dut = self.dut
@@ -190,12 +256,40 @@ class Bench:
     def status(self):
         return self.records[-1]["status"] if self.records else 0
 
+    def miss(self, text):
+        """A check whose failure is reported at the end of the case, so that the case's other checks still run."""
+        cocotb.log.error(text)
+        self.misses.append(text)
+
+    def track(self, record):
+        """Sequencer state, counter phase, each count's answer and each calibration's span."""
+        dut = self.dut
+        state = int(dut.dut.control.state.value)
+        done = int(dut.dut.control.cal_done.value)
+        record.update(state=state, phase=int(dut.dut.counter.phase.value), done=done)
+        index = len(self.records)
+        if int(dut.dut.counter.done.value):
+            self.counts.append({"index": index, "state": state, "code": int(dut.dut.control.vco_code.value),
+                                "force": ("lo" if int(dut.frc_lo.value) else "hi" if int(dut.frc_hi.value)
+                                          else "mid" if int(dut.frc_mid.value) else None),
+                                "count": int(dut.dut.counter.count.value)})
+        if state == BIAS and self.last_state != BIAS:
+            self.calibrations.append({"start": index, "start_ps": record["time_ps"], "end": None})
+        if done and not self.last_done and self.calibrations and self.calibrations[-1]["end"] is None:
+            span = self.calibrations[-1]
+            span["end"] = index
+            span["cycles"] = (record["time_ps"] - span["start_ps"]) // REF_PS
+        self.last_state, self.last_done = state, done
+
     async def run(self):
         dut = self.dut
         while True:
-            await FallingEdge(dut.ref_clk)
+            await FallingEdge(dut.ref_base)
+            dut.ref_run.value = int(self.reference)
             now = round(get_sim_time("ps"))
-            record = {"time_ps": now, "status": None if self.writing else int(dut.read_data.value) & 15}
+            record = {"time_ps": now, "status": None if self.writing else int(dut.read_data.value) & 15,
+                      "reference": self.reference}
+            self.track(record)
             if int(dut.en.value):
                 synth = self.synth
                 synth.coarse = int(dut.coarse.value)
@@ -217,8 +311,13 @@ class Bench:
                     synth.fired_words = [(history >> (4 * k)) & 15 for k in reversed(range(count))]
                     synth.start_s = (now + REF_PS // 2) * 1e-12
                 self.fired = fired
-                result = synth.period(int(dut.p.value), dut.q.value.to_signed())
+                if self.reference:
+                    result = synth.period(int(dut.p.value), dut.q.value.to_signed())
+                else:
+                    result = period_without_reference(synth, int(dut.p.value), dut.q.value.to_signed())
                 self.periods += 1
+                if not self.lo_running:
+                    result = dict(result, lo_edges=0)
 
                 # lo_dig edges over the coming period
                 dut.lo_count.value = int(result["lo_edges"])
@@ -250,15 +349,21 @@ class Bench:
 
     async def periods_elapse(self, count):
         for _ in range(count):
-            await FallingEdge(self.dut.ref_clk)
+            await FallingEdge(self.dut.ref_base)
 
-    async def until(self, mask, periods):
-        """Wait until every bit of mask is set in status, at most periods; return whether it happened."""
+    async def until(self, mask, periods, clear=0):
+        """Wait until every bit of mask is set and every bit of clear is clear in status, at most periods;
+        return whether it happened."""
         for _ in range(periods):
-            await FallingEdge(self.dut.ref_clk)
-            if self.records and self.records[-1]["status"] & mask == mask:
+            await FallingEdge(self.dut.ref_base)
+            status = self.records[-1]["status"] if self.records else 0
+            if status & mask == mask and not status & clear:
                 return True
         return False
+
+    def index_of(self, bit, since=0):
+        """Index of the first record since the index whose status has the bit, or None."""
+        return next((k for k in range(since, len(self.records)) if self.records[k]["status"] & bit), None)
 
     def mean_f_lo(self, periods):
         values = [r["f_lo"] for r in self.records[-periods:] if "f_lo" in r]
@@ -282,6 +387,10 @@ class Bench:
     def seen(self, bit, since=0):
         return any(r["status"] & bit for r in self.records[since:])
 
+    def analog_off(self):
+        dut = self.dut
+        return not any(int(getattr(dut, name).value) for name in ("en", "pump_en", "pchg", "frc_lo", "frc_mid", "frc_hi"))
+
 
 current = {}
 
@@ -293,6 +402,9 @@ def traced(case):
     async def wrapper(dut, **arguments):
         try:
             await case(dut, **arguments)
+            bench = current.get("bench")
+            if bench is not None and bench.misses:
+                raise AssertionError("; ".join(bench.misses))
         except BaseException:
             bench = current.get("bench")
             if bench is not None:
@@ -306,12 +418,18 @@ def traced(case):
     return wrapper
 
 
-async def start(dut, plant, control=RUN, writes=()):
-    bench = Bench(dut, plant)
+async def start(dut, corner, factor=1.0, wrap=None, control=RUN, writes=()):
+    """The plant of a corner, its VCO scaled by factor and wrapped if asked; reset, the writes, then the control word."""
+    plant = new_synth(corner, factor)
+    if wrap is not None:
+        plant = wrap(plant)
+    bench = Bench(dut, plant, lambda: new_synth(corner, factor))
     current["bench"] = bench
     await bench.reset()
     cocotb.start_soon(bench.run())
     for address, value in writes:
+        if address == CHANNEL:
+            bench.channel = value
         await bench.write(address, value)
     await bench.write(CONTROL, control)
     return bench
@@ -324,19 +442,118 @@ def new_synth(corner, factor=1.0):
     return synth_module.Synth(plant, seed=1, dither=True, cancel=True)
 
 
-def check_precharge(bench, label):
+def check_precharge(bench, label, since=0):
     """The precharge must be held through band search and trim, for at least PRECHARGE_US, until the loop closes."""
-    forced = [r for r in bench.records if r.get("force")]
+    records = bench.records[since:]
+    forced = [r for r in records if r.get("force")]
     assert forced, f"{label}: no forced voltage was seen"
     assert all(r["pchg"] for r in forced), f"{label}: a forced voltage was counted without the precharge"
-    held = [r["time_ps"] for r in bench.records if r.get("pchg")]
+    held = [r["time_ps"] for r in records if r.get("pchg")]
     span_us = (held[-1] - held[0]) * 1e-6 + REF_PS * 1e-6
     assert span_us >= PRECHARGE_US, f"{label}: precharge held for only {span_us:.1f} us"
-    closed = [r for r in bench.records if "force" in r and r["force"] is None]
+    closed = [r for r in records if "force" in r and r["force"] is None]
     assert closed and not any(r["pchg"] for r in closed), f"{label}: the loop ran closed with the precharge on"
 
 
-async def lock_and_settle(bench, word, label):
+def calibration_cycles(bench, span):
+    """Reference cycles of one calibration by sequencer state, and by counter phase within the count states."""
+    by_state, by_phase = collections.Counter(), collections.Counter()
+    for record in bench.records[span["start"]:span["end"]]:
+        by_state[STATE_NAMES[record["state"]]] += 1
+        by_phase[PHASE_NAMES[record["phase"]]] += 1
+    return by_state, by_phase
+
+
+async def check_calibration(bench, label):
+    """What the last calibration found, against the plant's own counts, the RTL's formula and the model."""
+    spans = [span for span in bench.calibrations if span["end"] is not None]
+    assert spans, f"{label}: no calibration finished"
+    span = spans[-1]
+    counts = [c for c in bench.counts if span["start"] <= c["index"] <= span["end"]]
+    target = calibration.target16(bench.channel, IF_OFFSET_DEFAULT)
+    band = await bench.read(BAND)
+    icp = await bench.read(ICP)
+    plant = bench.fresh()
+
+    # band: each middle-voltage count within a count of the plant's own, and the pick the nearest
+    # of the counted bands of its coarse range, the lower one on a tie
+    searched = {}
+    for c in counts:
+        if c["state"] in (SEARCH, NEIGHBOUR):
+            own = plant_count(plant, c["code"], "mid", SEARCH_PERIODS)
+            if abs(c["count"] - own) > COUNT_TOLERANCE:
+                bench.miss(f"{label}: code {c['code']:#04x} counted {c['count']}, the plant's own count is {own:.1f}")
+            if c["code"] >> 5 == band >> 5:
+                searched[c["code"]] = c["count"]
+    if not searched:
+        bench.miss(f"{label}: no count at the middle voltage in the picked band's coarse range")
+    else:
+        nearest = min(sorted(searched), key=lambda code: abs(16 * searched[code] - target))
+        if band != nearest:
+            bench.miss(f"{label}: band {band:#04x} picked, the counted band nearest the target {target} is "
+                       f"{nearest:#04x} ({', '.join(f'{k:#04x}: {v}' for k, v in sorted(searched.items()))})")
+
+    # pump code from the RTL's own trim counts
+    trims = {c["state"]: c["count"] for c in counts if c["state"] in (TRIM_LOW, TRIM_HIGH)}
+    if set(trims) != {TRIM_LOW, TRIM_HIGH}:
+        bench.miss(f"{label}: the trim counts were not both seen")
+        return
+    formula = calibration.pump_code(trims[TRIM_LOW], trims[TRIM_HIGH])
+    if icp != formula:
+        bench.miss(f"{label}: pump code {icp}, the formula on the RTL's counts {trims[TRIM_LOW]} and "
+                   f"{trims[TRIM_HIGH]} gives {formula}")
+
+    # the model's calibration of a copy of the plant, its counts taken as the model runs them
+    copy = bench.fresh()
+    copy.force, copy.pchg = "mid", True
+    for _ in range(sequence.BIAS_CYCLES):
+        copy.period(DIVIDER_WORD, 0)
+
+    def measure(code, force, periods, settle):
+        copy.coarse, copy.band, copy.force = code >> 5, code & 31, force
+        return sequence.count(copy, periods, DIVIDER_WORD, settle)
+
+    try:
+        model = calibration.run(target, measure)
+    except calibration.CalibrationFailed as error:
+        bench.miss(f"{label}: the model's calibration of the same plant failed: {error}")
+        return
+    if model["code"] != band:
+        bench.miss(f"{label}: band {band:#04x}, the model's calibration picked {model['code']:#04x}")
+    if abs(model["icp"] - icp) > CODE_TOLERANCE:
+        bench.miss(f"{label}: pump code {icp}, the model's calibration gives {model['icp']} "
+                   f"(trim step {trims[TRIM_HIGH] - trims[TRIM_LOW]} against {model['trim_high'] - model['trim_low']})")
+    cocotb.log.info(f"{label}: band {band:#04x}, pump code {icp} from trim counts {trims[TRIM_LOW]} and "
+                    f"{trims[TRIM_HIGH]}; the model's calibration gives {model['code']:#04x} and {model['icp']}")
+
+
+def check_time(bench, label):
+    """Reference cycles from leaving OFF to cal_done, against the model's calibration of a copy of the plant."""
+    span = bench.calibrations[0] if bench.calibrations else None
+    if span is None or span["end"] is None:
+        bench.miss(f"{label}: the first calibration did not finish")
+        return
+    by_state, by_phase = calibration_cycles(bench, span)
+    cocotb.log.info(f"{label}: calibration took {span['cycles']} reference cycles; by state "
+                    + ", ".join(f"{name} {by_state[name]}" for name in STATE_NAMES if by_state[name])
+                    + "; by counter phase " + ", ".join(f"{name} {by_phase[name]}" for name in PHASE_NAMES))
+    if not COMPARE_TIME:
+        cocotb.log.info(f"{label}: calibration time not compared with the model in this run")
+        return
+    try:
+        model = sequence.calibrate(bench.fresh(), bench.channel / FRACTION * 1e6)
+    except Exception as error:
+        bench.miss(f"{label}: the model's calibration of the same plant failed: {error!r}")
+        return
+    expected = model.get("cycles_to_done")
+    if expected is None:
+        bench.miss(f"{label}: the model's calibration gives no cycles_to_done, so its time can't be compared "
+                   f"with the RTL's {span['cycles']} cycles")
+    elif abs(span["cycles"] - expected) > TIME_TOLERANCE:
+        bench.miss(f"{label}: calibration took {span['cycles']} reference cycles, the model's {expected}")
+
+
+async def lock_and_settle(bench, word, label, since=0, lost_allowed=False, calibrates=True):
     """Lock with calibration, then the word and the phase held while the loop settles and a window more."""
     locked = await bench.until(LOCKED | CAL_DONE, LOCK_TIMEOUT_PERIODS)
     status = bench.status()
@@ -347,12 +564,21 @@ async def lock_and_settle(bench, word, label):
     await bench.periods_elapse(SETTLE_AFTER_LOCK + SETTLED_PERIODS)
     assert bench.word() == word, f"{label}: the modulator runs on word {bench.word()}, not {word}"
     bench.check_phase_locked(mark, label)
+    settled = bench.records[-SETTLED_PERIODS:]
+    vtune = sum(r["vtune"] for r in settled) / len(settled)
     icp = await bench.read(ICP)
     assert 8 <= icp <= 63, f"{label}: pump code {icp} outside 8 to 63"
-    check_precharge(bench, label)
-    assert not bench.seen(LOST), f"{label}: lost lock asserted"
+    check_precharge(bench, label, since)
+    if not lost_allowed:
+        assert not bench.seen(LOST), f"{label}: lost lock asserted"
+    if not VTUNE_RANGE[0] <= vtune <= VTUNE_RANGE[1]:
+        bench.miss(f"{label}: settled tune voltage {vtune:.3f} V outside {VTUNE_RANGE[0]:.2f} to {VTUNE_RANGE[1]:.2f} V")
+    if calibrates:
+        await check_calibration(bench, label)
+        if since == 0:
+            check_time(bench, label)
     error = bench.mean_f_lo(SETTLED_PERIODS) - lo_hz(word)
-    cocotb.log.info(f"{label}: locked {lock_us:.0f} us after reset, pump code {icp}, "
+    cocotb.log.info(f"{label}: locked {lock_us:.0f} us after reset, pump code {icp}, tune {vtune:.3f} V, "
                     f"model LO {error:+.0f} Hz from the word over the last {SETTLED_PERIODS} periods")
 
 
@@ -372,7 +598,7 @@ CHANNELS = {
 @traced
 async def cold_start(dut, corner, channel):
     word, mode = CHANNELS[channel]
-    bench = await start(dut, new_synth(corner), writes=[(CHANNEL, word), (MODE, mode)])
+    bench = await start(dut, corner, writes=[(CHANNEL, word), (MODE, mode)])
     await lock_and_settle(bench, word_for(word, mode), f"{corner} {channel}")
 
 
@@ -381,7 +607,7 @@ async def cold_start(dut, corner, channel):
 @cocotb.test()
 @traced
 async def held_codes(dut):
-    bench = await start(dut, new_synth("typical"), writes=[(MODE, 1)])
+    bench = await start(dut, "typical", writes=[(MODE, 1)])
     await lock_and_settle(bench, word_for(CHANNEL_DEFAULT, 1), "search and trim")
     band = await bench.read(BAND)
     icp = await bench.read(ICP)
@@ -390,9 +616,8 @@ async def held_codes(dut):
     await bench.write(ICP, icp)
     mark = len(bench.records)
     await bench.write(CONTROL, RUN | HOLD_BAND | HOLD_PUMP | START)
-    bench.records = bench.records[mark:]
-    await lock_and_settle(bench, word_for(CHANNEL_DEFAULT, 1), "held codes")
-    codes = {r["code"] for r in bench.records if "code" in r}
+    await lock_and_settle(bench, word_for(CHANNEL_DEFAULT, 1), "held codes", since=mark, calibrates=False)
+    codes = {r["code"] for r in bench.records[mark:] if "code" in r}
     assert codes == {band}, f"the VCO saw codes {sorted(codes)} with the band held at {band:#04x}"
     assert await bench.read(ICP) == icp, "the held pump code changed"
 
@@ -403,7 +628,7 @@ async def held_codes(dut):
 @cocotb.parametrize(corner=CORNERS)
 @traced
 async def tx_rx_switch(dut, corner):
-    bench = await start(dut, new_synth(corner), writes=[(MODE, 1)])
+    bench = await start(dut, corner, writes=[(MODE, 1)])
     await lock_and_settle(bench, word_for(CHANNEL_DEFAULT, 1), f"{corner} transmit")
     for mode, name in ((0, "receive"), (1, "transmit")):
         mark = len(bench.records)
@@ -429,7 +654,7 @@ FSK_BITS = [1, 0, 0, 1, 0, 1, 1, 0]
 @cocotb.parametrize(corner=CORNERS)
 @traced
 async def fsk(dut, corner):
-    bench = await start(dut, new_synth(corner), writes=[(MODE, 1)])
+    bench = await start(dut, corner, writes=[(MODE, 1)])
     await lock_and_settle(bench, word_for(CHANNEL_DEFAULT, 1), f"{corner} carrier")
     mark = len(bench.records)
     errors = []
@@ -456,7 +681,7 @@ async def fsk(dut, corner):
 @cocotb.parametrize(corner=CORNERS)
 @traced
 async def lock_held(dut, corner):
-    bench = await start(dut, new_synth(corner), writes=[(MODE, 1)])
+    bench = await start(dut, corner, writes=[(MODE, 1)])
     await lock_and_settle(bench, word_for(CHANNEL_DEFAULT, 1), f"{corner} lock")
     mark = len(bench.records)
     await bench.periods_elapse(2000)
@@ -469,11 +694,11 @@ async def lock_held(dut, corner):
 # R7: calibration that can't succeed, and a first count above 255
 
 async def expect_failure(dut, factor, label):
-    bench = await start(dut, new_synth("typical", factor), writes=[(MODE, 1)])
+    bench = await start(dut, "typical", factor, writes=[(MODE, 1)])
     failed = await bench.until(CAL_FAILED, FAIL_TIMEOUT_PERIODS)
     assert failed, f"{label}: calibration did not fail (status {bench.status():04b})"
     assert not bench.seen(CAL_DONE) and not bench.seen(LOCKED), f"{label}: done or locked was shown"
-    assert not int(dut.pump_en.value), f"{label}: the pump runs after the failure"
+    assert bench.analog_off(), f"{label}: an analog block, the pump or a forced voltage is on after the failure"
     return bench
 
 
@@ -496,7 +721,7 @@ async def target_above_band_31(dut):
 @cocotb.test()
 @traced
 async def first_count_above_255(dut):
-    bench = await start(dut, new_synth("typical", 1.5), writes=[(MODE, 1)])
+    bench = await start(dut, "typical", 1.5, writes=[(MODE, 1)])
     await lock_and_settle(bench, word_for(CHANNEL_DEFAULT, 1), "VCO 1.5 times fast")
     first = next(r for r in bench.records if r.get("code") == 0x50 and r.get("lo_edges"))
     assert 16 * first["lo_edges"] > 255, f"the first count is only about {16 * first['lo_edges']}"
@@ -508,10 +733,173 @@ async def first_count_above_255(dut):
 @cocotb.parametrize(corner=CORNERS)
 @traced
 async def steady_error(dut, corner):
-    plant = StuckTune(new_synth(corner), 0.995 * lo_hz(word_for(CHANNEL_DEFAULT, 1)))
-    bench = await start(dut, plant, writes=[(MODE, 1)])
+    f_lo = 0.995 * lo_hz(word_for(CHANNEL_DEFAULT, 1))
+    bench = await start(dut, corner, wrap=lambda synth: StuckTune(synth, f_lo), writes=[(MODE, 1)])
     done = await bench.until(CAL_DONE, FAIL_TIMEOUT_PERIODS)
     assert done, f"{corner}: calibration did not finish"
+    check_time(bench, corner)
     mark = len(bench.records)
     await bench.periods_elapse(2000)
     assert not bench.seen(LOCKED, mark), f"{corner}: lock shown with the LO 0.5% off"
+
+
+# loss of lock: sticky status, precharge back on, recalibration and relock
+
+# The detector sums a 0.5% error at 0.32 feedback edges a window and reports loss at two, which
+# takes seven windows and part of the one in progress.
+HELD_OFF_BOUND = 8 * WINDOW
+# ten periods without a reference edge, then the rest of the window that holds them
+REFERENCE_STOP_CYCLES = 10
+REFERENCE_STOP_BOUND = REFERENCE_STOP_CYCLES + WINDOW
+
+
+async def relock(bench, lost_at, word, label):
+    """After lost lock at a record: the precharge back on, recalibration and relock with the lost status
+    held, then the status cleared by a write of its bit."""
+    await lock_and_settle(bench, word, f"{label} relock", since=lost_at, lost_allowed=True)
+    records = bench.records[lost_at:]
+    assert any(r.get("pchg") for r in records), f"{label}: the precharge did not come back on after the loss"
+    assert any(span["start"] >= lost_at and span["end"] is not None for span in bench.calibrations), (
+        f"{label}: no recalibration after the loss")
+    fallen = next((r for r in records if not r["status"] & LOST), None)
+    assert fallen is None, (f"{label}: the lost status fell "
+                            f"{(fallen['time_ps'] - records[0]['time_ps']) // REF_PS} cycles after the loss, unwritten")
+    await bench.write(STATUS, LOST)
+    await bench.periods_elapse(2)
+    status = bench.status()
+    assert not status & LOST, f"{label}: the lost status is still set after its write"
+    assert status & LOCKED, f"{label}: not locked after the lost status was written"
+
+
+@cocotb.test()
+@cocotb.parametrize(corner=CORNERS)
+@traced
+async def lost_lock_held_off(dut, corner):
+    word = word_for(CHANNEL_DEFAULT, 1)
+    bench = await start(dut, corner, wrap=lambda synth: HeldOff(synth, 0.995 * lo_hz(word)), writes=[(MODE, 1)])
+    await lock_and_settle(bench, word, f"{corner} first lock")
+    mark = len(bench.records)
+    bench.synth.holding = True
+    lost = await bench.until(LOST, 2 * HELD_OFF_BOUND)
+    bench.synth.holding = False
+    lost_at = len(bench.records) - 1
+    assert lost, f"{corner}: no lost lock within {2 * HELD_OFF_BOUND} cycles of the LO held 0.5% off"
+    cycles = lost_at - mark
+    cocotb.log.info(f"{corner}: lost lock {cycles} cycles after the LO was held 0.5% off")
+    assert cycles <= HELD_OFF_BOUND, f"{corner}: lost lock took {cycles} cycles, more than {HELD_OFF_BOUND}"
+    await relock(bench, lost_at, word, corner)
+
+
+@cocotb.test()
+@cocotb.parametrize(corner=CORNERS)
+@traced
+async def reference_stops(dut, corner):
+    word = word_for(CHANNEL_DEFAULT, 1)
+    bench = await start(dut, corner, writes=[(MODE, 1)])
+    await lock_and_settle(bench, word, f"{corner} first lock")
+    mark = len(bench.records)
+    bench.reference = False
+    await bench.periods_elapse(REFERENCE_STOP_CYCLES)
+    bench.reference = True
+    lost = await bench.until(LOST, 2 * REFERENCE_STOP_BOUND)
+    lost_at = len(bench.records) - 1
+    stopped = sum(not r["reference"] for r in bench.records[mark:])
+    assert stopped == REFERENCE_STOP_CYCLES, f"{corner}: the reference stopped for {stopped} cycles"
+    assert lost, f"{corner}: no lost lock within {2 * REFERENCE_STOP_BOUND} cycles of the reference stopping"
+    cycles = lost_at - mark
+    cocotb.log.info(f"{corner}: lost lock {cycles} cycles after the reference stopped")
+    assert cycles <= REFERENCE_STOP_BOUND, f"{corner}: lost lock took {cycles} cycles, more than {REFERENCE_STOP_BOUND}"
+    await relock(bench, lost_at, word, corner)
+
+
+# the lock time-out: two calibrations, then failure after the retry
+
+NEVER_LOCK_BOUND = 2 * (CALIBRATION_BOUND + LOCK_TIMEOUT_CYCLES)
+
+
+@cocotb.test()
+@traced
+async def never_locks(dut):
+    f_lo = 0.995 * lo_hz(word_for(CHANNEL_DEFAULT, 1))
+    bench = await start(dut, "typical", wrap=lambda synth: StuckTune(synth, f_lo), writes=[(MODE, 1)])
+    failed = await bench.until(CAL_FAILED, NEVER_LOCK_BOUND + 4 * WINDOW)
+    assert failed, f"calibration did not fail within {NEVER_LOCK_BOUND + 4 * WINDOW} cycles (status {bench.status():04b})"
+    enabled = bench.calibrations[0]["start"]
+    cycles = len(bench.records) - 1 - enabled
+    dones = sum(1 for a, b in zip(bench.records[enabled:], bench.records[enabled + 1:]) if b["done"] and not a["done"])
+    cocotb.log.info(f"calibration failed {cycles} cycles after enable, done {dones} times before")
+    assert dones == 2, f"calibration was done {dones} times before it failed, not twice"
+    assert cycles <= NEVER_LOCK_BOUND, f"calibration failed after {cycles} cycles, more than {NEVER_LOCK_BOUND}"
+    assert not bench.seen(LOCKED), "lock shown with the LO 0.5% off"
+    await bench.periods_elapse(2)
+    assert bench.analog_off(), "an analog block, the pump or a forced voltage is on after the failure"
+    check_time(bench, "never locks")
+
+
+# lo_dig stopping inside a count
+
+# The first count's drain times out after 16 cycles and answers zero. Every later count sees no gate and
+# answers zero at once, so the search runs to band 31, whose count at the high voltage fails. That is
+# half a gate and the drain, then seven counts of about 21 cycles.
+LO_STOP_BOUND = 200
+
+
+async def until_gate(bench, periods):
+    for _ in range(periods):
+        await FallingEdge(bench.dut.ref_base)
+        if bench.records and bench.records[-1]["phase"] == PHASE_NAMES.index("gate"):
+            return True
+    return False
+
+
+@cocotb.test()
+@traced
+async def lo_stops_in_search(dut):
+    bench = await start(dut, "typical", writes=[(MODE, 1)])
+    assert await until_gate(bench, 100), "the first count's gate did not open"
+    await bench.periods_elapse(SEARCH_PERIODS // 2)
+    bench.lo_running = False
+    stopped_at = len(bench.records)
+    failed = await bench.until(CAL_FAILED, 2 * LO_STOP_BOUND)
+    assert failed, f"calibration did not fail within {2 * LO_STOP_BOUND} cycles of lo_dig stopping"
+    cycles = len(bench.records) - 1 - stopped_at
+    cocotb.log.info(f"calibration failed {cycles} cycles after lo_dig stopped; counts "
+                    + " ".join(str(c["count"]) for c in bench.counts))
+    assert cycles <= LO_STOP_BOUND, f"calibration failed {cycles} cycles after lo_dig stopped, more than {LO_STOP_BOUND}"
+    assert not bench.seen(CAL_DONE), "calibration was done with lo_dig stopped"
+    await bench.periods_elapse(2)
+    assert bench.analog_off(), "an analog block, the pump or a forced voltage is on after the failure"
+
+
+@cocotb.test()
+@traced
+async def count_restarts_from_zero(dut):
+    bench = await start(dut, "typical", writes=[(MODE, 1)])
+    assert await until_gate(bench, 100), "the first count's gate did not open"
+    await bench.periods_elapse(SEARCH_PERIODS // 2)
+    bench.lo_running = False
+    for _ in range(100):
+        await bench.periods_elapse(1)
+        if bench.counts:
+            break
+    assert bench.counts and bench.counts[0]["count"] == 0, "the count that lo_dig stopped in did not answer zero"
+
+    # lo_dig comes back halfway through the next gate
+    assert await until_gate(bench, 100), "the second count's gate did not open"
+    await bench.periods_elapse(SEARCH_PERIODS // 2)
+    bench.lo_running = True
+    resumed_at = len(bench.records)
+    for _ in range(100):
+        await bench.periods_elapse(1)
+        if len(bench.counts) > 1:
+            break
+    assert len(bench.counts) > 1, "the second count did not answer"
+    gate = [r for r in bench.records[resumed_at:] if r["phase"] == PHASE_NAMES.index("gate")]
+    edges = sum(r["lo_edges"] for r in gate)
+
+    # up to one period of edges either way for the gate's place in the bench's periods, and three for
+    # the synchroniser
+    slack = max(r["lo_edges"] for r in gate) + 3
+    count = bench.counts[1]["count"]
+    cocotb.log.info(f"the count after lo_dig resumed is {count}, with {edges} edges in the open gate")
+    assert abs(count - edges) <= slack, f"the count after lo_dig resumed is {count}, not {edges} within {slack}"

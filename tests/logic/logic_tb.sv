@@ -5,7 +5,9 @@ module logic_tb;
   localparam longint REF_HALF_PS = 250000;
   localparam longint FB_HIGH_PS  = 40000;
 
-  logic        ref_clk = 1'b0;
+  logic        ref_base = 1'b0;
+  logic        ref_run = 1'b1;
+  logic        ref_clk;
   logic        lo_dig = 1'b0;
   logic        fb;
   logic        rst_n;
@@ -31,7 +33,11 @@ module logic_tb;
     .p(p), .q(q), .locked(locked)
   );
 
-  always #(REF_HALF_PS) ref_clk = !ref_clk;
+  // The plant keeps time on ref_base. The bench changes ref_run only while ref_base is low, so
+  // a stopped reference leaves ref_clk low with no short pulse.
+  always #(REF_HALF_PS) ref_base = !ref_base;
+
+  assign ref_clk = ref_base & ref_run;
 
   // lo_dig: lo_count rising edges spread evenly over lo_span_ps from each
   // toggle of lo_arm; a burst always ends before the next toggle
