@@ -218,10 +218,16 @@ def run_cases(plants, workdir, synth_module="model.pll", testcase=None, root=ROO
     # the runner hands its own sys.path to the simulator's Python
     if str(BENCH) not in sys.path:
         sys.path.insert(0, str(BENCH))
-    runner.test(test_module="cases", hdl_toplevel="logic_tb", build_dir=workdir / "sim_build",
-                test_dir=workdir, results_xml=str(results), test_filter=testcase, seed=1,
-                extra_env={"LOGIC_PLANTS": str(plants_file), "LOGIC_SYNTH": synth_module, **(environment or {})},
-                log_file=workdir / "cases.log")
+    # The runner exits when a case fails; the results file then says which, and a run that wrote
+    # none fails in read_results.
+    try:
+        runner.test(test_module="cases", hdl_toplevel="logic_tb", build_dir=workdir / "sim_build",
+                    test_dir=workdir, results_xml=str(results), test_filter=testcase, seed=1,
+                    extra_env={"LOGIC_PLANTS": str(plants_file), "LOGIC_SYNTH": synth_module,
+                               **(environment or {})},
+                    log_file=workdir / "cases.log")
+    except SystemExit:
+        pass
     return read_results(results)
 
 
