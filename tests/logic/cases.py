@@ -518,8 +518,14 @@ async def check_calibration(bench, label):
     except calibration.CalibrationFailed as error:
         bench.miss(f"{label}: the model's calibration of the same plant failed: {error}")
         return
+    # The two runs' counts can differ by one, which may turn a near tie the other way; a different band
+    # is accepted only when the plant's own counts put the two within a count of the target's distance.
     if model["code"] != band:
-        bench.miss(f"{label}: band {band:#04x}, the model's calibration picked {model['code']:#04x}")
+        ours, theirs = (abs(16 * plant_count(plant, code, "mid", SEARCH_PERIODS) - target) / 16
+                        for code in (band, model["code"]))
+        if abs(ours - theirs) > COUNT_TOLERANCE:
+            bench.miss(f"{label}: band {band:#04x} {ours:.2f} counts from the target, the model's calibration "
+                       f"picked {model['code']:#04x} {theirs:.2f} counts from it")
     if abs(model["icp"] - icp) > CODE_TOLERANCE:
         bench.miss(f"{label}: pump code {icp}, the model's calibration gives {model['icp']} "
                    f"(trim step {trims[TRIM_HIGH] - trims[TRIM_LOW]} against {model['trim_high'] - model['trim_low']})")
