@@ -455,13 +455,22 @@ def check_precharge(bench, label, since=0):
     assert closed and not any(r["pchg"] for r in closed), f"{label}: the loop ran closed with the precharge on"
 
 
-def calibration_cycles(bench, span):
-    """Reference cycles of one calibration by sequencer state, and by counter phase within the count states."""
+def calibration_cycles(records, span):
+    """Reference cycles of one calibration by sequencer state, and by counter phase."""
+    if span.get("end") is None or not 0 <= span["start"] < span["end"] <= len(records):
+        raise ValueError(f"no finished calibration spans records {span.get('start')} to {span.get('end')}")
     by_state, by_phase = collections.Counter(), collections.Counter()
-    for record in bench.records[span["start"]:span["end"]]:
+    for record in records[span["start"]:span["end"]]:
         by_state[STATE_NAMES[record["state"]]] += 1
         by_phase[PHASE_NAMES[record["phase"]]] += 1
     return by_state, by_phase
+
+
+def nearest_band(counts, target):
+    """The code whose count, in sixteenths, is nearest the target, the lower code on a tie."""
+    if not counts:
+        raise ValueError("no count to pick a band from")
+    return min(sorted(counts), key=lambda code: abs(16 * counts[code] - target))
 
 
 async def check_calibration(bench, label):
@@ -488,7 +497,7 @@ async def check_calibration(bench, label):
     if not searched:
         bench.miss(f"{label}: no count at the middle voltage in the picked band's coarse range")
     else:
-        nearest = min(sorted(searched), key=lambda code: abs(16 * searched[code] - target))
+        nearest = nearest_band(searched, target)
         if band != nearest:
             bench.miss(f"{label}: band {band:#04x} picked, the counted band nearest the target {target} is "
                        f"{nearest:#04x} ({', '.join(f'{k:#04x}: {v}' for k, v in sorted(searched.items()))})")
@@ -539,7 +548,7 @@ def check_time(bench, label):
     if span is None or span["end"] is None:
         bench.miss(f"{label}: the first calibration did not finish")
         return
-    by_state, by_phase = calibration_cycles(bench, span)
+    by_state, by_phase = calibration_cycles(bench.records, span)
     cocotb.log.info(f"{label}: calibration took {span['cycles']} reference cycles; by state "
                     + ", ".join(f"{name} {by_state[name]}" for name in STATE_NAMES if by_state[name])
                     + "; by counter phase " + ", ".join(f"{name} {by_phase[name]}" for name in PHASE_NAMES))

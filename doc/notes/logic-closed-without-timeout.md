@@ -14,4 +14,4 @@ The sequencer now counts reference cycles from the loop's closing while `locked`
 
 After a failure the sequencer also switches the analog blocks off (`en` low), besides releasing the forced voltage and the precharge and keeping the pump off.
 
-The logic bench's case `never_locks` holds the closed loop's LO 0.5% below the channel at typical. Calibration was done twice and failed 1776 reference cycles after enable, which is two calibrations of 376 cycles and two time-outs of 512, against a bound of 1824.
+The logic bench's case `never_locks` holds the closed loop's LO 0.5% below the channel on the model's plant at typical. In the bench run of revision 49ab616 (plant measured from the schematic), calibration was done twice and failed 1730 reference cycles after enable, which is two calibrations of 353 cycles and two time-outs of 512, against the case's bound of 1824.

@@ -10,4 +10,4 @@ The drain gives up after 16 reference cycles, answers a count of zero and clears
 
 A count of zero fails calibration in every state but held codes: in the search every trial reads as slow, so the search ends at band 31, whose count at the high voltage is below the target. A zero in the neighbour count keeps the lower band, and a zero in either trim count gives a trim step of zero or below, or a pump code below 8. With both codes held no count runs, and only the lock time-out ends a sequence whose VCO has stopped.
 
-In the logic bench's case `lo_stops_in_search`, `lo_dig` stopped halfway through the first count's gate at typical. Every count answered zero, calibration failed 180 reference cycles later (bound 200), and the analog blocks, the pump, the precharge and every forced voltage were off. In `count_restarts_from_zero` `lo_dig` came back halfway through the second count's gate, and that count was 167 against 179 edges in the open gate, within one period's edges and three for the synchroniser.
+In the bench run of revision 49ab616 (the model's plant at typical, measured from the schematic), the case `lo_stops_in_search` stopped `lo_dig` halfway through the first count's gate. Every count answered zero, calibration failed 180 reference cycles later (bound 200), and the analog blocks, the pump, the precharge and every forced voltage were off. In `count_restarts_from_zero` `lo_dig` came back halfway through the second count's gate, and that count was 153 against 164 edges in the open gate, within the allowed period's edges and three for the synchroniser.
