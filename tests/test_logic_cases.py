@@ -8,13 +8,27 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 
-# the cases module reads its plants when imported
-_plants = Path(tempfile.mkdtemp()) / "plants.json"
-_plants.write_text(json.dumps({}))
-os.environ.setdefault("LOGIC_PLANTS", str(_plants))
-spec = importlib.util.spec_from_file_location("logic_cases", ROOT / "tests" / "logic" / "cases.py")
-cases = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(cases)
+
+def load_cases():
+    """The cases module, which reads its plants when imported; the variable is put back afterwards,
+    since the logic bench's runs pass their own."""
+    plants = Path(tempfile.mkdtemp()) / "plants.json"
+    plants.write_text(json.dumps({}))
+    before = os.environ.get("LOGIC_PLANTS")
+    os.environ["LOGIC_PLANTS"] = str(plants)
+    try:
+        spec = importlib.util.spec_from_file_location("logic_cases", ROOT / "tests" / "logic" / "cases.py")
+        module = importlib.util.module_from_spec(spec)
+        spec.loader.exec_module(module)
+    finally:
+        if before is None:
+            del os.environ["LOGIC_PLANTS"]
+        else:
+            os.environ["LOGIC_PLANTS"] = before
+    return module
+
+
+cases = load_cases()
 
 
 def test_nearest_band_of_known_counts():

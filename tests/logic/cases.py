@@ -52,7 +52,9 @@ STATE_NAMES = ["OFF", "BIAS", "SEARCH", "NEIGHBOUR", "PICK", "EDGE", "TRIM", "TR
                "CLOSED", "FAILED"]
 PHASE_NAMES = ["decide", "settle", "gate", "drain"]
 
-# calibration results
+# Two counts of the same plant can differ by one, which moves the pump code by up to one at the trim
+# steps seen (66 to 90 counts). The RTL's time to calibration done may differ from the model's by two
+# cycles for the clock crossing of the LO count.
 SEARCH_PERIODS = 16
 COUNT_TOLERANCE = 1
 CODE_TOLERANCE = 1
