@@ -5,7 +5,7 @@ import math
 
 import numpy as np
 
-from model import mash
+from model import calibration, mash
 from model.pll import T_REF, Synth
 
 FRACTION = 1 << 20
@@ -13,27 +13,12 @@ IF_OFFSET = 477102
 DEVIATION = 10486
 TX_CARRIERS_HZ = [26.957e6, 27.040e6, 27.120e6, 27.200e6, 27.283e6]
 
-BIAS_CYCLES = 20
-SEARCH_SETTLE = 2
-SEARCH_COUNT = 16
-TRIM_SETTLE = 8
-TRIM_COUNT = 64
-CODE_MIN, CODE_MAX = 8, 63
-
-# trim constant K = 32 pi T R_force N fc / R2 for a 90 kHz unity-gain frequency, with the 64-period
-# count (32 us), R_force = 62.5 kOhm and R2 = 230 kOhm of the same resistor, at N = 27.12, gives 2134.
-# C2, the R3 C3 pole and the sampling put the loop's crossing 8% below that formula's, so K is raised
-# by 1/0.92 to 2320
-TRIM_K = 2320
-
 LOCK_HZ = 1e3
 LOCK_WINDOW = 64
 ACQUIRE_CYCLES = 600
 NOISE_CARRIER_HZ = 27.120e6
 
-
-class CalibrationFailed(RuntimeError):
-    pass
+CalibrationFailed = calibration.CalibrationFailed
 
 
 def tx_word(carrier_hz):
@@ -50,73 +35,66 @@ def lo_hz(word):
     return word / FRACTION * 1e6
 
 
-def count(synth, periods, p, settle=0):
-    for _ in range(settle):
-        synth.period(p, 0)
-    return sum(synth.period(p, 0)["lo_edges"] for _ in range(periods))
+def calibrate(synth, carrier_hz=None, if_offset=IF_OFFSET, channel=None, band=None, icp=None):
+    """The RTL's start-up sequence on synth, reference cycle by reference cycle, up to cal_done.
 
+    synth is a model.pll.Synth or a plant with its attributes and period(); its next period holds
+    the reference edge at which the sequencer leaves OFF, so cycles count from there. The channel
+    register holds tx_word(carrier_hz), or channel if that word is given, and the IF offset register
+    if_offset. band (a 7-bit code) and icp stand for hold_band and hold_pump with those codes held.
 
-def calibrate(synth, carrier_hz):
-    """Band search and trim as the logic runs them; the synth is left precharged with the codes set."""
-    word = tx_word(carrier_hz)
-    n_int, _ = split(word)
+    A register that the RTL loads on an edge changes the plant from the next period on, which
+    begins half a reference period after that edge. The synth is left with the codes set and
+    still forced, and its next period is the first with the loop closed.
+
+    Returns the codes, the target in sixteenths, the trim counts and every count as calibration.run
+    does, with states (name and reference cycles of each state entered, counts included),
+    cycles_to_done (from the edge that leaves OFF to the edge at which cal_done rises) and
+    calibrated_at (the synth's period index of the loop's first closed period).
+    CalibrationFailed is raised where the RTL would set cal_failed.
+    """
+    if channel is None:
+        channel = tx_word(carrier_hz)
+    n_int, _ = split(channel)
     p = min(max(n_int - 16, 0), 15)
-    target = (lo_hz(word) + lo_hz(word - IF_OFFSET)) / 2 * SEARCH_COUNT * T_REF
-    trials = []
+    target = calibration.target16(channel, if_offset)
+    start = synth.k
+    states = []
 
-    # bias start, then precharge to the middle voltage, held through search and trim
-    synth.force, synth.pchg = None, False
-    for _ in range(BIAS_CYCLES):
-        synth.period(p, 0)
+    def run_periods(cycles):
+        return [synth.period(p, 0)["lo_edges"] for _ in range(cycles)]
+
+    def set_code(code):
+        synth.coarse, synth.band = code >> 5, code & calibration.FINE_TOP
+
+    def enter(state, cycles, code=None):
+        if code is not None:
+            set_code(code)
+        states.append([state, cycles])
+        run_periods(cycles)
+
+    def measure(code, force, periods, settle):
+        set_code(code)
+        synth.force = force
+        edges = run_periods(calibration.count_cycles(periods, settle))
+        states[-1][1] += len(edges)
+        gate = calibration.gate_offset(settle)
+        return sum(edges[gate:gate + periods])
+
+    # the bias start switches the analog on with the precharge and the middle voltage
+    if band is not None:
+        set_code(band)
+    if icp is not None:
+        synth.icp = icp
     synth.force, synth.pchg = "mid", True
+    run_periods(1)
 
-    def trial(coarse, band, force="mid"):
-        synth.coarse, synth.band, synth.force = coarse, band, force
-        result = count(synth, SEARCH_COUNT, p, SEARCH_SETTLE)
-        trials.append((coarse, band, force, result))
-        return result
-
-    # coarse bits at band 16, then fine bits, MSB first
-    coarse = 0
-    for bit in (2, 1):
-        if trial(coarse | bit, 16) <= target:
-            coarse |= bit
-    band = 0
-    counts = {}
-    for bit in (16, 8, 4, 2, 1):
-        counts[band | bit] = trial(coarse, band | bit)
-        if counts[band | bit] <= target:
-            band |= bit
-
-    # the neighbouring band, keeping the nearer
-    if band not in counts:
-        counts[band] = trial(coarse, band)
-    if band < 31:
-        counts[band + 1] = trial(coarse, band + 1)
-        if abs(counts[band + 1] - target) < abs(counts[band] - target):
-            band += 1
-
-    # an edge band must still reach the target at the far forced voltage
-    if band == 0 and trial(coarse, 0, "lo") > target:
-        raise CalibrationFailed("the target lies below band 0 at the low forced voltage")
-    if band == 31 and trial(coarse, 31, "hi") < target:
-        raise CalibrationFailed("the target lies above band 31 at the high forced voltage")
-
-    # pump trim from the count step between the low and high forced voltages
-    synth.coarse, synth.band = coarse, band
-    synth.force = "lo"
-    low = count(synth, TRIM_COUNT, p, TRIM_SETTLE)
-    synth.force = "hi"
-    high = count(synth, TRIM_COUNT, p, TRIM_SETTLE)
-    step = high - low
-    if step <= 0:
-        raise CalibrationFailed(f"the trim counts do not rise ({low} to {high})")
-    code = (TRIM_K + step // 2) // step
-    if not CODE_MIN <= code <= CODE_MAX:
-        raise CalibrationFailed(f"pump code {code} is outside {CODE_MIN} to {CODE_MAX}")
-    synth.icp = code
-    return {"coarse": coarse, "band": band, "icp": code, "target": target, "trim_low": low,
-            "trim_high": high, "trials": trials, "calibrated_at": synth.k}
+    result = calibration.run(target, measure, enter=enter, held_code=band, hold_pump=icp is not None)
+    if result["icp"] is not None:
+        synth.icp = result["icp"]
+    cycles = sum(cycles for _, cycles in states)
+    return result | {"states": [tuple(state) for state in states], "cycles_to_done": cycles,
+                     "calibrated_at": synth.k, "icp": synth.icp}
 
 
 def words_for(word, cycles, dither=True, cancel=True):

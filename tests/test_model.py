@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from model import figures, linear, noise, params, pll, sequence
+from model import calibration, figures, linear, noise, params, pll, sequence
 
 FILTER = {"r2": 230e3, "c1": 46e-12, "c2": 1.0e-12, "r3": 130e3, "c3": 1.0e-12}
 SECOND_ORDER = {"r2": 230e3, "c1": 46e-12, "c2": 1e-24, "r3": 1e-6, "c3": 1e-24}
@@ -196,7 +196,7 @@ def test_band_search_and_trim_known_answer():
     assert abs(cal["band"] - nearest) <= 1
     kvco = bands[coarse, cal["band"]] * 0.2
     step = 0.5 * kvco * 0.4 * 32e-6
-    assert cal["icp"] == pytest.approx(sequence.TRIM_K / step, abs=1.5)
+    assert cal["icp"] == pytest.approx(calibration.TRIM_K / step, abs=1.5)
 
 
 def test_calibration_fails_above_the_top_band():
