@@ -14,20 +14,22 @@ START_CODE = 0b10_10000
 FINE_TOP = 31
 COUNT_MAX = 1023
 
-# reference cycles of the RTL's sequence, read from sequencer.sv and lo_counter.sv at revision c8b5484
+# reference cycles of the RTL's sequence, read from sequencer.sv and lo_counter.sv at revision
+# c8b5484 and checked on it by tests/test_sequence.py
 BIAS_CYCLES = 20
 REQUEST_CYCLES = 1
 START_CYCLES = 1
-DRAIN_CYCLES = 3
-DONE_CYCLES = 1
 PICK_CYCLES = 1
 EDGE_CYCLES = 1
 TRIM_CYCLES = 1
 DIVIDE_STEPS = 13
 CLOSED_CYCLES = 1
 PRECHARGE_CYCLES = 140
+DONE_CYCLES = 1
 
-# the drain is the lo side's busy flag through two reference flops, then the edge that sees it low
+# the drain waits for the lo side's busy flag to fall through the two reference flops, and the
+# edge after that sees it low
+DRAIN_CYCLES = 3
 
 
 class CalibrationFailed(RuntimeError):

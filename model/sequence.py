@@ -35,6 +35,14 @@ def lo_hz(word):
     return word / FRACTION * 1e6
 
 
+def count(synth, p, periods, settle):
+    """lo_dig edges over the gate of one count request, running the synth through every cycle of the
+    request; its next period is the first after the requesting edge."""
+    gate = calibration.gate_offset(settle)
+    edges = [synth.period(p, 0)["lo_edges"] for _ in range(calibration.count_cycles(periods, settle))]
+    return sum(edges[gate:gate + periods])
+
+
 def calibrate(synth, carrier_hz=None, if_offset=IF_OFFSET, channel=None, band=None, icp=None):
     """The RTL's start-up sequence on synth, reference cycle by reference cycle, up to cal_done.
 
@@ -62,7 +70,8 @@ def calibrate(synth, carrier_hz=None, if_offset=IF_OFFSET, channel=None, band=No
     states = []
 
     def run_periods(cycles):
-        return [synth.period(p, 0)["lo_edges"] for _ in range(cycles)]
+        for _ in range(cycles):
+            synth.period(p, 0)
 
     def set_code(code):
         synth.coarse, synth.band = code >> 5, code & calibration.FINE_TOP
@@ -76,10 +85,8 @@ def calibrate(synth, carrier_hz=None, if_offset=IF_OFFSET, channel=None, band=No
     def measure(code, force, periods, settle):
         set_code(code)
         synth.force = force
-        edges = run_periods(calibration.count_cycles(periods, settle))
-        states[-1][1] += len(edges)
-        gate = calibration.gate_offset(settle)
-        return sum(edges[gate:gate + periods])
+        states[-1][1] += calibration.count_cycles(periods, settle)
+        return count(synth, p, periods, settle)
 
     # the bias start switches the analog on with the precharge and the middle voltage
     if band is not None:

@@ -63,3 +63,47 @@ def test_code_outside_its_range_fails():
     frequency, measure = plant(force_hz={"lo": -0.1e6, "mid": 0.0, "hi": 0.1e6})
     with pytest.raises(calibration.CalibrationFailed, match="outside 8 to 63"):
         calibration.run(int(27.13e6 * 16 * T_REF * 16), measure)
+
+
+def test_states_are_entered_in_the_rtl_order_with_their_cycles():
+    frequency, measure = plant()
+    target = int(27.13e6 * 16 * T_REF * 16)
+    entered = []
+    result = calibration.run(target, measure, enter=lambda state, cycles, code: entered.append((state, cycles, code)))
+    assert result == calibration.run(target, measure)
+    names = [state for state, _, _ in entered]
+    assert names[:2] == ["bias", "search"] and names[-6:] == ["edge", "trim", "trim_low", "trim_high", "divide", "closed"]
+    assert dict((state, cycles) for state, cycles, _ in entered) | {"neighbour": 0} == {
+        "bias": 20, "search": 0, "neighbour": 0, "pick": 1, "edge": 1, "trim": 1, "trim_low": 0, "trim_high": 0,
+        "divide": 14, "closed": 1}
+    assert all(code == result["code"] for state, _, code in entered[-6:])
+
+
+def test_count_cycles_known_answers():
+    assert calibration.count_cycles(16, 1) == 23
+    assert calibration.count_cycles(64, 7) == 77
+    assert calibration.count_cycles(16, 7) == 29
+    assert calibration.gate_offset(1) == 3
+
+
+def test_held_codes_wait_for_the_precharge():
+    frequency, measure = plant()
+    requests, cycles = [], []
+    result = calibration.run(3442, lambda *request: requests.append(request) or measure(*request),
+                             enter=lambda state, spent, code: cycles.append((state, spent)), held_code=0x50,
+                             hold_pump=True)
+    assert requests == [] and result["icp"] is None and result["code"] == 0x50
+    assert cycles == [("bias", 20), ("trim", 1), ("closed", 120)]
+
+
+def test_held_band_trims_on_its_own_code():
+    frequency, measure = plant()
+    result = calibration.run(3442, measure, held_code=0x45)
+    assert [trial[:3] for trial in result["trials"]] == [(0x45, "lo", 64), (0x45, "hi", 64)]
+    assert result["icp"] == calibration.pump_code(result["trim_low"], result["trim_high"])
+
+
+def test_counts_saturate_at_ten_bits():
+    frequency, measure = plant(base_hz=60e6)
+    with pytest.raises(calibration.CalibrationFailed, match="do not rise"):
+        calibration.run(3442, measure, held_code=0x45)
