@@ -15,7 +15,7 @@ FINE_TOP = 31
 COUNT_MAX = 1023
 
 # reference cycles of the RTL's sequence, read from sequencer.sv and lo_counter.sv at revision
-# c8b5484 and checked on it by tests/test_sequence.py
+# c8b5484 and checked on that RTL by the sequence testbench
 BIAS_CYCLES = 20
 REQUEST_CYCLES = 1
 START_CYCLES = 1

@@ -56,7 +56,8 @@ def calibrate(synth, carrier_hz=None, if_offset=IF_OFFSET, channel=None, band=No
     still forced, and its next period is the first with the loop closed.
 
     Returns the codes, the target in sixteenths, the trim counts and every count as calibration.run
-    does, with states (name and reference cycles of each state entered, counts included),
+    does (icp the held code under hold_pump), with states (name and reference cycles of each state
+    entered, counts included),
     cycles_to_done (from the edge that leaves OFF to the edge at which cal_done rises) and
     calibrated_at (the synth's period index of the loop's first closed period).
     CalibrationFailed is raised where the RTL would set cal_failed.
@@ -66,7 +67,6 @@ def calibrate(synth, carrier_hz=None, if_offset=IF_OFFSET, channel=None, band=No
     n_int, _ = split(channel)
     p = min(max(n_int - 16, 0), 15)
     target = calibration.target16(channel, if_offset)
-    start = synth.k
     states = []
 
     def run_periods(cycles):
@@ -88,7 +88,8 @@ def calibrate(synth, carrier_hz=None, if_offset=IF_OFFSET, channel=None, band=No
         states[-1][1] += calibration.count_cycles(periods, settle)
         return count(synth, p, periods, settle)
 
-    # the bias start switches the analog on with the precharge and the middle voltage
+    # the edge that leaves OFF switches the analog on, precharged and at the middle voltage, and
+    # its own period is run so too
     if band is not None:
         set_code(band)
     if icp is not None:
