@@ -35,11 +35,16 @@ def lo_hz(word):
     return word / FRACTION * 1e6
 
 
-def count(synth, p, periods, settle):
+def count(synth, p, periods, settle, force=None):
     """lo_dig edges over the gate of one count request, running the synth through every cycle of the
-    request; its next period is the first after the requesting edge."""
+    request; its next period is the first after the requesting edge. The forced voltage, if given,
+    reaches the plant through the output register."""
     gate = calibration.gate_offset(settle)
-    edges = [synth.period(p, 0)["lo_edges"] for _ in range(calibration.count_cycles(periods, settle))]
+    edges = []
+    for cycle in range(calibration.count_cycles(periods, settle)):
+        if force is not None and cycle == calibration.OUTPUT_REGISTER_CYCLES:
+            synth.force = force
+        edges.append(synth.period(p, 0)["lo_edges"])
     return sum(edges[gate:gate + periods])
 
 
@@ -59,7 +64,8 @@ def calibrate(synth, carrier_hz=None, if_offset=IF_OFFSET, channel=None, band=No
     does (icp the held code under hold_pump), with states (name and reference cycles of each state
     entered, counts included),
     cycles_to_done (from the edge that leaves OFF to the edge at which cal_done rises) and
-    calibrated_at (the synth's period index of the loop's first closed period).
+    calibrated_at (the synth's period index of the loop's first closed period, which the output
+    register delays past cal_done).
     CalibrationFailed is raised where the RTL would set cal_failed.
     """
     if channel is None:
@@ -84,9 +90,8 @@ def calibrate(synth, carrier_hz=None, if_offset=IF_OFFSET, channel=None, band=No
 
     def measure(code, force, periods, settle):
         set_code(code)
-        synth.force = force
         states[-1][1] += calibration.count_cycles(periods, settle)
-        return count(synth, p, periods, settle)
+        return count(synth, p, periods, settle, force)
 
     # the edge that leaves OFF switches the analog on, precharged and at the middle voltage, and
     # its own period is run so too
@@ -100,6 +105,7 @@ def calibrate(synth, carrier_hz=None, if_offset=IF_OFFSET, channel=None, band=No
     result = calibration.run(target, measure, enter=enter, held_code=band, hold_pump=icp is not None)
     if result["icp"] is not None:
         synth.icp = result["icp"]
+    run_periods(calibration.OUTPUT_REGISTER_CYCLES)
     cycles = sum(cycles for _, cycles in states)
     return result | {"states": [tuple(state) for state in states], "cycles_to_done": cycles,
                      "calibrated_at": synth.k, "icp": synth.icp}

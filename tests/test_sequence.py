@@ -223,3 +223,17 @@ def test_calibrate_counts_cycles_from_leaving_off():
     assert cal["states"][0] == ("bias", calibration.BIAS_CYCLES)
     assert cal["states"][-1] == ("closed", calibration.CLOSED_CYCLES)
     assert synth.force == "hi" and synth.pchg
+
+
+def test_registered_outputs_delay_the_force_and_the_closing(monkeypatch):
+    monkeypatch.setattr(calibration, "OUTPUT_REGISTER_CYCLES", 1)
+    ramp = Ramp()
+    ramp.force = "mid"
+    seen = []
+    original = ramp.period
+    ramp.period = lambda p, q: seen.append(ramp.force) or original(p, q)
+    sequence.count(ramp, 11, 16, 1, "hi")
+    assert seen[:2] == ["mid", "hi"] and set(seen[1:]) == {"hi"}
+    synth = pll.Synth(plant())
+    cal = sequence.calibrate(synth, 27.12e6)
+    assert cal["calibrated_at"] == 1 + cal["cycles_to_done"] + 1 == synth.k
