@@ -84,8 +84,8 @@ def channels(params):
             if math.isinf(run["lock_s"]):
                 log(f"{carrier / 1e6:.3f} MHz {mode}: no lock within {sequence.ACQUIRE_CYCLES} reference periods")
             log(f"{carrier / 1e6:.3f} MHz {mode}: coarse {cal['coarse']} band {cal['band']} icp {cal['icp']}, "
-                f"cal_done after {cal['cycles_to_done']} cycles, lock {run['lock_s'] * 1e6:.1f} us, vtune {run['vtune']:.3f} V, fc {row['fc'] / 1e3:.1f} kHz, "
-                f"margin {row['margin']:.1f} deg, detector gain {row['pd_gain']:.3f}")
+                f"cal_done after {cal['cycles_to_done']} cycles, lock {run['lock_s'] * 1e6:.1f} us, "
+                f"vtune {run['vtune']:.3f} V, fc {row['fc'] / 1e3:.1f} kHz, margin {row['margin']:.1f} deg, detector gain {row['pd_gain']:.3f}")
             rows.append(row)
     return rows
 

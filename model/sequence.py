@@ -62,11 +62,10 @@ def calibrate(synth, carrier_hz=None, if_offset=IF_OFFSET, channel=None, band=No
 
     Returns the codes, the target in sixteenths, the trim counts and every count as calibration.run
     does (icp the held code under hold_pump), with states (name and reference cycles of each state
-    entered, counts included),
-    cycles_to_done (from the edge that leaves OFF to the edge at which cal_done rises) and
-    calibrated_at (the synth's period index of the loop's first closed period, which the output
-    register delays past cal_done).
-    CalibrationFailed is raised where the RTL would set cal_failed.
+    entered, counts included), cycles_to_done (from the edge that leaves OFF to the edge at which
+    cal_done rises) and calibrated_at (the synth's period index of the loop's first closed period,
+    which the output register delays past cal_done). CalibrationFailed is raised where the RTL
+    would set cal_failed.
     """
     if channel is None:
         channel = tx_word(carrier_hz)

@@ -389,3 +389,12 @@ def test_detector_curve_refuses_coinciding_offsets():
     with pytest.raises(params.MeasureError):
         params.detector_curve(sweep, detector_pump(6e-6, 5e-6, -0.2e-6), 32)
 
+
+
+def test_lock_time_counts_from_the_sequence_start():
+    cal, runs = sequence.cold_start(plant(), 27.12e6, cycles=400)
+    assert cal["calibrated_at"] == 1 + cal["cycles_to_done"]
+    for run in runs.values():
+        index = sequence.settled_index(sequence.window_frequency(run["loop"]["phase"]), sequence.lo_hz(run["word"]))
+        assert run["lock_s"] == pytest.approx((cal["calibrated_at"] + index + sequence.LOCK_WINDOW) * pll.T_REF)
+        assert run["loop"]["start"] == cal["calibrated_at"]
