@@ -27,7 +27,7 @@ CLOSED_CYCLES = 1
 PRECHARGE_CYCLES = 140
 DONE_CYCLES = 1
 
-# frc_lo, frc_mid, frc_hi, pchg and pump_en are decoded from the state without a register
+# frc_lo, frc_mid, frc_hi, pchg and pump_en change on the edge that changes the state
 OUTPUT_REGISTER_CYCLES = 0
 
 # the drain waits for the lo side's busy flag to fall through the two reference flops, and the

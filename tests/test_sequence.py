@@ -57,7 +57,7 @@ def rtl(tmp_path_factory):
 def parse(text):
     """States entered with their cycles, counts with their edges, and at cal_done its edge, the vco code,
     the sequencer's pump code and the pump register."""
-    run = {"states": [], "requests": [], "gates": [], "counts": [], "done": None}
+    run = {"states": [], "requests": [], "gates": [], "counts": [], "forces": [], "pump": [], "done": None}
     for line in text.splitlines():
         fields = line.split()
         if not fields:
@@ -73,6 +73,10 @@ def parse(text):
             edge, code, force, long_window, value = numbers
             force = {"100": "lo", "010": "mid", "001": "hi"}[force]
             run["counts"].append((int(edge), int(code), force, int(long_window), int(value)))
+        elif kind == "force":
+            run["forces"].append((int(numbers[0]), numbers[1]))
+        elif kind == "pump":
+            run["pump"].append(int(numbers[0]))
         elif kind == "done":
             run["done"] = tuple(int(n) for n in numbers)
         elif kind in ("failed", "timeout", "error"):
@@ -129,6 +133,17 @@ def test_rtl_count_timing_equals_the_model(rtl):
         assert rise - request == calibration.gate_offset(settle)
         assert fall - rise == periods
         assert done + 1 - request == calibration.count_cycles(periods, settle)
+
+
+def test_rtl_forcing_follows_its_request_by_the_output_register(rtl):
+    run = rtl("bottom_edge")
+    delay = calibration.OUTPUT_REGISTER_CYCLES
+    changes = [edge for edge, _ in run["forces"]]
+    # the middle voltage from the bias start, low for the edge count on band 0 and the low trim, high
+    # for the high trim, and none once the loop closes
+    assert [level for _, level in run["forces"]] == ["010", "100", "001", "000"]
+    assert changes == [delay, run["requests"][8] + delay, run["requests"][10] + delay, run["done"][0] + delay]
+    assert run["pump"] == [run["done"][0] + delay]
 
 
 @pytest.mark.parametrize("held, total", [({"held_code": 16, "hold_pump": True}, 141),

@@ -53,6 +53,8 @@ module sequence_tb;
   integer edge_number = -1, limit = 2000;
   string  last_state = "OFF";
   logic   last_measure = 1'b0, last_measured = 1'b0, last_gate = 1'b0, last_done = 1'b0, last_failed = 1'b0;
+  logic   last_pump = 1'b0;
+  logic [2:0] last_force = 3'b000;
 
   always @(posedge ref_clk) begin
     #1;
@@ -68,6 +70,10 @@ module sequence_tb;
       if (dut.measured && !last_measured)
         $display("count %0d %0d %0d%0d%0d %0d %0d", edge_number, {coarse, band}, frc_lo, frc_mid, frc_hi,
                  dut.long_window, dut.count);
+      if ({frc_lo, frc_mid, frc_hi} != last_force)
+        $display("force %0d %0d%0d%0d", edge_number, frc_lo, frc_mid, frc_hi);
+      if (pump_en && !last_pump)
+        $display("pump %0d", edge_number);
       if (dut.cal_done && !last_done)
         $display("done %0d %0d %0d %0d", edge_number, {coarse, band}, dut.control.icp_result, icp);
       if (dut.cal_failed && !last_failed)
@@ -78,6 +84,8 @@ module sequence_tb;
       last_gate = dut.counter.gate;
       last_done = dut.cal_done;
       last_failed = dut.cal_failed;
+      last_force = {frc_lo, frc_mid, frc_hi};
+      last_pump = pump_en;
       if (dut.cal_done || dut.cal_failed || edge_number >= limit) begin
         if (edge_number >= limit)
           $display("timeout %0d", edge_number);

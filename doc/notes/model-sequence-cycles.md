@@ -35,9 +35,9 @@ The model's count is the synth's `lo_dig` edges over the gate's periods only, sa
 | DIVIDE | 14 (13 + 1 steps) |
 | CLOSED | 1 to cal_done, or until 140 cycles of precharge have passed |
 
-A sequence therefore raises cal_done after 353 cycles, 376 with the neighbour count, 382 with an edge band and 405 with both. With band and pump held it takes 141 cycles, set by the precharge. The loop's first closed period follows cal_done's edge, because the forcing, precharge and pump enable are decoded from the state without a register. A register there would add one cycle (`OUTPUT_REGISTER_CYCLES`).
+A sequence therefore raises cal_done after 353 cycles, 376 with the neighbour count, 382 with an edge band and 405 with both. With band and pump held it takes 141 cycles, set by the precharge. The loop's first closed period follows cal_done's edge, because the forcing, precharge and pump enable change on the edge that changes the state. A register after the state's decode would add one cycle (`OUTPUT_REGISTER_CYCLES`).
 
-The cycles were checked on the RTL of revision c8b5484 by an Icarus testbench of the whole logic on a `lo_dig` whose frequency is linear in the code and the forced voltage. It prints every state's entry, each count's request, gate and result, and cal_done. Its test feeds the RTL's own counts to the model's calibration and requires the same states with the same cycles, the same codes and the known totals above, for a plain sequence, one with the neighbour count, one ending on band 31 and one with the neighbour count and band 0, and for held codes.
+The cycles were checked on the RTL of revision c8b5484 by an Icarus testbench of the whole logic on a `lo_dig` whose frequency is linear in the code and the forced voltage. It prints every state's entry, each count's request, gate and result, each change of the forcing outputs, the pump enable and cal_done. Its test feeds the RTL's own counts to the model's calibration and requires the same states with the same cycles, the same codes and the known totals above, for a plain sequence, one with the neighbour count, one ending on band 31 and one with the neighbour count and band 0, and for held codes. It also requires the forcing outputs and the pump enable to change on the edges that the model assumes.
 
 ## Result
 The model bench printed these figures from the model at commit 9dd37fd (typical, slow and fast; a first typical run at da8fa92 printed the same figures), against the CI run of revision 641dfce:
