@@ -60,7 +60,6 @@ COUNT_TOLERANCE = 1
 CODE_TOLERANCE = 1
 TIME_TOLERANCE = 2
 VTUNE_RANGE = (0.70, 1.00)
-DIVIDER_WORD = 11
 
 # loss of lock, the lock time-out and a stopped LO, in reference cycles
 WINDOW = 64
@@ -514,18 +513,9 @@ async def check_calibration(bench, label):
         bench.miss(f"{label}: pump code {icp}, the formula on the RTL's counts {trims[TRIM_LOW]} and "
                    f"{trims[TRIM_HIGH]} gives {formula}")
 
-    # the model's calibration of a copy of the plant, its counts taken as the model runs them
-    copy = bench.fresh()
-    copy.force, copy.pchg = "mid", True
-    for _ in range(sequence.BIAS_CYCLES):
-        copy.period(DIVIDER_WORD, 0)
-
-    def measure(code, force, periods, settle):
-        copy.coarse, copy.band, copy.force = code >> 5, code & 31, force
-        return sequence.count(copy, periods, DIVIDER_WORD, settle)
-
+    # the model's calibration of a copy of the plant, run as the RTL's sequence
     try:
-        model = calibration.run(target, measure)
+        model = sequence.calibrate(bench.fresh(), channel=bench.channel, if_offset=IF_OFFSET_DEFAULT)
     except calibration.CalibrationFailed as error:
         bench.miss(f"{label}: the model's calibration of the same plant failed: {error}")
         return
@@ -558,7 +548,7 @@ def check_time(bench, label):
         cocotb.log.info(f"{label}: calibration time not compared with the model in this run")
         return
     try:
-        model = sequence.calibrate(bench.fresh(), bench.channel / FRACTION * 1e6)
+        model = sequence.calibrate(bench.fresh(), channel=bench.channel, if_offset=IF_OFFSET_DEFAULT)
     except Exception as error:
         bench.miss(f"{label}: the model's calibration of the same plant failed: {error!r}")
         return
