@@ -14,14 +14,16 @@ from model import mash  # noqa: E402
 from sim import calibrate, cosim, spice  # noqa: E402
 from sim.measure import MeasureError, crossings, mean_power  # noqa: E402
 from sim.pfdcp_measure import (centring_shift, charge, dac_gain_errors, fm_sideband_dbc,  # noqa: E402
-                               fourier_amplitude, largest_step, line, monotonic, slope_near, worst_magnitude,
-                               zero_crossing)
+                               fourier_amplitude, largest_step, line, monotonic, pump_mismatch_pct, slope_near,
+                               worst_magnitude, worst_mismatch, zero_crossing)
 
 ROOT = spice.ROOT
 EDGE = 150e-12
 OUT_V = 0.85
 LOW_SUPPLY = 1.71
 PUMP_CODE = 32
+MISMATCH_CODES = [8, PUMP_CODE, 63]
+MISMATCH_VOLTS = np.round(np.arange(0.45, 1.2501, 0.05), 3)
 
 # The sweep runs its reference at 54/9 = 6 MHz to save time. Every figure of it is taken per
 # edge or per window, and the spur deck runs at the real 2 MHz.
@@ -161,12 +163,12 @@ print icp_dn
 alter vsup {LOW_SUPPLY}
 alter vupin {LOW_SUPPLY}
 alter vdnin 0
-dc vout 0.45 1.25 0.05
+dc vout {MISMATCH_VOLTS[0]} {MISMATCH_VOLTS[-1]} 0.05
 let iup = i(vout)
 wrdata up_sweep.txt iup
 alter vupin 0
 alter vdnin {LOW_SUPPLY}
-dc vout 0.45 1.25 0.05
+dc vout {MISMATCH_VOLTS[0]} {MISMATCH_VOLTS[-1]} 0.05
 let idn = -i(vout)
 wrdata down_sweep.txt idn
 .endc
@@ -565,19 +567,26 @@ def main():
     started = spice.cpu_seconds()
     quarter_spur = "quarter" in sys.argv[1:]
 
-    # pump currents and their mismatch
-    log_text = spice.run(dc_deck(c), "pfdcp_dc", work)
-    values = dict(re.findall(r"^(icp_up|icp_dn) = (\S+)", log_text, re.M))
-    if set(values) != {"icp_up", "icp_dn"}:
-        raise spice.SimulationError("pump currents at 0.85 V were not printed")
-    icp = 0.5 * (float(values["icp_up"]) + float(values["icp_dn"]))
-    i_up = column(spice.read_wrdata(work / "up_sweep.txt"), "iup")
-    i_down = column(spice.read_wrdata(work / "down_sweep.txt"), "idn")
-    if len(i_up) != len(i_down) or len(i_up) < 10:
-        raise spice.SimulationError("the two sweeps differ in length")
-    if min(i_up.min(), i_down.min()) <= 0:
-        raise spice.SimulationError("a pump half gives no current")
-    mismatch = 100 * (i_up - i_down) / (0.5 * (i_up + i_down))
+    # pump currents, and their mismatch at the lowest, nominal and highest codes
+    mismatch, currents = {}, {}
+    for code in MISMATCH_CODES:
+        folder = work / f"dc_code{code}"
+        log_text = spice.run(dc_deck(c, code), "pfdcp_dc", folder)
+        values = dict(re.findall(r"^(icp_up|icp_dn) = (\S+)", log_text, re.M))
+        if set(values) != {"icp_up", "icp_dn"}:
+            raise spice.SimulationError(f"pump currents at 0.85 V and code {code} were not printed")
+        currents[code] = (float(values["icp_up"]), float(values["icp_dn"]))
+        i_up = column(spice.read_wrdata(folder / "up_sweep.txt"), "iup")
+        i_down = column(spice.read_wrdata(folder / "down_sweep.txt"), "idn")
+        if len(i_up) != len(MISMATCH_VOLTS):
+            raise spice.SimulationError(f"the up sweep at code {code} holds {len(i_up)} points, not "
+                                        f"{len(MISMATCH_VOLTS)}")
+        mismatch[code] = pump_mismatch_pct(i_up, i_down)
+        worst = int(np.argmax(np.abs(mismatch[code])))
+        log(f"pump at code {code}: up {currents[code][0] * 1e6:.3f} uA, down {currents[code][1] * 1e6:.3f} uA at "
+            f"{OUT_V} V; worst mismatch {mismatch[code][worst]:+.2f} % at {MISMATCH_VOLTS[worst]:.2f} V")
+    mismatch_by_code, mismatch_worst = worst_mismatch(mismatch, MISMATCH_CODES)
+    icp = 0.5 * sum(currents[PUMP_CODE])
 
     # the sweep at the pulse step, then the cycles of its fit and the dac's windows at a quarter of it
     delays = detector_timing(c, work / "detector")
@@ -643,7 +652,9 @@ def main():
         spice.figure("ref_spur_quarter_dbc", again["dbc"])
         spice.figure("ripple_step_change_pct", 100 * abs(again["amplitude"] / found["amplitude"] - 1))
 
-    spice.figure("cp_mismatch_pct", worst_magnitude(mismatch))
+    spice.figure("cp_mismatch_pct", mismatch_worst)
+    for code in MISMATCH_CODES:
+        spice.figure(f"cp_mismatch_code{code}_pct", mismatch_by_code[code])
     spice.figure("icp_ua", icp * 1e6)
     spice.figure("pd_gain_pct", 100 * gain["gain"])
     spice.figure("pd_gain_quarter_pct", 100 * gain_quarter)

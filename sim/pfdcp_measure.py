@@ -66,6 +66,28 @@ def worst_magnitude(values):
     return max(values, key=abs)
 
 
+def pump_mismatch_pct(up, down):
+    """Up less down current over their mean, in percent, point by point over a sweep."""
+    up = np.asarray(up, dtype=float)
+    down = np.asarray(down, dtype=float)
+    if up.shape != down.shape or up.ndim != 1 or len(up) == 0:
+        raise MeasureError("the up and down sweeps differ in length or are empty")
+    if not (np.all(np.isfinite(up)) and np.all(np.isfinite(down))):
+        raise MeasureError("a pump current is not finite")
+    if min(up.min(), down.min()) <= 0:
+        raise MeasureError("a pump half gives no current")
+    return 100.0 * (up - down) / (0.5 * (up + down))
+
+
+def worst_mismatch(by_code, codes):
+    """Signed worst mismatch of each code's sweep, and the worst of them all."""
+    missing = [code for code in codes if code not in by_code]
+    if not codes or missing:
+        raise MeasureError(f"no mismatch sweep at code {missing[0] if missing else '(none asked)'}")
+    worst = {code: worst_magnitude(by_code[code]) for code in codes}
+    return worst, worst_magnitude(worst.values())
+
+
 def zero_crossing(x, y):
     """Abscissa at which y, sampled in increasing x, first crosses zero, by linear interpolation."""
     x = np.asarray(x, dtype=float)

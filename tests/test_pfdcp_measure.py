@@ -3,7 +3,8 @@ import pytest
 
 from sim.measure import MeasureError
 from sim.pfdcp_measure import (centring_shift, charge, dac_gain_errors, fm_sideband_dbc, fourier_amplitude,
-                               largest_step, line, monotonic, pulse, slope_near, worst_magnitude, zero_crossing)
+                               largest_step, line, monotonic, pulse, pump_mismatch_pct, slope_near, worst_magnitude,
+                               worst_mismatch, zero_crossing)
 
 
 def test_charge_of_a_current_pulse():
@@ -79,6 +80,52 @@ def test_worst_magnitude_in_both_orders():
         worst_magnitude([])
     with pytest.raises(MeasureError):
         worst_magnitude([1.0, float("nan")])
+
+
+def test_pump_mismatch_of_known_currents():
+    up = np.array([6.4e-6, 6.4e-6, 6.6e-6])
+    down = np.array([6.4e-6, 6.2e-6, 6.4e-6])
+    mismatch = pump_mismatch_pct(up, down)
+    assert mismatch[0] == pytest.approx(0.0, abs=1e-12)
+    assert mismatch[1] == pytest.approx(100 * 0.2 / 6.3)
+    assert pump_mismatch_pct(down, up)[2] == pytest.approx(-100 * 0.2 / 6.5)
+
+
+@pytest.mark.parametrize("up, down", [
+    ([6.4e-6, 6.4e-6], [6.4e-6]),
+    ([], []),
+    ([6.4e-6, np.nan], [6.4e-6, 6.4e-6]),
+    ([6.4e-6, 0.0], [6.4e-6, 6.4e-6]),
+    ([6.4e-6, 6.4e-6], [6.4e-6, -1e-9]),
+])
+def test_pump_mismatch_refuses_garbled_sweeps(up, down):
+    with pytest.raises(MeasureError):
+        pump_mismatch_pct(up, down)
+
+
+def test_worst_mismatch_over_codes_in_both_orders():
+    low, middle, high = [0.1, -2.5, 1.0], [0.3, -0.2], [4.0, -0.5, 0.2]
+    by_code, worst = worst_mismatch({8: low, 32: middle, 63: high}, [8, 32, 63])
+    assert by_code == {8: -2.5, 32: 0.3, 63: 4.0}
+    assert worst == 4.0
+    by_code, worst = worst_mismatch({8: high, 32: middle, 63: low}, [8, 32, 63])
+    assert by_code == {8: 4.0, 32: 0.3, 63: -2.5}
+    assert worst == 4.0
+    _, worst = worst_mismatch({8: [-4.0, 1.0], 32: middle, 63: [2.5]}, [8, 32, 63])
+    assert worst == -4.0
+    _, worst = worst_mismatch({8: [2.5], 32: middle, 63: [-4.0, 1.0]}, [63, 32, 8])
+    assert worst == -4.0
+
+
+def test_worst_mismatch_with_a_missing_or_empty_code_fails():
+    with pytest.raises(MeasureError):
+        worst_mismatch({8: [1.0], 32: [0.5]}, [8, 32, 63])
+    with pytest.raises(MeasureError):
+        worst_mismatch({8: [1.0], 32: [0.5], 63: []}, [8, 32, 63])
+    with pytest.raises(MeasureError):
+        worst_mismatch({8: [1.0], 32: [np.nan], 63: [0.2]}, [8, 32, 63])
+    with pytest.raises(MeasureError):
+        worst_mismatch({8: [1.0]}, [])
 
 
 def test_zero_crossing_interpolates_either_sense():
