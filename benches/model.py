@@ -124,6 +124,10 @@ def jitter_record(params, carrier, seed=1):
 # noise by source
 
 def jitter_budget(params, row, synth, record):
+    for name in ("pump_noise", "edge_noise"):
+        if params[name]["code"] != synth.icp:
+            raise ValueError(f"{name} was measured at pump code {params[name]['code']}, and the jitter record "
+                             f"runs at {synth.icp}")
     f_vco = row["ratio"] * REF_HZ
     transfer = noise.Transfer(row["icp"], row["pd_gain"], row["kvco"], row["ratio"], params["filter"], f_vco,
                               params["timing"]["clk_to_fb_s"])
@@ -139,6 +143,13 @@ def jitter_budget(params, row, synth, record):
     for name, key in (("vco_stages", "stage_phase_rad2_per_hz"), ("vco_lines", "line_phase_rad2_per_hz")):
         free = np.exp(np.interp(np.log(freq), np.log(vco["hz"]), np.log(vco[key])))
         sources[name] = free / (2 * np.pi * f_vco) ** 2 * transfer.vco(freq) ** 2
+
+    # the detector's and the retimer's edges, which the loop sees as the reference's timing
+    for group in ("detector", "retimer"):
+        hz, timing = noise.edge_group_timing(params["edge_noise"], group, REF_HZ)
+        log(f"{group}: {noise.jitter(hz, timing) * 1e15:.0f} fs rms on the pump's edges, 1 kHz to 1 MHz")
+        timing = np.exp(np.interp(np.log(freq), np.log(hz), np.log(timing)))
+        sources[group] = timing * transfer.reference(freq) ** 2
 
     # pump and dac, each only while it conducts
     pulses = np.asarray(synth.pulses[-JITTER_CYCLES:])

@@ -45,6 +45,24 @@ def duty_cycled(freq, density, duty):
     return duty * white + duty ** 2 * slow
 
 
+def edge_timing(freq, density, current, window, ref_hz):
+    """Timing density in s^2/Hz, taken once a reference period, of an edge whose node takes a noise current
+    of the given density over the window in which its driver's current charges it."""
+    if not (current > 0 and window > 0 and ref_hz > 0 and window * ref_hz < 1):
+        raise ValueError("an edge needs a positive current, and a window inside the reference period")
+    return duty_cycled(freq, np.asarray(density, dtype=float) / current ** 2, window * ref_hz) / ref_hz ** 2
+
+
+def edge_group_timing(edges, group, ref_hz):
+    """Sum of edge_timing over the held nodes of one group (detector or retimer)."""
+    points = [point for point in edges["points"] if point["group"] == group]
+    if not points:
+        raise ValueError(f"no edge node belongs to the {group}")
+    freq = np.asarray(edges["hz"], dtype=float)
+    return freq, sum(edge_timing(freq, point["density_a2_per_hz"], point["current_a"], point["window_s"], ref_hz)
+                     for point in points)
+
+
 class Transfer:
     """Transfers to the vco's timing error from a pump-node current, a tune-node voltage, a reference timing error
     and the vco's own free-running phase."""

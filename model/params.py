@@ -271,7 +271,7 @@ def measure_tunectl(corner, workdir):
 
 # pump and dac
 
-def pump_deck(corner):
+def pump_deck(corner, code=DAC_MEASURED_CODE):
     vdd = corner["vdd"]
     return header(corner, "pump and dac currents") + f"""
 vsup vdd 0 {vdd}
@@ -286,7 +286,7 @@ xu2 upb up vdd 0 bench_inv
 xd1 dnin dnb vdd 0 bench_inv
 xd2 dnb dn vdd 0 bench_inv
 xw1 winin win vdd 0 bench_inv
-{word_lines('i', 32, 6)}
+{word_lines('i', code, 6)}
 {word_lines('q', 0, 6)}
 xcp vdd 0 vdd up upb dn dnb i0 i1 i2 i3 i4 i5 ib out cp
 xqdac vdd 0 vdd win q0 q1 q2 q3 q4 q5 i0 i1 i2 i3 i4 i5 ib out qdac
@@ -699,31 +699,286 @@ def cancelling_word(offset, vco_period):
 
 # noise of the pump and dac while they conduct
 
-def pump_noise(corner, workdir):
-    """Noise current into the held output with up on, down on, and the dac on at word 16."""
+PUMP_NOISE_STATES = {"up": (True, False, False, 0), "down": (False, True, False, 0), "dac": (False, False, True, 16)}
+
+
+def pump_noise_codes(corner, workdir, codes):
+    """Noise current into the held output, and its DC current, with up on, down on and the dac on at word 16,
+    at each pump code in turn in one run."""
     vdd = corner["vdd"]
-    deck = pump_deck(corner) + f"""hsense sense 0 vout 1
-vnin nin 0 dc 0 ac 1
+    codes = [int(code) for code in codes]
+    if not codes or len(set(codes)) != len(codes) or not all(1 <= code <= 63 for code in codes):
+        raise MeasureError(f"pump noise needs distinct codes from 1 to 63, not {codes}")
+    lines = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
+    for code in codes:
+        lines += word_alters("i", code, 6, vdd) + word_alters("q", 0, 6, vdd)
+        lines += ["alter vupin dc = 0", "alter vdnin dc = 0", f"alter vwinin dc = {vdd}"]
+        lines += ["op", f"let i_idle{code} = i(vout)", f"echo \"i_idle{code} = $&i_idle{code}\""]
+        for name, (up, down, window, word) in PUMP_NOISE_STATES.items():
+            tag = f"{name}{code}"
+            lines += [f"alter vupin dc = {vdd if up else 0}", f"alter vdnin dc = {vdd if down else 0}",
+                      f"alter vwinin dc = {0 if window else vdd}"]
+            lines += word_alters("q", word, 6, vdd)
+            lines += ["op", f"let i_{tag} = i(vout)", f"echo \"i_{tag} = $&i_{tag}\""]
+            # an op between noise runs shifts ngspice's plot numbers, so the spectrum is taken as the plot
+            # before the integrated one that each run leaves current
+            lines += ["noise v(sense) vnin dec 5 1e2 1e9", "setplot previous",
+                      f"wrdata noise_{tag}.txt onoise_spectrum"]
+    deck = pump_deck(corner) + "hsense sense 0 vout 1\nvnin nin 0 dc 0 ac 1\n" + "\n".join(lines) + "\n.endc\n.end\n"
+    log = spice.run(deck, "pump_noise", workdir)
+    values = printed(log, [f"i_{name}{code}" for code in codes for name in ["idle", *PUMP_NOISE_STATES]])
+    result = {}
+    hz = None
+    for code in codes:
+        found = {}
+        for name in PUMP_NOISE_STATES:
+            data = spice.read_wrdata(Path(workdir) / f"noise_{name}{code}.txt")
+            if hz is None:
+                hz = [float(x) for x in data["frequency"]]
+            elif len(data["frequency"]) != len(hz) or not np.allclose(data["frequency"], hz):
+                raise MeasureError("the pump's noise runs differ in frequency")
+            found[name] = [float(x) ** 2 for x in data["onoise_spectrum"]]
+            found[f"{name}_a"] = abs(values[f"i_{name}{code}"] - values[f"i_idle{code}"])
+        result[code] = found
+    return hz, result
+
+
+def pump_noise(corner, workdir, code):
+    """Pump and dac noise at one pump code, the code that the loop runs at."""
+    hz, found = pump_noise_codes(corner, workdir, [code])
+    return {"hz": hz, "code": int(code)} | found[int(code)]
+
+
+# timing noise of the detector's and the retimer's edges
+
+# the edges that start the pump's pulses, each from its input through every node that it switches;
+# the reset ends both pulses together, so its own timing noise cancels but for the pump's mismatch
+EDGE_PATHS = {
+    "up": ("ref", ["refb", "refd", "xus1", "uq", "upb", "up"]),
+    "down": ("clk", ["x", "xa", "xd", "sn", "aq", "fa", "fbb", "fbd", "xds1", "dq", "dnb", "dn"]),
+}
+RETIMER_NODES = {"x", "xa", "xd", "sn", "aq", "fa", "fbb", "fbd"}
+EDGE_STEP = 8e-12
+EDGE_MAX_STEP = 0.5e-9
+EDGE_CLOCKS = 3
+EDGE_SPAN = (-0.3e-9, 2e-9)
+EDGE_AGREE = (1e-12, 0.05)
+EDGE_CLK_HZ = 54e6
+BENCH_NODES = {"0", "vdd", "ref", "div", "clk", "ref_in", "div_in", "clk_in", "ib", "ib_vco", "ib_tune", "out",
+               "fb", "sense", "nin", "envelope", "stepping"} | {f"{p}{k}" for p in "iq" for k in range(6)} \
+    | {f"{p}{k}_in" for p in "iq" for k in range(6)}
+
+
+def subckt(text, name):
+    """Ports and body of a subcircuit in a netlist's text."""
+    match = re.search(rf"^\.subckt {name} (.*?)$(.*?)^\.ends", text, re.M | re.S | re.I)
+    if match is None:
+        raise spice.SimulationError(f"the netlist holds no {name} subcircuit")
+    return match.group(1).split(), match.group(2)
+
+
+def instance_nodes(line):
+    """Nodes of one device or instance line; the kit's devices take four, a capacitor two."""
+    words = line.split("$")[0].split()
+    if not words or words[0][0] not in "xcr":
+        return []
+    if words[0][0] in "cr":
+        return words[1:3]
+    plain = [w for w in words[1:] if "=" not in w]
+    return plain[:-1]
+
+
+def inner_nodes(ports, body):
+    found = []
+    for line in body.splitlines():
+        for node in instance_nodes(line):
+            if node not in ports and node not in found:
+                found.append(node)
+    return found
+
+
+def reconnect(body, instance, nodes, cell):
+    """A body with one instance line's nodes extended and its cell renamed."""
+    lines = body.splitlines()
+    index = next((k for k, line in enumerate(lines) if line.split()[:1] == [instance]), None)
+    if index is None:
+        raise spice.SimulationError(f"no instance {instance} to bring nodes out of")
+    old = instance_nodes(lines[index])
+    lines[index] = " ".join([instance, *old, *nodes, cell])
+    return "\n".join(lines)
+
+
+def pfdcp_probe(corner):
+    """Copies of pfdcp, pfd and pfd_detector with every inner node brought out, and the probed node names."""
+    netlist = Path(corner["netlist"]).read_text()
+    det_ports, det_body = subckt(netlist, "pfd_detector")
+    pfd_ports, pfd_body = subckt(netlist, "pfd")
+    top_ports, top_body = subckt((ROOT / "analog" / "pfdcp.spice").read_text(), "pfdcp")
+    det_inner = inner_nodes(det_ports, det_body)
+    pfd_inner = inner_nodes(pfd_ports, pfd_body)
+    top_inner = inner_nodes(top_ports, top_body)
+    probed = top_inner + pfd_inner + det_inner
+    if len(set(probed)) != len(probed) or set(probed) & BENCH_NODES:
+        raise spice.SimulationError("a probed node of the detector shares its name with another node")
+    text = f".subckt pfd_detector_probe {' '.join(det_ports + det_inner)}{det_body}.ends pfd_detector_probe\n"
+    body = reconnect(pfd_body, "xdet", det_inner, "pfd_detector_probe")
+    text += f".subckt pfd_probe {' '.join(pfd_ports + pfd_inner + det_inner)}{body}\n.ends pfd_probe\n"
+    body = reconnect(top_body, "xpfd", pfd_inner + det_inner, "pfd_probe")
+    text += f".subckt pfdcp_probe {' '.join(top_ports + probed)}{body}\n.ends pfdcp_probe\n"
+    instance = f"xdut vdd 0 vdd ref div clk {' '.join(f'i{k}' for k in range(6))} " \
+               f"{' '.join(f'q{k}' for k in range(6))} ib out fb {' '.join(probed)} pfdcp_probe"
+    return text, instance, probed
+
+
+def edge_deck(corner, code, step):
+    """One feedback edge and one reference edge on the detector with the pump and dac as its load."""
+    vdd = corner["vdd"]
+    period = 1.0 / EDGE_CLK_HZ
+    edge = 150e-12
+    probe, instance, probed = pfdcp_probe(corner)
+    div_rise = (EDGE_CLOCKS - 1) * period + 1.5e-9
+    centre = EDGE_CLOCKS * period
+    stop = centre + 6e-9
+    div = f"pwl(0 {vdd} {div_rise - edge:.6e} {vdd} {div_rise:.6e} 0)"
+    ref = f"pwl(0 {vdd} {centre - edge:.6e} {vdd} {centre:.6e} 0)"
+    stepping = bench_module("pfdcp").step_source([(centre + EDGE_SPAN[0], centre + EDGE_SPAN[1])], step)
+    saved = " ".join(f"v({node})" for node in ["ref", "div", "clk", "fb"] + probed)
+    return header(corner, "detector and retimer edges") + probe + f"""
+vsup vdd 0 {vdd}
+xbias vdd 0 vdd ib ib_vco ib_tune bias
+xlv ib_vco ib_vco vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 m=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xlt ib_tune ib_tune vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 m=5 as=1.16 ad=1.16 ps=8.58 pd=8.58
+vclk clk_in 0 pulse({vdd} 0 0 {edge} {edge} {period / 2 - edge:.6e} {period:.6e})
+xck clk_in clk vdd 0 bench_inv wn=1 wp=2
+vdiv div_in 0 {div}
+xdiv div_in div vdd 0 bench_inv
+vref ref_in 0 {ref}
+xref ref_in ref vdd 0 bench_inv
+{word_lines('i', code, 6)}
+{word_lines('q', 0, 6)}
+{instance}
+cfb fb 0 5f
+vout out 0 {OUT_V}
+{stepping}
+.ic v(uq)=0 v(dq)=0
+.options method=trap klu
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-"""
-    lines = []
-    states = {"up": (vdd, 0, vdd, 0), "down": (0, vdd, vdd, 0), "dac": (0, 0, 0, 16)}
-    for k, (name, (up_in, dn_in, win_in, word)) in enumerate(states.items()):
-        lines += [f"alter vupin dc = {up_in}", f"alter vdnin dc = {dn_in}", f"alter vwinin dc = {win_in}"]
-        lines += word_alters("q", word, 6, vdd)
-        lines += ["noise v(sense) vnin dec 5 1e2 1e9", f"setplot noise{2 * k + 1}",
-                  f"wrdata noise_{name}.txt onoise_spectrum"]
-    deck += "\n".join(lines) + "\n.endc\n.end\n"
-    spice.run(deck, "pump_noise", workdir)
-    result = {}
-    for name in states:
-        data = spice.read_wrdata(Path(workdir) / f"noise_{name}.txt")
-        result["hz"] = [float(x) for x in data["frequency"]]
-        result[name] = [float(x) ** 2 for x in data["onoise_spectrum"]]
-    return result
+tran 0.1n {stop:.6e} 0 {EDGE_MAX_STEP:.4e}
+wrdata edges.txt {saved}
+.endc
+.end
+""", centre, probed
+
+
+def edge_crossings(data, vdd, centre):
+    """Each path's input and node crossings, in order, alternating from the input's rising edge."""
+    t = data["time"]
+    found = {}
+    for path, (source, nodes) in EDGE_PATHS.items():
+        rises = crossings(t, data[f"v({source})"], vdd / 2, "rise")
+        rises = rises[rises > centre + EDGE_SPAN[0]]
+        if len(rises) == 0:
+            raise MeasureError(f"no {source} edge on the {path} path")
+        times = [(source, float(rises[0]))]
+        for k, node in enumerate(nodes):
+            sense = "fall" if k % 2 == 0 else "rise"
+            after = crossings(t, data[f"v({node})"], vdd / 2, sense)
+            after = after[after > times[-1][1]]
+            if len(after) == 0 or after[0] > centre + EDGE_SPAN[1]:
+                raise MeasureError(f"node {node} does not {sense} within the {path} edge's window")
+            times.append((node, float(after[0])))
+        found[path] = times
+    return found
+
+
+def frozen_edge_deck(corner, code, probed, frozen):
+    """The detector held at each node's crossing in turn; each output is the noise current into that node."""
+    vdd = corner["vdd"]
+    probe, instance, _ = pfdcp_probe(corner)
+    held = ["ref", "div", "clk", "fb"] + probed
+    first = frozen[0][1]
+    lines = [f"vh_{name} {name} 0 dc {first[name]:.6f}" for name in held]
+    lines += [f"hs_{node} s_{node} 0 vh_{node} 1" for node, _ in frozen]
+    control = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
+    for node, levels in frozen:
+        control += [f"alter vh_{name} dc = {levels[name]:.6f}" for name in held]
+        control += ["op", f"let held_{node} = i(vh_{node})", f"echo \"held_{node} = $&held_{node}\""]
+        control += [f"noise v(s_{node}) vnin dec 5 1e2 1e9", "setplot previous",
+                    f"wrdata frozen_{node}.txt onoise_spectrum"]
+    return header(corner, "detector held at each edge node's crossing") + probe + f"""
+vsup vdd 0 {vdd}
+xbias vdd 0 vdd ib ib_vco ib_tune bias
+xlv ib_vco ib_vco vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 m=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xlt ib_tune ib_tune vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 m=5 as=1.16 ad=1.16 ps=8.58 pd=8.58
+{word_lines('i', code, 6)}
+{word_lines('q', 0, 6)}
+{instance}
+vout out 0 {OUT_V}
+vnin nin 0 dc 0 ac 1
+""" + "\n".join(lines + control) + "\n.endc\n.end\n"
+
+
+def edge_run(corner, workdir, code, step):
+    deck, centre, probed = edge_deck(corner, code, step)
+    spice.run(deck, "edges", workdir)
+    data = spice.read_wrdata(Path(workdir) / "edges.txt")
+    return data, edge_crossings(data, corner["vdd"], centre), probed
+
+
+def measure_edge_noise(corner, workdir, code):
+    """Device noise of every node that the up and down edges pass through, held at its threshold crossing.
+
+    A noise current i into a node while its driver charges it with the current I moves its crossing
+    by the charge over I, and a shift passes unchanged down the chain of gates. Each node therefore
+    takes the noise that its own devices put into it, with every node of the detector held by a
+    source at its voltage at that node's crossing (the held source's DC current is I), over the
+    window from its driver's crossing to its own. Noise before that window is restored by the
+    driver. The edges come from a transient at EDGE_STEP, and its stage delays must agree with a
+    rerun at a quarter of the step.
+    """
+    workdir = Path(workdir)
+    vdd = corner["vdd"]
+    data, found, probed = edge_run(corner, workdir / "quarter", code, EDGE_STEP / 4)
+    _, coarse, _ = edge_run(corner, workdir / "step", code, EDGE_STEP)
+    for path, times in found.items():
+        rough_times = coarse[path]
+        for (node, fine), (_, before), (_, rough), (_, rough_before) in zip(times[1:], times, rough_times[1:],
+                                                                             rough_times):
+            delay, again = fine - before, rough - rough_before
+            if abs(delay - again) > max(EDGE_AGREE[0], EDGE_AGREE[1] * delay):
+                raise MeasureError(f"the delay to {node} is {again * 1e12:.2f} ps at the step and "
+                                   f"{delay * 1e12:.2f} ps at a quarter of it")
+
+    points, frozen = [], []
+    for path, times in found.items():
+        for (node, when), (driver, before) in zip(times[1:], times):
+            levels = {name: float(np.interp(when, data["time"], data[f"v({name})"]))
+                      for name in ["ref", "div", "clk", "fb"] + probed}
+            levels[node] = vdd / 2
+            slope = np.gradient(data[f"v({node})"], data["time"])
+            points.append({"path": path, "node": node, "driver": driver,
+                           "group": "retimer" if node in RETIMER_NODES else "detector",
+                           "crossing_s": when, "window_s": when - before,
+                           "slew_v_per_s": float(abs(np.interp(when, data["time"], slope)))})
+            frozen.append((node, levels))
+    log = spice.run(frozen_edge_deck(corner, code, probed, frozen), "frozen", workdir)
+    currents = printed(log, [f"held_{node}" for node, _ in frozen])
+    hz = None
+    for point in points:
+        node = point["node"]
+        spectrum = spice.read_wrdata(workdir / f"frozen_{node}.txt")
+        if hz is None:
+            hz = [float(x) for x in spectrum["frequency"]]
+        elif len(spectrum["frequency"]) != len(hz) or not np.allclose(spectrum["frequency"], hz):
+            raise MeasureError("the frozen edge runs differ in frequency")
+        point["current_a"] = abs(currents[f"held_{node}"])
+        if not point["current_a"] > 0:
+            raise MeasureError(f"no current charges {node} at its crossing")
+        point["density_a2_per_hz"] = [float(x) ** 2 for x in spectrum["onoise_spectrum"]]
+    return {"hz": hz, "code": int(code), "points": points}
 
 
 # vco phase noise from its impulse sensitivity and the device noise at frozen points of the cycle
@@ -901,13 +1156,14 @@ def measure_vco_noise(corner, workdir, coarse, band, vtune):
 
 def measure(corner, workdir):
     """Every parameter of the model; the vco's noise is taken on the band and at the voltage where the
-    middle channel locks in the model."""
+    middle channel locks in the model, and the pump's, the dac's and the detector's at its trimmed code."""
     from model import sequence
 
     workdir = Path(workdir)
     params = measure_plant_and_detector(corner, workdir, workdir / "detector")
-    params["pump_noise"] = pump_noise(corner, workdir / "pump_noise")
     cal, runs = sequence.cold_start(params, sequence.NOISE_CARRIER_HZ, cycles=sequence.ACQUIRE_CYCLES)
+    params["pump_noise"] = pump_noise(corner, workdir / "pump_noise", cal["icp"])
+    params["edge_noise"] = measure_edge_noise(corner, workdir / "edge_noise", cal["icp"])
     vtune = runs["tx"]["vtune"]
     params["vco_noise"] = measure_vco_noise(corner, workdir / "vco_noise", cal["coarse"], cal["band"], vtune)
     params["vco_noise"] |= {"coarse": cal["coarse"], "band": cal["band"], "vtune": vtune}
