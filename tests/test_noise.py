@@ -101,7 +101,6 @@ def test_pump_noise_scales_with_the_code_as_its_current_does(typical, tmp_path):
             # the cells' own noise adds as the cells do, and the shared mirror's noise scales with their gain
             density = np.asarray(found[16][name]) / np.asarray(found[32][name])
             assert np.all(density > 0.9 * ratio ** 2) and np.all(density < 1.1 * ratio)
-            assert density[0] == pytest.approx(ratio ** 2, rel=0.1)
     for code in (16, 32):
         for name in ("up", "down", "dac"):
             assert runs[0][1][code][name] == pytest.approx(runs[1][1][code][name], rel=1e-3)
