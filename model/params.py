@@ -831,7 +831,11 @@ def pfdcp_probe(corner):
 
 
 def edge_deck(corner, code, step):
-    """One feedback edge and one reference edge on the detector with the pump and dac as its load."""
+    """One feedback edge and one reference edge on the detector, with the pump and dac as its load.
+
+    The reference, the divider output and the vco clock come from sources through kit inverters, and
+    a source holds the pump's output at OUT_V.
+    """
     vdd = corner["vdd"]
     period = 1.0 / EDGE_CLK_HZ
     edge = 150e-12
