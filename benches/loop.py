@@ -22,6 +22,8 @@ REF_PERIOD = 1 / REF_HZ
 N_INT = 27
 FRAC = 125829
 RATIO = N_INT + FRAC / 2**20
+CHANNEL = N_INT * 2**20 + FRAC
+IF_OFFSET = 477102
 UNIT_AMPS = 200e-9
 
 CYCLES = 10
@@ -178,8 +180,10 @@ def agreement(corner, workdir, traces_path):
             f"run peak {step['run_peak_s'] * 1e9:.3f} ns, "
             f"largest difference {step['difference_s'] * 1e9:.3f} ns at cycle {step['cycle']}, "
             f"{step['error_pct']:.1f}% of {step['size_s'] * 1e9:.3f} ns")
+        figures[f"check_agreement_{name}_model_peak_ns"] = step["model_peak_s"] * 1e9
+        figures[f"check_agreement_{name}_run_peak_ns"] = step["run_peak_s"] * 1e9
         figures[f"check_agreement_{name}_pct"] = step["error_pct"]
-    error = max(figures.values())
+    error = max(step["error_pct"] for step in steps.values())
     if not math.isfinite(error):
         raise measure.MeasureError("model agreement gave no finite error")
     return figures | {"model_error_pct": error, "agreement_cpu_s": spice.cpu_seconds() - used}
@@ -243,10 +247,13 @@ def main():
     corner = spice.corner()
     work = corner["dir"]
     started = spice.cpu_seconds()
-    cal = calibrate(corner, work / "cal", RATIO)
-    log(f"calibration: {cal}")
-    figures = {"vtune_start_v": cal["vtune"], "icp_code": cal["icp_code"], "kvco_mhz_per_v": cal["kvco"] / 1e6,
-               "coarse_code": cal["coarse"], "band_code": cal["band"]}
+    cal = calibrate(corner, work / "cal", RATIO, CHANNEL, IF_OFFSET)
+    log("calibration: " + ", ".join(f"{key} {value}" for key, value in cal.items() if key != "trials"))
+    figures = {"band_code": cal["band"], "coarse_code": cal["coarse"], "icp_code": cal["icp_code"],
+               "cal_target16": cal["target16"], "cal_trim_low_count": cal["trim_low_count"],
+               "cal_trim_high_count": cal["trim_high_count"], "cal_trials": len(cal["trials"]),
+               "cal_v_lo": cal["v_lo"], "cal_v_mid": cal["v_mid"], "cal_v_hi": cal["v_hi"],
+               "cal_cpu_s": cal["cal_cpu_s"], "vtune_start_v": cal["vtune"], "kvco_mhz_per_v": cal["kvco"] / 1e6}
 
     mode = sys.argv[1] if len(sys.argv) > 1 else ""
     failure = None

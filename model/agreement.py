@@ -81,25 +81,28 @@ def largest(model, run):
 def step_error(plant, traces, name, start):
     """Largest difference of model and transistors over the trace as a share of the step, in percent, with its parts.
 
-    The phase step's size is the run's phase at the first reference edge. The FSK step's size is the
-    peak of the model's response to the frequency step alone: the model with the step less the
-    same model without it, from the same state.
+    The phase step's size is the run's phase at the first reference edge, and each peak is that of
+    the phase itself. The FSK step's size is the peak of the transistors' response to the frequency
+    step alone: the run less the model without the step, from the same state. Its two peaks are those
+    of the run's and the model's responses, each less the same model without the step. The size is
+    never the model's own response, which would grow with the model's overshoot.
     """
     model, run, frac, start = compared(plant, traces, name, start)
     difference, cycle = largest(model, run)
     if name == "phase_step":
         size = abs(float(run[0]))
+        model_peak, run_peak = float(np.max(np.abs(model))), float(np.max(np.abs(run)))
     else:
         moved = np.nonzero(frac != frac[0])[0]
         if len(moved) == 0 or moved[0] >= len(run):
             raise AgreementError("the FSK step's fraction word never changes within its phase")
         still = model_phase(plant, np.full(len(frac), frac[0]), start, len(run))
-        size = float(np.max(np.abs(model - still)))
+        model_peak, run_peak = float(np.max(np.abs(model - still))), float(np.max(np.abs(run - still)))
+        size = run_peak
     if not size > 0:
         raise AgreementError(f"the {name} has no step to compare")
     return {"error_pct": 100.0 * difference / size, "difference_s": difference, "cycle": cycle, "size_s": size,
-            "model_peak_s": float(np.max(np.abs(model))), "run_peak_s": float(np.max(np.abs(run))),
-            "model": model, "run": run}
+            "model_peak_s": model_peak, "run_peak_s": run_peak, "model": model, "run": run}
 
 
 def starting_state(plant, traces, code=None, coarse=None, band=None):

@@ -31,6 +31,7 @@ FSK_AFTER = 30e-6
 RELEASE = 20e-9
 MAX_STEP = 5e-9
 TIMING_STEP = 20e-12
+CLOCK_LOAD_PERIODS = 6
 LIMIT_STDERR_PPM = 7
 
 # tune voltages of the vco table around the lock voltage; a count that starts within a few cycles
@@ -59,7 +60,7 @@ def vco_table(corner, workdir, cal):
     """
     volts = [cal["vtune"] + offset for offset in TABLE_OFFSETS]
     points = [(cal["coarse"], cal["band"], v) for v in volts]
-    guesses = [cal["f_lock_mid"] + cal["kvco"] * (v - calibrate.V_MID) for v in volts]
+    guesses = [cal["f_lock_mid"] + cal["kvco"] * (v - cal["v_mid"]) for v in volts]
     freqs = np.array(vco_sweep.frequencies(points, workdir, guesses=guesses, cycles=TABLE_CYCLES, skip=TABLE_SKIP))
     fit = np.polyfit(volts, freqs, 3)
     scatter = np.max(np.abs(freqs / np.polyval(fit, volts) - 1)) * 1e6
@@ -77,8 +78,81 @@ def divider_pulse(freq):
     return 3.4 / freq, 4.0 / freq
 
 
-def timing_deck(corner, freq, step):
-    """pfd, cp and qdac with their bias, clocked as in the loop, for the retimer and window delays."""
+def vco_output(vdd, period):
+    """The vco's last two stages, from a bench source with 150 ps edges, driving drv."""
+    return f"""vsrc src 0 pulse(0 {vdd} {period / 2:.6e} {EDGE:.3e} {EDGE:.3e} {period / 2 - EDGE:.6e} {period:.6e})
+xvo1_p ob src vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xvo1_n ob src 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xvo2_p drv ob vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xvo2_n drv ob 0 0 sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+"""
+
+
+def clock_load_deck(corner, freq, step, word=mash.P_RESET):
+    """lobuf and mmd on the vco's output through a 0 V source, loaded and programmed as in the loop."""
+    vdd = corner["vdd"]
+    period = 1.0 / freq
+    program = "\n".join(f"vp{bit} p{bit} 0 {vdd if word >> bit & 1 else 0}" for bit in range(4))
+    return f"""* clock load of lobuf and mmd at {corner['name']}
+.include {corner['header']}
+.include {corner['netlist']}
+.options method=trap
+
+vdd vdd 0 {vdd}
+{vco_output(vdd, period)}
+vload drv clk 0
+xlobuf vdd 0 clk lo lo_dig lobuf
+xmmd vdd 0 clk p0 p1 p2 p3 div mmd
+{program}
+clo lo 0 200f
+cw_lo_dig lo_dig 0 3f
+cw_div div 0 5f
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=10
+tran {step / 10:.3e} {CLOCK_LOAD_PERIODS * period:.6e} 0 {step:.3e}
+wrdata clock_load.dat v(drv) i(vload)
+.endc
+.end
+"""
+
+
+def clock_load(corner, workdir, freq, step=TIMING_STEP):
+    """The capacitance that lobuf and mmd put on the vco's clock, from their transistors at this corner.
+
+    Their input current is integrated from a quarter period before to a quarter period after each
+    settled edge of the clock, and the charge of the rises and the falls, each over the supply,
+    is averaged. Gate, overlap and Miller charge are all included this way.
+    """
+    workdir = Path(workdir)
+    spice.run(clock_load_deck(corner, freq, step), "clock_load", workdir)
+    data = spice.read_wrdata(workdir / "clock_load.dat")
+    t, current, vdd = data["time"], data["i(vload)"], corner["vdd"]
+    period = 1.0 / freq
+    charges = []
+    for sense, sign in (("rise", 1.0), ("fall", -1.0)):
+        edges = measure.crossings(t, data["v(drv)"], vdd / 2, sense)
+        edges = edges[(edges > 2 * period) & (edges < t[-1] - period / 4)]
+        if len(edges) < 2:
+            raise measure.MeasureError(f"too few settled clock {sense} edges in the clock-load run")
+        for edge in edges:
+            keep = (t >= edge - period / 4) & (t <= edge + period / 4)
+            charges.append(sign * float(np.trapezoid(current[keep], t[keep])))
+    capacitance = float(np.mean(charges)) / vdd
+    if not 1e-15 < capacitance < 200e-15:
+        raise measure.MeasureError(f"clock load of {capacitance * 1e15:.1f} fF is not a plausible gate load")
+    return capacitance
+
+
+def timing_deck(corner, freq, step, load):
+    """pfd, cp and qdac with their bias, clocked as in the loop, for the retimer and window delays.
+
+    lobuf and mmd are replaced by the capacitance that they put on the clock, so that nothing else
+    switches at the vco's rate.
+    """
     vdd = corner["vdd"]
     period = 1.0 / freq
     div_rise, div_high = divider_pulse(freq)
@@ -94,16 +168,10 @@ xbias vdd 0 vdd ib ib_vco ib_tune bias
 xlv ib_vco ib_vco vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 m=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xlt ib_tune ib_tune vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 m=5 as=1.16 ad=1.16 ps=8.58 pd=8.58
 
-* vco output stage through a source resistance, with the loop's clock wire and lobuf's input
-vsrc src 0 pulse(0 {vdd} {period / 2:.6e} {EDGE:.3e} {EDGE:.3e} {period / 2 - EDGE:.6e} {period:.6e})
-xvo1_p ob src vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xvo1_n ob src 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xvo2_p drv ob vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xvo2_n drv ob 0 0 sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-rsrc drv clk 2k
+* vco output stage on the loop's clock wire, with lobuf and mmd as their capacitance
+{vco_output(vdd, period)}vclk drv clk 0
 cw_clk clk 0 15f
-xlb_p lbx clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xlb_n lbx clk 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+cload clk 0 {load:.4e}
 
 * divider output stage, with out delayed from a clock edge
 vdivsrc divsrc 0 pwl(0 {vdd} {div_rise:.6e} {vdd} {div_rise + EDGE:.6e} 0 {div_rise + div_high:.6e} 0 {div_rise + div_high + EDGE:.6e} {vdd})
@@ -141,7 +209,8 @@ def clock_timing(corner, workdir, freq, step=TIMING_STEP):
     stand in for these nodes in the settling deck.
     """
     workdir = Path(workdir)
-    spice.run(timing_deck(corner, freq, step), "timing", workdir)
+    load = clock_load(corner, workdir, freq, step)
+    spice.run(timing_deck(corner, freq, step, load), "timing", workdir)
     data = spice.read_wrdata(workdir / "timing.dat")
     t = data["time"]
     vdd = corner["vdd"]
@@ -176,6 +245,7 @@ def clock_timing(corner, workdir, freq, step=TIMING_STEP):
     for key, value in result.items():
         if not 0 < value < period:
             raise measure.MeasureError(f"timing {key} of {value * 1e9:.3f} ns is outside one clock period")
+    result["clock_load"] = load
     return result
 
 
@@ -429,8 +499,7 @@ def simulate(corner, workdir, cal, table, timing, image, phase_step, fsk_cycle, 
     ref = measure.window(measure.crossings(t, data["v(ref)"], half, "rise"), start=times["ref_edge"] - 5e-9,
                          stop=t[-1] - 100e-9)
     fbd = measure.crossings(t, data["v(fbd)"], half, "rise")
-    if len(fbd) != len(fb) or np.any(np.abs(fbd - fb - timing["fbd_open"] + COSIM_DELAY) > 20e-12):
-        raise measure.MeasureError("the detector's feedback edges do not follow the event-driven ones")
+    settling_measure.detector_follows(fbd, fb, timing["fbd_open"] - COSIM_DELAY, float(t[-1]))
     ref_edges, fb_edges, raw, corrected = settling_measure.detector_phase(ref, fbd, clk, carried)
     vtune = np.interp(ref_edges, t, data["v(vtune)"])
     log(f"settling deck {workdir.name}: {cpu:.0f} CPU s, {len(t)} points, {len(fb)} feedback edges, "
@@ -455,7 +524,7 @@ def fit(corner, workdir, cal, timing_step=TIMING_STEP):
         raise measure.MeasureError(f"divider delay of {timing['div'] * 1e9:.2f} ns is outside half a clock period")
     image = build(workdir / "cosim", timing["div"])
     log(f"settling fit: vco {len(table[0])} points, divider {timing['div'] * 1e9:.3f} ns, "
-        f"retimer {timing['fbd_open'] * 1e9:.3f} ns, window {timing['win_open'] * 1e9:.3f} ns, "
+        f"clock load {timing['clock_load'] * 1e15:.1f} fF, retimer {timing['fbd_open'] * 1e9:.3f} ns, window {timing['win_open'] * 1e9:.3f} ns, "
         f"{spice.cpu_seconds() - started:.0f} CPU s")
     return {"table": table, "timing": timing, "image": image}
 

@@ -231,3 +231,25 @@ def words_after(edges, bits, times, settle):
         words[k] = value
     top = 1 << (len(bits) - 1)
     return np.where(words >= top, words - 2 * top, words)
+
+
+def detector_follows(detector_edges, event_edges, delay, stop, tolerance=20e-12):
+    """Number of detector feedback edges that each lie delay after their event-driven edge, within tolerance.
+
+    An event-driven edge within delay of the run's stop has no transistor crossing before the stop,
+    so it may be missing from the detector's edges. An edge missing anywhere earlier fails.
+    """
+    detector_edges = np.asarray(detector_edges, dtype=float)
+    event_edges = np.asarray(event_edges, dtype=float)
+    if len(event_edges) == 0:
+        raise MeasureError("no event-driven feedback edges")
+    due = int(np.count_nonzero(event_edges + delay + tolerance < stop))
+    if not due <= len(detector_edges) <= len(event_edges):
+        raise MeasureError(f"{len(detector_edges)} detector feedback edges for {len(event_edges)} event-driven ones, "
+                           f"{due} of them due before the stop")
+    lag = detector_edges - event_edges[:len(detector_edges)]
+    if np.any(np.abs(lag - delay) > tolerance):
+        worst = float(lag[np.argmax(np.abs(lag - delay))])
+        raise MeasureError(f"the detector's feedback edges do not follow the event-driven ones: one lies "
+                           f"{worst * 1e9:.3f} ns after its edge, against {delay * 1e9:.3f} ns")
+    return len(detector_edges)

@@ -73,6 +73,25 @@ def test_fsk_step_size_is_the_response_to_the_step_alone():
     assert result["size_s"] < result["model_peak_s"] + 0.2e-9
 
 
+@pytest.mark.parametrize("scale, expected_pct", [(2.0, 50.0), (0.5, 100.0)])
+def test_fsk_error_is_taken_against_the_run_response(scale, expected_pct):
+    # the run's response to the step is the model's times scale, so the difference is |1 - scale| of
+    # the model's response; against the model's own response the two orders would read 100% and 50%
+    model = plant()
+    found = traces(model)
+    frac = found["fsk_step_frac"]
+    start = dict(agreement.starting_state(model, found), offset=float(found["fsk_step_raw"][0]))
+    still = agreement.model_phase(model, np.full(len(frac), frac[0]), start, CYCLES)
+    response = found["fsk_step_phase"] - still
+    found["fsk_step_phase"] = still + scale * response
+    result = agreement.step_errors(model, found)["fsk_step"]
+    peak = float(np.max(np.abs(response)))
+    assert result["model_peak_s"] == pytest.approx(peak, rel=1e-6)
+    assert result["run_peak_s"] == pytest.approx(scale * peak, rel=1e-6)
+    assert result["size_s"] == pytest.approx(result["run_peak_s"])
+    assert result["error_pct"] == pytest.approx(expected_pct, rel=1e-6)
+
+
 @pytest.mark.parametrize("kvco", [22e6, 5.5e6])
 def test_factor_of_two_in_loop_gain_shows_in_both_steps(kvco):
     found = errors(traces(plant(kvco=kvco)))
