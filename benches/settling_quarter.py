@@ -37,6 +37,8 @@ def main():
         spice.figure(f"{key}_ps", fitted["timing"][key] * 1e12)
         spice.figure(f"quarter_{key}_ps", fine[key] * 1e12)
         spice.figure(f"{key}_change_pct", 100 * (fine[key] / fitted["timing"][key] - 1))
+    spice.figure("clock_load_ff", fitted["timing"]["clock_load"] * 1e15)
+    spice.figure("quarter_clock_load_ff", fine["clock_load"] * 1e15)
 
     # the settling decks at their largest step and at a quarter of it, with the same stand-ins
     normal = settling.settle(corner, work / "step", cal, fitted)

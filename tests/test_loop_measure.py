@@ -1,7 +1,12 @@
+import runpy
+from pathlib import Path
+
 import numpy as np
 import pytest
 
-from sim import loopdeck, measure
+from sim import calibrate, loopdeck, measure, spice
+
+ROOT = Path(__file__).resolve().parent.parent
 
 
 def test_phase_errors_sign_and_size():
@@ -257,3 +262,18 @@ def test_step_agreement_garbled_input_fails():
         loopdeck.step_agreement([27], float("nan"), [27], 150.0)
     with pytest.raises(measure.MeasureError):
         loopdeck.step_agreement([27], 150.0, [27], 0.0)
+
+
+@pytest.mark.parametrize("reason", ["pump code 70 is outside 8 to 63", "the target lies below band 0"])
+def test_loop_bench_fails_on_a_failed_calibration(monkeypatch, tmp_path, capsys, reason):
+    def failed(corner, workdir, ratio, channel=None, if_offset=None):
+        raise calibrate.CalibrationError(f"calibration failed: {reason}")
+
+    monkeypatch.setattr(calibrate, "calibrate", failed)
+    monkeypatch.setattr(spice, "corner", lambda: {"name": "typical", "vdd": 1.8, "dir": tmp_path})
+    with pytest.raises(SystemExit) as exit_status:
+        runpy.run_path(str(ROOT / "benches/loop.py"), run_name="__main__")
+    assert exit_status.value.code == 1
+    out, err = capsys.readouterr()
+    assert f"loop bench failed: calibration failed: {reason}" in err
+    assert "icp_code" not in out

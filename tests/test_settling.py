@@ -199,3 +199,58 @@ def test_vco_stand_in_integrates_a_ramp(tmp_path):
     assert len(rises) == len(expected)
     # within a hundredth of a cycle after a 2.5 MHz ramp
     assert np.max(np.abs(rises - expected)) < 0.01 / 54.5e6
+
+
+RETIMER = 1.234e-9
+
+
+def feedback_record(edges=66, stop_after_last=1.0e-9):
+    event = 1e-6 + 0.5e-6 * np.arange(edges)
+    stop = event[-1] + stop_after_last
+    detector = event + RETIMER
+    return event, detector[detector < stop], stop
+
+
+def test_detector_edges_may_end_inside_the_retimer_delay_of_the_stop():
+    # the transmit edge channel at slow: the last event-driven edge came within the retimer's delay of the stop
+    event, detector, stop = feedback_record()
+    assert len(event) == 66 and len(detector) == 65
+    assert settling_measure.detector_follows(detector, event, RETIMER, stop) == 65
+    event, detector, stop = feedback_record(stop_after_last=2e-9)
+    assert settling_measure.detector_follows(detector, event, RETIMER, stop) == 66
+
+
+@pytest.mark.parametrize("missing", [0, 30, 64])
+def test_detector_edge_missing_before_the_stop_fails(missing):
+    event, detector, stop = feedback_record()
+    with pytest.raises(MeasureError):
+        settling_measure.detector_follows(np.delete(detector, missing), event, RETIMER, stop)
+
+
+@pytest.mark.parametrize("shift", [100e-12, -100e-12])
+def test_detector_edge_off_its_delay_fails(shift):
+    event, detector, stop = feedback_record(stop_after_last=2e-9)
+    detector = detector.copy()
+    detector[40] += shift
+    with pytest.raises(MeasureError, match="do not follow"):
+        settling_measure.detector_follows(detector, event, RETIMER, stop)
+
+
+def test_detector_edges_beyond_the_event_driven_ones_fail():
+    event, detector, stop = feedback_record(stop_after_last=2e-9)
+    with pytest.raises(MeasureError):
+        settling_measure.detector_follows(np.append(detector, stop - 0.1e-9), event, RETIMER, stop + 1e-9)
+    with pytest.raises(MeasureError):
+        settling_measure.detector_follows(detector, [], RETIMER, stop)
+
+
+def test_timing_deck_carries_the_clock_load_as_capacitance():
+    corner = {"name": "typical", "vdd": 1.8, "header": "header.spice", "netlist": "cells.spice"}
+    deck = settling.timing_deck(corner, 54.24e6, 20e-12, 3.2e-15)
+    assert "cload clk 0 3.2000e-15" in deck
+    assert "cw_clk clk 0 15f" in deck
+    assert not any(line.startswith("r") for line in deck.splitlines())
+    assert not any(line.startswith(("xlobuf", "xmmd", "xlb")) for line in deck.splitlines())
+    load = settling.clock_load_deck(corner, 54.24e6, 20e-12)
+    assert "xlobuf vdd 0 clk lo lo_dig lobuf" in load and "xmmd vdd 0 clk p0 p1 p2 p3 div mmd" in load
+    assert "vload drv clk 0" in load
