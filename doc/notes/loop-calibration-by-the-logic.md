@@ -1,0 +1,34 @@
+# Loop bench codes from the sequencer's own search and trim
+
+## What failed
+
+The loop bench set its pump code from typed-in values (R2, the pump's unit current and gain points at 0.70 and 1.00 V) and searched its band at 0.85 V. It did not use the tune control's forced voltages or the sequencer's counts and constant, so its codes (29, 35 and 26 at typical, slow and fast in the CI run of revision 641dfce) agreed with the logic's only by the coincidence of nominal values (the design review, R19).
+
+## Fix
+
+The loop bench now runs the sequencer's decisions (`model/calibration.py`) on counts that come from the transistor VCO at the corner. The tune control's low, middle and high forced voltages are read on vtune from the tune-control bench's own sequence deck in the same run. The band search runs at the middle voltage with 16-period counts, and the pump trim at the low and high voltages with 64-period counts. Each count is the number of lo_dig rising edges (the VCO over two) in the gate, the floor of f_vco / 2 x periods x 500 ns, saturated at 1023. Each frequency is counted over 32 VCO cycles after 10 are skipped. A pump code outside 8 to 63, or any failed decision, fails the bench as "calibration failed" and is never clamped. The gain between the forced voltages and a secant lock voltage set the start state of the ten cycles and the settling run only.
+
+The FSK step's size in the model agreement is now the transistors' response (the run less the model without the step, from the same state), not the model's own. The settling run's clock-timing deck drives the clock from the VCO's output stage with no series resistor, with lobuf and mmd replaced by the capacitance that they put on the clock. That capacitance is measured at each corner by integrating the current into lobuf and mmd over each settled edge of a deck in which they are clocked and programmed as in the loop (3.2 fF at typical and slow, 3.21 fF at 20 ps and 3.22 fF at 5 ps in a development run at typical). The check that the detector's feedback edges follow the event-driven ones leaves out an edge whose crossing is due within the retimer's delay of the run's stop.
+
+## Results
+
+Loop bench runs on the schematic, revision f678f1a, typical and slow side by side on a machine shared with other simulations. Codes and counts are from the calibration, with the target at 215.125 counts (3442 sixteenths).
+
+| Figure | Typical | Slow | Before (641dfce) |
+|---|---|---|---|
+| Forced low, middle, high (V) | 0.6452, 0.8459, 1.0479 | 0.5838, 0.8036, 1.0257 | |
+| Coarse range, band | 1, 18 | 1, 28 | |
+| Trim counts (low, high) | 823, 896 | 825, 889 | |
+| Pump code | 32 | 36 | 29, 35 |
+| freq_error_ppm | 1.39 | 3.45 | 0.75, 3.57 |
+| model_error_pct | 17.3 | 11.3 | 12.4, 13.7 |
+| FSK peak, model and run (ns) | 0.932, 0.796 | 0.932, 0.838 | |
+| power_mw | 0.3684 | 0.3210 | 0.365 |
+| check_charge_fc | 170.7 | 187.1 | 180.1, 191.1 |
+| count_errors, correction_right | 0, 1 | 0, 1 | 0, 1 |
+| cal_cpu_s | 92.9 | 91.9 | |
+| cpu_s | 5509 | 5575 | |
+
+The pump code moved up by three codes at typical and one at slow, which raises the pump current and the ten cycles' power at typical. The model agreement at typical rose from 12.4 to 17.3% because the run's FSK response (0.796 ns) is smaller than the model's (0.932 ns), so the same difference is now divided by the smaller peak. The CPU times are about twice those of CI, because up to eight other simulations shared the machine; the ten cycles took the same number of points as before (69583 at typical).
+
+The fast corner and the ten cycles' quarter-step check (`make loop-quarter`) were not completed within these runs, so the charge at fast against a quarter of the step is still open.
