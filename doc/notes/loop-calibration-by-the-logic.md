@@ -12,23 +12,25 @@ The FSK step's size in the model agreement is now the transistors' response (the
 
 ## Results
 
-Loop bench runs on the schematic, revision f678f1a, typical and slow side by side on a machine shared with other simulations. Codes and counts are from the calibration, with the target at 215.125 counts (3442 sixteenths).
+Loop bench runs on the schematic, revision f678f1a, typical and slow side by side and fast after them, on a machine shared with other simulations. Codes and counts are from the calibration, with the target at 215.125 counts (3442 sixteenths).
 
-| Figure | Typical | Slow | Before (641dfce) |
-|---|---|---|---|
-| Forced low, middle, high (V) | 0.6452, 0.8459, 1.0479 | 0.5838, 0.8036, 1.0257 | |
-| Coarse range, band | 1, 18 | 1, 28 | |
-| Trim counts (low, high) | 823, 896 | 825, 889 | |
-| Pump code | 32 | 36 | 29, 35 |
-| freq_error_ppm | 1.39 | 3.45 | 0.75, 3.57 |
-| model_error_pct | 17.3 | 11.3 | 12.4, 13.7 |
-| FSK peak, model and run (ns) | 0.932, 0.796 | 0.932, 0.838 | |
-| power_mw | 0.3684 | 0.3210 | 0.365 |
-| check_charge_fc | 170.7 | 187.1 | 180.1, 191.1 |
-| count_errors, correction_right | 0, 1 | 0, 1 | 0, 1 |
-| cal_cpu_s | 92.9 | 91.9 | |
-| cpu_s | 5509 | 5575 | |
+| Figure | Typical | Slow | Fast | Before (641dfce) |
+|---|---|---|---|---|
+| Forced low, middle, high (V) | 0.6452, 0.8459, 1.0479 | 0.5838, 0.8036, 1.0257 | 0.7113, 0.8881, 1.0657 | |
+| Coarse range, band | 1, 18 | 1, 28 | 0, 28 | |
+| Trim counts (low, high) | 823, 896 | 825, 889 | 826, 914 | |
+| Pump code | 32 | 36 | 26 | 29, 35, 26 |
+| freq_error_ppm | 1.39 | 3.45 | 1.25 | 0.75, 3.57, 1.63 |
+| model_error_pct | 17.3 | 11.3 | 21.6 | 12.4, 13.7, 17.5 |
+| FSK peak, model and run (ns) | 0.932, 0.796 | 0.932, 0.838 | 0.937, 0.770 | |
+| power_mw | 0.3684 | 0.3210 | 0.3381 | 0.365 at typical |
+| check_charge_fc | 170.7 | 187.1 | 123.9 | 180.1, 191.1, 49.6 |
+| count_errors, correction_right | 0, 1 | 0, 1 | 0, 1 | 0, 1 |
+| cal_cpu_s | 92.9 | 91.9 | 86.5 | |
+| cpu_s | 5509 | 5575 | 3432 | |
 
 The pump code moved up by three codes at typical and one at slow, which raises the pump current and the ten cycles' power at typical. The model agreement at typical rose from 12.4 to 17.3% because the run's FSK response (0.796 ns) is smaller than the model's (0.932 ns), so the same difference is now divided by the smaller peak. The CPU times are about twice those of CI, because up to eight other simulations shared the machine; the ten cycles took the same number of points as before (69583 at typical).
 
-The fast corner and the ten cycles' quarter-step check (`make loop-quarter`) were not completed within these runs, so the charge at fast against a quarter of the step is still open.
+At fast the model agreement reads 21.6%, over its limit of 20%: the run's FSK response peaks at 0.770 ns against the model's 0.937 ns, so the row `model_agreement` is missed at fast. Under the former size, the model's response, the same difference would read about 17.7%. The model's overshoot of the transistors' FSK response is therefore a real miss, not an artefact of the comparison.
+
+The ten cycles' quarter-step check (`make loop-quarter`) was started at typical and stopped before its 25 ps run ended, because that run would have taken over two hours on the shared machine. It has not been rerun on these codes, so the counts and net charge at 100 ps are not yet shown to hold against a quarter of the step at any corner.
