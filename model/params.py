@@ -864,7 +864,7 @@ xref ref_in ref vdd 0 bench_inv
 cfb fb 0 5f
 vout out 0 {OUT_V}
 {stepping}
-.ic v(uq)=0 v(dq)=0
+.ic v(uq)=0 v(dq)=0 v(xum1)=0 v(xdm1)=0 v(xus1)={vdd} v(xds1)={vdd}
 .options method=trap klu
 .control
 set num_threads=1
