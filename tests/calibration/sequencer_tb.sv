@@ -30,7 +30,7 @@ module sequencer_tb;
     .measure(measure), .settle(settle), .long_window(long_window), .measured(measured), .count(count),
     .analog_en(analog_en), .pump_en(pump_en), .pchg(pchg),
     .frc_lo(frc_lo), .frc_mid(frc_mid), .frc_hi(frc_hi), .vco_code(vco_code),
-    .loop_closed(loop_closed), .lost(1'b0),
+    .loop_closed(loop_closed), .locked(1'b0), .lost(1'b0),
     .band_load(band_load), .band_result(band_result), .icp_load(icp_load), .icp_result(icp_result),
     .cal_done(cal_done), .cal_failed(cal_failed)
   );
