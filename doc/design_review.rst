@@ -254,8 +254,8 @@ Findings of the review of the logic, model and corners
 
 These were found by reading the landed logic, model and two-run loop against
 their code and a CI run, and by working cases by hand. No circuit fault was
-found. R19 to R24 are not repaired yet, and each stands in ``signoff/pending``
-under its own key until its test is built.
+found. The repairs of R19 to R24 are built, and the smaller repairs found in the
+same review are listed after the table.
 
 .. list-table::
    :header-rows: 1
@@ -275,14 +275,29 @@ under its own key until its test is built.
      - The loop bench searches at the forced middle voltage and trims from
        counts at the forced low and high voltages with the RTL's arithmetic,
        all measured at the corner in the same run.
-     - Not built yet (``review_loop_calibration`` in ``signoff/pending``).
+     - The loop bench's ``band_code``, ``icp_code``, ``cal_trim_low_count``
+       and ``cal_trim_high_count`` at every corner, from the sequencer's
+       decisions (``model/calibration.py``) on counts of the transistor VCO
+       over 32 settled cycles, at the tune control's forced voltages read in
+       the same run (CI run of revision bf315c1). A code outside 8 to 63
+       fails the bench. ``tests/test_calibrate.py``: the bench's calibration
+       and ``rtl/sequencer.sv`` fed the same counts give the same codes and
+       trials on three plants, a VCO of known frequency gives the RTL LO
+       counter's counts over 16 and 64 periods, and a code outside its range
+       fails rather than clamps.
    * - R20
      - The FSK step's size in the agreement is the model's own peak, so a
        model that overshoots more earns a larger denominator (17.5% at fast).
      - medium
      - The size is the transistors' response, the run less the model's
        prediction without the step, and both peaks are printed.
-     - Not built yet (``review_fsk_step_size`` in ``signoff/pending``).
+     - ``model_error_pct`` at every corner with both peaks printed
+       (``check_agreement_fsk_step_model_peak_ns`` and ``_run_peak_ns``).
+       ``tests/test_agreement.py``: the size is the response to the step
+       alone, the error is taken against the run's response, and a known
+       model and run of unequal peaks in both orders. In the CI run of
+       revision bf315c1 the row reads 17.3%, 11.3% and 21.6%, so it is
+       missed at fast and stands in ``signoff/pending``.
    * - R21
      - The logic bench never shows loss of lock, so ``lost`` tied low passes
        every case.
@@ -290,7 +305,12 @@ under its own key until its test is built.
      - Cases that hold the plant's LO 0.5% off once locked, and that stop the
        reference for ten cycles, each through lost lock, recalibration and
        relock.
-     - Not built yet (``review_loss_of_lock`` in ``signoff/pending``).
+     - The logic bench's cases ``lost_lock_held_off`` and
+       ``reference_stops`` at every corner's plant, each through lost lock
+       within its bound, the status held until written, precharge,
+       recalibration and relock. ``tests/test_lock_lost_fault.py`` applies
+       ``tests/faults/lock_lost_low.patch`` (``lost`` tied low) to a copy
+       and expects the loss cases to fail there and pass on the design.
    * - R22
      - The logic bench checks only that calibration ends locked with a code
        inside 8 to 63, so a trim one step short or a band pick that keeps the
@@ -298,22 +318,35 @@ under its own key until its test is built.
      - medium
      - Each lock case checks the band, the code against the RTL's formula
        and the model's calibration, and the settled tune voltage.
-     - Not built yet (``review_calibration_results`` in
-       ``signoff/pending``).
+     - Every lock case of the logic bench (``check_calibration`` in
+       ``tests/logic/cases.py``): band against the counted band nearest the
+       target, code against the RTL's formula on its own counts and against
+       ``model.sequence.calibrate`` on a copy of the plant (one code), and
+       settled tune voltage inside 0.70 to 1.00 V.
+       ``tests/test_logic_cases.py`` tests the nearest-band pick and the
+       cycle count by state.
    * - R23
      - The model's calibration takes fewer reference cycles than the RTL's
        sequence (308 against 354 to 377 periods), so ``lock_time`` reads short.
      - medium
      - The model takes its cycle counts from the RTL's sequence, state by
        state, and the logic bench checks the time to calibration done.
-     - Not built yet (``review_model_sequence`` in ``signoff/pending``).
+     - ``lock_time`` at every corner from ``model/sequence.py``, which
+       runs the sequencer's states with the RTL's cycles.
+       ``tests/test_sequence.py`` runs ``rtl/sequencer.sv`` in Icarus and
+       compares its cycles state by state with the model's, with and without
+       held codes; the logic bench checks each cold start's time to
+       calibration done against the model's within two cycles.
    * - R24
      - The sequencer can wait in CLOSED for ever, and a VCO that stops during
        a count hangs it with a forced voltage held.
      - high
      - A lock time-out in CLOSED with one retry and then calibration failed,
        and a reference-side time-out in DRAIN that returns a count of zero.
-     - Not built yet (``review_hang_states`` in ``signoff/pending``).
+     - The logic bench's cases ``never_locks`` (done twice, then failed
+       within 1824 cycles, everything off), ``lo_stops_in_search`` (failed
+       within 200 cycles of ``lo_dig`` stopping, everything off) and
+       ``count_restarts_from_zero``.
    * - R25
      - CI ran for 114.7 minutes of its 120 (a81c9c4), with the loop bench
        queued 14 minutes behind shorter runs and the DAC-sign fault rerunning
@@ -331,3 +364,34 @@ under its own key until its test is built.
        revision 641dfce, with the DAC-sign fault caught at 8698 ps against
        358 ps. The quarter-step check is ``make loop-quarter`` (the note on
        the loop's run time). The CPU total stays in ``signoff/pending``.
+       The CI run of revision bf315c1, with the repairs of R19 to R24, took
+       55.1 minutes on a slow day (the note on CI's CPU budget).
+
+The smaller repairs found in the same review, each with what covers it:
+
+- The jitter estimate adds the detector's and the retimer's edge noise and
+  takes the pump's and the DAC's noise at the trimmed code: the model bench's
+  ``jitter_detector_ps`` and ``jitter_retimer_ps`` at every corner, and the
+  bench fails if a noise set was measured at another code than the jitter
+  record's. ``tests/test_noise.py`` gives the edge timing a known current
+  and window, white and slow, and checks that the pump noise scales with
+  its code.
+- The pump's mismatch at codes 8, 32 and 63: the pfdcp bench's
+  ``cp_mismatch_code8_pct``, ``cp_mismatch_code32_pct`` and
+  ``cp_mismatch_code63_pct`` at every corner, with ``cp_mismatch_pct`` the
+  worst. ``tests/test_pfdcp_measure.py`` checks the mismatch of known
+  currents, the worst over codes in both orders, and a missing code.
+- The settling run's VCO drives the top level's load, with lobuf and mmd as
+  the capacitance measured from their transistors at the corner and no
+  series resistor: ``clock_load`` in ``sim/settling.py``, logged by the loop
+  bench, and ``test_timing_deck_carries_the_clock_load_as_capacitance`` in
+  ``tests/test_settling.py``.
+- The forcing outputs are registered with the precharge, the pump enable,
+  the enable and the closed flag: ``test_rtl_forcing_follows_its_request_by_the_output_register``
+  in ``tests/test_sequence.py`` holds every forcing change to the state
+  change's edge.
+- A feedback edge due within the retimer's delay of the settling run's
+  stop is left out of the check that the detector follows the event-driven
+  edges: the ``test_detector_edge*`` tests in ``tests/test_settling.py``, with a
+  record that ends inside that delay, and records with an edge missing,
+  displaced or extra, which must fail.

@@ -24,7 +24,7 @@ Every analog block is a hand-written SPICE subcircuit in `analog/`, the logic an
 
 ## Results
 
-Each figure names its source: "schematic" is the transistor netlists of `analog/` with junction areas and estimated wire loads, and "model" is the phase-domain model with parameters measured at the same corner in the same bench run. No block is drawn yet. Every figure below comes from one run of `.ci/run` (`signoff run signoff/needlo.toml`) in a clean clone of revision 641dfce on an 8-core machine, which took 33.5 minutes of wall time and 220 CPU minutes. Every figure in it is the same as in the earlier CI runs of revisions a3aca07 and 75ddaff. The open rows are listed in `signoff/pending`.
+Each figure names its source: "schematic" is the transistor netlists of `analog/` with junction areas and estimated wire loads, and "model" is the phase-domain model with parameters measured at the same corner in the same bench run. No block is drawn yet. Every figure below comes from one run of `.ci/run` (`signoff run signoff/needlo.toml`) in a clean clone of revision bf315c1 on an 8-core machine, which took 55.1 minutes of wall time and 344 CPU minutes on a slow day (the note on CI's CPU budget). The open rows are listed in `signoff/pending`.
 
 | Row | Limit | typical | slow | fast | Source |
 |---|---|---|---|---|---|
@@ -32,19 +32,19 @@ Each figure names its source: "schematic" is the transistor netlists of `analog/
 | VCO cover, high end (MHz) | at least 54.6 | 130.27 | 85.41 | 169.42 | schematic, bench vco |
 | Least band overlap (%) | at least 10 | 66.1 | 27.9 | 70.4 | schematic, bench vco |
 | Bandwidth after trim (kHz) | 70 to 130 | 88.1 | 86.0 | 86.4 | model |
-| Phase margin after trim (deg) | at least 50 | 62.0 | 59.6 | 62.9 | model |
-| Lock time from a cold start (us) | at most 400 | 225 | 232 | 216 | model |
-| Integrated jitter, 1 kHz to 1 MHz (ps rms) | at most 1000, stretch 600 | 358 | 332 | 487 | model estimate from device noise and simulated sensitivities |
-| Reference spur at the LO (dBc) | at most -35 | -59.9 | -61.9 | -58.7 | schematic, bench pfdcp (not yet on an extracted layout) |
+| Phase margin after trim (deg) | at least 50 | 62.0 | 59.9 | 62.9 | model |
+| Lock time from a cold start (us) | at most 400 | 257.5 | 260.5 | 250.5 | model, with the RTL sequencer's cycles |
+| Integrated jitter, 1 kHz to 1 MHz (ps rms) | at most 1000, stretch 600 | 358 | 331 | 486 | model estimate from device noise and simulated sensitivities |
+| Reference spur at the LO (dBc) | at most -35 | -59.1 | -62.0 | -57.1 | schematic, bench pfdcp (not yet on an extracted layout) |
 | LO duty cycle, 20 mismatch samples (%) | 48 to 52 | 50.00 to 50.33 | 50.05 to 50.43 | 49.96 to 50.14 | schematic, bench lobuf |
-| FSK deviation error, worst bit (%) | at most 5 | 1.58 | 1.37 | 1.95 | model, 208 bits |
-| Analog power in lock (mW) | at most 1.0, stretch 0.75 | 0.365 | 0.320 | 0.338 | schematic, bench loop (ten cycles) |
-| LO frequency error in lock (ppm) | at most 37 | 0.75 | 3.57 | 1.63 | bench loop (settling run, and the ten cycles' counts) |
-| Model against transistors (%) | at most 20 | 12.4 | 13.7 | 17.5 | bench loop, model against the settling run |
-| Logic bench failures, reset unknowns | 0, 0 | 0, 0 | | | bench logic, 31 cases |
+| FSK deviation error, worst bit (%) | at most 5 | 1.58 | 1.33 | 1.95 | model, 208 bits |
+| Analog power in lock (mW) | at most 1.0, stretch 0.75 | 0.368 | 0.321 | 0.338 | schematic, bench loop (ten cycles) |
+| LO frequency error in lock (ppm) | at most 37 | 1.39 | 3.45 | 1.25 | bench loop (settling run, and the ten cycles' counts) |
+| Model against transistors (%) | at most 20 | 17.3 | 11.3 | **21.6, missed** | bench loop, model against the settling run |
+| Logic bench failures, reset unknowns | 0, 0 | 0, 0 | | | bench logic, 40 cases |
 | Flow setup and hold slack, violations | | | | | not built |
 
-Every binding row is met at every corner. The model's agreement with the transistors at fast has the least margin (the note on the model's FSK step). The stretch rows for jitter and power are met at typical. The reference spur is met on the schematic but not yet on the extracted block, and the logic has not been through the OpenROAD flow. The datasheet has every figure of each bench, and the design review (`doc/design_review.rst`) names the test or run that covers each finding.
+Every binding row but one is met at every corner. The model's agreement with the transistors is missed at fast: the transistors' response to the FSK step peaks at 0.770 ns and the model's at 0.937 ns, and the row is now judged against the transistors' response, not the model's own (it stands in `signoff/pending` with its figure). The loop's codes come from the sequencer's own band search and trim on the transistor VCO at the tune control's forced voltages: band 18, 28 and 28 and pump code 32, 36 and 26 at typical, slow and fast. The stretch rows for jitter and power are met at typical. The reference spur is met on the schematic but not yet on the extracted block, and the logic has not been through the OpenROAD flow. The datasheet has every figure of each bench, and the design review (`doc/design_review.rst`) names the test or run that covers each finding.
 
 The closed loop runs as the specification's two runs. The settling run keeps the detector, pump, DAC, filter, tune control and bias on transistors with an event-driven VCO and dividers fitted at the corner, and settles from a 20 ns phase step to within 3.6 ppm over 45 to 65 us. The ten cycles run every block on transistors with the modulator's RTL, started in lock, and count every divider period exactly as the modulator's words give it at every corner, with a correction of the right sign.
 

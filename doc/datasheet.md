@@ -2,7 +2,7 @@
 
 needlo is a fractional-N LO synthesizer for the 27 MHz transceiver of a wireless mouse and keyboard, on SKY130 at 1.8 V. A five-stage current-starved ring VCO at 53.0 to 54.6 MHz is divided by two to the 26.50 to 27.30 MHz LO. The loop is a type-II charge-pump PLL on a 2 MHz reference with a 16 + P multi-modulus divider, a dithered 20-bit MASH 1-1-1 modulator, and a 6-bit DAC that removes the modulator's quantization charge in the same reference cycle. A band search and a pump trim in the logic set the band and hold the loop gain over process, supply and temperature.
 
-Unless a figure says otherwise it comes from one run of `.ci/run` (which runs `signoff run signoff/needlo.toml`) in a clean clone of revision 641dfce on an 8-core machine. Every bench figure of that run but the CPU times is the same as in the CI runs of revisions a3aca07 and 75ddaff, which earlier versions of this datasheet quoted, so a figure that names one of those runs has the same value in 641dfce's. The CPU times in the tables are 641dfce's, with every bench but the loop at nice 10 on an otherwise idle 8-core machine. "Schematic" means the transistor netlists of `analog/` with junction areas and estimated wire loads, simulated in ngspice 45 with the sky130A models. "Model" means the phase-domain model of `model/`, whose parameters come from block simulations made at the same corner in the same bench run. No block is drawn yet, so no figure comes from an extracted layout.
+Unless a figure says otherwise it comes from one run of `.ci/run` (which runs `signoff run signoff/needlo.toml`) in a clean clone of revision bf315c1 on an 8-core machine, on a slow day (the note on CI's CPU budget). The block benches' figures of that run are the same as in the CI run of revision 641dfce, which earlier versions of this datasheet quoted, but where a figure says it moved: the loop's codes now come from the sequencer's own search and trim on the transistor VCO, the model's lock time from the RTL's sequence, the jitter takes the detector's and the retimer's edge noise and the pump noise at the trimmed code, and the pump's mismatch is measured at three codes. The CPU times in the tables are bf315c1's, with every bench but the loop at nice 10. "Schematic" means the transistor netlists of `analog/` with junction areas and estimated wire loads, simulated in ngspice 45 with the sky130A models. "Model" means the phase-domain model of `model/`, whose parameters come from block simulations made at the same corner in the same bench run. No block is drawn yet, so no figure comes from an extracted layout.
 
 | Corner | Process | Supply | Temperature | Resistors and capacitors |
 |---|---|---|---|---|
@@ -18,52 +18,58 @@ Unless a figure says otherwise it comes from one run of `.ci/run` (which runs `s
 | VCO cover, high end (MHz) | at least 54.6 | 130.27 | 85.41 | 169.42 | schematic, vco |
 | Least band overlap (%) | at least 10 | 66.1 | 27.9 | 70.4 | schematic, vco |
 | Bandwidth after trim, worst channel (kHz) | 70 to 130 | 88.1 | 86.0 | 86.4 | model |
-| Phase margin after trim, worst channel (deg) | at least 50 | 62.0 | 59.6 | 62.9 | model |
-| Lock time from a cold start (us) | at most 400 | 225 | 232 | 216 | model |
-| Integrated jitter at the LO, 1 kHz to 1 MHz (ps rms) | at most 1000, stretch 600 | 358 | 332 | 487 | model estimate |
-| Reference spur at the LO (dBc) | at most -35 | -59.9 | -61.9 | -58.7 | schematic, pfdcp |
+| Phase margin after trim, worst channel (deg) | at least 50 | 62.0 | 59.9 | 62.9 | model |
+| Lock time from a cold start (us) | at most 400 | 257.5 | 260.5 | 250.5 | model, with the RTL sequencer's cycles |
+| Integrated jitter at the LO, 1 kHz to 1 MHz (ps rms) | at most 1000, stretch 600 | 358 | 331 | 486 | model estimate |
+| Reference spur at the LO (dBc) | at most -35 | -59.1 | -62.0 | -57.1 | schematic, pfdcp |
 | LO duty cycle, 20 mismatch samples (%) | 48 to 52 | 50.00 to 50.33 | 50.05 to 50.43 | 49.96 to 50.14 | schematic, lobuf |
-| FSK deviation error, worst of 208 bits (%) | at most 5 | 1.58 | 1.37 | 1.95 | model |
-| Analog power in lock (mW) | at most 1.0, stretch 0.75 | 0.365 | 0.320 | 0.338 | schematic, loop (ten cycles) |
-| LO frequency error in lock (ppm) | at most 37 | 0.75 | 3.57 | 1.63 | settling run and ten cycles, loop |
-| Model against transistors (%) | at most 20 | 12.4 | 13.7 | 17.5 | loop and model |
+| FSK deviation error, worst of 208 bits (%) | at most 5 | 1.58 | 1.33 | 1.95 | model |
+| Analog power in lock (mW) | at most 1.0, stretch 0.75 | 0.368 | 0.321 | 0.338 | schematic, loop (ten cycles) |
+| LO frequency error in lock (ppm) | at most 37 | 1.39 | 3.45 | 1.25 | settling run and ten cycles, loop |
+| Model against transistors (%) | at most 20 | 17.3 | 11.3 | 21.6, missed | loop and model |
 
 The jitter is an estimate from device noise (ngspice `.noise` at the cycle's bias points) and simulated sensitivities (charge kicks into the ring), with the modulator's own sequence; ngspice's devices are silent in transient, so no noiseless run is quoted as random jitter. The specification states jitter and power at typical only. The reference spur on an extracted layout, the flow and the layout stand in `signoff/pending`.
 
 ## Closed loop
 
-The bench `loop` finds its codes at the corner, as the logic does: the band search on the transistor VCO and bias (coarse bits, then fine bits, MSB first, at the middle forced voltage, with a last count of the neighbouring band), the gain on the band it keeps, the pump code for a 90 kHz unity-gain frequency, and the lock voltage. It then runs two runs side by side, as the specification allows where the whole transistor loop would take over 30 minutes a corner. The channel is 27.12 MHz (N.F = 27 + 125829/2^20) with dither and cancellation on.
+The bench `loop` finds its codes at the corner as the logic does, by the sequencer's own decisions (`model/calibration.py`, the RTL's states, arithmetic and trim constant K = 2320) on counts of the transistor VCO. The tune control's low, middle and high forced voltages are read on vtune from its transistors in the same run. The band search counts 16 reference periods at the middle voltage (coarse bits, then fine bits, MSB first, with a last count of the neighbouring band), and the trim counts 64 at the low and at the high voltage; each count is the RTL's count of `lo_dig`, the floor of f_vco / 2 over the gate, with f_vco measured over 32 settled VCO cycles. A pump code outside 8 to 63 fails the bench as calibration failed. The gain between the forced voltages and a secant lock voltage set only the runs' starting state. It then runs two runs side by side, as the specification allows where the whole transistor loop would take over 30 minutes a corner. The channel is 27.12 MHz (N.F = 27 + 125829/2^20) with dither and cancellation on.
 
 The settling run keeps the tristate detector with its reset delay, the pump, the DAC, the filter, the tune control and the bias on transistors. The VCO is an event-driven oscillator whose table of frequency against tune voltage is measured on the transistor VCO at the searched band, and the divide-by-two, the divider, the retimer and the window are event-driven in Verilog with delays measured on their transistor blocks at the corner. The modulator is the RTL. A 20 ns reference phase step starts the run from the predicted lock voltage, and the LO frequency is the least-squares fit over 45 to 65 us after the step, with its standard error from the residual's autocorrelation. A second run steps the fractional word by the default FSK deviation.
 
 The ten cycles run every block on transistors with the modulator's RTL, started in lock with the filter at the lock voltage, the reference placed from the feedback edges that the modulator's words predict, and a 10 ns phase error. The deck keeps the trtol of 1 that its XSPICE parts set, with a 100 ps largest step. `freq_error_ppm` is the larger of the settling run's error and the error that the ten cycles' counts imply.
 
-| Figure | typical | slow | fast |
-|---|---|---|---|
-| coarse_code, band_code | 1, 18 | 1, 28 | 0, 28 |
-| kvco_mhz_per_v (searched band) | 11.38 | 9.49 | 12.92 |
-| icp_code | 29 | 35 | 26 |
-| vtune_start_v | 0.892 | 0.883 | 0.863 |
-| freq_error_ppm (settling run, 45 to 65 us) | 0.75 | 3.57 | 1.63 |
-| freq_offset_ppm | -0.75 | -3.57 | +1.63 |
-| freq_stderr_ppm | 1.85 | 1.93 | 2.27 |
-| settling_cpu_s | 440 | 441 | 497 |
-| count_errors (of 9 periods) | 0 | 0 | 0 |
-| correction_right | 1 | 1 | 1 |
-| first phase error, modulator removed (ns) | 11.29 | 11.55 | 7.88 |
-| mean phase error at the end (ns) | 3.70 | 3.36 | 1.34 |
-| net charge, modulator removed (fC) | 180.1 | 191.1 | 49.6 |
-| VCO period, least to greatest (ns) | 18.32 to 18.62 | 18.32 to 18.46 | 18.31 to 18.73 |
-| tune voltage, least to greatest (V) | 0.868 to 0.914 | 0.854 to 0.904 | 0.855 to 0.902 |
-| power_mw (last four cycles) | 0.365 | 0.320 | 0.338 |
-| cycles_cpu_s | 1263 | 1300 | 1366 |
-| model_error_pct (phase step; FSK step) | 12.4 (0.6; 12.4) | 13.7 (0.6; 13.7) | 17.5 (0.8; 17.5) |
-| agreement_cpu_s | 257 | 254 | 275 |
-| cpu_s of the bench | 1975 | 2008 | 2154 |
+| Figure | typical | slow | fast | Before (641dfce) |
+|---|---|---|---|---|
+| forced low, middle, high (V) | 0.645, 0.846, 1.048 | 0.584, 0.804, 1.026 | 0.711, 0.888, 1.066 | |
+| coarse_code, band_code | 1, 18 | 1, 28 | 0, 28 | the same |
+| cal_trim_low_count, cal_trim_high_count | 823, 896 | 825, 889 | 826, 914 | |
+| icp_code | 32 | 36 | 26 | 29, 35, 26 |
+| kvco_mhz_per_v (between the forced voltages) | 11.41 | 9.10 | 15.45 | 11.38, 9.49, 12.92 near 0.85 V |
+| vtune_start_v | 0.889 | 0.876 | 0.878 | 0.892, 0.883, 0.863 |
+| cal_cpu_s | 44 | 40 | 70 | |
+| freq_error_ppm (settling run, 45 to 65 us) | 1.39 | 3.45 | 1.25 | 0.75, 3.57, 1.63 |
+| freq_offset_ppm | -1.39 | -3.45 | +1.25 | |
+| freq_stderr_ppm | 2.12 | 2.06 | 2.54 | 1.85, 1.93, 2.27 |
+| settling_cpu_s | 658 | 642 | 709 | 440, 441, 497 |
+| count_errors (of 9 periods) | 0 | 0 | 0 | 0, 0, 0 |
+| correction_right | 1 | 1 | 1 | 1, 1, 1 |
+| first phase error, modulator removed (ns) | 10.90 | 10.94 | 10.65 | 11.29, 11.55, 7.88 |
+| mean phase error at the end (ns) | 3.20 | 3.20 | 2.83 | 3.70, 3.36, 1.34 |
+| net charge, modulator removed (fC) | 170.7 | 187.1 | 123.9 | 180.1, 191.1, 49.6 |
+| VCO period, least to greatest (ns) | 18.31 to 18.62 | 18.32 to 18.46 | 18.29 to 18.74 | |
+| tune voltage, least to greatest (V) | 0.865 to 0.915 | 0.853 to 0.903 | 0.856 to 0.904 | |
+| power_mw (last four cycles) | 0.368 | 0.321 | 0.338 | 0.365, 0.320, 0.338 |
+| cycles_cpu_s | 1978 | 1957 | 2003 | 1263, 1300, 1366 |
+| model_error_pct (phase step; FSK step) | 17.3 (0.7; 17.3) | 11.3 (0.6; 11.3) | 21.6 (0.7; 21.6) | 12.4, 13.7, 17.5, against the model's own peak |
+| FSK step's peak, model and run (ns) | 0.932, 0.796 | 0.932, 0.838 | 0.937, 0.770 | |
+| agreement_cpu_s | 359 | 344 | 398 | 257, 254, 275 |
+| cpu_s of the bench | 3044 | 2991 | 3187 | 1975, 2008, 2154 |
+
+The pump code rose by three codes at typical and one at slow against the earlier bench's, which raises the pump current and the power at typical by 0.8%. The model agreement is now taken against the transistors' response to the FSK step (the run less the model's prediction without the step, from the same state), not the model's own; the model's peak exceeds the run's by 17%, 11% and 22%, so the row reads 17.3%, 11.3% and 21.6% and is missed at fast, where it stands in `signoff/pending`. Under the earlier size the same differences would read about 14.8%, 10.2% and 17.7%. The CPU times are those of a slow day: the loop bench at typical took 2177 CPU s run alone on the same revision, 1294 s of it in the ten cycles.
 
 Every divider period of the ten cycles held exactly the modulator's word (27, 27, 28, 26, 28, 26, 29, 25, 28). The settling run's divider is behavioural and counts exactly by construction, so the transistor divider's count is judged by the ten cycles and by the mmd bench. The settling run rerun at a quarter of its step at typical (`make settling-quarter`, outside CI) moved the frequency offset by 0.32 ppm and both phase traces by less than 2%. The ten cycles at a quarter of the 100 ps step (`make loop-quarter` at typical, outside CI, on revision a3aca07's circuits) gave the same counts, a net charge 0.81% apart and the same power. Run again at every corner on the same circuits (revision 2ed960e, schematic, development runs outside CI), every count and the correction's sign held, and the net charge was 0.81% apart at typical and 0.96% at slow, but 4.66% at fast, where the net charge is only about 50 fC. That misses the 2% that a charge figure needs and stands in `signoff/pending` (the note on the loop's run time). ngspice reports "time reversal" at some of d_cosim's output edges in the settling decks (16 to 59 a deck, the largest 1.95 ns); the bench checks every divider count, window and DAC word against the bit-exact model and fails on any difference or on a reversal longer than half a VCO period.
 
-The model is compared with the settling run on the detector phase with the modulator's displacement removed: the cycle-by-cycle model starts from the run's own tune voltage, phase, pump code and band, takes the run's own fraction words and VCO table, and measures its detector curve at the run's pump code in the same bench run. The detector curve is measured as the loop drives it: out to the modulator's 30 ns, each pulse with the DAC word that cancels it in the window after it, and its correction leaves out the pump's and the DAC's DC charge, which the model adds itself. In the CI run of revision 75ddaff the phase step agrees within 0.8% of its 20 ns at every corner, and the FSK step's largest difference is 12.4%, 13.7% and 17.5% of the model's response to the step (about 0.95 ns), so the row is met at every corner, with least margin at fast. The same curve at a quarter of every step moved the figure at fast to 18.5% (a development run; the note on the model's FSK step). With the curve taken at DAC word 0 and out to 20 ns (the run of a3aca07) the figures were 11.2%, 17.3% and 24.4%.
+The model is compared with the settling run on the detector phase with the modulator's displacement removed: the cycle-by-cycle model starts from the run's own tune voltage, phase, pump code and band, takes the run's own fraction words and VCO table, and measures its detector curve at the run's pump code in the same bench run. The detector curve is measured as the loop drives it: out to the modulator's 30 ns, each pulse with the DAC word that cancels it in the window after it, and its correction leaves out the pump's and the DAC's DC charge, which the model adds itself. In the CI run of revision bf315c1 the phase step agrees within 0.8% of its 20 ns at every corner (0.7%, 0.6% and 0.8%), and the FSK step's largest difference is 17.3%, 11.3% and 21.6% of the transistors' response to the step (0.80, 0.84 and 0.77 ns), so the row is missed at fast. Taken against the model's own response, as before, the same runs read about 14.8%, 10.2% and 17.7%, and the CI run of revision 75ddaff read 12.4%, 13.7% and 17.5%. The same curve at a quarter of every step moved the figure at fast by one point (18.5% against 17.5% under the former size, a development run; the note on the model's FSK step).
 
 The plots are the bench's own, from the CI run's typical and slow corners (schematic).
 
@@ -93,23 +99,27 @@ Bench `model` (every block). It measures the VCO surface against coarse range, b
 
 | Figure | typical | slow | fast | Limit |
 |---|---|---|---|---|
-| bandwidth_khz (worst channel; greatest) | 88.1; 90.1 | 86.0; 90.4 | 86.4; 90.8 | 70 to 130 |
-| phase_margin_deg | 62.0 | 59.6 | 62.9 | at least 50 |
-| trim_error_pct | +0.98 | -2.76 | +2.48 | plan: 8 |
-| lock_time_us | 225 | 232 | 216 | at most 400 |
-| fsk_error_pct (208 bits at 4.8 kbit/s) | 1.58 | 1.37 | 1.95 | at most 5 |
-| vtune_min_v, vtune_max_v | 0.792, 0.924 | 0.739, 0.905 | 0.815, 0.970 | 0.70 to 1.00 |
-| jitter_ps | 358 | 332 | 487 | at most 1000 at typical |
-| modulator and dither after cancellation (ps) | 128 | 114 | 140 | |
+| bandwidth_khz (worst channel; greatest) | 88.1; 90.1 | 86.0; 88.4 | 86.4; 90.8 | 70 to 130 |
+| phase_margin_deg | 62.0 | 59.9 | 62.9 | at least 50 |
+| trim_error_pct | +0.98 | -3.19 | +2.48 | plan: 8 |
+| lock_time_us (from the RTL sequencer's cycles) | 257.5 | 260.5 | 250.5 | at most 400 |
+| fsk_error_pct (208 bits at 4.8 kbit/s) | 1.58 | 1.33 | 1.95 | at most 5 |
+| vtune_min_v, vtune_max_v | 0.763, 0.910 | 0.739, 0.905 | 0.815, 0.970 | 0.70 to 1.00 |
+| jitter_ps | 358 | 331 | 486 | at most 1000 at typical |
+| modulator and dither after cancellation (ps) | 128 | 118 | 140 | |
 | VCO stages (ps) | 209 | 203 | 289 | |
-| VCO starve lines (ps) | 258 | 232 | 362 | |
-| pump and DAC (ps) | 44 | 40 | 52 | |
+| VCO starve lines (ps) | 258 | 230 | 362 | |
+| pump and DAC, at the trimmed code (ps) | 43 | 44 | 44 | |
+| detector's edges (ps) | 0.22 | 0.33 | 0.19 | |
+| retimer's edges (ps) | 0.27 | 0.45 | 0.19 | |
 | filter resistors (ps) | 11 | 11 | 12 | |
 | pd_gain_small_pct | 89.7 | 91.9 | 85.7 | |
 | dac_unit_ratio (DAC unit over Icp/32) | 1.011 | 1.010 | 1.013 | |
-| cpu_s | 569 | 561 | 585 | |
+| cpu_s | 882 | 856 | 952 | |
 
-The trim constant K = 2320 of the logic puts the trimmed loop near 90 kHz with the measured filter. The plot below is the bench's own, from the typical corner of the CI run of revision a3aca07, before the detector curve carried the DAC's words.
+The lock time now counts the sequencer's reference cycles state by state as the RTL runs them (start, settling, gate, drain and decision of each count, the division, the pick, edge and trim states, and the neighbour count only where the RTL makes it), so it rose by 32.5, 28.5 and 34.5 us against the earlier model's 225, 232 and 216 us; the logic bench checks each cold start's calibration time against the model's within two cycles. Calibration takes 353 reference cycles without the neighbour count and 376 with it. The jitter adds the detector's and the retimer's edge noise, each node's device noise over the window from its driver's crossing to its own, frozen at its crossing (the note on the model's edge noise): under half a picosecond each, because the edges are fast and the loop passes their timing noise only within its bandwidth. The pump's and the DAC's noise is now taken at the trimmed code (31, 35 and 26 on the default channel) rather than at 32, which moved that source from 44, 40 and 52 ps to 43, 44 and 44 ps.
+
+The trim constant K = 2320 of the logic puts the trimmed loop near 90 kHz with the measured filter. The plot below is the bench's own, from the typical corner of the CI run of revision bf315c1 (model).
 
 ![phase noise by source at typical](plots/phase_noise.png)
 
@@ -142,7 +152,7 @@ The race margins are the time from the master being shut to the first change at 
 
 ## Detector, pump and DAC
 
-Bench `pfdcp` (cells bias, pfd, cp, qdac, lf and vco). The detector's reset delay lets both pump halves settle before reset, so the charge slope near zero phase is close to Icp. The pump's units keep their gates on their mirror lines and are switched at their drains, so both halves deliver their charge in the first reference cycle after `en` rises or the code changes (the note on the pump's sink after enable). Where the zero of net charge lies less than 200 ps inside an end of the sweep, the bench sweeps again centred on it. The DAC's source cells dump into its sink cells through an inner node, so it draws little standing current.
+Bench `pfdcp` (cells bias, pfd, cp, qdac, lf, vco and tunectl, whose forced voltages the calibration reads). The detector's reset delay lets both pump halves settle before reset, so the charge slope near zero phase is close to Icp. The pump's units keep their gates on their mirror lines and are switched at their drains, so both halves deliver their charge in the first reference cycle after `en` rises or the code changes (the note on the pump's sink after enable). Where the zero of net charge lies less than 200 ps inside an end of the sweep, the bench sweeps again centred on it. The DAC's source cells dump into its sink cells through an inner node, so it draws little standing current.
 
 | Figure | typical | slow | fast | Limit |
 |---|---|---|---|---|
@@ -152,14 +162,19 @@ Bench `pfdcp` (cells bias, pfd, cp, qdac, lf and vco). The detector's reset dela
 | reset_delay_ns | 2.61 | 3.42 | 1.93 | |
 | qdac_gain_error_pct | 3.18 | 3.21 | 3.43 | at most 10 |
 | qdac_power_uw | 16.8 | 15.6 | 17.9 | at most 20 at typical |
-| cp_mismatch_pct (out 0.45 to 1.25 V, 1.71 V) | 0.55 | 0.26 | 1.06 | plan: 3 |
+| cp_mismatch_pct at code 8 (out 0.45 to 1.25 V, 1.71 V) | -0.71 | -0.85 | -0.79 | |
+| cp_mismatch_pct at code 32 | 0.55 | 0.26 | 1.06 | |
+| cp_mismatch_pct at code 63 | 1.28 | 0.78 | 2.45 | |
+| cp_mismatch_pct, worst of the three codes | 1.28 | -0.85 | 2.45 | plan: 3 |
 | icp_ua (code 32, 0.85 V) | 6.21 | 6.08 | 6.26 | plan: 6.4 |
-| ripple_uv at 2 MHz on vtune | 711 | 678 | 721 | |
-| kvco_mhz_per_v (searched band) | 11.38 | 9.49 | 12.92 | |
-| ref_spur_dbc at the LO | -59.9 | -61.9 | -58.7 | at most -35 |
+| ripple_uv at 2 MHz on vtune | 778 | 697 | 721 | |
+| kvco_mhz_per_v (calibrated band, between the forced voltages) | 11.41 | 9.10 | 15.45 | |
+| ref_spur_dbc at the LO | -59.1 | -62.0 | -57.1 | at most -35 |
 | power_uw (pfdcp) | 63.7 | 58.7 | 67.8 | plan: 110 |
 | devices in pfd, cp and qdac | 500 | 500 | 500 | |
-| cpu_s | 411 | 392 | 360 | |
+| cpu_s | 794 | 720 | 633 | |
+
+The pump's mismatch is swept from 0.45 to 1.25 V at the low supply at codes 8, 32 and 63; the worst lies at code 63, 2.45% at fast, with least cascode headroom, and is inside the plan's 3% at every code and corner. The bench now takes the VCO gain and the pump code from the sequencer's calibration on the transistor VCO at the tune control's forced voltages, as the loop bench does, so its VCO gain is the secant between the forced low and high voltages on the calibrated band (11.41, 9.10 and 15.45 MHz/V, against 11.38, 9.49 and 12.92 near 0.85 V before), and its spur run takes the calibrated pump code (32, 36 and 26, against 29, 35 and 26). With them the ripple and the spur moved: -59.1, -62.0 and -57.1 dBc against -59.9, -61.9 and -58.7.
 
 The spur run drives the detector in lock with the feedback lagging by plus and minus the modulator's rms error in turn and the DAC word that cancels it, because a steady word would miss the pulse-and-cancellation doublet that sets the ripple. The spur is the narrow-band FM sideband of the 2 MHz ripple on the tune voltage with the VCO gain measured at the corner, 6 dB lower at the LO. It is met on the schematic; the specification asks for it on the extracted block, which is not drawn yet.
 
@@ -185,12 +200,18 @@ Bench `logic` (no corner). The logic is described in `doc/blocks/logic.md`. Its 
 
 | Figure | Value | Limit |
 |---|---|---|
-| failures (31 cases) | 0 | 0 |
+| failures (40 cases) | 0 | 0 |
 | reset_unknowns | 0 | 0 |
-| cells (sky130hd, no latch) | 2850 | |
-| cpu_s | 608 | |
+| cells (sky130hd, no latch) | 2932 | |
+| calibration done after enable (reference cycles) | 353, or 376 with the neighbour count | |
+| locked after reset (us) | 339 to 352 | |
+| lost lock after the LO is held 0.5% off (cycles) | 306 at every corner | at most 512 |
+| lost lock after the reference stops for ten cycles | 60 at every corner | at most 74 |
+| a loop that never locks: failed after enable | 1730, after two calibrations | at most 1824 |
+| an LO that stops in the search: failed after the stop | 180 | at most 200 |
+| cpu_s | 828 | |
 
-The cases are cold start at every corner, the edges of the band in TX and RX, TX/RX switches, FSK data, a locked loop held for 1 ms with dither and cancellation (lost lock never asserted), a target below band 0 and above band 31, a first count above 255, and a steady 0.5% frequency error that must never show lock.
+The cases are cold start at every corner, the edges of the band in TX and RX, TX/RX switches, FSK data, a locked loop held for 1 ms with dither and cancellation (lost lock never asserted), a target below band 0 and above band 31, a first count above 255, a steady 0.5% frequency error that must never show lock, loss of lock with recalibration and relock (the LO held 0.5% off, and the reference stopped for ten cycles), a loop that never locks (the lock time-out, one retry, then calibration failed and the analog blocks off), an LO that stops during the band search (the count's time-out, calibration failed, everything off), and a count that restarts from zero once the LO resumes. Every lock case checks the band, the pump code against the RTL's formula and the model's calibration of the same plant, the settled tune voltage, and, from a cold start, the calibration time against the model's. The pump codes found were 31 at typical, 35 to 36 at slow and 26 to 27 at fast, each within a code of the model's, and the settled tune voltages 0.739 to 0.958 V. With `tests/faults/lock_lost_low.patch` (lost lock tied low) applied to a copy, the loss cases fail (`tests/test_lock_lost_fault.py`).
 
 ## Bias
 
@@ -247,4 +268,4 @@ The tune control's middle voltage stays inside the settled tune window at every 
 
 ## CPU time
 
-CI's run on revision 641dfce took 33.5 minutes of wall time and 217.0 CPU minutes of user and 2.8 of system time by `.ci/run`'s own count, alone on 8 cores. The specification's rows took 26.7 minutes and the three faults 5.3 (the vco bank swap, the DAC sign caught by the jitter row at typical, and the lock detector edge). The loop bench starts first and runs at normal priority, while every other bench runs at nice 10, so its ten cycles keep a core each. The loop bench took 21.9 to 23.7 minutes of wall time and 33 to 36 CPU minutes a corner, within its 45, of which the ten cycles took 21 to 23. The CPU total is over the 200 minutes that keep CI within 120 minutes on a two-core machine, and stands in `signoff/pending`. The note on CI's CPU budget splits the time by bench.
+CI's run on revision bf315c1 took 55.1 minutes of wall time and 339.9 CPU minutes of user and 4.0 of system time by `.ci/run`'s own count, alone on 8 cores, on a slow day: the mmd bench, unchanged since the run of revision 641dfce, took 46.0 CPU minutes against 23.8 there. The specification's rows took 43.4 minutes and the three faults 9.5 (the vco bank swap, the DAC sign caught by the jitter row at typical, and the lock detector edge). The loop bench starts first and runs at normal priority, while every other bench runs at nice 10. The loop bench took 34.1 to 35.4 minutes of wall time and 50 to 53 CPU minutes a corner, of which the ten cycles took 33; alone on the same revision that day it took 36 CPU minutes at typical. The CPU total is over the 200 minutes that keep CI within 120 minutes on a two-core machine, and the wall time over the specification's aim of 30; both stand in `signoff/pending`. The note on CI's CPU budget splits the time by bench.

@@ -79,7 +79,13 @@ The forced step is 32 × I_unit × R_force, and the unity-gain frequency is icp 
 
 pchg stays high from enable through the band search and the trim. The zero node of the filter charges only through R2 and needs up to 63 us, so the loop is not closed before pchg has been high for 140 cycles (70 us), which matters only when both the band and the pump code are held. When the loop closes, pchg and the forced voltages fall, pump_en rises, and the modulator leaves reset once it has taken the frequency word.
 
-A failed calibration leaves the analog blocks enabled with the pump off and no voltage forced, and waits for a write of start or for enable to fall.
+Every analog control (`en`, `pump_en`, `pchg`, `frc_lo`, `frc_mid`, `frc_hi`) and the loop's closed flag is a register loaded from the next state on the edge that changes the state, so the change from low to high forcing can't pulse a third output and no forcing outlasts the closing.
+
+Once the loop is closed, the sequencer counts reference cycles while the lock detector's `locked` is low. After eight detector windows (512 cycles) without lock it recalibrates once, and after a second such time-out it sets calibration failed. The detector needs five windows to lock, so three are left at slow. A lock clears the retry, so a later loss of lock again gets a recalibration and one retry.
+
+The LO counter's drain gives up 16 reference cycles after the gate closes, answers a count of zero and clears the `lo_dig` side's flops for one reference cycle, so a VCO that stops inside a count can't hang the sequence, and a count after `lo_dig` resumes starts from zero. A normal drain takes three cycles. A count of zero fails calibration in every state but held codes; with both codes held no count runs, and the lock time-out ends the sequence.
+
+A failed calibration switches the analog blocks off (`en` low), with the pump off, no voltage forced and the precharge released, and waits for a write of start or for enable to fall.
 
 ## Lock detector
 
@@ -126,6 +132,13 @@ The modulator is held in reset until the fb domain has taken its first word, so 
 | target_above_band_31 | typical, VCO scaled by 0.4 | calibration failed, never done or locked, pump off, band register 0x7F |
 | first_count_above_255 | typical, VCO scaled by 1.5 | the first count above 255, then lock as in cold_start |
 | steady_error | all three | calibration done, then the closed loop held 0.5% below its word for 1 ms: locked never set |
+| lost_lock_held_off | all three | once locked, the plant's LO held 0.5% off its word (a locked loop tracks a slow move of its plant, so the loss is forced): lost lock within 512 cycles, then the LO released: the lost status held until written, the precharge back on, recalibration and relock, and the status cleared by its write |
+| reference_stops | all three | once locked, the reference stopped for ten cycles while the plant runs on the bench's own 2 MHz time base, so the feedback runs on: lost lock within 74 cycles of the stop, then as above |
+| never_locks | typical | the closed loop's LO held 0.5% below the channel: calibration done twice, then failed after the retry within 1824 cycles of enable, lock never shown, every analog block, the pump, the precharge and each forced voltage off |
+| lo_stops_in_search | typical | `lo_dig` stopped halfway through the first count's gate: calibration failed within 200 cycles, never done, everything off as above |
+| count_restarts_from_zero | typical | `lo_dig` stopped in the first count (which answers zero) and resumed halfway through the second: the second count holds only the edges of its open gate, within the period's edges and three for the synchroniser |
+
+Every case that calibrates and locks also checks what calibration found: each count at the middle voltage within a count of the plant's own, the band against the counted band of its coarse range nearest the target, the pump code against the RTL's formula on its own trim counts and against the model's calibration of a copy of the same plant (`model.sequence.calibrate`, within one code, for a count of difference), the settled tune voltage inside 0.70 to 1.00 V, and, from a cold start, the reference cycles from leaving OFF to calibration done against the model's within two cycles. A miss of these is recorded as a failure of the case.
 
 The reset test (`tests/logic/reset_tb.sv`) holds rst_n low from an unknown level, reads every output and every register while the reset is released, and counts output bits that are x or z. It runs once with every clock running and once with `lo_dig` and `fb` still, as at power-up.
 
@@ -133,15 +146,22 @@ The bench prints `failures` (failed cases), `reset_unknowns`, `cells` and `cpu_s
 
 ## Results
 
-From one run of `signoff sim signoff/needlo.toml logic --corner typical` on the uncommitted tree that first held this section. The plant is the model's, measured on the schematic at each corner. The lock times are the lock flag's, from the model, and include calibration.
+From the CI run of revision bf315c1 (`signoff run signoff/needlo.toml`, bench `logic`). The plant is the model's, measured on the schematic at each corner. The lock times are the lock flag's, from the model, and include calibration.
 
 | Figure | Value |
 |---|---|
-| failures | 0 of 31 cases |
+| failures | 0 of 40 cases |
 | reset_unknowns | 0 |
-| cells (sky130_fd_sc_hd, no latch) | 2844 |
+| cells (sky130_fd_sc_hd, no latch) | 2932 |
+| calibration done after leaving OFF | 353 reference cycles, 376 where the neighbour band is counted, equal to the model's sequence in every case |
 | locked after reset | 339 to 352 us at every corner and channel |
-| pump code | 26 at typical, 32 to 36 at slow, 22 to 23 at fast |
-| CPU time | 517 s, of which 480 s measure the plants |
+| band and pump code | 0x32 or 0x33 and 31 at typical, 0x3c and 35 to 36 at slow, 0x1b or 0x1c and 26 to 27 at fast, each code within one of the model's calibration of the same plant |
+| settled tune voltage | 0.739 to 0.958 V |
+| lost lock, LO held 0.5% off | 306 cycles at every corner (bound 512), then recalibration and relock |
+| lost lock, reference stopped for ten cycles | 60 cycles at every corner (bound 74), then recalibration and relock |
+| never locks | calibration done twice, failed 1730 cycles after enable (bound 1824) |
+| LO stops in the band search | every count zero, failed 180 cycles after the stop (bound 200) |
+| count after `lo_dig` resumes | 153, with 164 edges in the open gate |
+| CPU time | 828 s, of which 772 s measure the plants (a slow day; the note on CI's CPU budget) |
 
-With `tests/faults/logic_lock_edge.patch` applied to a copy of the tree, 19 of the 31 cases failed on the plants of the same run, each because lock did not come within 1120 reference periods.
+With `tests/faults/logic_lock_edge.patch` applied to a copy of the tree, the bench failed in the same CI run, as the fault requires. With `tests/faults/lock_lost_low.patch` (lost lock tied low) applied to a copy, `tests/test_lock_lost_fault.py` runs the two loss cases alone around a plant with stated values and expects them to fail there and to pass on the design.

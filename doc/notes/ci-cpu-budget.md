@@ -76,3 +76,24 @@ On that day a 60 ns loop deck took 17.3 CPU s alone and 15.0 to 20.2 s as one of
 ## Status
 
 CI's wall time is 33.5 minutes, within the 60 that leave room for a slow day, and over the specification's aim of 30; that stands in `signoff/pending` as `ci_wall_time`. The CPU time, 219.8 minutes, is still over the 200 that keep CI within 120 minutes on a two-core machine (`ci_cpu_budget`). The mmd bench now ends the specification's rows, because it starts only after the lobuf samples, and the DAC-sign fault's model bench ends the faults. The model's parameters can't be measured once and shared between benches, since a fault such as the DAC's sign runs the model bench alone on the faulty netlist. What is left is fewer devices in the loop's slowest blocks, and a divider bench that reruns only its fastest words at a quarter of the step.
+
+## CI run of revision bf315c1
+
+The loop bench's codes from the sequencer's own search and trim, the model's sequence from the RTL's cycles, the detector's and the retimer's edge noise, the pump mismatch at three codes and the logic bench's 40 cases. A clean clone with a read-only copy of shared/ beside it, HOME empty and CI=true, alone on the 8-core machine. `.ci/run` took 3303 s (55.1 minutes) of wall time and 339.9 CPU minutes of user and 4.0 of system time, with exit 0 (SIGNOFF OPEN: model_agreement at fast and the three flow rows, all in `signoff/pending`). Setup and the 366 tests took about 3 minutes, the specification's rows 2604 s and the faults 571 s.
+
+| Bench | Started | Ended | CPU (min, three corners) | In the run of 641dfce |
+|---|---|---|---|---|
+| loop | 0 | 34.1 to 35.4 | 153.7 | 102.3 |
+| model | 0 | 25.2 to 26.1 | 44.8 | 28.6 |
+| logic (no corners) | 0 | 18.6 | 13.8 | 10.1 |
+| pfdcp | 0 to 25.2 | 27.8 to 36.2 | 35.8 | 19.4 |
+| vco | 25.3 to 27.6 | 27.6 to 30.2 | 7.0 (its ngspice runs) | 5.2 |
+| lobuf, 60 samples | 27.8 to 31.6 | 27.9 to 31.8 | 9.3 | 8.5 |
+| mmd | 31.6 | 42.0 to 43.4 | 46.0 | 23.8 |
+| tunectl | 31.8 | 32.0 | 0.2 | 0.2 |
+
+Minutes from the start of the specification's rows, from the times of each run's logs, and CPU from the benches' own counts. The faults ran side by side from 43.5: the lock-detector edge fault's logic bench to 47.1 (668 CPU s), the vco bank swap's vco bench to 48.0, and the DAC-sign fault's model bench at typical to 52.9 (753 CPU s), which ended the run.
+
+This was a slow day. The mmd bench, whose circuits and deck are those of 641dfce's run, took 46.0 CPU minutes against 23.8, 1.9 times as long. The loop bench at typical took 2177 CPU s run alone on the same revision earlier the same day (1294 s of them in the ten cycles) against 3044 s in this run (1978 s), and the model bench at fast 479 s alone against 952 s. So most of the rise from 33.5 to 55.1 minutes is the machine's speed on the day. What this work itself added, by the benches' counts run alone or on the earlier day: the loop bench's calibration (40 to 70 s a corner) and its agreement (271 s at typical against 257), the pfdcp bench's calibration and its pump sweeps at two more codes (444 s at typical against 411), the model bench's edge-noise runs (about 60 s a corner), and the logic bench's nine new cases with the model's calibration run twice a lock case (828 s in CI against 608).
+
+An earlier CI run, of revision 31098e2, took 5580 s (93 minutes) and 579 CPU minutes on another machine, with the pfdcp bench failing at its start at every corner and the model bench failing at fast after about eight minutes (the notes on the pfdcp bench's tune control cell and on the edge deck's start). On that machine the specification's rows took 4501 s, 1.7 times this run's 2604 s for less work, so a run of this revision on such a day could take about 100 minutes, inside CI's 120 but not inside the 60 minutes to which the design review (R25) holds the final run of each landing.

@@ -34,3 +34,5 @@ The pump code moved up by three codes at typical and one at slow, which raises t
 At fast the model agreement reads 21.6%, over its limit of 20%: the run's FSK response peaks at 0.770 ns against the model's 0.937 ns, so the row `model_agreement` is missed at fast. Under the former size, the model's response, the same difference would read about 17.7%. The model's overshoot of the transistors' FSK response is therefore a real miss, not an artefact of the comparison.
 
 The ten cycles' quarter-step check (`make loop-quarter`) was started at typical and stopped before its 25 ps run ended, because that run would have taken over two hours on the shared machine. It has not been rerun on these codes, so the counts and net charge at 100 ps are not yet shown to hold against a quarter of the step at any corner.
+
+The CI run of revision bf315c1 (schematic, clean clone) gave the same forced voltages, codes, trim counts and figures as the table above at every corner: pump codes 32, 36 and 26, freq_error_ppm 1.39, 3.45 and 1.25, model_error_pct 17.34, 11.29 and 21.61, power 0.3684 mW at typical, and count_errors 0 with the correction of the right sign at every corner. The bench's CPU time was 3044, 2991 and 3187 s, on a slow day (the note on CI's CPU budget).
