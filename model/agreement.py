@@ -45,7 +45,9 @@ def model_phase(plant, frac, start, cycles):
         out = synth.period(int(p[k]), int(q[k]))
         if out["fb_edges"] != 1:
             raise AgreementError(f"the model has {out['fb_edges']} feedback edges in cycle {k}")
-        phase[k] = out["fb_offset"] - carried[k] * out["fb_period"]
+        # the carried error in time at the mean vco period before the crossing, as the run takes it
+        # from its clock edges (sim.settling_measure.displacement), not at the period at the edge
+        phase[k] = out["fb_offset"] - carried[k] * synth.mean_period(*synth.fb_crossing)
     return phase
 
 

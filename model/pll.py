@@ -7,6 +7,10 @@ import numpy as np
 REF_HZ = 2e6
 T_REF = 1.0 / REF_HZ
 CODE_REFERENCE = 32
+# the vco period that turns the modulator's carried error into time is the mean of the periods
+# before the feedback edge, as the settling run takes it from its clock edges
+PERIOD_MEAN_CYCLES = 8
+TRAIL_STEPS = 64
 
 
 def phi1(lam, h):
@@ -172,6 +176,8 @@ class Synth:
         self.dac_words = []
         self.dac_word = 0
         self.fb_period = None
+        self.fb_crossing = None
+        self.trail = []
 
     def start_in_lock(self, vtune, fb_offset, coarse, band, icp):
         """Close the loop with every filter node at vtune, and place the next feedback edge at the
@@ -281,8 +287,13 @@ class Synth:
                     break
             h = max(t, 1e-18)
             self.crossed = self.next_fb
+            self.crossed_at = self.t + h
             self.fb_event = self.t + h + self.fb_delay
         rise, v_end = phase_at(h)
+        # a closed step keeps what its phase depends on; an open one is interpolated
+        kept = (network, g, self.v.copy(), self.vtune) if closed else None
+        self.trail.append((self.t, self.phase, h, rise, kept))
+        del self.trail[:-TRAIL_STEPS]
         end, _ = network.step(self.v, g, h)
         self.v = end
         if closed:
@@ -313,12 +324,55 @@ class Synth:
             self.pfd = 0
             self.pulse_start = None
 
+    def time_at_phase(self, target):
+        """The time at which the vco's phase passed target, from the steps that are still in the trail."""
+        for t0, phase0, h, rise, kept in reversed(self.trail):
+            if phase0 <= target <= phase0 + rise:
+                need = target - phase0
+                lo, hi = 0.0, h
+                t = h * need / rise if rise > 0 else 0.0
+                if kept is None:
+                    return t0 + t
+                network, g, v_start, v0 = kept
+                f0, slope = self.vco(v0)
+
+                def phase_at(tau):
+                    end, integral = network.step(v_start, g, tau)
+                    return f0 * tau + slope * (integral[Loop.OUT] - v0 * tau), end[Loop.OUT]
+
+                for _ in range(60):
+                    value, v_end = phase_at(t)
+                    if abs(value - need) < 1e-9:
+                        break
+                    if value > need:
+                        hi = t
+                    else:
+                        lo = t
+                    t_new = t - (value - need) / self.vco(v_end)[0]
+                    t = t_new if lo < t_new < hi else 0.5 * (lo + hi)
+                    if hi - lo < 1e-16:
+                        break
+                return t0 + t
+        return None
+
+    def mean_period(self, crossing, crossed_at, cycles=PERIOD_MEAN_CYCLES):
+        """Mean vco period over the cycles before the divider's crossing.
+
+        Before the trail reaches back so far, as after start_in_lock, the vco ran at its present
+        frequency, so that period is taken.
+        """
+        start = self.time_at_phase(crossing - cycles)
+        if start is None:
+            return 1.0 / self.vco(self.vtune)[0]
+        return (crossed_at - start) / cycles
+
     def _feedback(self, p, q, first):
         self.fb_event = None
         tc = self.t
         period = 1.0 / self.vco(self.vtune)[0]
         if first:
             self.fb_period = period
+            self.fb_crossing = (self.crossed, self.crossed_at)
             self.ratio = 16 + int(p)
             word = int(q) if self.cancel else 0
             self.dac_words.append(word)

@@ -5,6 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
+from model.pll import PERIOD_MEAN_CYCLES
 from sim.measure import MeasureError, fit_frequency
 
 
@@ -155,16 +156,18 @@ def nearest(reference, edges, reach):
 
 def displacement(fb_edges, clk_edges, error):
     """Time by which the modulator moves each feedback edge: its phase error in vco periods
-    times the local vco period, taken from the clock edges just before that feedback edge."""
+    times the local vco period, the mean of the PERIOD_MEAN_CYCLES clock periods just before that
+    feedback edge, as the model takes it (model.pll.Synth.mean_period)."""
     fb_edges = np.asarray(fb_edges, dtype=float)
     clk_edges = np.asarray(clk_edges, dtype=float)
     error = np.asarray(error, dtype=float)
     if len(error) != len(fb_edges):
         raise MeasureError("one modulator error a feedback edge is needed")
     index = np.searchsorted(clk_edges, fb_edges)
-    if np.any(index < 9):
+    cycles = PERIOD_MEAN_CYCLES
+    if np.any(index < cycles + 1):
         raise MeasureError("too few clock edges before a feedback edge")
-    period = (clk_edges[index - 1] - clk_edges[index - 9]) / 8
+    period = (clk_edges[index - 1] - clk_edges[index - 1 - cycles]) / cycles
     return error * period
 
 
