@@ -262,6 +262,25 @@ class Synth:
 
         return network, g, phase_at, closed
 
+    def _solve(self, phase_at, need, h, rise):
+        """The time within a step of length h at which its phase increment reaches need: Newton's method
+        on the vco's frequency, kept inside a bracket that halves when a step leaves it."""
+        lo, hi = 0.0, h
+        t = h * need / rise if rise > 0 else 0.0
+        for _ in range(60):
+            value, v_end = phase_at(t)
+            if abs(value - need) < 1e-9:
+                break
+            if value > need:
+                hi = t
+            else:
+                lo = t
+            t_new = t - (value - need) / self.vco(v_end)[0]
+            t = t_new if lo < t_new < hi else 0.5 * (lo + hi)
+            if hi - lo < 1e-16:
+                break
+        return t
+
     def _run_until(self, t_stop):
         """Integrate to t_stop, stopping early at a divider crossing; returns the time reached."""
         h = t_stop - self.t
@@ -270,22 +289,7 @@ class Synth:
         network, g, phase_at, closed = self._advance(h)
         rise, _ = phase_at(h)
         if self.crossed is None and self.phase + rise >= self.next_fb:
-            need = self.next_fb - self.phase
-            lo, hi = 0.0, h
-            t = h * need / rise
-            for _ in range(60):
-                value, v_end = phase_at(t)
-                if abs(value - need) < 1e-9:
-                    break
-                if value > need:
-                    hi = t
-                else:
-                    lo = t
-                t_new = t - (value - need) / self.vco(v_end)[0]
-                t = t_new if lo < t_new < hi else 0.5 * (lo + hi)
-                if hi - lo < 1e-16:
-                    break
-            h = max(t, 1e-18)
+            h = max(self._solve(phase_at, self.next_fb - self.phase, h, rise), 1e-18)
             self.crossed = self.next_fb
             self.crossed_at = self.t + h
             self.fb_event = self.t + h + self.fb_delay
@@ -329,10 +333,8 @@ class Synth:
         for t0, phase0, h, rise, kept in reversed(self.trail):
             if phase0 <= target <= phase0 + rise:
                 need = target - phase0
-                lo, hi = 0.0, h
-                t = h * need / rise if rise > 0 else 0.0
                 if kept is None:
-                    return t0 + t
+                    return t0 + (h * need / rise if rise > 0 else 0.0)
                 network, g, v_start, v0 = kept
                 f0, slope = self.vco(v0)
 
@@ -340,19 +342,7 @@ class Synth:
                     end, integral = network.step(v_start, g, tau)
                     return f0 * tau + slope * (integral[Loop.OUT] - v0 * tau), end[Loop.OUT]
 
-                for _ in range(60):
-                    value, v_end = phase_at(t)
-                    if abs(value - need) < 1e-9:
-                        break
-                    if value > need:
-                        hi = t
-                    else:
-                        lo = t
-                    t_new = t - (value - need) / self.vco(v_end)[0]
-                    t = t_new if lo < t_new < hi else 0.5 * (lo + hi)
-                    if hi - lo < 1e-16:
-                        break
-                return t0 + t
+                return t0 + self._solve(phase_at, need, h, rise)
         return None
 
     def mean_period(self, crossing, crossed_at, cycles=PERIOD_MEAN_CYCLES):

@@ -859,13 +859,19 @@ async def until_gate(bench, periods):
     return False
 
 
-@cocotb.test()
-@traced
-async def lo_stops_in_search(dut):
+async def lo_stopped_in_first_gate(dut):
+    """A bench at typical whose lo_dig stops halfway through the first count's gate."""
     bench = await start(dut, "typical", writes=[(MODE, 1)])
     assert await until_gate(bench, 100), "the first count's gate did not open"
     await bench.periods_elapse(SEARCH_PERIODS // 2)
     bench.lo_running = False
+    return bench
+
+
+@cocotb.test()
+@traced
+async def lo_stops_in_search(dut):
+    bench = await lo_stopped_in_first_gate(dut)
     stopped_at = len(bench.records)
     failed = await bench.until(CAL_FAILED, 2 * LO_STOP_BOUND)
     assert failed, f"calibration did not fail within {2 * LO_STOP_BOUND} cycles of lo_dig stopping"
@@ -881,10 +887,7 @@ async def lo_stops_in_search(dut):
 @cocotb.test()
 @traced
 async def count_restarts_from_zero(dut):
-    bench = await start(dut, "typical", writes=[(MODE, 1)])
-    assert await until_gate(bench, 100), "the first count's gate did not open"
-    await bench.periods_elapse(SEARCH_PERIODS // 2)
-    bench.lo_running = False
+    bench = await lo_stopped_in_first_gate(dut)
     for _ in range(100):
         await bench.periods_elapse(1)
         if bench.counts:
