@@ -66,6 +66,19 @@ Every run counted 27 27 28 26 28 26 29 25 28, as the words give, and every run's
 
 xtrtol 3 fails the check at fast, and so does xtrtol 2, so the deck keeps trtol 1. The deck's own trtol 1 at 100 ps is 4.66% from the quarter-step run at fast as well. The net charge at fast is about 50 fC, a quarter of that at typical and slow, while the difference between the steps is of the same size at every corner (1.5 to 2.4 fC), so the share crosses 2% at fast only. The 100 ps step therefore holds the counts, the power and the correction's sign at every corner, but not the net charge at fast within 2%. That stands in `signoff/pending` as `loop_quarter_step_fast`.
 
+## Quarter step at the sequencer's codes
+
+The loop bench's codes now come from the sequencer's search and trim on the transistor VCO (the note on the loop bench's codes from the sequencer), which moved the pump code from 29 to 32 at typical and from 35 to 36 at slow, and left fast at 26 on the same band. `make loop-quarter` was therefore run again at typical and slow on revision bf315c1 (schematic, development runs side by side with each other and, for their last minutes, with a CI run; the fast run was stopped, since its codes did not change).
+
+| Corner | Step | Counts | Net charge (fC) | From the 25 ps run | Power (mW) | Points | CPU of the ten cycles |
+|---|---|---|---|---|---|---|---|
+| typical | 100 ps | 27 27 28 26 28 26 29 25 28 | 170.72 | 0.80% | 0.3684 | 69583 | 1453 s |
+| typical | 25 ps | the same | 172.09 | | 0.3683 | 196589 | 3293 s |
+| slow | 100 ps | 27 27 28 26 28 26 29 25 28 | 187.14 | 1.03% | 0.3210 | 71122 | 1809 s |
+| slow | 25 ps | the same | 189.08 | | 0.3208 | 209588 | 3547 s |
+
+The counts agree exactly and the net charge within 2% at both corners, so the 100 ps step holds at the new codes at typical and slow. At fast the check stands as before (4.66%, in `signoff/pending`).
+
 ## Whole loop
 
 `make loop-whole` runs the whole transistor loop from the 20 ns step through 40 cycles of settling and an 80-cycle average, about 60 us. At the ten cycles' rate that is about 5.6 CPU hours a corner. It has not been run, so no result is recorded.
