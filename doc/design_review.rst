@@ -296,8 +296,11 @@ same review are listed after the table.
        ``tests/test_agreement.py``: the size is the response to the step
        alone, the error is taken against the run's response, and a known
        model and run of unequal peaks in both orders. In the CI run of
-       revision bf315c1 the row reads 17.3%, 11.3% and 21.6%, so it is
-       missed at fast and stands in ``signoff/pending``.
+       revision bf315c1 the row read 17.3%, 11.3% and 21.6%, missed at fast;
+       once the model took the VCO period of the carried error as the run
+       does (the note on the model agreement's VCO period,
+       ``tests/test_pll_period.py``), the CI run of revision b70d18e read
+       7.9%, 7.3% and 6.6%.
    * - R21
      - The logic bench never shows loss of lock, so ``lost`` tied low passes
        every case.

@@ -40,11 +40,11 @@ Each figure names its source: "schematic" is the transistor netlists of `analog/
 | FSK deviation error, worst bit (%) | at most 5 | 1.58 | 1.33 | 1.95 | model, 208 bits |
 | Analog power in lock (mW) | at most 1.0, stretch 0.75 | 0.368 | 0.321 | 0.338 | schematic, bench loop (ten cycles) |
 | LO frequency error in lock (ppm) | at most 37 | 1.39 | 3.45 | 1.25 | bench loop (settling run, and the ten cycles' counts) |
-| Model against transistors (%) | at most 20 | 17.3 | 11.3 | **21.6, missed** | bench loop, model against the settling run |
+| Model against transistors (%) | at most 20 | 7.9 | 7.3 | 6.6 | bench loop, model against the settling run |
 | Logic bench failures, reset unknowns | 0, 0 | 0, 0 | | | bench logic, 40 cases |
 | Flow setup and hold slack, violations | | | | | not built |
 
-Every binding row but one is met at every corner. The model's agreement with the transistors is missed at fast: the transistors' response to the FSK step peaks at 0.770 ns and the model's at 0.937 ns, and the row is now judged against the transistors' response, not the model's own (it stands in `signoff/pending` with its figure). The loop's codes come from the sequencer's own band search and trim on the transistor VCO at the tune control's forced voltages: band 18, 28 and 28 and pump code 32, 36 and 26 at typical, slow and fast. The stretch rows for jitter and power are met at typical. The reference spur is met on the schematic but not yet on the extracted block, and the logic has not been through the OpenROAD flow. The datasheet has every figure of each bench, and the design review (`doc/design_review.rst`) names the test or run that covers each finding.
+Every binding row is met at every corner. The model's agreement with the transistors is judged against the transistors' response to the FSK step, not the model's own, and the model now takes the VCO period that turns the modulator's carried error into time as the transistor run does (the note on the model agreement's VCO period); before that it read 21.6% at fast. The loop's codes come from the sequencer's own band search and trim on the transistor VCO at the tune control's forced voltages: band 18, 28 and 28 and pump code 32, 36 and 26 at typical, slow and fast. The stretch rows for jitter and power are met at typical. The reference spur is met on the schematic but not yet on the extracted block, and the logic has not been through the OpenROAD flow. The datasheet has every figure of each bench, and the design review (`doc/design_review.rst`) names the test or run that covers each finding.
 
 The closed loop runs as the specification's two runs. The settling run keeps the detector, pump, DAC, filter, tune control and bias on transistors with an event-driven VCO and dividers fitted at the corner, and settles from a 20 ns phase step to within 3.6 ppm over 45 to 65 us. The ten cycles run every block on transistors with the modulator's RTL, started in lock, and count every divider period exactly as the modulator's words give it at every corner, with a correction of the right sign.
 

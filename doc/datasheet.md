@@ -26,7 +26,7 @@ Unless a figure says otherwise it comes from one run of `.ci/run` (which runs `s
 | FSK deviation error, worst of 208 bits (%) | at most 5 | 1.58 | 1.33 | 1.95 | model |
 | Analog power in lock (mW) | at most 1.0, stretch 0.75 | 0.368 | 0.321 | 0.338 | schematic, loop (ten cycles) |
 | LO frequency error in lock (ppm) | at most 37 | 1.39 | 3.45 | 1.25 | settling run and ten cycles, loop |
-| Model against transistors (%) | at most 20 | 17.3 | 11.3 | 21.6, missed | loop and model |
+| Model against transistors (%) | at most 20 | 7.9 | 7.3 | 6.6 | loop and model |
 
 The jitter is an estimate from device noise (ngspice `.noise` at the cycle's bias points) and simulated sensitivities (charge kicks into the ring), with the modulator's own sequence; ngspice's devices are silent in transient, so no noiseless run is quoted as random jitter. The specification states jitter and power at typical only. The reference spur on an extracted layout, the flow and the layout stand in `signoff/pending`.
 
@@ -60,16 +60,16 @@ The ten cycles run every block on transistors with the modulator's RTL, started 
 | tune voltage, least to greatest (V) | 0.865 to 0.915 | 0.853 to 0.903 | 0.856 to 0.904 | |
 | power_mw (last four cycles) | 0.368 | 0.321 | 0.338 | 0.365, 0.320, 0.338 |
 | cycles_cpu_s | 1978 | 1957 | 2003 | 1263, 1300, 1366 |
-| model_error_pct (phase step; FSK step) | 17.3 (0.7; 17.3) | 11.3 (0.6; 11.3) | 21.6 (0.7; 21.6) | 12.4, 13.7, 17.5, against the model's own peak |
-| FSK step's peak, model and run (ns) | 0.932, 0.796 | 0.932, 0.838 | 0.937, 0.770 | |
+| model_error_pct (phase step; FSK step) | 7.9 (0.5; 7.9) | 7.3 (0.7; 7.3) | 6.6 (0.8; 6.6) | 12.4, 13.7, 17.5, against the model's own peak |
+| FSK step's peak, model and run (ns) | 0.823, 0.795 | 0.861, 0.837 | 0.767, 0.770 | |
 | agreement_cpu_s | 359 | 344 | 398 | 257, 254, 275 |
 | cpu_s of the bench | 3044 | 2991 | 3187 | 1975, 2008, 2154 |
 
-The pump code rose by three codes at typical and one at slow against the earlier bench's, which raises the pump current and the power at typical by 0.8%. The model agreement is now taken against the transistors' response to the FSK step (the run less the model's prediction without the step, from the same state), not the model's own; the model's peak exceeds the run's by 17%, 11% and 22%, so the row reads 17.3%, 11.3% and 21.6% and is missed at fast, where it stands in `signoff/pending`. Under the earlier size the same differences would read about 14.8%, 10.2% and 17.7%. The CPU times are those of a slow day: the loop bench at typical took 2177 CPU s run alone on the same revision, 1294 s of it in the ten cycles.
+The pump code rose by three codes at typical and one at slow against the earlier bench's, which raises the pump current and the power at typical by 0.8%. The model agreement is now taken against the transistors' response to the FSK step (the run less the model's prediction without the step, from the same state), not the model's own. With that size alone it read 17.3%, 11.3% and 21.6% in the CI run of revision bf315c1, over its limit at fast. Read cycle by cycle, the whole of that was in the few cycles whose feedback edge carries the modulator's largest positive error, where the model took the VCO period at the feedback edge and the run the mean of the eight clock periods before it, which the pump's up pulse makes about 1% apart. The model now takes the same mean (the note on the model agreement's VCO period), and the row reads 7.9%, 7.3% and 6.6%. The CPU times are those of a slow day: the loop bench at typical took 2177 CPU s run alone on the same revision, 1294 s of it in the ten cycles.
 
 Every divider period of the ten cycles held exactly the modulator's word (27, 27, 28, 26, 28, 26, 29, 25, 28). The settling run's divider is behavioural and counts exactly by construction, so the transistor divider's count is judged by the ten cycles and by the mmd bench. The settling run rerun at a quarter of its step at typical (`make settling-quarter`, outside CI) moved the frequency offset by 0.32 ppm and both phase traces by less than 2%. The ten cycles at a quarter of the 100 ps step (`make loop-quarter`, outside CI) were run again at the sequencer's codes on revision bf315c1 at typical and slow (schematic, development runs): every count was the same, the net charge 0.80% and 1.03% apart and the power within 0.06%. Run at every corner on the earlier codes (revision 2ed960e), every count and the correction's sign held, and the net charge was 0.81% apart at typical and 0.96% at slow, but 4.66% at fast, where the net charge was then only about 50 fC. That misses the 2% that a charge figure needs and stands in `signoff/pending`; the fast corner's codes did not change, but its start state did (the note on the loop's run time). ngspice reports "time reversal" at some of d_cosim's output edges in the settling decks (16 to 59 a deck, the largest 1.95 ns); the bench checks every divider count, window and DAC word against the bit-exact model and fails on any difference or on a reversal longer than half a VCO period.
 
-The model is compared with the settling run on the detector phase with the modulator's displacement removed: the cycle-by-cycle model starts from the run's own tune voltage, phase, pump code and band, takes the run's own fraction words and VCO table, and measures its detector curve at the run's pump code in the same bench run. The detector curve is measured as the loop drives it: out to the modulator's 30 ns, each pulse with the DAC word that cancels it in the window after it, and its correction leaves out the pump's and the DAC's DC charge, which the model adds itself. In the CI run of revision bf315c1 the phase step agrees within 0.8% of its 20 ns at every corner (0.7%, 0.6% and 0.8%), and the FSK step's largest difference is 17.3%, 11.3% and 21.6% of the transistors' response to the step (0.80, 0.84 and 0.77 ns), so the row is missed at fast. Taken against the model's own response, as before, the same runs read about 14.8%, 10.2% and 17.7%, and the CI run of revision 75ddaff read 12.4%, 13.7% and 17.5%. The same curve at a quarter of every step moved the figure at fast by one point (18.5% against 17.5% under the former size, a development run; the note on the model's FSK step).
+The model is compared with the settling run on the detector phase with the modulator's displacement removed: the cycle-by-cycle model starts from the run's own tune voltage, phase, pump code and band, takes the run's own fraction words and VCO table, and measures its detector curve at the run's pump code in the same bench run. The detector curve is measured as the loop drives it: out to the modulator's 30 ns, each pulse with the DAC word that cancels it in the window after it, and its correction leaves out the pump's and the DAC's DC charge, which the model adds itself. In the CI run of revision b70d18e the phase step agrees within 0.8% of its 20 ns at every corner (0.5%, 0.7% and 0.8%), and the FSK step's largest difference is 7.9%, 7.3% and 6.6% of the transistors' response to the step (0.80, 0.84 and 0.77 ns), 0.05 to 0.06 ns at every corner. Both sides turn the modulator's carried error into time at the mean of the eight VCO periods before the feedback edge. The CI run of revision 75ddaff, against the model's own response and with the period at the edge in the model, read 12.4%, 13.7% and 17.5%. The same curve at a quarter of every step moved the figure at fast by one point (18.5% against 17.5% under the former size, a development run; the note on the model's FSK step).
 
 The plots are the bench's own, from the CI run's typical and slow corners (schematic).
 

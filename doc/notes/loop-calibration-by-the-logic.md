@@ -36,3 +36,5 @@ At fast the model agreement reads 21.6%, over its limit of 20%: the run's FSK re
 The ten cycles' quarter-step check (`make loop-quarter`) was started at typical and stopped before its 25 ps run ended, because that run would have taken over two hours on the shared machine. It has not been rerun on these codes, so the counts and net charge at 100 ps are not yet shown to hold against a quarter of the step at any corner.
 
 The CI run of revision bf315c1 (schematic, clean clone) gave the same forced voltages, codes, trim counts and figures as the table above at every corner: pump codes 32, 36 and 26, freq_error_ppm 1.39, 3.45 and 1.25, model_error_pct 17.34, 11.29 and 21.61, power 0.3684 mW at typical, and count_errors 0 with the correction of the right sign at every corner. The bench's CPU time was 3044, 2991 and 3187 s, on a slow day (the note on CI's CPU budget).
+
+The model agreement's miss at fast came from the model's VCO period for the modulator's carried error, not from the codes (the note on the model agreement's VCO period); with that repaired the CI run of revision b70d18e read 7.9%, 7.3% and 6.6%.

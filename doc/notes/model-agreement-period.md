@@ -25,3 +25,5 @@ The comparison was replayed on the settling traces of the CI run of revision bf3
 | fast | 0.8% | 0.767, 0.770, 0.051 ns | 21.6% | 6.6% |
 
 The largest difference is now 0.05 to 0.06 ns at every corner, the cycle-to-cycle residue that the note on the model's FSK step found in both steps. This is the first attempt on the row under the new size, and it meets the row at every corner.
+
+The CI run of revision b70d18e, which runs the settling runs and the comparison afresh with this model, gave the same figures: 7.95%, 7.26% and 6.56% at typical, slow and fast (phase step 0.52%, 0.66% and 0.78%).
