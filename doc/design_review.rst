@@ -368,7 +368,8 @@ same review are listed after the table.
        358 ps. The quarter-step check is ``make loop-quarter`` (the note on
        the loop's run time). The CPU total stays in ``signoff/pending``.
        The CI run of revision bf315c1, with the repairs of R19 to R24, took
-       55.1 minutes on a slow day (the note on CI's CPU budget).
+       55.1 minutes on a slow day, and that of revision b70d18e 38.4 minutes
+       (the note on CI's CPU budget).
 
 The smaller repairs found in the same review, each with what covers it:
 

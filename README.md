@@ -24,7 +24,7 @@ Every analog block is a hand-written SPICE subcircuit in `analog/`, the logic an
 
 ## Results
 
-Each figure names its source: "schematic" is the transistor netlists of `analog/` with junction areas and estimated wire loads, and "model" is the phase-domain model with parameters measured at the same corner in the same bench run. No block is drawn yet. Every figure below comes from one run of `.ci/run` (`signoff run signoff/needlo.toml`) in a clean clone of revision bf315c1 on an 8-core machine, which took 55.1 minutes of wall time and 344 CPU minutes on a slow day (the note on CI's CPU budget). The open rows are listed in `signoff/pending`.
+Each figure names its source: "schematic" is the transistor netlists of `analog/` with junction areas and estimated wire loads, and "model" is the phase-domain model with parameters measured at the same corner in the same bench run. No block is drawn yet. Every figure below comes from one run of `.ci/run` (`signoff run signoff/needlo.toml`) in a clean clone of revision b70d18e on an 8-core machine, which took 38.4 minutes of wall time and 241 CPU minutes (the note on CI's CPU budget). Every figure in it but the model agreement is the same as in the CI run of revision bf315c1, before the model's repair of the VCO period for the carried error. The open rows are listed in `signoff/pending`.
 
 | Row | Limit | typical | slow | fast | Source |
 |---|---|---|---|---|---|

@@ -2,7 +2,7 @@
 
 needlo is a fractional-N LO synthesizer for the 27 MHz transceiver of a wireless mouse and keyboard, on SKY130 at 1.8 V. A five-stage current-starved ring VCO at 53.0 to 54.6 MHz is divided by two to the 26.50 to 27.30 MHz LO. The loop is a type-II charge-pump PLL on a 2 MHz reference with a 16 + P multi-modulus divider, a dithered 20-bit MASH 1-1-1 modulator, and a 6-bit DAC that removes the modulator's quantization charge in the same reference cycle. A band search and a pump trim in the logic set the band and hold the loop gain over process, supply and temperature.
 
-Unless a figure says otherwise it comes from one run of `.ci/run` (which runs `signoff run signoff/needlo.toml`) in a clean clone of revision bf315c1 on an 8-core machine, on a slow day (the note on CI's CPU budget). The block benches' figures of that run are the same as in the CI run of revision 641dfce, which earlier versions of this datasheet quoted, but where a figure says it moved: the loop's codes now come from the sequencer's own search and trim on the transistor VCO, the model's lock time from the RTL's sequence, the jitter takes the detector's and the retimer's edge noise and the pump noise at the trimmed code, and the pump's mismatch is measured at three codes. The CPU times in the tables are bf315c1's, with every bench but the loop at nice 10. "Schematic" means the transistor netlists of `analog/` with junction areas and estimated wire loads, simulated in ngspice 45 with the sky130A models. "Model" means the phase-domain model of `model/`, whose parameters come from block simulations made at the same corner in the same bench run. No block is drawn yet, so no figure comes from an extracted layout.
+Unless a figure says otherwise it comes from one run of `.ci/run` (which runs `signoff run signoff/needlo.toml`) in a clean clone of revision b70d18e on an 8-core machine (the note on CI's CPU budget). Every figure of that run but the model agreement and the CPU times is the same as in the CI run of revision bf315c1, the first with the repairs below. The block benches' figures are the same as in the CI run of revision 641dfce, which earlier versions of this datasheet quoted, but where a figure says it moved: the loop's codes now come from the sequencer's own search and trim on the transistor VCO, the model's lock time from the RTL's sequence, the jitter takes the detector's and the retimer's edge noise and the pump noise at the trimmed code, and the pump's mismatch is measured at three codes. The CPU times in the tables are b70d18e's, with every bench but the loop at nice 10. "Schematic" means the transistor netlists of `analog/` with junction areas and estimated wire loads, simulated in ngspice 45 with the sky130A models. "Model" means the phase-domain model of `model/`, whose parameters come from block simulations made at the same corner in the same bench run. No block is drawn yet, so no figure comes from an extracted layout.
 
 | Corner | Process | Supply | Temperature | Resistors and capacitors |
 |---|---|---|---|---|
@@ -46,11 +46,11 @@ The ten cycles run every block on transistors with the modulator's RTL, started 
 | icp_code | 32 | 36 | 26 | 29, 35, 26 |
 | kvco_mhz_per_v (between the forced voltages) | 11.41 | 9.10 | 15.45 | 11.38, 9.49, 12.92 near 0.85 V |
 | vtune_start_v | 0.889 | 0.876 | 0.878 | 0.892, 0.883, 0.863 |
-| cal_cpu_s | 44 | 40 | 70 | |
+| cal_cpu_s | 39 | 39 | 65 | |
 | freq_error_ppm (settling run, 45 to 65 us) | 1.39 | 3.45 | 1.25 | 0.75, 3.57, 1.63 |
 | freq_offset_ppm | -1.39 | -3.45 | +1.25 | |
 | freq_stderr_ppm | 2.12 | 2.06 | 2.54 | 1.85, 1.93, 2.27 |
-| settling_cpu_s | 658 | 642 | 709 | 440, 441, 497 |
+| settling_cpu_s | 455 | 442 | 501 | 440, 441, 497 |
 | count_errors (of 9 periods) | 0 | 0 | 0 | 0, 0, 0 |
 | correction_right | 1 | 1 | 1 | 1, 1, 1 |
 | first phase error, modulator removed (ns) | 10.90 | 10.94 | 10.65 | 11.29, 11.55, 7.88 |
@@ -59,13 +59,13 @@ The ten cycles run every block on transistors with the modulator's RTL, started 
 | VCO period, least to greatest (ns) | 18.31 to 18.62 | 18.32 to 18.46 | 18.29 to 18.74 | |
 | tune voltage, least to greatest (V) | 0.865 to 0.915 | 0.853 to 0.903 | 0.856 to 0.904 | |
 | power_mw (last four cycles) | 0.368 | 0.321 | 0.338 | 0.365, 0.320, 0.338 |
-| cycles_cpu_s | 1978 | 1957 | 2003 | 1263, 1300, 1366 |
+| cycles_cpu_s | 1232 | 1270 | 1337 | 1263, 1300, 1366 |
 | model_error_pct (phase step; FSK step) | 7.9 (0.5; 7.9) | 7.3 (0.7; 7.3) | 6.6 (0.8; 6.6) | 12.4, 13.7, 17.5, against the model's own peak |
 | FSK step's peak, model and run (ns) | 0.823, 0.795 | 0.861, 0.837 | 0.767, 0.770 | |
-| agreement_cpu_s | 359 | 344 | 398 | 257, 254, 275 |
-| cpu_s of the bench | 3044 | 2991 | 3187 | 1975, 2008, 2154 |
+| agreement_cpu_s | 252 | 239 | 241 | 257, 254, 275 |
+| cpu_s of the bench | 1982 | 1994 | 2148 | 1975, 2008, 2154 |
 
-The pump code rose by three codes at typical and one at slow against the earlier bench's, which raises the pump current and the power at typical by 0.8%. The model agreement is now taken against the transistors' response to the FSK step (the run less the model's prediction without the step, from the same state), not the model's own. With that size alone it read 17.3%, 11.3% and 21.6% in the CI run of revision bf315c1, over its limit at fast. Read cycle by cycle, the whole of that was in the few cycles whose feedback edge carries the modulator's largest positive error, where the model took the VCO period at the feedback edge and the run the mean of the eight clock periods before it, which the pump's up pulse makes about 1% apart. The model now takes the same mean (the note on the model agreement's VCO period), and the row reads 7.9%, 7.3% and 6.6%. The CPU times are those of a slow day: the loop bench at typical took 2177 CPU s run alone on the same revision, 1294 s of it in the ten cycles.
+The pump code rose by three codes at typical and one at slow against the earlier bench's, which raises the pump current and the power at typical by 0.8%. The model agreement is now taken against the transistors' response to the FSK step (the run less the model's prediction without the step, from the same state), not the model's own. With that size alone it read 17.3%, 11.3% and 21.6% in the CI run of revision bf315c1, over its limit at fast. Read cycle by cycle, the whole of that was in the few cycles whose feedback edge carries the modulator's largest positive error, where the model took the VCO period at the feedback edge and the run the mean of the eight clock periods before it, which the pump's up pulse makes about 1% apart. The model now takes the same mean (the note on the model agreement's VCO period), and the row reads 7.9%, 7.3% and 6.6%.
 
 Every divider period of the ten cycles held exactly the modulator's word (27, 27, 28, 26, 28, 26, 29, 25, 28). The settling run's divider is behavioural and counts exactly by construction, so the transistor divider's count is judged by the ten cycles and by the mmd bench. The settling run rerun at a quarter of its step at typical (`make settling-quarter`, outside CI) moved the frequency offset by 0.32 ppm and both phase traces by less than 2%. The ten cycles at a quarter of the 100 ps step (`make loop-quarter`, outside CI) were run again at the sequencer's codes on revision bf315c1 at typical and slow (schematic, development runs): every count was the same, the net charge 0.80% and 1.03% apart and the power within 0.06%. Run at every corner on the earlier codes (revision 2ed960e), every count and the correction's sign held, and the net charge was 0.81% apart at typical and 0.96% at slow, but 4.66% at fast, where the net charge was then only about 50 fC. That misses the 2% that a charge figure needs and stands in `signoff/pending`; the fast corner's codes did not change, but its start state did (the note on the loop's run time). ngspice reports "time reversal" at some of d_cosim's output edges in the settling decks (16 to 59 a deck, the largest 1.95 ns); the bench checks every divider count, window and DAC word against the bit-exact model and fails on any difference or on a reversal longer than half a VCO period.
 
@@ -115,11 +115,11 @@ Bench `model` (every block). It measures the VCO surface against coarse range, b
 | filter resistors (ps) | 11 | 11 | 12 | |
 | pd_gain_small_pct | 89.7 | 91.9 | 85.7 | |
 | dac_unit_ratio (DAC unit over Icp/32) | 1.011 | 1.010 | 1.013 | |
-| cpu_s | 882 | 856 | 952 | |
+| cpu_s | 596 | 593 | 646 | |
 
 The lock time now counts the sequencer's reference cycles state by state as the RTL runs them (start, settling, gate, drain and decision of each count, the division, the pick, edge and trim states, and the neighbour count only where the RTL makes it), so it rose by 32.5, 28.5 and 34.5 us against the earlier model's 225, 232 and 216 us; the logic bench checks each cold start's calibration time against the model's within two cycles. Calibration takes 353 reference cycles without the neighbour count and 376 with it. The jitter adds the detector's and the retimer's edge noise, each node's device noise over the window from its driver's crossing to its own, frozen at its crossing (the note on the model's edge noise): under half a picosecond each, because the edges are fast and the loop passes their timing noise only within its bandwidth. The pump's and the DAC's noise is now taken at the trimmed code (31, 35 and 26 on the default channel) rather than at 32, which moved that source from 44, 40 and 52 ps to 43, 44 and 44 ps.
 
-The trim constant K = 2320 of the logic puts the trimmed loop near 90 kHz with the measured filter. The plot below is the bench's own, from the typical corner of the CI run of revision bf315c1 (model).
+The trim constant K = 2320 of the logic puts the trimmed loop near 90 kHz with the measured filter. The plot below is the bench's own, from the typical corner of the CI run of revision bf315c1 (model); the run of b70d18e gave the same figures.
 
 ![phase noise by source at typical](plots/phase_noise.png)
 
@@ -172,7 +172,7 @@ Bench `pfdcp` (cells bias, pfd, cp, qdac, lf, vco and tunectl, whose forced volt
 | ref_spur_dbc at the LO | -59.1 | -62.0 | -57.1 | at most -35 |
 | power_uw (pfdcp) | 63.7 | 58.7 | 67.8 | plan: 110 |
 | devices in pfd, cp and qdac | 500 | 500 | 500 | |
-| cpu_s | 794 | 720 | 633 | |
+| cpu_s | 459 | 475 | 479 | |
 
 The pump's mismatch is swept from 0.45 to 1.25 V at the low supply at codes 8, 32 and 63; the worst lies at code 63, 2.45% at fast, with least cascode headroom, and is inside the plan's 3% at every code and corner. The bench now takes the VCO gain and the pump code from the sequencer's calibration on the transistor VCO at the tune control's forced voltages, as the loop bench does, so its VCO gain is the secant between the forced low and high voltages on the calibrated band (11.41, 9.10 and 15.45 MHz/V, against 11.38, 9.49 and 12.92 near 0.85 V before), and its spur run takes the calibrated pump code (32, 36 and 26, against 29, 35 and 26). With them the ripple and the spur moved: -59.1, -62.0 and -57.1 dBc against -59.9, -61.9 and -58.7.
 
@@ -209,7 +209,7 @@ Bench `logic` (no corner). The logic is described in `doc/blocks/logic.md`. Its 
 | lost lock after the reference stops for ten cycles | 60 at every corner | at most 74 |
 | a loop that never locks: failed after enable | 1730, after two calibrations | at most 1824 |
 | an LO that stops in the search: failed after the stop | 180 | at most 200 |
-| cpu_s | 828 | |
+| cpu_s | 612 | |
 
 The cases are cold start at every corner, the edges of the band in TX and RX, TX/RX switches, FSK data, a locked loop held for 1 ms with dither and cancellation (lost lock never asserted), a target below band 0 and above band 31, a first count above 255, a steady 0.5% frequency error that must never show lock, loss of lock with recalibration and relock (the LO held 0.5% off, and the reference stopped for ten cycles), a loop that never locks (the lock time-out, one retry, then calibration failed and the analog blocks off), an LO that stops during the band search (the count's time-out, calibration failed, everything off), and a count that restarts from zero once the LO resumes. Every lock case checks the band, the pump code against the RTL's formula and the model's calibration of the same plant, the settled tune voltage, and, from a cold start, the calibration time against the model's. The pump codes found were 31 at typical, 35 to 36 at slow and 26 to 27 at fast, each within a code of the model's, and the settled tune voltages 0.739 to 0.958 V. With `tests/faults/lock_lost_low.patch` (lost lock tied low) applied to a copy, the loss cases fail (`tests/test_lock_lost_fault.py`).
 
@@ -268,4 +268,4 @@ The tune control's middle voltage stays inside the settled tune window at every 
 
 ## CPU time
 
-CI's run on revision bf315c1 took 55.1 minutes of wall time and 339.9 CPU minutes of user and 4.0 of system time by `.ci/run`'s own count, alone on 8 cores, on a slow day: the mmd bench, unchanged since the run of revision 641dfce, took 46.0 CPU minutes against 23.8 there. The specification's rows took 43.4 minutes and the three faults 9.5 (the vco bank swap, the DAC sign caught by the jitter row at typical, and the lock detector edge). The loop bench starts first and runs at normal priority, while every other bench runs at nice 10. The loop bench took 34.1 to 35.4 minutes of wall time and 50 to 53 CPU minutes a corner, of which the ten cycles took 33; alone on the same revision that day it took 36 CPU minutes at typical. The CPU total is over the 200 minutes that keep CI within 120 minutes on a two-core machine, and the wall time over the specification's aim of 30; both stand in `signoff/pending`. The note on CI's CPU budget splits the time by bench.
+CI's run on revision b70d18e took 38.4 minutes of wall time and 238.1 CPU minutes of user and 3.2 of system time by `.ci/run`'s own count on 8 cores, with one development simulation (the ten cycles' quarter-step check at slow) sharing the machine for its first twelve minutes. The specification's rows took 30.3 minutes and the three faults 6.2 (the vco bank swap, the DAC sign caught by the jitter row at typical, and the lock detector edge). The loop bench starts first and runs at normal priority, while every other bench runs at nice 10. The loop bench took 21.9 to 24.0 minutes of wall time and 33 to 36 CPU minutes a corner, of which the ten cycles took 20.5 to 22.3. The CPU total is over the 200 minutes that keep CI within 120 minutes on a two-core machine, and the wall time over the specification's aim of 30; both stand in `signoff/pending`. The note on CI's CPU budget splits the time by bench, with the run of revision bf315c1 on a slow day (55.1 minutes).

@@ -97,3 +97,22 @@ Minutes from the start of the specification's rows, from the times of each run's
 This was a slow day. The mmd bench, whose circuits and deck are those of 641dfce's run, took 46.0 CPU minutes against 23.8, 1.9 times as long. The loop bench at typical took 2177 CPU s run alone on the same revision earlier the same day (1294 s of them in the ten cycles) against 3044 s in this run (1978 s), and the model bench at fast 479 s alone against 952 s. So most of the rise from 33.5 to 55.1 minutes is the machine's speed on the day. What this work itself added, by the benches' counts run alone or on the earlier day: the loop bench's calibration (40 to 70 s a corner) and its agreement (271 s at typical against 257), the pfdcp bench's calibration and its pump sweeps at two more codes (444 s at typical against 411), the model bench's edge-noise runs (about 60 s a corner), and the logic bench's nine new cases with the model's calibration run twice a lock case (828 s in CI against 608).
 
 An earlier CI run, of revision 31098e2, took 5580 s (93 minutes) and 579 CPU minutes on another machine, with the pfdcp bench failing at its start at every corner and the model bench failing at fast after about eight minutes (the notes on the pfdcp bench's tune control cell and on the edge deck's start). On that machine the specification's rows took 4501 s, 1.7 times this run's 2604 s for less work, so a run of this revision on such a day could take about 100 minutes, inside CI's 120 but not inside the 60 minutes to which the design review (R25) holds the final run of each landing.
+
+## CI run of revision b70d18e
+
+The same work as bf315c1's, with the model's VCO period for the carried error repaired (the note on the model agreement's VCO period). A clean clone as before, with one development simulation, the ten cycles' quarter-step check at slow, sharing the machine for the first twelve minutes. `.ci/run` took 2304 s (38.4 minutes) of wall time and 238.1 CPU minutes of user and 3.2 of system time, with exit 0 (SIGNOFF OPEN: the three flow rows, in `signoff/pending`). Setup and the 370 tests took about 2.5 minutes, the specification's rows 1816 s and the faults 372 s.
+
+| Bench | Started | Ended | CPU (min, three corners) | In the run of 641dfce |
+|---|---|---|---|---|
+| loop | 0 | 21.9 to 24.0 | 102.1 | 102.3 |
+| model | 0 | 17.7 to 18.2 | 30.6 | 28.6 |
+| logic (no corners) | 0 | 13.9 | 10.2 | 10.1 |
+| pfdcp | 0 to 17.7 | 18.4 to 25.7 | 23.6 | 19.4 |
+| vco | 18.0 to 18.4 | 20.0 to 20.5 | 5.9 (its ngspice runs) | 5.2 |
+| lobuf, 60 samples | 20.0 to 22.6 | 20.1 to 22.8 | 8.8 | 8.5 |
+| mmd | 22.6 | 29.1 to 30.3 | 32.6 | 23.8 |
+| tunectl | 22.7 | 22.9 | 0.1 | 0.2 |
+
+The faults ran side by side from 30.3: the lock-detector edge fault's logic bench to 33.5 (609 CPU s), the vco bank swap's vco bench to 34.3, and the DAC-sign fault's model bench at typical to 36.5 (528 CPU s), which ended the run.
+
+Against the run of 641dfce (33.5 minutes, 219.8 CPU minutes) this is 4.9 minutes of wall time and 21.5 CPU minutes more. The mmd bench, whose work did not change, took 8.8 CPU minutes more, so the machine was still somewhat slower than on that day; the rest is the work of these repairs: the loop's calibration and the pfdcp bench's (about 40 to 65 s a corner each), the pfdcp bench's pump sweeps at two more codes, the model bench's edge-noise runs (about 60 s a corner), and the model's detector curve in the loop's agreement and the model bench. The loop bench's wall time, which sets the run's, is the same as before, 22 to 24 minutes.
