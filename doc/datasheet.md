@@ -67,7 +67,7 @@ The ten cycles run every block on transistors with the modulator's RTL, started 
 
 The pump code rose by three codes at typical and one at slow against the earlier bench's, which raises the pump current and the power at typical by 0.8%. The model agreement is now taken against the transistors' response to the FSK step (the run less the model's prediction without the step, from the same state), not the model's own. With that size alone it read 17.3%, 11.3% and 21.6% in the CI run of revision bf315c1, over its limit at fast. Read cycle by cycle, the whole of that was in the few cycles whose feedback edge carries the modulator's largest positive error, where the model took the VCO period at the feedback edge and the run the mean of the eight clock periods before it, which the pump's up pulse makes about 1% apart. The model now takes the same mean (the note on the model agreement's VCO period), and the row reads 7.9%, 7.3% and 6.6%.
 
-Every divider period of the ten cycles held exactly the modulator's word (27, 27, 28, 26, 28, 26, 29, 25, 28). The settling run's divider is behavioural and counts exactly by construction, so the transistor divider's count is judged by the ten cycles and by the mmd bench. The settling run rerun at a quarter of its step at typical (`make settling-quarter`, outside CI) moved the frequency offset by 0.32 ppm and both phase traces by less than 2%. The ten cycles at a quarter of the 100 ps step (`make loop-quarter`, outside CI) were run again at the sequencer's codes on revision bf315c1 at typical and slow (schematic, development runs): every count was the same, the net charge 0.80% and 1.03% apart and the power within 0.06%. Run at every corner on the earlier codes (revision 2ed960e), every count and the correction's sign held, and the net charge was 0.81% apart at typical and 0.96% at slow, but 4.66% at fast, where the net charge was then only about 50 fC. That misses the 2% that a charge figure needs and stands in `signoff/pending`; the fast corner's codes did not change, but its start state did (the note on the loop's run time). ngspice reports "time reversal" at some of d_cosim's output edges in the settling decks (16 to 59 a deck, the largest 1.95 ns); the bench checks every divider count, window and DAC word against the bit-exact model and fails on any difference or on a reversal longer than half a VCO period.
+Every divider period of the ten cycles held exactly the modulator's word (27, 27, 28, 26, 28, 26, 29, 25, 28). The settling run's divider is behavioural and counts exactly by construction, so the transistor divider's count is judged by the ten cycles and by the mmd bench. The settling run rerun at a quarter of its step at typical (`make settling-quarter`, outside CI) moved the frequency offset by 0.32 ppm and both phase traces by less than 2%. The ten cycles at a quarter of the 100 ps step (`make loop-quarter`, outside CI) were run again at the sequencer's codes and start states at every corner (revisions bf315c1 at typical and slow and b70d18e at fast, the same deck; schematic, development runs): every count was the same, the net charge 0.80%, 1.03% and 0.67% apart, within the 2% that a charge figure needs, and the power within 0.06%. On the earlier start (revision 2ed960e) the fast corner's net charge, then only about 50 fC, had been 4.66% apart (the note on the loop's run time). ngspice reports "time reversal" at some of d_cosim's output edges in the settling decks (16 to 59 a deck, the largest 1.95 ns); the bench checks every divider count, window and DAC word against the bit-exact model and fails on any difference or on a reversal longer than half a VCO period.
 
 The model is compared with the settling run on the detector phase with the modulator's displacement removed: the cycle-by-cycle model starts from the run's own tune voltage, phase, pump code and band, takes the run's own fraction words and VCO table, and measures its detector curve at the run's pump code in the same bench run. The detector curve is measured as the loop drives it: out to the modulator's 30 ns, each pulse with the DAC word that cancels it in the window after it, and its correction leaves out the pump's and the DAC's DC charge, which the model adds itself. In the CI run of revision b70d18e the phase step agrees within 0.8% of its 20 ns at every corner (0.5%, 0.7% and 0.8%), and the FSK step's largest difference is 7.9%, 7.3% and 6.6% of the transistors' response to the step (0.80, 0.84 and 0.77 ns), 0.05 to 0.06 ns at every corner. Both sides turn the modulator's carried error into time at the mean of the eight VCO periods before the feedback edge. The CI run of revision 75ddaff, against the model's own response and with the period at the edge in the model, read 12.4%, 13.7% and 17.5%. The same curve at a quarter of every step moved the figure at fast by one point (18.5% against 17.5% under the former size, a development run; the note on the model's FSK step).
 

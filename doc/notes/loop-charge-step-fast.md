@@ -13,3 +13,5 @@ At fast the phase error over the ten cycles is smaller (about 1.4 ns on average,
 The deck keeps trtol 1, and the looser trtol is not used. No fix for the 100 ps step at fast has been made yet. A longer run, whose net charge is larger, or a 50 ps step would each need a quarter-step run of its own to show that it holds. The row `correction_right` depends on the sign alone, which holds at both steps, and the miss stands in `signoff/pending` as `loop_quarter_step_fast`.
 
 A first run of the check stopped at the bench's plot, because `signoff sim` was started outside make and so without the project's Python environment. Benches are run through `make bench` or `make loop-quarter`, which put the environment first on PATH.
+
+With the start state that the sequencer's calibration gives (revision b70d18e), the ten cycles' net charge at fast is 123.9 fC and lies 0.67% from the quarter-step run's, so the row has left `signoff/pending` (the note on the loop's run time).

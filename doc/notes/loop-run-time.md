@@ -64,11 +64,11 @@ The counts agree exactly, the net charge within 0.81% and the power within 0.03%
 
 Every run counted 27 27 28 26 28 26 29 25 28, as the words give, and every run's correction has the right sign. At typical xtrtol 3 took 19% fewer points than trtol 1 and 17.1 minutes of wall time against 21.4, start and closed loop together, with the two runs side by side. At fast xtrtol 2 took 1107 CPU s and trtol 1 1269 s, side by side with little else running.
 
-xtrtol 3 fails the check at fast, and so does xtrtol 2, so the deck keeps trtol 1. The deck's own trtol 1 at 100 ps is 4.66% from the quarter-step run at fast as well. The net charge at fast is about 50 fC, a quarter of that at typical and slow, while the difference between the steps is of the same size at every corner (1.5 to 2.4 fC), so the share crosses 2% at fast only. The 100 ps step therefore holds the counts, the power and the correction's sign at every corner, but not the net charge at fast within 2%. That stands in `signoff/pending` as `loop_quarter_step_fast`.
+xtrtol 3 fails the check at fast, and so does xtrtol 2, so the deck keeps trtol 1. The deck's own trtol 1 at 100 ps is 4.66% from the quarter-step run at fast as well. The net charge at fast is about 50 fC, a quarter of that at typical and slow, while the difference between the steps is of the same size at every corner (1.5 to 2.4 fC), so the share crosses 2% at fast only. The 100 ps step therefore holds the counts, the power and the correction's sign at every corner, but not the net charge at fast within 2%. That stands in `signoff/pending` as `loop_quarter_step_fast`. With the start state that the sequencer's calibration gives, the check holds at fast too (0.67%, the section on the sequencer's codes below), and the row has left `signoff/pending`.
 
 ## Quarter step at the sequencer's codes
 
-The loop bench's codes now come from the sequencer's search and trim on the transistor VCO (the note on the loop bench's codes from the sequencer), which moved the pump code from 29 to 32 at typical and from 35 to 36 at slow, and left fast at 26 on the same band. `make loop-quarter` was therefore run again at typical and slow on revision bf315c1 (schematic, development runs side by side with each other and, for their last minutes, with a CI run; the fast run was stopped, since its codes did not change).
+The loop bench's codes now come from the sequencer's search and trim on the transistor VCO (the note on the loop bench's codes from the sequencer), which moved the pump code from 29 to 32 at typical and from 35 to 36 at slow, and left fast at 26 on the same band. `make loop-quarter` was therefore run again at typical and slow on revision bf315c1 (schematic, development runs side by side with each other and, for their last minutes, with a CI run). The fast corner's codes did not change, but its start state did (tune voltage from the sequencer's forced voltages), so it was run too, alone, on revision b70d18e, whose ten-cycle deck and calibration are those of bf315c1.
 
 | Corner | Step | Counts | Net charge (fC) | From the 25 ps run | Power (mW) | Points | CPU of the ten cycles |
 |---|---|---|---|---|---|---|---|
@@ -76,8 +76,10 @@ The loop bench's codes now come from the sequencer's search and trim on the tran
 | typical | 25 ps | the same | 172.09 | | 0.3683 | 196589 | 3293 s |
 | slow | 100 ps | 27 27 28 26 28 26 29 25 28 | 187.14 | 1.03% | 0.3210 | 71122 | 1809 s |
 | slow | 25 ps | the same | 189.08 | | 0.3208 | 209588 | 3547 s |
+| fast | 100 ps | 27 27 28 26 28 26 29 25 28 | 123.91 | 0.67% | 0.3381 | 72457 | 1017 s |
+| fast | 25 ps | the same | 124.74 | | 0.3381 | 199731 | 2300 s |
 
-The counts agree exactly and the net charge within 2% at both corners, so the 100 ps step holds at the new codes at typical and slow. At fast the check stands as before (4.66%, in `signoff/pending`).
+The counts agree exactly and the net charge within 2% at every corner, so the 100 ps step holds for the ten cycles' figures at the sequencer's codes and start states. At fast the net charge is now 124 fC, against about 50 fC from the earlier start, and the 4.66% of that start (the table above) no longer stands.
 
 ## Whole loop
 
