@@ -177,6 +177,7 @@ class Synth:
         self.dac_word = 0
         self.fb_period = None
         self.fb_crossing = None
+        self.crossed_at = None
         self.trail = []
 
     def start_in_lock(self, vtune, fb_offset, coarse, band, icp):
@@ -188,6 +189,8 @@ class Synth:
         self.vtune = float(vtune)
         self.pfd, self.pulse_start = 0, None
         self.crossed = self.fb_event = None
+        # the phase is placed afresh below, so no step before this start can be replayed
+        self.trail = []
         self.dac_on = self.dac_off = None
         self.dac_current = 0.0
 
@@ -348,11 +351,14 @@ class Synth:
     def mean_period(self, crossing, crossed_at, cycles=PERIOD_MEAN_CYCLES):
         """Mean vco period over the cycles before the divider's crossing.
 
-        Before the trail reaches back so far, as after start_in_lock, the vco ran at its present
-        frequency, so that period is taken.
+        Before the trail reaches back so far after start_in_lock, the vco ran at its start
+        frequency, so the period at the crossing is taken. A full trail that does not reach back
+        is an error.
         """
         start = self.time_at_phase(crossing - cycles)
         if start is None:
+            if len(self.trail) >= TRAIL_STEPS:
+                raise ValueError(f"the last {TRAIL_STEPS} steps do not reach {cycles} vco cycles before the crossing")
             return 1.0 / self.vco(self.vtune)[0]
         return (crossed_at - start) / cycles
 

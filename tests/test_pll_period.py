@@ -59,3 +59,17 @@ def test_mean_period_is_the_run_s_eight_clock_periods():
     moved = displacement(fb, clk, np.array([1.5]))
     assert moved[0] == pytest.approx(1.5 * (clk[33] - clk[33 - PERIOD_MEAN_CYCLES]) / PERIOD_MEAN_CYCLES)
     assert PERIOD_MEAN_CYCLES == 8
+
+
+def test_a_full_trail_that_does_not_reach_back_fails():
+    synth, _ = locked(np.full(40, FRAC), 30)
+    crossing, crossed_at = synth.fb_crossing
+    assert len(synth.trail) == 64
+    with pytest.raises(ValueError, match="do not reach"):
+        synth.mean_period(crossing, crossed_at, cycles=400)
+
+
+def test_start_in_lock_clears_the_trail():
+    synth, _ = locked(np.full(40, FRAC), 30)
+    synth.start_in_lock(0.85, 0.0, COARSE, BAND, CODE)
+    assert synth.trail == []
