@@ -78,8 +78,7 @@ def log(*words):
 
 def header(c):
     return (f"* pfdcp bench at {c['name']}\n"
-            f".include {c['header']}\n.include {c['netlist']}\n.include {ROOT / 'analog' / 'pfdcp.spice'}\n"
-            + INVERTER)
+            f".include {c['header']}\n" + spice.block_includes(c) + INVERTER)
 
 
 def code_lines(prefix, value, bits, supply):
@@ -314,7 +313,7 @@ vmeter out pump 0
 xlf 0 pump tune lf
 .ic v(pump)={OUT_V} v(out)={OUT_V} v(tune)={OUT_V} v(xlf.zero)={OUT_V}
 * start both flops of the detector cleared, so the operating point holds no half-open pump pulse
-.ic v(xdut.xpfd.xdet.uq)=0 v(xdut.xpfd.xdet.dq)=0
+.ic v({spice.detector_node(c, "uq")})=0 v({spice.detector_node(c, "dq")})=0
 .options method=trap klu
 .control
 set num_threads=1
@@ -482,7 +481,7 @@ xdut vdut 0 vdd ref div clk i0 i1 i2 i3 i4 i5 q0 q1 q2 q3 q4 q5 ib out fb pfdcp
 cfb fb 0 5f
 xlf 0 out tune lf
 .ic v(out)={v:.4f} v(tune)={v:.4f} v(xlf.zero)={v:.4f}
-.ic v(xdut.xpfd.xdet.uq)=0 v(xdut.xpfd.xdet.dq)=0
+.ic v({spice.detector_node(c, "uq")})=0 v({spice.detector_node(c, "dq")})=0
 .options method=trap klu
 .control
 set num_threads=1
@@ -560,16 +559,38 @@ def device_count(cells):
                for cell in cells)
 
 
+def locked_spur(c, work, run, gain, cal):
+    """Reference spur in lock, at the trimmed pump code and the sweep's zero-charge phase."""
+    sweep = slice(SETTLE, SETTLE + len(OFFSETS_PS))
+    nominal = np.array([offset for offset, _ in run["plan"][sweep]]) * 1e-12
+    lag = float(np.mean(run["offsets"][sweep] - nominal))
+    error = modulator_error()
+    lock = spur_plan(SPUR_SETTLE + SPUR_PERIODS, cal["vtune"], gain["centre"] - lag, error)
+    log(f"spur run: fb lags by +-{error:.4f} vco periods in turn, dac word +-{int(round(16 * error))}")
+    found = spur(c, work / "spur", lock, cal["icp_code"], cal["kvco"])
+    log(f"spur run at {SPUR_STEP * 1e9:.2f} ns: ripple {found['amplitude'] * 1e6:.2f} uV at 2 MHz, "
+        f"{found['dbc']:.2f} dBc at the LO, mean tune {found['vtune']:.4f} V, drift {found['drift'] * 1e3:.1f} mV")
+    return found | {"plan": lock}
+
+
+def spur_figures(found, cal, icp, gain):
+    return {"ref_spur_dbc": found["dbc"], "ripple_uv": found["amplitude"] * 1e6, "kvco_mhz_per_v": cal["kvco"] / 1e6,
+            "icp_code": cal["icp_code"], "icp_ua": icp * 1e6, "pd_zero_ps": gain["centre"] * 1e12,
+            "vtune": found["vtune"]}
+
+
 def main():
     c = spice.corner()
     work = c["dir"]
     vdd = c["vdd"]
     started = spice.cpu_seconds()
     quarter_spur = "quarter" in sys.argv[1:]
+    # the spur alone, with what its run needs: the pump current, the sweep's zero and calibration
+    spur_only = "spur" in sys.argv[1:]
 
     # pump currents, and their mismatch at the lowest, nominal and highest codes
     mismatch, currents = {}, {}
-    for code in MISMATCH_CODES:
+    for code in [PUMP_CODE] if spur_only else MISMATCH_CODES:
         folder = work / f"dc_code{code}"
         log_text = spice.run(dc_deck(c, code), "pfdcp_dc", folder)
         values = dict(re.findall(r"^(icp_up|icp_dn) = (\S+)", log_text, re.M))
@@ -585,7 +606,6 @@ def main():
         worst = int(np.argmax(np.abs(mismatch[code])))
         log(f"pump at code {code}: up {currents[code][0] * 1e6:.3f} uA, down {currents[code][1] * 1e6:.3f} uA at "
             f"{OUT_V} V; worst mismatch {mismatch[code][worst]:+.2f} % at {MISMATCH_VOLTS[worst]:.2f} V")
-    mismatch_by_code, mismatch_worst = worst_mismatch(mismatch, MISMATCH_CODES)
     icp = 0.5 * sum(currents[PUMP_CODE])
 
     # the sweep at the pulse step, then the cycles of its fit and the dac's windows at a quarter of it
@@ -596,6 +616,17 @@ def main():
         log(f"zero charge lies within {GAIN_SPAN * 1e12:.0f} ps of the sweep's end: sweep again, moved by {shift:+d} ps")
         run = run_sweep(c, work / "step_shifted", delays, shift=shift)
     gain = small_phase_gain(run, icp)
+    log(f"zero charge at {gain['centre'] * 1e12:.0f} ps")
+    cal = calibrate.calibrate(c, work / "cal", N_INT + FRAC / 2**20)
+    log(f"calibration: coarse {cal['coarse']}, band {cal['band']}, kvco {cal['kvco'] / 1e6:.3f} MHz/V, "
+        f"lock at {cal['vtune']:.3f} V, pump code {cal['icp_code']}")
+    found = locked_spur(c, work, run, gain, cal)
+    if spur_only:
+        for name, value in spur_figures(found, cal, icp, gain).items():
+            spice.figure(name, value)
+        spice.figure("cpu_s", spice.cpu_seconds() - started)
+        return
+    mismatch_by_code, mismatch_worst = worst_mismatch(mismatch, MISMATCH_CODES)
     fitted = gain["cycles"]
     # the cycle before the fit is run finely too, because a coarse pulse there still moves the first fitted charge
     quarter = run_sweep(c, work / "quarter", delays, PULSE_STEP / 4, cycles=[max(SETTLE, fitted[0] - 1)] + fitted,
@@ -624,11 +655,6 @@ def main():
     power = mean_power(t, -column(data, "i(vdut)", "vdut#branch"), vdd,
                        fb_edges[SETTLE] - 50e-9, fb_edges[widest] + 100e-9)
 
-    # the vco's gain on the band that calibration picks, the lock voltage and the trimmed pump code
-    cal = calibrate.calibrate(c, work / "cal", N_INT + FRAC / 2**20)
-    log(f"calibration: coarse {cal['coarse']}, band {cal['band']}, kvco {cal['kvco'] / 1e6:.3f} MHz/V, "
-        f"lock at {cal['vtune']:.3f} V, pump code {cal['icp_code']}")
-
     # qdac power at 2 MHz with the modulator's words, at the nominal pump code
     words = list(mash.run(FRAC, 8, n_int=N_INT, cancel_delay=cosim.CANCEL_DELAY).q)
     spice.run(qdac_power_deck(c, PUMP_CODE, words, cal["vtune"]), "qdac_power", work)
@@ -636,18 +662,8 @@ def main():
     qdac_power = mean_power(supply["time"], -column(supply, "i(vdac)", "vdac#branch"), vdd, 1 / REF_HZ,
                             len(words) / REF_HZ)
 
-    # reference spur in lock, at the trimmed pump code and the zero-charge phase
-    sweep = slice(SETTLE, SETTLE + len(OFFSETS_PS))
-    nominal = np.array([offset for offset, _ in run["plan"][sweep]]) * 1e-12
-    lag = float(np.mean(run["offsets"][sweep] - nominal))
-    error = modulator_error()
-    lock = spur_plan(SPUR_SETTLE + SPUR_PERIODS, cal["vtune"], gain["centre"] - lag, error)
-    log(f"spur run: fb lags by +-{error:.4f} vco periods in turn, dac word +-{int(round(16 * error))}")
-    found = spur(c, work / "spur", lock, cal["icp_code"], cal["kvco"])
-    log(f"spur run at {SPUR_STEP * 1e9:.2f} ns: ripple {found['amplitude'] * 1e6:.2f} uV at 2 MHz, "
-        f"{found['dbc']:.2f} dBc at the LO, mean tune {found['vtune']:.4f} V, drift {found['drift'] * 1e3:.1f} mV")
     if quarter_spur:
-        again = spur(c, work / "spur_quarter", lock, cal["icp_code"], cal["kvco"], SPUR_STEP / 4)
+        again = spur(c, work / "spur_quarter", found["plan"], cal["icp_code"], cal["kvco"], SPUR_STEP / 4)
         log(f"spur run at {SPUR_STEP / 4e-9:.2f} ns: ripple {again['amplitude'] * 1e6:.2f} uV, {again['dbc']:.2f} dBc")
         spice.figure("ref_spur_quarter_dbc", again["dbc"])
         spice.figure("ripple_step_change_pct", 100 * abs(again["amplitude"] / found["amplitude"] - 1))

@@ -83,7 +83,7 @@ def bench_module(name):
 
 
 def header(corner, title):
-    return f"* {title} at {corner['name']}\n.include {corner['header']}\n.include {corner['netlist']}\n" + INVERTER
+    return f"* {title} at {corner['name']}\n.include {corner['header']}\n" + spice.block_includes(corner) + INVERTER
 
 
 def word_lines(prefix, value, bits, supply="vdd"):
@@ -780,9 +780,9 @@ def subckt(text, name):
 def instance_nodes(line):
     """Nodes of one device or instance line; the kit's devices take four, a capacitor two."""
     words = line.split("$")[0].split()
-    if not words or words[0][0] not in "xcr":
+    if not words or words[0][0].lower() not in "xcr":
         return []
-    if words[0][0] in "cr":
+    if words[0][0].lower() in "cr":
         return words[1:3]
     plain = [w for w in words[1:] if "=" not in w]
     return plain[:-1]
@@ -811,6 +811,8 @@ def reconnect(body, instance, nodes, cell):
 def pfdcp_probe(corner):
     """Copies of pfdcp, pfd and pfd_detector with every inner node brought out, and the probed node names."""
     netlist = Path(corner["netlist"]).read_text()
+    if spice.drawn(corner):
+        return flat_probe(corner, netlist)
     det_ports, det_body = subckt(netlist, "pfd_detector")
     pfd_ports, pfd_body = subckt(netlist, "pfd")
     top_ports, top_body = subckt((ROOT / "analog" / "pfdcp.spice").read_text(), "pfdcp")
@@ -825,6 +827,20 @@ def pfdcp_probe(corner):
     text += f".subckt pfd_probe {' '.join(pfd_ports + pfd_inner + det_inner)}{body}\n.ends pfd_probe\n"
     body = reconnect(top_body, "xpfd", pfd_inner + det_inner, "pfd_probe")
     text += f".subckt pfdcp_probe {' '.join(top_ports + probed)}{body}\n.ends pfdcp_probe\n"
+    instance = f"xdut vdd 0 vdd ref div clk {' '.join(f'i{k}' for k in range(6))} " \
+               f"{' '.join(f'q{k}' for k in range(6))} ib out fb {' '.join(probed)} pfdcp_probe"
+    return text, instance, probed
+
+
+def flat_probe(corner, netlist):
+    """The extracted pfdcp with the inner nodes of its detector, retimer and top level brought out, each under
+    its name in its own block (xpfd_xdet_uq as uq), as the schematic's copies bring them out."""
+    ports, body = subckt(netlist, "pfdcp")
+    inner = [node for node in inner_nodes(ports, body) if not node.startswith(("xcp_", "xqdac_"))]
+    probed = [re.sub(r"^(xpfd_)?(xdet_)?", "", node) for node in inner]
+    if len(set(probed)) != len(probed) or set(probed) & BENCH_NODES:
+        raise spice.SimulationError("a probed node of the extracted detector shares its name with another node")
+    text = f".subckt pfdcp_probe {' '.join(ports + inner)}{body}.ends pfdcp_probe\n"
     instance = f"xdut vdd 0 vdd ref div clk {' '.join(f'i{k}' for k in range(6))} " \
                f"{' '.join(f'q{k}' for k in range(6))} ib out fb {' '.join(probed)} pfdcp_probe"
     return text, instance, probed

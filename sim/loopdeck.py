@@ -16,11 +16,14 @@ RESET = 5e-9
 
 # stage outputs of the ring as fractions of the supply, n4 in mid-swing
 RING = {"n0": 1.0, "n1": 0.0, "n2": 1.0, "n3": 0.0, "n4": 0.5}
-# both detector flops cleared, slave storage and keeper included, or the operating point may leave one set
-DETECTOR = " ".join(f"v(xsynth.xpfdcp.xpfd.xdet.{node})={level}"
-                    for flop in "ud" for node, level in [(f"{flop}q", 0), (f"x{flop}s1", "{vdd}"), (f"x{flop}s3", "{vdd}")])
 SAVED = ["v(lo)", "v(fb)", "v(ref)", "v(xsynth.clk)", "v(xsynth.vtune)", "v(xsynth.pump)", "i(vdda)",
          "i(v.xsynth.vcharge)"]
+
+
+def detector_cleared(corner):
+    """Both detector flops cleared, slave storage and keeper included, or the operating point may leave one set."""
+    return " ".join(f"v({spice.detector_node(corner, node, 'xsynth.xpfdcp')})={level * corner['vdd']:g}"
+                    for flop in "ud" for node, level in [(f"{flop}q", 0), (f"x{flop}s1", 1), (f"x{flop}s3", 1)])
 
 
 def bits(value, width):
@@ -52,8 +55,7 @@ def deck(corner, cal, icp_code, ref_delay, stop, cosim_dir, workdir, step=STEP):
     lines = [
         "* needlo closed loop",
         f".include {corner['header']}",
-        f".include {corner['netlist']}",
-        f".include {ROOT / 'analog/pfdcp.spice'}",
+        *spice.block_includes(corner, ("pfdcp",)).splitlines(),
         *top_level(workdir),
         f".include {STDCELLS}",
         "* trtol stays at the 1 that the xspice parts set, because at 7 the divider miscounts",
@@ -104,7 +106,7 @@ def deck(corner, cal, icp_code, ref_delay, stop, cosim_dir, workdir, step=STEP):
         "* filter at the lock voltage, detector cleared",
         f".ic v(xsynth.pump)={ic:.4f} v(xsynth.fout)={ic:.4f} v(xsynth.vtune)={ic:.4f} "
         f"v(xsynth.xlf.{cal['lf_inner']})={ic:.4f}",
-        f".ic {DETECTOR.format(vdd=vdd)}",
+        f".ic {detector_cleared(corner)}",
         "",
         "* a snapshot of the running ring, since a start from enable takes hundreds of ns to settle",
         f".ic {ring}",

@@ -159,9 +159,7 @@ def timing_deck(corner, freq, step, load):
     stop = div_rise + div_high + 1.2 * period
     return f"""* retimer and window timing at {corner['name']}
 .include {corner['header']}
-.include {corner['netlist']}
-.include {ROOT / 'analog/pfdcp.spice'}
-.options method=trap
+{spice.block_includes(corner, ("pfdcp",))}.options method=trap
 
 vsup vdd 0 {vdd}
 xbias vdd 0 vdd ib ib_vco ib_tune bias
@@ -196,7 +194,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=10
 tran {step / 10:.3e} {stop:.6e} 0 {step:.3e}
-wrdata timing.dat v(clk) v(xdut.xpfd.fbb) v(xdut.xpfd.fbd) v(fb) v(xdut.win)
+wrdata timing.dat v(clk) v({spice.pfdcp_node(corner, "xpfd.fbb")}) v({spice.pfdcp_node(corner, "xpfd.fbd")}) v(fb) v(xdut.win)
 .endc
 .end
 """
@@ -234,8 +232,8 @@ def clock_timing(corner, workdir, freq, step=TIMING_STEP):
         return edge - before[-1], end - begin
 
     result = {}
-    for name, node, rise, fall in [("fbb", "v(xdut.xpfd.fbb)", "fall", "rise"),
-                                   ("fbd", "v(xdut.xpfd.fbd)", "rise", "fall"),
+    for name, node, rise, fall in [("fbb", f"v({spice.pfdcp_node(corner, 'xpfd.fbb')})", "fall", "rise"),
+                                   ("fbd", f"v({spice.pfdcp_node(corner, 'xpfd.fbd')})", "rise", "fall"),
                                    ("fb", "v(fb)", "rise", "fall"),
                                    ("win", "v(xdut.win)", "rise", "fall")]:
         # the retimed pulse opens with the first edge and closes with the second
@@ -325,7 +323,7 @@ def settling_deck(corner, cal, table, timing, image, times, stop, max_step):
     lines = [
         "* needlo settling run",
         f".include {corner['header']}",
-        f".include {corner['netlist']}",
+        *spice.block_includes(corner, ("pfd", "cp", "qdac")).splitlines(),
         f".include {STDCELLS}",
         ".options method=trap klu",
         "",

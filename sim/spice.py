@@ -35,6 +35,33 @@ def corner():
     }
 
 
+def drawn(c, block="pfdcp"):
+    """Whether the corner's netlist holds the block itself, as signoff gives a drawn block's extraction."""
+    text = Path(c["netlist"]).read_text(errors="replace")
+    return re.search(rf"^\.subckt\s+{block}\s", text, re.M | re.I) is not None
+
+
+def block_includes(c, blocks=("pfdcp", "pfd", "cp", "qdac")):
+    """The corner's netlist, then the schematic of each named block that it does not hold.
+
+    A drawn pfdcp comes extracted and flat, so decks that run the pump or the dac alone take their schematics,
+    which give the same operating points as capacitance-only extraction.
+    """
+    lines = [f".include {c['netlist']}"]
+    lines += [f".include {ROOT / 'analog' / f'{block}.spice'}" for block in blocks if not drawn(c, block)]
+    return "\n".join(lines) + "\n"
+
+
+def pfdcp_node(c, path, instance="xdut"):
+    """A net inside pfdcp (path as on the schematic, xpfd.xdet.uq) as ngspice names it: flat once extracted."""
+    flat = drawn(c) and not drawn(c, "pfd_detector")
+    return f"{instance}.{path.replace('.', '_')}" if flat else f"{instance}.{path}"
+
+
+def detector_node(c, node, instance="xdut"):
+    return pfdcp_node(c, f"xpfd.xdet.{node}", instance)
+
+
 ERROR = re.compile(r"\berror\b|doAnalyses|simulation\(s\) aborted|Timestep too small", re.I)
 
 

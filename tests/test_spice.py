@@ -61,3 +61,35 @@ def test_settling_runs_count_time_reversals_and_fail_on_other_errors(tmp_path):
     assert reversals == pytest.approx([0.5e-6])
     with pytest.raises(spice.SimulationError):
         settling.run_deck(echo_deck(REVERSED + " Error: singular matrix"), "both", tmp_path)
+
+
+def corner_with(tmp_path, text):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(text)
+    return {"netlist": str(netlist)}
+
+
+SCHEMATIC = ".subckt pfd_detector vdd vss\n.ends\n.subckt pfd vdd vss\n.ends\n.subckt cp a\n.ends\n.subckt qdac a\n.ends\n"
+EXTRACTED = ".SUBCKT pfdcp vdd vss en\nX0 a b c d sky130_fd_pr__nfet_01v8 w=0.42 l=0.15\n.ENDS\n"
+
+
+def test_a_schematic_netlist_takes_pfdcp_from_its_file_and_keeps_hierarchical_names(tmp_path):
+    c = corner_with(tmp_path, SCHEMATIC)
+    assert not spice.drawn(c)
+    lines = spice.block_includes(c).splitlines()
+    assert lines == [f".include {c['netlist']}", f".include {spice.ROOT / 'analog' / 'pfdcp.spice'}"]
+    assert spice.detector_node(c, "uq") == "xdut.xpfd.xdet.uq"
+
+
+def test_an_extracted_pfdcp_takes_its_blocks_schematics_and_flat_names(tmp_path):
+    c = corner_with(tmp_path, EXTRACTED)
+    assert spice.drawn(c)
+    included = spice.block_includes(c).splitlines()
+    assert included[0] == f".include {c['netlist']}"
+    assert included[1:] == [f".include {spice.ROOT / 'analog' / f'{block}.spice'}" for block in ("pfd", "cp", "qdac")]
+    assert spice.detector_node(c, "dq", "xsynth.xpfdcp") == "xsynth.xpfdcp.xpfd_xdet_dq"
+
+
+def test_a_missing_netlist_fails(tmp_path):
+    with pytest.raises(OSError):
+        spice.drawn({"netlist": str(tmp_path / "absent.spice")})
