@@ -94,6 +94,8 @@ def header_text(corner):
 def netlist_text():
     config = tomllib.loads((ROOT / "signoff" / "needlo.toml").read_text())
     cells = config["library"]["cells"]
+    # the drawn pfdcp's schematic is a parent of three blocks in files of their own
+    cells = [part for cell in cells for part in ([cell, "pfd", "cp", "qdac"] if cell == "pfdcp" else [cell])]
     parts = ["* analog cells of the synthesizer"]
     for cell in cells:
         path = ROOT / "analog" / f"{cell}.spice"

@@ -25,10 +25,11 @@ PUMP_CODE = 32
 MISMATCH_CODES = [8, PUMP_CODE, 63]
 MISMATCH_VOLTS = np.round(np.arange(0.45, 1.2501, 0.05), 3)
 
-# The sweep runs its reference at 54/9 = 6 MHz to save time. Every figure of it is taken per
-# edge or per window, and the spur deck runs at the real 2 MHz.
+# The sweep's pulses come a reference period apart (27 clock periods, 2 MHz), as in the loop.
+# The pump's steering rails recover between pulses through their 400 nA bias, so pulses 167 ns
+# apart (the 6 MHz that the sweep once ran at) left them displaced and read less up current.
 T_CLK = 1 / 54.0e6
-CYCLE = 9
+CYCLE = 27
 REF_HIGH = 80e-9
 Q_CHANGE = 110e-9
 SETTLE = 1

@@ -33,3 +33,4 @@ proc pin {text layer x1 y1 x2 y2} {
   label $text FreeSans 0.1 0 0 0 c $layer
   port make
 }
+

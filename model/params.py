@@ -553,7 +553,7 @@ def precharge_resistance(values, vmid, settle, tolerance=0.010):
 # detector timing
 
 def timing_deck(corner, clk_hz, cycles):
-    """The pfd with the vco clock, and the divider output every eight clock periods."""
+    """The pfdcp with the vco clock and the divider output every eight clock periods, pump and dac idle."""
     vdd = corner["vdd"]
     period = 1.0 / clk_hz
     edge = 150e-12
@@ -571,16 +571,16 @@ vdiv div_in 0 pwl({wave})
 xdv1 div_in div_b vdd 0 bench_inv
 xdv2 div_b div vdd 0 bench_inv
 vref ref 0 0
-xpfd vdd 0 ref div clk up upb dn dnb win fb pfd
+xdut vdd 0 0 ref div clk 0 0 0 0 0 0 0 0 0 0 0 0 vdd out fb pfdcp
+vout out 0 {OUT_V}
 cfb fb 0 5f
-cwin win 0 5f
 .options method=trap
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 tran {TIMING_STEP:.3e} {stop:.6e} 0 {TIMING_STEP:.3e}
-wrdata timing.txt v(clk) v(fb) v(win)
+wrdata timing.txt v(clk) v(fb) v(xdut.win)
 .endc
 .end
 """
@@ -593,8 +593,8 @@ def measure_timing(corner, workdir, clk_hz=54e6, cycles=2):
     t, half = data["time"], corner["vdd"] / 2
     clk = crossings(t, data["v(clk)"], half, "rise")
     fb = crossings(t, data["v(fb)"], half, "rise")
-    win_rise = crossings(t, data["v(win)"], half, "rise")
-    win_fall = crossings(t, data["v(win)"], half, "fall")
+    win_rise = crossings(t, data["v(xdut.win)"], half, "rise")
+    win_fall = crossings(t, data["v(xdut.win)"], half, "fall")
     if len(fb) < cycles - 1:
         raise MeasureError(f"only {len(fb)} feedback edges from {cycles} divider pulses")
     period = 1.0 / clk_hz
@@ -761,7 +761,8 @@ RETIMER_NODES = {"x", "xa", "xd", "sn", "aq", "fa", "fbb", "fbd"}
 EDGE_STEP = 8e-12
 EDGE_MAX_STEP = 0.5e-9
 EDGE_CLOCKS = 3
-EDGE_SPAN = (-0.3e-9, 2e-9)
+# the down path from the clock edge to dn took 2.4 ns on the first extracted layout at typical, 1.0 ns on the schematic
+EDGE_SPAN = (-0.3e-9, 4e-9)
 EDGE_AGREE = (1e-12, 0.05)
 EDGE_CLK_HZ = 54e6
 BENCH_NODES = {"0", "vdd", "ref", "div", "clk", "ref_in", "div_in", "clk_in", "ib", "ib_vco", "ib_tune", "out",

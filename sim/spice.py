@@ -25,14 +25,91 @@ def signoff_env(name):
 
 
 def corner():
+    folder = Path(signoff_env("DIR"))
     return {
         "name": signoff_env("CORNER"),
         "vdd": float(signoff_env("VDD")),
         "temp": float(signoff_env("TEMP")),
         "header": signoff_env("HEADER"),
-        "netlist": signoff_env("NETLIST"),
-        "dir": Path(signoff_env("DIR")),
+        "netlist": str(merged(Path(signoff_env("NETLIST")), folder / "cells_merged.spice")),
+        "dir": folder,
     }
+
+
+DRAWN = ("pfdcp", "pfdcp_core")
+KIT_MOS = re.compile(r"^sky130_fd_pr__[np]fet_\w+$")
+
+
+def merge_parallel(lines):
+    """A flat extracted body with every set of kit transistors of one size on the same four nets made one
+    device with m, and dummies (drain, gate and source on one net) left out.
+
+    ngspice evaluates an instance with m once, where a drawn array of units costs one evaluation a unit.
+    The junction areas and perimeters are averaged over the set, which keeps their totals.
+    """
+    groups, order, kept = {}, [], []
+    for line in lines:
+        words = line.split()
+        if len(words) < 6 or line[:1] not in "Xx" or not KIT_MOS.match(words[5]):
+            kept.append((None, line))
+            continue
+        drain, gate, source, bulk, model = words[1:6]
+        values = dict(word.split("=", 1) for word in words[6:])
+        if drain == gate == source:
+            continue
+        times = float(values.pop("m", "1"))
+        key = (model, tuple(sorted((drain, source))), gate, bulk, values.get("w"), values.get("l"))
+        if key not in groups:
+            groups[key] = {"name": words[0], "nets": (drain, gate, source, bulk), "count": 0.0, "sums": {}}
+            kept.append((key, None))
+        group = groups[key]
+        group["count"] += times
+        for name in ("ad", "as", "pd", "ps"):
+            if name in values:
+                group["sums"][name] = group["sums"].get(name, 0.0) + times * float(values[name])
+        group["rest"] = {name: value for name, value in values.items() if name not in ("ad", "as", "pd", "ps")}
+    out = []
+    for key, line in kept:
+        if key is None:
+            out.append(line)
+            continue
+        group = groups[key]
+        count = group["count"]
+        sizes = [f"{name}={total / count:.6g}" for name, total in group["sums"].items()]
+        sizes += [f"{name}={value}" for name, value in group["rest"].items()]
+        out.append(" ".join([group["name"], *group["nets"], key[0], *sizes]) + (f" m={count:g}" if count != 1 else ""))
+    return out
+
+
+def merged(path, target):
+    """The netlist with the bodies of the drawn blocks merged (merge_parallel); others as they are.
+
+    Only a flat extraction is merged, so a schematic netlist is returned unchanged.
+    """
+    text = path.read_text(errors="replace")
+    if re.search(r"^\.subckt\s+pfd_detector\s", text, re.M | re.I) or not any(
+            re.search(rf"^\.subckt\s+{block}\s", text, re.M | re.I) for block in DRAWN):
+        return path
+    lines, out, inside = text.splitlines(), [], None
+    body = []
+    for line in lines:
+        words = line.split()
+        if words[:1] and words[0].lower() == ".subckt" and len(words) > 1 and words[1].lower() in DRAWN:
+            inside, body = words[1], []
+            out.append(line)
+        elif inside and words[:1] and words[0].lower() == ".ends":
+            out += merge_parallel(body)
+            out.append(line)
+            inside = None
+        elif inside:
+            body.append(line)
+        else:
+            out.append(line)
+    if inside:
+        raise SimulationError(f"the netlist's .subckt {inside} has no .ends")
+    target.parent.mkdir(parents=True, exist_ok=True)
+    target.write_text("\n".join(out) + "\n")
+    return target
 
 
 def drawn(c, block="pfdcp"):
@@ -54,7 +131,7 @@ def block_includes(c, blocks=("pfdcp", "pfd", "cp", "qdac")):
 
 def pfdcp_node(c, path, instance="xdut"):
     """A net inside pfdcp (path as on the schematic, xpfd.xdet.uq) as ngspice names it: flat once extracted."""
-    flat = drawn(c) and not drawn(c, "pfd_detector")
+    flat = (drawn(c) or drawn(c, "pfdcp_core")) and not drawn(c, "pfd_detector")
     return f"{instance}.{path.replace('.', '_')}" if flat else f"{instance}.{path}"
 
 

@@ -93,3 +93,43 @@ def test_an_extracted_pfdcp_takes_its_blocks_schematics_and_flat_names(tmp_path)
 def test_a_missing_netlist_fails(tmp_path):
     with pytest.raises(OSError):
         spice.drawn({"netlist": str(tmp_path / "absent.spice")})
+
+
+def test_parallel_units_become_one_device_and_dummies_leave():
+    body = [
+        "X0 a g vdd vdd sky130_fd_pr__pfet_01v8 ad=1.0 pd=4 as=1.0 ps=4 w=4 l=2",
+        "X1 vdd g a vdd sky130_fd_pr__pfet_01v8 ad=3.0 pd=8 as=3.0 ps=8 w=4 l=2",
+        "X2 a g vdd vdd sky130_fd_pr__pfet_01v8 ad=1.0 pd=4 as=1.0 ps=4 w=4 l=1",
+        "X3 b g vdd vdd sky130_fd_pr__pfet_01v8 ad=1.0 pd=4 as=1.0 ps=4 w=4 l=2",
+        "X4 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 ad=1.0 pd=4 as=1.0 ps=4 w=4 l=2",
+        "C0 a b 1.5f",
+    ]
+    out = spice.merge_parallel(body)
+    assert len(out) == 4
+    merged = out[0].split()
+    assert merged[:6] == ["X0", "a", "g", "vdd", "vdd", "sky130_fd_pr__pfet_01v8"]
+    values = dict(word.split("=") for word in merged[6:])
+    assert float(values["m"]) == 2
+    assert float(values["ad"]) == pytest.approx(2.0)
+    assert float(values["ps"]) == pytest.approx(6.0)
+    assert out[1].startswith("X2 ") and " m=" not in out[1]
+    assert out[2].startswith("X3 ")
+    assert out[3] == "C0 a b 1.5f"
+
+
+def test_a_schematic_netlist_is_not_merged(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(SCHEMATIC)
+    assert spice.merged(path, tmp_path / "out.spice") == path
+
+
+def test_an_extracted_block_is_merged_and_an_open_body_fails(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(".subckt pfdcp a b vdd\nX0 a b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1\n"
+                    "X1 a b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1\n.ends\n")
+    text = spice.merged(path, tmp_path / "out.spice").read_text()
+    assert "X0 a b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 m=2" in text
+    assert "X1 " not in text
+    path.write_text(".subckt pfdcp a b vdd\nX0 a b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1\n")
+    with pytest.raises(spice.SimulationError):
+        spice.merged(path, tmp_path / "out.spice")

@@ -1,17 +1,13 @@
 load cp -force
 foreach name {cp_track cp_span cp_column cp_riser cp_dev} { array unset $name }
-set cp_shapes {}
 set tap_lines {}
 
 # drawing helpers, all in um
 proc cp_num {v} { format %.3f [expr {round($v * 200.0) / 200.0}] }
 
-# wires keep their net in cp_shapes, for a short check outside magic
+# the net argument names what a wire carries
 proc cp_rect {layer x1 y1 x2 y2 {net ""}} {
-  global cp_shapes
-  set x1 [cp_num $x1]; set y1 [cp_num $y1]; set x2 [cp_num $x2]; set y2 [cp_num $y2]
-  rect $layer $x1 $y1 $x2 $y2
-  if {$net ne ""} { lappend cp_shapes [list $layer $net $x1 $y1 $x2 $y2] }
+  rect $layer [cp_num $x1] [cp_num $y1] [cp_num $x2] [cp_num $y2]
 }
 
 proc cp_via {x y net} {
@@ -70,6 +66,14 @@ proc cp_tracks {} {
   }
 }
 
+# a vss track between switching lines, tied at the left column
+proc cp_shield {ch key x} {
+  global cp_column
+  set cp_column(left,$key) $cp_column(left,vss)
+  cp_reach left $ch $key
+  cp_widen cp_span $ch,$key $x
+}
+
 # spine risers: metal1 columns beside the arrays, one net each
 proc cp_spine {side net x} {
   global cp_column
@@ -77,15 +81,27 @@ proc cp_spine {side net x} {
 }
 
 proc cp_reach {side ch net} {
-  global cp_column
+  global cp_column cp_riser
   cp_tap $ch $net $cp_column($side,$net)
-  cp_widen cp_riser $side,$net [cp_y $ch $net]
+  lappend cp_riser($side,$net) [cp_y $ch $net]
+}
+
+# the upper part is drawn the right way up and then flipped, so that the
+# steering and code rows end under the top edge; fold maps a drawn y to its place
+set cp_fold {}
+proc cp_actual {y} {
+  global cp_fold
+  if {$cp_fold eq ""} { return $y }
+  lassign $cp_fold low high
+  expr {$y >= $low ? $low + $high - $y : $y}
 }
 
 proc cp_risers {} {
   global cp_riser cp_column
   foreach key [lsort [array names cp_riser]] {
-    lassign $cp_riser($key) a b
+    set ys [lmap v $cp_riser($key) {cp_actual $v}]
+    set a [tcl::mathfunc::min {*}$ys]
+    set b [tcl::mathfunc::max {*}$ys]
     set x $cp_column($key)
     cp_rect metal1 [expr {$x - 0.13}] [expr {$a - 0.16}] [expr {$x + 0.13}] [expr {$b + 0.16}] [lindex [split $key ,] 1]
   }
@@ -116,15 +132,20 @@ proc cp_fet {name type w l x ylo side} {
   return [expr {$w + $pad}]
 }
 
-# a row of devices {name type w l x side}; returns the row's top
+# a row of devices {name type w l x side ?high?}; returns the row's top;
+# a high device sits against the row's top instead of its bottom
 proc cp_row {ylo devices} {
-  set top $ylo
+  set height 0
   foreach d $devices {
-    lassign $d name type w l x side
-    set h [cp_fet $name $type $w $l $x $ylo $side]
-    set top [expr {max($top, $ylo + $h)}]
+    lassign $d name type w
+    set height [expr {max($height, $w + ([string match *pfet* $type] ? 0.435 : 0.39))}]
   }
-  return $top
+  foreach d $devices {
+    lassign $d name type w l x side high
+    set h [expr {$w + ([string match *pfet* $type] ? 0.435 : 0.39)}]
+    cp_fet $name $type $w $l $x [expr {$high eq "high" ? $ylo + $height - $h : $ylo}] $side
+  }
+  return [expr {$ylo + $height}]
 }
 
 # wire a device: strips to the channel on their side, gate to the other
@@ -159,19 +180,25 @@ set cp_array_x 7.2
 set cp_pitch 2.85
 proc cp_col {c} { global cp_array_x cp_pitch; expr {$cp_array_x + 1.425 + $cp_pitch * $c} }
 
-# spines: pins 1.3 um apart, in the order of the top edge, other risers between them
-foreach {net x} {vss 1.0 vdd 1.5 up 2.0 guo 2.435 gud 2.865 upb 3.3 vgp 3.735 vgn 4.165
-    dn 4.6 out 5.035 dnb 5.9} {
+# spines: the pins of the right side 1.3 um apart, other risers between them
+foreach {net x} {vss 1.0 vdd 1.5 vgp 2.0 vgn 2.435 upb 3.75 out 5.3} {
   cp_spine left $net $x
 }
+# vss columns between the output and the steering inputs
+foreach {side x} {guard1 2.9 guard2 4.55 guard3 5.95} {
+  cp_spine $side vss $x
+}
+# up crosses the nmos code row inside the ring, guo and gud the pmos one
+cp_spine inner up 6.95
+cp_spine inner guo 8.35
+cp_spine inner gud 11.0
 foreach {net x} {en 45.0 vbn 45.435 pc 45.865 ib 46.3 nd 46.735 vcn 47.165 i0 47.6
     su0 48.035 vcp 48.465 i1 48.9 su1 49.335 i2 50.2 su2 50.635 i3 51.5 su3 51.935
     i4 52.8 su4 53.235 i5 54.1 su5 54.535 out 55.4} {
   cp_spine right $net $x
 }
-# the sinks' switch nodes share the sources' columns, lower down
-foreach k {0 1 2 3 4 5} {
-  cp_spine right sd$k $cp_column(right,su$k)
+foreach {net x} {sd1 49.77 sd2 51.065 sd3 52.37 sd4 53.67 sd5 54.97 sd0 55.835} {
+  cp_spine right $net $x
 }
 
 # spines down to the rails
@@ -254,30 +281,34 @@ foreach {ch nets} {ca {vss vgn vgp} cb {vss vgn}} {
 }
 cp_reach right cb vcn
 cp_reach right cb vcp
+set y [cp_channel cc $y {vcn}]
+cp_wire xmcn cb cc vss vcn vcn
+cp_wire xmcpn cb cc vss vcn vcp
+cp_reach right cc vcn
+set nring_low_top [expr {$y + 0.3}]
+set upper_low [expr {$y + 0.9}]
+set y [expr {$upper_low + 0.6}]
 
 # steering, code gates and switches between the arrays: nmos in one row, pmos in
 # the next, the steering at the left end and one slice a bit after it
-set cn_slots {c0b/c1b/c2b/c3b/c4b/c5b c0x/c1x/c2x/c3x/c4x/c5x vss yn nd vbn vcn
-  sd0/up sd1/upb sd2/dn sd3/dnb sd4/out sd5/vdd}
+set cn_slots {c0b/c1b/c2b/c3b/c4b/c5b c0x/c1x/c2x/c3x/c4x/c5x vss nd/vdd vbn
+  sd0/dnb sd1/vss:a sd2/dn sd3/upb sd4/vss:c sd5/up vss:d out/yn}
 set y [cp_channel cn $y $cn_slots]
-# their gates rise under a switch's sd strip, whose track lies higher
-cp_wire xmcn cb cn vss vcn vcn 5.28
-cp_wire xmcpn cb cn vss vcn vcp 1.88
 
 set steer_n {
-  xuo_n  nfet 0.84 0.15  0.5 b  vgp up guo
-  xud_n  nfet 0.84 0.15  1.5 b  gud upb vgp
-  xdo_s  lvt  0.84 0.15  2.5 b  vgn dn gdo
-  xdo_n  nfet 0.84 0.15  3.5 b  gdo dnb vss
-  xmdo   nfet 4    0.25  4.7 t  out gdo yn
-  xmdd   nfet 4    0.25  5.9 t  yn gdd vdd
-  xdd_n  nfet 0.84 0.15  7.1 b  vss dn gdd
-  xdd_s  lvt  0.84 0.15  8.1 b  gdd dnb vgn
-  xmndc  nfet 0.625 0.25 9.2 t  nd vcn vbn
+  xuo_n  nfet 0.84 0.15  0.5 b  guo up vgp
+  xud_n  nfet 0.84 0.15  1.5 b  vgp upb gud
+  xdo_s  lvt  0.84 0.15  2.7 b  vgn dn gdo
+  xdo_n  nfet 0.84 0.15  3.7 b  gdo dnb vss
+  xmdo   nfet 4    0.25  4.9 t  out gdo yn
+  xmdd   nfet 4    0.25  6.1 t  yn gdd vdd
+  xdd_n  nfet 0.84 0.15  7.3 b  vss dn gdd
+  xdd_s  lvt  0.84 0.15  8.3 b  gdd dnb vgn
+  xmndc  nfet 0.625 0.25 9.4 t  nd vcn vbn
 }
 set devices {}
 foreach {name type w l x side left gate right} $steer_n {
-  lappend devices [list $name [set $type] $w $l [expr {$cp_array_x + $x}] $side]
+  lappend devices [list $name [set $type] $w $l [expr {$cp_array_x + $x}] $side [expr {$w < 1 && $side eq "b" ? "high" : ""}]]
 }
 foreach k {0 1 2 3 4 5} {
   set sx [expr {$cp_array_x + 10.0 + 4.6 * $k}]
@@ -290,8 +321,8 @@ foreach k {0 1 2 3 4 5} {
 set y [cp_row $y $devices]
 set ncode_top $y
 # pmos gates come down to the upper tracks, above the nmos wires at the same place
-set c_mid {vss c0/c1/c2/c3/c4/c5/vgp i0/vgn i1/gdo i2/gdd i3/guo i4/gud i5/upb en vcn vcp
-  c0b/c1b/c2b/c3b/c4b/c5b/up vdd}
+set c_mid {gdo/gdd/vgp vss c0/c1/c2/c3/c4/c5 i0/vgn i1/vss:e i2 i3/gud i4/vss:g i5/guo
+  en vcn/upb vcp c0b/c1b/c2b/c3b/c4b/c5b/up vdd}
 set y [cp_channel cm $y $c_mid]
 foreach {name type w l x side left gate right} $steer_n {
   cp_wire $name cn cm $left $gate $right
@@ -302,19 +333,35 @@ foreach k {0 1 2 3 4 5} {
   cp_wire xc${k}_in cn cm vss c${k}b c$k
   cp_wire xsd$k cn cm sd$k c$k yn
 }
-foreach net {vss vdd out up upb dn dnb} { cp_reach left cn $net }
-foreach net {nd vbn vcn sd0 sd1 sd2 sd3 sd4 sd5} { cp_reach right cn $net }
+# vss lines between the complementary gate wires of the drivers
+set gate [lindex $cp_dev(xuo_n) 3]
+set gate_shields {}
+foreach dx {1.0 3.2 7.8} {
+  set x [expr {$cp_array_x + $dx}]
+  cp_rect metal1 [expr {$x - 0.115}] [cp_y cn vss] [expr {$x + 0.115}] [expr {$gate + 0.05}] vss
+  cp_tap cn vss $x
+  lappend gate_shields $x
+}
+# short vss tracks between the driver inputs, tied to those lines
+foreach {key x1 x2 tie} {vss:a 9.6 15.8 1 vss:c 6.6 8.9 0 vss:d 6.6 8.2 0} {
+  cp_tap cn $key [lindex $gate_shields $tie]
+  cp_widen cp_span cn,$key $x1
+  cp_widen cp_span cn,$key $x2
+}
+foreach net {vss vdd out upb} { cp_reach left cn $net }
+cp_reach inner cn up
+foreach net {nd vbn sd0 sd1 sd2 sd3 sd4 sd5} { cp_reach right cn $net }
 
 set steer_p {
   xuo_p  0.84 0.15 0.5 vdd up guo
-  xud_p  0.84 0.15 1.5 gud upb vdd
-  xmuo   4    0.25 2.7 out guo yp
-  xmud   4    0.25 3.9 yp gud vss
-  xmpcc  0.625 0.25 5.1 pc vcp vbn
+  xmuo   4    0.25 1.9 yp guo out
+  xmud   4    0.25 3.1 yp gud vss
+  xud_p  0.84 0.15 4.5 gud upb vdd
+  xmpcc  0.625 0.25 5.9 pc vcp vbn
 }
 set devices {}
 foreach {name w l x left gate right} $steer_p {
-  lappend devices [list $name $pfet $w $l [expr {$cp_array_x + $x}] b]
+  lappend devices [list $name $pfet $w $l [expr {$cp_array_x + $x}] b [expr {$w < 0.9 ? "high" : ""}]]
 }
 foreach k {0 1 2 3 4 5} {
   set sx [expr {$cp_array_x + 10.0 + 4.6 * $k}]
@@ -322,10 +369,10 @@ foreach k {0 1 2 3 4 5} {
   lappend devices [list xc${k}_pa $pfet 0.42 0.15 [expr {$sx + 0.5}] b]
   lappend devices [list xc${k}_pb $pfet 0.42 0.15 [expr {$sx + 1.5}] b]
   lappend devices [list xc${k}_ip $pfet 0.42 0.15 [expr {$sx + 3.1}] t]
-  lappend devices [list xsu$k $pfet $xsu_w 0.15 [expr {$sx + 4.1}] b]
+  lappend devices [list xsu$k $pfet $xsu_w 0.15 [expr {$sx + 4.1}] b high]
 }
 set y [cp_row $y $devices]
-set c_paux {c0b/c1b/c2b/c3b/c4b/c5b vdd yp pc vbn out su0/guo su1/gud su2 su3/vss su4 su5}
+set c_paux {c0b/c1b/c2b/c3b/c4b/c5b/guo/gud yp - vdd pc vbn out su0 su1 su2 su3/vss su4 su5}
 set y [cp_channel cp $y $c_paux]
 foreach {name w l x left gate right} $steer_p {
   cp_wire $name cm cp $left $gate $right
@@ -343,10 +390,30 @@ foreach k {0 1 2 3 4 5} {
   cp_tap cm c${k}b $x
   cp_tap cp c${k}b $x
 }
-foreach net {vss vdd vgp vgn guo gud up upb} { cp_reach left cm $net }
+foreach net {vss vdd vgp vgn upb} { cp_reach left cm $net }
+cp_reach inner cm up
+cp_shield cm vss:g 9.6
+# the track under vgn takes its vss from the source of xdd_n, run on down
+set tie [lindex $cp_dev(xdd_n) 0]
+cp_rect metal1 [expr {$tie - 0.115}] [cp_y cm vss:e] [expr {$tie + 0.115}] [cp_y cm vss] vss
+cp_tap cm vss:e $tie
+cp_widen cp_span cm,vss:e 8.4
+foreach net {guo gud} {
+  cp_reach inner cm $net
+  cp_reach inner cp $net
+}
+# join the guo riser to the drain beside it
+set drain [lindex $cp_dev(xuo_p) 1]
+set track [cp_y cp guo]
+cp_rect metal1 [expr {$drain - 0.16}] [expr {$track - 0.16}] [expr {$cp_column(inner,guo) + 0.16}] [expr {$track + 0.16}] guo
+cp_rect metal2 [expr {$drain - 0.16}] [expr {$track - 0.16}] [expr {$cp_column(inner,guo) + 0.16}] [expr {$track + 0.16}] guo
 foreach net {i0 i1 i2 i3 i4 i5 en vcn vcp} { cp_reach right cm $net }
-foreach net {vdd guo gud out vss} { cp_reach left cp $net }
-foreach net {pc vbn out su0 su1 su2 su3 su4 su5} { cp_reach right cp $net }
+foreach net {vdd out vss} { cp_reach left cp $net }
+foreach net {pc vbn su0 su1 su2 su3 su4 su5} { cp_reach right cp $net }
+foreach side {guard1 guard2 guard3} {
+  cp_reach $side cn vss
+  cp_reach $side cp vss
+}
 
 # pmos array: the up units and the mirror units, tracks over the rows;
 # g is xmgnp, c xmcnp, p xmpc and d the input diode xmpd
@@ -444,7 +511,8 @@ set ring_right [expr {$cp_array_x + 38.1}]
 set nring_top [expr {$ncode_top + 0.65}]
 set pring_bottom [expr {$ncode_top + 1.5}]
 set pring_top [expr {$ptop + 0.5}]
-cp_ring psubdiff psubdiffcont $ring_left 3.0 $ring_right $nring_top
+cp_ring psubdiff psubdiffcont $ring_left 3.0 $ring_right $nring_low_top
+cp_ring psubdiff psubdiffcont $ring_left $upper_low $ring_right $nring_top
 cp_ring nsubdiff nsubdiffcont $ring_left $pring_bottom $ring_right $pring_top
 foreach {diff cont ytap} $tap_lines {
   cp_rect $diff $ring_left $ytap $ring_right [expr {$ytap + 0.3}]
@@ -469,7 +537,9 @@ foreach {ch net} {na0 vss na1 vss na2 vss na3 vss na4 vss na5 vss na6 vss ca vss
 # mim capacitors over the arrays and channels: the bottom plate drops by via2 onto a rail
 # track in its right margin, the top plate reaches a metal3 island 1.34 um clear of the cap
 # on its left, since the generator keeps a bottom-plate metal4 strip on the right edge
+set cp_caps {}
 proc cp_cap {name w cx cy topch topnet botch botnet} {
+  lappend ::cp_caps $name
   dev sky130_fd_pr__cap_mim_m3_1 $name $cx $cy w $w l $w bconnect 0
   set xb [expr {$cx + $w / 2.0 + 0.3}]
   set yb [cp_y $botch $botnet]
@@ -492,22 +562,52 @@ set cy [expr {([cp_y pa3 vgp] + [cp_y pa3 vdd]) / 2.0}]
 cp_cap xcgp 14 16.1 $cy pa3 vgp pa3 vdd
 cp_cap xccp 10 32.6 $cy pa3 vcp pa3 vdd
 cp_cap xcyp 5.8 20.0 [expr {([cp_y cp yp] + [cp_y cp vss]) / 2.0}] cp yp cp vss
-cp_cap xcyn 3.5 25.0 [expr {([cp_y cn yn] + [cp_y cn vss]) / 2.0}] cn yn cn vss
+cp_cap xcyn 3.5 25.0 [expr {([cp_y cn yn] + [cp_y cn vss:c]) / 2.0}] cn yn cn vss:c
 
 cp_tracks
+
+# fold the upper part: paint by area, devices one by one
+# Upsidedown turns a selection about its own box, so two metal5 markers pin that box
+# to the part's edges while it turns.
+set width 56.4
+set upper_high [expr {$pring_top + 0.2}]
+set cp_fold [list $upper_low $upper_high]
+foreach yb [list $upper_low [expr {$upper_high - 0.5}]] {
+  cp_rect metal5 0 $yb 0.5 [expr {$yb + 0.5}]
+}
+box 0um ${upper_low}um ${width}um ${upper_high}um
+select area
+upsidedown
+select clear
+box 0um ${upper_low}um ${width}um ${upper_high}um
+erase metal5
+foreach name [concat [array names cp_dev] $cp_caps] {
+  select cell $name
+  set b [box values]
+  if {[lindex $b 1] >= $upper_low * 200} {
+    upsidedown
+    move to [expr {[lindex $b 0] / 200.0}]um [expr {($upper_low + $upper_high) - [lindex $b 3] / 200.0}]um
+  }
+  select clear
+}
 cp_risers
 
 # frame: rails and pins
-set width 56.4
-set height [expr {$pring_top + 1.2}]
+set height [expr {$upper_high + 0.7}]
 cp_rect metal2 0 0 $width 1.0 vss
 cp_rect metal2 0 1.5 $width 2.5 vdd
 pin vss metal2 0 0 $width 1.0
 pin vdd metal2 0 1.5 $width 2.5
-foreach {side net} {left up left upb left dn left dnb right en right ib right i0 right i1 right i2
-    right i3 right i4 right i5 right out} {
+# dn and dnb rise straight from a gate of theirs
+foreach {net name} {dn xdo_s dnb xdd_s} {
+  lassign $cp_dev($name) xl xr
+  set cp_column(gate,$net) [expr {($xl + $xr) / 2.0}]
+  set cp_riser(gate,$net) [cp_y cn $net]
+}
+foreach {side net} {left upb left out inner up gate dn gate dnb right en right ib right i0 right i1
+    right i2 right i3 right i4 right i5} {
   set x $cp_column($side,$net)
-  lassign $cp_riser($side,$net) a b
+  set b [tcl::mathfunc::max {*}[lmap v $cp_riser($side,$net) {cp_actual $v}]]
   cp_rect metal1 [expr {$x - 0.13}] $b [expr {$x + 0.13}] [expr {$height - 0.14}] $net
   cp_rect metal1 [expr {$x - 0.16}] [expr {$height - 0.51}] [expr {$x + 0.16}] [expr {$height - 0.14}] $net
   cp_rect via1 [expr {$x - 0.13}] [expr {$height - 0.455}] [expr {$x + 0.13}] [expr {$height - 0.195}]

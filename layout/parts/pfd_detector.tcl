@@ -1,7 +1,7 @@
 load pfd_detector -force
 
-set det(x0) 5.7
-set det(width) 21.15
+set det(x0) 6.9
+set det(width) 22.35
 set det(height) 22.9
 set det(vias) {}
 
@@ -162,8 +162,8 @@ proc det_rail {row x1 x2 {metal2 1}} {
 }
 
 # flop and pump drivers
-proc det_flop {prefix drive left right upper} {
-  global det_row
+proc det_flop {prefix drive left right upper buffer} {
+  global det det_row
   array set det_row {
     nrail 0.5 nstrip 1.8 npad 2.5 ppad 5.6 pstrip 6.35 prail 8.35 track 2.8
     n0.42 2.055 n0.84 1.845 p0.42 6.065 p0.84 6.275 p1.68 6.695
@@ -172,7 +172,7 @@ proc det_flop {prefix drive left right upper} {
   lassign $left c_left cb_left
   lassign $right b_right out_right
 
-  # the u flop keeps its vss rail on metal1, clear of the pins above it
+  # the top flop keeps its vss rail on metal1, clear of the pins above it
   det_rail n -3.0 13.55 [expr {!$upper}]
   det_rail p -3.0 13.55
   det_rect nwell -3.2 5.45 13.8 8.8
@@ -185,7 +185,7 @@ proc det_flop {prefix drive left right upper} {
   det_jump n 0 1.2
   det_jump p 0 1.2
   det_gate 0
-  det_tap 0 G 5
+  det_tap 0 G 4
   det_nfet x${prefix}_g1_na 1.2 0.42
   det_pfet x${prefix}_g1_pa 1.2 0.42
   det_up 1.2 R 4
@@ -194,7 +194,7 @@ proc det_flop {prefix drive left right upper} {
   det_tap 1.2 L 4
   det_source p 1.2 R
   det_gate 1.2
-  det_tap 1.2 G 5
+  det_tap 1.2 G 3
 
   # master: keeper
   det_nfet x${prefix}_i2_n 2.4 0.42
@@ -209,11 +209,11 @@ proc det_flop {prefix drive left right upper} {
   det_nfet x${prefix}_t2_n 3.6 0.42
   det_pfet x${prefix}_t2_p 3.6 0.42
   det_drain 3.6 R
-  det_tap 3.6 R 5
+  det_tap 3.6 R 3
   det_up 3.6 G 0
   det_tap 3.6 G 0
-  det_down 3.6 G 1
-  det_tap 3.6 G 1
+  det_down 3.6 G 2
+  det_tap 3.6 G 2
   det_jump p 3.6 4.8
   det_pfet x${prefix}_pu 4.8 0.42
   det_source p 4.8 R
@@ -229,8 +229,8 @@ proc det_flop {prefix drive left right upper} {
   det_tap 6.0 R 4
   det_up 6.0 G 0
   det_tap 6.0 G 0
-  det_down 6.0 G 1
-  det_tap 6.0 G 1
+  det_down 6.0 G 2
+  det_tap 6.0 G 2
   det_jump n 6.0 7.2
   det_jump p 6.0 7.2
 
@@ -238,10 +238,10 @@ proc det_flop {prefix drive left right upper} {
   det_nfet x${prefix}_t4_n 7.2 0.42
   det_pfet x${prefix}_t4_p 7.2 0.42
   det_drain 7.2 R
-  det_up 7.2 G 1
-  det_tap 7.2 G 1
-  det_down 7.2 G 2
+  det_up 7.2 G 2
   det_tap 7.2 G 2
+  det_down 7.2 G 3
+  det_tap 7.2 G 3
   det_jump n 7.2 8.4
   det_jump p 7.2 8.4
   det_nfet x${prefix}_i4_n 8.4 0.42
@@ -268,7 +268,7 @@ proc det_flop {prefix drive left right upper} {
   det_down 10.8 R 0
   det_tap 10.8 R 0
   det_gate 10.8
-  det_tap 10.8 G 3
+  det_tap 10.8 G 5
 
   # pump drivers, output stage first so the pins leave in order
   det_nfet x${drive}2_n 12.0 0.84
@@ -278,49 +278,53 @@ proc det_flop {prefix drive left right upper} {
   det_drain 12.0 R
   det_tap 12.0 R 2
   det_gate 12.0
-  det_tap 12.0 G 1
+  det_tap 12.0 G 4
   det_nfet x${drive}1_n 13.2 0.84
   det_pfet x${drive}1_p 13.2 1.68
   det_source n 13.2 L
   det_source p 13.2 L
   det_drain 13.2 R
-  det_tap 13.2 R 1
+  det_tap 13.2 R 4
   det_gate 13.2
   det_tap 13.2 G 0
 
+  # the clock takes its last gate by a jumper, so that the two clocks keep a free track between them
+  det_rect metal1 6.705 [det_track_y 0] 6.875 [det_track_y 3]
+  det_via [expr {$det(x0) + 6.79}] [det_y [det_track_y 0]]
+  det_via [expr {$det(x0) + 6.79}] [det_y [det_track_y 3]]
+
   # channel
-  det_track 0 $c_left 6.0
+  det_track 0 $c_left 6.79
   det_track 0 8.4 13.2
-  det_track 1 $cb_left 7.2
-  det_track 1 12.0 $b_right
-  det_track 2 $c_left 7.2
+  det_track 4 12.0 $b_right
+  det_track 2 $cb_left 7.2
   det_track 2 12.385 $out_right
-  det_track 3 -4.1 10.8
+  det_track 3 1.2 3.985
+  det_track 3 6.79 7.2
+  det_track 4 -5.6 0
   det_track 4 0.815 5.615
   det_track 4 6.385 9.6
-  det_track 5 -3.7 0
-  det_track 5 1.2 3.985
+  det_track 5 -4.65 10.8
 
   # reference buffer
-  if {$upper} {
+  if {$buffer} {
     det_nfet xrf1_n -2.4 0.42
     det_pfet xrf1_p -2.4 0.84
     det_source n -2.4 L
     det_source p -2.4 L
     det_drain -2.4 R
-    det_tap -2.4 R 1
+    det_tap -2.4 R 2
     det_gate -2.4
-    det_tap -2.4 G 4
+    det_tap -2.4 G 3
     det_nfet xrf2_n -1.2 0.42
     det_pfet xrf2_p -1.2 0.84
     det_source n -1.2 L
     det_source p -1.2 L
     det_drain -1.2 R
     det_tap -1.2 R 0
-    det_tap -1.2 R 2
     det_gate -1.2
-    det_tap -1.2 G 1
-    det_track 4 -5.3 -2.4
+    det_tap -1.2 G 2
+    det_track 3 -6.5 -2.4
   }
 }
 
@@ -405,22 +409,26 @@ proc det_reset {} {
   det_gate 2.4
   det_tap 2.4 G 0
 
-  det_track 0 -4.1 5.615
+  det_track 0 1.4 5.615
   det_track 0 7.8 11.165
   det_track 0 12.0 14.0
-  det_track 1 -3.7 3.215
+  det_track 1 1.1 3.215
   det_track 1 4.8 8.765
   det_track 1 10.2 12.385
-  det_track 1 13.2 14.8
+  det_track 1 13.2 14.7
 }
 
-# both flops, mirrored
+# both flops, mirrored; the d flop on top takes fbb and fbd straight from their pins
 set det(sign) 1
 set det(y0) 0
-det_flop d dn {-4.5 -4.9} {15.17 14.8} 0
+det_flop u up {-0.815 -2.015} {15.17 14.0} 0 1
 set det(sign) -1
 set det(y0) 23.05
-det_flop u up {-0.815 -2.015} {14.4 14.0} 1
+det_flop d dn {-3.8 -5.15} {13.585 14.7} 1 0
+
+# vss on the free track between fbd and fbb
+det_track 1 -3.7 7.0
+det_via 3.2 [det_y [det_track_y 1]]
 
 # rst sits on the mirror line, so both flops see the same reset wire
 set det(sign) -1
@@ -430,64 +438,63 @@ det_reset
 # rails
 rect metal2 0 0 $det(width) 1.0
 rect metal2 0 1.5 $det(width) 2.5
-rect metal2 2.24 13.35 7.4 14.15
-rect metal1 2.3 22.21 2.8 22.89
+rect metal2 3.04 13.35 8.6 14.15
+rect metal1 3.1 22.21 4.0 22.89
 
 # vdd straps
-rect metal1 10.8 1.84 10.97 8.35
-rect metal1 3.4 8.35 3.6 14.7
+rect metal1 12.0 1.84 12.17 8.35
+rect metal1 4.6 8.35 4.8 14.7
 
-# left edge: ref, fbb, fbd, rst, rstb, vss
-rect metal1 0.3 18.09 0.5 22.76
-rect metal1 0.7 3.14 0.9 20.085
-rect metal1 0.7 19.915 1.85 20.085
-rect metal1 1.65 19.915 1.85 22.76
-rect metal1 1.1 2.64 1.3 19.66
-rect metal2 1.04 19.37 3.25 19.63
-rect metal2 2.95 19.37 3.25 $det(height)
-rect metal1 1.5 4.14 1.7 18.91
-rect metal1 1.9 5.14 2.1 17.91
-rect metal1 2.3 0.34 2.5 22.89
+# left edge: ref, rstb, rst, vss, spread out
+rect metal1 0.3 4.14 0.5 22.76
+rect metal1 1.2 4.64 1.4 18.41
+rect metal1 2.15 5.14 2.35 17.91
+rect metal1 3.1 0.34 3.3 22.89
 
-# right edge: up, upb, dn, dnb
-# up and upb also run down past the d flop, to carry as much wire as dn and dnb
-rect metal1 19.6 1.65 19.8 19.41
-rect metal1 20.0 6.6 20.2 19.91
-rect metal1 20.4 3.64 20.6 21.785
-rect metal1 19.5 21.615 20.6 21.785
-rect metal1 19.5 21.615 19.7 22.76
-rect metal1 20.8 3.14 21.0 22.76
+# rst and rstb apart in the free space left of the reset path
+rect metal2 2.09 12.17 8.43 12.43
+rect metal2 8.17 11.395 8.43 12.43
+rect metal2 1.14 9.87 8.13 10.13
+rect metal2 7.87 9.87 8.13 11.155
 
-# u driver outputs on metal2
-rect metal2 16.75 21.12 18.215 21.38
-rect metal2 16.75 21.12 17.05 $det(height)
-rect metal2 19.155 21.12 19.415 21.83
-rect metal2 18.05 21.57 19.415 21.83
-rect metal2 18.05 21.57 18.35 $det(height)
+# fbb and fbd up to their pins
+rect metal2 1.6 19.12 1.9 $det(height)
+rect metal2 2.95 20.12 3.25 $det(height)
 
-# the d flop lies under the vdd rail, so the u flop gets the same plate and strap
-rect metal2 3.45 20.55 16.6 21.55
-rect metal2 16.6 20.55 19.25 20.75
-rect metal1 10.8 14.7 10.97 21.21
+# right edge: up to the reset nand and its pin, dn down to the reset nand, upb to its pin on metal2
+rect metal1 20.8 3.64 21.0 22.76
+rect metal1 21.5 10.865 21.7 19.41
+rect metal2 21.95 4.67 22.25 $det(height)
+
+# d driver outputs on metal2
+rect metal2 17.95 21.12 19.415 21.38
+rect metal2 17.95 21.12 18.25 $det(height)
+rect metal2 20.355 21.12 20.615 21.83
+rect metal2 19.25 21.57 20.615 21.83
+rect metal2 19.25 21.57 19.55 $det(height)
+
+# the bottom flop lies under the vdd rail, so the top flop gets the same plate and strap
+rect metal2 4.65 20.55 17.8 21.55
+rect metal2 17.8 20.55 20.45 20.75
+rect metal1 12.0 14.7 12.17 21.21
 
 foreach {x y} {
-  0.4 18.25  0.8 3.3  1.2 2.8  1.2 3.8  1.2 19.5  1.6 4.3  1.6 11.525  1.6 18.75
-  2.0 5.3  2.0 11.025  2.0 17.75  2.4 0.5  2.4 13.75
-  19.7 11.525  19.7 19.25  20.1 19.75  20.5 3.8  20.5 11.025
-  18.085 21.25  19.285 21.25  10.885 2.0  10.885 21.05
+  0.4 4.3
+  1.3 4.8  1.3 10.0  1.3 18.25  2.25 5.3  2.25 12.3  2.25 17.75  3.2 0.5  3.2 13.75
+  20.9 3.8  20.9 11.525  21.6 11.025  21.6 19.25
+  19.285 21.25  20.485 21.25  12.085 2.0  12.085 21.05
 } {
   det_via $x $y
 }
-foreach x {0.4 1.75 19.6 20.9} {
+foreach x {0.4 20.9} {
   det_via $x 22.6 1
 }
-det_via 20.9 3.3 1
 det_paint_vias
 
 # ports
 pin vss metal2 0 0 $det(width) 1.0
 pin vdd metal2 0 1.5 $det(width) 2.5
-foreach {name x} {ref 0.4 fbb 1.75 fbd 3.1 up 16.9 upb 18.2 dn 19.6 dnb 20.9} {
+foreach {name x} {ref 0.4 fbb 1.75 fbd 3.1 dn 18.1 dnb 19.4 up 20.9 upb 22.1} {
   set x1 [det_num [expr {$x - 0.15}]]
   set x2 [det_num [expr {$x + 0.15}]]
   set y1 [det_num [expr {$det(height) - 0.6}]]

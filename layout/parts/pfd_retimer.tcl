@@ -1,9 +1,10 @@
 load pfd_retimer -force
 
 # channel tracks on metal2, and the bottom of the p gate pads (row)
+# the phases alternate with the local tracks, so that no two phases lie side by side
 array set retimer {
-  mn 4.50 sn 4.92 mp 5.34 sp 5.76
-  m0 6.18 m1 6.60 m2 7.02 m3 7.44
+  mn 4.50 m0 4.92 sn 5.34 m1 5.76
+  mp 6.18 m2 6.60 sp 7.02 m3 7.44
   landing 7.92 row 8.32
 }
 
@@ -53,11 +54,12 @@ proc retimer_gate_p {x y} {
 
 proc retimer_gate_n {x y} { retimer_gate $x 4.0 [expr {$y + 0.16}] $y }
 
-# n gate led over to the free right slot, where the p gate above takes the other phase
+# n gate led over to the free right slot, where the p gate above takes the other phase;
+# the slot is centred between the two gate wires to keep the phases' coupling down
 proc retimer_gate_n_aside {x y} {
-  retimer_rect metal1 [expr {$x - 0.13}] 3.925 [expr {$x + 0.55}] 4.185
-  retimer_rect metal1 [expr {$x + 0.29}] 3.925 [expr {$x + 0.55}] [expr {$y + 0.16}]
-  retimer_via [expr {$x + 0.42}] $y
+  retimer_rect metal1 [expr {$x - 0.13}] 3.925 [expr {$x + 0.655}] 4.185
+  retimer_rect metal1 [expr {$x + 0.395}] 3.925 [expr {$x + 0.655}] [expr {$y + 0.16}]
+  retimer_via [expr {$x + 0.525}] $y
 }
 
 # source or drain wire into the channel, side -1 left or 1 right
@@ -356,7 +358,7 @@ retimer_track $retimer(m2) 12.92 13.55
 retimer_via 21.95 $retimer(m3)
 retimer_via 24.05 $retimer(m3)
 retimer_via 46.1 $retimer(m3)
-retimer_track $retimer(m3) 21.95 57.9
+retimer_track $retimer(m3) 21.95 56.6
 retimer_via 33.5 $retimer(m2)
 retimer_via 34.55 $retimer(m2)
 retimer_track $retimer(m2) 33.5 34.55
@@ -366,18 +368,18 @@ retimer_track $retimer(m2) 42.95 45.05
 retimer_via 54.5 $retimer(m2)
 retimer_track $retimer(m2) 54.5 60.5
 
-# feedback clock drivers, 1.3 apart for the pins
-retimer_pair fb3 56.6 1.68 0.84 0.15
-retimer_gate_through 56.6 $retimer(m0)
+# feedback clock drivers, fb between fbb and fbd to keep those two apart
+retimer_pair fb1 56.6 0.84 0.42 0.15
+retimer_gate_through 56.6 $retimer(m3)
 retimer_vdd 56.6 -1 0.15
 retimer_vss 56.6 -1 0.15
-retimer_drain_through 56.6 1 0.15
+retimer_drain_through 56.6 1 0.15 $retimer(m0)
 
-retimer_pair fb1 57.9 0.84 0.42 0.15
-retimer_gate_through 57.9 $retimer(m3)
+retimer_pair fb3 57.9 1.68 0.84 0.15
+retimer_gate_through 57.9 $retimer(m0)
 retimer_vdd 57.9 -1 0.15
 retimer_vss 57.9 -1 0.15
-retimer_drain_through 57.9 1 0.15 $retimer(m0)
+retimer_drain_through 57.9 1 0.15
 
 retimer_pair fb2 59.2 0.84 0.42 0.15
 retimer_gate_through 59.2 $retimer(m0)
@@ -385,7 +387,7 @@ retimer_vdd 59.2 -1 0.15
 retimer_vss 59.2 -1 0.15
 retimer_drain_through 59.2 1 0.15
 
-retimer_track $retimer(m0) 56.6 59.2
+retimer_track $retimer(m0) 57.02 59.2
 
 # win driver
 retimer_pair wo 60.5 1.68 0.84 0.15
@@ -397,7 +399,7 @@ retimer_drain_through 60.5 1 0.15
 # pins
 retimer_pin clk 2.2
 retimer_pin div 12.5
-retimer_pin fb 57.02
-retimer_pin fbb 58.32
+retimer_pin fbb 57.02
+retimer_pin fb 58.32
 retimer_pin fbd 59.62
 retimer_pin win 60.92

@@ -12,13 +12,19 @@ proc qd_via {x y} {
 }
 
 # routing channels of metal2 tracks
-# Nets listed in one slot share a track, so their spans must not overlap.
+# Nets listed in one slot share a track, so their spans must not overlap. A shield slot is a vss
+# track across the channel, and a dash slot stays empty.
 proc qd_channel {channel ybottom slots} {
-  global qd_track
+  global qd_track qd_shields
   set i 0
   foreach slot $slots {
     foreach net $slot {
-      set qd_track($channel,$net) [expr {$ybottom + 0.3 + 0.51 * $i}]
+      set y [expr {$ybottom + 0.3 + 0.51 * $i}]
+      if {$net eq "shield"} {
+        lappend qd_shields [list $channel $y]
+      } elseif {$net ne "-"} {
+        set qd_track($channel,$net) $y
+      }
     }
     incr i
   }
@@ -37,11 +43,23 @@ proc qd_reach {channel net x} {
 }
 
 proc qd_tracks {} {
-  global qd_extent qd_track
+  global qd_extent qd_track qd_shields qd_spinex
+  foreach shield $qd_shields {
+    lassign $shield channel y
+    set xmax 0
+    foreach key [array names qd_extent $channel,*] {
+      set xmax [expr {max($xmax, [lindex $qd_extent($key) 1])}]
+    }
+    set x $qd_spinex(vss)
+    qd_rect metal2 [expr {$x - 0.25}] [expr {$y - 0.185}] [expr {$xmax + 0.25}] [expr {$y + 0.185}]
+    qd_via $x $y
+  }
+  # Out runs at minimum width, which halves its crossings and widens its gaps.
   foreach key [array names qd_extent] {
     lassign $qd_extent($key) xmin xmax
     set y $qd_track($key)
-    qd_rect metal2 [expr {$xmin - 0.25}] [expr {$y - 0.185}] [expr {$xmax + 0.25}] [expr {$y + 0.185}]
+    set half [expr {[lindex [split $key ,] 1] eq "out" ? 0.07 : 0.185}]
+    qd_rect metal2 [expr {$xmin - 0.25}] [expr {$y - $half}] [expr {$xmax + 0.25}] [expr {$y + $half}]
   }
 }
 
@@ -68,7 +86,7 @@ proc qd_up {x ybottom channel net half} {
 }
 
 # vertical join of tracks
-proc qd_span {x net channels {ylow {}} {yhigh {}}} {
+proc qd_span {x net channels {ylow {}} {yhigh {}} {half 0.185}} {
   global qd_track
   set levels {}
   foreach channel $channels {
@@ -78,8 +96,8 @@ proc qd_span {x net channels {ylow {}} {yhigh {}}} {
   }
   if {$ylow ne {}} {lappend levels $ylow}
   if {$yhigh ne {}} {lappend levels $yhigh}
-  qd_rect metal1 [expr {$x - 0.185}] [expr {[tcl::mathfunc::min {*}$levels] - 0.215}] \
-    [expr {$x + 0.185}] [expr {[tcl::mathfunc::max {*}$levels] + 0.215}]
+  qd_rect metal1 [expr {$x - $half}] [expr {[tcl::mathfunc::min {*}$levels] - 0.215}] \
+    [expr {$x + $half}] [expr {[tcl::mathfunc::max {*}$levels] + 0.215}]
 }
 
 # tap strip under a row
@@ -102,7 +120,7 @@ proc qd_tap_strip {kind x1 x2 y} {
 # pfet's nwell puts its origin 0.085 above that centre. A small device pushes its strip vias outward,
 # so that its two strips clear each other.
 proc qd_fet {kind name x y w l nf gate nets gatechannel stripchannel {dummy 0}} {
-  global qd_taps qd_tap
+  global qd_taps qd_tap qd_local
   switch $kind {
     n  {set type sky130_fd_pr__nfet_01v8; set ymid -0.155; set padgap 0.16}
     nl {set type sky130_fd_pr__nfet_01v8_lvt; set ymid -0.155; set padgap 0.16}
@@ -124,7 +142,11 @@ proc qd_fet {kind name x y w l nf gate nets gatechannel stripchannel {dummy 0}} 
   for {set i 0} {$i <= $nf} {incr i} {
     set xstrip [expr {$x + ($i - $nf / 2.0) * $pitch}]
     set dx [expr {$small ? ($i == 0 ? -0.15 : 0.15) : 0}]
-    qd_down $xstrip [expr {$bottom + 0.03}] $stripchannel [lindex $nets $i] $dx
+    if {[lindex $nets $i] eq "local"} {
+      qd_rect metal1 [expr {$xstrip - 0.115}] [expr {$qd_local - 0.115}] [expr {$xstrip + 0.115}] [expr {$bottom + 0.03}]
+    } else {
+      qd_down $xstrip [expr {$bottom + 0.03}] $stripchannel [lindex $nets $i] $dx
+    }
   }
   if {$dummy} {
     set xstrip [expr {$x + $nf / 2.0 * $pitch}]
@@ -140,6 +162,28 @@ proc qd_tie {x ytap channel rail} {
   global qd_tap
   set qd_tap [list $ytap $rail]
   qd_down $x [expr {$ytap + 0.15}] $channel $rail 0
+}
+
+# strips of a steering device, inner net toward the cell centre
+proc qd_sides {side inner outer} {
+  return [expr {$side > 0 ? [list $inner $outer] : [list $outer $inner]}]
+}
+
+# local bar under a steering row
+proc qd_bar {y xs} {
+  qd_rect metal1 [expr {[tcl::mathfunc::min {*}$xs] - 0.115}] [expr {$y - 0.115}] \
+    [expr {[tcl::mathfunc::max {*}$xs] + 0.115}] [expr {$y + 0.115}]
+}
+
+# dump strip up to the mid track of the gate channel
+# The mid strips of two neighbouring cells face each other, so that mid rises between them, away
+# from every out strip, and never crosses the out track.
+proc qd_rise {x ylow channel net} {
+  global qd_track
+  set y $qd_track($channel,$net)
+  qd_rect metal1 [expr {$x - 0.115}] [expr {$ylow - 0.115}] [expr {$x + 0.115}] [expr {$y + 0.215}]
+  qd_via $x $y
+  qd_reach $channel $net $x
 }
 
 # alternating finger strips
@@ -212,14 +256,15 @@ proc qd_mim {name w cx cy top ytab bottom ybottom} {
 }
 
 apply {{} {
-  global qd_track qd_extent qd_taps qd_spinex qd_spinelevels qd_ypin qd_height
+  global qd_track qd_extent qd_taps qd_spinex qd_spinelevels qd_ypin qd_height qd_shields qd_local
   foreach table {qd_track qd_extent qd_spinelevels} {array unset $table}
+  set qd_shields {}
 
   # spines
-  # Port spines sit three apart so that their pins clear each other.
+  # Out sits alone at the edge, and the rails part the bias spines from the steering gates.
   set spines {
-    vss vdd win gso0 gso1 en gso2 gso3 ib gso4 gsd0 out gsd1 gsd2 gsd3 gsd4
-    gr0 gr1 gr2 gr3 gr4 gr5 enb vgn vgp vbs vbpq vbp vcn vcp mid vbn
+    out - vss mid vbn vbpq vcn vgn vgp vcp vbp vbs ib vdd -
+    gr0 gr1 gr2 gr3 gr4 gr5 gso0 gso1 gso2 gso3 gso4 gsd0 gsd1 gsd2 gsd3 gsd4
   }
   set i 0
   foreach net $spines {
@@ -228,7 +273,7 @@ apply {{} {
   }
   set xleft [expr {1.0 + 0.6 * $i + 1.0}]
   set qd_pins {}
-  set ports {win en ib out}
+  set ports {ib out}
   set y 3.0
   set xmax 0
   set bands {}
@@ -248,16 +293,16 @@ apply {{} {
   set xmax [expr {max($xmax, $x)}]
 
   # prescale line and references
-  set y [qd_channel prescale_strip $y {vss ns vbs vbp ib vcn vcp {xcn xcpn}}]
+  set y [qd_channel prescale_strip $y {vss ns vbs vbp ib vcn vcp {xcn xcpn} vbn}]
   set yrow [expr {$y + 1.6}]
   lappend bands [expr {$yrow - 0.35}]
-  set y [qd_channel prescale_gate [expr {$yrow + 0.85}] {vbs vcn enb en}]
+  set y [qd_channel prescale_gate [expr {$yrow + 0.85}] {vbs vcn shield enb en}]
   set qd_taps(n) [list [expr {$yrow - 1.235}] vss]
   set x [qd_row $xleft $yrow prescale_gate prescale_strip [list \
     n xmns 1 2 32 vbs [qd_alternate vss ns 32] n xmnsc 0.42 0.25 1 vcn {vbs ns} \
-    n xgs_off 0.42 0.15 1 enb {vbs vss} n xgp_n 0.42 0.15 1 en {vbp ib} \
     n xmcn1 0.42 16 1 vcn {vcn xcn} n xmcn2 0.42 16 1 vcn {xcn vss} \
-    n xmcpn1 0.42 16 1 vcn {vcp xcpn} n xmcpn2 0.42 16 1 vcn {xcpn vss}]]
+    n xmcpn1 0.42 16 1 vcn {vcp xcpn} n xmcpn2 0.42 16 1 vcn {xcpn vss} \
+    n xgp_n 0.42 0.15 1 en {vbp ib} n xgs_off 0.42 0.15 1 enb {vbs vss} n xgn_off 0.42 0.15 1 enb {vbn vss}]]
   qd_tap_strip n $xleft $x [lindex $qd_taps(n) 0]
   set xmax [expr {max($xmax, $x)}]
 
@@ -266,22 +311,22 @@ apply {{} {
   set ynrow [expr {$y + 1.35}]
   set yprow [expr {$y + 3.1}]
   lappend bands [expr {$yprow - 0.35}]
-  set y [qd_channel reference_gate [expr {$yprow + 2.36}] {vgn mid enb ib vbp vcp en vgp win}]
+  set y [qd_channel reference_gate [expr {$yprow + 2.36}] {vgn mid ib vbp vcp vgp shield enb en shield}]
   set qd_taps(n) [list [expr {$ynrow - 1.05}] vss]
   set qd_taps(p) [list [expr {$yprow - 2.76}] vdd]
   set x [qd_row $xleft $ynrow reference_gate reference_strip {
     n xmgn1 0.42 16 1 vgn {vgn xgn} n xmgn2 0.42 16 1 vgn {xgn vss}
     n xmgpn1 0.42 16 1 vgn {vgp xgpn} n xmgpn2 0.42 16 1 vgn {xgpn vss}
-    n xmid 0.42 8 1 mid {mid vss} n xgn_off 0.42 0.15 1 enb {vbn vss}
+    n xmid 0.42 8 1 mid {mid vss}
   }]
   qd_tap_strip n $xleft $x [lindex $qd_taps(n) 0]
   set xpstart [expr {$x + 2.0}]
   set x [qd_row $xpstart $yprow reference_gate reference_strip [list \
     p xmqd 4 2 5 ib [qd_alternate vdd ib 5] p xmpre 4 2 1 vbp {vdd pre} \
     p xmcnp 4 2 1 vbp {vdd vcn} p xmgnp 4 2 1 vbp {vdd vgn} p xmprec 0.42 0.25 1 vcp {vbs pre} \
-    p xgp_p 0.42 0.15 1 enb {vbp ib} p xgp_off 0.42 0.15 1 en {vbp vdd} p xgq_off 0.42 0.15 1 en {vbpq vdd} \
     p xmcp1 0.42 8 1 vcp {vcp xcp} p xmcp2 0.42 8 1 vcp {xcp vdd} \
-    p xmgp1 0.42 8 1 vgp {vgp xgp} p xmgp2 0.42 8 1 vgp {xgp vdd}]]
+    p xmgp1 0.42 8 1 vgp {vgp xgp} p xmgp2 0.42 8 1 vgp {xgp vdd} \
+    p xgp_p 0.42 0.15 1 enb {vbp ib} p xgp_off 0.42 0.15 1 en {vbp vdd} p xgq_off 0.42 0.15 1 en {vbpq vdd}]]
   qd_tap_strip p $xpstart $x [lindex $qd_taps(p) 0]
   qd_rect nwell [expr {$xpstart - 0.8}] [expr {$yprow - 3.2}] [expr {$x + 0.8}] [expr {$yprow + 2.45}]
   set xmax [expr {max($xmax, $x)}]
@@ -290,9 +335,8 @@ apply {{} {
   foreach {net channels} {
     vss {code_strip prescale_strip reference_strip} vbpq {code_strip reference_strip}
     vbs {prescale_strip prescale_gate reference_strip} vbp {prescale_strip reference_strip reference_gate}
-    ib {prescale_strip reference_strip reference_gate} vcn {code_gate prescale_strip prescale_gate reference_strip}
+    ib {prescale_strip reference_strip reference_gate} vbn prescale_strip vcn {code_gate prescale_strip prescale_gate reference_strip}
     gr5 code_gate gr4 code_gate gr3 code_gate gr2 code_gate gr1 code_gate gr0 code_gate
-    enb {prescale_gate reference_gate} en {prescale_gate reference_gate} win reference_gate
     vcp {prescale_strip reference_strip reference_gate} vgn {reference_strip reference_gate}
     vgp {reference_strip reference_gate} mid {reference_strip reference_gate}
     vbn reference_strip vdd reference_strip
@@ -306,11 +350,12 @@ apply {{} {
   # sink cells
   set steergate sink_steer_gate
   set steerstrip sink_steer_strip
-  set y [qd_channel sink_steer_strip $y {vss out mid vbn ys0 ys1 ys2 ys3 ys4 ysx nq}]
+  set y [qd_channel sink_steer_strip $y {vss vbn - - - - - - - - - out}]
   set ysteer [expr {$y + 1.25}]
+  set ybar [expr {$ysteer - 0.7}]
   lappend bands [expr {$ysteer - 0.2}]
   set y [qd_channel sink_steer_gate [expr {$ysteer + 0.6}] {
-    gso0 gso1 gso2 gso3 gso4 gsd0 gsd1 gsd2 gsd3 gsd4 vgn vcn
+    mid gso0 gso1 gso2 gso3 gso4 gsd0 gsd1 gsd2 gsd3 gsd4 shield vgn vcn
   }]
   set y [qd_channel sink_strip $y {vss ys0 ys1 ys2 ys3 ys4 ysx nq}]
   set yunit [expr {$y + 1.6}]
@@ -319,25 +364,41 @@ apply {{} {
   set qd_taps(n) [list [expr {$yunit - 1.235}] vss]
   set x [expr {$xleft + 1.4}]
   set i 0
+  # Every other cell is mirrored, so that out strips pair at one cell edge and mid strips at the
+  # other. The steering pair joins its unit's track through the middle of the cell, above the row.
   foreach bit [qd_plan [concat $pattern {{q x}}]] {
-    set xout [expr {$x - 0.75}]
-    set xdump [expr {$x + 0.75}]
+    set side [expr {$i % 2 ? -1 : 1}]
+    set xout [expr {$x - 0.75 * $side}]
+    set xdump [expr {$x + 0.75 * $side}]
+    set xedge [expr {$x + 1.5 * $side}]
+    set inner [list $x [expr {$x + 0.48 * $side}]]
+    set qd_local $ybar
     switch $bit {
       d {
         qd_fet n xsdummy$i $x $yunit 1 2 1 vss {vss vss} sink_gate sink_strip 1
       }
       x {
         qd_fet n xsx $x $yunit 1 2 1 vbn {vss ysx} sink_gate sink_strip
-        qd_fet n xsxd $xdump $ysteer 0.42 0.25 1 vgn {ysx mid} $steergate $steerstrip
+        qd_rise $x $ybar sink_strip ysx
+        qd_fet n xsxd $xdump $ysteer 0.42 0.25 1 vgn [qd_sides $side local local] $steergate $steerstrip
+        qd_rise $xedge $ybar $steergate mid
+        qd_bar $ybar $inner
+        qd_bar $ybar [list [expr {$x + 1.02 * $side}] $xedge]
       }
       q {
         qd_fet n xmnq $x $yunit 1 2 1 vbn {vss nq} sink_gate sink_strip
-        qd_fet n xmnqc $xdump $ysteer 0.42 0.25 1 vcn {vbn nq} $steergate $steerstrip
+        qd_rise $x $ybar sink_strip nq
+        qd_fet n xmnqc $xdump $ysteer 0.42 0.25 1 vcn [qd_sides $side local vbn] $steergate $steerstrip
+        qd_bar $ybar $inner
       }
       default {
         qd_fet n xs${bit}_$i $x $yunit 1 2 1 vbn [list vss ys$bit] sink_gate sink_strip
-        qd_fet n xs${bit}o_$i $xout $ysteer 0.42 0.25 1 gso$bit [list out ys$bit] $steergate $steerstrip
-        qd_fet n xs${bit}d_$i $xdump $ysteer 0.42 0.25 1 gsd$bit [list ys$bit mid] $steergate $steerstrip
+        qd_rise $x $ybar sink_strip ys$bit
+        qd_fet n xs${bit}o_$i $xout $ysteer 0.42 0.25 1 gso$bit [qd_sides [expr {-$side}] local out] $steergate $steerstrip
+        qd_fet n xs${bit}d_$i $xdump $ysteer 0.42 0.25 1 gsd$bit [qd_sides $side local local] $steergate $steerstrip
+        qd_rise $xedge $ybar $steergate mid
+        qd_bar $ybar [list {*}$inner [expr {$x - 0.48 * $side}]]
+        qd_bar $ybar [list [expr {$x + 1.02 * $side}] $xedge]
       }
     }
     set x [expr {$x + 3.0}]
@@ -347,17 +408,13 @@ apply {{} {
   qd_tap_strip n $xleft $xcells [expr {$ysteer - 0.95}]
   qd_tie [expr {$xleft + 1.4}] [expr {$ysteer - 0.95}] sink_steer_strip vss
   set x [expr {$xcells + 0.5}]
-  foreach net {ys0 ys1 ys2 ys3 ys4 ysx nq} {
-    qd_span $x $net {sink_steer_strip sink_strip}
-    set x [expr {$x + 0.6}]
-  }
   qd_tap_strip n $xleft $xcells [lindex $qd_taps(n) 0]
   set xmax [expr {max($xmax, $x)}]
   foreach net {gso0 gso1 gso2 gso3 gso4 gsd0 gsd1 gsd2 gsd3 gsd4 vgn vcn} {
     lappend spinechannels($net) sink_steer_gate
   }
   foreach {net channels} {
-    out sink_steer_strip mid sink_steer_strip vbn {sink_steer_strip sink_gate} vss {sink_steer_strip sink_strip}
+    out sink_steer_strip mid sink_steer_gate vbn {sink_steer_strip sink_gate} vss {sink_steer_strip sink_strip}
   } {
     lappend spinechannels($net) {*}$channels
   }
@@ -370,43 +427,51 @@ apply {{} {
   set yunit [expr {$y + 3.1}]
   lappend bands [expr {$yunit - 0.35}]
   set y [qd_channel source_gate [expr {$yunit + 2.36}] {vbpq}]
-  set y [qd_channel source_steer_strip $y {vdd out mid vbpq vbn yp0 yp1 yp2 yp3 yp4 ypx ypy pq pc}]
+  set y [qd_channel source_steer_strip $y {vdd vbpq vbn ypx ypy pq pc yp0 yp1 yp2 yp3 yp4 - out}]
   set ysteer [expr {$y + 1.3}]
+  set ybar [expr {$ysteer - 0.72}]
+  set qd_local $ybar
   lappend bands [expr {$ysteer - 0.2}]
   set y [qd_channel source_steer_gate [expr {$ysteer + 0.65}] {
-    gpo0 gpo1 gpo2 gpo3 gpo4 gpox gpd0 gpd1 gpd2 gpd3 gpd4 gpdx vgp vcp
+    mid - gpo0 gpo1 gpo2 gpo3 gpo4 gpox gpd0 gpd1 gpd2 gpd3 gpd4 gpdx shield vgp vcp
   }]
   set qd_taps(p) [list [expr {$yunit - 2.76}] vdd]
   set x [expr {$xleft + 1.4}]
   set i 0
   foreach bit [qd_plan [concat $pattern {{y y} {q c} {y x}}]] {
-    set xout [expr {$x - 0.75}]
-    set xdump [expr {$x + 0.75}]
+    set side [expr {$i % 2 ? -1 : 1}]
+    set xout [expr {$x - 0.75 * $side}]
+    set xdump [expr {$x + 0.75 * $side}]
+    set xedge [expr {$x + 1.5 * $side}]
+    if {$bit in {x y} || [string is integer $bit]} {
+      qd_rise $xedge $ybar $steergate mid
+      qd_bar $ybar [list [expr {$x + 1.02 * $side}] $xedge]
+    }
     switch $bit {
       d {
         qd_fet p xpdummy$i $x $yunit 4 2 1 vdd {vdd vdd} source_gate source_strip 1
       }
       x {
         qd_fet p xpx $x $yunit 4 2 1 vbpq {vdd ypx} source_gate source_strip
-        qd_fet p xpxo $xout $ysteer 0.42 0.25 1 gpox {out ypx} $steergate $steerstrip
-        qd_fet p xpxd $xdump $ysteer 0.42 0.25 1 gpdx {ypx mid} $steergate $steerstrip
+        qd_fet p xpxo $xout $ysteer 0.42 0.25 1 gpox [qd_sides [expr {-$side}] ypx out] $steergate $steerstrip
+        qd_fet p xpxd $xdump $ysteer 0.42 0.25 1 gpdx [qd_sides $side ypx local] $steergate $steerstrip
       }
       y {
         qd_fet p xpy_$i $x $yunit 4 2 1 vbpq {vdd ypy} source_gate source_strip
-        qd_fet p xpyd_$i $xdump $ysteer 0.42 0.25 1 vgp {ypy mid} $steergate $steerstrip
+        qd_fet p xpyd_$i $xdump $ysteer 0.42 0.25 1 vgp [qd_sides $side ypy local] $steergate $steerstrip
       }
       q {
         qd_fet p xmpq $x $yunit 4 2 1 vbpq {vdd pq} source_gate source_strip
-        qd_fet p xmpqc $xdump $ysteer 0.42 0.25 1 vcp {vbpq pq} $steergate $steerstrip
+        qd_fet p xmpqc $xdump $ysteer 0.42 0.25 1 vcp [qd_sides $side vbpq pq] $steergate $steerstrip
       }
       c {
         qd_fet p xmpc $x $yunit 4 2 1 vbpq {vdd pc} source_gate source_strip
-        qd_fet p xmpcc $xdump $ysteer 0.42 0.25 1 vcp {vbn pc} $steergate $steerstrip
+        qd_fet p xmpcc $xdump $ysteer 0.42 0.25 1 vcp [qd_sides $side vbn pc] $steergate $steerstrip
       }
       default {
         qd_fet p xp${bit}_$i $x $yunit 4 2 1 vbpq [list vdd yp$bit] source_gate source_strip
-        qd_fet p xp${bit}o_$i $xout $ysteer 0.42 0.25 1 gpo$bit [list out yp$bit] $steergate $steerstrip
-        qd_fet p xp${bit}d_$i $xdump $ysteer 0.42 0.25 1 gpd$bit [list yp$bit mid] $steergate $steerstrip
+        qd_fet p xp${bit}o_$i $xout $ysteer 0.42 0.25 1 gpo$bit [qd_sides [expr {-$side}] yp$bit out] $steergate $steerstrip
+        qd_fet p xp${bit}d_$i $xdump $ysteer 0.42 0.25 1 gpd$bit [qd_sides $side yp$bit local] $steergate $steerstrip
       }
     }
     set x [expr {$x + 3.0}]
@@ -427,7 +492,7 @@ apply {{} {
     lappend spinechannels($net) source_steer_gate
   }
   foreach {net channels} {
-    out source_steer_strip mid source_steer_strip vbpq {source_steer_strip source_gate} vbn source_steer_strip
+    out source_steer_strip mid source_steer_gate vbpq {source_steer_strip source_gate} vbn source_steer_strip
     vdd {source_steer_strip source_strip}
   } {
     lappend spinechannels($net) {*}$channels
@@ -436,7 +501,7 @@ apply {{} {
 
   # logic rows
   set y [qd_channel logic_nstrip $y {
-    gso0 gso1 gso2 gso3 gso4 gsd0 gsd1 gsd2 gsd3 gsd4 gr0 gr1 gr2 gr3 gr4 vss vgn vgp
+    gso0 gso1 gso2 gso3 gso4 gsd0 gsd1 gsd2 gsd3 gsd4 gr0 gr1 gr2 gr3 gr4 vss vgn vgp shield
     {so0x1 so1x1 so2x1 so3x1 so4x1 c0b c1b c2b c3b c4b c5b} {so0b so1b so2b so3b so4b}
     {so0 so1 so2 so3 so4} {po0 po1 po2 po3 po4} {po0b po1b po2b po3b po4b}
     {gpo0 gpo1 gpo2 gpo3 gpo4 vbs} {gpd0 gpd1 gpd2 gpd3 gpd4 gr5}
@@ -554,9 +619,9 @@ apply {{} {
 
   # enable and window decode, right of the arrays
   # Its outside nets leave through the columns on its right, down to the bias channels or up to
-  # the source gates, the logic and the q5 pin.
+  # the source gates, the logic and the en, win and q5 pins.
   set y [qd_channel window_nstrip $ydeck {
-    vss vgp enb pos_win neg_winb neg_win gpox gpdx pwx1 pwx2 nwx1 nwx2 q5b winb pos_winb
+    vgp vss enb pos_win neg_winb neg_win gpox gpdx pwx1 pwx2 nwx1 nwx2 q5b winb pos_winb
   }]
   set ynrow [expr {$y + 1.35}]
   set y [qd_channel window_ngate [expr {$ynrow + 0.65}] {en win q5 q5b pos_winb neg_winb neg_win}]
@@ -610,12 +675,14 @@ apply {{} {
   qd_rect nwell [expr {$xwindow - 0.6}] [expr {$yprow - 1.6}] [expr {$xend + 0.6}] [expr {$yprow + 0.8}]
 
   # window columns
-  set x [expr {$x - 0.45}]
+  # The en and enb columns land on the gate joins of the prescale row's last switches, which sit
+  # under them, so they start one step further right.
+  set x [expr {$x + 0.15}]
   foreach {net channels} {
-    en {window_ngate window_pgate reference_gate}
-    win {window_ngate window_pgate reference_gate}
-    enb {window_nstrip window_pstrip reference_gate}
+    en {window_ngate window_pgate reference_gate prescale_gate}
     vss {window_nstrip reference_strip}
+    enb {window_nstrip window_pstrip reference_gate prescale_gate}
+    win {window_ngate window_pgate}
     vdd {window_pstrip reference_strip}
     vgp {window_nstrip reference_gate}
     gpox {window_nstrip window_pstrip source_steer_gate}
@@ -625,7 +692,7 @@ apply {{} {
     q5 {window_ngate window_pgate}
   } {
     qd_span $x $net $channels
-    if {$net eq "q5"} {lappend qd_pins [list q5 $x window_pgate]}
+    if {$net in {q5 en win}} {lappend qd_pins [list $net $x window_pgate]}
     set x [expr {$x + 0.6}]
   }
   set xmax [expr {max($xmax, $x)}]
@@ -655,7 +722,7 @@ apply {{} {
       set ylow [tcl::mathfunc::min {*}$qd_spinelevels($net) {*}$ylow]
     }
     if {$net in $ports} {set yhigh $qd_ypin; qd_pin $net $x}
-    qd_span $x $net $spinechannels($net) $ylow $yhigh
+    qd_span $x $net $spinechannels($net) $ylow $yhigh [expr {$net eq "out" ? 0.07 : 0.185}]
   }
   foreach entry $qd_pins {
     lassign $entry net x channel
