@@ -33,7 +33,7 @@ cosim: setup
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 # (pfdcp_core is the same drawing less the retiming flop, for the loop's settling run)
 PFDCP_PARTS := analog/pfd.spice analog/cp.spice analog/qdac.spice
-LAYOUT := $(wildcard layout/*.tcl layout/parts/*.tcl)
+LAYOUT := layout/pfdcp.tcl
 layout: $(BUILD)/gds/pfdcp.gds $(BUILD)/lvs/pfdcp.spice $(BUILD)/lvs/pfdcp_core.spice
 
 $(BUILD)/gds/pfdcp.gds: $(LAYOUT)
