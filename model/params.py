@@ -837,7 +837,7 @@ def flat_probe(corner, netlist):
     """The extracted pfdcp with the inner nodes of its detector, retimer and top level brought out, each under
     its name in its own block (xpfd_xdet_uq as uq), as the schematic's copies bring them out."""
     ports, body = subckt(netlist, "pfdcp")
-    inner = [node for node in inner_nodes(ports, body) if not node.startswith(("xcp_", "xqdac_"))]
+    inner = [node for node in inner_nodes(ports, body) if node != "0" and not node.startswith(("xcp_", "xqdac_"))]
     probed = [re.sub(r"^(xpfd_)?(xdet_)?", "", node) for node in inner]
     if len(set(probed)) != len(probed) or set(probed) & BENCH_NODES:
         raise spice.SimulationError("a probed node of the extracted detector shares its name with another node")

@@ -178,6 +178,34 @@ The pump's mismatch is swept from 0.45 to 1.25 V at the low supply at codes 8, 3
 
 The spur run drives the detector in lock with the feedback lagging by plus and minus the modulator's rms error in turn and the DAC word that cancels it, because a steady word would miss the pulse-and-cancellation doublet that sets the ripple. The spur is the narrow-band FM sideband of the 2 MHz ripple on the tune voltage with the VCO gain measured at the corner, 6 dB lower at the LO. It is met on the schematic; the specification asks for it on the extracted block, which is not drawn yet.
 
+### Layout
+
+![pfdcp layout](plots/pfdcp_layout.png)
+
+The detector, pump and DAC are drawn in Magic from the kit's device generators by one script, `layout/pfdcp.tcl` (`make layout` writes `build/gds/pfdcp.gds`; `make layout-plot` the picture above). Four parts stand side by side on shared vdd and vss rails: the retiming flop and window logic, the detector, the pump and the DAC. The short retiming flop and detector sit under a metal3 routing channel that joins the parts' pins, with metal3 straps down to the rails. The pump's current sources are one pfet array of 77 units of 4/2 um and its sinks one nfet array of 68 units of 1/2 um, each binary weight common-centroid about the array's centre with a dummy at each end of every row, inside an nsubdiff and a psubdiff guard ring. The DAC's source and sink cells are two rows of units, common-centroid by bit with end dummies. The MIM capacitors sit over the arrays and the bias rows. The same drawing less the retiming flop is also written as `pfdcp_core`, which the loop's settling run simulates because its stand-ins replace the retimer.
+
+| Figure (make layout and `signoff run signoff/pfdcp.toml --only drc,lvs,pex`, revision 63f15b3) | pfdcp |
+|---|---|
+| area (um2) | 45815 (the bounding box, about 321 x 143 um) |
+| wiring capacitance, all nets (fF) | 5117 |
+| DRC (KLayout deck and Magic's full rules) | 0 errors |
+| LVS against the schematic less its wire estimates | match |
+
+Extracted wire capacitance of the nets that move the circuit most, in fF (capacitance only, from the same extraction; the first drawing's in the middle column). The first drawing ran four to ten times the schematic's estimates, and its couplings of upb into the pump's steering rail vgp (7.1 fF) and of the pump output into the DAC's mid node (52 fF) displaced the rail and the output in the detector sweep (note pfdcp-sweep-steering-rail). The redrawing put the pump's steering drivers under the detector's lines, shielded complementary lines and bias rails with vss lines, and took out and win off mid and the DAC's rails.
+
+| Net | schematic estimate | first drawing | drawn |
+|---|---|---|---|
+| up, upb, dn, dnb | 3 | 22 to 26 | 12.6 to 14.8 |
+| steering gates guo, gud (pump) | 2 | 9.8, 10.1 | 3.9, 3.8 |
+| steering sources yp, yn (pump) | 5 | 21.3, 20.8 | 17.0, 11.2 |
+| out (pump and DAC output) | 7 | 173 | 74 |
+| win | 5 | 75 | 47 |
+| fbb, fbd | 2 | 14.3, 15.8 | 10.9, 9.6 |
+| retimer phases mp, mn, sn, sp | 4 | 14.9 to 18.8 | 14.5 to 17.5 |
+| detector reset rst | none | 14.9 | 12.5 |
+
+The retimer's phase lines stay near their first figures because each phase must reach all four flops along one row; splitting each flop into a master row and a slave row would halve them. The planted layout fault (a via left out of the detector's dn output, `tests/faults/pfdcp_missing_via.patch`) is caught by LVS.
+
 ## Tune control
 
 Bench `tunectl` (cells bias, tunectl, lf). The middle voltage comes from a divider of the supply, so it stays within the settled tune window at every corner, and the low and high voltages sit 16 unit currents times the forcing resistor below and above it.
