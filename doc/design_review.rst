@@ -29,8 +29,12 @@ Findings on the plan
        pump current removes the accumulated error charge in the same reference
        cycle.
      - The model bench's ``fsk_deviation`` row at every corner (at least 200
-       bits), and the planted fault ``qdac_sign.patch``, which crosses the
-       DAC's sign decode and must fail that row.
+       bits). The planted fault ``qdac_sign.patch``, which crossed the DAC's
+       sign decode in its schematic, was withdrawn when the DAC was drawn:
+       the benches simulate the extracted layout, so a schematic patch no
+       longer reaches them, and the rows that caught it (``jitter``,
+       ``fsk_deviation``) miss on the extracted block. It stands in
+       ``signoff/pending`` as ``fault_qdac_sign``.
    * - R2
      - At the slow corner R times C is 1.31 of typical. With a trim that holds
        the unity-gain frequency, the zero and poles move down and the margin
@@ -356,8 +360,11 @@ same review are listed after the table.
        the model bench at three corners.
      - high
      - The locked rows list the loop's rows first and the project's rows
-       follow with the mmd and pfdcp benches first. The DAC-sign fault is
-       caught through the ``jitter`` row, which runs at typical alone. The
+       follow with the mmd and pfdcp benches first. The DAC-sign fault was
+       caught through the ``jitter`` row, which runs at typical alone, until
+       the DAC was drawn; the circuit fault that moves a model row is now the
+       loop filter's zero resistor at half length (``lf_zero_half.patch``),
+       caught by the ``bandwidth`` row at every corner. The
        ten cycles were tried at ``xtrtol`` 2 and 3 against the quarter-step
        check at every corner, and both moved the net charge at fast by over
        2%, so the deck keeps trtol 1. Every bench but the loop runs at a lower

@@ -4,6 +4,7 @@ import numpy as np
 import pytest
 
 from model import calibration, figures, linear, noise, params, pll, sequence
+from sim import spice
 
 FILTER = {"r2": 230e3, "c1": 46e-12, "c2": 1.0e-12, "r3": 130e3, "c3": 1.0e-12}
 SECOND_ORDER = {"r2": 230e3, "c1": 46e-12, "c2": 1e-24, "r3": 1e-6, "c3": 1e-24}
@@ -398,3 +399,25 @@ def test_lock_time_counts_from_the_sequence_start():
         index = sequence.settled_index(sequence.window_frequency(run["loop"]["phase"]), sequence.lo_hz(run["word"]))
         assert run["lock_s"] == pytest.approx((cal["calibrated_at"] + index + sequence.LOCK_WINDOW) * pll.T_REF)
         assert run["loop"]["start"] == cal["calibrated_at"]
+
+
+def test_flat_probe_brings_out_the_detector_and_retimer_nodes_under_their_own_names():
+    netlist = (".subckt pfdcp vdd vss en ref div clk i0 i1 i2 i3 i4 i5 q0 q1 q2 q3 q4 q5 ib out fb\n"
+               "X0 xpfd_xdet_uq ref vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15\n"
+               "X1 xpfd_mp clk up vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15\n"
+               "X2 xcp_guo up xcp_yp vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15\n"
+               "C0 xpfd_xdet_uq 0 1.5f\n"
+               ".ends\n")
+    text, instance, probed = params.flat_probe({}, netlist)
+    assert probed == ["uq", "mp", "up"]
+    assert text.startswith(".subckt pfdcp_probe vdd vss en ref div clk") and " xpfd_xdet_uq xpfd_mp up\n" in text
+    assert instance.endswith(" fb uq mp up pfdcp_probe")
+
+
+def test_flat_probe_fails_where_two_blocks_share_a_node_name():
+    netlist = (".subckt pfdcp vdd vss en ref div clk i0 i1 i2 i3 i4 i5 q0 q1 q2 q3 q4 q5 ib out fb\n"
+               "X0 xpfd_xdet_x ref vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15\n"
+               "X1 xpfd_x clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15\n"
+               ".ends\n")
+    with pytest.raises(spice.SimulationError):
+        params.flat_probe({}, netlist)

@@ -70,16 +70,19 @@ make check      # the tests, the pending list, and signoff run on every configur
 | Yosys with read_slang | synthesis of the logic for sky130hd |
 | Verilator | the modulator's d_cosim image in one of its tests |
 | Python 3.11 with NumPy, SciPy, Matplotlib, pytest and cocotb | bench scripts, measurements, the model, tests (installed by `make setup` from `requirements.txt`) |
-| the sky130A PDK under `$PDK_ROOT` | device models and the standard cells that stand for the logic's drivers |
+| the sky130A PDK under `$PDK_ROOT` | device models, the device generators of the drawn block, and the standard cells that stand for the logic's drivers |
+| Magic 8.3 and Netgen | the drawn pfdcp (`make layout`), its extraction and LVS through `signoff` |
+| KLayout's Python module (`$PYTHON_EXE`) | the layout's picture (`make layout-plot`); `signoff` runs the kit's KLayout DRC deck itself |
 
 ## Layout of the tree
 
 | Folder | Contents |
 |---|---|
-| `analog/` | bias, vco, lobuf, mmd, pfd, cp, qdac, pfdcp, lf, tunectl, and the top `synth` |
+| `analog/` | bias, vco, lobuf, mmd, pfd, cp, qdac, pfdcp, lf, tunectl, and the top `synth`; `pfdcp_core` is pfdcp less its retiming flop |
+| `layout/` | the Magic script that draws pfdcp (and pfdcp_core from the same drawing), and the picture's script |
 | `rtl/` | the logic: registers, sequencer with band search and trim, lock detector, clock-domain crossings, and the MASH 1-1-1 modulator with its cancellation word |
 | `model/` | the phase-domain model, its parameter measurements, and the bit-exact model of the modulator |
 | `benches/` | bench scripts run by signoff, the d_cosim wrappers, and the event-driven stand-ins of the settling run |
 | `sim/` | measurement code, the deck runner, band search and pump code for the loop bench |
-| `signoff/` | the configuration, the locked limits and the pending list |
+| `signoff/` | the configurations (`needlo.toml` for the synthesizer's rows, `pfdcp.toml` for the drawn block), the locked limits and the pending list |
 | `tests/` | tests of the measurement code, the model and the modulator, the logic's bench, and the planted faults |
