@@ -244,8 +244,10 @@ def test_detector_edges_beyond_the_event_driven_ones_fail():
         settling_measure.detector_follows(detector, [], RETIMER, stop)
 
 
-def test_timing_deck_carries_the_clock_load_as_capacitance():
-    corner = {"name": "typical", "vdd": 1.8, "header": "header.spice", "netlist": "cells.spice"}
+def test_timing_deck_carries_the_clock_load_as_capacitance(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt pfdcp vdd vss\n.ends\n")
+    corner = {"name": "typical", "vdd": 1.8, "header": "header.spice", "netlist": str(netlist)}
     deck = settling.timing_deck(corner, 54.24e6, 20e-12, 3.2e-15)
     assert "cload clk 0 3.2000e-15" in deck
     assert "cw_clk clk 0 15f" in deck
