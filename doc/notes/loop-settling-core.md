@@ -8,3 +8,6 @@ The model takes its detector and pump from the pfdcp bench's sweep of the extrac
 
 ## Fix
 The layout script writes a second cell from the same drawing, `pfdcp_core`, which is pfdcp less its retiming flop, with fbb, fbd and win as ports at the ends of their channel tracks. It passes DRC and LVS against `analog/pfdcp_core.spice`, and the settling run simulates its extraction, driven by the same stand-ins.
+
+## Result
+In the CI run of revision 863b52c the settling run on `pfdcp_core` failed its own checks at every corner: at typical and fast the event-driven side's windows differed from the modulator model's in 2 and 7 cycles, with 232 and 122 d_cosim time reversals (the analog side's steps, with the extracted block's capacitance, fell back behind d_cosim's outputs more often), and at slow the frequency's standard error over the window read 64.3 ppm against the run's own bound of 7 ppm, with the extracted DAC's charge 21% short. The settling run therefore keeps the schematic's detector, pump and DAC for now, and the model agreement stands in `signoff/pending`; `pfdcp_core` stays drawn, and DRC and LVS check it in `signoff/pfdcp.toml`.
