@@ -107,8 +107,13 @@ def merged(path, target):
             out.append(line)
     if inside:
         raise SimulationError(f"the netlist's .subckt {inside} has no .ends")
+    # every process of a bench calls this while others may be reading the file, so it is replaced whole
     target.parent.mkdir(parents=True, exist_ok=True)
-    target.write_text("\n".join(out) + "\n")
+    text = "\n".join(out) + "\n"
+    if not target.exists() or target.read_text(errors="replace") != text:
+        part = target.with_name(f"{target.name}.{os.getpid()}")
+        part.write_text(text)
+        os.replace(part, target)
     return target
 
 
