@@ -24,29 +24,32 @@ Every analog block is a hand-written SPICE subcircuit in `analog/`, the logic an
 
 ## Results
 
-Each figure names its source: "schematic" is the transistor netlists of `analog/` with junction areas and estimated wire loads, and "model" is the phase-domain model with parameters measured at the same corner in the same bench run. No block is drawn yet. Every figure below comes from one run of `.ci/run` (`signoff run signoff/needlo.toml`) in a clean clone of revision b70d18e on an 8-core machine, which took 38.4 minutes of wall time and 241 CPU minutes (the note on CI's CPU budget). Every figure in it but the model agreement is the same as in the CI run of revision bf315c1, before the model's repair of the VCO period for the carried error. The open rows are listed in `signoff/pending`.
+Each figure names its source: "extracted" is the drawn detector, pump and DAC (pfdcp) from Magic's extraction, capacitance only, in the transistor netlists of `analog/`; "schematic" is those netlists with junction areas and estimated wire loads; and "model" is the phase-domain model with parameters measured at the same corner in the same bench run, which takes its detector, pump and DAC from the extracted block. The figures come from the CI run of revision 863b52c in a clean clone on 8 cores, whose benches of the drawn block and the model are the same as the final revision's, and from the final CI run of revision 1268e06 where marked; the schematic's figures before the block was drawn are those of revision b70d18e, in the datasheet. The open rows are listed in `signoff/pending`.
 
 | Row | Limit | typical | slow | fast | Source |
 |---|---|---|---|---|---|
 | VCO cover, low end (MHz) | at most 53.0 | 27.05 | 22.27 | 31.78 | schematic, bench vco |
 | VCO cover, high end (MHz) | at least 54.6 | 130.27 | 85.41 | 169.42 | schematic, bench vco |
 | Least band overlap (%) | at least 10 | 66.1 | 27.9 | 70.4 | schematic, bench vco |
-| Bandwidth after trim (kHz) | 70 to 130 | 88.1 | 86.0 | 86.4 | model |
-| Phase margin after trim (deg) | at least 50 | 62.0 | 59.9 | 62.9 | model |
-| Lock time from a cold start (us) | at most 400 | 257.5 | 260.5 | 250.5 | model, with the RTL sequencer's cycles |
-| Integrated jitter, 1 kHz to 1 MHz (ps rms) | at most 1000, stretch 600 | 358 | 331 | 486 | model estimate from device noise and simulated sensitivities |
-| Reference spur at the LO (dBc) | at most -35 | -59.1 | -62.0 | -57.1 | schematic, bench pfdcp (not yet on an extracted layout) |
+| Bandwidth after trim (kHz) | 70 to 130 | 113.9 | 105.7 | 120.8 | model (88.1, 86.0, 86.4 on the schematic) |
+| Phase margin after trim (deg) | at least 50 | 59.4 | 57.1 | 61.2 | model |
+| Lock time from a cold start (us) | at most 400 | 488.5, not met | 488.5, not met | 488.5, not met | model; two transmit channels do not lock (257.5, 260.5, 250.5 on the schematic) |
+| Integrated jitter, 1 kHz to 1 MHz (ps rms) | at most 1000 at typical, stretch 600 | 1073, not met | 848 | 1316 | model estimate, judged at typical (358, 331, 486 on the schematic) |
+| Reference spur at the LO (dBc) | at most -35 | -62.1 | -66.1 | -61.2 | extracted, bench pfdcp and `signoff/pfdcp.toml` |
+| Detector gain near zero phase (% of Icp) | at least 80 | 79.3, not met | 82.8 | 76.3, not met | extracted, bench pfdcp (91.7, 93.8, 90.9 on the schematic) |
+| DAC gain error (%) | at most 10 | 23.9, not met | 21.4, not met | 35.6, not met | extracted, bench pfdcp (3.18, 3.21, 3.43 on the schematic) |
 | LO duty cycle, 20 mismatch samples (%) | 48 to 52 | 50.00 to 50.33 | 50.05 to 50.43 | 49.96 to 50.14 | schematic, bench lobuf |
-| FSK deviation error, worst bit (%) | at most 5 | 1.58 | 1.33 | 1.95 | model, 208 bits |
-| Analog power in lock (mW) | at most 1.0, stretch 0.75 | 0.368 | 0.321 | 0.338 | schematic, bench loop (ten cycles) |
-| LO frequency error in lock (ppm) | at most 37 | 1.39 | 3.45 | 1.25 | bench loop (settling run, and the ten cycles' counts) |
-| Model against transistors (%) | at most 20 | 7.9 | 7.3 | 6.6 | bench loop, model against the settling run |
+| FSK deviation error, worst bit (%) | at most 5 | 13.4, not met | 10.1, not met | 15.6, not met | model, 208 bits (1.58, 1.33, 1.95 on the schematic) |
+| Analog power in lock (mW) | at most 1.0, stretch 0.75 | 0.382 | 0.334 | 0.351 | extracted pfdcp in the ten cycles |
+| LO frequency error in lock (ppm) | at most 37 | 0.91 | 3.19 | 1.88 | bench loop (settling run on the schematic's blocks, final CI run) |
+| Model against transistors (%) | at most 20 | 213.5, not met | 217.6, not met | 202.6, not met | bench loop; the model on the extracted block, the settling run on the schematic |
 | Logic bench failures, reset unknowns | 0, 0 | 0, 0 | | | bench logic, 40 cases |
+| pfdcp layout: DRC, LVS | 0 errors, match | 0, match | | | `signoff run signoff/pfdcp.toml`, area 45815 um2 |
 | Flow setup and hold slack, violations | | | | | not built |
 
-Every binding row is met at every corner. The model's agreement with the transistors is judged against the transistors' response to the FSK step, not the model's own, and the model now takes the VCO period that turns the modulator's carried error into time as the transistor run does (the note on the model agreement's VCO period); before that it read 21.6% at fast. The loop's codes come from the sequencer's own band search and trim on the transistor VCO at the tune control's forced voltages: band 18, 28 and 28 and pump code 32, 36 and 26 at typical, slow and fast. The stretch rows for jitter and power are met at typical. The reference spur is met on the schematic but not yet on the extracted block, and the logic has not been through the OpenROAD flow. The datasheet has every figure of each bench, and the design review (`doc/design_review.rst`) names the test or run that covers each finding.
+The drawn block counts every divider period exactly in the ten transistor cycles and locks at every corner, but its DAC delivers 12 to 24% less charge than the pump's current calls for, because each bit's steering gates run across its common-centroid array with tens of femtofarads of wire and pull the DAC's weakly held steering rails by 130 to 150 mV at a full window. The modulator's error is then not taken out, so the model's jitter, lock time and FSK error miss their limits; the detector gain misses by 0.7 points at typical. These rows, the model agreement (the settling run still takes the schematic's blocks, because the run on the extracted block less its retimer failed its own checks) and the flow stand in `signoff/pending`. The datasheet has every figure of each bench, the extracted block beside the schematic, and the design review (`doc/design_review.rst`) names the test or run that covers each finding.
 
-The closed loop runs as the specification's two runs. The settling run keeps the detector, pump, DAC, filter, tune control and bias on transistors with an event-driven VCO and dividers fitted at the corner, and settles from a 20 ns phase step to within 3.6 ppm over 45 to 65 us. The ten cycles run every block on transistors with the modulator's RTL, started in lock, and count every divider period exactly as the modulator's words give it at every corner, with a correction of the right sign.
+The closed loop runs as the specification's two runs. The settling run keeps the detector, pump, DAC, filter, tune control and bias on transistors with an event-driven VCO and dividers fitted at the corner, and settles from a 20 ns phase step over 45 to 65 us. The ten cycles run every block on transistors, the extracted pfdcp among them, with the modulator's RTL, started in lock, and count every divider period exactly as the modulator's words give it at every corner, with a correction of the right sign.
 
 ## Commands
 
@@ -55,7 +58,7 @@ Both commands install what they need (a Python virtual environment under `build/
 ```
 make loop       # the closed loop at typical: settling run and ten transistor cycles,
                 # prints its figures and writes doc/plots/lock_typical.png
-make check      # the tests, the pending list, and signoff run on every configuration (what CI runs)
+make check      # the layout, the tests, the pending list, and signoff run on every configuration (what CI runs)
 ```
 
 `make bench BENCH=vco CORNER=slow` runs one bench at one corner while designing. Longer runs are make targets whose results are recorded in the notes and block documents, and no CI row runs them: `make loop-whole` (the whole transistor loop through settling, hours of CPU), `make loop-quarter` and `make settling-quarter` (the loop's runs again at a quarter of their step), `make mmd-long` (the divider over the modulator's own sequence), `make phase-noise` (the model's plot of phase noise by source), and `make crossings` (the vco, lobuf, pfdcp and tunectl benches at the four crossings of process, supply, temperature and passives, in the datasheet).
