@@ -24,7 +24,7 @@ Every analog block is a hand-written SPICE subcircuit in `analog/`, the logic an
 
 ## Results
 
-Each figure names its source: "extracted" is the drawn detector, pump and DAC (pfdcp) from Magic's extraction, capacitance only, in the transistor netlists of `analog/`; "schematic" is those netlists with junction areas and estimated wire loads; and "model" is the phase-domain model with parameters measured at the same corner in the same bench run, which takes its detector, pump and DAC from the extracted block. The figures come from the CI run of revision 863b52c in a clean clone on 8 cores, whose benches of the drawn block and the model are the same as the final revision's, and from the final CI run of revision 1268e06 where marked; the schematic's figures before the block was drawn are those of revision b70d18e, in the datasheet. The open rows are listed in `signoff/pending`.
+Each figure names its source: "extracted" is the drawn detector, pump and DAC (pfdcp) from Magic's extraction, capacitance only, in the transistor netlists of `analog/`; "schematic" is those netlists with junction areas and estimated wire loads; and "model" is the phase-domain model with parameters measured at the same corner in the same bench run, which takes its detector, pump and DAC from the extracted block. The figures come from the benches of the CI run of revision 1268e06 in a clean clone on 8 cores (the same as those of revision 863b52c, where both ran); the schematic's figures before the block was drawn are those of revision b70d18e, in the datasheet. The open rows are listed in `signoff/pending`.
 
 | Row | Limit | typical | slow | fast | Source |
 |---|---|---|---|---|---|
@@ -41,7 +41,7 @@ Each figure names its source: "extracted" is the drawn detector, pump and DAC (p
 | LO duty cycle, 20 mismatch samples (%) | 48 to 52 | 50.00 to 50.33 | 50.05 to 50.43 | 49.96 to 50.14 | schematic, bench lobuf |
 | FSK deviation error, worst bit (%) | at most 5 | 13.4, not met | 10.1, not met | 15.6, not met | model, 208 bits (1.58, 1.33, 1.95 on the schematic) |
 | Analog power in lock (mW) | at most 1.0, stretch 0.75 | 0.382 | 0.334 | 0.351 | extracted pfdcp in the ten cycles |
-| LO frequency error in lock (ppm) | at most 37 | 0.91 | 3.19 | 1.88 | bench loop (settling run on the schematic's blocks, final CI run) |
+| LO frequency error in lock (ppm) | at most 37 | 0.91 | 3.19 | 1.88 | bench loop (settling run on the schematic's blocks) |
 | Model against transistors (%) | at most 20 | 213.5, not met | 217.6, not met | 202.6, not met | bench loop; the model on the extracted block, the settling run on the schematic |
 | Logic bench failures, reset unknowns | 0, 0 | 0, 0 | | | bench logic, 40 cases |
 | pfdcp layout: DRC, LVS | 0 errors, match | 0, match | | | `signoff run signoff/pfdcp.toml`, area 45815 um2 |

@@ -2,7 +2,7 @@
 
 needlo is a fractional-N LO synthesizer for the 27 MHz transceiver of a wireless mouse and keyboard, on SKY130 at 1.8 V. A five-stage current-starved ring VCO at 53.0 to 54.6 MHz is divided by two to the 26.50 to 27.30 MHz LO. The loop is a type-II charge-pump PLL on a 2 MHz reference with a 16 + P multi-modulus divider, a dithered 20-bit MASH 1-1-1 modulator, and a 6-bit DAC that removes the modulator's quantization charge in the same reference cycle. A band search and a pump trim in the logic set the band and hold the loop gain over process, supply and temperature.
 
-The detector, pump and DAC (pfdcp) are now drawn, and every bench that runs them whole simulates their extraction (capacitance only): the pfdcp bench's sweep and spur runs, the loop's ten transistor cycles and timing run, the mmd bench's retimer, and the model's detector curve and edge noise. Decks that run the pump or the DAC alone at their operating points (pump currents and mismatch, the DAC's dc sweep and power, the pump's noise) and the loop's settling run take the schematic's blocks, because the extraction is flat; the settling run on the extracted block less its retimer failed its own checks (the note on the settling run's core). The section "Extracted block" below gives every row that the extraction moved, beside its schematic figure. Its figures come from the CI run of revision 863b52c (clean clone, 8 cores), whose pfdcp, model and ten-cycle figures are the same code and netlists as the final revision's; figures of the final CI run are marked as such.
+The detector, pump and DAC (pfdcp) are now drawn, and every bench that runs them whole simulates their extraction (capacitance only): the pfdcp bench's sweep and spur runs, the loop's ten transistor cycles and timing run, the mmd bench's retimer, and the model's detector curve and edge noise. Decks that run the pump or the DAC alone at their operating points (pump currents and mismatch, the DAC's dc sweep and power, the pump's noise) and the loop's settling run take the schematic's blocks, because the extraction is flat; the settling run on the extracted block less its retimer failed its own checks (the note on the settling run's core). The section "Extracted block" below gives every row that the extraction moved, beside its schematic figure. Its figures come from the benches of the CI run of revision 1268e06 (clean clone, 8 cores); the pfdcp, model and ten-cycle figures of the CI run of revision 863b52c were the same.
 
 Every other figure, unless it says otherwise, comes from one run of `.ci/run` (which runs `signoff run signoff/needlo.toml`) in a clean clone of revision b70d18e on an 8-core machine (the note on CI's CPU budget), on the schematic. Every figure of that run but the model agreement and the CPU times is the same as in the CI run of revision bf315c1, the first with the repairs below. The block benches' figures are the same as in the CI run of revision 641dfce, which earlier versions of this datasheet quoted, but where a figure says it moved: the loop's codes now come from the sequencer's own search and trim on the transistor VCO, the model's lock time from the RTL's sequence, the jitter takes the detector's and the retimer's edge noise and the pump noise at the trimmed code, and the pump's mismatch is measured at three codes. The CPU times in the tables are b70d18e's, with every bench but the loop at nice 10. "Schematic" means the transistor netlists of `analog/` with junction areas and estimated wire loads, simulated in ngspice 45 with the sky130A models. "Extracted" means the drawn block's netlist from Magic, capacitance only, with its arrays of equal units merged into devices with m (the note on the extracted units). "Model" means the phase-domain model of `model/`, whose parameters come from block simulations made at the same corner in the same bench run.
 
@@ -25,9 +25,9 @@ The drawn block is slower and carries more capacitance than the schematic's esti
 | count_errors, ten cycles | 0 | 0 | 0 | 0 | 0, 0, 0 |
 | analog power in lock, ten cycles (mW) | at most 1.0 | 0.382 | 0.334 | 0.351 | 0.368, 0.321, 0.338 |
 | mean phase error at the end of the ten cycles (ns) | | 3.31 | 3.26 | 3.19 | 3.20, 3.20, 2.83 |
-| ten cycles' CPU (s), final CI run | | 1631 | 1602 | 1776 | 1232, 1270, 1337 |
-| model against the settling run (%), final CI run | at most 20 | 213.5 | 217.6 | 202.6 | 7.9, 7.3, 6.6 |
-| LO frequency error in lock, settling run on the schematic's blocks (ppm), final CI run | at most 37 | 0.91 | 3.19 | 1.88 | 1.39, 3.45, 1.25 |
+| ten cycles' CPU (s) | | 1631 | 1602 | 1776 | 1232, 1270, 1337 |
+| model against the settling run (%) | at most 20 | 213.5 | 217.6 | 202.6 | 7.9, 7.3, 6.6 |
+| LO frequency error in lock, settling run on the schematic's blocks (ppm) | at most 37 | 0.91 | 3.19 | 1.88 | 1.39, 3.45, 1.25 |
 
 Where a channel did not lock within 600 reference periods the lock time is the model run's length, a lower bound; two transmit channels (27.200 and 27.283 MHz at typical) did not lock at every corner. The model's agreement fails because the model takes its detector, pump and DAC from the extracted block and the settling run from the schematic. The reference spur on the extracted block is also the row of `signoff/pfdcp.toml`, whose spur bench runs the same calibration, sweep and spur deck as the pfdcp bench; a development run of it (`signoff sim signoff/pfdcp.toml spur`, revision 63f15b3, typical) gave -62.06 dBc, the pfdcp bench's figure.
 
