@@ -116,3 +116,7 @@ The same work as bf315c1's, with the model's VCO period for the carried error re
 The faults ran side by side from 30.3: the lock-detector edge fault's logic bench to 33.5 (609 CPU s), the vco bank swap's vco bench to 34.3, and the DAC-sign fault's model bench at typical to 36.5 (528 CPU s), which ended the run.
 
 Against the run of 641dfce (33.5 minutes, 219.8 CPU minutes) this is 4.9 minutes of wall time and 21.5 CPU minutes more. The mmd bench, whose work did not change, took 8.8 CPU minutes more, so the machine was still somewhat slower than on that day; the rest is the work of these repairs: the loop's calibration and the pfdcp bench's (about 40 to 65 s a corner each), the pfdcp bench's pump sweeps at two more codes, the model bench's edge-noise runs (about 60 s a corner), and the model's detector curve in the loop's agreement and the model bench. The loop bench's wall time, which sets the run's, is the same as before, 22 to 24 minutes.
+
+## With the drawn pfdcp
+
+The CI run of revision 1268e06 simulated the extracted detector, pump and DAC. By the benches' own counts the loop took 2609, 2619 and 2877 CPU s a corner (the ten cycles 1631 to 1776 s against 1232 to 1337 on the schematic, with the extraction's units merged into devices with m; unmerged, one development run of the ten cycles at typical took about 3300 s), the pfdcp bench 974 to 1051 s against 459 to 479 (its sweep now spaces its pulses a reference period apart, three times the simulated time) and the model 803 to 874 s against about 610. The filter fault, which replaced the DAC-sign fault, reruns the model bench at three corners. The loop, pfdcp and model benches had ended at every corner 47 minutes after the run started, with the mmd benches, the faults and the drawn block's own configuration still to run.
