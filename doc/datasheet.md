@@ -181,7 +181,7 @@ The race margins are the time from the master being shut to the first change at 
 
 ## Detector, pump and DAC
 
-Bench `pfdcp` (cells bias, pfd, cp, qdac, lf, vco and tunectl, whose forced voltages the calibration reads). The detector's reset delay lets both pump halves settle before reset, so the charge slope near zero phase is close to Icp. The pump's units keep their gates on their mirror lines and are switched at their drains, so both halves deliver their charge in the first reference cycle after `en` rises or the code changes (the note on the pump's sink after enable). Where the zero of net charge lies less than 200 ps inside an end of the sweep, the bench sweeps again centred on it. The DAC's source cells dump into its sink cells through an inner node, so it draws little standing current.
+Bench `pfdcp` (cells bias, pfdcp, lf, vco and tunectl, whose forced voltages the calibration reads). The table below is the schematic's, from revision b70d18e, when the sweep's pulses came 167 ns apart; the extracted block's figures, with the pulses a reference period apart, are in the section Extracted block. The detector's reset delay lets both pump halves settle before reset, so the charge slope near zero phase is close to Icp. The pump's units keep their gates on their mirror lines and are switched at their drains, so both halves deliver their charge in the first reference cycle after `en` rises or the code changes (the note on the pump's sink after enable). Where the zero of net charge lies less than 200 ps inside an end of the sweep, the bench sweeps again centred on it. The DAC's source cells dump into its sink cells through an inner node, so it draws little standing current.
 
 | Figure | typical | slow | fast | Limit |
 |---|---|---|---|---|
@@ -205,7 +205,7 @@ Bench `pfdcp` (cells bias, pfd, cp, qdac, lf, vco and tunectl, whose forced volt
 
 The pump's mismatch is swept from 0.45 to 1.25 V at the low supply at codes 8, 32 and 63; the worst lies at code 63, 2.45% at fast, with least cascode headroom, and is inside the plan's 3% at every code and corner. The bench now takes the VCO gain and the pump code from the sequencer's calibration on the transistor VCO at the tune control's forced voltages, as the loop bench does, so its VCO gain is the secant between the forced low and high voltages on the calibrated band (11.41, 9.10 and 15.45 MHz/V, against 11.38, 9.49 and 12.92 near 0.85 V before), and its spur run takes the calibrated pump code (32, 36 and 26, against 29, 35 and 26). With them the ripple and the spur moved: -59.1, -62.0 and -57.1 dBc against -59.9, -61.9 and -58.7.
 
-The spur run drives the detector in lock with the feedback lagging by plus and minus the modulator's rms error in turn and the DAC word that cancels it, because a steady word would miss the pulse-and-cancellation doublet that sets the ripple. The spur is the narrow-band FM sideband of the 2 MHz ripple on the tune voltage with the VCO gain measured at the corner, 6 dB lower at the LO. It is met on the schematic; the specification asks for it on the extracted block, which is not drawn yet.
+The spur run drives the detector in lock with the feedback lagging by plus and minus the modulator's rms error in turn and the DAC word that cancels it, because a steady word would miss the pulse-and-cancellation doublet that sets the ripple. The spur is the narrow-band FM sideband of the 2 MHz ripple on the tune voltage with the VCO gain measured at the corner, 6 dB lower at the LO. It is met on the schematic, and on the extracted block at -62.1, -66.1 and -61.2 dBc (section Extracted block).
 
 ### Layout
 
