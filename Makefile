@@ -101,10 +101,16 @@ pending:
 	@echo "signoff/pending: figures not yet met and parts not yet built"
 	@cat signoff/pending
 
+# the configurations run side by side, since the drawn block's is short beside the synthesizer's;
+# each one's output follows in turn when all have ended
 signoff: setup cosim layout
-	@set -e; for config in signoff/*.toml; do \
+	@status=0; runs=""; mkdir -p $(BUILD); \
+	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
-	  signoff run $$config; done
+	  log=$(BUILD)/$$(basename $$config .toml).signoff.log; \
+	  signoff run $$config > $$log 2>&1 & runs="$$runs $$!:$$log"; done; \
+	for run in $$runs; do wait $${run%%:*} || status=1; cat $${run#*:}; done; \
+	exit $$status
 
 check: test pending signoff
 

@@ -67,15 +67,6 @@ def bit_pwl(schedule, bit, vdd):
     return " ".join(f"{t:.6e} {v:.4g}" for t, v in points)
 
 
-def probe(corner, vector):
-    """The name under which ngspice keeps a saved vector of the retimer, whose nets lie inside pfdcp."""
-    if vector == "v(win)":
-        return "v(xpfdcp.win)"
-    if vector.startswith("v(xpfd."):
-        return f"v({spice.pfdcp_node(corner, vector[2:-1], 'xpfdcp')})"
-    return vector
-
-
 def deck(corner, freq, schedule, stop, step=STEP, saved=BASIC):
     vdd = corner["vdd"]
     period = 1.0 / freq
@@ -86,7 +77,7 @@ def deck(corner, freq, schedule, stop, step=STEP, saved=BASIC):
         for b in range(4))
     return f"""* mmd bench
 .include {corner['header']}
-{spice.block_includes(corner, ("pfdcp",))}.include {KIT_CELLS}
+{spice.block_includes(corner, ("pfd",))}.include {KIT_CELLS}
 * KLU gives the same figures as ngspice's default solver at typical, in about 7% less CPU
 .options method=trap klu
 
@@ -96,7 +87,7 @@ vpfd vdd_pfd 0 {vdd}
 
 * every slave starts from the same state, so that runs at any step count the same periods
 .ic {" ".join(f"v(xdut.xc{k}.fs)={vdd} v(xdut.mo{k})=0" for k in range(4))}
-.ic {" ".join(f"{probe(corner, f'v(xpfd.{node})')}={level}" for node, level in [("aq", vdd), ("bq", 0), ("cq", 0), ("wq", 0)])}
+.ic v(xpfd.aq)={vdd} v(xpfd.bq)=0 v(xpfd.cq)=0 v(xpfd.wq)=0
 
 * vco output stage through a source resistance, with the loop's clock wire and lobuf's input
 vsrc src 0 pulse(0 {vdd} {RAMP:.3e} {EDGE:.3e} {EDGE:.3e} {period / 2 - EDGE:.6e} {period:.6e})
@@ -115,9 +106,14 @@ xlb_n lbx clk 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1
 xdut vdd_dut 0 clk p0 p1 p2 p3 out mmd
 cw_div out 0 5f
 
-* retiming flop and window in the detector, pump and dac, reference held low and the pump off
-xpfdcp vdd_pfd 0 0 0 out clk 0 0 0 0 0 0 0 0 0 0 0 0 vdd_pfd pump fb pfdcp
-vpump pump 0 {vdd / 2:.4f}
+* retiming flop and window, reference held low; the schematic's, since the drawn pfdcp is extracted flat
+* with its pump and dac, which would double the bench's time (the ten cycles run the drawn retimer)
+xpfd vdd_pfd 0 0 out clk up upb dn dnb win fb pfd
+cw_up up 0 5f
+cw_upb upb 0 5f
+cw_dn dn 0 5f
+cw_dnb dnb 0 5f
+cw_win win 0 10f
 
 * the logic's clock pin on fb
 xfb_p fb_ck fb vsup vsup sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
@@ -129,7 +125,7 @@ set num_threads=1
 tran {step:.4e} {stop:.6e} 0 {step:.4e}
 set wr_singlescale
 set wr_vecnames
-wrdata mmd.dat {' '.join(probe(corner, vector) for vector in saved)}
+wrdata mmd.dat {' '.join(saved)}
 .endc
 .end
 """
@@ -138,7 +134,6 @@ wrdata mmd.dat {' '.join(probe(corner, vector) for vector in saved)}
 def simulate(corner, name, freq, schedule, stop, step=STEP, saved=BASIC):
     spice.run(deck(corner, freq, schedule, stop, step, saved), name, corner["dir"] / name)
     data = spice.read_wrdata(corner["dir"] / name / "mmd.dat")
-    data = {next((vector for vector in saved if probe(corner, vector) == key), key): value for key, value in data.items()}
     half = corner["vdd"] / 2
     for node in ("out", "clk", "fb", "win"):
         data[f"{node}_rises"] = measure.crossings(data["time"], data[f"v({node})"], half, "rise")

@@ -33,7 +33,9 @@ CYCLE = 27
 REF_HIGH = 80e-9
 Q_CHANGE = 110e-9
 SETTLE = 1
-OFFSETS_PS = [-100, 0, 100, 200, 300, 400, 500]
+# on the extracted block zero net charge lay 342 to 376 ps past where up and dn rise together, beyond the
+# 300 ps that a sweep to 500 ps holds 200 ps inside, and every sweep ran twice; the sweep now reaches 700 ps
+OFFSETS_PS = [-100, 0, 100, 200, 300, 400, 500, 600, 700]
 DAC_CODES = [16, -16, 31, -32]
 FB_DELAY = 0.45e-9
 GAIN_SPAN = 200e-12

@@ -205,6 +205,21 @@ proc retimer_pin {name x} {
   pin $name metal2 [expr {$x - 0.15}] [expr {$retimer(height) - 0.6}] [expr {$x + 0.15}] $retimer(height)
 }
 
+# a clocked keeper: its clocked pair in column a, its inverter pair in column b
+proc retimer_keeper {name a b clock_p clock_n} {
+  global retimer
+  retimer_pair ${name}2 $a 0.42 0.42 0.15
+  retimer_gate_p $a $clock_p
+  retimer_gate_n_aside $a $clock_n
+  retimer_drain_through $a -1 0.15 $retimer(m0)
+  retimer_strap_p $a $b
+  retimer_strap_n $a $b
+  retimer_pair ${name}1 $b 0.42 0.42 0.15
+  retimer_gate_through $b $retimer(m1)
+  retimer_vdd $b 1 0.15
+  retimer_vss $b 1 0.15
+}
+
 # master keeper, slave and output stage, first column at x; the master drives m one column left
 proc retimer_flop_body {x} {
   global retimer
@@ -213,16 +228,7 @@ proc retimer_flop_body {x} {
   }
 
   # master keeper, clocked
-  retimer_pair h2 $c3 0.42 0.42 0.15
-  retimer_gate_p $c3 $retimer(mn)
-  retimer_gate_n_aside $c3 $retimer(mp)
-  retimer_drain_through $c3 -1 0.15 $retimer(m0)
-  retimer_strap_p $c3 $c4
-  retimer_strap_n $c3 $c4
-  retimer_pair h1 $c4 0.42 0.42 0.15
-  retimer_gate_through $c4 $retimer(m1)
-  retimer_vdd $c4 1 0.15
-  retimer_vss $c4 1 0.15
+  retimer_keeper h $c3 $c4 $retimer(mn) $retimer(mp)
 
   # master keeper inverter
   retimer_pair k $c5 0.84 0.42 0.15
@@ -244,16 +250,7 @@ proc retimer_flop_body {x} {
   retimer_drain_through $c7 1 0.15 $retimer(m0)
 
   # slave keeper, clocked
-  retimer_pair j2 $c8 0.42 0.42 0.15
-  retimer_gate_p $c8 $retimer(sn)
-  retimer_gate_n_aside $c8 $retimer(sp)
-  retimer_drain_through $c8 -1 0.15 $retimer(m0)
-  retimer_strap_p $c8 $c9
-  retimer_strap_n $c8 $c9
-  retimer_pair j1 $c9 0.42 0.42 0.15
-  retimer_gate_through $c9 $retimer(m1)
-  retimer_vdd $c9 1 0.15
-  retimer_vss $c9 1 0.15
+  retimer_keeper j $c8 $c9 $retimer(sn) $retimer(sp)
 
   # output inverter
   retimer_pair q $c10 0.84 0.42 0.15

@@ -36,7 +36,7 @@ def corner():
     }
 
 
-DRAWN = ("pfdcp", "pfdcp_core")
+DRAWN = ("pfdcp",)
 KIT_MOS = re.compile(r"^sky130_fd_pr__[np]fet_\w+$")
 
 
@@ -136,7 +136,7 @@ def block_includes(c, blocks=("pfdcp", "pfd", "cp", "qdac")):
 
 def pfdcp_node(c, path, instance="xdut"):
     """A net inside pfdcp (path as on the schematic, xpfd.xdet.uq) as ngspice names it: flat once extracted."""
-    flat = (drawn(c) or drawn(c, "pfdcp_core")) and not drawn(c, "pfd_detector")
+    flat = drawn(c) and not drawn(c, "pfd_detector")
     return f"{instance}.{path.replace('.', '_')}" if flat else f"{instance}.{path}"
 
 
