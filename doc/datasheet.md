@@ -2,7 +2,7 @@
 
 needlo is a fractional-N LO synthesizer for the 27 MHz transceiver of a wireless mouse and keyboard, on SKY130 at 1.8 V. A five-stage current-starved ring VCO at 53.0 to 54.6 MHz is divided by two to the 26.50 to 27.30 MHz LO. The loop is a type-II charge-pump PLL on a 2 MHz reference with a 16 + P multi-modulus divider, a dithered 20-bit MASH 1-1-1 modulator, and a 6-bit DAC that removes the modulator's quantization charge in the same reference cycle. A band search and a pump trim in the logic set the band and hold the loop gain over process, supply and temperature.
 
-The detector, pump and DAC (pfdcp) are now drawn, and every bench that runs them whole simulates their extraction (capacitance only): the pfdcp bench's sweep and spur runs, the loop's ten transistor cycles and timing run, the mmd bench's retimer, and the model's detector curve and edge noise. Decks that run the pump or the DAC alone at their operating points (pump currents and mismatch, the DAC's dc sweep and power, the pump's noise) and the loop's settling run take the schematic's blocks, because the extraction is flat; the settling run on the extracted block less its retimer failed its own checks (the note on the settling run's core). The section "Extracted block" below gives every row that the extraction moved, beside its schematic figure. Its figures come from the benches of the CI run of revision 1268e06 (clean clone, 8 cores); the pfdcp, model and ten-cycle figures of the CI run of revision 863b52c were the same.
+The detector, pump and DAC (pfdcp) are now drawn, and every bench that runs them whole simulates their extraction (capacitance only): the pfdcp bench's sweep and spur runs, the loop's ten transistor cycles and timing run, and the model's detector curve and edge noise. Decks that run the pump or the DAC alone at their operating points (pump currents and mismatch, the DAC's dc sweep and power, the pump's noise), the mmd bench's retimer and the loop's settling run take the schematic's blocks, because the extraction is flat and holds all three (the mmd bench on the whole extracted block took 1446 to 1510 CPU s a corner against about 650); the settling run on the extracted block less its retimer failed its own checks (the note on the settling run's core). The section "Extracted block" below gives every row that the extraction moved, beside its schematic figure. Its figures come from the benches of the CI run of revision 1268e06 (clean clone, 8 cores); the pfdcp, model and ten-cycle figures of the CI run of revision 863b52c were the same.
 
 Every other figure, unless it says otherwise, comes from one run of `.ci/run` (which runs `signoff run signoff/needlo.toml`) in a clean clone of revision b70d18e on an 8-core machine (the note on CI's CPU budget), on the schematic. Every figure of that run but the model agreement and the CPU times is the same as in the CI run of revision bf315c1, the first with the repairs below. The block benches' figures are the same as in the CI run of revision 641dfce, which earlier versions of this datasheet quoted, but where a figure says it moved: the loop's codes now come from the sequencer's own search and trim on the transistor VCO, the model's lock time from the RTL's sequence, the jitter takes the detector's and the retimer's edge noise and the pump noise at the trimmed code, and the pump's mismatch is measured at three codes. The CPU times in the tables are b70d18e's, with every bench but the loop at nice 10. "Schematic" means the transistor netlists of `analog/` with junction areas and estimated wire loads, simulated in ngspice 45 with the sky130A models. "Extracted" means the drawn block's netlist from Magic, capacitance only, with its arrays of equal units merged into devices with m (the note on the extracted units). "Model" means the phase-domain model of `model/`, whose parameters come from block simulations made at the same corner in the same bench run.
 

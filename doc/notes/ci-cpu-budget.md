@@ -120,3 +120,5 @@ Against the run of 641dfce (33.5 minutes, 219.8 CPU minutes) this is 4.9 minutes
 ## With the drawn pfdcp
 
 The CI run of revision 1268e06 simulated the extracted detector, pump and DAC. By the benches' own counts the loop took 2609, 2619 and 2877 CPU s a corner (the ten cycles 1631 to 1776 s against 1232 to 1337 on the schematic, with the extraction's units merged into devices with m; unmerged, one development run of the ten cycles at typical took about 3300 s), the pfdcp bench 974 to 1051 s against 459 to 479 (its sweep now spaces its pulses a reference period apart, three times the simulated time) and the model 803 to 874 s against about 610. The filter fault, which replaced the DAC-sign fault, reruns the model bench at three corners. The loop, pfdcp and model benches had ended at every corner 47 minutes after the run started, with the mmd benches, the faults and the drawn block's own configuration still to run.
+
+The run of 1268e06 took 4487 s (74.8 minutes) and 402.3 CPU minutes user and 4.2 system, over the 60 minutes to which each landing's final run is held. The specification's rows took 47 minutes, of which the mmd benches, started 30 minutes in behind the locked rows' benches, took the last 17 with the whole extracted block as the divider's load (1446 to 1510 CPU s a corner); the faults took 16 minutes, and the drawn block's configuration, run after the synthesizer's, 9 more. Revision 36ab326 runs the two configurations side by side, gives the mmd bench the schematic's retimer again (the ten cycles run the divider into the drawn one), and widens the detector sweep so that it runs once (the note on the sweep's reach).
