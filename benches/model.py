@@ -22,6 +22,8 @@ FSK_SEED = 7
 JITTER_CYCLES = 8192
 PULSE_TAIL = 200
 TRIM_TARGET = 90e3
+SPLIT_FIGURES = ("jitter_ps", "jitter_modulator_ps", "lock_time_us", "fsk_error_pct", "bandwidth_khz",
+                 "phase_margin_deg")
 
 
 def log(*words):
@@ -195,6 +197,106 @@ def plot(path, freq, sources, f_lo, corner):
     plt.close(fig)
 
 
+def loop_figures(params, corner, report, plot_path=None):
+    """The model's rows on one set of parameters, each given to report as it is found: bandwidth, margin and
+    lock time over the channels, FSK error on the slowest channel and jitter at the middle one."""
+    found = Reported(report)
+    rows = channels(params)
+    fc = [row["fc"] for row in rows]
+    found["bandwidth_khz"] = figures.worst_bandwidth(fc) / 1e3
+    found["bandwidth_min_khz"] = min(fc) / 1e3
+    found["bandwidth_max_khz"] = max(fc) / 1e3
+    found["phase_margin_deg"] = measure.worst([row["margin"] for row in rows], "min")
+    found["trim_error_pct"] = max((row["trim_error_pct"] for row in rows), key=abs)
+    found["pd_gain_lock_pct"] = 100 * measure.worst([row["pd_gain"] for row in rows], "min")
+    locks = [row["run"]["lock_s"] for row in rows]
+    longest = max(locks)
+    if math.isinf(longest):
+        longest = (max(row["cal"]["calibrated_at"] for row in rows) + sequence.ACQUIRE_CYCLES) * T_REF
+        log("a channel did not lock; lock_time_us is the run's length, a lower bound")
+    found["lock_time_us"] = longest * 1e6
+    volts = [row["run"]["vtune"] for row in rows]
+    found["vtune_min_v"] = min(volts)
+    found["vtune_max_v"] = max(volts)
+
+    # FSK on the channel with the lowest bandwidth
+    slowest = min(rows, key=lambda row: row["fc"])
+    errors = fsk(params, slowest["carrier"])
+    found["fsk_error_pct"] = float(np.max(np.abs(errors)))
+    found["fsk_bits"] = len(errors)
+    log(f"FSK at {slowest['carrier'] / 1e6:.3f} MHz: rms error {np.sqrt(np.mean(errors ** 2)):.2f} %, "
+        f"{int(np.sum(np.abs(errors) > 5))} bits beyond 5 %")
+
+    # jitter at the middle channel
+    record, synth = jitter_record(params, sequence.NOISE_CARRIER_HZ)
+    row = next(r for r in rows if r["carrier"] == sequence.NOISE_CARRIER_HZ and r["mode"] == "tx")
+    freq, sources, jitters = jitter_budget(params, row, synth, record)
+    total = math.sqrt(sum(j ** 2 for j in jitters.values()))
+    log("jitter is an estimate from device noise (.noise at the cycle's points) and simulated sensitivities")
+    found["jitter_ps"] = total * 1e12
+    for name, value in jitters.items():
+        found[f"jitter_{name}_ps"] = value * 1e12
+    if plot_path is not None:
+        plot(plot_path, freq, sources, row["ratio"] * REF_HZ / 2, corner["name"])
+    return dict(found)
+
+
+class Reported(dict):
+    """A dict that hands every figure to report as it is set, so that figures found before a later failure
+    are printed."""
+
+    def __init__(self, report):
+        super().__init__()
+        self.report = report
+
+    def __setitem__(self, name, value):
+        super().__setitem__(name, value)
+        self.report(name, value)
+
+
+def schematic_corner(corner, workdir):
+    """The corner with the schematic of pfdcp, its wire estimates included, in place of its extraction."""
+    text = Path(corner["netlist"]).read_text(errors="replace")
+    kept, inside = [], False
+    for line in text.splitlines():
+        words = line.split()
+        if words[:2] and words[0].lower() == ".subckt" and words[1].lower() == "pfdcp":
+            inside = True
+        elif inside and words[:1] and words[0].lower() == ".ends":
+            inside = False
+            continue
+        if not inside:
+            kept.append(line)
+    if inside or len(kept) == len(text.splitlines()):
+        raise spice.SimulationError("the corner's netlist holds no whole extracted pfdcp to replace")
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    path = workdir / "cells_schematic_pfdcp.spice"
+    path.write_text("\n".join(kept) + "\n")
+    return dict(corner, netlist=str(path))
+
+
+def split(corner, work, params):
+    """The model's rows with the detector and the dac each from the extraction or the schematic."""
+    schematic = schematic_corner(corner, work / "schematic")
+    found = blocks.side_by_side({
+        "sweep": (blocks.detector_sweep, schematic, work / "schematic" / "detector", blocks.DAC_MEASURED_CODE),
+        "dac": (blocks.measure_dac, schematic, work / "schematic" / "dac")})
+    drawn = {"detector": params["detector"], "dac": params["dac"]}
+    sketched = {"detector": blocks.detector_curve(found["sweep"], params["pump"], blocks.DAC_MEASURED_CODE),
+                "dac": found["dac"]}
+    spice.figure("schematic_pd_gain_small_pct", 100 * sketched["detector"]["pd_gain"])
+    for word, value in zip(sketched["dac"]["words"], sketched["dac"]["charge_c"]):
+        if word:
+            spice.figure(f"schematic_qdac_charge_{'m' if word < 0 else 'p'}{abs(word)}_fc", value * 1e15)
+    sets = {"extracted": drawn, "xdet_sdac": {"detector": drawn["detector"], "dac": sketched["dac"]},
+            "sdet_xdac": {"detector": sketched["detector"], "dac": drawn["dac"]}, "schematic": sketched}
+    for name, parts in sets.items():
+        log(f"model with the detector and the dac of {name}")
+        loop_figures(params | parts, corner, lambda key, value, name=name: spice.figure(f"{name}_{key}", value)
+                     if key in SPLIT_FIGURES else None)
+
+
 def main():
     corner = spice.corner()
     work = corner["dir"]
@@ -210,46 +312,20 @@ def main():
     # the dac's current into the filter for a word of +1, against the pump's unit; the design sinks on a positive word
     spice.figure("dac_unit_ratio", -pump["dac_slope_a"] / (icp32 / 32))
     spice.figure("pd_gain_small_pct", 100 * params["detector"]["pd_gain"])
+    spice.figure("pd_zero_ps", params["detector"]["zero_s"] * 1e12)
+    # the dac's window charge at the words that the pfdcp bench's gain row takes, from the model's own run
+    dac = dict(zip(params["dac"]["words"], params["dac"]["charge_c"]))
+    for word in (16, -16, 31, -32):
+        spice.figure(f"qdac_charge_{'m' if word < 0 else 'p'}{abs(word)}_fc", dac[word] * 1e15)
     spice.figure("vco_separable_error_pct", params["vco"]["separable_error_pct"])
     spice.figure("precharge_us", params["tune"]["precharge_s"] * 1e6)
 
-    rows = channels(params)
-    fc = [row["fc"] for row in rows]
-    spice.figure("bandwidth_khz", figures.worst_bandwidth(fc) / 1e3)
-    spice.figure("bandwidth_min_khz", min(fc) / 1e3)
-    spice.figure("bandwidth_max_khz", max(fc) / 1e3)
-    spice.figure("phase_margin_deg", measure.worst([row["margin"] for row in rows], "min"))
-    spice.figure("trim_error_pct", max((row["trim_error_pct"] for row in rows), key=abs))
-    spice.figure("pd_gain_lock_pct", 100 * measure.worst([row["pd_gain"] for row in rows], "min"))
-    locks = [row["run"]["lock_s"] for row in rows]
-    longest = max(locks)
-    if math.isinf(longest):
-        longest = (max(row["cal"]["calibrated_at"] for row in rows) + sequence.ACQUIRE_CYCLES) * T_REF
-        log("a channel did not lock; lock_time_us is the run's length, a lower bound")
-    spice.figure("lock_time_us", longest * 1e6)
-    volts = [row["run"]["vtune"] for row in rows]
-    spice.figure("vtune_min_v", min(volts))
-    spice.figure("vtune_max_v", max(volts))
-
-    # FSK on the channel with the lowest bandwidth
-    slowest = min(rows, key=lambda row: row["fc"])
-    errors = fsk(params, slowest["carrier"])
-    spice.figure("fsk_error_pct", float(np.max(np.abs(errors))))
-    spice.figure("fsk_bits", len(errors))
-    log(f"FSK at {slowest['carrier'] / 1e6:.3f} MHz: rms error {np.sqrt(np.mean(errors ** 2)):.2f} %, "
-        f"{int(np.sum(np.abs(errors) > 5))} bits beyond 5 %")
-
-    # jitter at the middle channel
-    record, synth = jitter_record(params, sequence.NOISE_CARRIER_HZ)
-    row = next(r for r in rows if r["carrier"] == sequence.NOISE_CARRIER_HZ and r["mode"] == "tx")
-    freq, sources, jitters = jitter_budget(params, row, synth, record)
-    total = math.sqrt(sum(j ** 2 for j in jitters.values()))
-    log("jitter is an estimate from device noise (.noise at the cycle's points) and simulated sensitivities")
-    spice.figure("jitter_ps", total * 1e12)
-    for name, value in jitters.items():
-        spice.figure(f"jitter_{name}_ps", value * 1e12)
-    plot(work / "phase_noise.png", freq, sources, row["ratio"] * REF_HZ / 2, corner["name"])
-
+    if sys.argv[1:] == ["split"]:
+        split(corner, work, params)
+    elif sys.argv[1:]:
+        raise SystemExit(f"unknown argument {sys.argv[1]!r}; use split or none")
+    else:
+        loop_figures(params, corner, spice.figure, work / "phase_noise.png")
     spice.figure("cpu_s", cpu_seconds() - started)
 
 

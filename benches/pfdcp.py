@@ -36,7 +36,9 @@ SETTLE = 1
 # on the extracted block zero net charge lay 342 to 376 ps past where up and dn rise together, beyond the
 # 300 ps that a sweep to 500 ps holds 200 ps inside, and every sweep ran twice; the sweep now reaches 700 ps
 OFFSETS_PS = [-100, 0, 100, 200, 300, 400, 500, 600, 700]
+# the gain row's codes, and the words of the dac's own run, each window after a settled cycle
 DAC_CODES = [16, -16, 31, -32]
+DAC_WORDS = [1, -1, 4, -4, 8, -8, 16, -16, 31, -32]
 FB_DELAY = 0.45e-9
 GAIN_SPAN = 200e-12
 
@@ -218,13 +220,21 @@ def fb_edge(m):
 
 
 def schedule(centre=0.0):
-    """Phase offset (fb after ref, ps) and dac word of every reference cycle of the sweep.
+    """Phase offset (fb after ref, ps) and dac word of every reference cycle of the sweep, the word zero
+    throughout.
 
     The offsets are taken from centre, the offset at which up and dn rise together.
     """
     plan = [(centre, 0)] * SETTLE
     plan += [(centre + offset, 0) for offset in OFFSETS_PS]
-    plan += [(centre, code) for code in DAC_CODES]
+    return plan
+
+
+def dac_schedule(centre, words=DAC_WORDS):
+    """Cycles of the dac's run: each word's window follows a settled cycle with the word zero, all at centre."""
+    plan = [(centre, 0)] * SETTLE
+    for word in words:
+        plan += [(centre, 0), (centre, word)]
     return plan
 
 
@@ -396,6 +406,30 @@ def switching_edges(data, fb_edges, plan, level):
     return found
 
 
+def centred_sweep(c, workdir, delays, extra_ps=(), held_ps=0.0, pulse_step=PULSE_STEP, max_step=MAX_STEP,
+                  code=PUMP_CODE):
+    """The sweep, moved and run again where its zero of net charge lies near an end; returns the run and the move.
+
+    Cycles at extra_ps from the centre (word zero) may follow the sweep's own, and those within held_ps are
+    held to pulse_step as the sweep's are. The sweep's cycles come first, so its charges are the same
+    whatever follows them.
+    """
+    middle = centre(delays)
+    sweep = list(range(SETTLE, SETTLE + len(OFFSETS_PS)))
+    held = sweep + [SETTLE + len(OFFSETS_PS) + k for k, ps in enumerate(extra_ps) if abs(ps) <= held_ps]
+
+    def run_at(folder, shift):
+        plan = schedule(middle + shift) + [(middle + ps, 0) for ps in extra_ps]
+        return run_sweep(c, folder, delays, pulse_step, max_step, code, cycles=held, plan=plan)
+
+    run = run_at(Path(workdir) / "step", 0)
+    shift = sweep_shift(run)
+    if shift:
+        log(f"zero charge lies within {GAIN_SPAN * 1e12:.0f} ps of the sweep's end: sweep again, moved by {shift:+d} ps")
+        run = run_at(Path(workdir) / "step_shifted", shift)
+    return run, shift
+
+
 def sweep_shift(run):
     """Whole ps that centre the sweep on its zero of net charge, or 0 where it needs no move."""
     sweep = slice(SETTLE, SETTLE + len(OFFSETS_PS))
@@ -415,13 +449,29 @@ def small_phase_gain(run, icp):
             "offsets": offsets, "charges": charges, "cycles": near}
 
 
-def dac_errors(run, icp):
-    """Gain error of the dac's window charge at each code, against the window of the sweep's cycles."""
-    plan = run["plan"]
-    baseline = float(np.mean(run["window_charges"][SETTLE:SETTLE + len(OFFSETS_PS)]))
-    dac = [run["window_charges"][m] for m, (_, word) in enumerate(plan) if word]
+def dac_windows(c, workdir, delays, words=DAC_WORDS, pulse_step=PULSE_STEP, code=PUMP_CODE):
+    """The dac's window charge into the filter at each word, less the mean window charge of the settled cycles.
+
+    Only the window edges are held to pulse_step. window_s is the mean length of the word cycles' windows.
+    """
+    plan = dac_schedule(centre(delays), words)
+    run = run_sweep(c, workdir, delays, pulse_step, code=code, cycles=[], plan=plan)
+    settled = [m for m in range(SETTLE, len(plan)) if not plan[m][1]]
+    windowed = [m for m in range(SETTLE, len(plan)) if plan[m][1]]
+    baseline = float(np.mean(run["window_charges"][settled]))
+    lengths = [run["edges"][m]["window"][1] - run["edges"][m]["window"][0] for m in windowed]
+    return {"words": [plan[m][1] for m in windowed],
+            "charge_c": [float(run["window_charges"][m] - baseline) for m in windowed],
+            "baseline_c": baseline, "window_s": float(np.mean(lengths)), "largest_step": run["largest_step"],
+            "code": code}
+
+
+def dac_errors(dac, icp):
+    """Gain error of the dac's window charge at the gain row's codes, against Icp Tvco / 16 a code."""
+    charges = dict(zip(dac["words"], dac["charge_c"]))
     # a positive word sinks, so the charge into the filter is -q units
-    return dac_gain_errors(dac, baseline, [-code for code in DAC_CODES], icp * T_CLK / 16)
+    return dac_gain_errors([charges[code] for code in DAC_CODES], 0.0, [-code for code in DAC_CODES],
+                           icp * T_CLK / 16)
 
 
 def modulator_error():
@@ -613,11 +663,7 @@ def main():
 
     # the sweep at the pulse step, then the cycles of its fit and the dac's windows at a quarter of it
     delays = detector_timing(c, work / "detector")
-    run = run_sweep(c, work / "step", delays)
-    shift = sweep_shift(run)
-    if shift:
-        log(f"zero charge lies within {GAIN_SPAN * 1e12:.0f} ps of the sweep's end: sweep again, moved by {shift:+d} ps")
-        run = run_sweep(c, work / "step_shifted", delays, shift=shift)
+    run, shift = centred_sweep(c, work, delays)
     gain = small_phase_gain(run, icp)
     log(f"zero charge at {gain['centre'] * 1e12:.0f} ps")
     cal = calibrate.calibrate(c, work / "cal", N_INT + FRAC / 2**20)
@@ -640,7 +686,9 @@ def main():
             + ", ".join(f"{sweep['offsets'][m] * 1e12:.0f} {sweep['charges'][m] * 1e15:.3f}"
                         for m in range(SETTLE, SETTLE + len(OFFSETS_PS))))
     log(f"zero charge at {gain['centre'] * 1e12:.0f} ps; fitted cycles {fitted}")
-    errors = [dac_errors(run, icp), dac_errors(quarter, icp)]
+    dac = dac_windows(c, work / "dac", delays)
+    dac_quarter = dac_windows(c, work / "dac_quarter", delays, pulse_step=PULSE_STEP / 4)
+    errors = [dac_errors(dac, icp), dac_errors(dac_quarter, icp)]
 
     # reset delay, pulse widths at the largest offset, and the window after the fb edge
     data, fb_edges = run["data"], run["fb"]
@@ -697,8 +745,13 @@ def main():
     spice.figure("ripple_uv", found["amplitude"] * 1e6)
     spice.figure("ref_spur_dbc", found["dbc"])
     spice.figure("devices", device_count(["pfd", "cp", "qdac"]))
+    spice.figure("qdac_window_ns", dac["window_s"] * 1e9)
+    for word, value in zip(dac["words"], dac["charge_c"]):
+        spice.figure(f"qdac_charge_{'m' if word < 0 else 'p'}{abs(word)}_fc", value * 1e15)
     for code, error, again in zip(DAC_CODES, errors[0], errors[1]):
         log(f"qdac gain error at q {code:+d}: {error:.2f} %, {again:.2f} % at a quarter of the step")
+    log(f"dac window charge after a settled cycle, fC: " + ", ".join(
+        f"{word:+d} {value * 1e15:.2f}" for word, value in zip(dac["words"], dac["charge_c"])))
     spice.figure("cpu_s", spice.cpu_seconds() - started)
 
 

@@ -7,7 +7,7 @@ from model.pll import T_REF, Synth
 from sim import cosim
 
 STEPS = ("phase_step", "fsk_step")
-PLANT = ("vco", "pump", "filter", "tune", "timing", "detector")
+PLANT = ("vco", "pump", "filter", "tune", "timing", "detector", "dac")
 LEAST_CYCLES = 8
 REF_TOLERANCE = 50e-12
 

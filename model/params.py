@@ -11,7 +11,7 @@ from scipy.optimize import least_squares
 from sim import spice, vco_sweep, workers
 from sim.measure import MeasureError, crossings
 from sim.measure import window as measure_window
-from sim.pfdcp_measure import charge
+from sim.pfdcp_measure import charge, slope_near, zero_crossing
 from sim.tunectl_measure import mean_between, settle_time
 
 ROOT = spice.ROOT
@@ -40,13 +40,11 @@ FILTER_START = {"r2": 230e3, "c1": 46e-12, "c2": 1.0e-12, "r3": 130e3, "c3": 1.0
 
 DETECTOR_CYCLE_CLOCKS = 27
 DETECTOR_HELD_PS = 2000
-# out to 30 ns, the modulator's reach: its carried error spans about +-1.6 vco periods
-DETECTOR_OFFSETS_PS = [-30000, -20000, -10000, -5000, -2000, -200, -100, 0, 100, 200, 2000, 5000, 10000, 20000,
-                       30000]
-DAC_PER_PERIOD = 16
+# beyond the pfdcp bench's sweep near zero, out to 30 ns, the modulator's reach: its carried error spans
+# about +-1.6 vco periods
+DETECTOR_OFFSETS_PS = [-30000, -20000, -10000, -5000, -2000, 2000, 5000, 10000, 20000, 30000]
 # the pump code at which measure_pump takes the dac's currents
 DAC_MEASURED_CODE = 32
-SMALL_PHASE = 200e-12
 TIMING_STEP = 50e-12
 
 # block simulations that don't depend on each other run side by side, each ngspice on one thread in a
@@ -498,15 +496,18 @@ def measure_plant(corner, workdir, vco=None):
 
 
 def measure_plant_and_detector(corner, workdir, detector_dir, vco=None, code=32):
-    """The plant, with the detector's curve at a pump code under "detector".
+    """The plant, with the detector's curve at a pump code under "detector" and the dac's window charge per
+    word under "dac".
 
     The detector's sweep is the longest block simulation, and it needs nothing from the others, so
-    it starts first and runs beside them; its correction takes the pump's dac currents afterwards.
+    it starts first and runs beside them; its curve takes the pump's currents afterwards.
     """
-    calls = {"sweep": (detector_sweep, corner, detector_dir, code)} | plant_calls(corner, workdir, vco)
+    calls = {"sweep": (detector_sweep, corner, detector_dir, code),
+             "dac": (measure_dac, corner, Path(workdir) / "dac")} | plant_calls(corner, workdir, vco)
     found = side_by_side(calls)
     plant = assemble_plant(corner, found, vco)
     plant["detector"] = detector_curve(found["sweep"], plant["pump"], code)
+    plant["dac"] = found["dac"]
     return plant
 
 
@@ -617,84 +618,114 @@ def measure_timing(corner, workdir, clk_hz=54e6, cycles=2):
 # detector charge against phase
 
 def measure_detector(corner, workdir, pump, code=32, step_scale=1):
-    """Net charge into the filter against the feedback-minus-reference offset, at a pump code.
+    """Net charge into the filter against the feedback-minus-reference offset, at a pump code, with the dac
+    word zero in every cycle.
 
-    The cycles are those of the pfdcp bench's sweep, with the model's offsets in place of the
-    bench's, and a reference period apart as in the loop, because the pump's charge depends on the
-    time since its last pulse. In the loop a wide pulse is the modulator's carried error, and the
-    dac's window after it carries the word that cancels it, so each offset's cycle sets that word
-    (DAC_PER_PERIOD a vco period of offset), and the correction is what the cycle delivers beyond
-    the pump's and the dac's DC currents over the pulse and the window. Pulses up to
-    DETECTOR_HELD_PS are held to the bench's step, and longer ones are left to the simulator's own
-    step control. A cycle's charge is taken over the whole cycle, so a pulse pair that ends after
-    the dac's window opens is counted whole.
+    The cycles are those of the pfdcp bench's sweep near zero phase, followed by the model's longer
+    offsets, a reference period apart as in the loop, because the pump's charge depends on the time
+    since its last pulse. The dac's window charge is measured in a run of its own (measure_dac), so
+    nothing of the dac enters the detector's curve. Pulses up to DETECTOR_HELD_PS are held to the
+    bench's step, and longer ones are left to the simulator's own step control. A cycle's charge is
+    taken over the whole cycle, so a pulse pair that ends after the window opens is counted whole.
     """
     return detector_curve(detector_sweep(corner, workdir, code, step_scale), pump, code)
 
 
 def detector_sweep(corner, workdir, code=32, step_scale=1):
-    """The detector's transistor sweep of measure_detector: each cycle's offset, charge, dac word and window."""
+    """The detector's transistor sweep of measure_detector: each cycle's offset and charge, with the sweep's
+    own pulse charges near zero phase for its small-phase gain."""
     # a copy of the bench loaded for this call alone, so its cycle can be lengthened here
     bench = bench_module("pfdcp")
     bench.CYCLE = DETECTOR_CYCLE_CLOCKS
     workdir = Path(workdir)
     delays = bench.detector_timing(corner, workdir / "timing")
-    middle = bench.centre(delays)
-    words = [cancelling_word(ps * 1e-12, bench.T_CLK) for ps in DETECTOR_OFFSETS_PS]
-    plan = [(middle, 0)] * bench.SETTLE + [(middle + ps, word) for ps, word in zip(DETECTOR_OFFSETS_PS, words)]
-    held = [m + bench.SETTLE for m, ps in enumerate(DETECTOR_OFFSETS_PS) if abs(ps) <= DETECTOR_HELD_PS]
-    run = bench.run_sweep(corner, workdir, delays, bench.PULSE_STEP / step_scale, bench.MAX_STEP / step_scale,
-                          code, cycles=held, plan=plan)
+    run, _ = bench.centred_sweep(corner, workdir, delays, DETECTOR_OFFSETS_PS, DETECTOR_HELD_PS,
+                                 bench.PULSE_STEP / step_scale, bench.MAX_STEP / step_scale, code)
     t, current = run["data"]["time"], bench.column(run["data"], "i(vmeter)", "vmeter#branch")
     # from half a cycle before each fb edge to shortly before the deck's end after the last one
     before, after = bench.CYCLE * bench.T_CLK / 2, bench.Q_CHANGE - 10e-9
-    cycles = range(bench.SETTLE, len(plan))
-    level = DETECTOR_OFFSETS_PS.index(0) + bench.SETTLE
+    cycles = range(bench.SETTLE, len(run["plan"]))
+    small = range(bench.SETTLE, bench.SETTLE + len(bench.OFFSETS_PS))
+    level = bench.SETTLE + bench.OFFSETS_PS.index(0)
     return {
         "offsets_s": [float(run["offsets"][m]) for m in cycles],
         "charge_c": [charge(t, current, run["fb"][m] - before, run["fb"][m] + after) for m in cycles],
-        "words": words,
-        "windows_s": [list(run["edges"][m]["window"]) for m in cycles],
+        "small_offsets_s": [float(run["offsets"][m]) for m in small],
+        "small_charge_c": [float(run["charges"][m]) for m in small],
+        "span_s": bench.GAIN_SPAN,
         "zero_pulse_s": list(run["edges"][level]["pulse"]),
         "step_s": run["largest_step"],
     }
 
 
 def detector_curve(sweep, pump, code):
-    """The detector's curve from its sweep, with the pump's and the dac's DC charge taken out."""
-    found = list(zip(sweep["offsets_s"], sweep["charge_c"]))
-    words = sweep["words"]
-    # the dac's DC charge over each cycle's own window, at its word and this pump code, as the model adds it
-    dac = [float(np.interp(word, pump["dac_words"], pump["dac_a"])) * code / DAC_MEASURED_CODE
-           * (window[1] - window[0]) for word, window in zip(words, sweep["windows_s"])]
-    beyond = {o: q - d for (o, q), d in zip(found, dac)}
-    word_at = {o: word for (o, _), word in zip(found, words)}
-    small = [point for nominal, point in zip(DETECTOR_OFFSETS_PS, found)
-             if abs(nominal) * 1e-12 <= SMALL_PHASE + 1e-15]
-    points = sorted(found)
-    offsets = [o for o, _ in points]
-    charges = [q for _, q in points]
+    """The detector's curve from its sweep, with the pump's DC charge taken out, and its gain near zero net
+    charge as the pfdcp bench takes it: the slope within span_s of the sweep's zero, over the mean pump current.
+
+    The points are sorted by offset, so the curve does not depend on the order of the sweep's cycles.
+    """
+    offsets = np.asarray(sweep["offsets_s"], dtype=float)
+    charges = np.asarray(sweep["charge_c"], dtype=float)
+    if offsets.shape != charges.shape or offsets.ndim != 1 or len(offsets) < 3:
+        raise MeasureError("the detector's sweep needs three or more paired cycles")
+    if not (np.all(np.isfinite(offsets)) and np.all(np.isfinite(charges))):
+        raise MeasureError("a detector offset or charge is not finite")
+    order = np.argsort(offsets)
+    offsets, charges = offsets[order], charges[order]
     if np.any(np.diff(offsets) <= 0):
         raise MeasureError("two detector offsets coincide")
     up = float(np.interp(code, pump["codes"], pump["up_a"]))
     down = float(np.interp(code, pump["codes"], pump["down_a"]))
-    slope = np.polyfit([o for o, _ in small], [q for _, q in small], 1)[0]
+    small = np.argsort(np.asarray(sweep["small_offsets_s"], dtype=float))
+    small_offsets = np.asarray(sweep["small_offsets_s"], dtype=float)[small]
+    small_charges = np.asarray(sweep["small_charge_c"], dtype=float)[small]
+    zero = zero_crossing(small_offsets, small_charges)
+    slope = slope_near(small_offsets, small_charges, zero, sweep["span_s"])
     up_rise, up_fall, down_rise, down_fall = sweep["zero_pulse_s"]
     return {
-        "offsets_s": offsets,
-        "charge_c": charges,
-        "correction_c": [beyond[o] - (up if o > 0 else down) * o for o, _ in points],
-        "dac_words": [word_at[o] for o, _ in points],
+        "offsets_s": [float(o) for o in offsets],
+        "charge_c": [float(q) for q in charges],
+        "correction_c": [float(q - (up if o > 0 else down) * o) for o, q in zip(offsets, charges)],
         "pd_gain": float(slope / (0.5 * (up + down))),
+        "zero_s": float(zero),
         "reset_s": min(up_fall - up_rise, down_fall - down_rise),
         "step_s": sweep["step_s"],
         "code": code,
     }
 
 
-def cancelling_word(offset, vco_period):
-    """The dac word that the modulator's cancellation sets beside a pulse of the given offset, within the dac's range."""
-    return int(max(-32, min(31, round(DAC_PER_PERIOD * offset / vco_period))))
+# dac window charge against its word
+
+def measure_dac(corner, workdir, code=DAC_MEASURED_CODE, step_scale=1):
+    """The dac's window charge into the filter at each word, each window after a settled cycle, on the pfdcp
+    bench's run, with the cycle of the detector's sweep."""
+    bench = bench_module("pfdcp")
+    bench.CYCLE = DETECTOR_CYCLE_CLOCKS
+    workdir = Path(workdir)
+    delays = bench.detector_timing(corner, workdir / "timing")
+    return dac_table(bench.dac_windows(corner, workdir, delays, pulse_step=bench.PULSE_STEP / step_scale,
+                                       code=code))
+
+
+def dac_table(run):
+    """The model's dac: window charge against word, sorted, with word zero at zero charge, at the run's pump
+    code and window length."""
+    words = [int(w) for w in run["words"]]
+    charges = [float(q) for q in run["charge_c"]]
+    if len(words) != len(charges) or len(words) < 2:
+        raise MeasureError("the dac's run needs a charge for each of two or more words")
+    if 0 in words or len(set(words)) != len(words):
+        raise MeasureError("the dac's words must be distinct and not zero")
+    if not all(math.isfinite(q) for q in charges):
+        raise MeasureError("a dac window charge is not finite")
+    window, code = float(run["window_s"]), int(run["code"])
+    if not (math.isfinite(window) and window > 0) or not 1 <= code <= 63:
+        raise MeasureError("the dac's window length or pump code is out of range")
+    if min(words) > 0 or max(words) < 0:
+        raise MeasureError("the dac's words must have both signs")
+    points = sorted(zip(words + [0], charges + [0.0]))
+    return {"words": [w for w, _ in points], "charge_c": [q for _, q in points], "window_s": window,
+            "code": code}
 
 
 # noise of the pump and dac while they conduct

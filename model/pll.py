@@ -130,12 +130,21 @@ class Synth:
         self.up_shape = np.asarray(pump["up_volts_a"]) / np.interp(0.85, pump["volts"], pump["up_volts_a"])
         self.down_shape = np.asarray(pump["down_volts_a"]) / np.interp(0.85, pump["volts"], pump["down_volts_a"])
         self.leak = pump["leak_a"]
-        if "dac_words" in pump:
+        # the dac's window charge per word, as a current over its measured window, where the plant has it;
+        # else its current held on at each word (the logic bench's plant)
+        dac = params.get("dac")
+        if dac is not None:
+            self.dac_words_measured = np.asarray(dac["words"], dtype=float)
+            self.dac_currents = np.asarray(dac["charge_c"], dtype=float) / dac["window_s"]
+            self.dac_code = dac["code"]
+        elif "dac_words" in pump:
             self.dac_words_measured = np.asarray(pump["dac_words"], dtype=float)
             self.dac_currents = np.asarray(pump["dac_a"], dtype=float)
+            self.dac_code = CODE_REFERENCE
         else:
             self.dac_words_measured = np.array([-32.0, 31.0])
             self.dac_currents = pump["dac_slope_a"] * self.dac_words_measured + pump["dac_offset_a"]
+            self.dac_code = CODE_REFERENCE
 
         self.fb_delay = timing["clk_to_fb_s"]
         self.window_delay = timing["win_delay_periods"]
@@ -426,7 +435,7 @@ class Synth:
                 self.dac_on = None
                 # the dac's measured current at each word, for the pump code of its measurement
                 current = np.interp(self.dac_word, self.dac_words_measured, self.dac_currents)
-                self.dac_current = float(current) * self.icp / CODE_REFERENCE
+                self.dac_current = float(current) * self.icp / self.dac_code
             elif kind == "dac_off":
                 self.dac_off = None
                 self.dac_current = 0.0

@@ -26,6 +26,8 @@ def plant(kvco=11e6):
         "filter": {"r2": 230e3, "c1": 46e-12, "c2": 1.0e-12, "r3": 130e3, "c3": 1.0e-12},
         "timing": {"clk_to_fb_s": 0.9e-9, "win_delay_periods": 1.0, "win_periods": 2.0},
         "detector": {"offsets_s": [-20e-9, 0.0, 20e-9], "correction_c": [-1e-15, -2e-15, -3e-15]},
+        "dac": {"words": [-32, 0, 31], "charge_c": [32 * unit * 37e-9, 0.0, -31 * unit * 37e-9], "window_s": 37e-9,
+                "code": 32},
     }
 
 

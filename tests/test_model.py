@@ -325,71 +325,148 @@ def test_bit_errors_of_a_short_run_fail():
         figures.bit_errors(np.zeros(100), 0.5e-6, 10, 416.667, [1], 27e6, 10e3)
 
 
-def test_cancelling_word_follows_the_offset_in_sixteenths_of_a_period_and_clamps():
-    cancelling_word = params.cancelling_word
-    period = 1 / 54e6
-    assert cancelling_word(0.0, period) == 0
-    assert cancelling_word(2e-9, period) == 2
-    assert cancelling_word(-2e-9, period) == -2
-    assert cancelling_word(30e-9, period) == 26
-    assert cancelling_word(-30e-9, period) == -26
-    assert cancelling_word(60e-9, period) == 31
-    assert cancelling_word(-60e-9, period) == -32
-
-
-def detector_pump(up, down, dac_per_word):
-    """A pump with its dac's DC current linear in the word, measured at DAC_MEASURED_CODE."""
-    words = [-32, 0, 31]
+def detector_pump(up, down):
     return {"codes": [8, 32, 63], "up_a": [up * c / 32 for c in (8, 32, 63)],
-            "down_a": [down * c / 32 for c in (8, 32, 63)],
-            "dac_words": words, "dac_a": [w * dac_per_word for w in words]}
+            "down_a": [down * c / 32 for c in (8, 32, 63)]}
 
 
-def detector_sweep(up, down, dac_per_word, code, extra=None):
-    """A sweep whose charge is the pump's over the offset plus the dac's over a 40 ns window, plus extra."""
-    offsets = [ps * 1e-12 for ps in params.DETECTOR_OFFSETS_PS]
-    words = [params.cancelling_word(o, 1 / 54e6) for o in offsets]
-    scale = code / params.DAC_MEASURED_CODE
-    charges = [(up if o > 0 else down) * scale * o + w * dac_per_word * scale * 40e-9 + (extra or {}).get(k, 0.0)
-               for k, (o, w) in enumerate(zip(offsets, words))]
-    return {"offsets_s": offsets, "charge_c": charges, "words": words,
-            "windows_s": [[100e-9, 140e-9]] * len(offsets), "zero_pulse_s": [0.0, 0.3e-9, 0.05e-9, 0.4e-9],
-            "step_s": 10e-12}
+SMALL_PS = [-100, 0, 100, 200, 300, 400, 500, 600, 700]
+ZERO_S = 400e-12
 
 
-def test_detector_curve_takes_out_the_pump_and_dac_charge_on_each_side():
+def detector_sweep(up, down, code, gain=0.9, extra=None):
+    """A sweep with the dac word zero: the pump's charge over the offset beyond the small sweep, and near
+    zero phase a line of slope gain times the mean current through zero at ZERO_S; extra adds charge at an
+    offset (s). The small sweep's pulse charges are the same line."""
+    scale = code / 32
+    mean = 0.5 * (up + down) * scale
+    small = [ps * 1e-12 for ps in SMALL_PS]
+    large = [ps * 1e-12 for ps in params.DETECTOR_OFFSETS_PS]
+
+    def cycle(o):
+        near = gain * mean * (o - ZERO_S)
+        return ((up if o > 0 else down) * scale * o if o in large else near) + (extra or {}).get(o, 0.0)
+
+    offsets = small + large
+    return {"offsets_s": offsets, "charge_c": [cycle(o) for o in offsets],
+            "small_offsets_s": small, "small_charge_c": [gain * mean * (o - ZERO_S) for o in small],
+            "span_s": 200e-12, "zero_pulse_s": [0.0, 0.3e-9, 0.05e-9, 0.4e-9], "step_s": 10e-12}
+
+
+def reversed_sweep(sweep):
+    return {key: list(reversed(value)) if isinstance(value, list) and key != "zero_pulse_s" else value
+            for key, value in sweep.items()}
+
+
+def test_detector_curve_takes_out_the_pump_charge_on_each_side_in_either_order():
     # unequal halves, so that the wrong half on a side leaves a correction
-    up, down, dac = 6.0e-6, 5.0e-6, -0.2e-6
-    curve = params.detector_curve(detector_sweep(up, down, dac, 32), detector_pump(up, down, dac), 32)
+    up, down = 6.0e-6, 5.0e-6
+    sweep = detector_sweep(up, down, 32)
+    curve = params.detector_curve(sweep, detector_pump(up, down), 32)
     assert curve["offsets_s"] == sorted(curve["offsets_s"])
-    assert np.max(np.abs(curve["correction_c"])) < 1e-20
-    # the small-phase slope lies between the halves' currents, as a share of their mean
-    assert 5.0 / 5.5 < curve["pd_gain"] < 6.0 / 5.5
+    large = {o: c for o, c in zip(curve["offsets_s"], curve["correction_c"]) if abs(o) >= 2e-9}
+    assert len(large) == len(params.DETECTOR_OFFSETS_PS)
+    assert max(abs(c) for c in large.values()) < 1e-20
     assert curve["reset_s"] == pytest.approx(0.3e-9)
-    assert curve["dac_words"][0] == -26 and curve["dac_words"][-1] == 26
+    assert params.detector_curve(reversed_sweep(sweep), detector_pump(up, down), 32) == curve
 
 
-def test_detector_curve_keeps_a_cycle_charge_beyond_the_dc_currents_at_its_offset():
-    up, down, dac = 6.0e-6, 5.0e-6, -0.2e-6
-    at = params.DETECTOR_OFFSETS_PS.index(-10000)
-    curve = params.detector_curve(detector_sweep(up, down, dac, 16, {at: 1e-15}),
-                                  detector_pump(up, down, dac), 16)
+def test_detector_gain_is_the_slope_near_zero_charge_over_the_mean_pump_current():
+    up, down = 6.0e-6, 5.0e-6
+    for gain in (0.9, 0.45):
+        curve = params.detector_curve(detector_sweep(up, down, 16, gain), detector_pump(up, down), 16)
+        assert curve["pd_gain"] == pytest.approx(gain, rel=1e-9)
+        assert curve["zero_s"] == pytest.approx(ZERO_S, abs=1e-15)
+
+
+def test_detector_curve_keeps_a_cycle_charge_beyond_the_pump_at_its_offset():
+    up, down = 6.0e-6, 5.0e-6
+    curve = params.detector_curve(detector_sweep(up, down, 16, extra={-10e-9: 1e-15}), detector_pump(up, down), 16)
     corrections = dict(zip(curve["offsets_s"], curve["correction_c"]))
     assert corrections[-10e-9] == pytest.approx(1e-15, rel=1e-6)
-    assert max(abs(c) for o, c in corrections.items() if o != -10e-9) < 1e-20
-    # a dac of the other sign leaves twice its charge in every cycle that carries a word
-    flipped = params.detector_curve(detector_sweep(up, down, dac, 16), detector_pump(up, down, -dac), 16)
-    words = dict(zip(flipped["offsets_s"], flipped["dac_words"]))
-    for offset, correction in zip(flipped["offsets_s"], flipped["correction_c"]):
-        assert correction == pytest.approx(2 * words[offset] * dac * 0.5 * 40e-9, abs=1e-21)
+    assert max(abs(c) for o, c in corrections.items() if abs(o) >= 2e-9 and o != -10e-9) < 1e-20
 
 
-def test_detector_curve_refuses_coinciding_offsets():
-    sweep = detector_sweep(6e-6, 5e-6, -0.2e-6, 32)
-    sweep["offsets_s"][1] = sweep["offsets_s"][0]
+@pytest.mark.parametrize("garble", ["coincide", "nan", "short", "no_zero"])
+def test_detector_curve_refuses_a_garbled_sweep(garble):
+    sweep = detector_sweep(6e-6, 5e-6, 32)
+    if garble == "coincide":
+        sweep["offsets_s"][1] = sweep["offsets_s"][0]
+    elif garble == "nan":
+        sweep["charge_c"][3] = float("nan")
+    elif garble == "short":
+        sweep["offsets_s"], sweep["charge_c"] = sweep["offsets_s"][:2], sweep["charge_c"][:2]
+    else:
+        sweep["small_charge_c"] = [abs(q) + 1e-15 for q in sweep["small_charge_c"]]
     with pytest.raises(params.MeasureError):
-        params.detector_curve(sweep, detector_pump(6e-6, 5e-6, -0.2e-6), 32)
+        params.detector_curve(sweep, detector_pump(6e-6, 5e-6), 32)
 
+
+DAC_WORDS = [1, -1, 4, -4, 8, -8, 16, -16, 31, -32]
+
+
+def dac_run(unit=-14e-15, short=0.0):
+    """A dac run whose positive words sink unit a word and whose negative words source it, short
+    (a share) less on the source side."""
+    return {"words": list(DAC_WORDS),
+            "charge_c": [w * unit * (1 - short if w < 0 else 1) for w in DAC_WORDS],
+            "window_s": 37e-9, "code": 32}
+
+
+def test_dac_table_sorts_the_words_and_puts_zero_at_zero_in_either_order():
+    table = params.dac_table(dac_run(short=0.2))
+    assert table["words"] == sorted(DAC_WORDS + [0])
+    charges = dict(zip(table["words"], table["charge_c"]))
+    assert charges[0] == 0.0 and charges[16] == pytest.approx(-224e-15) and charges[-16] == pytest.approx(179.2e-15)
+    backwards = dac_run(short=0.2)
+    backwards["words"], backwards["charge_c"] = backwards["words"][::-1], backwards["charge_c"][::-1]
+    assert params.dac_table(backwards) == table
+
+
+@pytest.mark.parametrize("garble", ["zero", "twice", "one_sign", "nan", "window", "code", "length"])
+def test_dac_table_refuses_a_garbled_run(garble):
+    run = dac_run()
+    if garble == "zero":
+        run["words"][0] = 0
+    elif garble == "twice":
+        run["words"][1] = 1
+    elif garble == "one_sign":
+        run["words"] = [abs(w) + k for k, w in enumerate(run["words"])]
+    elif garble == "nan":
+        run["charge_c"][2] = float("nan")
+    elif garble == "window":
+        run["window_s"] = 0.0
+    elif garble == "code":
+        run["code"] = 0
+    else:
+        run["charge_c"] = run["charge_c"][:-1]
+    with pytest.raises(params.MeasureError):
+        params.dac_table(run)
+
+
+def window_charge(model, word, icp=32):
+    """Charge into the filter over periods in lock, one of whose feedback edges carries the dac word; the vco
+    holds 54 MHz whatever its tune voltage, so no pump pulse follows the window."""
+    model["vco"]["middle_hz"][1][20] = 54e6
+    model["vco"]["ratios"][1] = [1.0] * len(model["vco"]["volts"])
+    synth = pll.Synth(model)
+    synth.start_in_lock(0.85, 0.0, 1, 20, icp)
+    synth.period(11, 0)
+    before = synth.v.copy()
+    synth.period(11, word)
+    synth.period(11, 0)
+    return float(np.dot(synth.loop.capacitance, synth.v - before))
+
+
+def test_the_model_dac_gives_its_measured_window_charge_scaled_to_its_window_and_code():
+    model = plant()
+    model["dac"] = params.dac_table(dac_run(short=0.2))
+    # the model's window is win_periods vco periods long, the run's window_s
+    scale = 2.0 * (1 / 54e6) / 37e-9
+    assert window_charge(model, 16) == pytest.approx(-224e-15 * scale, rel=1e-3)
+    assert window_charge(model, -16) == pytest.approx(179.2e-15 * scale, rel=1e-3)
+    assert window_charge(model, 12) == pytest.approx(-14e-15 * 12 * scale, rel=1e-3)
+    assert window_charge(model, -16, icp=16) == pytest.approx(0.5 * 179.2e-15 * scale, rel=1e-3)
 
 
 def test_lock_time_counts_from_the_sequence_start():
