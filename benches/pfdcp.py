@@ -44,10 +44,11 @@ GAIN_SPAN = 200e-12
 
 # Across the detector's pulses and the dac's window edges a 1 pF capacitor is driven by a sine of
 # STEP_CYCLES / step, whose truncation error holds every time step there near `step` without
-# breakpoints (a grid of breakpoints costs four points a step). The steps taken are measured.
+# breakpoints (a grid of breakpoints costs four points a step). The steps taken are measured: at 0.25
+# the step before a full-scale window's edge on the extracted block reached 11.4 ps.
 PULSE_STEP = 10e-12
 MAX_STEP = 2e-9
-STEP_CYCLES = 0.25
+STEP_CYCLES = 0.3
 PULSE_MARGIN = 0.2e-9
 EDGE_BEFORE = 0.1e-9
 EDGE_CHECKED = 0.3e-9
@@ -687,6 +688,8 @@ def main():
                         for m in range(SETTLE, SETTLE + len(OFFSETS_PS))))
     log(f"zero charge at {gain['centre'] * 1e12:.0f} ps; fitted cycles {fitted}")
     dac = dac_windows(c, work / "dac", delays)
+    # the same words at a quarter of the step: a window's charge still depends on the windows before the
+    # settled cycle that precedes it, so the check runs the whole sequence again
     dac_quarter = dac_windows(c, work / "dac_quarter", delays, pulse_step=PULSE_STEP / 4)
     errors = [dac_errors(dac, icp), dac_errors(dac_quarter, icp)]
 
