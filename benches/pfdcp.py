@@ -60,6 +60,9 @@ SPUR_STEP = 2e-9
 SPUR_DRIFT = 0.02
 LO_DIVIDE = 2
 
+# the blocks around pfdcp, from their schematics where signoff's netlist leaves them out
+AROUND = ("bias", "lf", "vco", "tunectl")
+
 # the devices of sky130_fd_sc_hd__inv_1
 INVERTER = """
 .subckt bench_inv a y vdd vss wn=0.65 wp=1.0
@@ -583,7 +586,7 @@ def spur_figures(found, cal, icp, gain):
 
 
 def main():
-    c = spice.corner()
+    c = spice.corner(around=AROUND)
     work = c["dir"]
     vdd = c["vdd"]
     started = spice.cpu_seconds()

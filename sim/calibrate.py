@@ -80,11 +80,11 @@ def forced_voltages(corner, workdir):
     return volts
 
 
-def vco_frequencies(workdir, points, guess):
+def vco_frequencies(corner, workdir, points, guess):
     """Settled frequencies of the transistor vco at (code, volts) points, in one ngspice run."""
     sweep = [(code >> 5, code & calibration.FINE_TOP, volts) for code, volts in points]
     return vco_sweep.frequencies(sweep, workdir, guesses=[guess] * len(sweep), cycles=COUNT_CYCLES,
-                                 skip=SKIP_CYCLES)
+                                 skip=SKIP_CYCLES, corner=corner)
 
 
 def codes(target, volts, frequency):
@@ -129,9 +129,10 @@ def calibrate(corner, workdir, ratio, channel=None, if_offset=IF_OFFSET):
     def frequency(code, force):
         if (code, force) not in found:
             if force == "mid":
-                found[code, force] = vco_frequencies(workdir / f"vco{next(runs)}", [(code, volts[force])], guess)[0]
+                found[code, force] = vco_frequencies(corner, workdir / f"vco{next(runs)}", [(code, volts[force])],
+                                                   guess)[0]
             else:
-                pair = {name: (vco_frequencies, workdir / f"vco{next(runs)}", [(code, volts[name])], guess)
+                pair = {name: (vco_frequencies, corner, workdir / f"vco{next(runs)}", [(code, volts[name])], guess)
                         for name in ("lo", "hi")}
                 for name, value in workers.side_by_side(pair, TRIM_PROCESSES).items():
                     found[code, name] = value[0]
@@ -151,7 +152,7 @@ def calibrate(corner, workdir, ratio, channel=None, if_offset=IF_OFFSET):
     if not kvco > 0:
         raise CalibrationError(f"calibration failed: vco gain is not positive ({kvco:.4g} Hz/V)")
     v_est = volts["lo"] + (f_tx - f_low) / kvco
-    f_est = vco_frequencies(workdir / "lock", [(code, v_est)], f_tx)[0]
+    f_est = vco_frequencies(corner, workdir / "lock", [(code, v_est)], f_tx)[0]
     v_lock = v_est + (f_tx - f_est) / kvco
     if not all(math.isfinite(x) for x in (v_est, f_est, v_lock)):
         raise measure.MeasureError("the lock voltage's secant gave no finite value")

@@ -24,16 +24,59 @@ def signoff_env(name):
     return value
 
 
-def corner():
+def corner(around=()):
+    """The run's corner from signoff's environment.
+
+    around names blocks that the bench needs beside its own cells; each one that signoff's netlist
+    does not define is taken from its schematic (surrounded).
+    """
     folder = Path(signoff_env("DIR"))
+    netlist = merged(Path(signoff_env("NETLIST")), folder / "cells_merged.spice")
     return {
         "name": signoff_env("CORNER"),
         "vdd": float(signoff_env("VDD")),
         "temp": float(signoff_env("TEMP")),
         "header": signoff_env("HEADER"),
-        "netlist": str(merged(Path(signoff_env("NETLIST")), folder / "cells_merged.spice")),
+        "netlist": str(surrounded(netlist, around, folder / "cells_around.spice")),
         "dir": folder,
     }
+
+
+def replace_whole(target, text):
+    """Write the file only if its text changes, and then as a whole.
+
+    Every process of a bench writes these files while others may be reading them.
+    """
+    target.parent.mkdir(parents=True, exist_ok=True)
+    if not target.exists() or target.read_text(errors="replace") != text:
+        part = target.with_name(f"{target.name}.{os.getpid()}")
+        part.write_text(text)
+        os.replace(part, target)
+    return target
+
+
+def defines(text, block):
+    return re.search(rf"^\.subckt\s+{re.escape(block)}\s", text, re.M | re.I) is not None
+
+
+def surrounded(path, blocks, target):
+    """The netlist followed by the schematic of each block that it does not define, or the netlist itself
+    when it defines them all.
+
+    The schematics are copied in, not included, so that drawn() still reads the netlist's own blocks.
+    """
+    schematics = [ROOT / "analog" / f"{block}.spice" for block in blocks]
+    absent = [str(schematic) for schematic in schematics if not schematic.is_file()]
+    if absent:
+        raise SimulationError("no schematic " + ", ".join(absent))
+    text = path.read_text(errors="replace")
+    added = [schematic for block, schematic in zip(blocks, schematics) if not defines(text, block)]
+    if not added:
+        return path
+    parts = [text.rstrip("\n")]
+    for schematic in added:
+        parts += [f"* {schematic.relative_to(ROOT)}", schematic.read_text(errors="replace").rstrip("\n")]
+    return replace_whole(target, "\n".join(parts) + "\n")
 
 
 DRAWN = ("pfdcp",)
@@ -107,20 +150,12 @@ def merged(path, target):
             out.append(line)
     if inside:
         raise SimulationError(f"the netlist's .subckt {inside} has no .ends")
-    # every process of a bench calls this while others may be reading the file, so it is replaced whole
-    target.parent.mkdir(parents=True, exist_ok=True)
-    text = "\n".join(out) + "\n"
-    if not target.exists() or target.read_text(errors="replace") != text:
-        part = target.with_name(f"{target.name}.{os.getpid()}")
-        part.write_text(text)
-        os.replace(part, target)
-    return target
+    return replace_whole(target, "\n".join(out) + "\n")
 
 
 def drawn(c, block="pfdcp"):
     """Whether the corner's netlist holds the block itself, as signoff gives a drawn block's extraction."""
-    text = Path(c["netlist"]).read_text(errors="replace")
-    return re.search(rf"^\.subckt\s+{block}\s", text, re.M | re.I) is not None
+    return defines(Path(c["netlist"]).read_text(errors="replace"), block)
 
 
 def block_includes(c, blocks=("pfdcp", "pfd", "cp", "qdac")):

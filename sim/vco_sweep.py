@@ -110,14 +110,14 @@ def _count(data, vdd, cycles, step, skip=SKIP_CYCLES):
     return freq, freq
 
 
-def frequencies(points, workdir, guesses=None, cycles=COUNT_CYCLES, skip=SKIP_CYCLES):
+def frequencies(points, workdir, guesses=None, cycles=COUNT_CYCLES, skip=SKIP_CYCLES, corner=None):
     """Frequency in Hz at each (coarse, band, vtune) point, from one transient a point.
 
     A guess per point sets the run's length and step. A point whose run is too short for
     the counted cycles after the skipped ones, or too coarse in time for what it ran at, is
-    run again.
+    run again. corner is the caller's, or else the run's own from signoff.
     """
-    corner = spice.corner()
+    corner = spice.corner() if corner is None else corner
     vdd = corner["vdd"]
     points = [tuple(p) for p in points]
     guesses = list(guesses) if guesses is not None else [DEFAULT_GUESS_HZ] * len(points)

@@ -163,7 +163,7 @@ def fake_bench(monkeypatch, frequency, volts=VOLTS):
     monkeypatch.setattr(calibrate, "forced_voltages", lambda corner, workdir: dict(volts))
     monkeypatch.setattr(calibrate, "TRIM_PROCESSES", 1)
 
-    def frequencies(workdir, points, guess):
+    def frequencies(corner, workdir, points, guess):
         return [frequency(code, next(force for force, v in volts.items() if v == value))
                 if value in volts.values() else
                 frequency(code, "mid") + 20e6 * (value - volts["mid"]) for code, value in points]

@@ -1,3 +1,6 @@
+import re
+from pathlib import Path
+
 import pytest
 
 from sim import spice
@@ -133,3 +136,58 @@ def test_an_extracted_block_is_merged_and_an_open_body_fails(tmp_path):
     path.write_text(".subckt pfdcp a b vdd\nX0 a b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1\n")
     with pytest.raises(spice.SimulationError):
         spice.merged(path, tmp_path / "out.spice")
+
+
+AROUND = ("bias", "lf", "vco", "tunectl")
+
+
+def subckt_count(text, block):
+    return len(re.findall(rf"^\.subckt\s+{block}\s", text, re.M | re.I))
+
+
+def test_blocks_missing_from_the_netlist_come_from_their_schematics_once(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(EXTRACTED)
+    target = tmp_path / "around.spice"
+    out = spice.surrounded(path, AROUND, target)
+    assert out == target
+    text = out.read_text()
+    assert text.startswith(EXTRACTED)
+    for block in AROUND:
+        assert subckt_count(text, block) == 1
+    assert spice.drawn({"netlist": str(out)})
+    assert spice.surrounded(path, AROUND, target).read_text() == text
+
+
+def test_a_block_that_the_netlist_defines_keeps_its_own(tmp_path):
+    path = tmp_path / "cells.spice"
+    own = ".subckt bias vdd vss en ib_cp ib_vco ib_tune\n.ends\n.SUBCKT VCO vdd vss\n.ends\n"
+    path.write_text(EXTRACTED + own)
+    text = spice.surrounded(path, AROUND, tmp_path / "around.spice").read_text()
+    assert subckt_count(text, "bias") == 1 and subckt_count(text, "vco") == 1
+    assert ".subckt bias vdd vss en ib_cp ib_vco ib_tune\n.ends\n" in text
+    assert subckt_count(text, "lf") == 1 and subckt_count(text, "tunectl") == 1
+    schematics = (spice.ROOT / "analog" / f"{block}.spice" for block in AROUND)
+    path.write_text(EXTRACTED + "".join(schematic.read_text() for schematic in schematics))
+    assert spice.surrounded(path, AROUND, tmp_path / "whole.spice") == path
+    assert not (tmp_path / "whole.spice").exists()
+
+
+def test_a_block_with_no_schematic_fails(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(EXTRACTED + ".subckt nosuchblock a\n.ends\n")
+    with pytest.raises(spice.SimulationError, match="nosuchblock"):
+        spice.surrounded(path, ("bias", "nosuchblock"), tmp_path / "around.spice")
+
+
+def test_the_corner_takes_the_blocks_around_from_their_schematics(tmp_path, monkeypatch):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(EXTRACTED)
+    for name, value in (("DIR", tmp_path), ("NETLIST", netlist), ("CORNER", "typical"), ("VDD", "1.8"),
+                        ("TEMP", "27"), ("HEADER", tmp_path / "header.spice")):
+        monkeypatch.setenv(f"SIGNOFF_{name}", str(value))
+    assert spice.corner()["netlist"] == str(tmp_path / "cells_merged.spice")
+    around = spice.corner(around=AROUND)
+    assert around["netlist"] == str(tmp_path / "cells_around.spice")
+    text = Path(around["netlist"]).read_text()
+    assert [subckt_count(text, block) for block in ("pfdcp", *AROUND)] == [1] * 5
