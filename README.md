@@ -35,7 +35,7 @@ Each figure names its source: "extracted" is the drawn detector, pump and DAC (p
 | Phase margin after trim (deg) | at least 50 | 59.4 | 57.1 | 61.2 | model |
 | Lock time from a cold start (us) | at most 400 | 488.5, not met | 488.5, not met | 488.5, not met | model; two transmit channels do not lock (257.5, 260.5, 250.5 on the schematic) |
 | Integrated jitter, 1 kHz to 1 MHz (ps rms) | at most 1000 at typical, stretch 600 | 1073, not met | 848 | 1316 | model estimate, judged at typical (358, 331, 486 on the schematic) |
-| Reference spur at the LO (dBc) | at most -35 | -62.1 | -66.1 | -61.2 | extracted, bench pfdcp and `signoff/pfdcp.toml` |
+| Reference spur at the LO (dBc) | at most -35 | -62.1 | -66.1 | -61.2 | extracted, bench pfdcp; -60.9, -66.1, -61.2 in `signoff/pfdcp.toml` at revision b7b703b |
 | Detector gain near zero phase (% of Icp) | at least 80 | 79.3, not met | 82.8 | 76.3, not met | extracted, bench pfdcp (91.7, 93.8, 90.9 on the schematic) |
 | DAC gain error (%) | at most 10 | 23.9, not met | 21.4, not met | 35.6, not met | extracted, bench pfdcp (3.18, 3.21, 3.43 on the schematic) |
 | LO duty cycle, 20 mismatch samples (%) | 48 to 52 | 50.00 to 50.33 | 50.05 to 50.43 | 49.96 to 50.14 | schematic, bench lobuf |

@@ -29,7 +29,7 @@ The drawn block is slower and carries more capacitance than the schematic's esti
 | model against the settling run (%) | at most 20 | 213.5 | 217.6 | 202.6 | 7.9, 7.3, 6.6 |
 | LO frequency error in lock, settling run on the schematic's blocks (ppm) | at most 37 | 0.91 | 3.19 | 1.88 | 1.39, 3.45, 1.25 |
 
-Where a channel did not lock within 600 reference periods the lock time is the model run's length, a lower bound; two transmit channels (27.200 and 27.283 MHz at typical) did not lock at every corner. The model's agreement fails because the model takes its detector, pump and DAC from the extracted block and the settling run from the schematic. The reference spur on the extracted block is also the row of `signoff/pfdcp.toml`, whose spur bench runs the same calibration, sweep and spur deck as the pfdcp bench; a development run of it (`signoff sim signoff/pfdcp.toml spur`, revision 63f15b3, typical) gave -62.06 dBc, the pfdcp bench's figure.
+Where a channel did not lock within 600 reference periods the lock time is the model run's length, a lower bound; two transmit channels (27.200 and 27.283 MHz at typical) did not lock at every corner. The model's agreement fails because the model takes its detector, pump and DAC from the extracted block and the settling run from the schematic. The reference spur on the extracted block is also the row `reference_spur_extracted` of `signoff/pfdcp.toml`, which signoff judges on the extraction. Its spur bench runs the same calibration, sweep and spur deck as the pfdcp bench, but names pfdcp as its one cell and includes the schematics of the bias, loop filter, VCO and tune control itself. The detector, pump and DAC in that figure are therefore the extraction's, while the bias, the filter, the tune control and the VCO's gain come from schematics. In `signoff run signoff/pfdcp.toml` at revision b7b703b (2026-12-23) the row read -60.9, -66.1 and -61.2 dBc at typical, slow and fast, with 307, 378 and 350 CPU s of the spur bench. The pfdcp bench of `signoff/needlo.toml` at the same revision gave the same figure at typical (-60.946 dBc), so the move from the -62.1 above came with the changes since revision 1268e06, not with where the four blocks' netlists come from.
 
 | Corner | Process | Supply | Temperature | Resistors and capacitors |
 |---|---|---|---|---|
@@ -57,7 +57,7 @@ The summary gives the schematic's figures of revision b70d18e, as signed off bef
 | LO frequency error in lock (ppm) | at most 37 | 1.39 | 3.45 | 1.25 | settling run and ten cycles, loop |
 | Model against transistors (%) | at most 20 | 7.9 | 7.3 | 6.6 | loop and model |
 
-The jitter is an estimate from device noise (ngspice `.noise` at the cycle's bias points) and simulated sensitivities (charge kicks into the ring), with the modulator's own sequence; ngspice's devices are silent in transient, so no noiseless run is quoted as random jitter. The specification states jitter and power at typical only. The reference spur on an extracted layout, the flow and the layout stand in `signoff/pending`.
+The jitter is an estimate from device noise (ngspice `.noise` at the cycle's bias points) and simulated sensitivities (charge kicks into the ring), with the modulator's own sequence; ngspice's devices are silent in transient, so no noiseless run is quoted as random jitter. The specification states jitter and power at typical only. The flow stands in `signoff/pending`.
 
 ## Closed loop
 
@@ -205,7 +205,7 @@ Bench `pfdcp` (cells bias, pfdcp, lf, vco and tunectl, whose forced voltages the
 
 The pump's mismatch is swept from 0.45 to 1.25 V at the low supply at codes 8, 32 and 63; the worst lies at code 63, 2.45% at fast, with least cascode headroom, and is inside the plan's 3% at every code and corner. The bench now takes the VCO gain and the pump code from the sequencer's calibration on the transistor VCO at the tune control's forced voltages, as the loop bench does, so its VCO gain is the secant between the forced low and high voltages on the calibrated band (11.41, 9.10 and 15.45 MHz/V, against 11.38, 9.49 and 12.92 near 0.85 V before), and its spur run takes the calibrated pump code (32, 36 and 26, against 29, 35 and 26). With them the ripple and the spur moved: -59.1, -62.0 and -57.1 dBc against -59.9, -61.9 and -58.7.
 
-The spur run drives the detector in lock with the feedback lagging by plus and minus the modulator's rms error in turn and the DAC word that cancels it, because a steady word would miss the pulse-and-cancellation doublet that sets the ripple. The spur is the narrow-band FM sideband of the 2 MHz ripple on the tune voltage with the VCO gain measured at the corner, 6 dB lower at the LO. It is met on the schematic, and on the extracted block at -62.1, -66.1 and -61.2 dBc (section Extracted block).
+The spur run drives the detector in lock with the feedback lagging by plus and minus the modulator's rms error in turn and the DAC word that cancels it, because a steady word would miss the pulse-and-cancellation doublet that sets the ripple. The spur is the narrow-band FM sideband of the 2 MHz ripple on the tune voltage with the VCO gain measured at the corner, 6 dB lower at the LO. It is met on the schematic, and on the extracted block at -62.1, -66.1 and -61.2 dBc in revision 1268e06 and -60.9, -66.1 and -61.2 dBc in revision b7b703b (section Extracted block).
 
 ### Layout
 
