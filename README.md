@@ -35,7 +35,7 @@ Each figure names its source: "extracted" is the drawn detector, pump and DAC (p
 | Phase margin after trim (deg) | at least 50 | 59.4 | 57.1 | 61.2 | model |
 | Lock time from a cold start (us) | at most 400 | 488.5, not met | 488.5, not met | 488.5, not met | model; two transmit channels do not lock (257.5, 260.5, 250.5 on the schematic) |
 | Integrated jitter, 1 kHz to 1 MHz (ps rms) | at most 1000 at typical, stretch 600 | 1073, not met | 848 | 1316 | model estimate, judged at typical (358, 331, 486 on the schematic) |
-| Reference spur at the LO (dBc) | at most -35 | -62.1 | -66.1 | -61.2 | extracted, bench pfdcp and `signoff/pfdcp.toml` |
+| Reference spur at the LO (dBc) | at most -35 | -62.1 | -66.1 | -61.2 | extracted, bench pfdcp; -60.9, -66.1, -61.2 in `signoff/pfdcp.toml` at revision b7b703b |
 | Detector gain near zero phase (% of Icp) | at least 80 | 79.3, not met | 82.8 | 76.3, not met | extracted, bench pfdcp (91.7, 93.8, 90.9 on the schematic) |
 | DAC gain error (%) | at most 10 | 23.9, not met | 21.4, not met | 35.6, not met | extracted, bench pfdcp (3.18, 3.21, 3.43 on the schematic) |
 | LO duty cycle, 20 mismatch samples (%) | 48 to 52 | 50.00 to 50.33 | 50.05 to 50.43 | 49.96 to 50.14 | schematic, bench lobuf |
@@ -56,12 +56,12 @@ The closed loop runs as the specification's two runs. The settling run keeps the
 Both commands install what they need (a Python virtual environment under `build/`) on a fresh machine that has the EDA tools listed below.
 
 ```
-make loop       # the closed loop at typical: settling run and ten transistor cycles,
-                # prints its figures and writes doc/plots/lock_typical.png
+make loop       # the drawn block's layout, then the closed loop at typical: settling run and ten
+                # transistor cycles, prints its figures and writes doc/plots/lock_typical.png
 make check      # the layout, the tests, the pending list, and signoff run on every configuration (what CI runs)
 ```
 
-`make bench BENCH=vco CORNER=slow` runs one bench at one corner while designing. Longer runs are make targets whose results are recorded in the notes and block documents, and no CI row runs them: `make loop-whole` (the whole transistor loop through settling, hours of CPU), `make loop-quarter` and `make settling-quarter` (the loop's runs again at a quarter of their step), `make mmd-long` (the divider over the modulator's own sequence), `make phase-noise` (the model's plot of phase noise by source), and `make crossings` (the vco, lobuf, pfdcp and tunectl benches at the four crossings of process, supply, temperature and passives, in the datasheet).
+`make bench BENCH=vco CORNER=slow` runs one bench at one corner while designing. Every target that runs a bench holding pfdcp builds its layout first, and `make loop` and `make phase-noise` copy their plot even when a row misses, then fail with the status of `signoff sim`. Longer runs are make targets whose results are recorded in the notes and block documents, and no CI row runs them: `make loop-whole` (the whole transistor loop through settling, hours of CPU), `make loop-quarter` and `make settling-quarter` (the loop's runs again at a quarter of their step), `make mmd-long` (the divider over the modulator's own sequence), `make phase-noise` (the model's plot of phase noise by source), and `make crossings` (the vco, lobuf, pfdcp and tunectl benches at the four crossings of process, supply, temperature and passives, in the datasheet).
 
 ## Tools
 
