@@ -7,7 +7,8 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 
 # targets whose benches simulate the drawn pfdcp, and so need its layout
-DRAWN = ["loop", "bench", "loop-quarter", "loop-whole", "settling-quarter", "phase-noise"]
+DRAWN = ["loop", "bench", "loop-quarter", "loop-whole", "settling-quarter", "phase-noise", "model-split"]
+
 
 def make(*words, env=None):
     return subprocess.run(["make", "--no-print-directory", *words], cwd=ROOT, capture_output=True, text=True,
