@@ -13,9 +13,10 @@ sys.path = [str(Path(__file__).resolve().parent.parent)] + [
 from model import mash  # noqa: E402
 from sim import calibrate, cosim, spice  # noqa: E402
 from sim.measure import MeasureError, crossings, mean_power  # noqa: E402
-from sim.pfdcp_measure import (centring_shift, charge, dac_gain_errors, fm_sideband_dbc,  # noqa: E402
-                               fourier_amplitude, largest_step, line, monotonic, pump_mismatch_pct, slope_near,
-                               worst_magnitude, worst_mismatch, zero_crossing)
+from sim.pfdcp_measure import (centring_shift, change_pct, charge, dac_gain_errors, fm_sideband_dbc,  # noqa: E402
+                               fourier_amplitude, largest_move, largest_step, level_before, line, mean_inside,
+                               memory_pct, monotonic, pump_mismatch_pct, slope_near, worst_magnitude, worst_mismatch,
+                               zero_crossing)
 
 ROOT = spice.ROOT
 EDGE = 150e-12
@@ -41,6 +42,17 @@ DAC_CODES = [16, -16, 31, -32]
 DAC_WORDS = [1, -1, 4, -4, 8, -8, 16, -16, 31, -32]
 FB_DELAY = 0.45e-9
 GAIN_SPAN = 200e-12
+
+# the probe of the dac's lines: three full-scale windows of each sign, and memory cycles whose up pulse of one
+# clock period is cancelled by word 16, after settled cycles and after each sign's windows
+PROBE_WORDS = [31, -32]
+PROBE_WINDOWS = 3
+MEMORY_WORD = 16
+PROBE_LINES = ["vbn", "vbpq", "vbs", "ra", "vgn", "vgp", "mid"]
+PROBE_UNITS = {"sink": ("ys0", "vbn"), "source": ("yp0", "vbpq")}
+LEVEL_SPAN = 2e-9
+WINDOW_BEFORE = 2e-9
+WINDOW_AFTER = 6e-9
 
 # Across the detector's pulses and the dac's window edges a 1 pF capacitor is driven by a sine of
 # STEP_CYCLES / step, whose truncation error holds every time step there near `step` without
@@ -238,6 +250,16 @@ def dac_schedule(centre, words=DAC_WORDS):
     return plan
 
 
+def probe_plan(centre):
+    """Cycles of the dac's probe: settled cycles, then full-scale windows of each sign, each group ending in a
+    memory cycle whose ref edge leads fb by one clock period."""
+    settled, memory = (centre, 0), (centre + T_CLK * 1e12, MEMORY_WORD)
+    plan = [settled] * 3 + [memory]
+    for word in PROBE_WORDS:
+        plan += [settled] * 2 + [(centre, word)] * PROBE_WINDOWS + [memory]
+    return plan
+
+
 def detector_timing(c, workdir):
     """Times of the up and dn edges and of the window after the nominal fb edge at zero offset, from a short run."""
     plan = schedule()[:SETTLE + 1]
@@ -259,10 +281,14 @@ def centre(delays):
     return round((delays[0] - delays[1]) * 1e12)
 
 
-def sweep_windows(plan, delays, cycles=None):
+def sweep_windows(plan, delays, cycles=None, long_cycles=()):
     """Spans that hold every pulse of the sweep's cycles (or of the named ones), from the ref edge or the clk
     edge that launches fb to beyond the reset, and the dac's window edges where a word is set. Unnamed,
-    a cycle with a word has only its window held; a named one has its pulse held too."""
+    a cycle with a word has only its window held; a named one has its pulse held too.
+
+    The pulses of long_cycles last about a clock period, so they are held at their edges alone: the ref edge
+    to the rise of up, the fb launch to the rise of dn, and the later rise to the reset.
+    """
     up_rise, dn_rise, fall, win_rise, win_fall = delays
     windows = []
     for m, (offset, code) in enumerate(plan):
@@ -272,26 +298,41 @@ def sweep_windows(plan, delays, cycles=None):
         if code:
             windows += [(edge + when - PULSE_MARGIN, edge + when + PULSE_MARGIN + EDGE_CHECKED)
                         for when in (win_rise, win_fall)]
-        if (cycles is None and not code) or (cycles is not None and m in cycles):
-            rises = (edge - offset * 1e-12 + up_rise, edge + dn_rise)
+        rises = (edge - offset * 1e-12 + up_rise, edge + dn_rise)
+        reset = max(rises) + fall - max(up_rise, dn_rise)
+        if m in long_cycles:
+            windows += [(edge - offset * 1e-12 - EDGE_BEFORE, rises[0] + PULSE_MARGIN + EDGE_CHECKED),
+                        (edge - FB_DELAY - EDGE_BEFORE, rises[1] + PULSE_MARGIN + EDGE_CHECKED),
+                        (max(rises) - EDGE_BEFORE, reset + PULSE_MARGIN + EDGE_CHECKED)]
+        elif (cycles is None and not code) or (cycles is not None and m in cycles):
             windows.append((min(edge - offset * 1e-12, edge - FB_DELAY) - EDGE_BEFORE,
-                            max(rises) + fall - max(up_rise, dn_rise) + PULSE_MARGIN + EDGE_CHECKED))
+                            reset + PULSE_MARGIN + EDGE_CHECKED))
     return windows
 
 
-def checked_spans(edges, ports, pulse_cycles, window_cycles):
+def checked_spans(edges, ports, pulse_cycles, window_cycles, long_cycles=()):
     """From 20 ps before the ref or fb edge to 0.3 ns after the reset in some cycles, and after the window
-    edges of others."""
+    edges of others; long_cycles' pulses at their edges alone, as in sweep_windows."""
     spans = [(min(edges[m]["pulse"] + list(ports[m])) - 0.02e-9, max(edges[m]["pulse"]) + EDGE_CHECKED)
              for m in pulse_cycles]
+    for m in long_cycles:
+        up_rise, up_fall, dn_rise, dn_fall = edges[m]["pulse"]
+        ref, fb = ports[m]
+        spans += [(min(ref, up_rise) - 0.02e-9, up_rise + EDGE_CHECKED),
+                  (min(fb, dn_rise) - 0.02e-9, dn_rise + EDGE_CHECKED),
+                  (max(up_rise, dn_rise) - 0.02e-9, max(up_fall, dn_fall) + EDGE_CHECKED)]
     for m in window_cycles:
         spans += [(x - 0.02e-9, x + EDGE_CHECKED) for x in edges[m]["window"]]
     return spans
 
 
-def tran_deck(c, windows=(), pulse_step=PULSE_STEP, max_step=MAX_STEP, code=PUMP_CODE, plan=None):
-    """The sweep: ref edges placed around the expected fb edge, then dac words changed between windows."""
+def tran_deck(c, windows=(), pulse_step=PULSE_STEP, max_step=MAX_STEP, code=PUMP_CODE, plan=None, probes=()):
+    """The sweep: ref edges placed around the expected fb edge, then dac words changed between windows.
+
+    probes are further vectors to write, such as inner nets or a device's @NAME[id].
+    """
     vdd = c["vdd"]
+    parameters = [vector for vector in probes if vector.startswith("@")]
     plan = schedule() if plan is None else plan
 
     ref = [(0, vdd)]
@@ -332,8 +373,9 @@ xlf 0 pump tune lf
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+{"save all " + " ".join(parameters) if parameters else ""}
 tran 0.1n {stop:.6e} 0 {max_step:.4e}
-wrdata tran.txt i(vmeter) i(vdut) v(ref) v(fb) v(clk) v(xdut.up) v(xdut.dn) v(xdut.win)
+wrdata tran.txt i(vmeter) i(vdut) v(ref) v(fb) v(clk) v(xdut.up) v(xdut.dn) v(xdut.win) {" ".join(probes)}
 .endc
 .end
 """
@@ -347,19 +389,20 @@ def column(data, *names):
 
 
 def run_sweep(c, workdir, delays, pulse_step=PULSE_STEP, max_step=MAX_STEP, code=PUMP_CODE, cycles=None, shift=0,
-              plan=None):
+              plan=None, probes=(), long_cycles=()):
     """Run the sweep deck; returns its waveforms, the plan, edges and the charges of every cycle.
 
     Every pulse of the sweep, from the ref or fb edge that starts it to 0.3 ns after its reset,
     and the dac's window edges are held to pulse_step by windows around their predicted times.
     With cycles named, only their pulses and the window edges are, which is how the quarter-step
     run checks a figure at less cost. shift (ps) moves every offset of the sweep, and a plan of
-    (offset, dac word) cycles may replace the sweep's own.
+    (offset, dac word) cycles may replace the sweep's own. The pulses of long_cycles are held at their
+    edges alone (sweep_windows), and probes are further vectors that the deck writes.
     """
     plan = schedule(centre(delays) + shift) if plan is None else plan
     dac_cycles = [m for m, (_, word) in enumerate(plan) if word]
-    windows = sweep_windows(plan, delays, cycles)
-    spice.run(tran_deck(c, windows, pulse_step, max_step, code, plan), "pfdcp_tran", workdir)
+    windows = sweep_windows(plan, delays, cycles, long_cycles)
+    spice.run(tran_deck(c, windows, pulse_step, max_step, code, plan, probes), "pfdcp_tran", workdir)
     data = spice.read_wrdata(Path(workdir) / "tran.txt")
     t = data["time"]
     level = c["vdd"] / 2
@@ -377,7 +420,7 @@ def run_sweep(c, workdir, delays, pulse_step=PULSE_STEP, max_step=MAX_STEP, code
                                if m >= SETTLE else np.nan for m in range(len(plan))])
 
     sweep_cycles = [m for m in range(SETTLE, len(plan)) if m not in dac_cycles] if cycles is None else cycles
-    spans = checked_spans(found, list(zip(ref_edges, fb_edges)), sweep_cycles, dac_cycles)
+    spans = checked_spans(found, list(zip(ref_edges, fb_edges)), sweep_cycles, dac_cycles, long_cycles)
     step = largest_step(t, spans)
     if step > pulse_step * 1.01:
         raise MeasureError(f"a step of {step * 1e12:.2f} ps crosses a pulse, above {pulse_step * 1e12:.2f} ps")
@@ -472,6 +515,199 @@ def dac_errors(dac, icp):
     # a positive word sinks, so the charge into the filter is -q units
     return dac_gain_errors([charges[code] for code in DAC_CODES], 0.0, [-code for code in DAC_CODES],
                            icp * T_CLK / 16)
+
+
+def probe_units(c):
+    """The dac's bit-0 sink and source units, found in the corner's netlist by their drain and gate nets."""
+    units = {}
+    for polarity, (drain, gate) in PROBE_UNITS.items():
+        unit = spice.pfdcp_device(c, "qdac", drain, gate)
+        if unit["m"] != 1:
+            raise MeasureError(f"the {polarity} unit on {drain} is merged with other units (m={unit['m']:g})")
+        units[polarity] = unit
+    return units
+
+
+def dac_node(c, net):
+    """A net of the dac as the bench's decks reach it, pfdcp's supplies by their own sources."""
+    return {"vdd": "vdut", "vss": "0"}.get(net) or spice.pfdcp_node(c, f"xqdac.{net}")
+
+
+def unit_current(unit, values):
+    """A unit's current from its saved @NAME[id], positive while it carries its cell's current.
+
+    ngspice gives an nfet's id into its drain and a pfet's out of it, so both read positive in a working cell,
+    and a unit drawn with drain and source the other way round reads negative.
+    """
+    return -values if unit["swapped"] else values
+
+
+def check_units_deck(c, units, code=PUMP_CODE):
+    """The block at its operating point with word zero, and beside it a copy of each probed unit whose terminals
+    follow the unit's nets through voltage sources, so that the copy's current checks the unit's saved id."""
+    vdd = c["vdd"]
+    copies, saved = [], []
+    for polarity, unit in units.items():
+        nodes = [f"{polarity}{k}" for k in range(4)]
+        for node, net in zip(nodes, unit["nets"]):
+            copies.append(f"e{node} {node} 0 {dac_node(c, net)} 0 1")
+        sizes = " ".join(f"{name}={value}" for name, value in unit["values"].items())
+        copies.append(f"vcopy{polarity} {nodes[0]} {polarity}_drain 0")
+        copies.append(f"xcopy{polarity} {polarity}_drain {' '.join(nodes[1:])} {unit['model']} {sizes}")
+        saved.append(f"@{unit['name']}[id]")
+    copies = "\n".join(copies)
+    return header(c) + f"""
+vsup vdd 0 {vdd}
+vdut vdut 0 {vdd}
+{BIAS_LOADS}
+vclk clk 0 0
+vref ref 0 {vdd}
+vdiv div 0 {vdd}
+{code_lines('i', code, 6, 'vdd')}
+{code_lines('q', 0, 6, 'vdd')}
+xdut vdut 0 vdd ref div clk i0 i1 i2 i3 i4 i5 q0 q1 q2 q3 q4 q5 ib out fb pfdcp
+vout out 0 {OUT_V}
+{copies}
+.control
+set num_threads=1
+save all {' '.join(saved)}
+op
+print {' '.join(saved)} {' '.join(f'i(vcopy{polarity})' for polarity in units)}
+.endc
+.end
+"""
+
+
+def check_units(c, workdir, units):
+    """Fail unless each unit's saved id equals its copy's drain current at the operating point within 0.1%."""
+    text = spice.run(check_units_deck(c, units), "probe_units", workdir)
+    for polarity, unit in units.items():
+        values = {}
+        for key, vector in (("saved", f"@{unit['name']}[id]"), ("copy", f"i(vcopy{polarity})")):
+            found = re.findall(rf"^{re.escape(vector)} = (\S+)", text, re.M | re.I)
+            if len(found) != 1:
+                raise spice.SimulationError(f"{vector} was not printed at the operating point")
+            values[key] = float(found[0])
+        copy = values["copy"] if unit["model"].startswith("sky130_fd_pr__nfet") else -values["copy"]
+        if not abs(copy) > 1e-9 or abs(values["saved"] - copy) > 1e-3 * abs(copy):
+            raise MeasureError(f"the {polarity} unit's saved id {values['saved']:.4e} A is not its copy's "
+                               f"{copy:.4e} A")
+        log(f"{polarity} unit {unit['name']}: id {unit_current(unit, values['saved']) * 1e9:.2f} nA at the "
+            f"operating point, its copy {copy * 1e9:.2f} nA")
+
+
+def dac_probe(c, workdir, delays, units, icp, pulse_step=PULSE_STEP):
+    """Full-scale windows of each sign with the dac's lines and two of its units written, and the memory cycles.
+
+    Each window's charge is taken less the settled cycles' mean, as in dac_windows. A line's level is its mean
+    over the LEVEL_SPAN before the window's charge span, and its move the largest departure from that level
+    over the span, which runs from WINDOW_BEFORE before the window opens to WINDOW_AFTER after it closes.
+    A memory cycle's charge is the whole cycle's, pulse and window.
+    """
+    plan = probe_plan(centre(delays))
+    memory = [m for m, (_, word) in enumerate(plan) if word == MEMORY_WORD]
+    settled = [m for m in range(SETTLE, len(plan)) if not plan[m][1]]
+    lines = {name: f"v({spice.pfdcp_node(c, f'xqdac.{name}')})" for name in PROBE_LINES}
+    currents = {polarity: f"@{unit['name']}[id]" for polarity, unit in units.items()}
+    run = run_sweep(c, workdir, delays, pulse_step, cycles=[], plan=plan,
+                    probes=list(lines.values()) + list(currents.values()), long_cycles=memory)
+    data = run["data"]
+    t = data["time"]
+    baseline = float(np.mean(run["window_charges"][settled]))
+
+    # full-scale windows
+    windows, seen = [], {}
+    for m, (_, word) in enumerate(plan):
+        if word not in PROBE_WORDS:
+            continue
+        seen[word] = seen.get(word, 0) + 1
+        opened, closed = run["edges"][m]["window"]
+        start, stop = opened - WINDOW_BEFORE, closed + WINDOW_AFTER
+        window = {"label": f"{word_label(word)}_{seen[word]}", "charge": float(run["window_charges"][m] - baseline),
+                  "lines": {}, "units": {}}
+        for name, vector in lines.items():
+            v = column(data, vector)
+            level = level_before(t, v, start, LEVEL_SPAN)
+            window["lines"][name] = (level, largest_move(t, v, level, start, stop))
+        for polarity, vector in currents.items():
+            current = unit_current(units[polarity], column(data, vector))
+            before = level_before(t, current, start, LEVEL_SPAN)
+            inside = mean_inside(t, current, opened, closed)
+            window["units"][polarity] = (before, inside, change_pct(before, inside))
+        windows.append(window)
+
+    # memory cycles, after settled cycles and after each sign's windows
+    whole = [float(run["charges"][m] + run["window_charges"][m]) for m in memory]
+    shares, worst = memory_pct(whole[0], whole[1:], icp * T_CLK)
+    return {"windows": windows, "memory": dict(zip(["settled"] + [word_label(w) for w in PROBE_WORDS], whole)),
+            "memory_shares": dict(zip([word_label(w) for w in PROBE_WORDS], shares)), "memory_pct": worst,
+            "baseline_c": baseline, "largest_step": run["largest_step"]}
+
+
+def word_label(word):
+    return f"q{'p' if word > 0 else 'm'}{abs(word)}"
+
+
+def probe_figures(probe):
+    for window in probe["windows"]:
+        label = window["label"]
+        spice.figure(f"probe_{label}_charge_fc", window["charge"] * 1e15)
+        for polarity, (before, inside, change) in window["units"].items():
+            spice.figure(f"probe_{polarity}_before_{label}_na", before * 1e9)
+            spice.figure(f"probe_{polarity}_inside_{label}_na", inside * 1e9)
+            spice.figure(f"probe_{polarity}_change_{label}_pct", change)
+        for name, (level, move) in window["lines"].items():
+            spice.figure(f"probe_{name}_before_{label}_v", level)
+            spice.figure(f"probe_{name}_move_{label}_mv", move * 1e3)
+    for label, value in probe["memory"].items():
+        spice.figure(f"probe_memory_{label}_fc", value * 1e15)
+    for label, value in probe["memory_shares"].items():
+        spice.figure(f"probe_memory_{label}_pct", value)
+    spice.figure("qdac_memory_pct", probe["memory_pct"])
+
+
+def log_probe(probe, step):
+    """The probe's figures as a table, a column a window: charge, unit current and change, line level and move."""
+    windows = probe["windows"]
+    rows = [("window", [w["label"] for w in windows]),
+            ("charge fC", [f"{w['charge'] * 1e15:.1f}" for w in windows])]
+    for polarity in PROBE_UNITS:
+        rows.append((f"{polarity} nA, %", [f"{w['units'][polarity][0] * 1e9:.1f} {w['units'][polarity][2]:+.2f}"
+                                            for w in windows]))
+    for name in PROBE_LINES:
+        rows.append((f"{name} V, mV", [f"{w['lines'][name][0]:.4f} {w['lines'][name][1] * 1e3:+.1f}"
+                                       for w in windows]))
+    width = max(len(cell) for _, cells in rows for cell in cells)
+    log(f"dac probe at a {step * 1e12:.2f} ps step (unit current before and its change inside, line level before "
+        "and largest move inside):")
+    for title, cells in rows:
+        log(f"  {title:<14}" + " ".join(f"{cell:>{width}}" for cell in cells))
+    log("  memory cycles, fC: " + ", ".join(f"{label} {value * 1e15:.2f}" for label, value in probe["memory"].items())
+        + f"; largest difference {probe['memory_pct']:.2f} % of Icp Tclk")
+
+
+def probe_at_quarter_step(c, work, delays, icp):
+    """The probe at the pulse step and at a quarter of it, with the window charges and memory of both."""
+    units = probe_units(c)
+    check_units(c, work / "units", units)
+    runs, used = {}, {}
+    for name, step in (("probe", PULSE_STEP), ("probe_quarter", PULSE_STEP / 4)):
+        started = spice.cpu_seconds()
+        runs[name] = dac_probe(c, work / name, delays, units, icp, step)
+        used[name] = spice.cpu_seconds() - started
+        log_probe(runs[name], step)
+        log(f"{name}: {used[name]:.0f} CPU s, largest step across the edges {runs[name]['largest_step'] * 1e12:.2f} ps")
+    fine, quarter = runs["probe"], runs["probe_quarter"]
+    spice.figure("icp_ua", icp * 1e6)
+    probe_figures(fine)
+    for window, again in zip(fine["windows"], quarter["windows"]):
+        spice.figure(f"probe_quarter_{again['label']}_charge_fc", again["charge"] * 1e15)
+        spice.figure(f"probe_step_change_{again['label']}_fc", (again["charge"] - window["charge"]) * 1e15)
+    for label, value in quarter["memory"].items():
+        spice.figure(f"probe_quarter_memory_{label}_fc", value * 1e15)
+    spice.figure("qdac_memory_quarter_pct", quarter["memory_pct"])
+    for name, value in used.items():
+        spice.figure(f"{name}_cpu_s", value)
 
 
 def modulator_error():
@@ -640,10 +876,12 @@ def main():
     quarter_spur = "quarter" in sys.argv[1:]
     # the spur alone, with what its run needs: the pump current, the sweep's zero and calibration
     spur_only = "spur" in sys.argv[1:]
+    # the dac's probe alone, at the pulse step and at a quarter of it
+    probe_only = "probe" in sys.argv[1:]
 
     # pump currents, and their mismatch at the lowest, nominal and highest codes
     mismatch, currents = {}, {}
-    for code in [PUMP_CODE] if spur_only else MISMATCH_CODES:
+    for code in [PUMP_CODE] if spur_only or probe_only else MISMATCH_CODES:
         folder = work / f"dc_code{code}"
         log_text = spice.run(dc_deck(c, code), "pfdcp_dc", folder)
         values = dict(re.findall(r"^(icp_up|icp_dn) = (\S+)", log_text, re.M))
@@ -663,6 +901,10 @@ def main():
 
     # the sweep at the pulse step, then the cycles of its fit and the dac's windows at a quarter of it
     delays = detector_timing(c, work / "detector")
+    if probe_only:
+        probe_at_quarter_step(c, work, delays, icp)
+        spice.figure("cpu_s", spice.cpu_seconds() - started)
+        return
     run, shift = centred_sweep(c, work, delays)
     gain = small_phase_gain(run, icp)
     log(f"zero charge at {gain['centre'] * 1e12:.0f} ps")
@@ -689,6 +931,14 @@ def main():
     dac = dac_windows(c, work / "dac", delays)
     dac_quarter = dac_windows(c, work / "dac_quarter", delays, pulse_step=PULSE_STEP / 4)
     errors = [dac_errors(dac, icp), dac_errors(dac_quarter, icp)]
+
+    # the dac's lines, two of its units and the block's memory over full-scale windows of each sign
+    probe_started = spice.cpu_seconds()
+    units = probe_units(c)
+    check_units(c, work / "units", units)
+    probe = dac_probe(c, work / "probe", delays, units, icp)
+    probe_cpu = spice.cpu_seconds() - probe_started
+    log_probe(probe, PULSE_STEP)
 
     # reset delay, pulse widths at the largest offset, and the window after the fb edge
     data, fb_edges = run["data"], run["fb"]
@@ -748,6 +998,8 @@ def main():
     spice.figure("qdac_window_ns", dac["window_s"] * 1e9)
     for word, value in zip(dac["words"], dac["charge_c"]):
         spice.figure(f"qdac_charge_{'m' if word < 0 else 'p'}{abs(word)}_fc", value * 1e15)
+    probe_figures(probe)
+    spice.figure("probe_cpu_s", probe_cpu)
     for code, error, again in zip(DAC_CODES, errors[0], errors[1]):
         log(f"qdac gain error at q {code:+d}: {error:.2f} %, {again:.2f} % at a quarter of the step")
     log(f"dac window charge after a settled cycle, fC: " + ", ".join(

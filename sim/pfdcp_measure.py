@@ -203,3 +203,62 @@ def centring_shift(offsets, charges, span):
     if offsets[0] + span <= zero <= offsets[-1] - span:
         return 0.0
     return float(zero - 0.5 * (offsets[0] + offsets[-1]))
+
+
+def _span(t, v, start, stop):
+    """Points of v over [start, stop] with both ends interpolated."""
+    t, v = _checked(t, v)
+    if not (np.isfinite(start) and np.isfinite(stop) and start < stop):
+        raise MeasureError("a span needs a finite start before its stop")
+    if not (t[0] <= start and stop <= t[-1]):
+        raise MeasureError("the span lies outside the waveform")
+    grid = np.concatenate(([start], t[(t > start) & (t < stop)], [stop]))
+    return grid, np.interp(grid, t, v)
+
+
+def mean_inside(t, v, start, stop):
+    """Time average of v over [start, stop]."""
+    grid, values = _span(t, v, start, stop)
+    return float(np.trapezoid(values, grid) / (stop - start))
+
+
+def level_before(t, v, when, span):
+    """Time average of v over the span that ends at when, such as a line's level before a window opens."""
+    if not span > 0:
+        raise MeasureError("the span before an edge must be positive")
+    return mean_inside(t, v, when - span, when)
+
+
+def largest_move(t, v, level, start, stop):
+    """Signed departure of v from level that is largest in magnitude over [start, stop]."""
+    if not np.isfinite(level):
+        raise MeasureError("the level is not finite")
+    _, values = _span(t, v, start, stop)
+    moves = values - level
+    return float(moves[np.argmax(np.abs(moves))])
+
+
+def change_pct(before, after):
+    """Change from before to after, in percent of before."""
+    if not (np.isfinite(before) and np.isfinite(after)):
+        raise MeasureError("a value is not finite")
+    if before == 0:
+        raise MeasureError("no change can be taken from zero")
+    return 100.0 * (after / before - 1.0)
+
+
+def memory_pct(reference, after, full):
+    """Each charge in after less the reference charge, in percent of full, and the largest of them in magnitude.
+
+    The reference is the charge of a cycle after settled cycles, and after holds the same cycle's charge after
+    other words, so the largest difference is how much the block remembers of those words.
+    """
+    after = [float(x) for x in after]
+    if not after:
+        raise MeasureError("no charge to compare with the reference")
+    if not (np.isfinite(reference) and all(np.isfinite(after))):
+        raise MeasureError("a charge is not finite")
+    if not (np.isfinite(full) and full > 0):
+        raise MeasureError("the full charge must be positive")
+    shares = [100.0 * (x - reference) / full for x in after]
+    return shares, abs(worst_magnitude(shares))

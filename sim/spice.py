@@ -144,6 +144,59 @@ def detector_node(c, node, instance="xdut"):
     return pfdcp_node(c, f"xpfd.xdet.{node}", instance)
 
 
+def subckt_body(text, name):
+    """Lines of the named .subckt in a netlist's text, or None where it has none."""
+    body, inside = [], False
+    for line in text.splitlines():
+        words = line.split()
+        if words[:1] and words[0].lower() == ".subckt" and len(words) > 1 and words[1].lower() == name:
+            inside = True
+        elif inside and words[:1] and words[0].lower() == ".ends":
+            return body
+        elif inside:
+            body.append(line)
+    if inside:
+        raise SimulationError(f"the netlist's .subckt {name} has no .ends")
+    return None
+
+
+def pfdcp_device(c, cell, drain, gate, instance="xdut"):
+    """The one kit transistor of a block inside pfdcp (cell qdac, instance xqdac) with the named gate and drain nets.
+
+    Returns its name for @NAME[id], its model, multiplier and parameters, its terminals (drain, gate, source,
+    bulk) with the block's inner nets named as on the schematic and pfdcp's ports as they are, and whether the
+    named drain stands in the source's place. An extraction renumbers its devices, so they are found by their nets.
+    """
+    block = f"x{cell}"
+    text = Path(c["netlist"]).read_text(errors="replace")
+    flat = drawn(c) and not drawn(c, "pfd_detector")
+    if flat:
+        body, prefix, path = subckt_body(text, "pfdcp"), f"{block}_", instance
+    else:
+        body = subckt_body(text, cell)
+        if body is None:
+            body = subckt_body((ROOT / "analog" / f"{cell}.spice").read_text(), cell)
+        prefix, path = "", f"{instance}.{block}"
+    if body is None:
+        raise SimulationError(f"the netlist holds neither pfdcp nor {cell}")
+    found = []
+    for line in body:
+        words = line.split("$")[0].split()
+        if len(words) < 6 or line[:1] not in "Xx" or not KIT_MOS.match(words[5]):
+            continue
+        nets = words[1:5]
+        if nets[1] == prefix + gate and prefix + drain in (nets[0], nets[2]):
+            found.append(words)
+    if len(found) != 1:
+        raise SimulationError(f"{len(found)} kit transistors of {cell} have gate {gate} and drain {drain}, not one")
+    words = found[0]
+    values = dict(word.split("=", 1) for word in words[6:])
+    model = words[5]
+    inner = [net[len(prefix):] if net.startswith(prefix) else net for net in words[1:5]]
+    return {"name": f"m.{path}.{words[0].lower()}.m{model}", "model": model, "m": float(values.pop("m", "1")),
+            "values": values, "nets": inner, "swapped": words[3] == prefix + drain}
+
+
 ERROR = re.compile(r"\berror\b|doAnalyses|simulation\(s\) aborted|Timestep too small", re.I)
 
 

@@ -2,8 +2,9 @@ import numpy as np
 import pytest
 
 from sim.measure import MeasureError
-from sim.pfdcp_measure import (centring_shift, charge, dac_gain_errors, fm_sideband_dbc, fourier_amplitude,
-                               largest_step, line, monotonic, pulse, pump_mismatch_pct, slope_near, worst_magnitude,
+from sim.pfdcp_measure import (centring_shift, change_pct, charge, dac_gain_errors, fm_sideband_dbc,
+                               fourier_amplitude, largest_move, largest_step, level_before, line, mean_inside,
+                               memory_pct, monotonic, pulse, pump_mismatch_pct, slope_near, worst_magnitude,
                                worst_mismatch, zero_crossing)
 
 
@@ -235,3 +236,89 @@ def test_centring_shift_moves_only_a_zero_near_an_end(zero, shift):
 def test_centring_shift_refuses_short_garbled_or_falling_sweeps(offsets, charges):
     with pytest.raises(MeasureError):
         centring_shift(offsets, charges, 200e-12)
+
+
+def line_in_window(first, second):
+    """A rail at 0.93 V whose window from 100 to 137 ns holds a move of first mV at 110 ns and second mV at 130 ns,
+    with a larger spike after the window."""
+    t = np.linspace(0, 200e-9, 2001)
+    v = np.full_like(t, 0.93)
+    for when, mv in ((110e-9, first), (130e-9, second), (170e-9, 50.0)):
+        v += mv * 1e-3 * np.clip(1 - np.abs(t - when) / 4e-9, 0, None)
+    return t, v
+
+
+def test_level_before_a_window_and_its_largest_move_in_both_orders():
+    t, v = line_in_window(-12.0, 5.0)
+    level = level_before(t, v, 100e-9, 2e-9)
+    assert level == pytest.approx(0.93, abs=1e-9)
+    assert largest_move(t, v, level, 100e-9, 137e-9) == pytest.approx(-12e-3, abs=1e-6)
+    t, v = line_in_window(8.0, -5.0)
+    assert largest_move(t, v, 0.93, 100e-9, 137e-9) == pytest.approx(8e-3, abs=1e-6)
+    t, v = line_in_window(5.0, -12.0)
+    assert largest_move(t, v, 0.93, 100e-9, 137e-9) == pytest.approx(-12e-3, abs=1e-6)
+    assert largest_move(t, v, 0.93, 100e-9, 180e-9) == pytest.approx(50e-3, abs=1e-6)
+
+
+def test_level_before_takes_the_span_ahead_of_the_edge_and_means_are_exact():
+    t = np.linspace(0, 10e-9, 1001)
+    step = np.where(t < 5e-9, 0.93, 0.5)
+    assert level_before(t, step, 4.99e-9, 2e-9) == pytest.approx(0.93)
+    assert mean_inside(t, step, 5.01e-9, 9e-9) == pytest.approx(0.5)
+    ramp = 2.0 * t / 10e-9
+    assert mean_inside(t, ramp, 2e-9, 6e-9) == pytest.approx(0.8, rel=1e-9)
+    assert level_before(t, ramp, 6e-9, 4e-9) == pytest.approx(0.8, rel=1e-9)
+    assert mean_inside(t, -ramp, 2e-9, 6e-9) == pytest.approx(-0.8, rel=1e-9)
+
+
+@pytest.mark.parametrize("call", [
+    lambda t, v: level_before(t, v, 1e-9, 2e-9),
+    lambda t, v: level_before(t, v, 5e-9, 0.0),
+    lambda t, v: mean_inside(t, v, 6e-9, 4e-9),
+    lambda t, v: mean_inside(t, v, 4e-9, 12e-9),
+    lambda t, v: mean_inside(t, v[:-1], 2e-9, 4e-9),
+    lambda t, v: mean_inside(t, np.where(t > 3e-9, np.nan, v), 2e-9, 4e-9),
+    lambda t, v: largest_move(t, v, float("nan"), 2e-9, 4e-9),
+    lambda t, v: largest_move(t, v, 0.9, 4e-9, 4e-9),
+    lambda t, v: largest_move(t[::-1], v, 0.9, 2e-9, 4e-9),
+])
+def test_window_measures_refuse_missing_or_garbled_input(call):
+    t = np.linspace(0, 10e-9, 101)
+    with pytest.raises(MeasureError):
+        call(t, np.full_like(t, 0.9))
+
+
+def test_change_in_percent_keeps_its_sign():
+    assert change_pct(200e-9, 190e-9) == pytest.approx(-5.0)
+    assert change_pct(190e-9, 200e-9) == pytest.approx(100 * 10 / 190)
+    assert change_pct(-200e-9, -190e-9) == pytest.approx(-5.0)
+    with pytest.raises(MeasureError):
+        change_pct(0.0, 1e-9)
+    with pytest.raises(MeasureError):
+        change_pct(200e-9, float("nan"))
+
+
+def test_memory_share_of_known_charges_in_both_orders():
+    full = 115e-15
+    shares, worst = memory_pct(10e-15, [12.3e-15, 9.0e-15], full)
+    assert shares == pytest.approx([2.0, -100 * 1e-15 / full])
+    assert worst == pytest.approx(2.0)
+    _, worst = memory_pct(10e-15, [9.0e-15, 12.3e-15], full)
+    assert worst == pytest.approx(2.0)
+    shares, worst = memory_pct(10e-15, [11e-15, 7.7e-15], full)
+    assert shares[1] == pytest.approx(-2.0)
+    assert worst == pytest.approx(2.0)
+    _, worst = memory_pct(10e-15, [7.7e-15, 11e-15], 2 * full)
+    assert worst == pytest.approx(1.0)
+
+
+@pytest.mark.parametrize("reference, after, full", [
+    (10e-15, [], 115e-15),
+    (float("nan"), [12e-15], 115e-15),
+    (10e-15, [12e-15, float("nan")], 115e-15),
+    (10e-15, [12e-15], 0.0),
+    (10e-15, [12e-15], -115e-15),
+])
+def test_memory_share_refuses_missing_or_garbled_charges(reference, after, full):
+    with pytest.raises(MeasureError):
+        memory_pct(reference, after, full)

@@ -133,3 +133,47 @@ def test_an_extracted_block_is_merged_and_an_open_body_fails(tmp_path):
     path.write_text(".subckt pfdcp a b vdd\nX0 a b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1\n")
     with pytest.raises(spice.SimulationError):
         spice.merged(path, tmp_path / "out.spice")
+
+
+FLAT_DAC = """.subckt pfdcp vdd vss out
+X7 xqdac_ys0 xqdac_gsd0 xqdac_mid vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25
+X8 vss xqdac_vbn xqdac_ys1 vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=2
+X9 xqdac_ys0 xqdac_vbn vss vss sky130_fd_pr__nfet_01v8 ad=0.29 as=0.29 w=1 l=2
+X10 xqdac_yp0 xqdac_vbpq vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2
+C1 xqdac_ys0 vss 1f
+.ends
+"""
+
+
+def test_a_dac_unit_is_found_by_its_nets_on_a_flat_extraction(tmp_path):
+    c = corner_with(tmp_path, FLAT_DAC)
+    sink = spice.pfdcp_device(c, "qdac", "ys0", "vbn")
+    assert sink["name"] == "m.xdut.x9.msky130_fd_pr__nfet_01v8"
+    assert sink["nets"] == ["ys0", "vbn", "vss", "vss"]
+    assert sink["values"] == {"ad": "0.29", "as": "0.29", "w": "1", "l": "2"}
+    assert sink["m"] == 1 and not sink["swapped"]
+    swapped = spice.pfdcp_device(c, "qdac", "ys1", "vbn")
+    assert swapped["swapped"] and swapped["m"] == 2
+    assert spice.pfdcp_device(c, "qdac", "yp0", "vbpq")["model"] == "sky130_fd_pr__pfet_01v8"
+
+
+def test_a_dac_unit_keeps_its_hierarchical_name_on_the_schematic(tmp_path):
+    c = corner_with(tmp_path, SCHEMATIC.replace(".subckt qdac a\n.ends\n", ".subckt qdac vdd vss\n"
+                    "xs0 ys0 vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 $ 1 units\n.ends\n"))
+    sink = spice.pfdcp_device(c, "qdac", "ys0", "vbn")
+    assert sink["name"] == "m.xdut.xqdac.xs0.msky130_fd_pr__nfet_01v8"
+    assert sink["values"] == {"w": "1", "l": "2", "as": "0.29"}
+
+
+@pytest.mark.parametrize("drain, gate", [("ys0", "vgn"), ("ys2", "vbn")])
+def test_a_dac_unit_that_is_not_there_fails(tmp_path, drain, gate):
+    with pytest.raises(spice.SimulationError):
+        spice.pfdcp_device(corner_with(tmp_path, FLAT_DAC), "qdac", drain, gate)
+
+
+def test_two_devices_on_a_unit_nets_or_an_open_body_fail(tmp_path):
+    twice = FLAT_DAC.replace("C1 ", "X11 xqdac_ys0 xqdac_vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2\nC1 ")
+    with pytest.raises(spice.SimulationError):
+        spice.pfdcp_device(corner_with(tmp_path, twice), "qdac", "ys0", "vbn")
+    with pytest.raises(spice.SimulationError):
+        spice.pfdcp_device(corner_with(tmp_path, FLAT_DAC.replace(".ends\n", "")), "qdac", "ys0", "vbn")
