@@ -57,9 +57,11 @@ WINDOW_AFTER = 6e-9
 # Across the detector's pulses and the dac's window edges a 1 pF capacitor is driven by a sine of
 # STEP_CYCLES / step, whose truncation error holds every time step there near `step` without
 # breakpoints (a grid of breakpoints costs four points a step). The steps taken are measured.
+# At a quarter of a cycle a step the error estimate let a step of 11.4 ps through at one window
+# edge of the dac's run (extracted, typical), so the sine runs at 0.3 of a cycle a step.
 PULSE_STEP = 10e-12
 MAX_STEP = 2e-9
-STEP_CYCLES = 0.25
+STEP_CYCLES = 0.3
 PULSE_MARGIN = 0.2e-9
 EDGE_BEFORE = 0.1e-9
 EDGE_CHECKED = 0.3e-9
@@ -332,8 +334,10 @@ def tran_deck(c, windows=(), pulse_step=PULSE_STEP, max_step=MAX_STEP, code=PUMP
     probes are further vectors to write, such as inner nets or a device's @NAME[id].
     """
     vdd = c["vdd"]
-    parameters = [vector for vector in probes if vector.startswith("@")]
     plan = schedule() if plan is None else plan
+    written = " ".join(["i(vmeter) i(vdut) v(ref) v(fb) v(clk) v(xdut.up) v(xdut.dn) v(xdut.win)", *probes])
+    parameters = [vector for vector in probes if vector.startswith("@")]
+    saved = f"save all {' '.join(parameters)}\n" if parameters else ""
 
     ref = [(0, vdd)]
     for m, (offset, _) in enumerate(plan):
@@ -373,9 +377,8 @@ xlf 0 pump tune lf
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-{"save all " + " ".join(parameters) if parameters else ""}
-tran 0.1n {stop:.6e} 0 {max_step:.4e}
-wrdata tran.txt i(vmeter) i(vdut) v(ref) v(fb) v(clk) v(xdut.up) v(xdut.dn) v(xdut.win) {" ".join(probes)}
+{saved}tran 0.1n {stop:.6e} 0 {max_step:.4e}
+wrdata tran.txt {written}
 .endc
 .end
 """
