@@ -57,11 +57,9 @@ WINDOW_AFTER = 6e-9
 # Across the detector's pulses and the dac's window edges a 1 pF capacitor is driven by a sine of
 # STEP_CYCLES / step, whose truncation error holds every time step there near `step` without
 # breakpoints (a grid of breakpoints costs four points a step). The steps taken are measured.
-# At a quarter of a cycle a step the error estimate let a step of 11.4 ps through at one window
-# edge of the dac's run (extracted, typical), so the sine runs at 0.3 of a cycle a step.
 PULSE_STEP = 10e-12
 MAX_STEP = 2e-9
-STEP_CYCLES = 0.3
+STEP_CYCLES = 0.25
 PULSE_MARGIN = 0.2e-9
 EDGE_BEFORE = 0.1e-9
 EDGE_CHECKED = 0.3e-9
@@ -110,8 +108,12 @@ def code_lines(prefix, value, bits, supply):
     return "\n".join(lines)
 
 
-def pwl(points):
-    return "pwl(" + " ".join(f"{t:.6e} {v:g}" for t, v in points) + ")"
+def pwl(points, digits=6):
+    """A pwl source's points, refused where two of them print at one time, which ngspice only warns of."""
+    times = [f"{t:.{digits}e}" for t, _ in points]
+    if any(float(later) <= float(earlier) for earlier, later in zip(times, times[1:])):
+        raise spice.SimulationError(f"pwl time points do not increase at {digits + 1} digits")
+    return "pwl(" + " ".join(f"{t} {v:g}" for t, (_, v) in zip(times, points)) + ")"
 
 
 def word_sources(words, changes, vdd):
@@ -143,7 +145,8 @@ def step_source(windows, step):
     envelope = [(0.0, 0.0)]
     for start, stop in merged:
         envelope += [(start - 1e-12, 0.0), (start, 1.0), (stop, 1.0), (stop + 1e-12, 0.0)]
-    return (f"venvelope envelope 0 {pwl(envelope)}\n"
+    # the envelope's edges lie 1 ps apart, which six digits no longer hold past 10 us
+    return (f"venvelope envelope 0 {pwl(envelope, 10)}\n"
             f"bstep stepping 0 v = v(envelope) * sin({2 * np.pi * STEP_CYCLES / step:.6e} * time)\n"
             "cstep stepping 0 1p")
 
