@@ -54,6 +54,8 @@ The pfdcp testbench printed the following (`signoff sim signoff/needlo.toml pfdc
 
 At every corner the first window of each sign is 13 to 34% short of full scale, and the next two lose most of what is left, while the steering rails do not recover in the 463 ns between windows. At typical `vgn` falls by 247 mV in a +31 window and `vgp` rises by 214 mV in a -32 window, against the 30 mV budget, and each rail stands further from its settled level before each window than before the last. The fast corner is the worst and the slow corner the least bad. Inside the third window the sink unit carries 43 nA at typical and the source unit 24 nA, against 196 nA when settled. At typical `mid` drifts to 1.35 V over the +31 windows and to 0.07 V over the -32 windows. The memory cycles show the same history: a cycle that should carry the same charge after any words reads 93 fC more after the +31 windows and 35 fC less after the -32 windows.
 
+The same probe on the schematic netlists of `analog/` with their wire estimates (a development run at typical, outside signoff) read 216.6, 215.5 and 214.8 fC at +31 and 223.9, 223.5 and 223.4 fC at -32. There `vgn` moved by 43 mV and `vgp` by 52 mV in a window, `vbn` by 2 mV, and the memory was 0.86%.
+
 ## What each line costs
 
 Each line was held in turn at its level after the settled cycles by an ideal voltage source added to the probe's deck in the testbench, connected to the block's net, and the probe's cycles were run again (development runs at typical on the extraction of this revision, with nothing in the block changed). The table gives the window charges and the memory against the run with nothing held.
