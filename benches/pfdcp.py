@@ -33,6 +33,8 @@ T_CLK = 1 / 54.0e6
 CYCLE = 27
 REF_HIGH = 80e-9
 Q_CHANGE = 110e-9
+# a cycle's charge is counted from this long before its fb edge to as long before the next one's
+CYCLE_START = 50e-9
 SETTLE = 1
 # on the extracted block zero net charge lay 342 to 376 ps past where up and dn rise together, beyond the
 # 300 ps that a sweep to 500 ps holds 200 ps inside, and every sweep ran twice; the sweep now reaches 700 ps
@@ -357,7 +359,9 @@ def tran_deck(c, windows=(), pulse_step=PULSE_STEP, max_step=MAX_STEP, code=PUMP
 
     words = [word for _, word in plan]
     changes = [0.0] + [fb_edge(m - 1) + Q_CHANGE for m in range(1, len(plan))]
-    stop = fb_edge(len(plan) - 1) + Q_CHANGE
+    # the last cycle runs on to where the next one's pulse would start, so that its charge is counted as fully
+    # as every other's
+    stop = fb_edge(len(plan) - 1) + CYCLE * T_CLK - CYCLE_START + 10e-9
     return header(c) + f"""
 vsup vdd 0 {vdd}
 vdut vdut 0 {vdd}
@@ -422,10 +426,12 @@ def run_sweep(c, workdir, delays, pulse_step=PULSE_STEP, max_step=MAX_STEP, code
     i_out = column(data, "i(vmeter)", "vmeter#branch")
     found = switching_edges(data, fb_edges, plan, level)
 
-    # pulse charge up to the window, and the window's own charge
-    charges = np.array([charge(t, i_out, fb - 50e-9, found[m]["window"][0] - 2e-9) if m >= SETTLE else np.nan
+    # pulse charge up to the window, and the window's charge from there to where the next cycle starts. out holds
+    # about 96 fF of its own on the extraction, whose charge reaches the filter only as out recovers, so a span
+    # that ends with the window misses about 7% of the window's charge.
+    charges = np.array([charge(t, i_out, fb - CYCLE_START, found[m]["window"][0] - 2e-9) if m >= SETTLE else np.nan
                         for m, fb in enumerate(fb_edges)])
-    windows_charge = np.array([charge(t, i_out, found[m]["window"][0] - 2e-9, found[m]["window"][1] + 6e-9)
+    windows_charge = np.array([charge(t, i_out, found[m]["window"][0] - 2e-9, fb_edges[m] + CYCLE * T_CLK - CYCLE_START)
                                if m >= SETTLE else np.nan for m in range(len(plan))])
 
     sweep_cycles = [m for m in range(SETTLE, len(plan)) if m not in dac_cycles] if cycles is None else cycles
@@ -434,8 +440,8 @@ def run_sweep(c, workdir, delays, pulse_step=PULSE_STEP, max_step=MAX_STEP, code
     if step > pulse_step * 1.01:
         raise MeasureError(f"a step of {step * 1e12:.2f} ps crosses a pulse, above {pulse_step * 1e12:.2f} ps")
     return {"data": data, "plan": plan, "ref": ref_edges, "fb": fb_edges, "charges": charges,
-            "window_charges": windows_charge, "offsets": fb_edges - ref_edges, "largest_step": step,
-            "edges": found}
+            "window_charges": windows_charge, "cycle_charges": charges + windows_charge,
+            "offsets": fb_edges - ref_edges, "largest_step": step, "edges": found}
 
 
 def switching_edges(data, fb_edges, plan, level):
@@ -485,13 +491,13 @@ def centred_sweep(c, workdir, delays, extra_ps=(), held_ps=0.0, pulse_step=PULSE
 def sweep_shift(run):
     """Whole ps that centre the sweep on its zero of net charge, or 0 where it needs no move."""
     sweep = slice(SETTLE, SETTLE + len(OFFSETS_PS))
-    return int(round(centring_shift(run["offsets"][sweep], run["charges"][sweep], GAIN_SPAN) * 1e12))
+    return int(round(centring_shift(run["offsets"][sweep], run["cycle_charges"][sweep], GAIN_SPAN) * 1e12))
 
 
 def small_phase_gain(run, icp):
     """Charge slope within GAIN_SPAN of zero net charge, as a share of icp, from a finished sweep."""
     sweep = slice(SETTLE, SETTLE + len(OFFSETS_PS))
-    offsets, charges = run["offsets"][sweep], run["charges"][sweep]
+    offsets, charges = run["offsets"][sweep], run["cycle_charges"][sweep]
     centre = zero_crossing(offsets, charges)
     if not (offsets[0] + GAIN_SPAN <= centre <= offsets[-1] - GAIN_SPAN):
         raise MeasureError(f"zero charge at {centre * 1e12:.0f} ps leaves no 200 ps either side inside the sweep")
@@ -646,7 +652,7 @@ def dac_probe(c, workdir, delays, units, icp, pulse_step=PULSE_STEP):
         windows.append(window)
 
     # memory cycles, after settled cycles and after each sign's windows
-    whole = [float(run["charges"][m] + run["window_charges"][m]) for m in memory]
+    whole = [float(run["cycle_charges"][m]) for m in memory]
     shares, worst = memory_pct(whole[0], whole[1:], icp * T_CLK)
     return {"windows": windows, "memory": dict(zip(["settled"] + [word_label(w) for w in PROBE_WORDS], whole)),
             "memory_shares": dict(zip([word_label(w) for w in PROBE_WORDS], shares)), "memory_pct": worst,
@@ -931,10 +937,10 @@ def main():
     # the cycle before the fit is run finely too, because a coarse pulse there still moves the first fitted charge
     quarter = run_sweep(c, work / "quarter", delays, PULSE_STEP / 4, cycles=[max(SETTLE, fitted[0] - 1)] + fitted,
                         shift=shift)
-    gain_quarter = line(quarter["offsets"][fitted], quarter["charges"][fitted])[0] / icp
+    gain_quarter = line(quarter["offsets"][fitted], quarter["cycle_charges"][fitted])[0] / icp
     for sweep in (run, quarter):
         log(f"largest step across the pulses {sweep['largest_step'] * 1e12:.2f} ps; offset ps, charge fC: "
-            + ", ".join(f"{sweep['offsets'][m] * 1e12:.0f} {sweep['charges'][m] * 1e15:.3f}"
+            + ", ".join(f"{sweep['offsets'][m] * 1e12:.0f} {sweep['cycle_charges'][m] * 1e15:.3f}"
                         for m in range(SETTLE, SETTLE + len(OFFSETS_PS))))
     log(f"zero charge at {gain['centre'] * 1e12:.0f} ps; fitted cycles {fitted}")
     dac = dac_windows(c, work / "dac", delays)
@@ -987,7 +993,7 @@ def main():
     spice.figure("pd_gain_pct", 100 * gain["gain"])
     spice.figure("pd_gain_quarter_pct", 100 * gain_quarter)
     spice.figure("pd_gain_step_change_pct", 100 * abs(gain_quarter / gain["gain"] - 1))
-    spice.figure("pd_monotonic", 1.0 if gain["monotonic"] and monotonic(quarter["charges"][fitted]) else 0.0)
+    spice.figure("pd_monotonic", 1.0 if gain["monotonic"] and monotonic(quarter["cycle_charges"][fitted]) else 0.0)
     spice.figure("pd_step_ps", run["largest_step"] * 1e12)
     spice.figure("pd_quarter_step_ps", quarter["largest_step"] * 1e12)
     spice.figure("pd_zero_ps", gain["centre"] * 1e12)

@@ -11,7 +11,7 @@ from scipy.optimize import least_squares
 from sim import spice, vco_sweep, workers
 from sim.measure import MeasureError, crossings
 from sim.measure import window as measure_window
-from sim.pfdcp_measure import charge, slope_near, zero_crossing
+from sim.pfdcp_measure import slope_near, zero_crossing
 from sim.tunectl_measure import mean_between, settle_time
 
 ROOT = spice.ROOT
@@ -641,17 +641,15 @@ def detector_sweep(corner, workdir, code=32, step_scale=1):
     delays = bench.detector_timing(corner, workdir / "timing")
     run, _ = bench.centred_sweep(corner, workdir, delays, DETECTOR_OFFSETS_PS, DETECTOR_HELD_PS,
                                  bench.PULSE_STEP / step_scale, bench.MAX_STEP / step_scale, code)
-    t, current = run["data"]["time"], bench.column(run["data"], "i(vmeter)", "vmeter#branch")
-    # from half a cycle before each fb edge to shortly before the deck's end after the last one
-    before, after = bench.CYCLE * bench.T_CLK / 2, bench.Q_CHANGE - 10e-9
+    # each cycle's whole charge, from before its pulse to before the next one's
     cycles = range(bench.SETTLE, len(run["plan"]))
     small = range(bench.SETTLE, bench.SETTLE + len(bench.OFFSETS_PS))
     level = bench.SETTLE + bench.OFFSETS_PS.index(0)
     return {
         "offsets_s": [float(run["offsets"][m]) for m in cycles],
-        "charge_c": [charge(t, current, run["fb"][m] - before, run["fb"][m] + after) for m in cycles],
+        "charge_c": [float(run["cycle_charges"][m]) for m in cycles],
         "small_offsets_s": [float(run["offsets"][m]) for m in small],
-        "small_charge_c": [float(run["charges"][m]) for m in small],
+        "small_charge_c": [float(run["cycle_charges"][m]) for m in small],
         "span_s": bench.GAIN_SPAN,
         "zero_pulse_s": list(run["edges"][level]["pulse"]),
         "step_s": run["largest_step"],

@@ -33,4 +33,13 @@ The model's DAC charges at +16, -16, +31 and -32 (-101.40, 94.01, -183.12, 182.6
 | schematic, extracted | 423, 253 | 441.0 | 2.49 | 87.1 |
 | schematic, schematic | 363, 130 | 257.5 | 1.55 | 87.0 |
 
+At fast (the same bench after the fix of the sweep's held step past 10 us, the note on the step envelope):
+
+| Detector, DAC | jitter (ps), modulator's part | lock time (us) | FSK error (%) | bandwidth (kHz) |
+|---|---|---|---|---|
+| extracted, extracted | 561, 364 | 488.5, two channels unlocked | 3.29 | 79.6 |
+| extracted, schematic | 464, 146 | 248.5 | 1.75 | 80.0 |
+| schematic, extracted | 605, 388 | 488.5 | 4.01 | 85.6 |
+| schematic, schematic | 487, 149 | 250.5 | 1.51 | 89.0 |
+
 The DAC carries the damage. On the schematic its window charge is 2 to 3% short of Icp Tvco / 16 a code (-216.9 fC at +31), on the extraction 12 to 21% (-183.1 fC), and the uncancelled part of the modulator's error is what holds two channels' lock detector past 400 us. The extracted detector only lowers the bandwidth by its lower gain near zero phase (79.1% against 88.3%).
