@@ -406,3 +406,96 @@ The smaller repairs found in the same review, each with what covers it:
   edges: the ``test_detector_edge*`` tests in ``tests/test_settling.py``, with a
   record that ends inside that delay, and records with an edge missing,
   displaced or extra, which must fail.
+
+Findings of the review of the drawn block
+-----------------------------------------
+
+These were found by reading the drawn detector, pump and DAC, their benches and
+their sign-off configuration, with two short schematic runs of the DAC and a
+probe of its extraction. R26, R30 and R32 make the benches see the drawn block
+as it is; the repairs of R27 to R29 and R31 are changes to the circuit and the
+drawing, which are not built yet, and their rows stand in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 27 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R26
+     - Three full-scale windows of each sign on the extraction gave 183, 137
+       and 52 fC at +31 and 190, 55 and 0 fC at -32 against about 221 fC, with
+       the steering rails, the unit gate lines and the dump node all moving,
+       so no single line explained the shortfall.
+     - high
+     - A probe of every DAC line on the extraction at every corner, and the
+       charge each line costs measured with the line held in a development
+       run.
+     - The pfdcp bench's probe at every corner (``probe_*`` figures: the
+       charge of each of the six windows, two units' drain currents, and the
+       level and largest move of ``vbn``, ``vbpq``, ``vbs``, ``ra``, ``vgn``,
+       ``vgp`` and ``mid``), with its rerun at a quarter of the step as bench
+       ``pfdcp_probe``. ``tests/test_pfdcp_measure.py`` tests the line
+       measurements, ``tests/test_pfdcp_bench.py`` the probe's plan. The note
+       on the DAC's line probe ranks the causes: the steering rails, then the
+       unit gate lines.
+   * - R27
+     - The steering rails (200 nA diodes, about 1 MOhm) cannot meet a droop
+       budget by decoupling alone.
+     - high
+     - A low-impedance rail inside the DAC's power.
+     - Not built: ``qdac_gain`` stands in ``signoff/pending``; the probe's
+       ``vgn`` and ``vgp`` figures show the droop.
+   * - R28
+     - The DAC is matched to the pump, not to the detector.
+     - medium
+     - Every code within 5% of the detector's charge for the same time error.
+     - Not built; the pfdcp bench prints the detector's gain near zero phase
+       and the DAC's charge per word, both from runs with nothing else
+       switching.
+   * - R29
+     - The DAC's full scale hangs on four single-unit mirrors.
+     - medium
+     - Each made of several interleaved units, and the gain row run with
+       mismatch samples.
+     - Not built.
+   * - R30
+     - The drawn block's spur bench named the bias, filter, VCO and tune
+       control, so signoff judged ``reference_spur_extracted`` on the
+       schematic and the row stood pending with a reason that blamed the tool.
+     - medium
+     - The spur bench names pfdcp alone and includes the four blocks'
+       schematics itself where signoff's netlist lacks them; the four leave
+       the configuration's library list. The bias stays the bias block.
+     - ``signoff run signoff/pfdcp.toml`` judges the row on the extraction at
+       every corner (the note on the extracted spur row), and
+       ``tests/test_spice.py`` tests the blocks added around the netlist.
+   * - R31
+     - The extracted retimer is 2.1 times slower and zero net charge moved from
+       376 to 615 ps.
+     - medium
+     - Master and slave phases on rows of their own, short up and dn lines.
+     - Not built: ``pd_gain`` and the pfdcp bench's ``clk_to_fb_ps`` and
+       ``pd_zero_ps``.
+   * - R32
+     - The model's detector curve, measured with cancelling DAC words in one
+       sweep, held the DAC's collapse (+120 fC at +30 ns) and read a detector
+       gain of 120 to 129% at lock, while the model and pfdcp benches read the
+       same block's small-phase gain as 88.6 and 79.1%.
+     - high
+     - The detector's curve swept with the DAC word zero, starting with the
+       pfdcp bench's own sweep, and the DAC's window charge per word from a
+       run of its own with a settled cycle before each window; the model
+       takes each from its own run and has no history.
+     - The model bench's ``pd_gain_small_pct`` against the pfdcp bench's
+       ``pd_gain_pct`` and its ``qdac_charge_*`` against the pfdcp bench's,
+       at every corner (the datasheet's extracted section).
+       ``tests/test_model.py`` feeds the curve's builder and the DAC's table
+       a known detector and DAC in both orders and checks the model's window
+       charge. The block's memory is the pfdcp bench's ``qdac_memory_pct``.
+       ``make model-split`` splits the rows between detector and DAC (the note
+       on the model's detector and DAC).
