@@ -11,7 +11,7 @@ sys.path = [str(Path(__file__).resolve().parent.parent)] + [
     entry for entry in sys.path if Path(entry or ".").resolve() != Path(__file__).resolve().parent]
 
 from model import mash  # noqa: E402
-from sim import calibrate, cosim, spice  # noqa: E402
+from sim import calibrate, cosim, spice, workers  # noqa: E402
 from sim.measure import MeasureError, crossings, mean_power  # noqa: E402
 from sim.pfdcp_measure import (centring_shift, change_pct, charge, dac_gain_errors, fm_sideband_dbc,  # noqa: E402
                                fourier_amplitude, largest_move, largest_step, level_before, line, mean_inside,
@@ -65,6 +65,9 @@ STEP_CYCLES = 0.25
 PULSE_MARGIN = 0.2e-9
 EDGE_BEFORE = 0.1e-9
 EDGE_CHECKED = 0.3e-9
+
+# independent runs of the bench side by side, each ngspice on one thread in a folder of its own
+WORKERS = 4
 
 # lock at 27.12 MHz on the LO, and the spur deck's run
 REF_HZ = 2e6
@@ -883,6 +886,42 @@ def spur_figures(found, cal, icp, gain):
             "vtune": found["vtune"]}
 
 
+def pump_dc(c, folder, code):
+    """Up and down currents at 0.85 V, and their mismatch over the output voltage at the low supply, at a code."""
+    log_text = spice.run(dc_deck(c, code), "pfdcp_dc", folder)
+    values = dict(re.findall(r"^(icp_up|icp_dn) = (\S+)", log_text, re.M))
+    if set(values) != {"icp_up", "icp_dn"}:
+        raise spice.SimulationError(f"pump currents at 0.85 V and code {code} were not printed")
+    currents = (float(values["icp_up"]), float(values["icp_dn"]))
+    i_up = column(spice.read_wrdata(folder / "up_sweep.txt"), "iup")
+    i_down = column(spice.read_wrdata(folder / "down_sweep.txt"), "idn")
+    if len(i_up) != len(MISMATCH_VOLTS):
+        raise spice.SimulationError(f"the up sweep at code {code} holds {len(i_up)} points, not {len(MISMATCH_VOLTS)}")
+    mismatch = pump_mismatch_pct(i_up, i_down)
+    worst = int(np.argmax(np.abs(mismatch)))
+    log(f"pump at code {code}: up {currents[0] * 1e6:.3f} uA, down {currents[1] * 1e6:.3f} uA at {OUT_V} V; "
+        f"worst mismatch {mismatch[worst]:+.2f} % at {MISMATCH_VOLTS[worst]:.2f} V")
+    return currents, mismatch
+
+
+def probe_run(c, work, delays, icp):
+    """The dac's probe with its units checked first, and the CPU time that both took."""
+    started = spice.cpu_seconds()
+    units = probe_units(c)
+    check_units(c, work / "units", units)
+    probe = dac_probe(c, work / "probe", delays, units, icp)
+    return probe, spice.cpu_seconds() - started
+
+
+def qdac_power_run(c, work, vtune):
+    """qdac power at 2 MHz with the modulator's words, at the nominal pump code."""
+    words = list(mash.run(FRAC, 8, n_int=N_INT, cancel_delay=cosim.CANCEL_DELAY).q)
+    spice.run(qdac_power_deck(c, PUMP_CODE, words, vtune), "qdac_power", work)
+    supply = spice.read_wrdata(work / "qdac_power.txt")
+    return mean_power(supply["time"], -column(supply, "i(vdac)", "vdac#branch"), c["vdd"], 1 / REF_HZ,
+                      len(words) / REF_HZ)
+
+
 def main():
     c = spice.corner(around=AROUND)
     work = c["dir"]
@@ -895,67 +934,58 @@ def main():
     probe_only = "probe" in sys.argv[1:]
 
     # pump currents, and their mismatch at the lowest, nominal and highest codes
-    mismatch, currents = {}, {}
-    for code in [PUMP_CODE] if spur_only or probe_only else MISMATCH_CODES:
-        folder = work / f"dc_code{code}"
-        log_text = spice.run(dc_deck(c, code), "pfdcp_dc", folder)
-        values = dict(re.findall(r"^(icp_up|icp_dn) = (\S+)", log_text, re.M))
-        if set(values) != {"icp_up", "icp_dn"}:
-            raise spice.SimulationError(f"pump currents at 0.85 V and code {code} were not printed")
-        currents[code] = (float(values["icp_up"]), float(values["icp_dn"]))
-        i_up = column(spice.read_wrdata(folder / "up_sweep.txt"), "iup")
-        i_down = column(spice.read_wrdata(folder / "down_sweep.txt"), "idn")
-        if len(i_up) != len(MISMATCH_VOLTS):
-            raise spice.SimulationError(f"the up sweep at code {code} holds {len(i_up)} points, not "
-                                        f"{len(MISMATCH_VOLTS)}")
-        mismatch[code] = pump_mismatch_pct(i_up, i_down)
-        worst = int(np.argmax(np.abs(mismatch[code])))
-        log(f"pump at code {code}: up {currents[code][0] * 1e6:.3f} uA, down {currents[code][1] * 1e6:.3f} uA at "
-            f"{OUT_V} V; worst mismatch {mismatch[code][worst]:+.2f} % at {MISMATCH_VOLTS[worst]:.2f} V")
+    codes = [PUMP_CODE] if spur_only or probe_only else MISMATCH_CODES
+    found = workers.side_by_side({code: (pump_dc, c, work / f"dc_code{code}", code) for code in codes}, WORKERS)
+    currents = {code: value[0] for code, value in found.items()}
+    mismatch = {code: value[1] for code, value in found.items()}
     icp = 0.5 * sum(currents[PUMP_CODE])
 
-    # the sweep at the pulse step, then the cycles of its fit and the dac's windows at a quarter of it
+    # the detector's edges and the window, which place every run's held spans
     delays = detector_timing(c, work / "detector")
     if probe_only:
         probe_at_quarter_step(c, work, delays, icp)
         spice.figure("cpu_s", spice.cpu_seconds() - started)
         return
-    run, shift = centred_sweep(c, work, delays)
+    # the sweep, the calibration, the dac's run at two steps and its probe side by side, the sweep first
+    calls = {"sweep": (centred_sweep, c, work, delays),
+             "cal": (calibrate.calibrate, c, work / "cal", N_INT + FRAC / 2**20)}
+    if not spur_only:
+        calls |= {"dac_quarter": (dac_windows, c, work / "dac_quarter", delays, DAC_WORDS, PULSE_STEP / 4),
+                  "dac": (dac_windows, c, work / "dac", delays), "probe": (probe_run, c, work, delays, icp)}
+    found = workers.side_by_side(calls, WORKERS)
+    run, shift = found["sweep"]
+    cal = found["cal"]
     gain = small_phase_gain(run, icp)
     log(f"zero charge at {gain['centre'] * 1e12:.0f} ps")
-    cal = calibrate.calibrate(c, work / "cal", N_INT + FRAC / 2**20)
     log(f"calibration: coarse {cal['coarse']}, band {cal['band']}, kvco {cal['kvco'] / 1e6:.3f} MHz/V, "
         f"lock at {cal['vtune']:.3f} V, pump code {cal['icp_code']}")
-    found = locked_spur(c, work, run, gain, cal)
     if spur_only:
+        found = locked_spur(c, work, run, gain, cal)
         for name, value in spur_figures(found, cal, icp, gain).items():
             spice.figure(name, value)
         spice.figure("cpu_s", spice.cpu_seconds() - started)
         return
+    dac, dac_quarter = found["dac"], found["dac_quarter"]
+    probe, probe_cpu = found["probe"]
+    log_probe(probe, PULSE_STEP)
+    errors = [dac_errors(dac, icp), dac_errors(dac_quarter, icp)]
     mismatch_by_code, mismatch_worst = worst_mismatch(mismatch, MISMATCH_CODES)
+
+    # the spur in lock, the fitted cycles at a quarter of the step and the dac's power, side by side
     fitted = gain["cycles"]
     # the cycle before the fit is run finely too, because a coarse pulse there still moves the first fitted charge
-    quarter = run_sweep(c, work / "quarter", delays, PULSE_STEP / 4, cycles=[max(SETTLE, fitted[0] - 1)] + fitted,
-                        shift=shift)
+    held = [max(SETTLE, fitted[0] - 1)] + fitted
+    later = workers.side_by_side({
+        "quarter": (run_sweep, c, work / "quarter", delays, PULSE_STEP / 4, MAX_STEP, PUMP_CODE, held, shift),
+        "spur": (locked_spur, c, work, run, gain, cal),
+        "qdac_power": (qdac_power_run, c, work, cal["vtune"])}, WORKERS)
+    quarter, found, qdac_power = later["quarter"], later["spur"], later["qdac_power"]
     gain_quarter = line(quarter["offsets"][fitted], quarter["cycle_charges"][fitted])[0] / icp
     for sweep in (run, quarter):
         log(f"largest step across the pulses {sweep['largest_step'] * 1e12:.2f} ps; offset ps, charge fC: "
             + ", ".join(f"{sweep['offsets'][m] * 1e12:.0f} {sweep['cycle_charges'][m] * 1e15:.3f}"
                         for m in range(SETTLE, SETTLE + len(OFFSETS_PS))))
     log(f"zero charge at {gain['centre'] * 1e12:.0f} ps; fitted cycles {fitted}")
-    dac = dac_windows(c, work / "dac", delays)
-    # the same words at a quarter of the step: a window's charge still depends on the windows before the
-    # settled cycle that precedes it, so the check runs the whole sequence again
-    dac_quarter = dac_windows(c, work / "dac_quarter", delays, pulse_step=PULSE_STEP / 4)
-    errors = [dac_errors(dac, icp), dac_errors(dac_quarter, icp)]
-
-    # the dac's lines, two of its units and the block's memory over full-scale windows of each sign
-    probe_started = spice.cpu_seconds()
-    units = probe_units(c)
-    check_units(c, work / "units", units)
-    probe = dac_probe(c, work / "probe", delays, units, icp)
-    probe_cpu = spice.cpu_seconds() - probe_started
-    log_probe(probe, PULSE_STEP)
 
     # reset delay, pulse widths at the largest offset, and the window after the fb edge
     data, fb_edges = run["data"], run["fb"]
@@ -972,13 +1002,6 @@ def main():
         raise MeasureError("no clk edge before the fb edge")
     power = mean_power(t, -column(data, "i(vdut)", "vdut#branch"), vdd,
                        fb_edges[SETTLE] - 50e-9, fb_edges[widest] + 100e-9)
-
-    # qdac power at 2 MHz with the modulator's words, at the nominal pump code
-    words = list(mash.run(FRAC, 8, n_int=N_INT, cancel_delay=cosim.CANCEL_DELAY).q)
-    spice.run(qdac_power_deck(c, PUMP_CODE, words, cal["vtune"]), "qdac_power", work)
-    supply = spice.read_wrdata(work / "qdac_power.txt")
-    qdac_power = mean_power(supply["time"], -column(supply, "i(vdac)", "vdac#branch"), vdd, 1 / REF_HZ,
-                            len(words) / REF_HZ)
 
     if quarter_spur:
         again = spur(c, work / "spur_quarter", found["plan"], cal["icp_code"], cal["kvco"], SPUR_STEP / 4)

@@ -48,8 +48,8 @@ DAC_MEASURED_CODE = 32
 TIMING_STEP = 50e-12
 
 # block simulations that don't depend on each other run side by side, each ngspice on one thread in a
-# folder of its own; two processes, because the detector's sweep alone is as long as the rest together
-WORKERS = 2
+# folder of its own; three processes, the detector's sweep and the dac's run each on one and the rest on the third
+WORKERS = 3
 
 STAGES = ["n0", "n1", "n2", "n3", "n4"]
 BIAS_LINES = ["pstarve", "nstarve"]
@@ -1212,9 +1212,10 @@ def measure(corner, workdir):
     workdir = Path(workdir)
     params = measure_plant_and_detector(corner, workdir, workdir / "detector")
     cal, runs = sequence.cold_start(params, sequence.NOISE_CARRIER_HZ, cycles=sequence.ACQUIRE_CYCLES)
-    params["pump_noise"] = pump_noise(corner, workdir / "pump_noise", cal["icp"])
-    params["edge_noise"] = measure_edge_noise(corner, workdir / "edge_noise", cal["icp"])
     vtune = runs["tx"]["vtune"]
-    params["vco_noise"] = measure_vco_noise(corner, workdir / "vco_noise", cal["coarse"], cal["band"], vtune)
+    params |= side_by_side({
+        "edge_noise": (measure_edge_noise, corner, workdir / "edge_noise", cal["icp"]),
+        "vco_noise": (measure_vco_noise, corner, workdir / "vco_noise", cal["coarse"], cal["band"], vtune),
+        "pump_noise": (pump_noise, corner, workdir / "pump_noise", cal["icp"])})
     params["vco_noise"] |= {"coarse": cal["coarse"], "band": cal["band"], "vtune": vtune}
     return params
