@@ -24,30 +24,30 @@ Every analog block is a hand-written SPICE subcircuit in `analog/`, the logic an
 
 ## Results
 
-Each figure names its source: "extracted" is the drawn detector, pump and DAC (pfdcp) from Magic's extraction, capacitance only, in the transistor netlists of `analog/`; "schematic" is those netlists with junction areas and estimated wire loads; and "model" is the phase-domain model with parameters measured at the same corner in the same bench run, which takes its detector, pump and DAC from the extracted block. The figures come from the benches of the CI run of revision 1268e06 in a clean clone on 8 cores (the same as those of revision 863b52c, where both ran); the schematic's figures before the block was drawn are those of revision b70d18e, in the datasheet. The open rows are listed in `signoff/pending`.
+Each figure names its source: "extracted" is the drawn detector, pump and DAC (pfdcp) from Magic's extraction, capacitance only, in the transistor netlists of `analog/`; "schematic" is those netlists with junction areas and estimated wire loads; and "model" is the phase-domain model with parameters measured at the same corner in the same bench run, which takes its detector, pump and DAC from the extracted block. The figures come from the benches of the CI run of revision a815d25 in a clean clone on 8 cores, which the final CI run of this revision repeated; the schematic's figures before the block was drawn are those of revision b70d18e, in the datasheet. The open rows are listed in `signoff/pending`.
 
 | Row | Limit | typical | slow | fast | Source |
 |---|---|---|---|---|---|
 | VCO cover, low end (MHz) | at most 53.0 | 27.05 | 22.27 | 31.78 | schematic, bench vco |
 | VCO cover, high end (MHz) | at least 54.6 | 130.27 | 85.41 | 169.42 | schematic, bench vco |
 | Least band overlap (%) | at least 10 | 66.1 | 27.9 | 70.4 | schematic, bench vco |
-| Bandwidth after trim (kHz) | 70 to 130 | 113.9 | 105.7 | 120.8 | model (88.1, 86.0, 86.4 on the schematic) |
-| Phase margin after trim (deg) | at least 50 | 59.4 | 57.1 | 61.2 | model |
-| Lock time from a cold start (us) | at most 400 | 488.5, not met | 488.5, not met | 488.5, not met | model; two transmit channels do not lock (257.5, 260.5, 250.5 on the schematic) |
-| Integrated jitter, 1 kHz to 1 MHz (ps rms) | at most 1000 at typical, stretch 600 | 1073, not met | 848 | 1316 | model estimate, judged at typical (358, 331, 486 on the schematic) |
-| Reference spur at the LO (dBc) | at most -35 | -62.1 | -66.1 | -61.2 | extracted, bench pfdcp; -60.9, -66.1, -61.2 in `signoff/pfdcp.toml` at revision b7b703b |
-| Detector gain near zero phase (% of Icp) | at least 80 | 79.3, not met | 82.8 | 76.3, not met | extracted, bench pfdcp (91.7, 93.8, 90.9 on the schematic) |
-| DAC gain error (%) | at most 10 | 23.9, not met | 21.4, not met | 35.6, not met | extracted, bench pfdcp (3.18, 3.21, 3.43 on the schematic) |
+| Bandwidth after trim (kHz) | 70 to 130 | 85.6 | 83.5 | 82.0 | model (88.1, 86.0, 86.4 on the schematic) |
+| Phase margin after trim (deg) | at least 50 | 62.3 | 60.3 | 62.1 | model |
+| Lock time from a cold start (us) | at most 400 | 411.0, not met | 262.0 | 488.5, not met | model; two channels do not lock at fast (257.5, 260.5, 250.5 on the schematic) |
+| Integrated jitter, 1 kHz to 1 MHz (ps rms) | at most 1000 at typical, stretch 600 | 425 | 365 | 574 | model estimate, judged at typical (358, 331, 486 on the schematic) |
+| Reference spur at the LO (dBc) | at most -35 | -60.9 | -66.1 | -61.0 | extracted pfdcp with the schematics of bias, filter, tune control and VCO, bench pfdcp and `signoff/pfdcp.toml` |
+| Detector gain near zero phase (% of Icp) | at least 80 | 85.2 | 87.5 | 83.9 | extracted, bench pfdcp, DAC word zero (91.7, 93.8, 90.9 on the schematic) |
+| DAC gain error (%) | at most 10 | 17.0, not met | 13.6, not met | 29.2, not met | extracted, bench pfdcp, each window after a settled cycle (3.18, 3.21, 3.43 on the schematic) |
 | LO duty cycle, 20 mismatch samples (%) | 48 to 52 | 50.00 to 50.33 | 50.05 to 50.43 | 49.96 to 50.14 | schematic, bench lobuf |
-| FSK deviation error, worst bit (%) | at most 5 | 13.4, not met | 10.1, not met | 15.6, not met | model, 208 bits (1.58, 1.33, 1.95 on the schematic) |
+| FSK deviation error, worst bit (%) | at most 5 | 2.12 | 2.02 | 3.76 | model, 208 bits (1.58, 1.33, 1.95 on the schematic) |
 | Analog power in lock (mW) | at most 1.0, stretch 0.75 | 0.382 | 0.334 | 0.351 | extracted pfdcp in the ten cycles |
 | LO frequency error in lock (ppm) | at most 37 | 0.91 | 3.19 | 1.88 | bench loop (settling run on the schematic's blocks) |
-| Model against transistors (%) | at most 20 | 213.5, not met | 217.6, not met | 202.6, not met | bench loop; the model on the extracted block, the settling run on the schematic |
+| Model against transistors (%) | at most 20 | 110.6, not met | 97.9, not met | 157.8, not met | bench loop; the model on the extracted block, the settling run on the schematic |
 | Logic bench failures, reset unknowns | 0, 0 | 0, 0 | | | bench logic, 40 cases |
 | pfdcp layout: DRC, LVS | 0 errors, match | 0, match | | | `signoff run signoff/pfdcp.toml`, area 45815 um2 |
 | Flow setup and hold slack, violations | | | | | not built |
 
-The drawn block counts every divider period exactly in the ten transistor cycles and locks at every corner, but its DAC delivers 12 to 24% less charge than the pump's current calls for, because each bit's steering gates run across its common-centroid array with tens of femtofarads of wire and pull the DAC's weakly held steering rails by 130 to 150 mV at a full window. The modulator's error is then not taken out, so the model's jitter, lock time and FSK error miss their limits; the detector gain misses by 0.7 points at typical. These rows, the model agreement (the settling run still takes the schematic's blocks, because the run on the extracted block less its retimer failed its own checks) and the flow stand in `signoff/pending`. The datasheet has every figure of each bench, the extracted block beside the schematic, and the design review (`doc/design_review.rst`) names the test or run that covers each finding.
+The drawn block counts every divider period exactly in the ten transistor cycles and locks at every corner, and its detector and pump meet their gain near zero phase. Its DAC delivers 14 to 29% less charge than the pump's current calls for, and less again in a second and third full-scale window of one sign, because its steering rails (200 nA diodes with 800 fF) fall by about 250 mV in a full-scale window and do not recover before the next; the unit gate lines move by up to 26 mV as well. With the DAC's measured charge the model's jitter and FSK error meet their limits, but the uncancelled share of the modulator's error holds the slowest channels' lock detector past 400 us at typical and fast; the same model with the schematic's DAC locks in 257.5 and 248.5 us. These rows, the model agreement (the settling run still takes the schematic's blocks, because the run on the extracted block less its retimer failed its own checks) and the flow stand in `signoff/pending`. The datasheet has every figure of each bench, the extracted block beside the schematic and the first drawing's readings, and the design review (`doc/design_review.rst`) names the test or run that covers each finding.
 
 The closed loop runs as the specification's two runs. The settling run keeps the detector, pump, DAC, filter, tune control and bias on transistors with an event-driven VCO and dividers fitted at the corner, and settles from a 20 ns phase step over 45 to 65 us. The ten cycles run every block on transistors, the extracted pfdcp among them, with the modulator's RTL, started in lock, and count every divider period exactly as the modulator's words give it at every corner, with a correction of the right sign.
 
@@ -61,7 +61,7 @@ make loop       # the drawn block's layout, then the closed loop at typical: set
 make check      # the layout, the tests, the pending list, and signoff run on every configuration (what CI runs)
 ```
 
-`make bench BENCH=vco CORNER=slow` runs one bench at one corner while designing. Every target that runs a bench holding pfdcp builds its layout first, and `make loop` and `make phase-noise` copy their plot even when a row misses, then fail with the status of `signoff sim`. Longer runs are make targets whose results are recorded in the notes and block documents, and no CI row runs them: `make loop-whole` (the whole transistor loop through settling, hours of CPU), `make loop-quarter` and `make settling-quarter` (the loop's runs again at a quarter of their step), `make mmd-long` (the divider over the modulator's own sequence), `make phase-noise` (the model's plot of phase noise by source), and `make crossings` (the vco, lobuf, pfdcp and tunectl benches at the four crossings of process, supply, temperature and passives, in the datasheet).
+`make bench BENCH=vco CORNER=slow` runs one bench at one corner while designing. Every target that runs a bench holding pfdcp builds its layout first, and `make loop` and `make phase-noise` copy their plot even when a row misses, then fail with the status of `signoff sim`. Longer runs are make targets whose results are recorded in the notes and block documents, and no CI row runs them: `make loop-whole` (the whole transistor loop through settling, hours of CPU), `make loop-quarter` and `make settling-quarter` (the loop's runs again at a quarter of their step), `make mmd-long` (the divider over the modulator's own sequence), `make phase-noise` (the model's plot of phase noise by source), `make model-split` (the model's rows with the detector and the DAC each from the extraction or the schematic), `make bench BENCH=pfdcp_probe` (the DAC's probe at the bench's step and at a quarter of it), and `make crossings` (the vco, lobuf, pfdcp and tunectl benches at the four crossings of process, supply, temperature and passives, in the datasheet).
 
 ## Tools
 
