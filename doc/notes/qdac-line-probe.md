@@ -89,7 +89,7 @@ By the charge that each costs in the first three full-scale windows of each sign
 2. The unit gate lines `vbn` and `vbpq`: up to 18 fC at +31 and 9 fC at -32, at 1.6 to 1.8% of a unit's current per mV in the first window of each sign.
 3. `mid`, `vbs` and `ra`: no measurable cost.
 
-The shortfall that remains with every line held, about 16 fC at full scale, is charge left on `out`'s own capacitance when the window's span ends, which the bench does not count and the loop does.
+The shortfall that remains with every line held, about 16 fC at full scale, is charge left on `out`'s own capacitance when the window's span ends, which the bench does not count and the loop does. The bench now counts every charge to the end of its cycle (the note on the bench's charge span), so the figures of the CI runs read higher than those above; the runs in this note ended each window's charge with the window.
 
 ## Step and CPU time
 
