@@ -50,11 +50,22 @@ The steering rails cause the loss and all of the memory. At typical `vgn` falls 
 
 ### The damage, detector against DAC
 
-`make model-split` runs the model with the detector and the DAC each from the extraction or from pfdcp's schematic with its wire estimates, the rest of the plant from the extraction (development runs of revision REVSPLIT):
+`make model-split` runs the model with the detector and the DAC each from the extraction or from pfdcp's schematic with its wire estimates, the rest of the plant from the extraction (development runs of revision 5b6a259, `signoff sim signoff/needlo.toml model_split` at typical and at fast):
 
-SPLITTABLE
+| Detector, DAC | Corner | jitter (ps rms), modulator's part | lock time (us) | FSK error, worst bit (%) | bandwidth (kHz) |
+|---|---|---|---|---|---|
+| extracted, extracted | typical | 425, 235 | 411.0 | 2.12 | 85.6 |
+| extracted, schematic | typical | 379, 135 | 257.5 | 1.75 | 85.5 |
+| schematic, extracted | typical | 423, 240 | 391.5 | 2.28 | 87.6 |
+| schematic, schematic | typical | 370, 125 | 257.5 | 1.48 | 87.5 |
+| extracted, extracted | fast | 574, 370 | 488.5, two channels unlocked | 3.76 | 82.0 |
+| extracted, schematic | fast | 470, 138 | 248.5 | 1.79 | 82.3 |
+| schematic, extracted | fast | 596, 370 | 488.5 | 3.44 | 86.6 |
+| schematic, schematic | fast | 489, 143 | 250.5 | 1.46 | 88.9 |
 
-The DAC carries the damage: with the extracted detector and the schematic's DAC the model locks within the limit and its jitter and FSK error come within a few percent of the schematic's, while the extracted detector alone only lowers the bandwidth by its lower gain near zero phase.
+In the same runs the schematic's detector and pump read 90.3% of Icp near zero phase at typical and 102.0% at fast, against the extraction's 85.2 and 83.9; at fast the schematic's slope steepens below its zero of net charge (14.3 fC a ns between 70 and 170 ps of lag, 5.6 fC a ns above 370 ps). The schematic's DAC gives -220.7 and 227.7 fC at +31 and -32 at typical, and -222.3 and 229.5 at fast.
+
+The DAC carries the damage: with the extracted detector and the schematic's DAC the model locks within the limit at both corners, its jitter comes within 3% of the all-schematic figure (lower at fast) and its FSK error within 0.33 points, and the modulator's part of the jitter falls from 235 and 370 ps to 135 and 138. The extracted detector alone lowers the bandwidth by its lower gain near zero phase.
 
 | Corner | Process | Supply | Temperature | Resistors and capacitors |
 |---|---|---|---|---|
