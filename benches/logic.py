@@ -25,7 +25,7 @@ BENCH = ROOT / "tests" / "logic"
 RTL_FILES = ROOT / "rtl" / "logic.f"
 TOP = "needlo_logic"
 CORNER_NAMES = ["typical", "slow", "fast"]
-# the three corners' plants side by side, each with its blocks side by side
+# the three corners' plants side by side, each with its blocks side by side while the machine has idle cores
 MODEL_WORKERS = 3
 
 RES_CAP = {None: "nom", "high": "high", "low": "low"}
@@ -129,7 +129,8 @@ def measure_corner(name, workdir):
 
 def measure_plants(workdir):
     plants, cpu = {}, 0.0
-    found = workers.side_by_side({name: (measure_corner, name, workdir) for name in CORNER_NAMES}, MODEL_WORKERS)
+    found = workers.side_by_side({name: (measure_corner, name, workdir) for name in CORNER_NAMES}, MODEL_WORKERS,
+                                 workers.idle_cores)
     for name, plant, seconds in found.values():
         plants[name] = plant
         cpu += seconds

@@ -66,7 +66,8 @@ PULSE_MARGIN = 0.2e-9
 EDGE_BEFORE = 0.1e-9
 EDGE_CHECKED = 0.3e-9
 
-# independent runs of the bench side by side, each ngspice on one thread in a folder of its own
+# independent runs of the bench side by side, each ngspice on one thread in a folder of its own, as many as
+# the machine has idle cores for
 WORKERS = 4
 
 # lock at 27.12 MHz on the LO, and the spur deck's run
@@ -935,7 +936,8 @@ def main():
 
     # pump currents, and their mismatch at the lowest, nominal and highest codes
     codes = [PUMP_CODE] if spur_only or probe_only else MISMATCH_CODES
-    found = workers.side_by_side({code: (pump_dc, c, work / f"dc_code{code}", code) for code in codes}, WORKERS)
+    found = workers.side_by_side({code: (pump_dc, c, work / f"dc_code{code}", code) for code in codes}, WORKERS,
+                                 workers.idle_cores)
     currents = {code: value[0] for code, value in found.items()}
     mismatch = {code: value[1] for code, value in found.items()}
     icp = 0.5 * sum(currents[PUMP_CODE])
@@ -952,7 +954,7 @@ def main():
     if not spur_only:
         calls |= {"dac_quarter": (dac_windows, c, work / "dac_quarter", delays, DAC_WORDS, PULSE_STEP / 4),
                   "dac": (dac_windows, c, work / "dac", delays), "probe": (probe_run, c, work, delays, icp)}
-    found = workers.side_by_side(calls, WORKERS)
+    found = workers.side_by_side(calls, WORKERS, workers.idle_cores)
     run, shift = found["sweep"]
     cal = found["cal"]
     gain = small_phase_gain(run, icp)
@@ -978,7 +980,7 @@ def main():
     later = workers.side_by_side({
         "quarter": (run_sweep, c, work / "quarter", delays, PULSE_STEP / 4, MAX_STEP, PUMP_CODE, held, shift),
         "spur": (locked_spur, c, work, run, gain, cal),
-        "qdac_power": (qdac_power_run, c, work, cal["vtune"])}, WORKERS)
+        "qdac_power": (qdac_power_run, c, work, cal["vtune"])}, WORKERS, workers.idle_cores)
     quarter, found, qdac_power = later["quarter"], later["spur"], later["qdac_power"]
     gain_quarter = line(quarter["offsets"][fitted], quarter["cycle_charges"][fitted])[0] / icp
     for sweep in (run, quarter):

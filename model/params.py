@@ -48,7 +48,8 @@ DAC_MEASURED_CODE = 32
 TIMING_STEP = 50e-12
 
 # block simulations that don't depend on each other run side by side, each ngspice on one thread in a
-# folder of its own; three processes, the detector's sweep and the dac's run each on one and the rest on the third
+# folder of its own; three processes, the detector's sweep and the dac's run each on one and the rest on the third,
+# while the machine has idle cores for them
 WORKERS = 3
 
 STAGES = ["n0", "n1", "n2", "n3", "n4"]
@@ -453,8 +454,8 @@ def measure_filter(corner, workdir):
 
 
 def side_by_side(calls):
-    """Independent block simulations, {name: (function, *args)}, WORKERS at a time (sim.workers)."""
-    return workers.side_by_side(calls, WORKERS)
+    """Independent block simulations, {name: (function, *args)}, WORKERS at a time while cores are idle (sim.workers)."""
+    return workers.side_by_side(calls, WORKERS, workers.idle_cores)
 
 
 def plant_calls(corner, workdir, vco=None):

@@ -1,21 +1,60 @@
 """Independent simulations of a bench side by side, each in a process of its own."""
 
 import multiprocessing
-from concurrent.futures import ProcessPoolExecutor
+import os
+import re
+from concurrent.futures import FIRST_COMPLETED, ProcessPoolExecutor, wait
+from pathlib import Path
+
+# seconds between looks at the machine while a call waits for an idle core, and after a call starts,
+# so that the new process is counted before the next look
+POLL_S = 2.0
 
 
-def side_by_side(calls, most=2):
+def runnable(text):
+    """Tasks that are running or ready to run, from /proc/loadavg's fourth field (running/total); the
+    task that reads the file is among them."""
+    fields = text.split()
+    if len(fields) < 4 or not re.fullmatch(r"\d+/\d+", fields[3]):
+        raise ValueError(f"unreadable load line {text!r}")
+    return int(fields[3].split("/")[0])
+
+
+def idle_cores(read=lambda: Path("/proc/loadavg").read_text(), cores=None):
+    """Cores that no other task wants at this moment: the cores that this process may use, less the
+    runnable tasks other than the reader."""
+    cores = len(os.sched_getaffinity(0)) if cores is None else cores
+    return cores - (runnable(read()) - 1)
+
+
+def side_by_side(calls, most=2, idle=None):
     """The results of independent calls, {name: (function, *args)}, under their names in the calls' order.
 
     Each call runs in a process of its own, at most `most` at once, started in the order given, so
     the longest should come first; the first call that raises fails the whole once every call has
     ended. With most = 1 the calls run here, in turn. Each call must work in a folder of its own.
+
+    With idle, a function that returns the machine's idle cores (idle_cores), a call starts beside
+    others only while a core is idle, and one call always runs: a bench that shares a full machine
+    then runs its calls in turn, where more processes than cores would only slow every run on it
+    (the note on CI's CPU budget). Which calls share the machine changes no result.
     """
     if most < 1:
         raise ValueError(f"side_by_side needs at least one process, not {most}")
     if most == 1 or len(calls) <= 1:
         return {name: function(*args) for name, (function, *args) in calls.items()}
+    queue = list(calls.items())
+    futures, running = {}, set()
     with ProcessPoolExecutor(max_workers=min(most, len(calls)),
                              mp_context=multiprocessing.get_context("fork")) as pool:
-        futures = {name: pool.submit(function, *args) for name, (function, *args) in calls.items()}
-    return {name: future.result() for name, future in futures.items()}
+        while queue:
+            if not running or (len(running) < most and (idle is None or idle() > 0)):
+                name, (function, *args) = queue.pop(0)
+                futures[name] = pool.submit(function, *args)
+                running.add(futures[name])
+                if idle is not None and queue:
+                    wait(running, timeout=POLL_S, return_when=FIRST_COMPLETED)
+            else:
+                wait(running, timeout=POLL_S if idle is not None else None, return_when=FIRST_COMPLETED)
+            running = {future for future in running if not future.done()}
+    return {name: futures[name].result() for name in calls}

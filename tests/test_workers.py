@@ -27,3 +27,62 @@ def test_side_by_side_fails_when_one_call_fails(most):
 def test_side_by_side_refuses_no_process():
     with pytest.raises(ValueError):
         workers.side_by_side({"a": (square, 1)}, 0)
+
+
+def span(x):
+    import time
+    started = time.monotonic()
+    time.sleep(0.3)
+    return started, time.monotonic()
+
+
+def most_at_once(spans):
+    """The largest number of the spans that overlap at one moment."""
+    events = sorted([(start, 1) for start, _ in spans] + [(end, -1) for _, end in spans])
+    count = most = 0
+    for _, step in events:
+        count += step
+        most = max(most, count)
+    return most
+
+
+def test_runnable_reads_the_fourth_field():
+    assert workers.runnable("0.13 1.89 6.76 12/240 9240\n") == 12
+    assert workers.runnable("7.00 6.50 6.00 3/99 1") == 3
+
+
+@pytest.mark.parametrize("text", ["", "0.13 1.89 6.76", "0.13 1.89 6.76 twelve/240 9240", "0.1 0.2 0.3 12 240"])
+def test_runnable_fails_on_a_garbled_line(text):
+    with pytest.raises(ValueError):
+        workers.runnable(text)
+
+
+def test_idle_cores_leaves_out_the_reader():
+    # eight cores: nine runnable with the reader is a full machine, three leaves six idle
+    assert workers.idle_cores(lambda: "9.0 9.0 9.0 9/300 1", cores=8) == 0
+    assert workers.idle_cores(lambda: "2.0 2.0 2.0 3/300 1", cores=8) == 6
+    assert workers.idle_cores(lambda: "20.0 20.0 20.0 20/300 1", cores=8) == -11
+
+
+def test_a_full_machine_runs_the_calls_in_turn(monkeypatch):
+    monkeypatch.setattr(workers, "POLL_S", 0.05)
+    calls = {k: (span, k) for k in range(3)}
+    found = workers.side_by_side(calls, 3, idle=lambda: 0)
+    assert most_at_once(found.values()) == 1
+    assert list(found) == [0, 1, 2]
+
+
+def test_idle_cores_let_the_calls_run_together(monkeypatch):
+    monkeypatch.setattr(workers, "POLL_S", 0.05)
+    calls = {k: (span, k) for k in range(4)}
+    assert most_at_once(workers.side_by_side(calls, 3, idle=lambda: 8).values()) == 3
+
+
+def test_a_failed_load_reading_fails_the_calls(monkeypatch):
+    monkeypatch.setattr(workers, "POLL_S", 0.05)
+
+    def garbled():
+        return workers.idle_cores(lambda: "no load here")
+
+    with pytest.raises(ValueError, match="unreadable load line"):
+        workers.side_by_side({"a": (span, 1), "b": (span, 2)}, 2, idle=garbled)
