@@ -112,19 +112,13 @@ pending:
 	@cat signoff/pending
 
 # the configurations run side by side, since the drawn block's is short beside the synthesizer's;
-# each one's output follows in turn when all have ended. signoff gives each planted fault its share of
-# the runs that it may start at once (8 // 3 faults = 2 on eight cores), so the filter fault's model bench
-# would run two corners and then the third; ten let it run all three, and start the loop, model and pfdcp
-# benches at every corner beside the logic bench. A bench's own side-by-side calls start only while a
-# core is idle (sim/workers.py).
-SIGNOFF_RUNS = 10
-
+# each one's output follows in turn when all have ended
 signoff: setup cosim layout
 	@status=0; runs=""; mkdir -p $(BUILD); \
 	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  log=$(BUILD)/$$(basename $$config .toml).signoff.log; \
-	  signoff run -j $(SIGNOFF_RUNS) $$config > $$log 2>&1 & runs="$$runs $$!:$$log"; done; \
+	  signoff run $$config > $$log 2>&1 & runs="$$runs $$!:$$log"; done; \
 	for run in $$runs; do wait $${run%%:*} || status=1; cat $${run#*:}; done; \
 	exit $$status
 

@@ -24,7 +24,7 @@ Every analog block is a hand-written SPICE subcircuit in `analog/`, the logic an
 
 ## Results
 
-Each figure names its source: "extracted" is the drawn detector, pump and DAC (pfdcp) from Magic's extraction, capacitance only, in the transistor netlists of `analog/`; "schematic" is those netlists with junction areas and estimated wire loads; and "model" is the phase-domain model with parameters measured at the same corner in the same bench run, which takes its detector, pump and DAC from the extracted block. The figures come from the benches of the CI run of revision a815d25 in a clean clone on 8 cores, which the final CI run of this revision repeated; the schematic's figures before the block was drawn are those of revision b70d18e, in the datasheet. The open rows are listed in `signoff/pending`.
+Each figure names its source: "extracted" is the drawn detector, pump and DAC (pfdcp) from Magic's extraction, capacitance only, in the transistor netlists of `analog/`; "schematic" is those netlists with junction areas and estimated wire loads; and "model" is the phase-domain model with parameters measured at the same corner in the same bench run, which takes its detector, pump and DAC from the extracted block. The figures come from the benches of the CI run of revision a815d25 in a clean clone on 8 cores (62.3 minutes), which the CI run of revision 3369dda repeated to the last digit (69.9 minutes on a slower day; no run of this revision has ended within the 60 minutes to which the final run is held, `ci_wall_time` in `signoff/pending`); the schematic's figures before the block was drawn are those of revision b70d18e, in the datasheet. The open rows are listed in `signoff/pending`.
 
 | Row | Limit | typical | slow | fast | Source |
 |---|---|---|---|---|---|

@@ -2,7 +2,7 @@
 
 needlo is a fractional-N LO synthesizer for the 27 MHz transceiver of a wireless mouse and keyboard, on SKY130 at 1.8 V. A five-stage current-starved ring VCO at 53.0 to 54.6 MHz is divided by two to the 26.50 to 27.30 MHz LO. The loop is a type-II charge-pump PLL on a 2 MHz reference with a 16 + P multi-modulus divider, a dithered 20-bit MASH 1-1-1 modulator, and a 6-bit DAC that removes the modulator's quantization charge in the same reference cycle. A band search and a pump trim in the logic set the band and hold the loop gain over process, supply and temperature.
 
-The detector, pump and DAC (pfdcp) are drawn, and every bench that runs them whole simulates their extraction (capacitance only): the pfdcp bench's sweep, DAC runs, probe and spur run, the loop's ten transistor cycles and timing run, and the model's detector curve, DAC table and edge noise. Decks that run the pump or the DAC alone at their operating points (pump currents and mismatch, the DAC's dc sweep and power, the pump's noise), the mmd bench's retimer and the loop's settling run take the schematic's blocks, because the extraction is flat and holds all three; the settling run on the extracted block less its retimer failed its own checks (the note on the settling run's core). The section "Extracted block" below gives every row that the extraction moved, beside its schematic figure and the first drawing's reading. Its figures come from the benches of the CI run of revision a815d25 (clean clone, 8 cores), and the final CI run of this revision gave the same figures (the note on CI's CPU budget).
+The detector, pump and DAC (pfdcp) are drawn, and every bench that runs them whole simulates their extraction (capacitance only): the pfdcp bench's sweep, DAC runs, probe and spur run, the loop's ten transistor cycles and timing run, and the model's detector curve, DAC table and edge noise. Decks that run the pump or the DAC alone at their operating points (pump currents and mismatch, the DAC's dc sweep and power, the pump's noise), the mmd bench's retimer and the loop's settling run take the schematic's blocks, because the extraction is flat and holds all three; the settling run on the extracted block less its retimer failed its own checks (the note on the settling run's core). The section "Extracted block" below gives every row that the extraction moved, beside its schematic figure and the first drawing's reading. Its figures come from the benches of the CI run of revision a815d25 (clean clone, 8 cores, 62.3 minutes). The CI run of revision 3369dda, whose benches differ only in running independent simulations side by side, gave the same figures to the last digit, and so did the model bench at every corner in the later run of c578b28, which was stopped after the pfdcp bench ran past its time-out on a loaded machine (the note on CI's CPU budget); no CI run of this revision has ended within the 60 minutes to which the final run is held.
 
 Every other figure, unless it says otherwise, comes from one run of `.ci/run` (which runs `signoff run signoff/needlo.toml`) in a clean clone of revision b70d18e on an 8-core machine (the note on CI's CPU budget), on the schematic. Every figure of that run but the model agreement and the CPU times is the same as in the CI run of revision bf315c1, the first with the repairs below. The block benches' figures are the same as in the CI run of revision 641dfce, which earlier versions of this datasheet quoted, but where a figure says it moved: the loop's codes now come from the sequencer's own search and trim on the transistor VCO, the model's lock time from the RTL's sequence, the jitter takes the detector's and the retimer's edge noise and the pump noise at the trimmed code, and the pump's mismatch is measured at three codes. The CPU times in the tables are b70d18e's, with every bench but the loop at nice 10. "Schematic" means the transistor netlists of `analog/` with junction areas and estimated wire loads, simulated in ngspice 45 with the sky130A models. "Extracted" means the drawn block's netlist from Magic, capacitance only, with its arrays of equal units merged into devices with m (the note on the extracted units). "Model" means the phase-domain model of `model/`, whose parameters come from block simulations made at the same corner in the same bench run.
 

@@ -122,3 +122,25 @@ Against the run of 641dfce (33.5 minutes, 219.8 CPU minutes) this is 4.9 minutes
 The CI run of revision 1268e06 simulated the extracted detector, pump and DAC. By the benches' own counts the loop took 2609, 2619 and 2877 CPU s a corner (the ten cycles 1631 to 1776 s against 1232 to 1337 on the schematic, with the extraction's units merged into devices with m; unmerged, one development run of the ten cycles at typical took about 3300 s), the pfdcp bench 974 to 1051 s against 459 to 479 (its sweep now spaces its pulses a reference period apart, three times the simulated time) and the model 803 to 874 s against about 610. The filter fault, which replaced the DAC-sign fault, reruns the model bench at three corners. The loop, pfdcp and model benches had ended at every corner 47 minutes after the run started, with the mmd benches, the faults and the drawn block's own configuration still to run.
 
 The run of 1268e06 took 4487 s (74.8 minutes) and 402.3 CPU minutes user and 4.2 system, over the 60 minutes to which each landing's final run is held. The specification's rows took 47 minutes, of which the mmd benches, started 30 minutes in behind the locked rows' benches, took the last 17 with the whole extracted block as the divider's load (1446 to 1510 CPU s a corner); the faults took 16 minutes, and the drawn block's configuration, run after the synthesizer's, 9 more. Revision 36ab326 runs the two configurations side by side, gives the mmd bench the schematic's retimer again (the ten cycles run the divider into the drawn one), and widens the detector sweep so that it runs once (the note on the sweep's reach).
+
+## The final runs with the drawn block's probe and the model's own DAC run
+
+Clean clones as before, alone on the 8-core machine, minutes from the start of `.ci/run`, from the times of each run's logs, and CPU from the benches' own counts (s a corner).
+
+| Bench | a815d25: ended | CPU | 3369dda: ended | CPU | df82ad2 (stopped): ended | CPU | c578b28: ended | CPU |
+|---|---|---|---|---|---|---|---|---|
+| loop | 22.0 to 23.7 | 1986 to 2192 | 33.7 to 37.0 | 2942 to 3276 | 31.3 to 34.8 | 2776 to 3167 | 37.4 to 40.6 | 3592 to 3924 |
+| model | 27.7 to 28.6 | 929 to 1026 | 46.0 to 47.5 | 1443 to 1569 | 41.0 to 41.9 | 1386 at typical | 56.3 to 57.8 | 1442 to 1597 |
+| logic | 17.8 | 593 | 27.0 | 754 | 31.1 | 728 | 43.3 | 803 |
+| pfdcp | 38.9 to 44.2 (slow from 17.8, fast from 22.0) | 1188 to 1228 | 50.1 to 53.8 (slow from 27.0, fast from 33.7) | 1838 to 2091 | still running at 48 when stopped (slow and fast from 31) | | timed out at 60 minutes of its own at every corner |  |
+| spur, `signoff/pfdcp.toml` | 23.8 to 24.2 | 333 to 358 | 39.7 to 41.2 | 509 to 566 | 26.5 to 27.7 | 484 to 540 | 38.2 to 38.9 | 584 to 619 |
+| mmd | 33.4 to 33.8 (from 28.7) | 406 to 434 | 53.2 to 53.7 (from 47.7) | 440 to 474 | 47.0 to 48.8 (from 41.2) | 558 to 559 | 55.0 to 55.4 (from 44.9) | 684 to 715 |
+| faults | 44.2 to 62.3 | | 53 to 69.9 | lf fault's model 975 to 1063 | | | from 63; stopped | |
+| whole run | 3739 s, 330 + 4 CPU min | | 4196 s, 467 + 6 CPU min | | stopped at 49 min | | stopped at 64 minutes | |
+
+- a815d25: every run of a bench one after another; the pfdcp bench, which starts in the ninth and tenth of signoff's eight slots behind the locked rows' benches, ended the specification's rows at 44.2, and the faults took 18 minutes more, since signoff gives each of the three faults 8 // 3 = 2 of its slots and the filter fault's model bench ran its third corner after the first two.
+- 3369dda (attempt 13): the pfdcp bench's independent runs four at a time and the model's three at a time, always. About 28 processes shared the 8 cores, and the CPU times of the loop, model, pfdcp and spur benches rose by 48 to 75% against a815d25's, the loop's as well, whose work did not change (the logic's by 27%, and mmd's, which ran late on an emptier machine, by 8%); the run took 69.9 minutes. Its figures are those of a815d25 to the last digit.
+- df82ad2 (attempt 14): the same runs side by side, each started beside the others only while a core is idle (`sim/workers.py`). About 14 processes ran, but the CPU times stayed as high as 3369dda's (mmd, whose work did not change, 558 s against 406 to 434 in a815d25), so the machine was slower on the day and the sharing of its cores, not the extra processes, set most of the rise, as in attempt 7. Its logic bench, with its three plants in turn, held a slot to 31.1 minutes and the pfdcp bench at slow and fast started only then. Stopped at 49 minutes, with the pfdcp bench at slow and fast, the mmd bench at fast and all the faults still to end.
+- c578b28 (attempt 15): as df82ad2, with signoff given ten slots (`-j 10` in `make signoff`), so that the pfdcp bench at every corner would start at once with the loop, model and logic benches, and each fault could start three runs. About 16 processes shared the 8 cores from the start, the loop bench at nice 0 held six of them for 38 to 41 minutes with 3592 to 3924 CPU s a corner, and the pfdcp bench at every corner, at nice 10 behind it, ran past its 60-minute time-out, which fails its rows, as in attempt 8. Stopped at 64 minutes. Not kept: `make signoff` runs signoff at its own count of slots again.
+
+What stands: the runs side by side that start only on an idle core (attempt 14), since on the same day's machine, at 49 minutes, only the pfdcp bench at slow and fast and the mmd bench at fast were still running, where the specification's rows of attempt 13 ended at 54. No run of this revision has ended within the 60 minutes: the fastest whole run with the drawn block's probe and the model's own DAC run is a815d25's 62.3 minutes, whose faults alone took 18. The levers left are the work itself: the model bench and the pfdcp bench both simulate the detector's sweep and the DAC's windows at every corner (314 and 283 CPU s in the model bench at fast in the run of a815d25, by its log), the filter fault reruns the whole model bench at three corners, and the loop's ten cycles on the extraction are the longest single run.
