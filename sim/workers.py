@@ -36,8 +36,8 @@ def side_by_side(calls, most=2, idle=None):
 
     With idle, a function that returns the machine's idle cores (idle_cores), a call starts beside
     others only while a core is idle, and one call always runs: a bench that shares a full machine
-    then runs its calls in turn, where more processes than cores would only slow every run on it
-    (the note on CI's CPU budget). Which calls share the machine changes no result.
+    then runs its calls in turn and adds no processes to it (attempt 14 in the note on CI's CPU
+    budget). Which calls share the machine changes no result.
     """
     if most < 1:
         raise ValueError(f"side_by_side needs at least one process, not {most}")
