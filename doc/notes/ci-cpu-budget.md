@@ -140,7 +140,7 @@ Clean clones as before, alone on the 8-core machine, minutes from the start of `
 
 - a815d25: every run of a bench one after another; the pfdcp bench, which starts in the ninth and tenth of signoff's eight slots behind the locked rows' benches, ended the specification's rows at 44.2, and the faults took 18 minutes more, since signoff gives each of the three faults 8 // 3 = 2 of its slots and the filter fault's model bench ran its third corner after the first two.
 - 3369dda (attempt 13): the pfdcp bench's independent runs four at a time and the model's three at a time, always. About 28 processes shared the 8 cores, and the CPU times of the loop, model, pfdcp and spur benches rose by 48 to 75% against a815d25's, the loop's as well, whose work did not change (the logic's by 27%, and mmd's, which ran late on an emptier machine, by 8%); the run took 69.9 minutes. Its figures are those of a815d25 to the last digit.
-- df82ad2 (attempt 14): the same runs side by side, each started beside the others only while a core is idle (`sim/workers.py`). This is the load-aware start of attempt 7 again, which was dropped there because on a loaded machine it ran every bench's calls in turn; with the drawn block the pfdcp bench's four independent runs made that the better choice, as the run below shows. About 14 processes ran, but the CPU times stayed as high as 3369dda's (mmd, whose work did not change, 558 s against 406 to 434 in a815d25), so the machine was slower on the day and the sharing of its cores, not the extra processes, set most of the rise, as in attempt 7. Its logic bench, with its three plants in turn, held a slot to 31.1 minutes and the pfdcp bench at slow and fast started only then. Stopped at 49 minutes, with the pfdcp bench at slow and fast, the mmd bench at fast and all the faults still to end.
+- df82ad2 (attempt 14): the same runs side by side, each started beside the others only while a core is idle (`sim/workers.py`). This is the load-aware start of attempt 7 again, which was dropped there because on a loaded machine it ran every bench's calls in turn; with the drawn block, on the same day, its rows got further by 49 minutes than those of attempt 13 (below), though this run too was stopped before its end. About 14 processes ran, but the CPU times stayed as high as 3369dda's (mmd, whose work did not change, 558 s against 406 to 434 in a815d25), so the machine was slower on the day and the sharing of its cores, not the extra processes, set most of the rise, as in attempt 7. Its logic bench, with its three plants in turn, held a slot to 31.1 minutes and the pfdcp bench at slow and fast started only then. Stopped at 49 minutes, with the pfdcp bench at slow and fast, the mmd bench at fast and all the faults still to end.
 - c578b28 (attempt 15): as df82ad2, with signoff given ten slots (`-j 10` in `make signoff`), so that the pfdcp bench at every corner would start at once with the loop, model and logic benches, and each fault could start three runs. About 16 processes shared the 8 cores from the start, the loop bench at nice 0 held six of them for 38 to 41 minutes with 3592 to 3924 CPU s a corner, and the pfdcp bench at every corner, at nice 10 behind it, ran past its 60-minute time-out, which fails its rows, as in attempt 8. Stopped at 64 minutes. Not kept: `make signoff` runs signoff at its own count of slots again.
 
 What stands: the runs side by side that start only on an idle core (attempt 14), since on the same day's machine, at 49 minutes, only the pfdcp bench at slow and fast and the mmd bench at fast were still running, where the specification's rows of attempt 13 ended at 54. No run of this revision has ended within the 60 minutes: the fastest whole run with the drawn block's probe and the model's own DAC run is a815d25's 62.3 minutes, whose faults alone took 18. The levers left are the work itself: the model bench and the pfdcp bench both simulate the detector's sweep and the DAC's windows at every corner (314 and 283 CPU s in the model bench at fast in the run of a815d25, by its log), the filter fault reruns the whole model bench at three corners, and the loop's ten cycles on the extraction are the longest single run.
