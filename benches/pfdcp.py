@@ -68,7 +68,7 @@ EDGE_CHECKED = 0.3e-9
 
 # independent runs of the bench side by side, each ngspice on one thread in a folder of its own, as many as
 # the machine has idle cores for
-WORKERS = 4
+WORKERS = 5
 
 # lock at 27.12 MHz on the LO, and the spur deck's run
 REF_HZ = 2e6
@@ -468,21 +468,13 @@ def switching_edges(data, fb_edges, plan, level):
     return found
 
 
-def centred_sweep(c, workdir, delays, extra_ps=(), held_ps=0.0, pulse_step=PULSE_STEP, max_step=MAX_STEP,
-                  code=PUMP_CODE):
-    """The sweep, moved and run again where its zero of net charge lies near an end; returns the run and the move.
-
-    Cycles at extra_ps from the centre (word zero) may follow the sweep's own, and those within held_ps are
-    held to pulse_step as the sweep's are. The sweep's cycles come first, so its charges are the same
-    whatever follows them.
-    """
+def centred_sweep(c, workdir, delays, pulse_step=PULSE_STEP, max_step=MAX_STEP, code=PUMP_CODE):
+    """The sweep, moved and run again where its zero of net charge lies near an end; returns the run and the move."""
     middle = centre(delays)
-    sweep = list(range(SETTLE, SETTLE + len(OFFSETS_PS)))
-    held = sweep + [SETTLE + len(OFFSETS_PS) + k for k, ps in enumerate(extra_ps) if abs(ps) <= held_ps]
+    held = list(range(SETTLE, SETTLE + len(OFFSETS_PS)))
 
     def run_at(folder, shift):
-        plan = schedule(middle + shift) + [(middle + ps, 0) for ps in extra_ps]
-        return run_sweep(c, folder, delays, pulse_step, max_step, code, cycles=held, plan=plan)
+        return run_sweep(c, folder, delays, pulse_step, max_step, code, cycles=held, plan=schedule(middle + shift))
 
     run = run_at(Path(workdir) / "step", 0)
     shift = sweep_shift(run)
@@ -914,13 +906,44 @@ def probe_run(c, work, delays, icp):
     return probe, spice.cpu_seconds() - started
 
 
-def qdac_power_run(c, work, vtune):
+def qdac_power_run(c, workdir, vtune):
     """qdac power at 2 MHz with the modulator's words, at the nominal pump code."""
     words = list(mash.run(FRAC, 8, n_int=N_INT, cancel_delay=cosim.CANCEL_DELAY).q)
-    spice.run(qdac_power_deck(c, PUMP_CODE, words, vtune), "qdac_power", work)
-    supply = spice.read_wrdata(work / "qdac_power.txt")
+    spice.run(qdac_power_deck(c, PUMP_CODE, words, vtune), "qdac_power", workdir)
+    supply = spice.read_wrdata(Path(workdir) / "qdac_power.txt")
     return mean_power(supply["time"], -column(supply, "i(vdac)", "vdac#branch"), c["vdd"], 1 / REF_HZ,
                       len(words) / REF_HZ)
+
+
+def quarter_cycles(gain):
+    """The fitted cycles and the one before them, which the quarter-step run holds finely; a coarse pulse in the
+    cycle before the fit still moves the first fitted charge."""
+    fitted = gain["cycles"]
+    return [max(SETTLE, fitted[0] - 1)] + fitted
+
+
+def sweep_chain(c, work, delays, icp):
+    """The sweep, then its fitted cycles again at a quarter of the step: the run, its move and the quarter run."""
+    run, shift = centred_sweep(c, work, delays)
+    held = quarter_cycles(small_phase_gain(run, icp))
+    quarter = run_sweep(c, work / "quarter", delays, PULSE_STEP / 4, MAX_STEP, PUMP_CODE, held, shift)
+    return run, shift, quarter
+
+
+def spur_chain(c, work, delays, icp):
+    """Calibration, the dac's power at the lock voltage, and the spur in lock at the sweep's zero. The sweep is
+    the sweep chain's deck in a folder of its own, so the chain that comes to it second takes the first one's
+    run (sim.deckcache)."""
+    cal = calibrate.calibrate(c, work / "cal", N_INT + FRAC / 2**20)
+    power = qdac_power_run(c, work / "qdac_power", cal["vtune"])
+    run, _ = centred_sweep(c, work / "spur_sweep", delays)
+    return cal, power, locked_spur(c, work, run, small_phase_gain(run, icp), cal)
+
+
+def log_calibration(gain, cal):
+    log(f"zero charge at {gain['centre'] * 1e12:.0f} ps")
+    log(f"calibration: coarse {cal['coarse']}, band {cal['band']}, kvco {cal['kvco'] / 1e6:.3f} MHz/V, "
+        f"lock at {cal['vtune']:.3f} V, pump code {cal['icp_code']}")
 
 
 def main():
@@ -948,40 +971,38 @@ def main():
         probe_at_quarter_step(c, work, delays, icp)
         spice.figure("cpu_s", spice.cpu_seconds() - started)
         return
-    # the sweep, the calibration, the dac's run at two steps and its probe side by side, the sweep first
-    calls = {"sweep": (centred_sweep, c, work, delays),
-             "cal": (calibrate.calibrate, c, work / "cal", N_INT + FRAC / 2**20)}
-    if not spur_only:
-        calls |= {"dac_quarter": (dac_windows, c, work / "dac_quarter", delays, DAC_WORDS, PULSE_STEP / 4),
-                  "dac": (dac_windows, c, work / "dac", delays), "probe": (probe_run, c, work, delays, icp)}
-    found = workers.side_by_side(calls, WORKERS, workers.idle_cores)
-    run, shift = found["sweep"]
-    cal = found["cal"]
-    gain = small_phase_gain(run, icp)
-    log(f"zero charge at {gain['centre'] * 1e12:.0f} ps")
-    log(f"calibration: coarse {cal['coarse']}, band {cal['band']}, kvco {cal['kvco'] / 1e6:.3f} MHz/V, "
-        f"lock at {cal['vtune']:.3f} V, pump code {cal['icp_code']}")
     if spur_only:
+        found = workers.side_by_side({"sweep": (centred_sweep, c, work, delays),
+                                      "cal": (calibrate.calibrate, c, work / "cal", N_INT + FRAC / 2**20)},
+                                     WORKERS, workers.idle_cores)
+        (run, _), cal = found["sweep"], found["cal"]
+        gain = small_phase_gain(run, icp)
+        log_calibration(gain, cal)
         found = locked_spur(c, work, run, gain, cal)
         for name, value in spur_figures(found, cal, icp, gain).items():
             spice.figure(name, value)
         spice.figure("cpu_s", spice.cpu_seconds() - started)
         return
+
+    # the sweep with its quarter-step check, the dac's run at two steps, its probe, and the calibration with
+    # the spur, side by side, the longest first
+    found = workers.side_by_side({
+        "sweep": (sweep_chain, c, work, delays, icp),
+        "dac_quarter": (dac_windows, c, work / "dac_quarter", delays, DAC_WORDS, PULSE_STEP / 4),
+        "dac": (dac_windows, c, work / "dac", delays),
+        "probe": (probe_run, c, work, delays, icp),
+        "spur": (spur_chain, c, work, delays, icp)}, WORKERS, workers.idle_cores)
+    run, shift, quarter = found["sweep"]
+    cal, qdac_power, spurs = found["spur"]
+    gain = small_phase_gain(run, icp)
+    log_calibration(gain, cal)
     dac, dac_quarter = found["dac"], found["dac_quarter"]
     probe, probe_cpu = found["probe"]
+    found = spurs
     log_probe(probe, PULSE_STEP)
     errors = [dac_errors(dac, icp), dac_errors(dac_quarter, icp)]
     mismatch_by_code, mismatch_worst = worst_mismatch(mismatch, MISMATCH_CODES)
-
-    # the spur in lock, the fitted cycles at a quarter of the step and the dac's power, side by side
     fitted = gain["cycles"]
-    # the cycle before the fit is run finely too, because a coarse pulse there still moves the first fitted charge
-    held = [max(SETTLE, fitted[0] - 1)] + fitted
-    later = workers.side_by_side({
-        "quarter": (run_sweep, c, work / "quarter", delays, PULSE_STEP / 4, MAX_STEP, PUMP_CODE, held, shift),
-        "spur": (locked_spur, c, work, run, gain, cal),
-        "qdac_power": (qdac_power_run, c, work, cal["vtune"])}, WORKERS, workers.idle_cores)
-    quarter, found, qdac_power = later["quarter"], later["spur"], later["qdac_power"]
     gain_quarter = line(quarter["offsets"][fitted], quarter["cycle_charges"][fitted])[0] / icp
     for sweep in (run, quarter):
         log(f"largest step across the pulses {sweep['largest_step'] * 1e12:.2f} ps; offset ps, charge fC: "

@@ -48,9 +48,9 @@ DAC_MEASURED_CODE = 32
 TIMING_STEP = 50e-12
 
 # block simulations that don't depend on each other run side by side, each ngspice on one thread in a
-# folder of its own; three processes, the detector's sweep and the dac's run each on one and the rest on the third,
-# while the machine has idle cores for them
-WORKERS = 3
+# folder of its own; four processes, the dac's run and the detector's near and far sweeps each on one and the
+# rest on the fourth, while the machine has idle cores for them
+WORKERS = 4
 
 STAGES = ["n0", "n1", "n2", "n3", "n4"]
 BIAS_LINES = ["pstarve", "nstarve"]
@@ -500,14 +500,15 @@ def measure_plant_and_detector(corner, workdir, detector_dir, vco=None, code=32)
     """The plant, with the detector's curve at a pump code under "detector" and the dac's window charge per
     word under "dac".
 
-    The detector's sweep is the longest block simulation, and it needs nothing from the others, so
-    it starts first and runs beside them; its curve takes the pump's currents afterwards.
+    The dac's run and the detector's two sweeps are the longest block simulations, and they need nothing
+    from the others, so they start first and run beside them; the curve takes the pump's currents afterwards.
     """
-    calls = {"sweep": (detector_sweep, corner, detector_dir, code),
-             "dac": (measure_dac, corner, Path(workdir) / "dac")} | plant_calls(corner, workdir, vco)
+    calls = {"dac": (measure_dac, corner, Path(workdir) / "dac"),
+             "far": (far_sweep, corner, Path(detector_dir) / "far", code),
+             "near": (near_sweep, corner, detector_dir, code)} | plant_calls(corner, workdir, vco)
     found = side_by_side(calls)
     plant = assemble_plant(corner, found, vco)
-    plant["detector"] = detector_curve(found["sweep"], plant["pump"], code)
+    plant["detector"] = detector_curve(joined_sweep(found["near"], found["far"]), plant["pump"], code)
     plant["dac"] = found["dac"]
     return plant
 
@@ -618,43 +619,67 @@ def measure_timing(corner, workdir, clk_hz=54e6, cycles=2):
 
 # detector charge against phase
 
-def measure_detector(corner, workdir, pump, code=32, step_scale=1):
-    """Net charge into the filter against the feedback-minus-reference offset, at a pump code, with the dac
-    word zero in every cycle.
-
-    The cycles are those of the pfdcp bench's sweep near zero phase, followed by the model's longer
-    offsets, a reference period apart as in the loop, because the pump's charge depends on the time
-    since its last pulse. The dac's window charge is measured in a run of its own (measure_dac), so
-    nothing of the dac enters the detector's curve. Pulses up to DETECTOR_HELD_PS are held to the
-    bench's step, and longer ones are left to the simulator's own step control. A cycle's charge is
-    taken over the whole cycle, so a pulse pair that ends after the window opens is counted whole.
-    """
-    return detector_curve(detector_sweep(corner, workdir, code, step_scale), pump, code)
-
-
-def detector_sweep(corner, workdir, code=32, step_scale=1):
-    """The detector's transistor sweep of measure_detector: each cycle's offset and charge, with the sweep's
-    own pulse charges near zero phase for its small-phase gain."""
-    # a copy of the bench loaded for this call alone, so its cycle can be lengthened here
+def near_sweep(corner, workdir, code=32, step_scale=1):
+    """The pfdcp bench's own sweep near zero phase, with the dac word zero: each cycle's offset and whole charge,
+    the pulses at zero offset and the largest step across them. At the bench's step this is the bench's deck,
+    so the two benches share one run of it (sim.deckcache)."""
     bench = bench_module("pfdcp")
     bench.CYCLE = DETECTOR_CYCLE_CLOCKS
     workdir = Path(workdir)
     delays = bench.detector_timing(corner, workdir / "timing")
-    run, _ = bench.centred_sweep(corner, workdir, delays, DETECTOR_OFFSETS_PS, DETECTOR_HELD_PS,
-                                 bench.PULSE_STEP / step_scale, bench.MAX_STEP / step_scale, code)
-    # each cycle's whole charge, from before its pulse to before the next one's
-    cycles = range(bench.SETTLE, len(run["plan"]))
-    small = range(bench.SETTLE, bench.SETTLE + len(bench.OFFSETS_PS))
+    run, _ = bench.centred_sweep(corner, workdir, delays, bench.PULSE_STEP / step_scale,
+                                 bench.MAX_STEP / step_scale, code)
+    cycles = range(bench.SETTLE, bench.SETTLE + len(bench.OFFSETS_PS))
     level = bench.SETTLE + bench.OFFSETS_PS.index(0)
     return {
         "offsets_s": [float(run["offsets"][m]) for m in cycles],
         "charge_c": [float(run["cycle_charges"][m]) for m in cycles],
-        "small_offsets_s": [float(run["offsets"][m]) for m in small],
-        "small_charge_c": [float(run["cycle_charges"][m]) for m in small],
-        "span_s": bench.GAIN_SPAN,
         "zero_pulse_s": list(run["edges"][level]["pulse"]),
         "step_s": run["largest_step"],
+        "span_s": bench.GAIN_SPAN,
     }
+
+
+def far_sweep(corner, workdir, code=32, step_scale=1):
+    """The model's longer offsets, out to the modulator's reach, with the dac word zero, after a settled cycle at
+    the sweep's centre and a reference period apart as in the loop, because the pump's charge depends on the
+    time since its last pulse. Pulses up to DETECTOR_HELD_PS are held to the bench's step, and longer ones
+    are left to the simulator's own step control."""
+    bench = bench_module("pfdcp")
+    bench.CYCLE = DETECTOR_CYCLE_CLOCKS
+    workdir = Path(workdir)
+    delays = bench.detector_timing(corner, workdir / "timing")
+    middle = bench.centre(delays)
+    plan = [(middle, 0)] * bench.SETTLE + [(middle + ps, 0) for ps in DETECTOR_OFFSETS_PS]
+    held = [bench.SETTLE + k for k, ps in enumerate(DETECTOR_OFFSETS_PS) if abs(ps) <= DETECTOR_HELD_PS]
+    run = bench.run_sweep(corner, workdir, delays, bench.PULSE_STEP / step_scale, bench.MAX_STEP / step_scale, code,
+                          cycles=held, plan=plan)
+    cycles = range(bench.SETTLE, len(plan))
+    return {"offsets_s": [float(run["offsets"][m]) for m in cycles],
+            "charge_c": [float(run["cycle_charges"][m]) for m in cycles],
+            "step_s": run["largest_step"]}
+
+
+def joined_sweep(near, far):
+    """The sweep that detector_curve takes: the cycles of both runs, and the near run's alone for the gain."""
+    return {
+        "offsets_s": near["offsets_s"] + far["offsets_s"],
+        "charge_c": near["charge_c"] + far["charge_c"],
+        "small_offsets_s": near["offsets_s"],
+        "small_charge_c": near["charge_c"],
+        "span_s": near["span_s"],
+        "zero_pulse_s": near["zero_pulse_s"],
+        "step_s": max(near["step_s"], far["step_s"]),
+    }
+
+
+def detector_sweep(corner, workdir, code=32, step_scale=1):
+    """Net charge into the filter against the feedback-minus-reference offset, at a pump code, with the dac
+    word zero in every cycle: the near and far runs one after the other. The dac's window charge is measured
+    in a run of its own (measure_dac), so nothing of the dac enters the detector's curve."""
+    workdir = Path(workdir)
+    return joined_sweep(near_sweep(corner, workdir, code, step_scale),
+                        far_sweep(corner, workdir / "far", code, step_scale))
 
 
 def detector_curve(sweep, pump, code):

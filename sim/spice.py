@@ -10,6 +10,8 @@ from pathlib import Path
 
 import numpy as np
 
+from sim import deckcache
+
 ROOT = Path(__file__).resolve().parent.parent
 
 
@@ -235,29 +237,61 @@ def pfdcp_device(c, cell, drain, gate, instance="xdut"):
 ERROR = re.compile(r"\berror\b|doAnalyses|simulation\(s\) aborted|Timestep too small", re.I)
 
 
+SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"
+
+
 def run(deck, name, workdir, timeout=3600, tolerated=None):
     """Write deck as NAME.sp in workdir, run ngspice in batch mode, return the log text.
 
-    Any error line fails the run, except what the pattern tolerated matches within a line.
+    A deck that equals one already run, with all that it reads, takes that run's log and files instead
+    (sim.deckcache). Any error line fails the run, except what the pattern tolerated matches within a line.
     """
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
-    (workdir / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
+    (workdir / ".spiceinit").write_text(SPICEINIT)
+    try:
+        deck = deckcache.pruned(deck, workdir)
+        key = deckcache.deck_key(deck, workdir, SPICEINIT)
+    except deckcache.CacheError as error:
+        print(f"ngspice {workdir / name}.sp runs uncached: {error}", file=sys.stderr, flush=True)
+        key = None
     path = workdir / f"{name}.sp"
     path.write_text(deck)
-    log = workdir / f"{name}.log"
+    if key is None:
+        text, code = simulate(path, timeout)
+    else:
+        with deckcache.Entry(key) as entry:
+            text = entry.fetch(workdir)
+            if text is not None:
+                (workdir / f"{name}.log").write_text(text)
+                print(f"ngspice {path}: the run of an identical deck, {key[:12]}", file=sys.stderr, flush=True)
+                code = 0
+            else:
+                before = deckcache.snapshot(workdir)
+                text, code = simulate(path, timeout)
+                if code == 0 and not failures(text, tolerated):
+                    entry.store(deck, text, workdir, before)
+    bad = failures(text, tolerated)
+    if code != 0 or bad:
+        raise SimulationError(f"ngspice failed on {path}: " + "; ".join(bad[:3] or [f"exit {code}"]))
+    return text
+
+
+def simulate(path, timeout):
+    """ngspice on a deck in its folder: the log's text and the exit code."""
+    log = path.with_suffix(".log")
     used, started = cpu_seconds(), time.time()
     with open(log, "w") as out:
-        proc = subprocess.run(["ngspice", "-b", path.name], cwd=workdir, stdout=out,
+        proc = subprocess.run(["ngspice", "-b", path.name], cwd=path.parent, stdout=out,
                               stderr=subprocess.STDOUT, timeout=timeout)
     print(f"ngspice {path}: {cpu_seconds() - used:.1f} CPU s, {time.time() - started:.1f} s", file=sys.stderr,
           flush=True)
-    text = log.read_text(errors="replace")
-    bad = [line for line in text.splitlines()
-           if ERROR.search(tolerated.sub("", line) if tolerated else line) and "No error" not in line]
-    if proc.returncode != 0 or bad:
-        raise SimulationError(f"ngspice failed on {path}: " + "; ".join(bad[:3] or [f"exit {proc.returncode}"]))
-    return text
+    return log.read_text(errors="replace"), proc.returncode
+
+
+def failures(text, tolerated=None):
+    return [line for line in text.splitlines()
+            if ERROR.search(tolerated.sub("", line) if tolerated else line) and "No error" not in line]
 
 
 def cpu_seconds():
