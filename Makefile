@@ -112,13 +112,14 @@ pending:
 	@cat signoff/pending
 
 # the configurations run side by side, since the drawn block's is short beside the synthesizer's;
-# each one's output follows in turn when all have ended
+# each one's output follows in turn when all have ended. Nine slots, so that signoff gives each of the
+# three faults three and the filter fault's model bench runs its corners at once.
 signoff: setup cosim layout
 	@status=0; runs=""; mkdir -p $(BUILD); \
 	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  log=$(BUILD)/$$(basename $$config .toml).signoff.log; \
-	  signoff run $$config > $$log 2>&1 & runs="$$runs $$!:$$log"; done; \
+	  signoff run -j 9 $$config > $$log 2>&1 & runs="$$runs $$!:$$log"; done; \
 	for run in $$runs; do wait $${run%%:*} || status=1; cat $${run#*:}; done; \
 	exit $$status
 

@@ -279,11 +279,14 @@ def schematic_corner(corner, workdir):
 def split(corner, work, params):
     """The model's rows with the detector and the dac each from the extraction or the schematic."""
     schematic = schematic_corner(corner, work / "schematic")
+    detector = work / "schematic" / "detector"
     found = blocks.side_by_side({
-        "sweep": (blocks.detector_sweep, schematic, work / "schematic" / "detector", blocks.DAC_MEASURED_CODE),
-        "dac": (blocks.measure_dac, schematic, work / "schematic" / "dac")})
+        "dac": (blocks.measure_dac, schematic, work / "schematic" / "dac"),
+        "far": (blocks.far_sweep, schematic, detector / "far", blocks.DAC_MEASURED_CODE),
+        "near": (blocks.near_sweep, schematic, detector, blocks.DAC_MEASURED_CODE)})
     drawn = {"detector": params["detector"], "dac": params["dac"]}
-    sketched = {"detector": blocks.detector_curve(found["sweep"], params["pump"], blocks.DAC_MEASURED_CODE),
+    sketched = {"detector": blocks.detector_curve(blocks.joined_sweep(found["near"], found["far"]), params["pump"],
+                                                  blocks.DAC_MEASURED_CODE),
                 "dac": found["dac"]}
     spice.figure("schematic_pd_gain_small_pct", 100 * sketched["detector"]["pd_gain"])
     for word, value in zip(sketched["dac"]["words"], sketched["dac"]["charge_c"]):

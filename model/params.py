@@ -56,6 +56,9 @@ STAGES = ["n0", "n1", "n2", "n3", "n4"]
 BIAS_LINES = ["pstarve", "nstarve"]
 PROBED = STAGES + BIAS_LINES
 LINE_STEP = 0.010
+# a line step moves the vco by about 1%, so the lines' run takes four times the surface's points a period; at the
+# surface's 40 the pstarve gain scattered from -51 to -61 MHz/V with the tune voltage 2 uV apart
+LINE_STEPS = 160
 KICK_CHARGE = 2e-15
 KICK_EDGE = 10e-12
 ISF_KICKS = 24
@@ -673,15 +676,6 @@ def joined_sweep(near, far):
     }
 
 
-def detector_sweep(corner, workdir, code=32, step_scale=1):
-    """Net charge into the filter against the feedback-minus-reference offset, at a pump code, with the dac
-    word zero in every cycle: the near and far runs one after the other. The dac's window charge is measured
-    in a run of its own (measure_dac), so nothing of the dac enters the detector's curve."""
-    workdir = Path(workdir)
-    return joined_sweep(near_sweep(corner, workdir, code, step_scale),
-                        far_sweep(corner, workdir / "far", code, step_scale))
-
-
 def detector_curve(sweep, pump, code):
     """The detector's curve from its sweep, with the pump's DC charge taken out, and its gain near zero net
     charge as the pfdcp bench takes it: the slope within span_s of the sweep's zero, over the mean pump current.
@@ -1129,7 +1123,7 @@ def bias_line_gains(corner, workdir, coarse, band, vtune, bias, guess):
         sources.append(f"vline_{node} {node} 0 pwl({wave})")
     lines = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "save v(out)"]
     lines += vco_sweep._settings((coarse, band, vtune), vdd)
-    step = 1.0 / (VCO_STEPS * 1.2 * guess)
+    step = 1.0 / (LINE_STEPS * 1.2 * guess)
     lines += [f"tran {step:.4e} {times[-1]:.6e} 0 {step:.4e}", "wrdata lines.txt v(out)", ".endc", ".end", ""]
     spice.run(probe_circuit(corner) + "\n".join(sources) + "\n" + "\n".join(lines), "lines", workdir)
     data = spice.read_wrdata(Path(workdir) / "lines.txt")

@@ -498,3 +498,15 @@ def test_flat_probe_fails_where_two_blocks_share_a_node_name():
                ".ends\n")
     with pytest.raises(spice.SimulationError):
         params.flat_probe({}, netlist)
+
+
+def test_the_joined_sweep_takes_both_runs_for_the_curve_and_the_near_one_for_the_gain():
+    near = {"offsets_s": [0.0, 1e-10], "charge_c": [1e-16, 2e-16], "zero_pulse_s": [0.0, 3e-10, 5e-11, 4e-10],
+            "step_s": 8e-12, "span_s": 2e-10}
+    far = {"offsets_s": [-2e-9, 3e-8], "charge_c": [-1e-14, 2e-13], "step_s": 9e-12}
+    joined = params.joined_sweep(near, far)
+    assert joined["offsets_s"] == [0.0, 1e-10, -2e-9, 3e-8]
+    assert joined["charge_c"] == [1e-16, 2e-16, -1e-14, 2e-13]
+    assert joined["small_offsets_s"] == near["offsets_s"] and joined["small_charge_c"] == near["charge_c"]
+    assert joined["step_s"] == 9e-12
+    assert params.joined_sweep(near, dict(far, step_s=7e-12))["step_s"] == 8e-12

@@ -160,7 +160,7 @@ The VCO's figures at the four crossings are in the last section. At slow_hot_low
 
 ## Phase-domain model
 
-Bench `model` (every block). It measures the VCO surface against coarse range, band and tune voltage, the pump and DAC currents against code and output voltage, the detector's charge against phase on the pfdcp bench's sweep deck with pulses 500 ns apart and the DAC word zero, first the pfdcp bench's own sweep near zero phase and then out to 30 ns (short pulses at a step of at most 10 ps), the DAC's window charge at words from -32 to +31 in a run of its own with a settled cycle before each window, the divider, retimer and window delays, the filter with its parasitics, the forced voltages and precharge time, and noise from `.noise` with the VCO's impulse sensitivity from 24 charge kicks. It then runs the logic's calibration, the cycle-by-cycle loop with the bit-exact modulator and cancellation, and the noise integration, on every channel in TX (26.957 to 27.283 MHz) and RX (455 kHz below).
+Bench `model` (every block). It measures the VCO surface against coarse range, band and tune voltage, the pump and DAC currents against code and output voltage, the detector's charge against phase on the pfdcp bench's sweep deck with pulses 500 ns apart and the DAC word zero, the pfdcp bench's own sweep near zero phase and, in a run of its own after a settled cycle at the sweep's centre, the longer offsets out to 30 ns (short pulses at a step of at most 10 ps), the DAC's window charge at words from -32 to +31 in a run of its own with a settled cycle before each window, the divider, retimer and window delays, the filter with its parasitics, the forced voltages and precharge time, and noise from `.noise` with the VCO's impulse sensitivity from 24 charge kicks. It then runs the logic's calibration, the cycle-by-cycle loop with the bit-exact modulator and cancellation, and the noise integration, on every channel in TX (26.957 to 27.283 MHz) and RX (455 kHz below).
 
 | Figure | typical | slow | fast | Limit |
 |---|---|---|---|---|

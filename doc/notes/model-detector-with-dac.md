@@ -7,7 +7,7 @@ On the extracted pfdcp the model read a detector gain of 120 to 129% at lock, a 
 The model measured its detector curve in one sweep from -30 to +30 ns with the DAC set in each cycle to the word that cancels the cycle's offset, and took the DAC out as its dc current times the window. In the CI run of revision d5a1dc0 at typical the net charge was -18 fC at -29.6 ns and +120 fC at +30.4 ns (words 9, 17 and 26 in a row), where full cancellation gives about zero. That is the DAC's window charge falling short after windows of one sign, which the probe of the extracted DAC shows as well (the note on the DAC's line probe). The curve held the shortfall as a static, order-dependent detector nonlinearity, which read as a high gain at lock and folded the modulator's noise into the loop's band. The model bench also fitted its small-phase slope around the point where up and dn rise together, 615 ps from the extraction's zero net charge, after the sweep's negative side.
 
 ## Fix
-The detector's curve is swept with the DAC word zero in every cycle: first the pfdcp bench's own sweep near zero phase (`centred_sweep` in `benches/pfdcp.py`), then the longer offsets to +-30 ns. Its small-phase gain is the slope within 200 ps of zero net charge over the mean pump current, as the pfdcp bench takes it. The DAC's window charge is measured per word (+-1, +-4, +-8, +-16, +31 and -32) in a run of its own on the same extraction, each window after a settled cycle with the word zero (`dac_windows`), and the model turns each word's charge into a current over the measured window. The pfdcp bench's gain row takes its four codes from the same run. The curve's builder sorts its points, so the order of the sweep does not matter (`tests/test_model.py`).
+The detector's curve is swept with the DAC word zero in every cycle: the pfdcp bench's own sweep near zero phase (`centred_sweep` in `benches/pfdcp.py`), whose run the two benches share, and the longer offsets to +-30 ns in a run of their own after a settled cycle at the sweep's centre (`far_sweep` in `model/params.py`). Until revision c7f9a7d the longer offsets followed the near sweep's last cycle in the same run; at typical that moved the jitter from 425 to 417 ps and the FSK error from 2.12 to 2.13% (development runs of the model bench before and after). Its small-phase gain is the slope within 200 ps of zero net charge over the mean pump current, as the pfdcp bench takes it. The DAC's window charge is measured per word (+-1, +-4, +-8, +-16, +31 and -32) in a run of its own on the same extraction, each window after a settled cycle with the word zero (`dac_windows`), and the model turns each word's charge into a current over the measured window. The pfdcp bench's gain row takes its four codes from the same run. The curve's builder sorts its points, so the order of the sweep does not matter (`tests/test_model.py`).
 
 Development runs at typical (`signoff sim`, the extracted block of revision d5a1dc0): "Before" with the code of d5a1dc0, "After" with the code of revision 7efb434, whose charges still ended with the window, and "Whole cycles" with each charge counted to the end of its cycle (the note on the pfdcp bench's charge span), as in the CI run of revision a815d25:
 
