@@ -368,7 +368,11 @@ same review are listed after the table.
        ten cycles were tried at ``xtrtol`` 2 and 3 against the quarter-step
        check at every corner, and both moved the net charge at fast by over
        2%, so the deck keeps trtol 1. Every bench but the loop runs at a lower
-       priority, so that the ten cycles keep a core each.
+       priority, so that the ten cycles keep a core each. With the drawn
+       block, benches share the runs of identical decks
+       (``sim/deckcache.py``, ``tests/test_deckcache.py``) and signoff runs
+       with nine slots, so that the filter fault's three model corners run at
+       once.
      - ``.ci/run`` prints its wall and CPU time, and the final run of each
        landing is held to 60 minutes on 8 cores: 33.5 minutes in the CI run of
        revision 641dfce, with the DAC-sign fault caught at 8698 ps against
@@ -376,7 +380,9 @@ same review are listed after the table.
        the loop's run time). The CPU total stays in ``signoff/pending``.
        The CI run of revision bf315c1, with the repairs of R19 to R24, took
        55.1 minutes on a slow day, and that of revision b70d18e 38.4 minutes
-       (the note on CI's CPU budget).
+       (the note on CI's CPU budget). With the drawn block, the CI run of
+       revision a815d25 took 62.3 minutes, and that of revision 3178291,
+       with the shared runs, 52.3 minutes on a slower day.
 
 The smaller repairs found in the same review, each with what covers it:
 

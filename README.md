@@ -24,25 +24,25 @@ Every analog block is a hand-written SPICE subcircuit in `analog/`, the logic an
 
 ## Results
 
-Each figure names its source: "extracted" is the drawn detector, pump and DAC (pfdcp) from Magic's extraction, capacitance only, in the transistor netlists of `analog/`; "schematic" is those netlists with junction areas and estimated wire loads; and "model" is the phase-domain model with parameters measured at the same corner in the same bench run, which takes its detector, pump and DAC from the extracted block. The figures come from the benches of the CI run of revision a815d25 in a clean clone on 8 cores (62.3 minutes), which the CI run of revision 3369dda repeated to the last digit (69.9 minutes on a slower day; no run of this revision has ended within the 60 minutes to which the final run is held, `ci_wall_time` in `signoff/pending`); the schematic's figures before the block was drawn are those of revision b70d18e, in the datasheet. The open rows are listed in `signoff/pending`.
+Each figure names its source: "extracted" is the drawn detector, pump and DAC (pfdcp) from Magic's extraction, capacitance only, in the transistor netlists of `analog/`; "schematic" is those netlists with junction areas and estimated wire loads; and "model" is the phase-domain model with parameters measured at the same corner in the same bench run, which takes its detector, pump and DAC from the extracted block. The figures come from the benches of the CI run of revision 3178291 in a clean clone on 8 cores (52.3 minutes of wall time, 347 CPU minutes). Every figure but the model's is the same as in the CI run of revision a815d25, before benches shared the runs of identical decks; the model's moved because its far detector offsets now run after a settled cycle of their own and the VCO's bias-line gains at a finer step (the notes on the model's detector and DAC and on the line gains). The schematic's figures before the block was drawn are those of revision b70d18e, in the datasheet. The open rows are listed in `signoff/pending`.
 
 | Row | Limit | typical | slow | fast | Source |
 |---|---|---|---|---|---|
 | VCO cover, low end (MHz) | at most 53.0 | 27.05 | 22.27 | 31.78 | schematic, bench vco |
 | VCO cover, high end (MHz) | at least 54.6 | 130.27 | 85.41 | 169.42 | schematic, bench vco |
 | Least band overlap (%) | at least 10 | 66.1 | 27.9 | 70.4 | schematic, bench vco |
-| Bandwidth after trim (kHz) | 70 to 130 | 85.6 | 83.5 | 82.0 | model (88.1, 86.0, 86.4 on the schematic) |
-| Phase margin after trim (deg) | at least 50 | 62.3 | 60.3 | 62.1 | model |
+| Bandwidth after trim (kHz) | 70 to 130 | 85.5 | 84.0 | 82.3 | model (88.1, 86.0, 86.4 on the schematic) |
+| Phase margin after trim (deg) | at least 50 | 62.3 | 60.2 | 62.0 | model |
 | Lock time from a cold start (us) | at most 400 | 411.0, not met | 262.0 | 488.5, not met | model; two channels do not lock at fast (257.5, 260.5, 250.5 on the schematic) |
-| Integrated jitter, 1 kHz to 1 MHz (ps rms) | at most 1000 at typical, stretch 600 | 425 | 365 | 574 | model estimate, judged at typical (358, 331, 486 on the schematic) |
+| Integrated jitter, 1 kHz to 1 MHz (ps rms) | at most 1000 at typical, stretch 600 | 424 | 376 | 592 | model estimate, judged at typical (358, 331, 486 on the schematic) |
 | Reference spur at the LO (dBc) | at most -35 | -60.9 | -66.1 | -61.0 | extracted pfdcp with the schematics of bias, filter, tune control and VCO, bench pfdcp and `signoff/pfdcp.toml` |
 | Detector gain near zero phase (% of Icp) | at least 80 | 85.2 | 87.5 | 83.9 | extracted, bench pfdcp, DAC word zero (91.7, 93.8, 90.9 on the schematic) |
 | DAC gain error (%) | at most 10 | 17.0, not met | 13.6, not met | 29.2, not met | extracted, bench pfdcp, each window after a settled cycle (3.18, 3.21, 3.43 on the schematic) |
 | LO duty cycle, 20 mismatch samples (%) | 48 to 52 | 50.00 to 50.33 | 50.05 to 50.43 | 49.96 to 50.14 | schematic, bench lobuf |
-| FSK deviation error, worst bit (%) | at most 5 | 2.12 | 2.02 | 3.76 | model, 208 bits (1.58, 1.33, 1.95 on the schematic) |
+| FSK deviation error, worst bit (%) | at most 5 | 2.13 | 1.93 | 4.04 | model, 208 bits (1.58, 1.33, 1.95 on the schematic) |
 | Analog power in lock (mW) | at most 1.0, stretch 0.75 | 0.382 | 0.334 | 0.351 | extracted pfdcp in the ten cycles |
 | LO frequency error in lock (ppm) | at most 37 | 0.91 | 3.19 | 1.88 | bench loop (settling run on the schematic's blocks) |
-| Model against transistors (%) | at most 20 | 110.6, not met | 97.9, not met | 157.8, not met | bench loop; the model on the extracted block, the settling run on the schematic |
+| Model against transistors (%) | at most 20 | 113.2, not met | 105.5, not met | 165.8, not met | bench loop; the model on the extracted block, the settling run on the schematic |
 | Logic bench failures, reset unknowns | 0, 0 | 0, 0 | | | bench logic, 40 cases |
 | pfdcp layout: DRC, LVS | 0 errors, match | 0, match | | | `signoff run signoff/pfdcp.toml`, area 45815 um2 |
 | Flow setup and hold slack, violations | | | | | not built |

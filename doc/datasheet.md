@@ -2,7 +2,7 @@
 
 needlo is a fractional-N LO synthesizer for the 27 MHz transceiver of a wireless mouse and keyboard, on SKY130 at 1.8 V. A five-stage current-starved ring VCO at 53.0 to 54.6 MHz is divided by two to the 26.50 to 27.30 MHz LO. The loop is a type-II charge-pump PLL on a 2 MHz reference with a 16 + P multi-modulus divider, a dithered 20-bit MASH 1-1-1 modulator, and a 6-bit DAC that removes the modulator's quantization charge in the same reference cycle. A band search and a pump trim in the logic set the band and hold the loop gain over process, supply and temperature.
 
-The detector, pump and DAC (pfdcp) are drawn, and every bench that runs them whole simulates their extraction (capacitance only): the pfdcp bench's sweep, DAC runs, probe and spur run, the loop's ten transistor cycles and timing run, and the model's detector curve, DAC table and edge noise. Decks that run the pump or the DAC alone at their operating points (pump currents and mismatch, the DAC's dc sweep and power, the pump's noise), the mmd bench's retimer and the loop's settling run take the schematic's blocks, because the extraction is flat and holds all three; the settling run on the extracted block less its retimer failed its own checks (the note on the settling run's core). The section "Extracted block" below gives every row that the extraction moved, beside its schematic figure and the first drawing's reading. Its figures come from the benches of the CI run of revision a815d25 (clean clone, 8 cores, 62.3 minutes). The CI run of revision 3369dda, whose benches differ only in running independent simulations side by side, gave the same figures to the last digit, and so did the model bench at every corner in the later run of c578b28, which was stopped after the pfdcp bench ran past its time-out on a loaded machine (the note on CI's CPU budget); no CI run of this revision has ended within the 60 minutes to which the final run is held.
+The detector, pump and DAC (pfdcp) are drawn, and every bench that runs them whole simulates their extraction (capacitance only): the pfdcp bench's sweep, DAC runs, probe and spur run, the loop's ten transistor cycles and timing run, and the model's detector curve, DAC table and edge noise. Decks that run the pump or the DAC alone at their operating points (pump currents and mismatch, the DAC's dc sweep and power, the pump's noise), the mmd bench's retimer and the loop's settling run take the schematic's blocks, because the extraction is flat and holds all three; the settling run on the extracted block less its retimer failed its own checks (the note on the settling run's core). The section "Extracted block" below gives every row that the extraction moved, beside its schematic figure and the first drawing's reading. Its figures come from the benches of the CI run of revision 3178291 (clean clone, 8 cores, 52.3 minutes). Every figure of the pfdcp, spur and loop benches is the same as in the CI run of revision a815d25, before the benches shared the runs of identical decks (the note on CI's CPU budget). The model's figures moved a little, because its far detector offsets now run after a settled cycle of their own (the note on the model's detector and DAC) and the VCO's bias-line gains are measured at a finer step (the note on the line gains).
 
 Every other figure, unless it says otherwise, comes from one run of `.ci/run` (which runs `signoff run signoff/needlo.toml`) in a clean clone of revision b70d18e on an 8-core machine (the note on CI's CPU budget), on the schematic. Every figure of that run but the model agreement and the CPU times is the same as in the CI run of revision bf315c1, the first with the repairs below. The block benches' figures are the same as in the CI run of revision 641dfce, which earlier versions of this datasheet quoted, but where a figure says it moved: the loop's codes now come from the sequencer's own search and trim on the transistor VCO, the model's lock time from the RTL's sequence, the jitter takes the detector's and the retimer's edge noise and the pump noise at the trimmed code, and the pump's mismatch is measured at three codes. The CPU times in the tables are b70d18e's, with every bench but the loop at nice 10. "Schematic" means the transistor netlists of `analog/` with junction areas and estimated wire loads, simulated in ngspice 45 with the sky130A models. "Extracted" means the drawn block's netlist from Magic, capacitance only, with its arrays of equal units merged into devices with m (the note on the extracted units). "Model" means the phase-domain model of `model/`, whose parameters come from block simulations made at the same corner in the same bench run.
 
@@ -23,15 +23,15 @@ Every charge of the pfdcp bench and of the model's detector and DAC is now count
 | DAC window charge at +31, -32 (fC); full scale 222.8, 230.0 at typical | | -191.5, 190.8 | -189.2, 194.4 | -190.0, 164.1 | | |
 | qdac_memory_pct, one cycle after three full-scale windows | plan: 2 | 85.2 | 67.7 | 91.7 | 0.86 at typical, development run of the probe on the schematic | |
 | reference spur at the LO, pfdcp bench and `signoff/pfdcp.toml` (dBc) | at most -35 | -60.9 | -66.1 | -61.0 | -59.1, -62.0, -57.1 | -62.1, -66.1, -61.2 |
-| bandwidth after trim, worst channel (kHz) | 70 to 130 | 85.6 | 83.5 | 82.0 | 88.1, 86.0, 86.4 | 113.9, 105.7, 120.8 |
-| phase margin after trim, worst channel (deg) | at least 50 | 62.3 | 60.3 | 62.1 | 62.0, 59.9, 62.9 | 59.4, 57.1, 61.2 |
-| detector gain at lock, model, worst channel (% of Icp) | | 94.4 | 94.9 | 91.2 | 97.5 at typical | 119.8, 115.9, 127.4 |
+| bandwidth after trim, worst channel (kHz) | 70 to 130 | 85.5 | 84.0 | 82.3 | 88.1, 86.0, 86.4 | 113.9, 105.7, 120.8 |
+| phase margin after trim, worst channel (deg) | at least 50 | 62.3 | 60.2 | 62.0 | 62.0, 59.9, 62.9 | 59.4, 57.1, 61.2 |
+| detector gain at lock, model, worst channel (% of Icp) | | 94.4 | 95.5 | 91.5 | 97.5 at typical | 119.8, 115.9, 127.4 |
 | lock time from a cold start (us) | at most 400 | 411.0 | 262.0 | 488.5 | 257.5, 260.5, 250.5 | 488.5, 488.5, 488.5 |
-| jitter, 1 kHz to 1 MHz (ps rms) | at most 1000 at typical | 425 (235 of it the modulator's) | 365 | 574 | 358, 331, 486 | 1073, 848, 1316 |
-| FSK deviation error, worst bit (%) | at most 5 | 2.12 | 2.02 | 3.76 | 1.58, 1.33, 1.95 | 13.4, 10.1, 15.6 |
+| jitter, 1 kHz to 1 MHz (ps rms) | at most 1000 at typical | 424 (241 of it the modulator's) | 376 | 592 | 358, 331, 486 | 1073, 848, 1316 |
+| FSK deviation error, worst bit (%) | at most 5 | 2.13 | 1.93 | 4.04 | 1.58, 1.33, 1.95 | 13.4, 10.1, 15.6 |
 | count_errors, ten cycles | 0 | 0 | 0 | 0 | 0, 0, 0 | 0, 0, 0 |
 | analog power in lock, ten cycles (mW) | at most 1.0 | 0.382 | 0.334 | 0.351 | 0.368, 0.321, 0.338 | 0.382, 0.334, 0.351 |
-| model against the settling run (%) | at most 20 | 110.6 | 97.9 | 157.8 | 7.9, 7.3, 6.6 | 213.5, 217.6, 202.6 |
+| model against the settling run (%) | at most 20 | 113.2 | 105.5 | 165.8 | 7.9, 7.3, 6.6 | 213.5, 217.6, 202.6 |
 | LO frequency error in lock, settling run on the schematic's blocks (ppm) | at most 37 | 0.91 | 3.19 | 1.88 | 1.39, 3.45, 1.25 | 0.91, 3.19, 1.88 |
 
 Where a channel did not lock within 600 reference periods the lock time is the model run's length, a lower bound; at fast the transmit channel 26.957 MHz and the receive channel of 27.283 MHz did not lock, and at typical the slowest channel locked after 411 us. The model's detector gain near zero phase equals the pfdcp bench's at every corner, since both take the same sweep, and its DAC charges equal the pfdcp bench's.

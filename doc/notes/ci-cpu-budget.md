@@ -144,3 +144,41 @@ Clean clones as before, alone on the 8-core machine, minutes from the start of `
 - c578b28 (attempt 15): as df82ad2, with signoff given ten slots (`-j 10` in `make signoff`), so that the pfdcp bench at every corner would start at once with the loop, model and logic benches, and each fault could start three runs. About 16 processes shared the 8 cores from the start, the loop bench at nice 0 held six of them for 38 to 41 minutes with 3592 to 3924 CPU s a corner, and the pfdcp bench at every corner, at nice 10 behind it, ran past its 60-minute time-out, which fails its rows, as in attempt 8. Stopped at 64 minutes. Not kept: `make signoff` runs signoff at its own count of slots again.
 
 What stands: the runs side by side that start only on an idle core (attempt 14), since on the same day's machine, at 49 minutes, only the pfdcp bench at slow and fast and the mmd bench at fast were still running, where the specification's rows of attempt 13 ended at 54. No run of this revision has ended within the 60 minutes: the fastest whole run with the drawn block's probe and the model's own DAC run is a815d25's 62.3 minutes, whose faults alone took 18. The levers left are the work itself: the model bench and the pfdcp bench both simulate the detector's sweep and the DAC's windows at every corner (314 and 283 CPU s in the model bench at fast in the run of a815d25, by its log), the filter fault reruns the whole model bench at three corners, and the loop's ten cycles on the extraction are the longest single run.
+
+## Runs of identical decks shared between benches
+
+Several benches ran the same decks. The model bench's DAC run and detector timing were the pfdcp bench's own decks, the spur bench of `signoff/pfdcp.toml` repeated the pfdcp bench's pump current at code 32, detector timing, sweep, calibration and locked spur, and the logic bench measured the model's VCO surface, forced voltages and filter with the model's decks. In development runs at typical on revision 26eb6e0 the model bench's DAC deck and the pfdcp bench's wrote identical files, although the netlists that they include hold different sets of unused cells, and two runs of the pfdcp bench printed every figure the same.
+
+16. The deck runner keys each deck by what ngspice reads and copies the first run's log and the files that its deck names to any later run of the same key, in any bench, configuration or fault copy (`sim/deckcache.py`; signoff copies the build folder, and the store with it, into each fault's copy). The project's netlists are included as copies that hold only the subcircuits that the deck reaches, sorted and without comments; the pfdcp bench's timing deck gave the same file to the last digit through such a copy as through the whole netlist. The model's detector sweep became the pfdcp bench's own sweep, which the two share, and a run of the longer offsets of its own (the note on the model's detector and DAC). The pfdcp bench's quarter-step sweep now follows its sweep in the same process, and its calibration, DAC power and spur run in a process of their own. In development runs at typical a second run of the pfdcp bench took 27 s and printed every figure as the first, the spur bench after it took 0.7 CPU s, and the model bench took 594 CPU s against 1041 s; the model's figures moved only by the far offsets' own run (jitter 425 against 417 ps, FSK error 2.12 against 2.13%). Kept.
+
+The CI run of revision c7f9a7d (attempt 16) took 3506 s (58.4 minutes) of wall time and 361.6 CPU minutes of user and 4.0 of system time, exit 0, with the verdicts of a815d25's run (needlo SIGNOFF OPEN on pending rows only, faults 3 of 3, `signoff/pfdcp.toml` SIGNOFF PASS). It was a slow day: the loop bench, whose work did not change, took 2854 to 3195 CPU s a corner, as in the run of 3369dda. The specification's rows took 42.4 minutes and the faults 13.6. Minutes from the clone's creation, CPU from the benches' own counts (s a corner):
+
+| Bench | c7f9a7d: started | ended | CPU |
+|---|---|---|---|
+| loop | 2.5 | 38.1 to 39.8 | 2854 to 3195 |
+| model | 2.5 | 28.6 to 32.5 | 679 at typical (its DAC run taken from the pfdcp bench), 1005 and 1010 |
+| logic | 2.5 | 27.1 | 743 |
+| pfdcp | 2.5, 27.1, 28.6 | 38.5 to 42.8 | 1377 at typical, 944 and 913 (their DAC runs from the model bench, their sweep, calibration and spur from the spur bench) |
+| spur, `signoff/pfdcp.toml` | 2.6 | 19.1 to 19.7 | 112 at typical, 435 and 427 |
+| mmd | 38.8 | 44.2 to 44.8 | 483 to 519 |
+| faults | 44.9 | 45.4 to 58.4 | the logic fault's logic bench 30 (every plant deck taken from the store); the filter fault's model bench 716, 716 and 789, the third started at 51.5 |
+
+The faults' model runs recompute only the decks that hold the filter (the detector's sweeps, the DAC run and the detector timing, 674 CPU s at typical) and the VCO's noise, which follows the lock voltage. signoff gives each fault 8 // 3 = 2 slots, so the filter fault's third corner started when the first two ended, 6.6 minutes in, and ended the run.
+
+17. `make signoff` runs signoff with nine slots (`-j 9`), so that signoff gives each of the three faults 9 // 3 = 3 and the filter fault's model bench runs its three corners at once; in the specification's rows the ninth slot starts the pfdcp bench at slow beside the loop, model and logic benches. Attempt 15 gave signoff ten slots before the benches shared their runs, and the pfdcp bench, then 1838 to 2091 CPU s a corner, ran past its time-out. The same revision also measures the VCO's bias-line gains at four times the points a period (the note on the line gains), about 5 CPU s more a corner.
+
+The CI run of revision 3178291 (attempts 16 and 17) took 3139 s (52.3 minutes) of wall time and 347.0 CPU minutes of user and 3.9 of system time, exit 0, with the same verdicts. Every figure but the model's jitter equals that of c7f9a7d's run, and every figure of the pfdcp, spur and loop benches that of a815d25's. The specification's rows ended at 41.0 minutes and the faults at 52.3.
+
+| Bench | 3178291: started | ended | CPU |
+|---|---|---|---|
+| loop | 2.4 | 33.7 to 37.8 | 2412 to 2872 |
+| model | 2.4 | 23.6 to 27.5 | 539 to 776 |
+| logic | 2.3 | 23.2 | 626 |
+| pfdcp | 2.4, 2.4, 23.2 | 35.2 to 41.0 | 968, 1367 and 1009 |
+| spur, `signoff/pfdcp.toml` | 2.4 | 15.3 to 16.6 | 329, 94 and 349 |
+| mmd | 30.7 | 38.1 to 38.9 | 540 to 589 |
+| faults | 41.0 | 41.6 to 52.3 | the logic fault's logic bench 35; the filter fault's model bench 1044, 1112 and 1136, side by side |
+
+The filter fault's three model runs side by side took 9.6 to 11.2 minutes each and 1044 to 1136 CPU s, against 6.6 minutes and 716 to 789 s two at a time in c7f9a7d's run: the DAC run that sets their length took 343 CPU s at typical against 259. The pfdcp bench at fast, which waits for the logic bench's slot, ends the specification's rows.
+
+What stands: the shared runs (attempt 16) and nine slots (attempt 17). The run is within the 60 minutes to which each landing's final run is held, on a day when the loop bench took 2412 to 2872 CPU s a corner (1986 to 2192 in a815d25's run), and still over the specification's aim of 30 minutes and the 200 CPU minutes of a two-core machine.
