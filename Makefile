@@ -89,7 +89,7 @@ model-split: setup layout
 
 # not in CI: the block benches at the four crossings of process, supply, temperature and passives,
 # recorded in the datasheet; make crossings BENCHES=pfdcp CROSSINGS=slow_hot_low_rc runs one alone
-BENCHES ?= vco lobuf pfdcp tunectl
+BENCHES ?= vco lobuf pfdcp pfdcp_blocks tunectl lf
 CROSSINGS ?=
 JOBS ?= 1
 crossings: setup
@@ -112,8 +112,8 @@ pending:
 	@cat signoff/pending
 
 # the configurations run side by side, since the drawn block's is short beside the synthesizer's;
-# each one's output follows in turn when all have ended. Nine slots, so that signoff gives each of the
-# three faults three and the filter fault's model bench runs its corners at once.
+# each one's output follows in turn when all have ended. Nine slots, one more than the cores, so that the
+# pfdcp bench at slow starts beside the loop, model and logic benches.
 signoff: setup cosim layout
 	@status=0; runs=""; mkdir -p $(BUILD); \
 	for config in signoff/*.toml; do \

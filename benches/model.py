@@ -14,7 +14,8 @@ sys.path.insert(0, str(ROOT))
 
 from model import figures, linear, noise, params as blocks, sequence  # noqa: E402
 from model.pll import REF_HZ, T_REF, Synth, tune_curve  # noqa: E402
-from sim import measure, spice  # noqa: E402
+from sim import measure, pfdcp_runs, spice  # noqa: E402
+from sim.pfdcp_measure import worst_magnitude  # noqa: E402
 
 BIT_RATE = 4800
 FSK_BITS = 208
@@ -280,10 +281,7 @@ def split(corner, work, params):
     """The model's rows with the detector and the dac each from the extraction or the schematic."""
     schematic = schematic_corner(corner, work / "schematic")
     detector = work / "schematic" / "detector"
-    found = blocks.side_by_side({
-        "dac": (blocks.measure_dac, schematic, work / "schematic" / "dac"),
-        "far": (blocks.far_sweep, schematic, detector / "far", blocks.DAC_MEASURED_CODE),
-        "near": (blocks.near_sweep, schematic, detector, blocks.DAC_MEASURED_CODE)})
+    found = blocks.side_by_side(blocks.pfdcp_calls(schematic, work / "schematic", detector, blocks.DAC_MEASURED_CODE))
     drawn = {"detector": params["detector"], "dac": params["dac"]}
     sketched = {"detector": blocks.detector_curve(blocks.joined_sweep(found["near"], found["far"]), params["pump"],
                                                   blocks.DAC_MEASURED_CODE),
@@ -300,10 +298,56 @@ def split(corner, work, params):
                      if key in SPLIT_FIGURES else None)
 
 
+def detector_figures(params, icp):
+    """The detector and pump near zero phase with the dac word zero: the gain, again at a quarter of the step
+    and in the reverse order of offsets, and the monotonic charge."""
+    detector, quarter, reverse = params["detector"], params["detector_quarter"], params["detector_reverse"]
+    gain = detector["pd_gain"]
+    spice.figure("pd_gain_pct", 100 * gain)
+    spice.figure("pd_gain_quarter_pct", 100 * quarter["pd_gain"])
+    spice.figure("pd_gain_step_change_pct", 100 * abs(quarter["pd_gain"] / gain - 1))
+    spice.figure("pd_gain_reverse_pct", 100 * reverse["pd_gain"])
+    spice.figure("pd_gain_order_change_pct", 100 * abs(reverse["pd_gain"] - gain))
+    spice.figure("pd_monotonic", 1.0 if detector["monotonic"] and quarter["monotonic"] else 0.0)
+    spice.figure("pd_step_ps", detector["step_s"] * 1e12)
+    spice.figure("pd_quarter_step_ps", quarter["step_s"] * 1e12)
+    spice.figure("pd_zero_ps", detector["zero_s"] * 1e12)
+    log(f"detector gain near zero {100 * gain:.2f} % of Icp, {100 * quarter['pd_gain']:.2f} % at a quarter of the "
+        f"step, {100 * reverse['pd_gain']:.2f} % in the reverse order of offsets")
+
+
+def dac_figures(params, icp):
+    """The dac's window charge per word, and its gain error against Icp Tvco / 16 a code at the gain row's words,
+    again at a quarter of the step."""
+    errors = [pfdcp_runs.dac_errors(params[name], icp) for name in ("dac", "dac_quarter")]
+    spice.figure("qdac_gain_error_pct", abs(worst_magnitude(errors[0])))
+    spice.figure("qdac_gain_step_change_pct", max(abs(a - b) for a, b in zip(*errors)))
+    spice.figure("qdac_window_ns", params["dac"]["window_s"] * 1e9)
+    for word, value in zip(params["dac"]["words"], params["dac"]["charge_c"]):
+        if word:
+            spice.figure(f"qdac_charge_{'m' if word < 0 else 'p'}{abs(word)}_fc", value * 1e15)
+    for code, error, again in zip(pfdcp_runs.DAC_CODES, *errors):
+        log(f"qdac gain error at q {code:+d}: {error:.2f} %, {again:.2f} % at a quarter of the step")
+
+
+def blocks_only(corner, work, started):
+    """The detector's and the dac's rows alone, for the block's runs at the crossings."""
+    params = blocks.measure_pfdcp(corner, work / "blocks")
+    pump = params["pump"]
+    icp32 = 0.5 * (pump["up_a"][pump["codes"].index(32)] + pump["down_a"][pump["codes"].index(32)])
+    spice.figure("icp_ua", icp32 * 1e6)
+    detector_figures(params, icp32)
+    dac_figures(params, icp32)
+    spice.figure("cpu_s", cpu_seconds() - started)
+
+
 def main():
     corner = spice.corner()
     work = corner["dir"]
     started = cpu_seconds()
+    if sys.argv[1:] == ["blocks"]:
+        blocks_only(corner, work, started)
+        return
 
     params = blocks.measure(corner, work / "blocks")
     (work / "params.json").write_text(json.dumps(params, indent=1))
@@ -314,19 +358,15 @@ def main():
     spice.figure("icp_ua", icp32 * 1e6)
     # the dac's current into the filter for a word of +1, against the pump's unit; the design sinks on a positive word
     spice.figure("dac_unit_ratio", -pump["dac_slope_a"] / (icp32 / 32))
-    spice.figure("pd_gain_small_pct", 100 * params["detector"]["pd_gain"])
-    spice.figure("pd_zero_ps", params["detector"]["zero_s"] * 1e12)
-    # the dac's window charge at the words that the pfdcp bench's gain row takes, from the model's own run
-    dac = dict(zip(params["dac"]["words"], params["dac"]["charge_c"]))
-    for word in (16, -16, 31, -32):
-        spice.figure(f"qdac_charge_{'m' if word < 0 else 'p'}{abs(word)}_fc", dac[word] * 1e15)
+    detector_figures(params, icp32)
+    dac_figures(params, icp32)
     spice.figure("vco_separable_error_pct", params["vco"]["separable_error_pct"])
     spice.figure("precharge_us", params["tune"]["precharge_s"] * 1e6)
 
     if sys.argv[1:] == ["split"]:
         split(corner, work, params)
     elif sys.argv[1:]:
-        raise SystemExit(f"unknown argument {sys.argv[1]!r}; use split or none")
+        raise SystemExit(f"unknown argument {sys.argv[1]!r}; use split, blocks or none")
     else:
         loop_figures(params, corner, spice.figure, work / "phase_noise.png")
     spice.figure("cpu_s", cpu_seconds() - started)

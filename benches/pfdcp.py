@@ -13,37 +13,15 @@ sys.path = [str(Path(__file__).resolve().parent.parent)] + [
 from model import mash  # noqa: E402
 from sim import calibrate, cosim, spice, workers  # noqa: E402
 from sim.measure import MeasureError, crossings, mean_power  # noqa: E402
-from sim.pfdcp_measure import (centring_shift, change_pct, charge, dac_gain_errors, fm_sideband_dbc,  # noqa: E402
-                               fourier_amplitude, largest_move, largest_step, level_before, line, mean_inside,
-                               memory_pct, monotonic, pump_mismatch_pct, slope_near, worst_magnitude, worst_mismatch,
-                               zero_crossing)
+from sim.pfdcp_measure import (change_pct, fm_sideband_dbc, fourier_amplitude, largest_move, level_before,  # noqa: E402
+                               mean_inside, memory_pct, pump_mismatch_pct, worst_mismatch, zero_crossing)
+from sim.pfdcp_runs import (BIAS_LOADS, EDGE, FB_DELAY, OUT_V, PULSE_STEP, PUMP_CODE, SETTLE, T_CLK, centre,  # noqa: E402
+                            code_lines, column, detector_timing, header, log, pwl, run_sweep, word_sources)
 
 ROOT = spice.ROOT
-EDGE = 150e-12
-OUT_V = 0.85
 LOW_SUPPLY = 1.71
-PUMP_CODE = 32
 MISMATCH_CODES = [8, PUMP_CODE, 63]
 MISMATCH_VOLTS = np.round(np.arange(0.45, 1.2501, 0.05), 3)
-
-# The sweep's pulses come a reference period apart (27 clock periods, 2 MHz), as in the loop.
-# The pump's steering rails recover between pulses through their 400 nA bias, so pulses 167 ns
-# apart (the 6 MHz that the sweep once ran at) left them displaced and read less up current.
-T_CLK = 1 / 54.0e6
-CYCLE = 27
-REF_HIGH = 80e-9
-Q_CHANGE = 110e-9
-# a cycle's charge is counted from this long before its fb edge to as long before the next one's
-CYCLE_START = 50e-9
-SETTLE = 1
-# on the extracted block zero net charge lay 342 to 376 ps past where up and dn rise together, beyond the
-# 300 ps that a sweep to 500 ps holds 200 ps inside, and every sweep ran twice; the sweep now reaches 700 ps
-OFFSETS_PS = [-100, 0, 100, 200, 300, 400, 500, 600, 700]
-# the gain row's codes, and the words of the dac's own run, each window after a settled cycle
-DAC_CODES = [16, -16, 31, -32]
-DAC_WORDS = [1, -1, 4, -4, 8, -8, 16, -16, 31, -32]
-FB_DELAY = 0.45e-9
-GAIN_SPAN = 200e-12
 
 # the probe of the dac's lines: three full-scale windows of each sign, and memory cycles whose up pulse of one
 # clock period is cancelled by word 16, after settled cycles and after each sign's windows
@@ -56,19 +34,13 @@ LEVEL_SPAN = 2e-9
 WINDOW_BEFORE = 2e-9
 WINDOW_AFTER = 6e-9
 
-# Across the detector's pulses and the dac's window edges a 1 pF capacitor is driven by a sine of
-# STEP_CYCLES / step, whose truncation error holds every time step there near `step` without
-# breakpoints (a grid of breakpoints costs four points a step). The steps taken are measured.
-PULSE_STEP = 10e-12
-MAX_STEP = 2e-9
-STEP_CYCLES = 0.25
-PULSE_MARGIN = 0.2e-9
-EDGE_BEFORE = 0.1e-9
-EDGE_CHECKED = 0.3e-9
+# the spur run's own search for zero net charge: cycles a reference period apart, offsets from where up and dn
+# rise together, which bracket the zero of every drawing and corner so far (342 to 615 ps)
+SEARCH_OFFSETS_PS = [-200, 100, 400, 700]
 
 # independent runs of the bench side by side, each ngspice on one thread in a folder of its own, as many as
 # the machine has idle cores for
-WORKERS = 5
+WORKERS = 4
 
 # lock at 27.12 MHz on the LO, and the spur deck's run
 REF_HZ = 2e6
@@ -82,82 +54,6 @@ LO_DIVIDE = 2
 
 # the blocks around pfdcp, from their schematics where signoff's netlist leaves them out
 AROUND = ("bias", "lf", "vco", "tunectl")
-
-# the devices of sky130_fd_sc_hd__inv_1
-INVERTER = """
-.subckt bench_inv a y vdd vss wn=0.65 wp=1.0
-xn y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 as={wn*0.29} ad={wn*0.29} ps={2*(wn+0.29)} pd={2*(wn+0.29)}
-xp y a vdd vdd sky130_fd_pr__pfet_01v8_hvt w={wp} l=0.15 as={wp*0.29} ad={wp*0.29} ps={2*(wp+0.29)} pd={2*(wp+0.29)}
-.ends bench_inv
-"""
-
-BIAS_LOADS = """
-xbias vdd 0 vdd ib ib_vco ib_tune bias
-xlv ib_vco ib_vco vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 m=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xlt ib_tune ib_tune vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 m=5 as=1.16 ad=1.16 ps=8.58 pd=8.58
-"""
-
-
-def log(*words):
-    print(*words, file=sys.stderr, flush=True)
-
-
-def header(c):
-    return (f"* pfdcp bench at {c['name']}\n"
-            f".include {c['header']}\n" + spice.block_includes(c) + INVERTER)
-
-
-def code_lines(prefix, value, bits, supply):
-    """Kit inverters holding a binary word; each input is tied to the opposite rail."""
-    lines = []
-    for k in range(bits):
-        level = "0" if (value >> k) & 1 else supply
-        lines.append(f"x{prefix}{k} {prefix}{k}_in {prefix}{k} vdd 0 bench_inv")
-        lines.append(f"r{prefix}{k} {prefix}{k}_in {level} 1")
-    return "\n".join(lines)
-
-
-def pwl(points, digits=6):
-    """A pwl source's points, refused where two of them print at one time, which ngspice only warns of."""
-    times = [f"{t:.{digits}e}" for t, _ in points]
-    if any(float(later) <= float(earlier) for earlier, later in zip(times, times[1:])):
-        raise spice.SimulationError(f"pwl time points do not increase at {digits + 1} digits")
-    return "pwl(" + " ".join(f"{t} {v:g}" for t, (_, v) in zip(times, points)) + ")"
-
-
-def word_sources(words, changes, vdd):
-    """Sources and kit inverters for the dac word q, which takes words[m] at changes[m]."""
-    lines = []
-    for k in range(6):
-        points = [(0, vdd if not ((words[0] + 64) >> k) & 1 else 0)]
-        level = points[0][1]
-        for word, when in zip(words[1:], changes[1:]):
-            new = 0 if ((word + 64) >> k) & 1 else vdd
-            if new != level:
-                points += [(when, level), (when + EDGE, new)]
-                level = new
-        lines.append(f"vq{k} q{k}_in 0 {pwl(points)}")
-        lines.append(f"xq{k} q{k}_in q{k} vdd 0 bench_inv")
-    return "\n".join(lines)
-
-
-def step_source(windows, step):
-    """A sine of STEP_CYCLES / step on a 1 pF capacitor, switched on inside the windows only."""
-    if not windows:
-        return ""
-    merged = []
-    for start, stop in sorted(windows):
-        if merged and start <= merged[-1][1]:
-            merged[-1][1] = max(merged[-1][1], stop)
-        else:
-            merged.append([start, stop])
-    envelope = [(0.0, 0.0)]
-    for start, stop in merged:
-        envelope += [(start - 1e-12, 0.0), (start, 1.0), (stop, 1.0), (stop + 1e-12, 0.0)]
-    # the envelope's edges lie 1 ps apart, which six digits no longer hold past 10 us
-    return (f"venvelope envelope 0 {pwl(envelope, 10)}\n"
-            f"bstep stepping 0 v = v(envelope) * sin({2 * np.pi * STEP_CYCLES / step:.6e} * time)\n"
-            "cstep stepping 0 1p")
 
 
 def dc_deck(c, code=PUMP_CODE):
@@ -206,64 +102,6 @@ wrdata down_sweep.txt idn
 """
 
 
-def dac_dc_deck(c, word, code=PUMP_CODE, supply=None):
-    """DAC current into out against the output voltage, with its window held open on a steady word.
-
-    The run writes dac_sweep.txt (idac, positive into out). With the window held open `mid`
-    leaves its range, which moves the dump side only, not the cells that drive out.
-    """
-    vdd = c["vdd"] if supply is None else supply
-    bits = "\n".join(f"vq{k} q{k} 0 {vdd if ((word + 64) >> k) & 1 else 0}" for k in range(6))
-    return header(c) + f"""
-vsup vdd 0 {vdd}
-{BIAS_LOADS}
-{code_lines('i', code, 6, 'vdd')}
-{bits}
-vwin win 0 {vdd}
-rup up 0 1
-rupb upb vdd 1
-rdn dn 0 1
-rdnb dnb vdd 1
-xcp vdd 0 vdd up upb dn dnb i0 i1 i2 i3 i4 i5 ib pump cp
-vpump pump 0 {OUT_V}
-xqdac vdd 0 vdd win q0 q1 q2 q3 q4 q5 i0 i1 i2 i3 i4 i5 ib out qdac
-vout out 0 {OUT_V}
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-dc vout 0.45 1.25 0.05
-let idac = i(vout)
-wrdata dac_sweep.txt idac
-.endc
-.end
-"""
-
-
-def fb_edge(m):
-    """Nominal time of the m-th retimed feedback edge of the sweep."""
-    return (CYCLE * m + 6) * T_CLK + FB_DELAY
-
-
-def schedule(centre=0.0):
-    """Phase offset (fb after ref, ps) and dac word of every reference cycle of the sweep, the word zero
-    throughout.
-
-    The offsets are taken from centre, the offset at which up and dn rise together.
-    """
-    plan = [(centre, 0)] * SETTLE
-    plan += [(centre + offset, 0) for offset in OFFSETS_PS]
-    return plan
-
-
-def dac_schedule(centre, words=DAC_WORDS):
-    """Cycles of the dac's run: each word's window follows a settled cycle with the word zero, all at centre."""
-    plan = [(centre, 0)] * SETTLE
-    for word in words:
-        plan += [(centre, 0), (centre, word)]
-    return plan
-
-
 def probe_plan(centre):
     """Cycles of the dac's probe: settled cycles, then full-scale windows of each sign, each group ending in a
     memory cycle whose ref edge leads fb by one clock period."""
@@ -272,260 +110,6 @@ def probe_plan(centre):
     for word in PROBE_WORDS:
         plan += [settled] * 2 + [(centre, word)] * PROBE_WINDOWS + [memory]
     return plan
-
-
-def detector_timing(c, workdir):
-    """Times of the up and dn edges and of the window after the nominal fb edge at zero offset, from a short run."""
-    plan = schedule()[:SETTLE + 1]
-    edge = fb_edge(SETTLE)
-    spice.run(tran_deck(c, [(edge - 0.6e-9, edge + 5.5e-9)], plan=plan), "pfdcp_timing", workdir)
-    data = spice.read_wrdata(Path(workdir) / "tran.txt")
-    level = c["vdd"] / 2
-    fb_edges = crossings(data["time"], data["v(fb)"], level, "rise")
-    if len(fb_edges) != len(plan):
-        raise MeasureError(f"{len(fb_edges)} fb edges in the timing run of {len(plan)} cycles")
-    found = switching_edges(data, fb_edges, plan, level)[SETTLE]
-    up_rise, up_fall, dn_rise, dn_fall = found["pulse"]
-    return (up_rise - edge, dn_rise - edge, max(up_fall, dn_fall) - edge,
-            found["window"][0] - edge, found["window"][1] - edge)
-
-
-def centre(delays):
-    """Nominal offset, in ps, at which the detector's up and dn rise together."""
-    return round((delays[0] - delays[1]) * 1e12)
-
-
-def sweep_windows(plan, delays, cycles=None, long_cycles=()):
-    """Spans that hold every pulse of the sweep's cycles (or of the named ones), from the ref edge or the clk
-    edge that launches fb to beyond the reset, and the dac's window edges where a word is set. Unnamed,
-    a cycle with a word has only its window held; a named one has its pulse held too.
-
-    The pulses of long_cycles last about a clock period, so they are held at their edges alone: the ref edge
-    to the rise of up, the fb launch to the rise of dn, and the later rise to the reset.
-    """
-    up_rise, dn_rise, fall, win_rise, win_fall = delays
-    windows = []
-    for m, (offset, code) in enumerate(plan):
-        edge = fb_edge(m)
-        if m < SETTLE:
-            continue
-        if code:
-            windows += [(edge + when - PULSE_MARGIN, edge + when + PULSE_MARGIN + EDGE_CHECKED)
-                        for when in (win_rise, win_fall)]
-        rises = (edge - offset * 1e-12 + up_rise, edge + dn_rise)
-        reset = max(rises) + fall - max(up_rise, dn_rise)
-        if m in long_cycles:
-            windows += [(edge - offset * 1e-12 - EDGE_BEFORE, rises[0] + PULSE_MARGIN + EDGE_CHECKED),
-                        (edge - FB_DELAY - EDGE_BEFORE, rises[1] + PULSE_MARGIN + EDGE_CHECKED),
-                        (max(rises) - EDGE_BEFORE, reset + PULSE_MARGIN + EDGE_CHECKED)]
-        elif (cycles is None and not code) or (cycles is not None and m in cycles):
-            windows.append((min(edge - offset * 1e-12, edge - FB_DELAY) - EDGE_BEFORE,
-                            reset + PULSE_MARGIN + EDGE_CHECKED))
-    return windows
-
-
-def checked_spans(edges, ports, pulse_cycles, window_cycles, long_cycles=()):
-    """From 20 ps before the ref or fb edge to 0.3 ns after the reset in some cycles, and after the window
-    edges of others; long_cycles' pulses at their edges alone, as in sweep_windows."""
-    spans = [(min(edges[m]["pulse"] + list(ports[m])) - 0.02e-9, max(edges[m]["pulse"]) + EDGE_CHECKED)
-             for m in pulse_cycles]
-    for m in long_cycles:
-        up_rise, up_fall, dn_rise, dn_fall = edges[m]["pulse"]
-        ref, fb = ports[m]
-        spans += [(min(ref, up_rise) - 0.02e-9, up_rise + EDGE_CHECKED),
-                  (min(fb, dn_rise) - 0.02e-9, dn_rise + EDGE_CHECKED),
-                  (max(up_rise, dn_rise) - 0.02e-9, max(up_fall, dn_fall) + EDGE_CHECKED)]
-    for m in window_cycles:
-        spans += [(x - 0.02e-9, x + EDGE_CHECKED) for x in edges[m]["window"]]
-    return spans
-
-
-def tran_deck(c, windows=(), pulse_step=PULSE_STEP, max_step=MAX_STEP, code=PUMP_CODE, plan=None, probes=()):
-    """The sweep: ref edges placed around the expected fb edge, then dac words changed between windows.
-
-    probes are further vectors to write, such as inner nets or a device's @NAME[id].
-    """
-    vdd = c["vdd"]
-    plan = schedule() if plan is None else plan
-    written = " ".join(["i(vmeter) i(vdut) v(ref) v(fb) v(clk) v(xdut.up) v(xdut.dn) v(xdut.win)", *probes])
-    parameters = [vector for vector in probes if vector.startswith("@")]
-    saved = f"save all {' '.join(parameters)}\n" if parameters else ""
-
-    ref = [(0, vdd)]
-    for m, (offset, _) in enumerate(plan):
-        rise = fb_edge(m) - offset * 1e-12
-        ref += [(rise - EDGE, vdd), (rise, 0), (rise + REF_HIGH - EDGE, 0), (rise + REF_HIGH, vdd)]
-
-    div = [(0, vdd)]
-    for m in range(len(plan)):
-        rise = (CYCLE * m + 5) * T_CLK + 1.5e-9
-        div += [(rise - EDGE, vdd), (rise, 0), (rise + 3 * T_CLK - EDGE, 0), (rise + 3 * T_CLK, vdd)]
-
-    words = [word for _, word in plan]
-    changes = [0.0] + [fb_edge(m - 1) + Q_CHANGE for m in range(1, len(plan))]
-    # the last cycle runs on to where the next one's pulse would start, so that its charge is counted as fully
-    # as every other's
-    stop = fb_edge(len(plan) - 1) + CYCLE * T_CLK - CYCLE_START + 10e-9
-    return header(c) + f"""
-vsup vdd 0 {vdd}
-vdut vdut 0 {vdd}
-{BIAS_LOADS}
-vclk clk_in 0 pulse({vdd} 0 0 {EDGE} {EDGE} {T_CLK / 2 - EDGE:.6e} {T_CLK:.6e})
-xck clk_in clk vdd 0 bench_inv wn=1 wp=2
-vref ref_in 0 {pwl(ref)}
-xref ref_in ref vdd 0 bench_inv
-vdiv div_in 0 {pwl(div)}
-xdiv div_in div vdd 0 bench_inv
-{code_lines('i', code, 6, 'vdd')}
-{word_sources(words, changes, vdd)}
-{step_source(windows, pulse_step)}
-xdut vdut 0 vdd ref div clk i0 i1 i2 i3 i4 i5 q0 q1 q2 q3 q4 q5 ib out fb pfdcp
-cfb fb 0 5f
-vmeter out pump 0
-xlf 0 pump tune lf
-.ic v(pump)={OUT_V} v(out)={OUT_V} v(tune)={OUT_V} v(xlf.zero)={OUT_V}
-* start both flops of the detector cleared, so the operating point holds no half-open pump pulse
-.ic v({spice.detector_node(c, "uq")})=0 v({spice.detector_node(c, "dq")})=0
-.options method=trap klu
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-{saved}tran 0.1n {stop:.6e} 0 {max_step:.4e}
-wrdata tran.txt {written}
-.endc
-.end
-"""
-
-
-def column(data, *names):
-    for name in names:
-        if name in data:
-            return data[name]
-    raise spice.SimulationError(f"none of {names} was written")
-
-
-def run_sweep(c, workdir, delays, pulse_step=PULSE_STEP, max_step=MAX_STEP, code=PUMP_CODE, cycles=None, shift=0,
-              plan=None, probes=(), long_cycles=()):
-    """Run the sweep deck; returns its waveforms, the plan, edges and the charges of every cycle.
-
-    Every pulse of the sweep, from the ref or fb edge that starts it to 0.3 ns after its reset,
-    and the dac's window edges are held to pulse_step by windows around their predicted times.
-    With cycles named, only their pulses and the window edges are, which is how the quarter-step
-    run checks a figure at less cost. shift (ps) moves every offset of the sweep, and a plan of
-    (offset, dac word) cycles may replace the sweep's own. The pulses of long_cycles are held at their
-    edges alone (sweep_windows), and probes are further vectors that the deck writes.
-    """
-    plan = schedule(centre(delays) + shift) if plan is None else plan
-    dac_cycles = [m for m, (_, word) in enumerate(plan) if word]
-    windows = sweep_windows(plan, delays, cycles, long_cycles)
-    spice.run(tran_deck(c, windows, pulse_step, max_step, code, plan, probes), "pfdcp_tran", workdir)
-    data = spice.read_wrdata(Path(workdir) / "tran.txt")
-    t = data["time"]
-    level = c["vdd"] / 2
-    ref_edges = crossings(t, data["v(ref)"], level, "rise")
-    fb_edges = crossings(t, data["v(fb)"], level, "rise")
-    if len(fb_edges) != len(plan) or len(ref_edges) != len(plan):
-        raise MeasureError(f"{len(fb_edges)} fb and {len(ref_edges)} ref edges for {len(plan)} cycles")
-    i_out = column(data, "i(vmeter)", "vmeter#branch")
-    found = switching_edges(data, fb_edges, plan, level)
-
-    # pulse charge up to the window, and the window's charge from there to where the next cycle starts. out holds
-    # about 96 fF of its own on the extraction, whose charge reaches the filter only as out recovers, so a span
-    # that ends with the window misses about 7% of the window's charge.
-    charges = np.array([charge(t, i_out, fb - CYCLE_START, found[m]["window"][0] - 2e-9) if m >= SETTLE else np.nan
-                        for m, fb in enumerate(fb_edges)])
-    windows_charge = np.array([charge(t, i_out, found[m]["window"][0] - 2e-9, fb_edges[m] + CYCLE * T_CLK - CYCLE_START)
-                               if m >= SETTLE else np.nan for m in range(len(plan))])
-
-    sweep_cycles = [m for m in range(SETTLE, len(plan)) if m not in dac_cycles] if cycles is None else cycles
-    spans = checked_spans(found, list(zip(ref_edges, fb_edges)), sweep_cycles, dac_cycles, long_cycles)
-    step = largest_step(t, spans)
-    if step > pulse_step * 1.01:
-        raise MeasureError(f"a step of {step * 1e12:.2f} ps crosses a pulse, above {pulse_step * 1e12:.2f} ps")
-    return {"data": data, "plan": plan, "ref": ref_edges, "fb": fb_edges, "charges": charges,
-            "window_charges": windows_charge, "cycle_charges": charges + windows_charge,
-            "offsets": fb_edges - ref_edges, "largest_step": step, "edges": found}
-
-
-def switching_edges(data, fb_edges, plan, level):
-    """Rise and fall of up, dn and win in every cycle after the settling ones."""
-    t = data["time"]
-    found = {}
-    for m in range(SETTLE, len(plan)):
-        found[m] = {}
-        ahead = plan[m][0] * 1e-12
-        pulse = (-3e-9 - max(ahead, 0.0), 8e-9 + max(-ahead, 0.0))
-        for group, names, (start, stop) in (("pulse", ("up", "dn"), pulse), ("window", ("win",), (5e-9, 80e-9))):
-            found[m][group] = []
-            for name in names:
-                for sense in ("rise", "fall"):
-                    x = crossings(t, data[f"v(xdut.{name})"], level, sense)
-                    x = x[(x > fb_edges[m] + start) & (x < fb_edges[m] + stop)]
-                    if len(x) != 1:
-                        raise MeasureError(f"cycle {m} has no single {sense} of {name}")
-                    found[m][group].append(float(x[0]))
-    return found
-
-
-def centred_sweep(c, workdir, delays, pulse_step=PULSE_STEP, max_step=MAX_STEP, code=PUMP_CODE):
-    """The sweep, moved and run again where its zero of net charge lies near an end; returns the run and the move."""
-    middle = centre(delays)
-    held = list(range(SETTLE, SETTLE + len(OFFSETS_PS)))
-
-    def run_at(folder, shift):
-        return run_sweep(c, folder, delays, pulse_step, max_step, code, cycles=held, plan=schedule(middle + shift))
-
-    run = run_at(Path(workdir) / "step", 0)
-    shift = sweep_shift(run)
-    if shift:
-        log(f"zero charge lies within {GAIN_SPAN * 1e12:.0f} ps of the sweep's end: sweep again, moved by {shift:+d} ps")
-        run = run_at(Path(workdir) / "step_shifted", shift)
-    return run, shift
-
-
-def sweep_shift(run):
-    """Whole ps that centre the sweep on its zero of net charge, or 0 where it needs no move."""
-    sweep = slice(SETTLE, SETTLE + len(OFFSETS_PS))
-    return int(round(centring_shift(run["offsets"][sweep], run["cycle_charges"][sweep], GAIN_SPAN) * 1e12))
-
-
-def small_phase_gain(run, icp):
-    """Charge slope within GAIN_SPAN of zero net charge, as a share of icp, from a finished sweep."""
-    sweep = slice(SETTLE, SETTLE + len(OFFSETS_PS))
-    offsets, charges = run["offsets"][sweep], run["cycle_charges"][sweep]
-    centre = zero_crossing(offsets, charges)
-    if not (offsets[0] + GAIN_SPAN <= centre <= offsets[-1] - GAIN_SPAN):
-        raise MeasureError(f"zero charge at {centre * 1e12:.0f} ps leaves no 200 ps either side inside the sweep")
-    slope = slope_near(offsets, charges, centre, GAIN_SPAN)
-    near = [SETTLE + k for k, x in enumerate(offsets) if abs(x - centre) <= GAIN_SPAN * (1 + 1e-6)]
-    return {"gain": slope / icp, "centre": centre, "monotonic": monotonic(charges),
-            "offsets": offsets, "charges": charges, "cycles": near}
-
-
-def dac_windows(c, workdir, delays, words=DAC_WORDS, pulse_step=PULSE_STEP, code=PUMP_CODE):
-    """The dac's window charge into the filter at each word, less the mean window charge of the settled cycles.
-
-    Only the window edges are held to pulse_step. window_s is the mean length of the word cycles' windows.
-    """
-    plan = dac_schedule(centre(delays), words)
-    run = run_sweep(c, workdir, delays, pulse_step, code=code, cycles=[], plan=plan)
-    settled = [m for m in range(SETTLE, len(plan)) if not plan[m][1]]
-    windowed = [m for m in range(SETTLE, len(plan)) if plan[m][1]]
-    baseline = float(np.mean(run["window_charges"][settled]))
-    lengths = [run["edges"][m]["window"][1] - run["edges"][m]["window"][0] for m in windowed]
-    return {"words": [plan[m][1] for m in windowed],
-            "charge_c": [float(run["window_charges"][m] - baseline) for m in windowed],
-            "baseline_c": baseline, "window_s": float(np.mean(lengths)), "largest_step": run["largest_step"],
-            "code": code}
-
-
-def dac_errors(dac, icp):
-    """Gain error of the dac's window charge at the gain row's codes, against Icp Tvco / 16 a code."""
-    charges = dict(zip(dac["words"], dac["charge_c"]))
-    # a positive word sinks, so the charge into the filter is -q units
-    return dac_gain_errors([charges[code] for code in DAC_CODES], 0.0, [-code for code in DAC_CODES],
-                           icp * T_CLK / 16)
 
 
 def probe_units(c):
@@ -859,26 +443,6 @@ def device_count(cells):
                for cell in cells)
 
 
-def locked_spur(c, work, run, gain, cal):
-    """Reference spur in lock, at the trimmed pump code and the sweep's zero-charge phase."""
-    sweep = slice(SETTLE, SETTLE + len(OFFSETS_PS))
-    nominal = np.array([offset for offset, _ in run["plan"][sweep]]) * 1e-12
-    lag = float(np.mean(run["offsets"][sweep] - nominal))
-    error = modulator_error()
-    lock = spur_plan(SPUR_SETTLE + SPUR_PERIODS, cal["vtune"], gain["centre"] - lag, error)
-    log(f"spur run: fb lags by +-{error:.4f} vco periods in turn, dac word +-{int(round(16 * error))}")
-    found = spur(c, work / "spur", lock, cal["icp_code"], cal["kvco"])
-    log(f"spur run at {SPUR_STEP * 1e9:.2f} ns: ripple {found['amplitude'] * 1e6:.2f} uV at 2 MHz, "
-        f"{found['dbc']:.2f} dBc at the LO, mean tune {found['vtune']:.4f} V, drift {found['drift'] * 1e3:.1f} mV")
-    return found | {"plan": lock}
-
-
-def spur_figures(found, cal, icp, gain):
-    return {"ref_spur_dbc": found["dbc"], "ripple_uv": found["amplitude"] * 1e6, "kvco_mhz_per_v": cal["kvco"] / 1e6,
-            "icp_code": cal["icp_code"], "icp_ua": icp * 1e6, "pd_zero_ps": gain["centre"] * 1e12,
-            "vtune": found["vtune"]}
-
-
 def pump_dc(c, folder, code):
     """Up and down currents at 0.85 V, and their mismatch over the output voltage at the low supply, at a code."""
     log_text = spice.run(dc_deck(c, code), "pfdcp_dc", folder)
@@ -915,44 +479,84 @@ def qdac_power_run(c, workdir, vtune):
                       len(words) / REF_HZ)
 
 
-def quarter_cycles(gain):
-    """The fitted cycles and the one before them, which the quarter-step run holds finely; a coarse pulse in the
-    cycle before the fit still moves the first fitted charge."""
-    fitted = gain["cycles"]
-    return [max(SETTLE, fitted[0] - 1)] + fitted
+def zero_search(c, workdir, delays):
+    """Zero net charge from a short run of the spur bench's own: cycles at SEARCH_OFFSETS_PS with the dac word
+    zero, the zero between the two that bracket it by linear interpolation.
+
+    Returns the zero as fb's measured lag behind ref and as the nominal offset of the deck's ref edges.
+    """
+    middle = centre(delays)
+    plan = [(middle, 0)] * SETTLE + [(middle + ps, 0) for ps in SEARCH_OFFSETS_PS]
+    cycles = list(range(SETTLE, len(plan)))
+    run = run_sweep(c, workdir, delays, cycles=cycles, plan=plan)
+    offsets, charges = run["offsets"][cycles], run["cycle_charges"][cycles]
+    zero = zero_crossing(offsets, charges)
+    lag = float(np.mean(offsets - np.array([offset for offset, _ in plan[SETTLE:]]) * 1e-12))
+    log("zero search, offset ps and charge fC: "
+        + ", ".join(f"{x * 1e12:.0f} {q * 1e15:.2f}" for x, q in zip(offsets, charges)))
+    return {"zero_s": zero, "nominal_s": zero - lag}
 
 
-def sweep_chain(c, work, delays, icp):
-    """The sweep, then its fitted cycles again at a quarter of the step: the run, its move and the quarter run."""
-    run, shift = centred_sweep(c, work, delays)
-    held = quarter_cycles(small_phase_gain(run, icp))
-    quarter = run_sweep(c, work / "quarter", delays, PULSE_STEP / 4, MAX_STEP, PUMP_CODE, held, shift)
-    return run, shift, quarter
+def locked_spur(c, work, search, cal):
+    """Reference spur in lock, at the trimmed pump code and the zero of net charge."""
+    error = modulator_error()
+    lock = spur_plan(SPUR_SETTLE + SPUR_PERIODS, cal["vtune"], search["nominal_s"], error)
+    log(f"spur run: fb lags by +-{error:.4f} vco periods in turn, dac word +-{int(round(16 * error))}")
+    found = spur(c, work / "spur", lock, cal["icp_code"], cal["kvco"])
+    log(f"spur run at {SPUR_STEP * 1e9:.2f} ns: ripple {found['amplitude'] * 1e6:.2f} uV at 2 MHz, "
+        f"{found['dbc']:.2f} dBc at the LO, mean tune {found['vtune']:.4f} V, drift {found['drift'] * 1e3:.1f} mV")
+    return found | {"plan": lock}
 
 
-def spur_chain(c, work, delays, icp):
-    """Calibration, the dac's power at the lock voltage, and the spur in lock at the sweep's zero. The sweep is
-    the sweep chain's deck in a folder of its own, so the chain that comes to it second takes the first one's
-    run (sim.deckcache)."""
-    cal = calibrate.calibrate(c, work / "cal", N_INT + FRAC / 2**20)
+def timing_figures(c, workdir):
+    """Reset delay, window and the retimer's clock-to-fb delay from the detector's timing run in workdir."""
+    data = spice.read_wrdata(Path(workdir) / "tran.txt")
+    t, level = data["time"], c["vdd"] / 2
+    fb = crossings(t, data["v(fb)"], level, "rise")
+    if len(fb) != SETTLE + 1:
+        raise MeasureError(f"{len(fb)} fb edges in the timing run")
+    clk = crossings(t, data["v(clk)"], level, "rise")
+    clk = clk[clk < fb[-1]]
+    if len(clk) == 0:
+        raise MeasureError("no clk edge before the fb edge")
+    edges = {}
+    for name in ("up", "dn", "win"):
+        for sense in ("rise", "fall"):
+            x = crossings(t, data[f"v(xdut.{name})"], level, sense)
+            x = x[(x > fb[-1] - 3e-9) & (x < fb[-1] + 80e-9)]
+            if len(x) != 1:
+                raise MeasureError(f"the timing run's last cycle has no single {sense} of {name}")
+            edges[f"{name}_{sense}"] = float(x[0])
+    return {"reset_delay_ns": 1e9 * min(edges["up_fall"] - edges["up_rise"], edges["dn_fall"] - edges["dn_rise"]),
+            "win_ns": 1e9 * (edges["win_fall"] - edges["win_rise"]),
+            "win_delay_ns": 1e9 * (edges["win_rise"] - fb[-1]),
+            "clk_to_fb_ps": 1e12 * (fb[-1] - clk[-1])}
+
+
+def spur_chain(c, work, search, cal):
+    """The dac's power at the lock voltage, then the spur in lock at the search's zero."""
     power = qdac_power_run(c, work / "qdac_power", cal["vtune"])
-    run, _ = centred_sweep(c, work / "spur_sweep", delays)
-    return cal, power, locked_spur(c, work, run, small_phase_gain(run, icp), cal)
+    return power, locked_spur(c, work, search, cal)
 
 
-def log_calibration(gain, cal):
-    log(f"zero charge at {gain['centre'] * 1e12:.0f} ps")
+def log_calibration(search, cal):
+    log(f"zero charge at {search['zero_s'] * 1e12:.0f} ps")
     log(f"calibration: coarse {cal['coarse']}, band {cal['band']}, kvco {cal['kvco'] / 1e6:.3f} MHz/V, "
         f"lock at {cal['vtune']:.3f} V, pump code {cal['icp_code']}")
+
+
+def spur_figures(found, cal, icp, search):
+    return {"ref_spur_dbc": found["dbc"], "ripple_uv": found["amplitude"] * 1e6, "kvco_mhz_per_v": cal["kvco"] / 1e6,
+            "icp_code": cal["icp_code"], "icp_ua": icp * 1e6, "pd_zero_ps": search["zero_s"] * 1e12,
+            "vtune": found["vtune"]}
 
 
 def main():
     c = spice.corner(around=AROUND)
     work = c["dir"]
-    vdd = c["vdd"]
     started = spice.cpu_seconds()
     quarter_spur = "quarter" in sys.argv[1:]
-    # the spur alone, with what its run needs: the pump current, the sweep's zero and calibration
+    # the spur alone, with what its run needs: the pump current, the zero of net charge and calibration
     spur_only = "spur" in sys.argv[1:]
     # the dac's probe alone, at the pulse step and at a quarter of it
     probe_only = "probe" in sys.argv[1:]
@@ -971,102 +575,42 @@ def main():
         probe_at_quarter_step(c, work, delays, icp)
         spice.figure("cpu_s", spice.cpu_seconds() - started)
         return
+
+    calls = {"search": (zero_search, c, work / "search", delays),
+             "cal": (calibrate.calibrate, c, work / "cal", N_INT + FRAC / 2**20)}
+    if not spur_only:
+        calls = {"probe": (probe_run, c, work, delays, icp)} | calls
+    found = workers.side_by_side(calls, WORKERS, workers.idle_cores)
+    search, cal = found["search"], found["cal"]
+    log_calibration(search, cal)
     if spur_only:
-        found = workers.side_by_side({"sweep": (centred_sweep, c, work, delays),
-                                      "cal": (calibrate.calibrate, c, work / "cal", N_INT + FRAC / 2**20)},
-                                     WORKERS, workers.idle_cores)
-        (run, _), cal = found["sweep"], found["cal"]
-        gain = small_phase_gain(run, icp)
-        log_calibration(gain, cal)
-        found = locked_spur(c, work, run, gain, cal)
-        for name, value in spur_figures(found, cal, icp, gain).items():
+        spurs = locked_spur(c, work, search, cal)
+        for name, value in spur_figures(spurs, cal, icp, search).items():
             spice.figure(name, value)
         spice.figure("cpu_s", spice.cpu_seconds() - started)
         return
 
-    # the sweep with its quarter-step check, the dac's run at two steps, its probe, and the calibration with
-    # the spur, side by side, the longest first
-    found = workers.side_by_side({
-        "sweep": (sweep_chain, c, work, delays, icp),
-        "dac_quarter": (dac_windows, c, work / "dac_quarter", delays, DAC_WORDS, PULSE_STEP / 4),
-        "dac": (dac_windows, c, work / "dac", delays),
-        "probe": (probe_run, c, work, delays, icp),
-        "spur": (spur_chain, c, work, delays, icp)}, WORKERS, workers.idle_cores)
-    run, shift, quarter = found["sweep"]
-    cal, qdac_power, spurs = found["spur"]
-    gain = small_phase_gain(run, icp)
-    log_calibration(gain, cal)
-    dac, dac_quarter = found["dac"], found["dac_quarter"]
+    qdac_power, spurs = spur_chain(c, work, search, cal)
     probe, probe_cpu = found["probe"]
-    found = spurs
     log_probe(probe, PULSE_STEP)
-    errors = [dac_errors(dac, icp), dac_errors(dac_quarter, icp)]
-    mismatch_by_code, mismatch_worst = worst_mismatch(mismatch, MISMATCH_CODES)
-    fitted = gain["cycles"]
-    gain_quarter = line(quarter["offsets"][fitted], quarter["cycle_charges"][fitted])[0] / icp
-    for sweep in (run, quarter):
-        log(f"largest step across the pulses {sweep['largest_step'] * 1e12:.2f} ps; offset ps, charge fC: "
-            + ", ".join(f"{sweep['offsets'][m] * 1e12:.0f} {sweep['cycle_charges'][m] * 1e15:.3f}"
-                        for m in range(SETTLE, SETTLE + len(OFFSETS_PS))))
-    log(f"zero charge at {gain['centre'] * 1e12:.0f} ps; fitted cycles {fitted}")
-
-    # reset delay, pulse widths at the largest offset, and the window after the fb edge
-    data, fb_edges = run["data"], run["fb"]
-    t, level = data["time"], vdd / 2
-    zero = SETTLE + OFFSETS_PS.index(0)
-    widest = SETTLE + len(OFFSETS_PS) - 1
-    up_rise, up_fall, dn_rise, dn_fall = run["edges"][zero]["pulse"]
-    reset_delay = min(up_fall - up_rise, dn_fall - dn_rise)
-    up_rise, up_fall, dn_rise, dn_fall = run["edges"][widest]["pulse"]
-    win_start, win_stop = run["edges"][zero]["window"]
-    before = crossings(t, data["v(clk)"], level, "rise")
-    before = before[before < fb_edges[zero]]
-    if len(before) == 0:
-        raise MeasureError("no clk edge before the fb edge")
-    power = mean_power(t, -column(data, "i(vdut)", "vdut#branch"), vdd,
-                       fb_edges[SETTLE] - 50e-9, fb_edges[widest] + 100e-9)
-
     if quarter_spur:
-        again = spur(c, work / "spur_quarter", found["plan"], cal["icp_code"], cal["kvco"], SPUR_STEP / 4)
+        again = spur(c, work / "spur_quarter", spurs["plan"], cal["icp_code"], cal["kvco"], SPUR_STEP / 4)
         log(f"spur run at {SPUR_STEP / 4e-9:.2f} ns: ripple {again['amplitude'] * 1e6:.2f} uV, {again['dbc']:.2f} dBc")
         spice.figure("ref_spur_quarter_dbc", again["dbc"])
-        spice.figure("ripple_step_change_pct", 100 * abs(again["amplitude"] / found["amplitude"] - 1))
+        spice.figure("ripple_step_change_pct", 100 * abs(again["amplitude"] / spurs["amplitude"] - 1))
 
+    mismatch_by_code, mismatch_worst = worst_mismatch(mismatch, MISMATCH_CODES)
     spice.figure("cp_mismatch_pct", mismatch_worst)
     for code in MISMATCH_CODES:
         spice.figure(f"cp_mismatch_code{code}_pct", mismatch_by_code[code])
-    spice.figure("icp_ua", icp * 1e6)
-    spice.figure("pd_gain_pct", 100 * gain["gain"])
-    spice.figure("pd_gain_quarter_pct", 100 * gain_quarter)
-    spice.figure("pd_gain_step_change_pct", 100 * abs(gain_quarter / gain["gain"] - 1))
-    spice.figure("pd_monotonic", 1.0 if gain["monotonic"] and monotonic(quarter["cycle_charges"][fitted]) else 0.0)
-    spice.figure("pd_step_ps", run["largest_step"] * 1e12)
-    spice.figure("pd_quarter_step_ps", quarter["largest_step"] * 1e12)
-    spice.figure("pd_zero_ps", gain["centre"] * 1e12)
-    spice.figure("qdac_gain_error_pct", abs(worst_magnitude(errors[0])))
-    spice.figure("qdac_gain_step_change_pct", max(abs(a - b) for a, b in zip(errors[0], errors[1])))
+    for name, value in spur_figures(spurs, cal, icp, search).items():
+        spice.figure(name, value)
+    for name, value in timing_figures(c, work / "detector").items():
+        spice.figure(name, value)
     spice.figure("qdac_power_uw", qdac_power * 1e6)
-    spice.figure("reset_delay_ns", reset_delay * 1e9)
-    spice.figure("win_ns", (win_stop - win_start) * 1e9)
-    spice.figure("win_delay_ns", (win_start - fb_edges[zero]) * 1e9)
-    spice.figure("widest_offset_ps", run["offsets"][widest] * 1e12)
-    spice.figure("up_width_ns", (up_fall - up_rise) * 1e9)
-    spice.figure("dn_width_ns", (dn_fall - dn_rise) * 1e9)
-    spice.figure("clk_to_fb_ps", (fb_edges[zero] - before[-1]) * 1e12)
-    spice.figure("power_uw", power * 1e6)
-    spice.figure("kvco_mhz_per_v", cal["kvco"] / 1e6)
-    spice.figure("ripple_uv", found["amplitude"] * 1e6)
-    spice.figure("ref_spur_dbc", found["dbc"])
     spice.figure("devices", device_count(["pfd", "cp", "qdac"]))
-    spice.figure("qdac_window_ns", dac["window_s"] * 1e9)
-    for word, value in zip(dac["words"], dac["charge_c"]):
-        spice.figure(f"qdac_charge_{'m' if word < 0 else 'p'}{abs(word)}_fc", value * 1e15)
     probe_figures(probe)
     spice.figure("probe_cpu_s", probe_cpu)
-    for code, error, again in zip(DAC_CODES, errors[0], errors[1]):
-        log(f"qdac gain error at q {code:+d}: {error:.2f} %, {again:.2f} % at a quarter of the step")
-    log(f"dac window charge after a settled cycle, fC: " + ", ".join(
-        f"{word:+d} {value * 1e15:.2f}" for word, value in zip(dac["words"], dac["charge_c"])))
     spice.figure("cpu_s", spice.cpu_seconds() - started)
 
 

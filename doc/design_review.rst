@@ -369,10 +369,10 @@ same review are listed after the table.
        check at every corner, and both moved the net charge at fast by over
        2%, so the deck keeps trtol 1. Every bench but the loop runs at a lower
        priority, so that the ten cycles keep a core each. With the drawn
-       block, benches share the runs of identical decks
-       (``sim/deckcache.py``, ``tests/test_deckcache.py``) and signoff runs
-       with nine slots, so that the filter fault's three model corners run at
-       once.
+       block, benches shared the runs of identical decks for a time, which
+       R33 removed; the circuit fault on a model row is the DAC's crossed
+       sign again, caught by ``jitter`` at typical, and the filter fault is
+       caught by the filter's own bench (R36).
      - ``.ci/run`` prints its wall and CPU time, and the final run of each
        landing is held to 60 minutes on 8 cores: 33.5 minutes in the CI run of
        revision 641dfce, with the DAC-sign fault caught at 8698 ps against
@@ -505,3 +505,96 @@ drawing, which are not built yet, and their rows stand in
        charge. The block's memory is the pfdcp bench's ``qdac_memory_pct``.
        ``make model-split`` splits the rows between detector and DAC (the note
        on the model's detector and DAC).
+
+Findings of the review of the model on the drawn block
+------------------------------------------------------
+
+These were found by reading the landing that made the model see the drawn block,
+with a clean-clone CI run, the probe with the steering rails held by sources, the
+DAC under the modulator's own words and one reviewer's reading of the repair's
+plan. R33, R36 and R37 change the benches and the faults and are built. R34 is
+kept by ``signoff/pending``. R35, R38 and R39 are changes to the DAC and a row
+against the detector, which are not built yet and stand in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 27 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R33
+     - Benches shared their runs through a store of finished decks
+       (``sim/deckcache.py``), so a fault's copy recomputed only the decks
+       that its patch reached and several benches printed figures of one run.
+     - high
+     - The store and its tests are gone. Each bench simulates every figure
+       that it prints. Decks that several benches write live in ``sim/``
+       (``sim/pfdcp_runs.py``, ``sim/tunectl_decks.py``,
+       ``sim/mmd_decks.py``) and no bench loads another by its path.
+     - No file under ``benches``, ``sim``, ``model`` or the Makefile names a
+       store of runs. ``.ci/run`` prints its wall and CPU time, held to 60
+       minutes on 8 cores (the note on CI's CPU budget).
+   * - R34
+     - Pending rows stood without their best figure, and the DAC-sign fault
+       stood withdrawn.
+     - low
+     - Every pending row gives its best figure and the run that made it, and
+       the DAC-sign fault is back (R36).
+     - ``signoff/pending``, read against the CI run's table.
+   * - R35
+     - Under the modulator's own words the extracted DAC's source half
+       delivers nothing from the sixth negative word on, so the model's DAC
+       per word does not describe the block in lock.
+     - high
+     - Low-impedance steering rails (R27, R38) and a row that holds every
+       window of the DAC under the modulator's own words within 5% of its
+       word's charge.
+     - Not built: ``qdac_sequence`` in ``signoff/pending``.
+   * - R36
+     - Moving the filter fault to a bench of the filter left no circuit
+       fault on a model row.
+     - high
+     - The DAC's crossed sign comes back as a patch of the schematic and the
+       drawing (``tests/faults/qdac_sign_crossed.patch``, rebuilt with
+       ``make layout`` in the fault's copy), caught by ``jitter`` at typical.
+       The filter fault moves to the filter's own bench (``benches/lf.py``),
+       loaded by the tune control in lock and the VCO's tune gate, whose row
+       ``filter_impedance`` holds the input impedance at 90 kHz within the
+       plan's filter at the kit's extremes of resistance and capacitance,
+       widened by 5%.
+     - Both faults in ``signoff/needlo.toml``. ``tests/test_lf_bench.py``
+       tests the impedance read-out on a known series RC, a halved resistor
+       and garbled input.
+   * - R37
+     - The locked spur row placed its run at the sweep's zero, and the
+       model's detector curve took the same sweep, so no one bench could
+       print both, and the check that the two benches' small-phase gains
+       agree compared one figure with itself.
+     - medium
+     - The pfdcp bench finds its spur run's zero of net charge with a short
+       search of its own (four cycles). The sweep, its quarter-step rerun and
+       the DAC's runs at both steps move to the model bench, which prints
+       ``pd_gain``, ``pd_gain_step``, ``pd_monotonic``, ``qdac_gain`` and
+       ``qdac_gain_step``. The 2-point check becomes the same sweep run in the
+       reverse order of offsets.
+     - The row ``pd_gain_order`` (``model.pd_gain_order_change_pct``) at
+       every corner. ``tests/test_pfdcp_runs.py`` reads a known line in both
+       orders, a falling and a doubled slope, the reverse schedule and a zero
+       outside the span.
+   * - R38
+     - A 36 kOhm rail at about 0.94 uA a rail does not fit the DAC's 20 uW.
+     - medium
+     - Each rail sized from the charge that a full-scale window draws on the
+       extraction, within 11.1 uA of DAC supply at typical.
+     - Not built: ``qdac_gain`` and ``pfdcp_memory`` in ``signoff/pending``;
+       ``qdac_power`` holds the power.
+   * - R39
+     - The DAC-against-detector ratio at +-16 and +-31 repeats ``qdac_gain``
+       and cannot see the detector's slope.
+     - medium
+     - The ratio at every word of the DAC's run, each against the sweep with
+       the DAC word zero at the same time error, held on the worst word.
+     - Not built: ``qdac_detector_ratio`` in ``signoff/pending``.

@@ -1,6 +1,5 @@
 """Parameters of the phase-domain model, measured by block simulations at one corner."""
 
-import importlib.util
 import math
 import re
 from pathlib import Path
@@ -8,10 +7,10 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import least_squares
 
-from sim import spice, vco_sweep, workers
+from sim import pfdcp_runs, spice, tunectl_decks, vco_sweep, workers
 from sim.measure import MeasureError, crossings
 from sim.measure import window as measure_window
-from sim.pfdcp_measure import slope_near, zero_crossing
+from sim.pfdcp_measure import line as fitted_line, monotonic, slope_near, zero_crossing
 from sim.tunectl_measure import mean_between, settle_time
 
 ROOT = spice.ROOT
@@ -38,9 +37,8 @@ OUT_V = 0.85
 
 FILTER_START = {"r2": 230e3, "c1": 46e-12, "c2": 1.0e-12, "r3": 130e3, "c3": 1.0e-12}
 
-DETECTOR_CYCLE_CLOCKS = 27
 DETECTOR_HELD_PS = 2000
-# beyond the pfdcp bench's sweep near zero, out to 30 ns, the modulator's reach: its carried error spans
+# beyond the sweep near zero, out to 30 ns, the modulator's reach: its carried error spans
 # about +-1.6 vco periods
 DETECTOR_OFFSETS_PS = [-30000, -20000, -10000, -5000, -2000, 2000, 5000, 10000, 20000, 30000]
 # the pump code at which measure_pump takes the dac's currents
@@ -48,9 +46,9 @@ DAC_MEASURED_CODE = 32
 TIMING_STEP = 50e-12
 
 # block simulations that don't depend on each other run side by side, each ngspice on one thread in a
-# folder of its own; four processes, the dac's run and the detector's near and far sweeps each on one and the
-# rest on the fourth, while the machine has idle cores for them
-WORKERS = 4
+# folder of its own, while the machine has idle cores for them; the detector's sweeps and the dac's runs each take
+# one, and the rest share the fifth
+WORKERS = 5
 
 STAGES = ["n0", "n1", "n2", "n3", "n4"]
 BIAS_LINES = ["pstarve", "nstarve"]
@@ -74,14 +72,6 @@ xn y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 as={wn*0.29} ad={wn*0.29} p
 xp y a vdd vdd sky130_fd_pr__pfet_01v8_hvt w={wp} l=0.15 as={wp*0.29} ad={wp*0.29} ps={2*(wp+0.29)} pd={2*(wp+0.29)}
 .ends bench_inv
 """
-
-
-def bench_module(name):
-    """A bench script of the project, loaded for its deck functions."""
-    spec = importlib.util.spec_from_file_location(f"{name}_bench", ROOT / "benches" / f"{name}.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
 
 
 def header(corner, title):
@@ -245,20 +235,19 @@ def vco_frequency(surface, coarse, band, vtune):
 
 def measure_tunectl(corner, workdir):
     """Forced voltages, their settling and the precharge, from the tunectl bench's sequence deck."""
-    bench = bench_module("tunectl")
     here = dict(corner, dir=Path(workdir))
-    spice.run(bench.sequence_deck(here), "sequence", workdir)
+    spice.run(tunectl_decks.sequence_deck(here), "sequence", workdir)
     w = spice.read_wrdata(Path(workdir) / "sequence.dat")
     t, vtune = w["time"], w["v(vtune)"]
     us = 1e-6
-    vmid = mean_between(t, vtune, (bench.T_LOW - 1) * us, bench.T_LOW * us)
-    vlo = mean_between(t, vtune, (bench.T_HIGH - 1) * us, bench.T_HIGH * us)
-    vhi = mean_between(t, vtune, (bench.T_LOCK - 1) * us, bench.T_LOCK * us)
-    tolerance = bench.TOLERANCE
-    step = settle_time(t, vtune, vhi, tolerance, bench.T_HIGH * us, bench.T_LOCK * us)
-    fin = settle_time(t, w["v(fin)"], vmid, tolerance, bench.T_PCHG * us, bench.T_LOW * us)
-    fout = settle_time(t, w["v(fout)"], vmid, tolerance, bench.T_PCHG * us, bench.T_LOW * us)
-    zero = settle_time(t, w["v(xlf.zero)"], vmid, tolerance, bench.T_PCHG * us, bench.T_LOW * us)
+    vmid = mean_between(t, vtune, (tunectl_decks.T_LOW - 1) * us, tunectl_decks.T_LOW * us)
+    vlo = mean_between(t, vtune, (tunectl_decks.T_HIGH - 1) * us, tunectl_decks.T_HIGH * us)
+    vhi = mean_between(t, vtune, (tunectl_decks.T_LOCK - 1) * us, tunectl_decks.T_LOCK * us)
+    tolerance = tunectl_decks.TOLERANCE
+    step = settle_time(t, vtune, vhi, tolerance, tunectl_decks.T_HIGH * us, tunectl_decks.T_LOCK * us)
+    fin = settle_time(t, w["v(fin)"], vmid, tolerance, tunectl_decks.T_PCHG * us, tunectl_decks.T_LOW * us)
+    fout = settle_time(t, w["v(fout)"], vmid, tolerance, tunectl_decks.T_PCHG * us, tunectl_decks.T_LOW * us)
+    zero = settle_time(t, w["v(xlf.zero)"], vmid, tolerance, tunectl_decks.T_PCHG * us, tunectl_decks.T_LOW * us)
     # first-order equivalents of the measured settling
     force_tau = step / math.log(abs(vhi - vlo) / tolerance)
     precharge = max(fin, fout)
@@ -499,21 +488,65 @@ def measure_plant(corner, workdir, vco=None):
     return assemble_plant(corner, side_by_side(plant_calls(corner, workdir, vco)), vco)
 
 
-def measure_plant_and_detector(corner, workdir, detector_dir, vco=None, code=32):
-    """The plant, with the detector's curve at a pump code under "detector" and the dac's window charge per
-    word under "dac".
+def pfdcp_calls(corner, workdir, detector_dir, code=32, checks=False):
+    """The block simulations of the detector and the dac, longest first, after the detector's timing, which
+    places every run's held spans.
 
-    The dac's run and the detector's two sweeps are the longest block simulations, and they need nothing
+    With checks, the sweep near zero has its fitted cycles run again at a quarter of the step, the same sweep
+    runs in the reverse order of offsets, and the dac's run at a quarter of the step.
+    """
+    workdir, detector_dir = Path(workdir), Path(detector_dir)
+    delays = pfdcp_runs.detector_timing(corner, detector_dir / "timing")
+    calls = {"near": (checked_sweep if checks else near_sweep, corner, detector_dir, delays, code),
+             "dac": (measure_dac, corner, workdir / "dac", delays),
+             "far": (far_sweep, corner, detector_dir / "far", delays, code)}
+    if checks:
+        calls |= {"reverse": (near_sweep, corner, detector_dir / "reverse", delays, code, 1, True),
+                  "dac_quarter": (measure_dac, corner, workdir / "dac_quarter", delays, DAC_MEASURED_CODE, 4)}
+    return calls
+
+
+def assemble_pfdcp(found, pump, code=32, checks=False):
+    """The detector's curve under "detector" and the dac's window charge per word under "dac", and with checks
+    the quarter-step and reverse-order sweeps ("detector_quarter", "detector_reverse") and the dac at a quarter
+    of the step ("dac_quarter")."""
+    parts = {"detector": detector_curve(joined_sweep(found["near"], found["far"]), pump, code), "dac": found["dac"]}
+    if checks:
+        icp = 0.5 * (pump["up_a"][pump["codes"].index(code)] + pump["down_a"][pump["codes"].index(code)])
+        quarter, reverse = found["near"]["quarter"], found["reverse"]
+        parts["detector"]["monotonic"] = monotonic(found["near"]["charge_c"])
+        parts["detector_quarter"] = quarter | {
+            "pd_gain": fitted_line(quarter["offsets_s"], quarter["charge_c"])[0] / icp,
+            "monotonic": monotonic(quarter["charge_c"])}
+        parts["detector_reverse"] = {"pd_gain": small_gain(reverse) / icp, "step_s": reverse["step_s"],
+                                     "monotonic": monotonic(reverse["charge_c"])}
+        parts["dac_quarter"] = found["dac_quarter"]
+    return parts
+
+
+def measure_plant_and_detector(corner, workdir, detector_dir, vco=None, code=32, checks=False):
+    """The plant, with the detector and the dac of assemble_pfdcp.
+
+    The dac's runs and the detector's sweeps are the longest block simulations, and they need nothing
     from the others, so they start first and run beside them; the curve takes the pump's currents afterwards.
     """
-    calls = {"dac": (measure_dac, corner, Path(workdir) / "dac"),
-             "far": (far_sweep, corner, Path(detector_dir) / "far", code),
-             "near": (near_sweep, corner, detector_dir, code)} | plant_calls(corner, workdir, vco)
-    found = side_by_side(calls)
+    found = side_by_side(pfdcp_calls(corner, workdir, detector_dir, code, checks) | plant_calls(corner, workdir, vco))
     plant = assemble_plant(corner, found, vco)
-    plant["detector"] = detector_curve(joined_sweep(found["near"], found["far"]), plant["pump"], code)
-    plant["dac"] = found["dac"]
-    return plant
+    return plant | assemble_pfdcp(found, plant["pump"], code, checks)
+
+
+def measure_pfdcp(corner, workdir, code=32):
+    """The pump, and the detector and the dac with their checks, alone."""
+    workdir = Path(workdir)
+    found = side_by_side(pfdcp_calls(corner, workdir, workdir / "detector", code, True)
+                         | {"pump": (measure_pump, corner, workdir / "pump")})
+    return {"pump": found["pump"]} | assemble_pfdcp(found, found["pump"], code, True)
+
+
+def small_gain(sweep):
+    """Charge slope within the sweep's span of its zero, from offsets in increasing order."""
+    zero = zero_crossing(sweep["offsets_s"], sweep["charge_c"])
+    return slope_near(sweep["offsets_s"], sweep["charge_c"], zero, sweep["span_s"])
 
 
 def band_surface(coarse, band, volts, hz):
@@ -622,42 +655,53 @@ def measure_timing(corner, workdir, clk_hz=54e6, cycles=2):
 
 # detector charge against phase
 
-def near_sweep(corner, workdir, code=32, step_scale=1):
-    """The pfdcp bench's own sweep near zero phase, with the dac word zero: each cycle's offset and whole charge,
-    the pulses at zero offset and the largest step across them. At the bench's step this is the bench's deck,
-    so the two benches share one run of it (sim.deckcache)."""
-    bench = bench_module("pfdcp")
-    bench.CYCLE = DETECTOR_CYCLE_CLOCKS
-    workdir = Path(workdir)
-    delays = bench.detector_timing(corner, workdir / "timing")
-    run, _ = bench.centred_sweep(corner, workdir, delays, bench.PULSE_STEP / step_scale,
-                                 bench.MAX_STEP / step_scale, code)
-    cycles = range(bench.SETTLE, bench.SETTLE + len(bench.OFFSETS_PS))
-    level = bench.SETTLE + bench.OFFSETS_PS.index(0)
+def sweep_record(run):
+    """Each cycle's offset and whole charge of a sweep near zero phase, in increasing offset, with the pulses of
+    its cycle nearest to where up and dn rise together and the largest step across them."""
+    cycles, offsets, charges = pfdcp_runs.sweep_points(run)
+    level = int(cycles[sorted(pfdcp_runs.OFFSETS_PS).index(0)])
     return {
-        "offsets_s": [float(run["offsets"][m]) for m in cycles],
-        "charge_c": [float(run["cycle_charges"][m]) for m in cycles],
+        "offsets_s": [float(x) for x in offsets],
+        "charge_c": [float(q) for q in charges],
         "zero_pulse_s": list(run["edges"][level]["pulse"]),
         "step_s": run["largest_step"],
-        "span_s": bench.GAIN_SPAN,
+        "span_s": pfdcp_runs.GAIN_SPAN,
     }
 
 
-def far_sweep(corner, workdir, code=32, step_scale=1):
+def near_sweep(corner, workdir, delays, code=32, step_scale=1, reverse=False):
+    """The sweep near zero phase, with the dac word zero, in the order of its offsets or the reverse; delays are
+    the detector's timing (pfdcp_runs.detector_timing)."""
+    workdir = Path(workdir)
+    run, _ = pfdcp_runs.centred_sweep(corner, workdir, delays, pfdcp_runs.PULSE_STEP / step_scale,
+                                      pfdcp_runs.MAX_STEP / step_scale, code, reverse)
+    return sweep_record(run)
+
+
+def checked_sweep(corner, workdir, delays, code=32):
+    """The sweep near zero phase, and its fitted cycles and the one before them again at a quarter of the step,
+    whose offsets and charges come back under "quarter"."""
+    workdir = Path(workdir)
+    run, _, quarter = pfdcp_runs.sweep_chain(corner, workdir, delays, code)
+    fitted = pfdcp_runs.small_phase_gain(run, 1.0)["cycles"]
+    return sweep_record(run) | {"quarter": {"offsets_s": [float(quarter["offsets"][m]) for m in fitted],
+                                            "charge_c": [float(quarter["cycle_charges"][m]) for m in fitted],
+                                            "step_s": quarter["largest_step"]}}
+
+
+def far_sweep(corner, workdir, delays, code=32, step_scale=1):
     """The model's longer offsets, out to the modulator's reach, with the dac word zero, after a settled cycle at
     the sweep's centre and a reference period apart as in the loop, because the pump's charge depends on the
     time since its last pulse. Pulses up to DETECTOR_HELD_PS are held to the bench's step, and longer ones
     are left to the simulator's own step control."""
-    bench = bench_module("pfdcp")
-    bench.CYCLE = DETECTOR_CYCLE_CLOCKS
     workdir = Path(workdir)
-    delays = bench.detector_timing(corner, workdir / "timing")
-    middle = bench.centre(delays)
-    plan = [(middle, 0)] * bench.SETTLE + [(middle + ps, 0) for ps in DETECTOR_OFFSETS_PS]
-    held = [bench.SETTLE + k for k, ps in enumerate(DETECTOR_OFFSETS_PS) if abs(ps) <= DETECTOR_HELD_PS]
-    run = bench.run_sweep(corner, workdir, delays, bench.PULSE_STEP / step_scale, bench.MAX_STEP / step_scale, code,
-                          cycles=held, plan=plan)
-    cycles = range(bench.SETTLE, len(plan))
+    middle = pfdcp_runs.centre(delays)
+    settle = pfdcp_runs.SETTLE
+    plan = [(middle, 0)] * settle + [(middle + ps, 0) for ps in DETECTOR_OFFSETS_PS]
+    held = [settle + k for k, ps in enumerate(DETECTOR_OFFSETS_PS) if abs(ps) <= DETECTOR_HELD_PS]
+    run = pfdcp_runs.run_sweep(corner, workdir, delays, pfdcp_runs.PULSE_STEP / step_scale,
+                               pfdcp_runs.MAX_STEP / step_scale, code, cycles=held, plan=plan)
+    cycles = range(settle, len(plan))
     return {"offsets_s": [float(run["offsets"][m]) for m in cycles],
             "charge_c": [float(run["cycle_charges"][m]) for m in cycles],
             "step_s": run["largest_step"]}
@@ -714,15 +758,12 @@ def detector_curve(sweep, pump, code):
 
 # dac window charge against its word
 
-def measure_dac(corner, workdir, code=DAC_MEASURED_CODE, step_scale=1):
-    """The dac's window charge into the filter at each word, each window after a settled cycle, on the pfdcp
-    bench's run, with the cycle of the detector's sweep."""
-    bench = bench_module("pfdcp")
-    bench.CYCLE = DETECTOR_CYCLE_CLOCKS
+def measure_dac(corner, workdir, delays, code=DAC_MEASURED_CODE, step_scale=1):
+    """The dac's window charge into the filter at each word, each window after a settled cycle, with the cycle of
+    the detector's sweep."""
     workdir = Path(workdir)
-    delays = bench.detector_timing(corner, workdir / "timing")
-    return dac_table(bench.dac_windows(corner, workdir, delays, pulse_step=bench.PULSE_STEP / step_scale,
-                                       code=code))
+    return dac_table(pfdcp_runs.dac_windows(corner, workdir, delays, pulse_step=pfdcp_runs.PULSE_STEP / step_scale,
+                                            code=code))
 
 
 def dac_table(run):
@@ -911,7 +952,7 @@ def edge_deck(corner, code, step):
     stop = centre + 6e-9
     div = f"pwl(0 {vdd} {div_rise - edge:.6e} {vdd} {div_rise:.6e} 0)"
     ref = f"pwl(0 {vdd} {centre - edge:.6e} {vdd} {centre:.6e} 0)"
-    stepping = bench_module("pfdcp").step_source([(centre + EDGE_SPAN[0], centre + EDGE_SPAN[1])], step)
+    stepping = pfdcp_runs.step_source([(centre + EDGE_SPAN[0], centre + EDGE_SPAN[1])], step)
     saved = " ".join(f"v({node})" for node in ["ref", "div", "clk", "fb"] + probed)
     return header(corner, "detector and retimer edges") + probe + f"""
 vsup vdd 0 {vdd}
@@ -1230,7 +1271,7 @@ def measure(corner, workdir):
     from model import sequence
 
     workdir = Path(workdir)
-    params = measure_plant_and_detector(corner, workdir, workdir / "detector")
+    params = measure_plant_and_detector(corner, workdir, workdir / "detector", checks=True)
     cal, runs = sequence.cold_start(params, sequence.NOISE_CARRIER_HZ, cycles=sequence.ACQUIRE_CYCLES)
     vtune = runs["tx"]["vtune"]
     params |= side_by_side({

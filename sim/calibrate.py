@@ -1,11 +1,10 @@
 """Band search and pump trim as the sequencer runs them, on the transistor vco and tune control at one corner."""
 
-import importlib.util
 import math
 import sys
 
 from model import calibration
-from sim import measure, spice, vco_sweep, workers
+from sim import measure, mmd_decks, spice, tunectl_decks, vco_sweep, workers
 
 REF_HZ = 2e6
 REF_PERIOD = 1 / REF_HZ
@@ -50,13 +49,6 @@ def channel_word(ratio):
     return word
 
 
-def _tunectl_bench():
-    spec = importlib.util.spec_from_file_location("tunectl_bench", spice.ROOT / "benches/tunectl.py")
-    bench = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(bench)
-    return bench
-
-
 def forced_voltages(corner, workdir):
     """The tune control's low, middle and high forced voltages on vtune, from its transistors.
 
@@ -65,14 +57,13 @@ def forced_voltages(corner, workdir):
     """
     from sim.tunectl_measure import mean_between
 
-    bench = _tunectl_bench()
-    spice.run(bench.sequence_deck(corner), "sequence", workdir)
+    spice.run(tunectl_decks.sequence_deck(corner), "sequence", workdir)
     data = spice.read_wrdata(workdir / "sequence.dat")
     t, vtune, us = data["time"], data["v(vtune)"], 1e-6
     volts = {
-        "mid": mean_between(t, vtune, (bench.T_LOW - 1) * us, bench.T_LOW * us),
-        "lo": mean_between(t, vtune, (bench.T_HIGH - 1) * us, bench.T_HIGH * us),
-        "hi": mean_between(t, vtune, (bench.T_LOCK - 1) * us, bench.T_LOCK * us),
+        "mid": mean_between(t, vtune, (tunectl_decks.T_LOW - 1) * us, tunectl_decks.T_LOW * us),
+        "lo": mean_between(t, vtune, (tunectl_decks.T_HIGH - 1) * us, tunectl_decks.T_HIGH * us),
+        "hi": mean_between(t, vtune, (tunectl_decks.T_LOCK - 1) * us, tunectl_decks.T_LOCK * us),
     }
     if not volts["lo"] < volts["mid"] < volts["hi"]:
         raise CalibrationError("the forced voltages do not rise from low to high: "
@@ -184,13 +175,10 @@ def mmd_delay(corner, workdir, freq=54.24e6, word=11):
 
     from sim.divider_measure import lag
 
-    spec = importlib.util.spec_from_file_location("mmd_bench", spice.ROOT / "benches/mmd.py")
-    bench = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(bench)
     here = dict(corner, dir=workdir)
     period = 1.0 / freq
-    data = bench.simulate(here, "delay", freq, [(0.0, word)], bench.RAMP + (3 * (16 + word) + 8) * period)
-    rises = data["out_rises"][data["out_rises"] > bench.RAMP + period]
+    data = mmd_decks.simulate(here, "delay", freq, [(0.0, word)], mmd_decks.RAMP + (3 * (16 + word) + 8) * period)
+    rises = data["out_rises"][data["out_rises"] > mmd_decks.RAMP + period]
     if len(rises) < 2:
         raise spice.SimulationError("the divider gave no output for its delay")
     return float(np.median(lag(data["clk_rises"], rises)))

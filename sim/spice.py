@@ -10,8 +10,6 @@ from pathlib import Path
 
 import numpy as np
 
-from sim import deckcache
-
 ROOT = Path(__file__).resolve().parent.parent
 
 
@@ -243,34 +241,14 @@ SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"
 def run(deck, name, workdir, timeout=3600, tolerated=None):
     """Write deck as NAME.sp in workdir, run ngspice in batch mode, return the log text.
 
-    A deck that equals one already run, with all that it reads, takes that run's log and files instead
-    (sim.deckcache). Any error line fails the run, except what the pattern tolerated matches within a line.
+    Any error line fails the run, except what the pattern tolerated matches within a line.
     """
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     (workdir / ".spiceinit").write_text(SPICEINIT)
-    try:
-        deck = deckcache.pruned(deck, workdir)
-        key = deckcache.deck_key(deck, workdir, SPICEINIT)
-    except deckcache.CacheError as error:
-        print(f"ngspice {workdir / name}.sp runs uncached: {error}", file=sys.stderr, flush=True)
-        key = None
     path = workdir / f"{name}.sp"
     path.write_text(deck)
-    if key is None:
-        text, code = simulate(path, timeout)
-    else:
-        with deckcache.Entry(key) as entry:
-            text = entry.fetch(workdir)
-            if text is not None:
-                (workdir / f"{name}.log").write_text(text)
-                print(f"ngspice {path}: the run of an identical deck, {key[:12]}", file=sys.stderr, flush=True)
-                code = 0
-            else:
-                before = deckcache.snapshot(workdir)
-                text, code = simulate(path, timeout)
-                if code == 0 and not failures(text, tolerated):
-                    entry.store(deck, text, workdir, before)
+    text, code = simulate(path, timeout)
     bad = failures(text, tolerated)
     if code != 0 or bad:
         raise SimulationError(f"ngspice failed on {path}: " + "; ".join(bad[:3] or [f"exit {code}"]))

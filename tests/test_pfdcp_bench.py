@@ -1,7 +1,7 @@
 import pytest
 
 from benches import pfdcp
-from sim import spice
+from sim import pfdcp_runs, spice
 
 
 def test_probe_plan_holds_each_group_in_order():
@@ -16,18 +16,18 @@ def test_probe_plan_holds_each_group_in_order():
 def test_a_long_pulse_is_held_at_its_edges_and_a_short_one_whole():
     delays = (0.9e-9, 1.9e-9, 4.9e-9, 20e-9, 57e-9)
     plan = [(0.0, 0), (0.0, 0), (pfdcp.T_CLK * 1e12, 16)]
-    edge = pfdcp.fb_edge(2)
-    spans = pfdcp.sweep_windows(plan, delays, cycles=[], long_cycles=[2])
+    edge = pfdcp_runs.fb_edge(2)
+    spans = pfdcp_runs.sweep_windows(plan, delays, cycles=[], long_cycles=[2])
     pulse = [span for span in spans if span[1] < edge + 10e-9]
     assert len(pulse) == 3
-    assert min(start for start, _ in pulse) == pytest.approx(edge - pfdcp.T_CLK - pfdcp.EDGE_BEFORE)
+    assert min(start for start, _ in pulse) == pytest.approx(edge - pfdcp.T_CLK - pfdcp_runs.EDGE_BEFORE)
     assert not any(start < edge - 5e-9 < stop for start, stop in pulse)
-    short = pfdcp.sweep_windows(plan[:2], delays)
+    short = pfdcp_runs.sweep_windows(plan[:2], delays)
     assert len(short) == 1 and short[0][1] - short[0][0] < 8e-9
 
 
 def test_pwl_refuses_points_that_print_at_one_time():
-    assert pfdcp.pwl([(0, 0), (9.131311e-6, 0), (9.131312e-6, 1)]).startswith("pwl(0.000000e+00 0 9.131311e-06 0")
+    assert pfdcp_runs.pwl([(0, 0), (9.131311e-6, 0), (9.131312e-6, 1)]).startswith("pwl(0.000000e+00 0 9.131311e-06 0")
     with pytest.raises(spice.SimulationError):
-        pfdcp.pwl([(0, 0), (10.131311e-6, 0), (10.131312e-6, 1)])
-    assert "1.0131312000e-05 1" in pfdcp.pwl([(0, 0), (10.131311e-6, 0), (10.131312e-6, 1)], 10)
+        pfdcp_runs.pwl([(0, 0), (10.131311e-6, 0), (10.131312e-6, 1)])
+    assert "1.0131312000e-05 1" in pfdcp_runs.pwl([(0, 0), (10.131311e-6, 0), (10.131312e-6, 1)], 10)

@@ -1,0 +1,72 @@
+import numpy as np
+import pytest
+
+from model import params
+from sim import pfdcp_runs
+from sim.measure import MeasureError
+
+ICP = 6.2e-6
+
+
+def sweep(offsets_ps, slope=0.85 * ICP, zero_ps=350.0):
+    """A finished sweep's record with a settled cycle first and a straight charge line through zero_ps."""
+    offsets = np.array([0.0] + [x * 1e-12 for x in offsets_ps])
+    charges = slope * (offsets - zero_ps * 1e-12)
+    charges[0] = np.nan
+    return {"offsets": offsets, "cycle_charges": charges}
+
+
+def forward_offsets(shift=0):
+    return [x + shift for x in pfdcp_runs.OFFSETS_PS]
+
+
+def test_gain_and_zero_of_a_known_line_in_either_order():
+    offsets = forward_offsets()
+    for order in (offsets, offsets[::-1]):
+        found = pfdcp_runs.small_phase_gain(sweep(order), ICP)
+        assert found["gain"] == pytest.approx(0.85, rel=1e-9)
+        assert found["centre"] == pytest.approx(350e-12, abs=1e-15)
+        assert found["monotonic"]
+        assert list(found["offsets"]) == sorted(found["offsets"])
+    forward = pfdcp_runs.small_phase_gain(sweep(offsets), ICP)["cycles"]
+    reverse = pfdcp_runs.small_phase_gain(sweep(offsets[::-1]), ICP)["cycles"]
+    count = len(pfdcp_runs.OFFSETS_PS)
+    assert [pfdcp_runs.SETTLE + count - 1 - (m - pfdcp_runs.SETTLE) for m in reverse][::-1] == forward
+
+
+def test_a_falling_line_reads_a_negative_gain_and_doubling_doubles_it():
+    offsets = forward_offsets()
+    assert pfdcp_runs.small_phase_gain(sweep(offsets, slope=-ICP), ICP)["gain"] == pytest.approx(-1.0)
+    assert pfdcp_runs.small_phase_gain(sweep(offsets, slope=2 * ICP), ICP)["gain"] == pytest.approx(2.0)
+
+
+def test_reverse_schedule_holds_the_same_offsets_backwards():
+    forward = pfdcp_runs.schedule(120.0)
+    reverse = pfdcp_runs.schedule(120.0, reverse=True)
+    settle = pfdcp_runs.SETTLE
+    assert forward[:settle] == reverse[:settle] == [(120.0, 0)] * settle
+    assert reverse[settle:] == forward[settle:][::-1]
+    assert [offset for offset, _ in forward[settle:]] == [120.0 + x for x in pfdcp_runs.OFFSETS_PS]
+
+
+def test_sweep_shift_reads_the_same_in_either_order():
+    offsets = forward_offsets(-300)
+    assert pfdcp_runs.sweep_shift(sweep(offsets, zero_ps=650.0)) == pfdcp_runs.sweep_shift(
+        sweep(offsets[::-1], zero_ps=650.0)) != 0
+
+
+def test_a_zero_outside_the_span_fails():
+    offsets = forward_offsets()
+    with pytest.raises(MeasureError):
+        pfdcp_runs.small_phase_gain(sweep(offsets, zero_ps=offsets[0] + 50), ICP)
+    garbled = sweep(offsets)
+    garbled["cycle_charges"][3] = np.nan
+    with pytest.raises(MeasureError):
+        pfdcp_runs.small_phase_gain(garbled, ICP)
+
+
+def test_model_small_gain_is_the_slope_near_the_zero():
+    offsets = [x * 1e-12 for x in forward_offsets()]
+    record = {"offsets_s": offsets, "charge_c": [0.9 * ICP * (x - 400e-12) for x in offsets],
+              "span_s": pfdcp_runs.GAIN_SPAN}
+    assert params.small_gain(record) / ICP == pytest.approx(0.9)

@@ -63,7 +63,7 @@ make check      # the layout, the tests, the pending list, and signoff run on ev
 
 `make bench BENCH=vco CORNER=slow` runs one bench at one corner while designing. Every target that runs a bench holding pfdcp builds its layout first, and `make loop` and `make phase-noise` copy their plot even when a row misses, then fail with the status of `signoff sim`. Longer runs are make targets whose results are recorded in the notes and block documents, and no CI row runs them: `make loop-whole` (the whole transistor loop through settling, hours of CPU), `make loop-quarter` and `make settling-quarter` (the loop's runs again at a quarter of their step), `make mmd-long` (the divider over the modulator's own sequence), `make phase-noise` (the model's plot of phase noise by source), `make model-split` (the model's rows with the detector and the DAC each from the extraction or the schematic), `make bench BENCH=pfdcp_probe` (the DAC's probe at the bench's step and at a quarter of it), and `make crossings` (the vco, lobuf, pfdcp and tunectl benches at the four crossings of process, supply, temperature and passives, in the datasheet).
 
-Several benches simulate the same decks: the model bench and the pfdcp bench run one DAC deck and one detector sweep, the spur bench of `signoff/pfdcp.toml` repeats the pfdcp bench's sweep, calibration and locked spur, and the logic bench measures the model's plant with the model's VCO decks. The deck runner (`sim/spice.py` with `sim/deckcache.py`) keys each deck by what ngspice reads: its text with every included file in place of its path, the project's netlists cut to the subcircuits that the deck reaches and stripped of comments, the simulator with its start-up files and code models, and any other file that the deck names. The first run of a key keeps its log and the files that its deck names in `build/spice_cache`, and any later run of the same key, in any bench or configuration, copies them instead of simulating; a second bench that reaches a key while the first is simulating it waits for that run. A failed run is never kept, and decks that load code at run time (d_cosim) always run. `make clean` empties the store.
+Every bench simulates every figure that it prints, at every corner and in every fault's copy, and no run is kept for another. Decks that more than one bench writes live in `sim/` (the detector and DAC runs in `sim/pfdcp_runs.py`, the tune control's sequence in `sim/tunectl_decks.py`, the divider's deck in `sim/mmd_decks.py`). The detector's sweep and the DAC's window charges run in the model bench, which prints their rows; the pfdcp bench finds the zero of net charge for its spur run with a short search of its own. The loop bench's model agreement and the logic bench's plant run the model's block decks again, since their rows are judged on their own benches.
 
 ## Tools
 
@@ -88,6 +88,6 @@ Several benches simulate the same decks: the model bench and the pfdcp bench run
 | `rtl/` | the logic: registers, sequencer with band search and trim, lock detector, clock-domain crossings, and the MASH 1-1-1 modulator with its cancellation word |
 | `model/` | the phase-domain model, its parameter measurements, and the bit-exact model of the modulator |
 | `benches/` | bench scripts run by signoff, the d_cosim wrappers, and the event-driven stand-ins of the settling run |
-| `sim/` | measurement code, the deck runner with its store of finished runs, band search and pump code for the loop bench |
+| `sim/` | measurement code, the deck runner, the decks that several benches write, band search and pump code for the loop bench |
 | `signoff/` | the configurations (`needlo.toml` for the synthesizer's rows, `pfdcp.toml` for the drawn block), the locked limits and the pending list |
 | `tests/` | tests of the measurement code, the model and the modulator, the logic's bench, and the planted faults |
