@@ -15,7 +15,7 @@ sys.path.insert(0, str(ROOT))
 from model import figures, linear, noise, params as blocks, sequence  # noqa: E402
 from model.pll import REF_HZ, T_REF, Synth, tune_curve  # noqa: E402
 from sim import measure, pfdcp_runs, spice  # noqa: E402
-from sim.pfdcp_measure import worst_magnitude  # noqa: E402
+from sim.pfdcp_measure import dac_detector_errors, worst_magnitude  # noqa: E402
 
 BIT_RATE = 4800
 FSK_BITS = 208
@@ -255,31 +255,9 @@ class Reported(dict):
         self.report(name, value)
 
 
-def schematic_corner(corner, workdir):
-    """The corner with the schematic of pfdcp, its wire estimates included, in place of its extraction."""
-    text = Path(corner["netlist"]).read_text(errors="replace")
-    kept, inside = [], False
-    for line in text.splitlines():
-        words = line.split()
-        if words[:2] and words[0].lower() == ".subckt" and words[1].lower() == "pfdcp":
-            inside = True
-        elif inside and words[:1] and words[0].lower() == ".ends":
-            inside = False
-            continue
-        if not inside:
-            kept.append(line)
-    if inside or len(kept) == len(text.splitlines()):
-        raise spice.SimulationError("the corner's netlist holds no whole extracted pfdcp to replace")
-    workdir = Path(workdir)
-    workdir.mkdir(parents=True, exist_ok=True)
-    path = workdir / "cells_schematic_pfdcp.spice"
-    path.write_text("\n".join(kept) + "\n")
-    return dict(corner, netlist=str(path))
-
-
 def split(corner, work, params):
     """The model's rows with the detector and the dac each from the extraction or the schematic."""
-    schematic = schematic_corner(corner, work / "schematic")
+    schematic = spice.schematic_corner(corner, work / "schematic")
     detector = work / "schematic" / "detector"
     found = blocks.side_by_side(blocks.pfdcp_calls(schematic, work / "schematic", detector, blocks.DAC_MEASURED_CODE))
     drawn = {"detector": params["detector"], "dac": params["dac"]}
@@ -328,6 +306,16 @@ def dac_figures(params, icp):
             spice.figure(f"qdac_charge_{'m' if word < 0 else 'p'}{abs(word)}_fc", value * 1e15)
     for code, error, again in zip(pfdcp_runs.DAC_CODES, *errors):
         log(f"qdac gain error at q {code:+d}: {error:.2f} %, {again:.2f} % at a quarter of the step")
+
+    # against the detector's charge for the same time error, from the sweeps with the dac word zero
+    detector = params["detector"]
+    words = [word for word in params["dac"]["words"] if word]
+    charges = [q for word, q in zip(params["dac"]["words"], params["dac"]["charge_c"]) if word]
+    against = dac_detector_errors(words, charges, detector["offsets_s"], detector["charge_c"], detector["zero_s"],
+                                  pfdcp_runs.T_CLK / 16)
+    spice.figure("qdac_detector_error_pct", abs(worst_magnitude(against)))
+    log("dac charge against the detector's for the same time error, %: "
+        + ", ".join(f"{word:+d} {error:.2f}" for word, error in zip(words, against)))
 
 
 def blocks_only(corner, work, started):

@@ -533,6 +533,14 @@ def timing_figures(c, workdir):
             "clk_to_fb_ps": 1e12 * (fb[-1] - clk[-1])}
 
 
+def schematic_timing(c, workdir):
+    """The retimer's delay and the zero of net charge on pfdcp's schematic, its wire estimates included, which
+    the extraction's are held against."""
+    schematic = spice.schematic_corner(c, workdir)
+    delays = detector_timing(schematic, workdir / "detector")
+    return timing_figures(schematic, workdir / "detector") | {"search": zero_search(schematic, workdir / "search", delays)}
+
+
 def spur_chain(c, work, search, cal):
     """The dac's power at the lock voltage, then the spur in lock at the search's zero."""
     power = qdac_power_run(c, work / "qdac_power", cal["vtune"])
@@ -579,7 +587,8 @@ def main():
     calls = {"search": (zero_search, c, work / "search", delays),
              "cal": (calibrate.calibrate, c, work / "cal", N_INT + FRAC / 2**20)}
     if not spur_only:
-        calls = {"probe": (probe_run, c, work, delays, icp)} | calls
+        calls = {"probe": (probe_run, c, work, delays, icp)} | calls | {
+            "schematic": (schematic_timing, c, work / "schematic")}
     found = workers.side_by_side(calls, WORKERS, workers.idle_cores)
     search, cal = found["search"], found["cal"]
     log_calibration(search, cal)
@@ -605,8 +614,16 @@ def main():
         spice.figure(f"cp_mismatch_code{code}_pct", mismatch_by_code[code])
     for name, value in spur_figures(spurs, cal, icp, search).items():
         spice.figure(name, value)
-    for name, value in timing_figures(c, work / "detector").items():
+    timing = timing_figures(c, work / "detector")
+    for name, value in timing.items():
         spice.figure(name, value)
+
+    # the retimer and the detector against pfdcp's schematic at the same corner
+    sketched = found["schematic"]
+    spice.figure("clk_to_fb_schematic_ps", sketched["clk_to_fb_ps"])
+    spice.figure("clk_to_fb_ratio", timing["clk_to_fb_ps"] / sketched["clk_to_fb_ps"])
+    spice.figure("pd_zero_schematic_ps", sketched["search"]["zero_s"] * 1e12)
+    spice.figure("pd_zero_shift_ps", (search["zero_s"] - sketched["search"]["zero_s"]) * 1e12)
     spice.figure("qdac_power_uw", qdac_power * 1e6)
     spice.figure("devices", device_count(["pfd", "cp", "qdac"]))
     probe_figures(probe)

@@ -39,8 +39,8 @@ FILTER_START = {"r2": 230e3, "c1": 46e-12, "c2": 1.0e-12, "r3": 130e3, "c3": 1.0
 
 DETECTOR_HELD_PS = 2000
 # beyond the sweep near zero, out to 30 ns, the modulator's reach: its carried error spans
-# about +-1.6 vco periods
-DETECTOR_OFFSETS_PS = [-30000, -20000, -10000, -5000, -2000, 2000, 5000, 10000, 20000, 30000]
+# about +-1.6 vco periods; the ends at 38 ns hold the time errors of the dac's words +31 and -32
+DETECTOR_OFFSETS_PS = [-38000, -30000, -20000, -10000, -5000, -2000, 2000, 5000, 10000, 20000, 30000, 38000]
 # the pump code at which measure_pump takes the dac's currents
 DAC_MEASURED_CODE = 32
 TIMING_STEP = 50e-12

@@ -58,6 +58,43 @@ def dac_gain_errors(charges, baseline, codes, unit):
     return errors
 
 
+def dac_detector_errors(words, dac_charges, offsets, charges, zero, unit_time):
+    """Error of each word's dac charge against the detector's for the same time error, in percent.
+
+    A word w cancels a time error of w unit_time past the zero of net charge, so its charge into the filter
+    must equal minus the detector's charge there, read from the sweep (offsets, charges) with the dac word
+    zero by linear interpolation between the offsets that bracket it.
+    """
+    offsets = np.asarray(offsets, dtype=float)
+    charges = np.asarray(charges, dtype=float)
+    if offsets.shape != charges.shape or offsets.ndim != 1 or len(offsets) < 2:
+        raise MeasureError("the detector's sweep needs two or more paired points")
+    if not (np.all(np.isfinite(offsets)) and np.all(np.isfinite(charges))):
+        raise MeasureError("a detector offset or charge is not finite")
+    order = np.argsort(offsets)
+    offsets, charges = offsets[order], charges[order]
+    if np.any(np.diff(offsets) <= 0):
+        raise MeasureError("two detector offsets coincide")
+    if len(words) != len(dac_charges) or not words:
+        raise MeasureError("one dac charge is needed for each word")
+    if not (unit_time > 0 and np.isfinite(unit_time) and np.isfinite(zero)):
+        raise MeasureError("the unit time must be positive and the zero finite")
+    errors = []
+    for word, value in zip(words, dac_charges):
+        if word == 0:
+            raise MeasureError("word 0 cancels nothing")
+        if not np.isfinite(value):
+            raise MeasureError("a dac charge is not finite")
+        at = zero + word * unit_time
+        if not offsets[0] <= at <= offsets[-1]:
+            raise MeasureError(f"the sweep does not reach the time error of word {word:+d}")
+        detector = float(np.interp(at, offsets, charges) - np.interp(zero, offsets, charges))
+        if detector * word <= 0:
+            raise MeasureError(f"the detector's charge at word {word:+d} has the wrong sign")
+        errors.append(100.0 * (-value / detector - 1.0))
+    return errors
+
+
 def worst_magnitude(values):
     """The value of largest magnitude, with its sign."""
     values = [float(x) for x in values]

@@ -232,6 +232,28 @@ def pfdcp_device(c, cell, drain, gate, instance="xdut"):
             "values": values, "nets": inner, "swapped": words[3] == prefix + drain}
 
 
+def schematic_corner(corner, workdir):
+    """The corner with the schematic of pfdcp, its wire estimates included, in place of its extraction."""
+    text = Path(corner["netlist"]).read_text(errors="replace")
+    kept, inside = [], False
+    for line in text.splitlines():
+        words = line.split()
+        if words[:2] and words[0].lower() == ".subckt" and words[1].lower() == "pfdcp":
+            inside = True
+        elif inside and words[:1] and words[0].lower() == ".ends":
+            inside = False
+            continue
+        if not inside:
+            kept.append(line)
+    if inside or len(kept) == len(text.splitlines()):
+        raise SimulationError("the corner's netlist holds no whole extracted pfdcp to replace")
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    path = workdir / "cells_schematic_pfdcp.spice"
+    path.write_text("\n".join(kept) + "\n")
+    return dict(corner, netlist=str(path))
+
+
 ERROR = re.compile(r"\berror\b|doAnalyses|simulation\(s\) aborted|Timestep too small", re.I)
 
 

@@ -322,3 +322,52 @@ def test_memory_share_of_known_charges_in_both_orders():
 def test_memory_share_refuses_missing_or_garbled_charges(reference, after, full):
     with pytest.raises(MeasureError):
         memory_pct(reference, after, full)
+
+
+def detector_sweep(slope_near_zero, zero=0.4e-9, icp=6.2e-6, knee=1.5e-9):
+    """A detector whose charge rises at slope_near_zero Icp within knee of its zero and at Icp beyond."""
+    offsets = np.concatenate([np.linspace(-40e-9, -2e-9, 20), np.linspace(-1.4e-9, 2.2e-9, 19),
+                              np.linspace(3e-9, 40e-9, 20)]) + zero
+    error = offsets - zero
+    inner = np.clip(error, -knee, knee)
+    return offsets, icp * (slope_near_zero * inner + (error - inner)), zero, icp
+
+
+def test_dac_matched_to_the_detector_reads_no_error_at_any_word():
+    from sim.pfdcp_measure import dac_detector_errors
+    offsets, charges, zero, icp = detector_sweep(1.0)
+    unit = 1 / 54e6 / 16
+    words = [1, -1, 4, -4, 16, -32]
+    dac = [-icp * unit * w for w in words]
+    assert dac_detector_errors(words, dac, offsets, charges, zero, unit) == pytest.approx([0.0] * 6, abs=1e-6)
+    # the same with the points given in reverse order, and a dac 10% short on the sources only
+    short = [q * (0.9 if w < 0 else 1.0) for w, q in zip(words, dac)]
+    errors = dac_detector_errors(words, short, offsets[::-1], charges[::-1], zero, unit)
+    assert errors == pytest.approx([0.0, -10.0, 0.0, -10.0, 0.0, -10.0], abs=1e-6)
+
+
+def test_the_schematic_case_fails_the_five_percent_row_at_the_small_words():
+    from sim.pfdcp_measure import dac_detector_errors, worst_magnitude
+    # detector slope 91.7% of Icp near zero phase, dac 3.2% above the pump
+    offsets, charges, zero, icp = detector_sweep(0.917)
+    unit = 1 / 54e6 / 16
+    words = [1, -1, 4, -4, 8, -8, 16, -16, 31, -32]
+    dac = [-1.032 * icp * unit * w for w in words]
+    errors = dac_detector_errors(words, dac, offsets, charges, zero, unit)
+    assert abs(worst_magnitude(errors)) > 5
+    assert errors[0] == pytest.approx(100 * (1.032 / 0.917 - 1), rel=1e-3)
+    assert abs(errors[-1]) < 5
+
+
+def test_dac_detector_errors_refuse_a_word_beyond_the_sweep_or_a_sign_crossed():
+    from sim.pfdcp_measure import dac_detector_errors
+    offsets, charges, zero, icp = detector_sweep(1.0)
+    unit = 1 / 54e6 / 16
+    with pytest.raises(MeasureError):
+        dac_detector_errors([40], [-40 * icp * unit], offsets, charges, zero, unit)
+    with pytest.raises(MeasureError):
+        dac_detector_errors([4], [-4 * icp * unit], offsets, -charges, zero, unit)
+    with pytest.raises(MeasureError):
+        dac_detector_errors([4, 8], [-4 * icp * unit], offsets, charges, zero, unit)
+    with pytest.raises(MeasureError):
+        dac_detector_errors([0], [0.0], offsets, charges, zero, unit)

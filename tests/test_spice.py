@@ -235,3 +235,16 @@ def test_two_devices_on_a_unit_nets_or_an_open_body_fail(tmp_path):
         spice.pfdcp_device(corner_with(tmp_path, twice), "qdac", "ys0", "vbn")
     with pytest.raises(spice.SimulationError):
         spice.pfdcp_device(corner_with(tmp_path, FLAT_DAC.replace(".ends\n", "")), "qdac", "ys0", "vbn")
+
+
+def test_schematic_corner_drops_the_extracted_pfdcp_only(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt bias a b\nr1 a b 1\n.ends\n.subckt pfdcp vdd vss\nc1 vdd vss 1f\n.ends pfdcp\n"
+                       ".subckt lf vss in out\nr1 in out 1\n.ends lf\n")
+    corner = {"name": "typical", "netlist": str(netlist)}
+    text = Path(spice.schematic_corner(corner, tmp_path / "s")["netlist"]).read_text()
+    assert ".subckt pfdcp" not in text and "c1 vdd vss" not in text
+    assert ".subckt bias" in text and ".subckt lf" in text and ".ends lf" in text
+    netlist.write_text(".subckt bias a b\nr1 a b 1\n.ends\n")
+    with pytest.raises(spice.SimulationError):
+        spice.schematic_corner(corner, tmp_path / "t")
