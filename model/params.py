@@ -678,15 +678,31 @@ def near_sweep(corner, workdir, delays, code=32, step_scale=1, reverse=False):
     return sweep_record(run)
 
 
+def quarter_sweep(corner, workdir, delays, code=32, shift=0):
+    """Every cycle of the sweep near zero again at a quarter of the step, with its offsets moved by shift (ps)."""
+    held = list(range(pfdcp_runs.SETTLE, pfdcp_runs.SETTLE + len(pfdcp_runs.OFFSETS_PS)))
+    run = pfdcp_runs.run_sweep(corner, Path(workdir), delays, pfdcp_runs.PULSE_STEP / 4, pfdcp_runs.MAX_STEP, code,
+                               held, shift)
+    return {"offsets_s": [float(x) for x in run["offsets"]], "charge_c": [float(q) for q in run["cycle_charges"]],
+            "step_s": run["largest_step"]}
+
+
 def checked_sweep(corner, workdir, delays, code=32):
-    """The sweep near zero phase, and its fitted cycles and the one before them again at a quarter of the step,
-    whose offsets and charges come back under "quarter"."""
+    """The sweep near zero phase, with the offsets and charges of its fitted cycles under "quarter" from the same
+    sweep at a quarter of the step. The quarter-step run starts beside the sweep and is run again only where the
+    sweep had to be moved to centre its zero."""
     workdir = Path(workdir)
-    run, _, quarter = pfdcp_runs.sweep_chain(corner, workdir, delays, code)
+    found = workers.side_by_side({"sweep": (pfdcp_runs.centred_sweep, corner, workdir, delays,
+                                            pfdcp_runs.PULSE_STEP, pfdcp_runs.MAX_STEP, code),
+                                  "quarter": (quarter_sweep, corner, workdir / "quarter", delays, code)}, 2)
+    run, shift = found["sweep"]
+    quarter = found["quarter"]
+    if shift:
+        quarter = quarter_sweep(corner, workdir / "quarter_shifted", delays, code, shift)
     fitted = pfdcp_runs.small_phase_gain(run, 1.0)["cycles"]
-    return sweep_record(run) | {"quarter": {"offsets_s": [float(quarter["offsets"][m]) for m in fitted],
-                                            "charge_c": [float(quarter["cycle_charges"][m]) for m in fitted],
-                                            "step_s": quarter["largest_step"]}}
+    return sweep_record(run) | {"quarter": {"offsets_s": [quarter["offsets_s"][m] for m in fitted],
+                                            "charge_c": [quarter["charge_c"][m] for m in fitted],
+                                            "step_s": quarter["step_s"]}}
 
 
 def far_sweep(corner, workdir, delays, code=32, step_scale=1):

@@ -405,19 +405,3 @@ def dac_errors(dac, icp):
     # a positive word sinks, so the charge into the filter is -q units
     return dac_gain_errors([charges[code] for code in DAC_CODES], 0.0, [-code for code in DAC_CODES],
                            icp * T_CLK / 16)
-
-
-def quarter_cycles(gain):
-    """The fitted cycles and the one before them, which the quarter-step run holds finely; a coarse pulse in the
-    cycle before the fit still moves the first fitted charge."""
-    fitted = gain["cycles"]
-    return [max(SETTLE, fitted[0] - 1)] + fitted
-
-
-def sweep_chain(c, work, delays, code=PUMP_CODE):
-    """The sweep, then its fitted cycles and the one before them again at a quarter of the step: the run, its
-    move and the quarter run."""
-    run, shift = centred_sweep(c, work, delays, code=code)
-    held = quarter_cycles(small_phase_gain(run, 1.0))
-    quarter = run_sweep(c, work / "quarter", delays, PULSE_STEP / 4, MAX_STEP, code, held, shift)
-    return run, shift, quarter

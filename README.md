@@ -36,8 +36,8 @@ Each figure names its source: "extracted" is the drawn detector, pump and DAC (p
 | Lock time from a cold start (us) | at most 400 | 411.0, not met | 262.0 | 488.5, not met | model; two channels do not lock at fast (257.5, 260.5, 250.5 on the schematic) |
 | Integrated jitter, 1 kHz to 1 MHz (ps rms) | at most 1000 at typical, stretch 600 | 424 | 376 | 592 | model estimate, judged at typical (358, 331, 486 on the schematic) |
 | Reference spur at the LO (dBc) | at most -35 | -60.9 | -66.1 | -61.0 | extracted pfdcp with the schematics of bias, filter, tune control and VCO, bench pfdcp and `signoff/pfdcp.toml` |
-| Detector gain near zero phase (% of Icp) | at least 80 | 85.2 | 87.5 | 83.9 | extracted, bench pfdcp, DAC word zero (91.7, 93.8, 90.9 on the schematic) |
-| DAC gain error (%) | at most 10 | 17.0, not met | 13.6, not met | 29.2, not met | extracted, bench pfdcp, each window after a settled cycle (3.18, 3.21, 3.43 on the schematic) |
+| Detector gain near zero phase (% of Icp) | at least 80 | 85.2 | 87.5 | 83.9 | extracted, DAC word zero, bench pfdcp in the CI run and bench model since (91.7, 93.8, 90.9 on the schematic) |
+| DAC gain error (%) | at most 10 | 17.0, not met | 13.6, not met | 29.2, not met | extracted, each window after a settled cycle, bench pfdcp in the CI run and bench model since (3.18, 3.21, 3.43 on the schematic) |
 | LO duty cycle, 20 mismatch samples (%) | 48 to 52 | 50.00 to 50.33 | 50.05 to 50.43 | 49.96 to 50.14 | schematic, bench lobuf |
 | FSK deviation error, worst bit (%) | at most 5 | 2.13 | 1.93 | 4.04 | model, 208 bits (1.58, 1.33, 1.95 on the schematic) |
 | Analog power in lock (mW) | at most 1.0, stretch 0.75 | 0.382 | 0.334 | 0.351 | extracted pfdcp in the ten cycles |

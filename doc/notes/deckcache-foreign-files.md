@@ -11,3 +11,5 @@ A run's outputs were taken as every file of its folder that changed while ngspic
 ## Fix
 
 A run keeps only the files that changed during it and that its deck names (`Entry.store`), and the DAC's power deck runs in a folder of its own (`qdac_power_run`). The entry with the foreign log was deleted, and `tests/test_deckcache.py` keeps a file that another writer changes during a run out of the store. The next run of the pfdcp bench printed every figure as before, in 27 s.
+
+The store was later removed whole, with its tests, because benches share no results: every bench now simulates every figure that it prints (design review R33).
