@@ -12,10 +12,10 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from model import figures, linear, noise, params as blocks, sequence  # noqa: E402
+from model import figures, linear, mash, noise, params as blocks, sequence  # noqa: E402
 from model.pll import REF_HZ, T_REF, Synth, tune_curve  # noqa: E402
-from sim import measure, pfdcp_runs, spice  # noqa: E402
-from sim.pfdcp_measure import dac_detector_errors, worst_magnitude  # noqa: E402
+from sim import cosim, measure, pfdcp_runs, spice  # noqa: E402
+from sim.pfdcp_measure import dac_detector_errors, sequence_errors, worst_magnitude  # noqa: E402
 
 BIT_RATE = 4800
 FSK_BITS = 208
@@ -23,6 +23,9 @@ FSK_SEED = 7
 JITTER_CYCLES = 8192
 PULSE_TAIL = 200
 TRIM_TARGET = 90e3
+# the dac under the modulator's own words: cycles after the modulator's start-up
+SEQUENCE_CYCLES = 48
+SEQUENCE_SKIP = 16
 SPLIT_FIGURES = ("jitter_ps", "jitter_modulator_ps", "lock_time_us", "fsk_error_pct", "bandwidth_khz",
                  "phase_margin_deg")
 
@@ -329,12 +332,44 @@ def blocks_only(corner, work, started):
     spice.figure("cpu_s", cpu_seconds() - started)
 
 
+def sequence_words(word, cycles=SEQUENCE_CYCLES, skip=SEQUENCE_SKIP):
+    """The modulator's own cancellation words for a channel word (N.F in fraction LSB), after its start-up."""
+    n_int, frac = sequence.split(word)
+    return [int(q) for q in mash.run(frac, skip + cycles, n_int=n_int, cancel_delay=cosim.CANCEL_DELAY).q[skip:]]
+
+
+def sequence_only(corner, work, started):
+    """The dac under the modulator's own words at a TX and an RX channel, each window against its word's charge
+    from the per-word run (no row: make target)."""
+    delays = pfdcp_runs.detector_timing(corner, work / "timing")
+    tx = sequence.tx_word(sequence.NOISE_CARRIER_HZ)
+    channels = {"tx": tx, "rx": tx - sequence.IF_OFFSET}
+    calls = {"dac": (blocks.measure_dac, corner, work / "dac", delays)}
+    calls |= {name: (pfdcp_runs.sequence_windows, corner, work / name, delays, sequence_words(word))
+              for name, word in channels.items()}
+    found = blocks.side_by_side(calls)
+    table = found["dac"]
+    worst = 0.0
+    for name, word in channels.items():
+        run = found[name]
+        errors = sequence_errors(run["words"], run["charge_c"], table["words"], table["charge_c"])
+        spice.figure(f"qdac_sequence_{name}_error_pct", abs(worst_magnitude(errors)))
+        worst = max(worst, abs(worst_magnitude(errors)))
+        log(f"{name}, LO {sequence.lo_hz(word) / 1e6:.3f} MHz, word and window charge (fC): " + ", ".join(
+            f"{w:+d} {q * 1e15:.1f}" for w, q in zip(run["words"], run["charge_c"])))
+    spice.figure("qdac_sequence_error_pct", worst)
+    spice.figure("cpu_s", cpu_seconds() - started)
+
+
 def main():
     corner = spice.corner()
     work = corner["dir"]
     started = cpu_seconds()
     if sys.argv[1:] == ["blocks"]:
         blocks_only(corner, work, started)
+        return
+    if sys.argv[1:] == ["sequence"]:
+        sequence_only(corner, work, started)
         return
 
     params = blocks.measure(corner, work / "blocks")
@@ -354,7 +389,7 @@ def main():
     if sys.argv[1:] == ["split"]:
         split(corner, work, params)
     elif sys.argv[1:]:
-        raise SystemExit(f"unknown argument {sys.argv[1]!r}; use split, blocks or none")
+        raise SystemExit(f"unknown argument {sys.argv[1]!r}; use split, blocks, sequence or none")
     else:
         loop_figures(params, corner, spice.figure, work / "phase_noise.png")
     spice.figure("cpu_s", cpu_seconds() - started)

@@ -95,6 +95,34 @@ def dac_detector_errors(words, dac_charges, offsets, charges, zero, unit_time):
     return errors
 
 
+def sequence_errors(words, charges, table_words, table_charges):
+    """Error of each window's charge under a sequence of words against its word's charge in the per-word table,
+    in percent, by linear interpolation between the table's words; cycles with word zero are left out."""
+    table_words = np.asarray(table_words, dtype=float)
+    table_charges = np.asarray(table_charges, dtype=float)
+    if table_words.shape != table_charges.shape or table_words.ndim != 1 or len(table_words) < 2:
+        raise MeasureError("the per-word table needs two or more paired words")
+    if np.any(np.diff(table_words) <= 0) or not np.all(np.isfinite(table_charges)):
+        raise MeasureError("the table's words must increase and its charges be finite")
+    if len(words) != len(charges) or not len(words):
+        raise MeasureError("one charge is needed for each word of the sequence")
+    errors = []
+    for word, value in zip(words, charges):
+        if word == 0:
+            continue
+        if not np.isfinite(value):
+            raise MeasureError("a window charge is not finite")
+        if not table_words[0] <= word <= table_words[-1]:
+            raise MeasureError(f"word {word:+d} lies outside the per-word table")
+        expected = float(np.interp(word, table_words, table_charges))
+        if expected == 0:
+            raise MeasureError(f"the table gives word {word:+d} no charge")
+        errors.append(100.0 * (value / expected - 1.0))
+    if not errors:
+        raise MeasureError("the sequence holds no word but zero")
+    return errors
+
+
 def worst_magnitude(values):
     """The value of largest magnitude, with its sign."""
     values = [float(x) for x in values]

@@ -405,3 +405,16 @@ def dac_errors(dac, icp):
     # a positive word sinks, so the charge into the filter is -q units
     return dac_gain_errors([charges[code] for code in DAC_CODES], 0.0, [-code for code in DAC_CODES],
                            icp * T_CLK / 16)
+
+
+def sequence_windows(c, workdir, delays, words, settled=3, code=PUMP_CODE):
+    """The dac's window charge in every cycle of a sequence of words, a reference period apart at the offset where
+    up and dn rise together, less the mean window charge of the settled cycles before it (word zero)."""
+    middle = centre(delays)
+    plan = [(middle, 0)] * (SETTLE + settled) + [(middle, int(word)) for word in words]
+    run = run_sweep(c, workdir, delays, code=code, cycles=[], plan=plan)
+    baseline = float(np.mean(run["window_charges"][SETTLE:SETTLE + settled]))
+    cycles = range(SETTLE + settled, len(plan))
+    return {"words": [plan[m][1] for m in cycles],
+            "charge_c": [float(run["window_charges"][m] - baseline) for m in cycles],
+            "baseline_c": baseline, "largest_step": run["largest_step"]}

@@ -371,3 +371,33 @@ def test_dac_detector_errors_refuse_a_word_beyond_the_sweep_or_a_sign_crossed():
         dac_detector_errors([4, 8], [-4 * icp * unit], offsets, charges, zero, unit)
     with pytest.raises(MeasureError):
         dac_detector_errors([0], [0.0], offsets, charges, zero, unit)
+
+
+def test_sequence_errors_against_the_per_word_table():
+    from sim.pfdcp_measure import sequence_errors
+    unit = -7.2e-15
+    table_words = [-32, -16, -8, -1, 0, 1, 8, 16, 31]
+    table = [unit * w for w in table_words]
+    words = [5, -11, 0, 23, -3]
+    exact = [unit * w for w in words]
+    assert sequence_errors(words, exact, table_words, table) == pytest.approx([0.0] * 4, abs=1e-9)
+    # a source half that delivers half, and one word at twice its charge, in either order of cycles
+    off = [q * (0.5 if w < 0 else 1.0) for w, q in zip(words, exact)]
+    off[3] *= 2
+    assert sequence_errors(words, off, table_words, table) == pytest.approx([0.0, -50.0, 100.0, -50.0])
+    assert sequence_errors(words[::-1], off[::-1], table_words, table) == pytest.approx([-50.0, 100.0, -50.0, 0.0])
+
+
+def test_sequence_errors_refuse_garbled_input():
+    from sim.pfdcp_measure import sequence_errors
+    table_words, table = [-32, 0, 31], [2.3e-13, 0.0, -2.2e-13]
+    with pytest.raises(MeasureError):
+        sequence_errors([40], [1e-15], table_words, table)
+    with pytest.raises(MeasureError):
+        sequence_errors([1, 2], [1e-15], table_words, table)
+    with pytest.raises(MeasureError):
+        sequence_errors([0, 0], [0.0, 0.0], table_words, table)
+    with pytest.raises(MeasureError):
+        sequence_errors([1], [1e-15], table_words[::-1], table[::-1])
+    with pytest.raises(MeasureError):
+        sequence_errors([1], [float("nan")], table_words, table)
