@@ -182,3 +182,13 @@ The CI run of revision 3178291 (attempts 16 and 17) took 3139 s (52.3 minutes) o
 The filter fault's three model runs side by side took 9.6 to 11.2 minutes each and 1044 to 1136 CPU s, against 6.6 minutes and 716 to 789 s two at a time in c7f9a7d's run: the DAC run that sets their length took 343 CPU s at typical against 259. The pfdcp bench at fast, which waits for the logic bench's slot, ends the specification's rows.
 
 What stands: the shared runs (attempt 16) and nine slots (attempt 17). The run is within the 60 minutes to which each landing's final run is held, on a day when the loop bench took 2412 to 2872 CPU s a corner (1986 to 2192 in a815d25's run), and still over the specification's aim of 30 minutes and the 200 CPU minutes of a two-core machine.
+
+## Every bench simulates what it prints
+
+The store of runs (attempt 16) is gone, because benches share no results and each simulates every figure that it prints, in every fault's copy too (design review R33). A clean-clone CI run of revision 84e254a with the store switched off gave every figure of the run with it, in 60.5 minutes and 434 CPU minutes (the specification's rows 47.0, the faults 11.3). The work was then moved so that one bench of a configuration runs each deck:
+
+18. The detector's sweep, its quarter-step rerun and the DAC's per-word runs at both steps run in the model bench alone, which prints their rows and the same sweep in the reverse order of offsets. The pfdcp bench's spur run finds its own zero of net charge with a search of four cycles (119 CPU s at typical against 261 s for the sweep), and so does the spur bench of `signoff/pfdcp.toml` (328 CPU s at typical, its figures those of the CI run of 3178291). In development runs at typical the pfdcp bench took 623 CPU s against 968 in that CI run, before its comparison with pfdcp's schematic (the retimer's delay and the zero of net charge, about 140 CPU s) was added.
+19. The model bench's detector and DAC runs share one timing run of the detector (45 CPU s, run five times before), and the quarter-step sweep starts beside the sweep and holds every cycle, so that the model bench's longest chain is no longer the sweep followed by its rerun: at typical the sweep took 4.3 minutes and its rerun 6 more, of 12.5 minutes of block runs. The rerun holding every cycle took 542 CPU s against 394 s for the fitted cycles alone. The model bench took 2526 CPU s at typical.
+20. The filter fault runs the filter's own bench (`benches/lf.py`, 2 s a corner) in place of the model bench at three corners (1044 to 1136 CPU s each in the run of 3178291), and the DAC-sign fault runs the model bench at typical alone. Under the DAC-sign fault the model bench stops at its detector sweep, whose first cycles carry the full-scale source window of word zero (167 and 64 fC), so the fault's model run is shorter than a whole one.
+
+Decks that two locked benches must both run: the loop bench's model agreement runs the model's plant with the detector's near and far sweeps and the DAC's per-word run at the trimmed code (about 750 CPU s a corner), and the logic bench measures the model's plant (VCO surface, pump, timing, filter, tune control) at three corners on the schematic netlists (about 600 CPU s in all).
