@@ -106,7 +106,7 @@ def probe_plan(centre):
     """Cycles of the dac's probe: settled cycles, then full-scale windows of each sign, each group ending in a
     memory cycle whose ref edge leads fb by one clock period."""
     settled, memory = (centre, 0), (centre + T_CLK * 1e12, MEMORY_WORD)
-    plan = [settled] * 3 + [memory]
+    plan = [settled] * (SETTLE + 2) + [memory]
     for word in PROBE_WORDS:
         plan += [settled] * 2 + [(centre, word)] * PROBE_WINDOWS + [memory]
     return plan

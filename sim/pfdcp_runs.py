@@ -23,7 +23,10 @@ REF_HIGH = 80e-9
 Q_CHANGE = 110e-9
 # a cycle's charge is counted from this long before its fb edge to as long before the next one's
 CYCLE_START = 50e-9
-SETTLE = 1
+# cycles before any measured one: the first carries the operating point's start (-331 fC at fast), and on the
+# extraction the next cycles' charge still hangs on it by 4.75, 1.3, 0.34 and 0.08 fC, so a sweep run in the reverse
+# order of offsets lost its zero at fast behind a single such cycle
+SETTLE = 4
 # on the extracted block zero net charge lay 342 to 376 ps past where up and dn rise together, beyond the
 # 300 ps that a sweep to 500 ps holds 200 ps inside, and every sweep ran twice; the sweep now reaches 700 ps
 OFFSETS_PS = [-100, 0, 100, 200, 300, 400, 500, 600, 700]

@@ -10,9 +10,10 @@ ICP = 6.2e-6
 
 def sweep(offsets_ps, slope=0.85 * ICP, zero_ps=350.0):
     """A finished sweep's record with a settled cycle first and a straight charge line through zero_ps."""
-    offsets = np.array([0.0] + [x * 1e-12 for x in offsets_ps])
+    settle = pfdcp_runs.SETTLE
+    offsets = np.array([0.0] * settle + [x * 1e-12 for x in offsets_ps])
     charges = slope * (offsets - zero_ps * 1e-12)
-    charges[0] = np.nan
+    charges[:settle] = np.nan
     return {"offsets": offsets, "cycle_charges": charges}
 
 
@@ -60,7 +61,7 @@ def test_a_zero_outside_the_span_fails():
     with pytest.raises(MeasureError):
         pfdcp_runs.small_phase_gain(sweep(offsets, zero_ps=offsets[0] + 50), ICP)
     garbled = sweep(offsets)
-    garbled["cycle_charges"][3] = np.nan
+    garbled["cycle_charges"][pfdcp_runs.SETTLE + 2] = np.nan
     with pytest.raises(MeasureError):
         pfdcp_runs.small_phase_gain(garbled, ICP)
 
