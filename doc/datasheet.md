@@ -2,7 +2,7 @@
 
 needlo is a fractional-N LO synthesizer for the 27 MHz transceiver of a wireless mouse and keyboard, on SKY130 at 1.8 V. A five-stage current-starved ring VCO at 53.0 to 54.6 MHz is divided by two to the 26.50 to 27.30 MHz LO. The loop is a type-II charge-pump PLL on a 2 MHz reference with a 16 + P multi-modulus divider, a dithered 20-bit MASH 1-1-1 modulator, and a 6-bit DAC that removes the modulator's quantization charge in the same reference cycle. A band search and a pump trim in the logic set the band and hold the loop gain over process, supply and temperature.
 
-The detector, pump and DAC (pfdcp) are drawn, and every bench that runs them whole simulates their extraction (capacitance only): the pfdcp bench's sweep, DAC runs, probe and spur run, the loop's ten transistor cycles and timing run, and the model's detector curve, DAC table and edge noise. Decks that run the pump or the DAC alone at their operating points (pump currents and mismatch, the DAC's dc sweep and power, the pump's noise), the mmd bench's retimer and the loop's settling run take the schematic's blocks, because the extraction is flat and holds all three; the settling run on the extracted block less its retimer failed its own checks (the note on the settling run's core). The section "Extracted block" below gives every row that the extraction moved, beside its schematic figure and the first drawing's reading. Its figures come from the benches of the CI run of revision 3178291 (clean clone, 8 cores, 52.3 minutes). Every figure of the pfdcp, spur and loop benches is the same as in the CI run of revision a815d25, before the benches shared the runs of identical decks (the note on CI's CPU budget). The model's figures moved a little, because its far detector offsets now run after a settled cycle of their own (the note on the model's detector and DAC) and the VCO's bias-line gains are measured at a finer step (the note on the line gains).
+The detector, pump and DAC (pfdcp) are drawn, and every bench that runs them whole simulates their extraction (capacitance only): the model bench's detector sweeps and DAC runs, which give both the model's detector curve and DAC table and the block's rows, the pfdcp bench's probe, zero search and spur run, the loop's ten transistor cycles and timing run, and the model's edge noise. Decks that run the pump or the DAC alone at their operating points (pump currents and mismatch, the DAC's dc sweep and power, the pump's noise), the mmd bench's retimer and the loop's settling run take the schematic's blocks, because the extraction is flat and holds all three; the settling run on the extracted block less its retimer failed its own checks (the note on the settling run's core). The section "Extracted block" below gives every row that the extraction moved, beside its schematic figure and the first drawing's reading. Its figures come from the benches of the CI run of revision 3178291 (clean clone, 8 cores, 52.3 minutes). Every figure of the pfdcp, spur and loop benches is the same as in the CI run of revision a815d25. The benches then shared the runs of identical decks for a time; that store is gone, and every bench now simulates every figure that it prints (the note on CI's CPU budget). The model's figures moved a little, because its far detector offsets now run after a settled cycle of their own (the note on the model's detector and DAC) and the VCO's bias-line gains are measured at a finer step (the note on the line gains).
 
 Every other figure, unless it says otherwise, comes from one run of `.ci/run` (which runs `signoff run signoff/needlo.toml`) in a clean clone of revision b70d18e on an 8-core machine (the note on CI's CPU budget), on the schematic. Every figure of that run but the model agreement and the CPU times is the same as in the CI run of revision bf315c1, the first with the repairs below. The block benches' figures are the same as in the CI run of revision 641dfce, which earlier versions of this datasheet quoted, but where a figure says it moved: the loop's codes now come from the sequencer's own search and trim on the transistor VCO, the model's lock time from the RTL's sequence, the jitter takes the detector's and the retimer's edge noise and the pump noise at the trimmed code, and the pump's mismatch is measured at three codes. The CPU times in the tables are b70d18e's, with every bench but the loop at nice 10. "Schematic" means the transistor netlists of `analog/` with junction areas and estimated wire loads, simulated in ngspice 45 with the sky130A models. "Extracted" means the drawn block's netlist from Magic, capacitance only, with its arrays of equal units merged into devices with m (the note on the extracted units). "Model" means the phase-domain model of `model/`, whose parameters come from block simulations made at the same corner in the same bench run.
 
@@ -34,7 +34,7 @@ Every charge of the pfdcp bench and of the model's detector and DAC is now count
 | model against the settling run (%) | at most 20 | 113.2 | 105.5 | 165.8 | 7.9, 7.3, 6.6 | 213.5, 217.6, 202.6 |
 | LO frequency error in lock, settling run on the schematic's blocks (ppm) | at most 37 | 0.91 | 3.19 | 1.88 | 1.39, 3.45, 1.25 | 0.91, 3.19, 1.88 |
 
-Where a channel did not lock within 600 reference periods the lock time is the model run's length, a lower bound; at fast the transmit channel 26.957 MHz and the receive channel of 27.283 MHz did not lock, and at typical the slowest channel locked after 411 us. The model's detector gain near zero phase equals the pfdcp bench's at every corner, since both take the same sweep, and its DAC charges equal the pfdcp bench's.
+Where a channel did not lock within 600 reference periods the lock time is the model run's length, a lower bound; at fast the transmit channel 26.957 MHz and the receive channel of 27.283 MHz did not lock, and at typical the slowest channel locked after 411 us. The detector's and the DAC's rows are now printed by the model bench from the same runs that give the model its detector curve and DAC table, so the two can no longer differ. In the CI run above they were the pfdcp bench's, from the same decks.
 
 ### What the DAC loses, by line
 
@@ -160,7 +160,7 @@ The VCO's figures at the four crossings are in the last section. At slow_hot_low
 
 ## Phase-domain model
 
-Bench `model` (every block). It measures the VCO surface against coarse range, band and tune voltage, the pump and DAC currents against code and output voltage, the detector's charge against phase on the pfdcp bench's sweep deck with pulses 500 ns apart and the DAC word zero, the pfdcp bench's own sweep near zero phase and, in a run of its own after a settled cycle at the sweep's centre, the longer offsets out to 30 ns (short pulses at a step of at most 10 ps), the DAC's window charge at words from -32 to +31 in a run of its own with a settled cycle before each window, the divider, retimer and window delays, the filter with its parasitics, the forced voltages and precharge time, and noise from `.noise` with the VCO's impulse sensitivity from 24 charge kicks. It then runs the logic's calibration, the cycle-by-cycle loop with the bit-exact modulator and cancellation, and the noise integration, on every channel in TX (26.957 to 27.283 MHz) and RX (455 kHz below).
+Bench `model` (every block). It measures the VCO surface against coarse range, band and tune voltage, the pump and DAC currents against code and output voltage, the detector's charge against phase with the DAC word zero and pulses a reference period apart (a sweep near zero phase and, in a run of its own, the longer offsets out to 38 ns, short pulses at a step of at most 10 ps), the DAC's window charge at words from -32 to +31 in a run of its own with a settled cycle before each window, the divider, retimer and window delays, the filter with its parasitics, the forced voltages and precharge time, and noise from `.noise` with the VCO's impulse sensitivity from 24 charge kicks. It then runs the logic's calibration, the cycle-by-cycle loop with the bit-exact modulator and cancellation, and the noise integration, on every channel in TX (26.957 to 27.283 MHz) and RX (455 kHz below).
 
 | Figure | typical | slow | fast | Limit |
 |---|---|---|---|---|
@@ -181,6 +181,8 @@ Bench `model` (every block). It measures the VCO surface against coarse range, b
 | pd_gain_small_pct | 89.7 | 91.9 | 85.7 | |
 | dac_unit_ratio (DAC unit over Icp/32) | 1.011 | 1.010 | 1.013 | |
 | cpu_s | 596 | 593 | 646 | |
+
+The model bench also prints the detector's and the DAC's rows from the same runs: the gain near zero phase, the same sweep's fitted cycles run again at a quarter of the step (every cycle of the sweep is held at the finer step, in a run beside the sweep), the same sweep in the reverse order of offsets (`pd_gain_order`, within 2 points), the DAC's gain error at the gain row's words at both steps, and each word's DAC charge against the detector's charge for the same time error (`qdac_detector_error_pct`). Every run of the detector and the DAC starts with four settled cycles, because on the extraction the operating point's start still moved the charge of the next three cycles (the note on the reverse-order sweep's start).
 
 The lock time now counts the sequencer's reference cycles state by state as the RTL runs them (start, settling, gate, drain and decision of each count, the division, the pick, edge and trim states, and the neighbour count only where the RTL makes it), so it rose by 32.5, 28.5 and 34.5 us against the earlier model's 225, 232 and 216 us; the logic bench checks each cold start's calibration time against the model's within two cycles. Calibration takes 353 reference cycles without the neighbour count and 376 with it. The jitter adds the detector's and the retimer's edge noise, each node's device noise over the window from its driver's crossing to its own, frozen at its crossing (the note on the model's edge noise): under half a picosecond each, because the edges are fast and the loop passes their timing noise only within its bandwidth. The pump's and the DAC's noise is now taken at the trimmed code (31, 35 and 26 on the default channel) rather than at 32, which moved that source from 44, 40 and 52 ps to 43, 44 and 44 ps.
 
@@ -217,7 +219,7 @@ The race margins are the time from the master being shut to the first change at 
 
 ## Detector, pump and DAC
 
-Bench `pfdcp` (cells bias, pfdcp, lf, vco and tunectl, whose forced voltages the calibration reads). The table below is the schematic's, from revision b70d18e, when the sweep's pulses came 167 ns apart; the extracted block's figures, with the pulses a reference period apart, are in the section Extracted block. The detector's reset delay lets both pump halves settle before reset, so the charge slope near zero phase is close to Icp. The pump's units keep their gates on their mirror lines and are switched at their drains, so both halves deliver their charge in the first reference cycle after `en` rises or the code changes (the note on the pump's sink after enable). Where the zero of net charge lies less than 200 ps inside an end of the sweep, the bench sweeps again centred on it. The DAC's source cells dump into its sink cells through an inner node, so it draws little standing current. The DAC's gain row takes its charge per code from a run of its own, each window after a settled cycle with the word zero, which the model bench runs as well, and a probe of its lines over three full-scale windows of each sign gives the block's memory (section Extracted block).
+Bench `pfdcp` (cells bias, pfdcp, lf, vco and tunectl, whose forced voltages the calibration reads) measures the pump's currents and mismatch, the detector's timing, the zero of net charge by a search of four cycles of its own, the calibration on the transistor VCO, the DAC's power, the probe of the DAC's lines and the locked spur, and holds the retimer's delay and the zero of net charge against pfdcp's schematic at the same corner. The detector sweep and the DAC's per-word runs, which the table below also gives, now run in the model bench. The table below is the schematic's, from revision b70d18e, when the sweep's pulses came 167 ns apart; the extracted block's figures, with the pulses a reference period apart, are in the section Extracted block. The detector's reset delay lets both pump halves settle before reset, so the charge slope near zero phase is close to Icp. The pump's units keep their gates on their mirror lines and are switched at their drains, so both halves deliver their charge in the first reference cycle after `en` rises or the code changes (the note on the pump's sink after enable). Where the zero of net charge lies less than 200 ps inside an end of the sweep, the bench sweeps again centred on it. The DAC's source cells dump into its sink cells through an inner node, so it draws little standing current. The DAC's gain row takes its charge per code from a run of its own, each window after a settled cycle with the word zero, which the model bench runs as well, and a probe of its lines over three full-scale windows of each sign gives the block's memory (section Extracted block).
 
 | Figure | typical | slow | fast | Limit |
 |---|---|---|---|---|
@@ -270,6 +272,15 @@ Extracted wire capacitance of the nets that move the circuit most, in fF (capaci
 | detector reset rst | none | 14.9 | 12.5 |
 
 The retimer's phase lines stay near their first figures because each phase must reach all four flops along one row; splitting each flop into a master row and a slave row would halve them. The planted layout fault (a via left out of the detector's dn output, `tests/faults/pfdcp_missing_via.patch`) is caught by LVS.
+
+## Loop filter
+
+Bench `lf` (cells bias, lf, tunectl and vco) drives an AC current into the pump node of the filter in place, with the tune control in lock and the VCO's tune gate on its output and the pump's and DAC's junctions as 26 fF, and prints the input impedance at 10 kHz, 90 kHz (the trimmed unity-gain frequency) and 1 MHz. The row `filter_impedance` holds the impedance at 90 kHz between 175 and 257 kOhm: the plan's filter (R2 230 kOhm, C1 46 pF, C2 1 pF, R3 130 kOhm, C3 1 pF) gives 184 to 245 kOhm at the kit's extremes of res_high_po and cap_mim_m3_1, widened by 5% for the loads. The planted filter fault, the zero resistor at half its length, reads at most 128 kOhm.
+
+| Figure (development runs, schematic) | typical | slow | fast | Limit |
+|---|---|---|---|---|
+| z_90khz_kohm | 215.3 | 238.4 | 189.3 | 175 to 257 |
+| z_90khz_kohm with `tests/faults/lf_zero_half.patch` | 115.3 | 127.8 | 102.9 | |
 
 ## Tune control
 
