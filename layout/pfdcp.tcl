@@ -1879,11 +1879,11 @@ apply {{} {
   set xmax [expr {max($xmax, $x)}]
 
   # references, diode and switches
-  set y [qd_channel reference_strip $y {vss vdd {xgn xgpn xcp xgp pre} vgn vgp {mid prx} vbn ib vcn vbs vbp vbpq vcp}]
+  set y [qd_channel reference_strip $y {{mid prx} vss vdd {xgn xgpn xcp xgp pre} vgn vgp vbn ib vcn vbs vbp vbpq vcp}]
   set ynrow [expr {$y + 1.35}]
   set yprow [expr {$y + 3.1}]
   lappend bands [expr {$yprow - 0.35}]
-  set y [qd_channel reference_gate [expr {$yprow + 2.36}] {vgn mid ib vbp vcp vgp shield enb en shield}]
+  set y [qd_channel reference_gate [expr {$yprow + 2.36}] {mid shield vgn ib vbp vcp vgp shield enb en shield}]
   set qd_taps(n) [list [expr {$ynrow - 1.05}] vss]
   set qd_taps(p) [list [expr {$yprow - 2.76}] vdd]
   set x [qd_row $xleft $ynrow reference_gate reference_strip {
@@ -1922,7 +1922,7 @@ apply {{} {
   # sink cells
   set steergate sink_steer_gate
   set steerstrip sink_steer_strip
-  set y [qd_channel sink_steer_strip $y {vss vbn - - - - - - - - - out}]
+  set y [qd_channel sink_steer_strip $y {vss vbn - - zs0 zs1 zs2 zs3 zs4 mid - out}]
   set ysteer [expr {$y + 1.25}]
   set ybar [expr {$ysteer - 0.7}]
   lappend bands [expr {$ysteer - 0.2}]
@@ -1936,8 +1936,8 @@ apply {{} {
   set qd_taps(n) [list [expr {$yunit - 1.235}] vss]
   set x [expr {$xleft + 1.4}]
   set i 0
-  # Every other cell is mirrored, so that out strips pair at one cell edge and mid strips at the
-  # other. The steering pair joins its unit's track through the middle of the cell, above the row.
+  # Every other cell is mirrored, so that the line cells' strips pair at one cell edge and mid strips at
+  # the other.
   foreach bit [qd_plan [concat $pattern {{q q} {q q} {x d}}]] {
     set side [expr {$i % 2 ? -1 : 1}]
     set xout [expr {$x - 0.75 * $side}]
@@ -1965,12 +1965,6 @@ apply {{} {
       }
       default {
         qd_fet n xs${bit}_$i $x $yunit 1 2 1 vbn [list vss ys$bit] sink_gate sink_strip
-        qd_rise $x $ybar sink_strip zs$bit
-        qd_fet n xs${bit}o_$i $xout $ysteer 0.42 0.25 1 gso$bit [qd_sides [expr {-$side}] local out] $steergate $steerstrip
-        qd_fet n xs${bit}d_$i $xdump $ysteer 0.42 0.25 1 gsd$bit [qd_sides $side local local] $steergate $steerstrip
-        qd_rise $xedge $ybar $steergate mid
-        qd_bar $ybar [list {*}$inner [expr {$x - 0.48 * $side}]]
-        qd_bar $ybar [list [expr {$x + 1.02 * $side}] $xedge]
       }
     }
     set x [expr {$x + 3.0}]
@@ -1987,8 +1981,25 @@ apply {{} {
   set x [qd_row [expr {$xcells + 1.0}] $yunit sink_gate sink_strip $cascodes]
   set xcascodes $x
   qd_tap_strip n $xleft $x [lindex $qd_taps(n) 0]
+
+  # switch row
+  # A bit's two switches sit beside out and mid, so that only the static unit drains cross the array.
+  # Their size sets only the charge that their gates inject, since the cascodes fix the current.
+  set x [expr {$xcascodes + 0.5}]
+  for {set k 0} {$k < 5} {incr k} {
+    qd_span $x zs$k {sink_strip sink_steer_strip}
+    set x [expr {$x + 0.6}]
+  }
+  set switches {}
+  foreach k {0 1 2 3 4} nf {1 1 1 2 4} {
+    lappend switches n xs${k}o 0.42 0.5 $nf gso$k [qd_alternate zs$k out $nf] n xs${k}d 0.42 0.5 $nf gsd$k [qd_alternate zs$k mid $nf]
+  }
+  set x [qd_row [expr {$x + 0.3}] $ysteer $steergate $steerstrip $switches]
+  qd_span [expr {$x + 0.3}] mid {sink_steer_strip sink_steer_gate}
+  set xswitches [expr {$x + 0.9}]
+  qd_tap_strip n $xleft $xswitches [expr {$ysteer - 0.95}]
   set xmax [expr {max($xmax, $x)}]
-  foreach net {gso0 gso1 gso2 gso3 gso4 gsd0 gsd1 gsd2 gsd3 gsd4 vgn vcn} {
+  foreach net {vgn vcn} {
     lappend spinechannels($net) sink_steer_gate
   }
   foreach {net channels} {
@@ -2006,7 +2017,7 @@ apply {{} {
   set yunit [expr {$y + 3.1}]
   lappend bands [expr {$yunit - 0.35}]
   set y [qd_channel source_gate [expr {$yunit + 2.36}] {vbpq}]
-  set y [qd_channel source_steer_strip $y {vdd vbpq vbn ypx ypy pq pc yp0 yp1 yp2 yp3 yp4 zpx zp0 zp1 zp2 zp3 zp4 - out}]
+  set y [qd_channel source_steer_strip $y {vdd vbpq vbn ypx ypy pq pc yp0 yp1 yp2 yp3 yp4 zpx zp0 zp1 zp2 zp3 zp4 mid - out}]
   set ysteer [expr {$y + 1.3}]
   set ybar [expr {$ysteer - 0.72}]
   set qd_local $ybar
@@ -2023,7 +2034,7 @@ apply {{} {
     set xout [expr {$x - 0.75 * $side}]
     set xdump [expr {$x + 0.75 * $side}]
     set xedge [expr {$x + 1.5 * $side}]
-    if {$bit in {x y} || [string is integer $bit]} {
+    if {$bit eq "y"} {
       qd_rise $xedge $ybar $steergate mid
       qd_bar $ybar [list [expr {$x + 1.02 * $side}] $xedge]
     }
@@ -2033,8 +2044,6 @@ apply {{} {
       }
       x {
         qd_fet p xpx $x $yunit 4 2 1 vbpq {vdd ypx} source_gate source_strip
-        qd_fet p xpxo $xout $ysteer 0.42 0.25 1 gpox [qd_sides [expr {-$side}] zpx out] $steergate $steerstrip
-        qd_fet p xpxd $xdump $ysteer 0.42 0.25 1 gpdx [qd_sides $side zpx local] $steergate $steerstrip
       }
       y {
         qd_fet p xpy_$i $x $yunit 4 2 1 vbpq {vdd ypy} source_gate source_strip
@@ -2056,8 +2065,6 @@ apply {{} {
       }
       default {
         qd_fet p xp${bit}_$i $x $yunit 4 2 1 vbpq [list vdd yp$bit] source_gate source_strip
-        qd_fet p xp${bit}o_$i $xout $ysteer 0.42 0.25 1 gpo$bit [qd_sides [expr {-$side}] zp$bit out] $steergate $steerstrip
-        qd_fet p xp${bit}d_$i $xdump $ysteer 0.42 0.25 1 gpd$bit [qd_sides $side zp$bit local] $steergate $steerstrip
       }
     }
     set x [expr {$x + 3.0}]
@@ -2075,8 +2082,13 @@ apply {{} {
     lappend cascodes p xp${k}c 0.42 0.5 $nf vgp [qd_alternate yp$k zp$k $nf]
   }
   lappend cascodes p xpxc 0.42 0.5 1 vgp {ypx zpx}
+  foreach k {0 1 2 3 4 x} nf {1 1 1 2 4 1} {
+    lappend cascodes p xp${k}o 0.42 0.5 $nf gpo$k [qd_alternate zp$k out $nf] p xp${k}d 0.42 0.5 $nf gpd$k [qd_alternate zp$k mid $nf]
+  }
   set x [qd_row [expr {$x + 0.6}] $ysteer $steergate $steerstrip $cascodes]
-  set xcascodes [expr {max($xcascodes, $x)}]
+  qd_span [expr {$x + 0.3}] mid {source_steer_strip source_steer_gate}
+  set x [expr {$x + 0.9}]
+  set xcascodes [expr {max($xcascodes, $xswitches, $x)}]
   qd_tap_strip p $xleft $x [expr {$ysteer - 0.97}]
   qd_tie [expr {$xleft + 1.4}] [expr {$ysteer - 0.97}] source_steer_strip vdd
   qd_tap_strip p $xleft $xcells [lindex $qd_taps(p) 0]
@@ -2207,9 +2219,17 @@ apply {{} {
   qd_tap_strip p $xleft $xright [lindex $qd_taps(p) 0]
   qd_rect nwell [expr {$xleft - 0.6}] [expr {$yprow - 1.6}] [expr {$xright + 0.6}] [expr {$yprow + 0.8}]
   set ytop $y
-  foreach net {gso0 gso1 gso2 gso3 gso4 gsd0 gsd1 gsd2 gsd3 gsd4 gr0 gr1 gr2 gr3 gr4 gr5 vss vbs} {
+  foreach net {gr0 gr1 gr2 gr3 gr4 gr5 vss vbs} {
     lappend spinechannels($net) logic_nstrip
   }
+
+  # sink switch gates down to the switch row, right of the arrays
+  set x [expr {$xcascodes + 0.6}]
+  foreach net {gso0 gsd0 gso1 gsd1 gso2 gsd2 gso3 gsd3 gso4 gsd4} {
+    qd_span $x $net {logic_nstrip sink_steer_gate}
+    set x [expr {$x + 0.6}]
+  }
+  set xcascodes $x
   foreach net {vdd vbs} {
     lappend spinechannels($net) logic_pstrip
   }
