@@ -1835,7 +1835,7 @@ apply {{} {
   # spines
   # Out sits alone at the edge, and the rails part the bias spines from the steering gates.
   set spines {
-    out - vss mid vbn vbpq vcn vgn vgp vcp vbp vbs ib vdd -
+    out - mid vss vbn vbpq vcn vgn vgp vcp vbp vbs ib vdd -
     gr0 gr1 gr2 gr3 gr4 gr5 gso0 gso1 gso2 gso3 gso4 gsd0 gsd1 gsd2 gsd3 gsd4
   }
   set i 0
@@ -2177,7 +2177,7 @@ apply {{} {
     qd_span $x so$k $logic
     set x [expr {$x + 0.95}]
     qd_fet n xgso${k}_n $x $ynrow 0.42 0.15 1 so${k}b [list gso$k vss] logic_ngate logic_nstrip
-    qd_fet p xgso${k}_p $x $yprow 0.42 0.15 1 so${k}b [list gso$k vdd] logic_pgate logic_pstrip
+    qd_fet p xgso${k}_p $x $yprow 0.84 0.15 1 so${k}b [list gso$k vdd] logic_pgate logic_pstrip
     set x [expr {$x + 1.4}]
     qd_span $x gso$k {logic_nstrip logic_pstrip}
     qd_span [expr {$x + 0.7}] q$k {logic_ngate logic_pgate}
@@ -2186,7 +2186,7 @@ apply {{} {
     qd_span $x gsd$k {logic_nstrip logic_pstrip}
     set x [expr {$x + 1.4}]
     qd_fet n xgsd${k}_n $x $ynrow 0.42 0.15 1 so$k [list gsd$k vss] logic_ngate logic_nstrip
-    qd_fet p xgsd${k}_p $x $yprow 0.42 0.15 1 so$k [list gsd$k vdd] logic_pgate logic_pstrip
+    qd_fet p xgsd${k}_p $x $yprow 0.84 0.15 1 so$k [list gsd$k vdd] logic_pgate logic_pstrip
     set x [expr {$x + 0.95}]
     qd_span $x po$k $logic
     set x [expr {$x + 0.6}]
@@ -2206,10 +2206,10 @@ apply {{} {
     qd_span $x gpd$k $gates
     set x [expr {$x + 0.95}]
     qd_fet n xgpo${k}_s $x $ynrow 0.42 0.15 1 po$k [list gpo$k vss] logic_ngate logic_nstrip
-    qd_fet p xgpo${k}_p $x $yprow 0.42 0.15 1 po$k [list gpo$k vdd] logic_pgate logic_pstrip
+    qd_fet p xgpo${k}_p $x $yprow 0.84 0.15 1 po$k [list gpo$k vdd] logic_pgate logic_pstrip
     set x [expr {$x + 1.4}]
     qd_fet n xgpd${k}_s $x $ynrow 0.42 0.15 1 po${k}b [list gpd$k vss] logic_ngate logic_nstrip
-    qd_fet p xgpd${k}_p $x $yprow 0.42 0.15 1 po${k}b [list gpd$k vdd] logic_pgate logic_pstrip
+    qd_fet p xgpd${k}_p $x $yprow 0.84 0.15 1 po${k}b [list gpd$k vdd] logic_pgate logic_pstrip
     set x [expr {$x + 1.4}]
   }
   set x [expr {$x - 0.45}]
@@ -2283,7 +2283,7 @@ apply {{} {
   }
   foreach {name gate} {gpox neg_win gpdx neg_winb} {
     qd_fet n x${name}_s $x $ynrow 0.42 0.15 1 $gate [list $name vss] window_ngate window_nstrip
-    qd_fet p x${name}_p $x $yprow 0.42 0.15 1 $gate [list $name vdd] window_pgate window_pstrip
+    qd_fet p x${name}_p $x $yprow 0.84 0.15 1 $gate [list $name vdd] window_pgate window_pstrip
     set x [expr {$x + 1.4}]
   }
   set xend [expr {$x - 0.8}]
