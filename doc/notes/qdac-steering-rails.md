@@ -25,9 +25,9 @@ The switches and the cascode were parted, so that no rail carries a gate's charg
 
 - Each bit has a cascode of its own on `vgn` (sinks) or `vgp` (sources), one finger a unit, which holds the units' drains (`ys0` to `ys4`, `yp0` to `yp4`, `ypx`). These drains are static and are the only DAC nets that cross the matched arrays.
 - The switches behind the cascodes swing between the supplies, driven by inverters. Their size sets only the charge that their gates inject, so they are small (1, 1, 1, 2 and 4 fingers of w=0.42 l=0.5 from bit 0 to bit 4).
-- Each bit's cascode and switch pair sit in one switch row right of its array, so the switch nodes (`zs`, `zp`) carry about 20 fF instead of the 72 fF of a track across the array. On the first version of this fix, with the switches still in the cells, the switch nodes' charge was shared with `out` at every window in proportion to `mid` less `out`, and `mid`'s slow recovery gave 6.2% of memory.
+- Each bit's cascode and switch pair sit in one switch row right of its array, so a switch node (`zs4`, `zp4`) carries 16 to 20 fF instead of the 72 fF of a track across the array. The first version of this fix, with the switches still in the cells, kept 6.2% of memory.
 - `vgn` and `vgp` keep their 200 nA diodes and 800 fF, since they see only the cascodes' overlap with the switch nodes.
-- `mid` no longer runs beside `ib`, which it had coupled by 14 fF and which moved `ra` by 26 mV in every +31 window.
+- `mid` no longer runs beside `ib` or `vbn`. In the first version it coupled into `ib` by 14 fF, and `ra` moved by 26 mV in every +31 window.
 
 The single-unit mirrors of the full-scale path were made of four units each. The prescale source (`xmpre1`, `xmpre2`) and the source line's diode (`xmpq1`, `xmpq2`) are four units in series-parallel, so they keep the line's 200 nA and their departures from one unit cancel. The sink line's copy (`xmpc`) and diode (`xmnq`) are four units in parallel at 800 nA, which keeps their ratio to the cells exact.
 
@@ -44,10 +44,29 @@ The probe on the extraction at typical after the fix, at the bench's 10 ps step 
 | Largest move of `vbs` and `ra` (mV) | -0.5, +1.0 | -0.1, -0.1 |
 | `mid` before the windows (V) | 0.876 to 0.932 | 0.880 to 0.785 |
 
-`qdac_memory_pct` is 0.11 (0.15 at 2.5 ps). Each rail stands within 0.4 mV of its level before every window, against a budget of 5 mV. The dump cells stay saturated while `mid` lies between about 0.45 and 1.4 V, and it stays within 0.68 to 1.04 V over the windows.
+`qdac_memory_pct` is 0.11 (0.15 at 2.5 ps). Each rail stands within 0.4 mV of its level before every window, against a budget of 5 mV. Over the windows `mid` stays within 0.68 to 1.04 V. A run with the switch nodes written (typical, the drawing before the drivers were widened) found the sink units' drains at 0.27 to 0.29 V and the source units' at 1.42 V while `mid` moved, so every dump cell stayed saturated.
 
 With the switches still in the cells (the first version of the fix), the probe gave -210.4, -203.2 and -200.3 fC at +31 and 224.6, 224.4 and 224.2 fC at -32, with 6.2% of memory.
 
+The probe and the gain row's windows at each corner (extraction, 10 ps, with the memory at 2.5 ps in brackets):
+
+| Figure | typical | slow | fast |
+|---|---|---|---|
+| +31 windows (fC) | -207.4, -206.0, -205.4 | -202.9, -202.0, -201.8 | -208.4, -207.2, -206.8 |
+| -32 windows (fC) | 226.9, 229.9, 228.2 | 221.5, 222.0, 222.1 | 232.5, 234.1, 234.4 |
+| Largest move of `vgn` and `vgp` (mV) | -2.5, +3.6 | -2.4, +3.2 | -2.8, +4.3 |
+| Largest move of `vbn` (mV) | -1.5 | -1.4 | -1.6 |
+| `qdac_memory_pct` | 0.11 (0.15) | 0.78 (0.27) | 0.24 |
+| `qdac_gain_error_pct` | 6.61 | 6.72 | 6.93 |
+
+At typical the pfdcp testbench gave `qdac_power_uw` 18.0 (10.0 uA, against 16.8 uW before the fix, the sink line's copy at 800 nA being the difference) and `pd_gain_pct` 85.4. The gain figures at slow and fast come from the bench's own per-word run (dac_windows) on the same extraction, outside signoff.
+
+## Under the modulator's own words
+
+The DAC was run on the extraction at typical with the modulator's cancellation words for 44 cycles from zero phase, for the transmit channel at 27.120 MHz (FRAC 125829, N_INT 27) and the receive channel at 26.665 MHz (FRAC 697303, N_INT 26), each cycle's pulse and window edges held at 10 ps and the charge counted to the end of the cycle. Every window with |q| of 4 or more lies within 2.7% (transmit) and 3.5% (receive) of its word's charge from the per-word run, and the source half delivers in every negative window. The windows at q = +1 and -1 miss by up to 10.8% (0.8 fC), so the row's 5% does not hold for the smallest words. The largest difference from the per-word charge at any word is 1.7 fC.
+
 ## Open
 
-The sinks deliver less per unit than the sources in a window, and the shortfall grows with the word. From the per-word run on the extraction at typical, a sink unit gave 6.97 fC at q = +1, 6.88 at +10, 6.70 at +23 and 6.69 at +31, against 7.29, 7.18, 7.12 and 7.16 fC for a source unit at -1, -10, -21 and -32, where 196 nA over the 36.8 ns window is 7.21 fC. A DC run with the window held open gives 196.0 nA a sink unit at q = +31, flat from 0.65 to 1.05 V on `out`, so the loss is dynamic. The probed sink unit loses 2.2% of its current inside a +31 window while `vbn` falls by 1.5 mV, which accounts for about a third of it. With minimum pull-ups in the switch drivers `gso4` rose in 1.2 ns (10 to 90%) against 0.57 ns for the fall of `gsd4`. Pull-ups of twice that width left the sink's charge unchanged within 2 fC, so the edges are not the cause.
+The charge of the smallest words depends on the word before them by up to 0.8 fC, and its cause has not been measured.
+
+The sinks deliver less per unit than the sources in a window. From the pfdcp testbench's per-word run at typical, a sink unit gave 6.52 fC at q = +1, 6.88 to 6.92 fC from +4 to +16 and 6.71 fC at +31, against 7.09 to 7.37 fC for a source unit, where 196 nA over the 36.8 ns window is 7.21 fC. The sink side sets `qdac_gain_error_pct` at every corner. A DC run with the window held open gives 196.0 nA a sink unit at q = +31, flat from 0.65 to 1.05 V on `out`, so the loss is dynamic. The probed sink unit loses 2.2% of its current inside a +31 window while `vbn` falls by 1.5 mV, which accounts for about a third of it. With minimum pull-ups in the switch drivers `gso4` rose in 1.2 ns (10 to 90%) against 0.57 ns for the fall of `gsd4`. Pull-ups of twice that width left the sink's charge unchanged within 2 fC, so the slow rise was not the cause.
