@@ -59,7 +59,7 @@ xmns ns vbs vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=32 as=0.29 ad=0.29 ps=2.58
 xmnsc vbs vcn ns vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ one steering unit
 xgs_off vbs enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ holds the line off
 cw_pre pre vss 1f $ wire estimate
-cw_prx prx vss 1f $ wire estimate
+cw_prx prx vss 10f $ wire estimate, from the extraction
 cw_ns ns vss 1f $ wire estimate
 cw_vbs vbs vss 3f $ wire estimate
 
@@ -99,7 +99,7 @@ xmpq2 pq vbpq pqx vdd sky130_fd_pr__pfet_01v8 w=4 l=2 m=2 as=1.16 ad=1.16 ps=8.5
 xmpqc vbpq vcp pq vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ one steering unit
 xgq_off vbpq en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ holds the line off
 cw_pq pq vss 1f $ wire estimate
-cw_pqx pqx vss 2f $ wire estimate
+cw_pqx pqx vss 28f $ wire estimate, from the extraction
 cw_vbpq vbpq vss 3f $ wire estimate
 
 * sink line, copied from the source line at four units, 800 nA
@@ -132,8 +132,8 @@ xmgpn1 vgp vgn xgpn vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 as=0.1218 ad=0.1218 
 xmgpn2 xgpn vgn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ lower half of the stack
 xmgp1 vgp vgp xgp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ equal to the vcp stack
 xmgp2 xgp vgp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ upper half of the stack
-xcgn vgn vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 800 fF keeps the rail within 50 mV at a window edge
-xcgp vgp vdd sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 800 fF keeps the rail within 50 mV at a window edge
+xcgn vgn vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 800 fF, the rail moves 4 mV at most in a full-scale window
+xcgp vgp vdd sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 800 fF, the rail moves 4 mV at most in a full-scale window
 
 * sink cells for q0 to q4, steered to out while q is positive
 * The switches swing between the supplies, so no rail carries their gate charge. A cascode on vgn holds each
@@ -143,31 +143,31 @@ xs0c zs0 vgn ys0 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 as=0.2436 ad=0.2436 ps
 xs0o out gso0 zs0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ switch, in the switch row
 xs0d mid gsd0 zs0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ dumps into mid, equal to the out side
 cw_ys0 ys0 vss 1f $ wire estimate
-cw_zs0 zs0 vss 2f $ wire estimate
+cw_zs0 zs0 vss 11f $ wire estimate, from the extraction
 xs1 ys1 vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=2 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ 2 units
 xs1c zs1 vgn ys1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 m=2 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ cascode, the switches' w/l, holds the unit's drain
 xs1o out gso1 zs1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ switch, in the switch row
 xs1d mid gsd1 zs1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ dumps into mid, equal to the out side
 cw_ys1 ys1 vss 1f $ wire estimate
-cw_zs1 zs1 vss 2f $ wire estimate
+cw_zs1 zs1 vss 14f $ wire estimate, from the extraction
 xs2 ys2 vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ 4 units
 xs2c zs2 vgn ys2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 m=4 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ cascode, the switches' w/l, holds the unit's drain
 xs2o out gso2 zs2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ switch, in the switch row
 xs2d mid gsd2 zs2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ dumps into mid, equal to the out side
 cw_ys2 ys2 vss 1f $ wire estimate
-cw_zs2 zs2 vss 2f $ wire estimate
+cw_zs2 zs2 vss 15f $ wire estimate, from the extraction
 xs3 ys3 vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=8 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ 8 units
 xs3c zs3 vgn ys3 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 m=8 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ cascode, the switches' w/l, holds the unit's drain
 xs3o out gso3 zs3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 m=2 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ switch, in the switch row
 xs3d mid gsd3 zs3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 m=2 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ dumps into mid, equal to the out side
 cw_ys3 ys3 vss 1f $ wire estimate
-cw_zs3 zs3 vss 2f $ wire estimate
+cw_zs3 zs3 vss 17f $ wire estimate, from the extraction
 xs4 ys4 vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=16 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ 16 units
 xs4c zs4 vgn ys4 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 m=16 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ cascode, the switches' w/l, holds the unit's drain
 xs4o out gso4 zs4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 m=4 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ switch, in the switch row
 xs4d mid gsd4 zs4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 m=4 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ dumps into mid, equal to the out side
 cw_ys4 ys4 vss 1f $ wire estimate
-cw_zs4 zs4 vss 2f $ wire estimate
+cw_zs4 zs4 vss 20f $ wire estimate, from the extraction
 
 * sink switch gates swing between the supplies
 xso0_p0 so0b q0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ static nand, minimum
@@ -228,37 +228,37 @@ xp0c zp0 vgp yp0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps
 xp0o out gpo0 zp0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ switch, in the switch row
 xp0d mid gpd0 zp0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ dumps into mid, equal to the out side
 cw_yp0 yp0 vss 1f $ wire estimate
-cw_zp0 zp0 vss 2f $ wire estimate
+cw_zp0 zp0 vss 9f $ wire estimate, from the extraction
 xp1 yp1 vbpq vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 m=2 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ 2 units
 xp1c zp1 vgp yp1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 m=2 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ cascode, holds the unit's drain
 xp1o out gpo1 zp1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ switch, in the switch row
 xp1d mid gpd1 zp1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ dumps into mid, equal to the out side
 cw_yp1 yp1 vss 1f $ wire estimate
-cw_zp1 zp1 vss 2f $ wire estimate
+cw_zp1 zp1 vss 11f $ wire estimate, from the extraction
 xp2 yp2 vbpq vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 m=4 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ 4 units
 xp2c zp2 vgp yp2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 m=4 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ cascode, holds the unit's drain
 xp2o out gpo2 zp2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ switch, in the switch row
 xp2d mid gpd2 zp2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ dumps into mid, equal to the out side
 cw_yp2 yp2 vss 1f $ wire estimate
-cw_zp2 zp2 vss 2f $ wire estimate
+cw_zp2 zp2 vss 11f $ wire estimate, from the extraction
 xp3 yp3 vbpq vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 m=8 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ 8 units
 xp3c zp3 vgp yp3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 m=8 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ cascode, holds the unit's drain
 xp3o out gpo3 zp3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 m=2 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ switch, in the switch row
 xp3d mid gpd3 zp3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 m=2 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ dumps into mid, equal to the out side
 cw_yp3 yp3 vss 1f $ wire estimate
-cw_zp3 zp3 vss 2f $ wire estimate
+cw_zp3 zp3 vss 13f $ wire estimate, from the extraction
 xp4 yp4 vbpq vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 m=16 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ 16 units
 xp4c zp4 vgp yp4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 m=16 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ cascode, holds the unit's drain
 xp4o out gpo4 zp4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 m=4 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ switch, in the switch row
 xp4d mid gpd4 zp4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 m=4 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ dumps into mid, equal to the out side
 cw_yp4 yp4 vss 1f $ wire estimate
-cw_zp4 zp4 vss 2f $ wire estimate
+cw_zp4 zp4 vss 16f $ wire estimate, from the extraction
 xpx ypx vbpq vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ one unit, completes the two's complement
 xpxc zpx vgp ypx vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ cascode, holds the unit's drain
 xpxo out gpox zpx vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ switch, in the switch row
 xpxd mid gpdx zpx vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ dumps into mid, equal to the out side
 cw_ypx ypx vss 1f $ wire estimate
-cw_zpx zpx vss 2f $ wire estimate
+cw_zpx zpx vss 5f $ wire estimate, from the extraction
 
 * source switch gates swing between the supplies
 xpo0_pa po0x q0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ static nor, series stack
