@@ -56,8 +56,10 @@ The probe and the gain row's windows at each corner (extraction, 10 ps, with the
 | -32 windows (fC) | 226.9, 229.9, 228.2 | 221.5, 222.0, 222.1 | 232.5, 234.1, 234.4 |
 | Largest move of `vgn` and `vgp` (mV) | -2.5, +3.6 | -2.4, +3.2 | -2.8, +4.3 |
 | Largest move of `vbn` (mV) | -1.5 | -1.4 | -1.6 |
-| `qdac_memory_pct` | 0.11 (0.15) | 0.78 (0.27) | 0.24 |
+| `qdac_memory_pct` | 0.11 (0.15) | 0.78 (0.27) | 0.24 (0.80) |
 | `qdac_gain_error_pct` | 6.61 | 6.72 | 6.93 |
+
+At 2.5 ps the window charges agree with those at 10 ps within 2.5 fC at typical, 1.4 fC at slow and 1.3 fC at fast, about 1% of full scale.
 
 At typical the pfdcp testbench gave `qdac_power_uw` 18.0 (10.0 uA, against 16.8 uW before the fix, the sink line's copy at 800 nA being the difference) and `pd_gain_pct` 85.4. The gain figures at slow and fast come from the bench's own per-word run (dac_windows) on the same extraction, outside signoff.
 
