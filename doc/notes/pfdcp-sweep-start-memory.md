@@ -11,3 +11,5 @@ Every run of the detector's deck starts from its operating point, and its first 
 ## Fix
 
 Every run of the detector and the DAC starts with four settled cycles (`SETTLE` in `sim/pfdcp_runs.py`), after which the start's share is under 0.1 fC. The settled cycles run at the deck's largest step, so they add little time.
+
+The start had also steepened the forward sweep's slope near zero phase, because its share, still negative, fell off through the sweep's first cycles at the lower offsets. With four settled cycles the first drawing's detector and pump read 79.0% of Icp at fast against 83.9% before, and 87.6% at slow against 87.5% (development runs of the model bench, old DAC), so `pd_gain` misses its 80% at fast on that drawing.
