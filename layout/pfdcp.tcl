@@ -41,23 +41,31 @@ load pfd_retimer -force
 
 # channel tracks on metal2, and the bottom of the p gate pads (row)
 # the phases alternate with the local tracks, so that no two phases lie side by side
+# Master and slave halves stand in rows of their own, the slave row (slave) above the master row.
+# Each row leaves the other's phase tracks free, and the nets between the rows climb on metal3.
 array set retimer {
   mn 4.50 m0 4.92 sn 5.34 m1 5.76
   mp 6.18 m2 6.60 sp 7.02 m3 7.44
-  landing 7.92 row 8.32
+  landing 7.92 row 8.32 slave 12.5
+  dx 0 dy 0
 }
 
 proc retimer_rect {layer x1 y1 x2 y2} {
-  rect $layer [format %.3f $x1] [format %.3f $y1] [format %.3f $x2] [format %.3f $y2]
+  global retimer
+  set dx $retimer(dx)
+  set dy $retimer(dy)
+  rect $layer [format %.3f [expr {$x1 + $dx}]] [format %.3f [expr {$y1 + $dy}]] \
+    [format %.3f [expr {$x2 + $dx}]] [format %.3f [expr {$y2 + $dy}]]
 }
 
 # p above n, gate pads facing the channel: n pads end at 4.155
 proc retimer_pair {name x pw nw l} {
   global retimer
-  dev sky130_fd_pr__pfet_01v8 ${name}_p $x [expr {$retimer(row) + 0.76 + ($pw - 0.84) / 2}] w $pw l $l nf 1 guard 0 topc 0 botc 1
-  dev sky130_fd_pr__nfet_01v8 ${name}_n $x [expr {3.5 + (0.84 - $nw) / 2}] w $nw l $l nf 1 guard 0 topc 1 botc 0
+  set x [expr {$x + $retimer(dx)}]
+  set dy $retimer(dy)
+  dev sky130_fd_pr__pfet_01v8 ${name}_p $x [expr {$dy + $retimer(row) + 0.76 + ($pw - 0.84) / 2}] w $pw l $l nf 1 guard 0 topc 0 botc 1
+  dev sky130_fd_pr__nfet_01v8 ${name}_n $x [expr {$dy + 3.5 + (0.84 - $nw) / 2}] w $nw l $l nf 1 guard 0 topc 1 botc 0
 }
-
 # inner edge of a source or drain strip
 proc retimer_inner {l} { expr {$l / 2 + 0.03} }
 
@@ -172,8 +180,9 @@ proc retimer_rails {width} {
   retimer_rect metal2 0 1.5 $width 2.5
 }
 
-# taps, straps and labelled rails of the whole row
-proc retimer_power {width row} {
+# taps, straps and rails of one row, labelled in the bottom row
+proc retimer_power {width row {labels 1}} {
+  global retimer
   retimer_rails $width
   retimer_rect metal1 0.3 0.15 [expr {$width - 0.3}] 0.85
   retimer_rect via1 0.5 0.37 [expr {$width - 0.5}] 0.63
@@ -192,16 +201,20 @@ proc retimer_power {width row} {
     retimer_rect metal1 $x 1.55 [expr {$x + 0.6}] [expr {$row + 3.4}]
     retimer_rect via1 [expr {$x + 0.1}] 1.75 [expr {$x + 0.5}] 2.25
   }
-  pin vss metal2 0 0 $width 1.0
-  pin vdd metal2 0 1.5 $width 2.5
+  if {$labels} {
+    pin vss metal2 0 0 $width 1.0
+    pin vdd metal2 0 1.5 $width 2.5
+  }
 }
 
-# a port, dropped on metal2 over the p row onto the wire below
+# a port, dropped on metal2 over the p row onto the wire below, up to the top edge
 proc retimer_pin {name x} {
   global retimer
   set y $retimer(landing)
+  set top [expr {$retimer(height) - $retimer(dy)}]
   retimer_rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-  retimer_rect metal2 [expr {$x - 0.15}] [expr {$y - 0.16}] [expr {$x + 0.15}] $retimer(height)
+  retimer_rect metal2 [expr {$x - 0.15}] [expr {$y - 0.16}] [expr {$x + 0.15}] $top
+  set x [expr {$x + $retimer(dx)}]
   pin $name metal2 [expr {$x - 0.15}] [expr {$retimer(height) - 0.6}] [expr {$x + 0.15}] $retimer(height)
 }
 
@@ -220,55 +233,29 @@ proc retimer_keeper {name a b clock_p clock_n} {
   retimer_vss $b 1 0.15
 }
 
-# master keeper, slave and output stage, first column at x; the master drives m one column left
-proc retimer_flop_body {x} {
+# master keeper and its inverter, first column at x; the master drives m one column left
+proc retimer_master_body {x} {
   global retimer
-  foreach column {c3 c4 c5 c6 c7 c8 c9 c10} j {0 1 2 3 4 5 6 7} {
-    set $column [expr {$x + 1.05 * $j}]
-  }
+  set c3 $x
+  set c4 [expr {$x + 1.05}]
+  set c5 [expr {$x + 2.1}]
 
-  # master keeper, clocked
   retimer_keeper h $c3 $c4 $retimer(mn) $retimer(mp)
 
-  # master keeper inverter
   retimer_pair k $c5 0.84 0.42 0.15
   retimer_gate_through $c5 $retimer(m0)
   retimer_vdd $c5 -1 0.15
   retimer_vss $c5 -1 0.15
   retimer_drain_through $c5 1 0.15 $retimer(m1)
 
-  # slave clocked inverter
-  retimer_pair s1 $c6 0.84 0.42 0.15
-  retimer_gate_through $c6 $retimer(m0)
-  retimer_vdd $c6 -1 0.15
-  retimer_vss $c6 -1 0.15
-  retimer_strap_p $c6 $c7
-  retimer_strap_n $c6 $c7
-  retimer_pair s2 $c7 0.84 0.42 0.15
-  retimer_gate_p $c7 $retimer(sp)
-  retimer_gate_n $c7 $retimer(sn)
-  retimer_drain_through $c7 1 0.15 $retimer(m0)
-
-  # slave keeper, clocked
-  retimer_keeper j $c8 $c9 $retimer(sn) $retimer(sp)
-
-  # output inverter
-  retimer_pair q $c10 0.84 0.42 0.15
-  retimer_gate_through $c10 $retimer(m0)
-  retimer_vdd $c10 -1 0.15
-  retimer_vss $c10 -1 0.15
-  retimer_drain_through $c10 1 0.15 $retimer(m1)
-
-  # m, q and the keeper nodes
-  retimer_track $retimer(m0) [expr {$x - 0.63}] $c6
-  retimer_track $retimer(m0) [expr {$c7 + 0.42}] $c10
+  # m and the keeper node
+  retimer_track $retimer(m0) [expr {$x - 0.63}] $c5
   retimer_track $retimer(m1) $c4 [expr {$c5 + 0.42}]
-  retimer_track $retimer(m1) $c9 [expr {$c10 + 0.42}]
 }
 
-# clocked flop: d on the first gate wire, q on the last, its complement on the second last
-load ret_flop -force
-retimer_rails 10.5
+# master half of a clocked flop: d on the first gate wire, m on track m0
+load ret_master -force
+retimer_rails 5.25
 retimer_pair m1 0.525 0.84 0.42 0.15
 retimer_gate_through 0.525
 retimer_vdd 0.525 -1 0.15
@@ -279,11 +266,11 @@ retimer_pair m2 1.575 0.84 0.42 0.15
 retimer_gate_p 1.575 $retimer(mp)
 retimer_gate_n 1.575 $retimer(mn)
 retimer_drain_through 1.575 1 0.15 $retimer(m0)
-retimer_flop_body 2.625
+retimer_master_body 2.625
 
-# window flop: a clocked nand of fa (second gate wire) and cqb (first) in the master
-load ret_window -force
-retimer_rails 11.55
+# master half of the window flop: a clocked nand of fa (second gate wire) and cqb (first)
+load ret_window_master -force
+retimer_rails 6.3
 retimer_pair mb 0.525 0.84 0.42 0.15
 retimer_gate_through 0.525
 retimer_vdd 0.525 -1 0.15
@@ -301,14 +288,88 @@ retimer_pair mc 2.625 0.84 0.42 0.15
 retimer_gate_p 2.625 $retimer(mp)
 retimer_gate_n 2.625 $retimer(mn)
 retimer_drain_through 2.625 1 0.15 $retimer(m0)
-retimer_flop_body 3.675
+retimer_master_body 3.675
+
+# slave half: m on the first gate wire, q on the last, its complement on the second last;
+# the row above gives m its via on a free track
+load ret_slave -force
+retimer_rails 5.25
+retimer_pair s1 0.525 0.84 0.42 0.15
+retimer_gate_through 0.525
+retimer_vdd 0.525 -1 0.15
+retimer_vss 0.525 -1 0.15
+retimer_strap_p 0.525 1.575
+retimer_strap_n 0.525 1.575
+retimer_pair s2 1.575 0.84 0.42 0.15
+retimer_gate_p 1.575 $retimer(sp)
+retimer_gate_n 1.575 $retimer(sn)
+retimer_drain_through 1.575 1 0.15 $retimer(m0)
+retimer_keeper j 2.625 3.675 $retimer(sn) $retimer(sp)
+retimer_pair q 4.725 0.84 0.42 0.15
+retimer_gate_through 4.725 $retimer(m0)
+retimer_vdd 4.725 -1 0.15
+retimer_vss 4.725 -1 0.15
+retimer_drain_through 4.725 1 0.15 $retimer(m1)
+retimer_track $retimer(m0) 1.995 4.725
+retimer_track $retimer(m1) 3.675 5.145
+
+# metal2 to metal3, one cut on the pads that both decks ask for
+proc retimer_via2 {x y} {
+  retimer_rect metal2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+  retimer_rect metal3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+  retimer_rect via2 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+}
+
+# a net from a track of the master row to a track of the slave row
+proc retimer_climb {x low high} {
+  global retimer
+  set up [expr {$retimer(slave) + $high}]
+  retimer_via2 $x $low
+  retimer_via2 $x $up
+  retimer_rect metal3 [expr {$x - 0.15}] $low [expr {$x + 0.15}] $up
+}
+
+# a metal3 strap from the master row's rail to the slave row's
+proc retimer_rail_strap {x y} {
+  global retimer
+  set up [expr {$retimer(slave) + $y}]
+  foreach at [list $y $up] {
+    foreach dx {-0.5 0.5} {
+      retimer_via2 [expr {$x + $dx}] $at
+    }
+  }
+  retimer_rect metal3 [expr {$x - 1.0}] [expr {$y - 0.25}] [expr {$x + 1.0}] [expr {$up + 0.25}]
+}
 
 load pfd_retimer
 set retimer(width) 62.6
-set retimer(height) [expr {$retimer(row) + 3.8}]
+set retimer(height) [expr {$retimer(slave) + $retimer(row) + 3.8}]
 
-# power
+# master row: the window's and flop b's halves under the slave of flop a, which feeds both
 retimer_power $retimer(width) $retimer(row)
+place ret_master master_c 38.5 0
+place ret_master master_a 43.75 0
+place ret_window_master master_w 49.0 0
+place ret_master master_b 55.3 0
+
+retimer_track $retimer(mp) 28.67 58.45
+retimer_track $retimer(mn) 30.27 57.925
+
+# bq to flop c, divb to flop a, cqb and fa to the window, fa to flop b
+retimer_via 39.025 $retimer(m2)
+retimer_track $retimer(m2) 39.025 43.8
+retimer_via 44.275 $retimer(m3)
+retimer_track $retimer(m3) 35.9 44.275
+retimer_via 49.525 $retimer(sp)
+retimer_track $retimer(sp) 39.7 49.525
+retimer_via 50.575 $retimer(m3)
+retimer_via 55.825 $retimer(m3)
+retimer_track $retimer(m3) 50.575 55.825
+
+# slave row, with its clock phases and drivers
+set retimer(dy) $retimer(slave)
+retimer_power $retimer(width) $retimer(row) 0
+set retimer(dx) 22.05
 
 # clock phases
 retimer_pair x 2.2 0.84 0.42 0.15
@@ -368,6 +429,7 @@ retimer_drain_through 11.45 1 0.15 $retimer(sp)
 retimer_track $retimer(m0) 2.62 9.35
 retimer_track $retimer(m1) 3.955 4.85
 retimer_track $retimer(m2) 5.355 10.4
+retimer_track $retimer(mp) 5.78 8.3
 
 # divider buffer
 retimer_pair dv 12.5 0.84 0.42 0.15
@@ -376,37 +438,39 @@ retimer_vdd 12.5 -1 0.15
 retimer_vss 12.5 -1 0.15
 retimer_drain_through 12.5 1 0.15 $retimer(m2)
 
-# retiming and window flops
-place ret_flop flop_a 13.025 0
-place ret_flop flop_b 23.525 0
-place ret_flop flop_c 34.025 0
-place ret_window flop_w 44.525 0
+retimer_pin clk 2.2
+retimer_pin div 12.5
+set retimer(dx) 0
 
-# phase wires, to the window flop's last clocked gates
-retimer_track $retimer(mp) 5.78 48.62
-retimer_track $retimer(mn) 8.72 48.2
-retimer_track $retimer(sn) 9.77 53.45
-retimer_track $retimer(sp) 11.87 53.87
+# slave halves, flop a last beside the feedback drivers
+place ret_slave slave_c 35.075 $retimer(slave)
+place ret_slave slave_b 40.325 $retimer(slave)
+place ret_slave slave_w 45.575 $retimer(slave)
+place ret_slave slave_a 50.825 $retimer(slave)
 
-# divb to flop a, fa along the row, bq to flop c, cqb and fa to the window
-retimer_via 13.55 $retimer(m2)
-retimer_track $retimer(m2) 12.92 13.55
-retimer_via 21.95 $retimer(m3)
-retimer_via 24.05 $retimer(m3)
-retimer_via 46.1 $retimer(m3)
-retimer_track $retimer(m3) 21.95 56.6
-retimer_via 33.5 $retimer(m2)
-retimer_via 34.55 $retimer(m2)
-retimer_track $retimer(m2) 33.5 34.55
-retimer_via 42.95 $retimer(m2)
-retimer_via 45.05 $retimer(m2)
-retimer_track $retimer(m2) 42.95 45.05
-retimer_via 54.5 $retimer(m2)
-retimer_track $retimer(m2) 54.5 60.5
+# phase wires, to the last slave's clocked gates
+retimer_track $retimer(mn) 30.27 30.77
+retimer_track $retimer(sn) 31.82 53.45
+retimer_track $retimer(sp) 33.92 53.975
+
+# each master's m to its slave, on the tracks that the slave row leaves free
+foreach {x track} {35.6 mn 40.85 mp 46.1 m3 51.35 mn} {
+  retimer_via $x $retimer($track)
+}
+retimer_track $retimer(mn) 35.6 41.7
+retimer_track $retimer(mp) 40.85 58.5
+retimer_track $retimer(m3) 46.1 53.2
+retimer_track $retimer(mn) 46.9 51.35
+
+# fa to its driver, divb and wqb along the row
+retimer_track $retimer(m1) 55.97 56.6
+retimer_track $retimer(m2) 34.97 35.9
+retimer_via 49.25 $retimer(m2)
+retimer_track $retimer(m2) 49.25 60.5
 
 # feedback clock drivers, fb between fbb and fbd to keep those two apart
 retimer_pair fb1 56.6 0.84 0.42 0.15
-retimer_gate_through 56.6 $retimer(m3)
+retimer_gate_through 56.6 $retimer(m1)
 retimer_vdd 56.6 -1 0.15
 retimer_vss 56.6 -1 0.15
 retimer_drain_through 56.6 1 0.15 $retimer(m0)
@@ -432,13 +496,25 @@ retimer_vdd 60.5 -1 0.15
 retimer_vss 60.5 -1 0.15
 retimer_drain_through 60.5 1 0.15
 
-# pins
-retimer_pin clk 2.2
-retimer_pin div 12.5
 retimer_pin fbb 57.02
 retimer_pin fb 58.32
 retimer_pin fbd 59.62
 retimer_pin win 60.92
+
+# between the rows: the phases, each master's m, and the flops' outputs
+set retimer(dy) 0
+foreach {x low high} {
+  28.67 mp mp  30.27 mn mn  35.9 m3 m2  39.7 sp m1  41.7 m0 mn  43.8 m2 m0
+  46.9 m0 mn  53.2 m0 m3  55.025 m3 m1  58.5 m0 mp
+} {
+  retimer_climb $x $retimer($low) $retimer($high)
+}
+
+# the slave row's rails, down to the master row's where the block's straps meet them
+foreach x {2.0 22.0} {
+  retimer_rail_strap $x 0.5
+  retimer_rail_strap [expr {$x + 2.5}] 2.0
+}
 
 
 # phase detector
