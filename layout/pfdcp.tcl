@@ -388,7 +388,7 @@ retimer_pair xd 4.85 0.84 0.42 0.5
 retimer_gate_through 4.85 $retimer(m1)
 retimer_vdd 4.85 -1 0.5
 retimer_vss 4.85 -1 0.5
-retimer_drain_through 4.85 1 0.5 $retimer(m2)
+retimer_drain_through 4.85 1 0.5 $retimer(m3)
 
 retimer_pair mpa 6.2 1.68 0.84 0.15
 retimer_gate_through 6.2 $retimer(m0)
@@ -398,7 +398,7 @@ retimer_drain_n 6.2 -1 0.15 $retimer(mp)
 retimer_strap_p 6.2 7.25
 retimer_strap_n 6.2 7.25
 retimer_pair mpb 7.25 1.68 0.84 0.15
-retimer_gate_through 7.25 $retimer(m2)
+retimer_gate_through 7.25 $retimer(m3)
 retimer_vdd 7.25 1 0.15
 retimer_vss 7.25 1 0.15
 
@@ -416,7 +416,7 @@ retimer_drain_n 9.35 1 0.15 $retimer(sn)
 retimer_strap_p 9.35 10.4
 retimer_strap_n 9.35 10.4
 retimer_pair snb 10.4 1.68 0.84 0.15
-retimer_gate_through 10.4 $retimer(m2)
+retimer_gate_through 10.4 $retimer(m3)
 retimer_drain_p 10.4 1 0.15 $retimer(sn)
 retimer_vss 10.4 1 0.15
 
@@ -428,7 +428,7 @@ retimer_drain_through 11.45 1 0.15 $retimer(sp)
 
 retimer_track $retimer(m0) 2.62 9.35
 retimer_track $retimer(m1) 3.955 4.85
-retimer_track $retimer(m2) 5.355 10.4
+retimer_track $retimer(m3) 5.355 10.4
 retimer_track $retimer(mp) 5.78 8.3
 
 # divider buffer
