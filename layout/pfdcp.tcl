@@ -47,7 +47,7 @@ array set retimer {
   mn 4.50 m0 4.92 sn 5.34 m1 5.76
   mp 6.18 m2 6.60 sp 7.02 m3 7.44
   landing 7.92 row 8.32 slave 12.5
-  dx 0 dy 0
+  dx 0 dy 0 drains {}
 }
 
 proc retimer_rect {layer x1 y1 x2 y2} {
@@ -83,9 +83,9 @@ proc retimer_track {y x1 x2} {
   retimer_rect metal2 [expr {$x1 - 0.16}] [expr {$y - 0.07}] [expr {$x2 + 0.16}] [expr {$y + 0.07}]
 }
 
-# gate wire; a gate on a track gets a via there
+# gate wire at minimum width, to keep it off its column's drain wire; a gate on a track gets a via there
 proc retimer_gate {x y1 y2 args} {
-  retimer_rect metal1 [expr {$x - 0.13}] $y1 [expr {$x + 0.13}] $y2
+  retimer_rect metal1 [expr {$x - 0.07}] $y1 [expr {$x + 0.07}] $y2
   foreach y $args { retimer_via $x $y }
 }
 
@@ -118,10 +118,31 @@ proc retimer_drain {x side l y1 y2 args} {
   set outer [expr {$c + $side * 0.13}]
   set a [expr {min($inner, $outer)}]
   set b [expr {max($inner, $outer)}]
-  retimer_rect metal1 [expr {$c - 0.13}] $y1 [expr {$c + 0.13}] $y2
+  retimer_rect metal1 [expr {$c - 0.07}] $y1 [expr {$c + 0.07}] $y2
+  lappend retimer(drains) [list [expr {$c + $retimer(dx)}] [expr {$y1 + $retimer(dy)}] [expr {$y2 + $retimer(dy)}]]
   if {$y1 < 4} { retimer_rect metal1 $a 3.55 $b 3.765 }
   if {$y2 > $row} { retimer_rect metal1 $a [expr {$row + 0.435}] $b [expr {$row + 0.65}] }
   foreach y $args { retimer_via $c $y }
+}
+
+# drain wires are drawn at minimum width; two of one net in neighbouring columns, 0.21 apart, are
+# joined where they run side by side, so that no gap below the spacing rule is left between them
+proc retimer_bridges {} {
+  global retimer
+  set drains $retimer(drains)
+  set retimer(drains) {}
+  foreach a $drains {
+    foreach b $drains {
+      lassign $a xa ya1 ya2
+      lassign $b xb yb1 yb2
+      set gap [expr {$xb - $xa}]
+      if {$gap <= 0 || $gap > 0.3} continue
+      set y1 [expr {max($ya1, $yb1)}]
+      set y2 [expr {min($ya2, $yb2)}]
+      if {$y2 <= $y1} continue
+      rect metal1 [format %.3f [expr {$xa - 0.07}]] [format %.3f $y1] [format %.3f [expr {$xb + 0.07}]] [format %.3f $y2]
+    }
+  }
 }
 
 proc retimer_drain_through {x side l args} {
@@ -213,6 +234,7 @@ proc retimer_pin {name x} {
   set y $retimer(landing)
   set top [expr {$retimer(height) - $retimer(dy)}]
   retimer_rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+  retimer_rect metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
   retimer_rect metal2 [expr {$x - 0.15}] [expr {$y - 0.16}] [expr {$x + 0.15}] $top
   set x [expr {$x + $retimer(dx)}]
   pin $name metal2 [expr {$x - 0.15}] [expr {$retimer(height) - 0.6}] [expr {$x + 0.15}] $retimer(height)
@@ -269,6 +291,8 @@ retimer_drain_through 1.575 1 0.15 $retimer(m0)
 retimer_master_body 2.625
 
 # master half of the window flop: a clocked nand of fa (second gate wire) and cqb (first)
+retimer_bridges
+
 load ret_window_master -force
 retimer_rails 6.3
 retimer_pair mb 0.525 0.84 0.42 0.15
@@ -292,6 +316,8 @@ retimer_master_body 3.675
 
 # slave half: m on the first gate wire, q on the last, its complement on the second last;
 # the row above gives m its via on a free track
+retimer_bridges
+
 load ret_slave -force
 retimer_rails 5.25
 retimer_pair s1 0.525 0.84 0.42 0.15
@@ -340,6 +366,8 @@ proc retimer_rail_strap {x y} {
   }
   retimer_rect metal3 [expr {$x - 1.0}] [expr {$y - 0.25}] [expr {$x + 1.0}] [expr {$up + 0.25}]
 }
+
+retimer_bridges
 
 load pfd_retimer
 set retimer(width) 62.6
@@ -515,6 +543,7 @@ foreach x {2.0 22.0} {
   retimer_rail_strap $x 0.5
   retimer_rail_strap [expr {$x + 2.5}] 2.0
 }
+retimer_bridges
 
 
 # phase detector
