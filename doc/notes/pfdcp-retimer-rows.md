@@ -34,7 +34,7 @@ The lag was traced by giving single nets of the schematic their extracted wire, 
 | `fbb`, `fbd` and `ref` | 341 |
 | extraction | 625 |
 | extraction, `guo` scaled to 2 fF | 465 |
-| extraction, `refb` and `refd` halved | 551 |
+| extraction, `refb` and `refd` halved | 553 |
 
 The up steering gate `guo` carries most of the shift. It holds 3.9 fF of wire against its 2 fF estimate, 0.96 fF of it coupling from the `up` line inside the pump's cell, and it falls from vdd to `vgp` (0.47 V) through the nfet of its inverter. The reference buffer in the detector adds the next share. Loading the up and down lines moves the zero the other way, so shortening those lines would raise the lag.
 
@@ -51,6 +51,6 @@ The retimer's master halves and slave halves stand in two rows of their own. The
 | pd_gain_pct, two rows | 85.2 | 87.2 | 83.8 |
 | pd_gain_pct, schematic | 90.3 | 92.7 | 102.0 |
 
-The figures come from the pfdcp bench's own functions (pump current, detector timing, centred sweep and small-phase gain) on the corner's netlist, and the clk to fb delay is taken as the bench takes it. The one-row figures at slow and fast are the CI run's of revision 3178291, whose typical figures (1606 ps, 621 ps, 85.2%) the same functions reproduced. At typical the two-row run at a quarter of the step (2.5 ps) read 1434.6 ps, 622.9 ps and 85.15%, and the extraction with `guo` scaled read 465.2 ps at the quarter step against 465.4 ps. The delay falls by 11% and still stands at 1.65 times the schematic's. The lag and the gain do not move.
+The figures come from the pfdcp bench's own functions (pump current, detector timing, centred sweep and small-phase gain) on the corner's netlist, and the clk to fb delay is taken as the bench takes it. The one-row figures at slow and fast are the CI run's of revision 3178291, whose typical figures (1606 ps, 621 ps, 85.2%) the same functions reproduced. Rerun at a quarter of the step (2.5 ps), the two-row figures moved by at most 0.7 ps and 0.04 points at every corner (1434.6, 1962.1 and 1071.7 ps of delay, 622.9, 658.8 and 558.1 ps of lag), the schematic's at typical by 0.3 ps and 0.01 points, and the extraction with `guo` scaled read 465.2 ps against 465.4 ps. The delay falls by 11% and still stands at 1.65 times the schematic's. The lag and the gain do not move.
 
 The retimer's drawing style, with an n row and a p row on either side of a metal2 channel, runs every gate and drain wire across the channel, which sets a floor of about 2 fF on each local net. Meeting 1.3 times the schematic needs denser cells (local interconnect within each stage) or drivers sized for the drawn wire. The lag needs `guo` near its 2 fF estimate, inside the pump's cell, and the reference buffer's lines shorter.
