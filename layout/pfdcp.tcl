@@ -1245,9 +1245,9 @@ foreach {net x} {vss 1.0 vdd 1.5 vgp 2.0 vgn 2.435 upb 3.75 out 5.3} {
 foreach {side x} {guard1 2.9 guard2 4.55 guard3 5.95} {
   cp_spine $side vss $x
 }
-# up crosses the nmos code row inside the ring, up and upb reach into the pmos one
+# up crosses the nmos code row inside the ring, gud the pmos one
 cp_spine inner up 6.95
-cp_spine inner upb 12.4
+cp_spine inner gud 11.0
 foreach {net x} {en 45.0 vbn 45.435 pc 45.865 ib 46.3 nd 46.735 vcn 47.165 i0 47.6
     su0 48.035 vcp 48.465 i1 48.9 su1 49.335 i2 50.2 su2 50.635 i3 51.5 su3 51.935
     i4 52.8 su4 53.235 i5 54.1 su5 54.535 out 55.4} {
@@ -1377,8 +1377,8 @@ foreach k {0 1 2 3 4 5} {
 set y [cp_row $y $devices]
 set ncode_top $y
 # pmos gates come down to the upper tracks, above the nmos wires at the same place
-set c_mid {gdo/gdd/vgp vss c0/c1/c2/c3/c4/c5 i0/vgn i1/vss:e i2 i3 i4/vss:g i5
-  en vcn/upb vcp/gud c0b/c1b/c2b/c3b/c4b/c5b/guo vdd}
+set c_mid {gdo/gdd/vgp vss c0/c1/c2/c3/c4/c5 i0/vgn i1/vss:e i2 i3/gud i4/vss:g i5
+  en vcn/upb vcp c0b/c1b/c2b/c3b/c4b/c5b/guo vdd}
 set y [cp_channel cm $y $c_mid]
 foreach {name type w l x side left gate right} $steer_n {
   cp_wire $name cn cm $left $gate $right
@@ -1412,15 +1412,14 @@ set steer_p {
   xuo_p  0.84 0.15 0.5 vdd - guo
   xmuo   4    0.25 1.9 yp guo out
   xmud   4    0.25 3.1 yp gud vss
-  xud_p  0.84 0.15 4.5 gud - vdd
+  xud_p  0.84 0.15 4.5 gud upb vdd
   xmpcc  0.625 0.25 5.9 pc vcp vbn
 }
 set devices {}
-# xuo_p and xud_p turn their strips to the channel below, so that guo and gud run straight
-# across it from the nmos row; their gates take up and upb from inner columns on short metal2
-# jogs above them
+# xuo_p turns its strips to the channel below, so that guo runs straight across it from the
+# nmos row; its gate takes up from the inner column on a short metal2 jog above it
 foreach {name w l x left gate right} $steer_p {
-  if {$name in {xuo_p xud_p}} {
+  if {$name eq "xuo_p"} {
     lappend devices [list $name $pfet $w $l [expr {$cp_array_x + $x}] t]
     continue
   }
@@ -1435,7 +1434,7 @@ foreach k {0 1 2 3 4 5} {
   lappend devices [list xsu$k $pfet $xsu_w 0.15 [expr {$sx + 4.1}] b high]
 }
 set y [cp_row $y $devices]
-set c_paux {c0b/c1b/c2b/c3b/c4b/c5b yp - vdd pc vbn out su0 su1 su2 su3/vss su4 su5}
+set c_paux {c0b/c1b/c2b/c3b/c4b/c5b/gud yp - vdd pc vbn out su0 su1 su2 su3/vss su4 su5}
 set y [cp_channel cp $y $c_paux]
 foreach {name w l x left gate right} $steer_p {
   cp_wire $name cm cp $left $gate $right
@@ -1454,19 +1453,17 @@ foreach k {0 1 2 3 4 5} {
   cp_tap cp c${k}b $x
 }
 foreach net {vss vdd vgp vgn upb} { cp_reach left cm $net }
-foreach {net name} {up xuo_p upb xud_p} {
-  lassign $cp_dev($name) xl xr strip gate
-  set cp_track(jog,$net) [expr {$gate + 0.3}]
-  cp_drop jog $net [expr {($xl + $xr) / 2.0}] [expr {$gate - 0.1}]
-  cp_reach inner jog $net
-}
-cp_reach inner cm upb
+set cp_track(jog,up) [expr {[lindex $cp_dev(xuo_p) 3] + 0.3}]
+cp_drop jog up [expr {$cp_array_x + 0.5}] [expr {[lindex $cp_dev(xuo_p) 3] - 0.1}]
+cp_reach inner jog up
 cp_shield cm vss:g 9.6
 # the track under vgn takes its vss from the source of xdd_n, run on down
 set tie [lindex $cp_dev(xdd_n) 0]
 cp_rect metal1 [expr {$tie - 0.115}] [cp_y cm vss:e] [expr {$tie + 0.115}] [cp_y cm vss] vss
 cp_tap cm vss:e $tie
 cp_widen cp_span cm,vss:e 8.4
+cp_reach inner cm gud
+cp_reach inner cp gud
 foreach net {i0 i1 i2 i3 i4 i5 en vcn vcp} { cp_reach right cm $net }
 foreach net {vdd out vss} { cp_reach left cp $net }
 foreach net {pc vbn su0 su1 su2 su3 su4 su5} { cp_reach right cp $net }
