@@ -1245,7 +1245,7 @@ foreach {net x} {vss 1.0 vdd 1.5 vgp 2.0 vgn 2.435 upb 3.75 out 5.3} {
 foreach {side x} {guard1 2.9 guard2 4.55 guard3 5.95} {
   cp_spine $side vss $x
 }
-# up crosses the nmos code row inside the ring, gud the pmos one
+# up crosses the nmos code row inside the ring and reaches into the pmos one, gud crosses the pmos one
 cp_spine inner up 6.95
 cp_spine inner gud 11.0
 foreach {net x} {en 45.0 vbn 45.435 pc 45.865 ib 46.3 nd 46.735 vcn 47.165 i0 47.6
@@ -1417,7 +1417,7 @@ set steer_p {
 }
 set devices {}
 # xuo_p turns its strips to the channel below, so that guo runs straight across it from the
-# nmos row; its gate takes up from the inner column on a short metal2 jog above it
+# drain of xuo_n; its gate takes up from the inner column on a short metal2 jog above it
 foreach {name w l x left gate right} $steer_p {
   if {$name eq "xuo_p"} {
     lappend devices [list $name $pfet $w $l [expr {$cp_array_x + $x}] t]
@@ -1453,6 +1453,7 @@ foreach k {0 1 2 3 4 5} {
   cp_tap cp c${k}b $x
 }
 foreach net {vss vdd vgp vgn upb} { cp_reach left cm $net }
+# up to the gate of xuo_p
 set cp_track(jog,up) [expr {[lindex $cp_dev(xuo_p) 3] + 0.3}]
 cp_drop jog up [expr {$cp_array_x + 0.5}] [expr {[lindex $cp_dev(xuo_p) 3] - 0.1}]
 cp_reach inner jog up
