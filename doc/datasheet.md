@@ -8,7 +8,7 @@ Every other figure, unless it says otherwise, comes from one run of `.ci/run` (w
 
 ## Extracted block
 
-The drawn block is slower and carries more capacitance than the schematic's estimates (the layout section under the detector, pump and DAC): the retimer's clock to fb delay is 1.61 ns against 0.77 at typical (1.43 ns with the retimer's halves in two rows, the row below), and the detector's zero net charge lies at a feedback lag of 621 ps against 376. The loop counts every divider period exactly and locks. The detector and pump meet their gain near zero phase at every corner, but the DAC's window charge is 14 to 29% short of Icp Tvco / 16 a code, and its charge depends on the words before it, because its steering rails do not recover between full-scale windows. The model therefore misses its lock time at typical and fast, and its agreement with the settling run, which still takes the schematic's blocks, fails. These rows stand in `signoff/pending` with their causes.
+The drawn block is slower and carries more capacitance than the schematic's estimates (the layout section under the detector, pump and DAC): the retimer's clock to fb delay is 1.61 ns against 0.77 at typical (1.43 ns with the retimer's halves in two rows, the row below), and the detector's zero net charge lies at a feedback lag of 621 ps against 376 (482 ps with the pump's up steering gate redrawn, the rows below). The loop counts every divider period exactly and locks. The detector and pump meet their gain near zero phase at every corner, but the DAC's window charge is 14 to 29% short of Icp Tvco / 16 a code, and its charge depends on the words before it, because its steering rails do not recover between full-scale windows. The model therefore misses its lock time at typical and fast, and its agreement with the settling run, which still takes the schematic's blocks, fails. These rows stand in `signoff/pending` with their causes.
 
 Every charge of the pfdcp bench and of the model's detector and DAC is now counted over whole reference cycles, from 50 ns before a cycle's fb edge to 50 ns before the next one's, because `out` holds about 96 fF of its own on the extraction and hands its share of a pulse or window to the filter only as it recovers (the note on the bench's charge span). The first drawing's readings in the last column ended each charge with the window and read about 7% low. The model takes its detector curve from a sweep with the DAC word zero and the DAC's window charge per word from a run of its own, each window after a settled cycle (the note on the model's detector and DAC); the first drawing's model measured its detector with cancelling DAC words, so its detector curve held the DAC's collapse.
 
@@ -19,6 +19,8 @@ Every charge of the pfdcp bench and of the model's detector and DAC is now count
 | zero net charge at a feedback lag of (ps) | | 621 | 655 | 557 | 376, 440, 298 | 615, 650, 551 |
 | clk_to_fb_ps, retimer | | 1606 | 2187 | 1208 | 770 at typical | 1602 at typical |
 | clk_to_fb_ps, retimer in two rows, development runs of revision 7dca80b | at most 1.3 times the schematic's | 1435 | 1962 | 1072 | 872, 1192, 650 at revision 7dca80b | |
+| zero net charge at a feedback lag of (ps), up steering gate redrawn, development runs of revision 26d8256 | within 150 of the schematic's | 482 | 518 | 423 | 419, 469, 338 at revision 7dca80b | |
+| pd_gain_pct, up steering gate redrawn, development runs of revision 26d8256 | 85 to 110 | 86.4 | 88.7 | 100.0 | 90.3, 92.7, 102.0 at revision 7dca80b | |
 | qdac_gain_error_pct, each window after a settled cycle | at most 10 | 17.0 | 13.6 | 29.2 | 3.18, 3.21, 3.43 | 23.9, 21.4, 35.6 |
 | DAC window charge at +16, -16 (fC) | | -106.7, 98.4 | -104.0, 98.7 | -107.3, 95.3 | | |
 | DAC window charge at +31, -32 (fC); full scale 222.8, 230.0 at typical | | -191.5, 190.8 | -189.2, 194.4 | -190.0, 164.1 | | |
@@ -262,7 +264,7 @@ Extracted wire capacitance of the nets that move the circuit most, in fF (capaci
 | Net | schematic estimate | first drawing | drawn |
 |---|---|---|---|
 | up, upb, dn, dnb | 3 | 22 to 26 | 12.6 to 14.8 |
-| steering gates guo, gud (pump) | 2 | 9.8, 10.1 | 3.9, 3.8 |
+| steering gates guo, gud (pump) | 2 | 9.8, 10.1 | 2.7, 3.8 |
 | steering sources yp, yn (pump) | 5 | 21.3, 20.8 | 17.0, 11.2 |
 | out (pump and DAC output) | 7 | 173 | 74 |
 | win | 5 | 75 | 47 |
@@ -270,7 +272,7 @@ Extracted wire capacitance of the nets that move the circuit most, in fF (capaci
 | retimer phases mp, mn, sn, sp | 4 | 14.9 to 18.8 | 15.3, 12.5, 11.7, 10.7 |
 | detector reset rst | none | 14.9 | 12.5 |
 
-The retimer's rows of revision 7dca80b give its figures in the table: the slave phases sn and sp, which the clk to fb path crosses, fell by about a third from 17.1 and 15.7 fF, and the master phases by about a seventh, since each phase still reaches four gates through a wire across the row's channel. The clk to fb delay fell by 11% at every corner and stands at 1.65 times the schematic's (the note on the retimer's rows, which also names the pump's up steering gate and the detector's reference buffer as the causes of the lag of zero net charge). The planted layout fault (a via left out of the detector's dn output, `tests/faults/pfdcp_missing_via.patch`) is caught by LVS.
+The retimer's rows of revision 7dca80b give its figures in the table: the slave phases sn and sp, which the clk to fb path crosses, fell by about a third from 17.1 and 15.7 fF, and the master phases by about a seventh, since each phase still reaches four gates through a wire across the row's channel. The clk to fb delay fell by 11% at every corner and stands at 1.65 times the schematic's (the note on the retimer's rows, which also names the pump's up steering gate and the detector's reference buffer as the causes of the lag of zero net charge). The up steering gate guo now runs as one straight wire across the channel between the pump's nmos and pmos rows, off the up line, which brings the zero of net charge within 150 ps of the schematic's at every corner (the note on the pump's up steering gate). The planted layout fault (a via left out of the detector's dn output, `tests/faults/pfdcp_missing_via.patch`) is caught by LVS.
 
 ## Tune control
 
