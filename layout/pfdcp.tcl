@@ -41,31 +41,23 @@ load pfd_retimer -force
 
 # channel tracks on metal2, and the bottom of the p gate pads (row)
 # the phases alternate with the local tracks, so that no two phases lie side by side
-# Master and slave halves stand in rows of their own, the slave row (slave) above the master row.
-# Each row leaves the other's phase tracks free, and the nets between the rows climb on metal3.
 array set retimer {
   mn 4.50 m0 4.92 sn 5.34 m1 5.76
   mp 6.18 m2 6.60 sp 7.02 m3 7.44
-  landing 7.92 row 8.32 slave 12.5
-  dx 0 dy 0 drains {}
+  landing 7.92 row 8.32
 }
 
 proc retimer_rect {layer x1 y1 x2 y2} {
-  global retimer
-  set dx $retimer(dx)
-  set dy $retimer(dy)
-  rect $layer [format %.3f [expr {$x1 + $dx}]] [format %.3f [expr {$y1 + $dy}]] \
-    [format %.3f [expr {$x2 + $dx}]] [format %.3f [expr {$y2 + $dy}]]
+  rect $layer [format %.3f $x1] [format %.3f $y1] [format %.3f $x2] [format %.3f $y2]
 }
 
 # p above n, gate pads facing the channel: n pads end at 4.155
 proc retimer_pair {name x pw nw l} {
   global retimer
-  set x [expr {$x + $retimer(dx)}]
-  set dy $retimer(dy)
-  dev sky130_fd_pr__pfet_01v8 ${name}_p $x [expr {$dy + $retimer(row) + 0.76 + ($pw - 0.84) / 2}] w $pw l $l nf 1 guard 0 topc 0 botc 1
-  dev sky130_fd_pr__nfet_01v8 ${name}_n $x [expr {$dy + 3.5 + (0.84 - $nw) / 2}] w $nw l $l nf 1 guard 0 topc 1 botc 0
+  dev sky130_fd_pr__pfet_01v8 ${name}_p $x [expr {$retimer(row) + 0.76 + ($pw - 0.84) / 2}] w $pw l $l nf 1 guard 0 topc 0 botc 1
+  dev sky130_fd_pr__nfet_01v8 ${name}_n $x [expr {3.5 + (0.84 - $nw) / 2}] w $nw l $l nf 1 guard 0 topc 1 botc 0
 }
+
 # inner edge of a source or drain strip
 proc retimer_inner {l} { expr {$l / 2 + 0.03} }
 
@@ -83,9 +75,9 @@ proc retimer_track {y x1 x2} {
   retimer_rect metal2 [expr {$x1 - 0.16}] [expr {$y - 0.07}] [expr {$x2 + 0.16}] [expr {$y + 0.07}]
 }
 
-# gate wire at minimum width, to keep it off its column's drain wire; a gate on a track gets a via there
+# gate wire; a gate on a track gets a via there
 proc retimer_gate {x y1 y2 args} {
-  retimer_rect metal1 [expr {$x - 0.07}] $y1 [expr {$x + 0.07}] $y2
+  retimer_rect metal1 [expr {$x - 0.13}] $y1 [expr {$x + 0.13}] $y2
   foreach y $args { retimer_via $x $y }
 }
 
@@ -118,31 +110,10 @@ proc retimer_drain {x side l y1 y2 args} {
   set outer [expr {$c + $side * 0.13}]
   set a [expr {min($inner, $outer)}]
   set b [expr {max($inner, $outer)}]
-  retimer_rect metal1 [expr {$c - 0.07}] $y1 [expr {$c + 0.07}] $y2
-  lappend retimer(drains) [list [expr {$c + $retimer(dx)}] [expr {$y1 + $retimer(dy)}] [expr {$y2 + $retimer(dy)}]]
+  retimer_rect metal1 [expr {$c - 0.13}] $y1 [expr {$c + 0.13}] $y2
   if {$y1 < 4} { retimer_rect metal1 $a 3.55 $b 3.765 }
   if {$y2 > $row} { retimer_rect metal1 $a [expr {$row + 0.435}] $b [expr {$row + 0.65}] }
   foreach y $args { retimer_via $c $y }
-}
-
-# drain wires are drawn at minimum width; two of one net in neighbouring columns, 0.21 apart, are
-# joined where they run side by side, so that no gap below the spacing rule is left between them
-proc retimer_bridges {} {
-  global retimer
-  set drains $retimer(drains)
-  set retimer(drains) {}
-  foreach a $drains {
-    foreach b $drains {
-      lassign $a xa ya1 ya2
-      lassign $b xb yb1 yb2
-      set gap [expr {$xb - $xa}]
-      if {$gap <= 0 || $gap > 0.3} continue
-      set y1 [expr {max($ya1, $yb1)}]
-      set y2 [expr {min($ya2, $yb2)}]
-      if {$y2 <= $y1} continue
-      rect metal1 [format %.3f [expr {$xa - 0.07}]] [format %.3f $y1] [format %.3f [expr {$xb + 0.07}]] [format %.3f $y2]
-    }
-  }
 }
 
 proc retimer_drain_through {x side l args} {
@@ -201,9 +172,8 @@ proc retimer_rails {width} {
   retimer_rect metal2 0 1.5 $width 2.5
 }
 
-# taps, straps and rails of one row, labelled in the bottom row
-proc retimer_power {width row {labels 1}} {
-  global retimer
+# taps, straps and labelled rails of the whole row
+proc retimer_power {width row} {
   retimer_rails $width
   retimer_rect metal1 0.3 0.15 [expr {$width - 0.3}] 0.85
   retimer_rect via1 0.5 0.37 [expr {$width - 0.5}] 0.63
@@ -222,21 +192,16 @@ proc retimer_power {width row {labels 1}} {
     retimer_rect metal1 $x 1.55 [expr {$x + 0.6}] [expr {$row + 3.4}]
     retimer_rect via1 [expr {$x + 0.1}] 1.75 [expr {$x + 0.5}] 2.25
   }
-  if {$labels} {
-    pin vss metal2 0 0 $width 1.0
-    pin vdd metal2 0 1.5 $width 2.5
-  }
+  pin vss metal2 0 0 $width 1.0
+  pin vdd metal2 0 1.5 $width 2.5
 }
 
-# a port, dropped on metal2 over the p row onto the wire below, up to the top edge
+# a port, dropped on metal2 over the p row onto the wire below
 proc retimer_pin {name x} {
   global retimer
   set y $retimer(landing)
-  set top [expr {$retimer(height) - $retimer(dy)}]
   retimer_rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-  retimer_rect metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-  retimer_rect metal2 [expr {$x - 0.15}] [expr {$y - 0.16}] [expr {$x + 0.15}] $top
-  set x [expr {$x + $retimer(dx)}]
+  retimer_rect metal2 [expr {$x - 0.15}] [expr {$y - 0.16}] [expr {$x + 0.15}] $retimer(height)
   pin $name metal2 [expr {$x - 0.15}] [expr {$retimer(height) - 0.6}] [expr {$x + 0.15}] $retimer(height)
 }
 
@@ -255,29 +220,55 @@ proc retimer_keeper {name a b clock_p clock_n} {
   retimer_vss $b 1 0.15
 }
 
-# master keeper and its inverter, first column at x; the master drives m one column left
-proc retimer_master_body {x} {
+# master keeper, slave and output stage, first column at x; the master drives m one column left
+proc retimer_flop_body {x} {
   global retimer
-  set c3 $x
-  set c4 [expr {$x + 1.05}]
-  set c5 [expr {$x + 2.1}]
+  foreach column {c3 c4 c5 c6 c7 c8 c9 c10} j {0 1 2 3 4 5 6 7} {
+    set $column [expr {$x + 1.05 * $j}]
+  }
 
+  # master keeper, clocked
   retimer_keeper h $c3 $c4 $retimer(mn) $retimer(mp)
 
+  # master keeper inverter
   retimer_pair k $c5 0.84 0.42 0.15
   retimer_gate_through $c5 $retimer(m0)
   retimer_vdd $c5 -1 0.15
   retimer_vss $c5 -1 0.15
   retimer_drain_through $c5 1 0.15 $retimer(m1)
 
-  # m and the keeper node
-  retimer_track $retimer(m0) [expr {$x - 0.63}] $c5
+  # slave clocked inverter
+  retimer_pair s1 $c6 0.84 0.42 0.15
+  retimer_gate_through $c6 $retimer(m0)
+  retimer_vdd $c6 -1 0.15
+  retimer_vss $c6 -1 0.15
+  retimer_strap_p $c6 $c7
+  retimer_strap_n $c6 $c7
+  retimer_pair s2 $c7 0.84 0.42 0.15
+  retimer_gate_p $c7 $retimer(sp)
+  retimer_gate_n $c7 $retimer(sn)
+  retimer_drain_through $c7 1 0.15 $retimer(m0)
+
+  # slave keeper, clocked
+  retimer_keeper j $c8 $c9 $retimer(sn) $retimer(sp)
+
+  # output inverter
+  retimer_pair q $c10 0.84 0.42 0.15
+  retimer_gate_through $c10 $retimer(m0)
+  retimer_vdd $c10 -1 0.15
+  retimer_vss $c10 -1 0.15
+  retimer_drain_through $c10 1 0.15 $retimer(m1)
+
+  # m, q and the keeper nodes
+  retimer_track $retimer(m0) [expr {$x - 0.63}] $c6
+  retimer_track $retimer(m0) [expr {$c7 + 0.42}] $c10
   retimer_track $retimer(m1) $c4 [expr {$c5 + 0.42}]
+  retimer_track $retimer(m1) $c9 [expr {$c10 + 0.42}]
 }
 
-# master half of a clocked flop: d on the first gate wire, m on track m0
-load ret_master -force
-retimer_rails 5.25
+# clocked flop: d on the first gate wire, q on the last, its complement on the second last
+load ret_flop -force
+retimer_rails 10.5
 retimer_pair m1 0.525 0.84 0.42 0.15
 retimer_gate_through 0.525
 retimer_vdd 0.525 -1 0.15
@@ -288,13 +279,11 @@ retimer_pair m2 1.575 0.84 0.42 0.15
 retimer_gate_p 1.575 $retimer(mp)
 retimer_gate_n 1.575 $retimer(mn)
 retimer_drain_through 1.575 1 0.15 $retimer(m0)
-retimer_master_body 2.625
+retimer_flop_body 2.625
 
-# master half of the window flop: a clocked nand of fa (second gate wire) and cqb (first)
-retimer_bridges
-
-load ret_window_master -force
-retimer_rails 6.3
+# window flop: a clocked nand of fa (second gate wire) and cqb (first) in the master
+load ret_window -force
+retimer_rails 11.55
 retimer_pair mb 0.525 0.84 0.42 0.15
 retimer_gate_through 0.525
 retimer_vdd 0.525 -1 0.15
@@ -312,92 +301,14 @@ retimer_pair mc 2.625 0.84 0.42 0.15
 retimer_gate_p 2.625 $retimer(mp)
 retimer_gate_n 2.625 $retimer(mn)
 retimer_drain_through 2.625 1 0.15 $retimer(m0)
-retimer_master_body 3.675
-
-# slave half: m on the first gate wire, q on the last, its complement on the second last;
-# the row above gives m its via on a free track
-retimer_bridges
-
-load ret_slave -force
-retimer_rails 5.25
-retimer_pair s1 0.525 0.84 0.42 0.15
-retimer_gate_through 0.525
-retimer_vdd 0.525 -1 0.15
-retimer_vss 0.525 -1 0.15
-retimer_strap_p 0.525 1.575
-retimer_strap_n 0.525 1.575
-retimer_pair s2 1.575 0.84 0.42 0.15
-retimer_gate_p 1.575 $retimer(sp)
-retimer_gate_n 1.575 $retimer(sn)
-retimer_drain_through 1.575 1 0.15 $retimer(m0)
-retimer_keeper j 2.625 3.675 $retimer(sn) $retimer(sp)
-retimer_pair q 4.725 0.84 0.42 0.15
-retimer_gate_through 4.725 $retimer(m0)
-retimer_vdd 4.725 -1 0.15
-retimer_vss 4.725 -1 0.15
-retimer_drain_through 4.725 1 0.15 $retimer(m1)
-retimer_track $retimer(m0) 1.995 4.725
-retimer_track $retimer(m1) 3.675 5.145
-
-# metal2 to metal3, one cut on the pads that both decks ask for
-proc retimer_via2 {x y} {
-  retimer_rect metal2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-  retimer_rect metal3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
-  retimer_rect via2 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
-}
-
-# a net from a track of the master row to a track of the slave row
-proc retimer_climb {x low high} {
-  global retimer
-  set up [expr {$retimer(slave) + $high}]
-  retimer_via2 $x $low
-  retimer_via2 $x $up
-  retimer_rect metal3 [expr {$x - 0.15}] $low [expr {$x + 0.15}] $up
-}
-
-# a metal3 strap from the master row's rail to the slave row's
-proc retimer_rail_strap {x y} {
-  global retimer
-  set up [expr {$retimer(slave) + $y}]
-  foreach at [list $y $up] {
-    foreach dx {-0.5 0.5} {
-      retimer_via2 [expr {$x + $dx}] $at
-    }
-  }
-  retimer_rect metal3 [expr {$x - 1.0}] [expr {$y - 0.25}] [expr {$x + 1.0}] [expr {$up + 0.25}]
-}
-
-retimer_bridges
+retimer_flop_body 3.675
 
 load pfd_retimer
 set retimer(width) 62.6
-set retimer(height) [expr {$retimer(slave) + $retimer(row) + 3.8}]
+set retimer(height) [expr {$retimer(row) + 3.8}]
 
-# master row: the window's and flop b's halves under the slave of flop a, which feeds both
+# power
 retimer_power $retimer(width) $retimer(row)
-place ret_master master_c 38.5 0
-place ret_master master_a 43.75 0
-place ret_window_master master_w 49.0 0
-place ret_master master_b 55.3 0
-
-retimer_track $retimer(mp) 28.67 58.45
-retimer_track $retimer(mn) 30.27 57.925
-
-# bq to flop c, divb to flop a, cqb and fa to the window, fa to flop b
-retimer_via 39.025 $retimer(m2)
-retimer_track $retimer(m2) 39.025 43.8
-retimer_via 44.275 $retimer(m3)
-retimer_track $retimer(m3) 35.9 44.275
-retimer_via 49.525 $retimer(sp)
-retimer_track $retimer(sp) 39.7 49.525
-retimer_via 50.575 $retimer(m3)
-retimer_via 55.825 $retimer(m3)
-retimer_track $retimer(m3) 50.575 55.825
-
-# slave row, with its clock phases and drivers
-set retimer(dy) $retimer(slave)
-retimer_power $retimer(width) $retimer(row) 0
-set retimer(dx) 22.05
 
 # clock phases
 retimer_pair x 2.2 0.84 0.42 0.15
@@ -416,7 +327,7 @@ retimer_pair xd 4.85 0.84 0.42 0.5
 retimer_gate_through 4.85 $retimer(m1)
 retimer_vdd 4.85 -1 0.5
 retimer_vss 4.85 -1 0.5
-retimer_drain_through 4.85 1 0.5 $retimer(m3)
+retimer_drain_through 4.85 1 0.5 $retimer(m2)
 
 retimer_pair mpa 6.2 1.68 0.84 0.15
 retimer_gate_through 6.2 $retimer(m0)
@@ -426,7 +337,7 @@ retimer_drain_n 6.2 -1 0.15 $retimer(mp)
 retimer_strap_p 6.2 7.25
 retimer_strap_n 6.2 7.25
 retimer_pair mpb 7.25 1.68 0.84 0.15
-retimer_gate_through 7.25 $retimer(m3)
+retimer_gate_through 7.25 $retimer(m2)
 retimer_vdd 7.25 1 0.15
 retimer_vss 7.25 1 0.15
 
@@ -444,7 +355,7 @@ retimer_drain_n 9.35 1 0.15 $retimer(sn)
 retimer_strap_p 9.35 10.4
 retimer_strap_n 9.35 10.4
 retimer_pair snb 10.4 1.68 0.84 0.15
-retimer_gate_through 10.4 $retimer(m3)
+retimer_gate_through 10.4 $retimer(m2)
 retimer_drain_p 10.4 1 0.15 $retimer(sn)
 retimer_vss 10.4 1 0.15
 
@@ -456,8 +367,7 @@ retimer_drain_through 11.45 1 0.15 $retimer(sp)
 
 retimer_track $retimer(m0) 2.62 9.35
 retimer_track $retimer(m1) 3.955 4.85
-retimer_track $retimer(m3) 5.355 10.4
-retimer_track $retimer(mp) 5.78 8.3
+retimer_track $retimer(m2) 5.355 10.4
 
 # divider buffer
 retimer_pair dv 12.5 0.84 0.42 0.15
@@ -466,39 +376,37 @@ retimer_vdd 12.5 -1 0.15
 retimer_vss 12.5 -1 0.15
 retimer_drain_through 12.5 1 0.15 $retimer(m2)
 
-retimer_pin clk 2.2
-retimer_pin div 12.5
-set retimer(dx) 0
+# retiming and window flops
+place ret_flop flop_a 13.025 0
+place ret_flop flop_b 23.525 0
+place ret_flop flop_c 34.025 0
+place ret_window flop_w 44.525 0
 
-# slave halves, flop a last beside the feedback drivers
-place ret_slave slave_c 35.075 $retimer(slave)
-place ret_slave slave_b 40.325 $retimer(slave)
-place ret_slave slave_w 45.575 $retimer(slave)
-place ret_slave slave_a 50.825 $retimer(slave)
+# phase wires, to the window flop's last clocked gates
+retimer_track $retimer(mp) 5.78 48.62
+retimer_track $retimer(mn) 8.72 48.2
+retimer_track $retimer(sn) 9.77 53.45
+retimer_track $retimer(sp) 11.87 53.87
 
-# phase wires, to the last slave's clocked gates
-retimer_track $retimer(mn) 30.27 30.77
-retimer_track $retimer(sn) 31.82 53.45
-retimer_track $retimer(sp) 33.92 53.975
-
-# each master's m to its slave, on the tracks that the slave row leaves free
-foreach {x track} {35.6 mn 40.85 mp 46.1 m3 51.35 mn} {
-  retimer_via $x $retimer($track)
-}
-retimer_track $retimer(mn) 35.6 41.7
-retimer_track $retimer(mp) 40.85 58.5
-retimer_track $retimer(m3) 46.1 53.2
-retimer_track $retimer(mn) 46.9 51.35
-
-# fa to its driver, divb and wqb along the row
-retimer_track $retimer(m1) 55.97 56.6
-retimer_track $retimer(m2) 34.97 35.9
-retimer_via 49.25 $retimer(m2)
-retimer_track $retimer(m2) 49.25 60.5
+# divb to flop a, fa along the row, bq to flop c, cqb and fa to the window
+retimer_via 13.55 $retimer(m2)
+retimer_track $retimer(m2) 12.92 13.55
+retimer_via 21.95 $retimer(m3)
+retimer_via 24.05 $retimer(m3)
+retimer_via 46.1 $retimer(m3)
+retimer_track $retimer(m3) 21.95 56.6
+retimer_via 33.5 $retimer(m2)
+retimer_via 34.55 $retimer(m2)
+retimer_track $retimer(m2) 33.5 34.55
+retimer_via 42.95 $retimer(m2)
+retimer_via 45.05 $retimer(m2)
+retimer_track $retimer(m2) 42.95 45.05
+retimer_via 54.5 $retimer(m2)
+retimer_track $retimer(m2) 54.5 60.5
 
 # feedback clock drivers, fb between fbb and fbd to keep those two apart
 retimer_pair fb1 56.6 0.84 0.42 0.15
-retimer_gate_through 56.6 $retimer(m1)
+retimer_gate_through 56.6 $retimer(m3)
 retimer_vdd 56.6 -1 0.15
 retimer_vss 56.6 -1 0.15
 retimer_drain_through 56.6 1 0.15 $retimer(m0)
@@ -524,26 +432,13 @@ retimer_vdd 60.5 -1 0.15
 retimer_vss 60.5 -1 0.15
 retimer_drain_through 60.5 1 0.15
 
+# pins
+retimer_pin clk 2.2
+retimer_pin div 12.5
 retimer_pin fbb 57.02
 retimer_pin fb 58.32
 retimer_pin fbd 59.62
 retimer_pin win 60.92
-
-# between the rows: the phases, each master's m, and the flops' outputs
-set retimer(dy) 0
-foreach {x low high} {
-  28.67 mp mp  30.27 mn mn  35.9 m3 m2  39.7 sp m1  41.7 m0 mn  43.8 m2 m0
-  46.9 m0 mn  53.2 m0 m3  55.025 m3 m1  58.5 m0 mp
-} {
-  retimer_climb $x $retimer($low) $retimer($high)
-}
-
-# the slave row's rails, down to the master row's where the block's straps meet them
-foreach x {2.0 22.0} {
-  retimer_rail_strap $x 0.5
-  retimer_rail_strap [expr {$x + 2.5}] 2.0
-}
-retimer_bridges
 
 
 # phase detector
@@ -1245,8 +1140,9 @@ foreach {net x} {vss 1.0 vdd 1.5 vgp 2.0 vgn 2.435 upb 3.75 out 5.3} {
 foreach {side x} {guard1 2.9 guard2 4.55 guard3 5.95} {
   cp_spine $side vss $x
 }
-# up crosses the nmos code row inside the ring and reaches into the pmos one, gud crosses the pmos one
+# up crosses the nmos code row inside the ring, guo and gud the pmos one
 cp_spine inner up 6.95
+cp_spine inner guo 8.35
 cp_spine inner gud 11.0
 foreach {net x} {en 45.0 vbn 45.435 pc 45.865 ib 46.3 nd 46.735 vcn 47.165 i0 47.6
     su0 48.035 vcp 48.465 i1 48.9 su1 49.335 i2 50.2 su2 50.635 i3 51.5 su3 51.935
@@ -1352,7 +1248,7 @@ set cn_slots {c0b/c1b/c2b/c3b/c4b/c5b c0x/c1x/c2x/c3x/c4x/c5x vss nd/vdd vbn
 set y [cp_channel cn $y $cn_slots]
 
 set steer_n {
-  xuo_n  nfet 0.84 0.15  0.5 b  vgp up guo
+  xuo_n  nfet 0.84 0.15  0.5 b  guo up vgp
   xud_n  nfet 0.84 0.15  1.5 b  vgp upb gud
   xdo_s  lvt  0.84 0.15  2.7 b  vgn dn gdo
   xdo_n  nfet 0.84 0.15  3.7 b  gdo dnb vss
@@ -1377,8 +1273,8 @@ foreach k {0 1 2 3 4 5} {
 set y [cp_row $y $devices]
 set ncode_top $y
 # pmos gates come down to the upper tracks, above the nmos wires at the same place
-set c_mid {gdo/gdd/vgp vss c0/c1/c2/c3/c4/c5 i0/vgn i1/vss:e i2 i3/gud i4/vss:g i5
-  en vcn/upb vcp c0b/c1b/c2b/c3b/c4b/c5b/guo vdd}
+set c_mid {gdo/gdd/vgp vss c0/c1/c2/c3/c4/c5 i0/vgn i1/vss:e i2 i3/gud i4/vss:g i5/guo
+  en vcn/upb vcp c0b/c1b/c2b/c3b/c4b/c5b/up vdd}
 set y [cp_channel cm $y $c_mid]
 foreach {name type w l x side left gate right} $steer_n {
   cp_wire $name cn cm $left $gate $right
@@ -1409,20 +1305,14 @@ cp_reach inner cn up
 foreach net {nd vbn sd0 sd1 sd2 sd3 sd4 sd5} { cp_reach right cn $net }
 
 set steer_p {
-  xuo_p  0.84 0.15 0.5 vdd - guo
+  xuo_p  0.84 0.15 0.5 vdd up guo
   xmuo   4    0.25 1.9 yp guo out
   xmud   4    0.25 3.1 yp gud vss
   xud_p  0.84 0.15 4.5 gud upb vdd
   xmpcc  0.625 0.25 5.9 pc vcp vbn
 }
 set devices {}
-# xuo_p turns its strips to the channel below, so that guo runs straight across it from the
-# drain of xuo_n; its gate takes up from the inner column on a short metal2 jog above it
 foreach {name w l x left gate right} $steer_p {
-  if {$name eq "xuo_p"} {
-    lappend devices [list $name $pfet $w $l [expr {$cp_array_x + $x}] t]
-    continue
-  }
   lappend devices [list $name $pfet $w $l [expr {$cp_array_x + $x}] b [expr {$w < 0.9 ? "high" : ""}]]
 }
 foreach k {0 1 2 3 4 5} {
@@ -1434,7 +1324,7 @@ foreach k {0 1 2 3 4 5} {
   lappend devices [list xsu$k $pfet $xsu_w 0.15 [expr {$sx + 4.1}] b high]
 }
 set y [cp_row $y $devices]
-set c_paux {c0b/c1b/c2b/c3b/c4b/c5b/gud yp - vdd pc vbn out su0 su1 su2 su3/vss su4 su5}
+set c_paux {c0b/c1b/c2b/c3b/c4b/c5b/guo/gud yp - vdd pc vbn out su0 su1 su2 su3/vss su4 su5}
 set y [cp_channel cp $y $c_paux]
 foreach {name w l x left gate right} $steer_p {
   cp_wire $name cm cp $left $gate $right
@@ -1453,18 +1343,22 @@ foreach k {0 1 2 3 4 5} {
   cp_tap cp c${k}b $x
 }
 foreach net {vss vdd vgp vgn upb} { cp_reach left cm $net }
-# up to the gate of xuo_p
-set cp_track(jog,up) [expr {[lindex $cp_dev(xuo_p) 3] + 0.3}]
-cp_drop jog up [expr {$cp_array_x + 0.5}] [expr {[lindex $cp_dev(xuo_p) 3] - 0.1}]
-cp_reach inner jog up
+cp_reach inner cm up
 cp_shield cm vss:g 9.6
 # the track under vgn takes its vss from the source of xdd_n, run on down
 set tie [lindex $cp_dev(xdd_n) 0]
 cp_rect metal1 [expr {$tie - 0.115}] [cp_y cm vss:e] [expr {$tie + 0.115}] [cp_y cm vss] vss
 cp_tap cm vss:e $tie
 cp_widen cp_span cm,vss:e 8.4
-cp_reach inner cm gud
-cp_reach inner cp gud
+foreach net {guo gud} {
+  cp_reach inner cm $net
+  cp_reach inner cp $net
+}
+# join the guo riser to the drain beside it
+set drain [lindex $cp_dev(xuo_p) 1]
+set track [cp_y cp guo]
+cp_rect metal1 [expr {$drain - 0.16}] [expr {$track - 0.16}] [expr {$cp_column(inner,guo) + 0.16}] [expr {$track + 0.16}] guo
+cp_rect metal2 [expr {$drain - 0.16}] [expr {$track - 0.16}] [expr {$cp_column(inner,guo) + 0.16}] [expr {$track + 0.16}] guo
 foreach net {i0 i1 i2 i3 i4 i5 en vcn vcp} { cp_reach right cm $net }
 foreach net {vdd out vss} { cp_reach left cp $net }
 foreach net {pc vbn su0 su1 su2 su3 su4 su5} { cp_reach right cp $net }

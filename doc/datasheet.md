@@ -8,7 +8,7 @@ Every other figure, unless it says otherwise, comes from one run of `.ci/run` (w
 
 ## Extracted block
 
-The drawn block is slower and carries more capacitance than the schematic's estimates (the layout section under the detector, pump and DAC): the retimer's clock to fb delay is 1.61 ns against 0.77 at typical (1.43 ns with the retimer's halves in two rows, the row below), and the detector's zero net charge lies at a feedback lag of 621 ps against 376 (482 ps with the pump's up steering gate redrawn, the rows below). The loop counts every divider period exactly and locks. The detector and pump meet their gain near zero phase at every corner, but the DAC's window charge is 14 to 29% short of Icp Tvco / 16 a code, and its charge depends on the words before it, because its steering rails do not recover between full-scale windows. The model therefore misses its lock time at typical and fast, and its agreement with the settling run, which still takes the schematic's blocks, fails. These rows stand in `signoff/pending` with their causes.
+The drawn block is slower and carries more capacitance than the schematic's estimates (the layout section under the detector, pump and DAC): the retimer's clock to fb delay is 1.61 ns against 0.77 at typical, and the detector's zero net charge lies at a feedback lag of 621 ps against 376. The loop counts every divider period exactly and locks. The detector and pump meet their gain near zero phase at every corner, but the DAC's window charge is 14 to 29% short of Icp Tvco / 16 a code, and its charge depends on the words before it, because its steering rails do not recover between full-scale windows. The model therefore misses its lock time at typical and fast, and its agreement with the settling run, which still takes the schematic's blocks, fails. These rows stand in `signoff/pending` with their causes.
 
 Every charge of the pfdcp bench and of the model's detector and DAC is now counted over whole reference cycles, from 50 ns before a cycle's fb edge to 50 ns before the next one's, because `out` holds about 96 fF of its own on the extraction and hands its share of a pulse or window to the filter only as it recovers (the note on the bench's charge span). The first drawing's readings in the last column ended each charge with the window and read about 7% low. The model takes its detector curve from a sweep with the DAC word zero and the DAC's window charge per word from a run of its own, each window after a settled cycle (the note on the model's detector and DAC); the first drawing's model measured its detector with cancelling DAC words, so its detector curve held the DAC's collapse.
 
@@ -18,9 +18,6 @@ Every charge of the pfdcp bench and of the model's detector and DAC is now count
 | pd_gain_small_pct, the model's detector curve | pfdcp bench's within 2 points | 85.2 | 87.5 | 83.9 | 89.7, 91.9, 85.7 | 88.6 at typical |
 | zero net charge at a feedback lag of (ps) | | 621 | 655 | 557 | 376, 440, 298 | 615, 650, 551 |
 | clk_to_fb_ps, retimer | | 1606 | 2187 | 1208 | 770 at typical | 1602 at typical |
-| clk_to_fb_ps, retimer in two rows, development runs of revision 7dca80b | at most 1.3 times the schematic's | 1435 | 1962 | 1072 | 872, 1192, 650 at revision 7dca80b | |
-| zero net charge at a feedback lag of (ps), up steering gate redrawn, development runs of revision 26d8256 | within 150 of the schematic's | 482 | 518 | 423 | 419, 469, 338 at revision 7dca80b | |
-| pd_gain_pct, up steering gate redrawn, development runs of revision 26d8256 | 85 to 110 | 86.4 | 88.7 | 100.0 | 90.3, 92.7, 102.0 at revision 7dca80b | |
 | qdac_gain_error_pct, each window after a settled cycle | at most 10 | 17.0 | 13.6 | 29.2 | 3.18, 3.21, 3.43 | 23.9, 21.4, 35.6 |
 | DAC window charge at +16, -16 (fC) | | -106.7, 98.4 | -104.0, 98.7 | -107.3, 95.3 | | |
 | DAC window charge at +31, -32 (fC); full scale 222.8, 230.0 at typical | | -191.5, 190.8 | -189.2, 194.4 | -190.0, 164.1 | | |
@@ -252,7 +249,7 @@ The spur run drives the detector in lock with the feedback lagging by plus and m
 
 ![pfdcp layout](plots/pfdcp_layout.png)
 
-The detector, pump and DAC are drawn in Magic from the kit's device generators by one script, `layout/pfdcp.tcl` (`make layout` writes `build/gds/pfdcp.gds`; `make layout-plot` the picture above). Four parts stand side by side on shared vdd and vss rails: the retiming flop and window logic, the detector, the pump and the DAC. The retiming flop, whose master and slave halves stand in two rows, and the detector sit under a metal3 routing channel that joins the parts' pins, with metal3 straps down to the rails. The pump's current sources are one pfet array of 77 units of 4/2 um and its sinks one nfet array of 68 units of 1/2 um, each binary weight common-centroid about the array's centre with a dummy at each end of every row, inside an nsubdiff and a psubdiff guard ring. The DAC's source and sink cells are two rows of units, common-centroid by bit with end dummies. The MIM capacitors sit over the arrays and the bias rows. The same drawing less the retiming flop is also written as `pfdcp_core`, which the loop's settling run simulates because its stand-ins replace the retimer.
+The detector, pump and DAC are drawn in Magic from the kit's device generators by one script, `layout/pfdcp.tcl` (`make layout` writes `build/gds/pfdcp.gds`; `make layout-plot` the picture above). Four parts stand side by side on shared vdd and vss rails: the retiming flop and window logic, the detector, the pump and the DAC. The short retiming flop and detector sit under a metal3 routing channel that joins the parts' pins, with metal3 straps down to the rails. The pump's current sources are one pfet array of 77 units of 4/2 um and its sinks one nfet array of 68 units of 1/2 um, each binary weight common-centroid about the array's centre with a dummy at each end of every row, inside an nsubdiff and a psubdiff guard ring. The DAC's source and sink cells are two rows of units, common-centroid by bit with end dummies. The MIM capacitors sit over the arrays and the bias rows. The same drawing less the retiming flop is also written as `pfdcp_core`, which the loop's settling run simulates because its stand-ins replace the retimer.
 
 | Figure (make layout and `signoff run signoff/pfdcp.toml --only drc,lvs,pex`, revision 63f15b3) | pfdcp |
 |---|---|
@@ -266,15 +263,15 @@ Extracted wire capacitance of the nets that move the circuit most, in fF (capaci
 | Net | schematic estimate | first drawing | drawn |
 |---|---|---|---|
 | up, upb, dn, dnb | 3 | 22 to 26 | 12.6 to 14.8 |
-| steering gates guo, gud (pump) | 2 | 9.8, 10.1 | 2.7, 3.8 |
+| steering gates guo, gud (pump) | 2 | 9.8, 10.1 | 3.9, 3.8 |
 | steering sources yp, yn (pump) | 5 | 21.3, 20.8 | 17.0, 11.2 |
 | out (pump and DAC output) | 7 | 173 | 74 |
 | win | 5 | 75 | 47 |
-| fbb, fbd | 2 | 14.3, 15.8 | 10.7, 9.4 |
-| retimer phases mp, mn, sn, sp | 4 | 14.9 to 18.8 | 15.3, 12.5, 11.7, 10.7 |
+| fbb, fbd | 2 | 14.3, 15.8 | 10.9, 9.6 |
+| retimer phases mp, mn, sn, sp | 4 | 14.9 to 18.8 | 14.5 to 17.5 |
 | detector reset rst | none | 14.9 | 12.5 |
 
-The retimer's rows of revision 7dca80b give its figures in the table: the slave phases sn and sp, which the clk to fb path crosses, fell by about a third from 17.1 and 15.7 fF, and the master phases by about a seventh, since each phase still reaches four gates through a wire across the row's channel. The clk to fb delay fell by 11% at every corner and stands at 1.65 times the schematic's (the note on the retimer's rows, which also names the pump's up steering gate and the detector's reference buffer as the causes of the lag of zero net charge). The up steering gate guo now runs as one straight wire across the channel between the pump's nmos and pmos rows, off the up line, which brings the zero of net charge within 150 ps of the schematic's at every corner (the note on the pump's up steering gate). The planted layout fault (a via left out of the detector's dn output, `tests/faults/pfdcp_missing_via.patch`) is caught by LVS.
+The retimer's phase lines stay near their first figures because each phase must reach all four flops along one row; splitting each flop into a master row and a slave row would halve them. The planted layout fault (a via left out of the detector's dn output, `tests/faults/pfdcp_missing_via.patch`) is caught by LVS.
 
 ## Loop filter
 
