@@ -1835,7 +1835,7 @@ apply {{} {
   # spines
   # Out sits alone at the edge, and the rails part the bias spines from the steering gates.
   set spines {
-    out - mid vss vbn vbpq vcn vgn vgp vcp vbp vbs ib vdd -
+    out - vss mid vbn vbpq vcn vgn vgp vcp vbp vbs ib vdd -
     gr0 gr1 gr2 gr3 gr4 gr5 gso0 gso1 gso2 gso3 gso4 gsd0 gsd1 gsd2 gsd3 gsd4
   }
   set i 0
@@ -1879,11 +1879,11 @@ apply {{} {
   set xmax [expr {max($xmax, $x)}]
 
   # references, diode and switches
-  set y [qd_channel reference_strip $y {{mid prx} vss vdd {xgn xgpn xcp xgp pre} vgn vgp vbn ib vcn vbs vbp vbpq vcp}]
+  set y [qd_channel reference_strip $y {vss vdd {xgn xgpn xcp xgp pre} vgn vgp mid vbn ib vcn vbs vbp vbpq vcp}]
   set ynrow [expr {$y + 1.35}]
   set yprow [expr {$y + 3.1}]
   lappend bands [expr {$yprow - 0.35}]
-  set y [qd_channel reference_gate [expr {$yprow + 2.36}] {mid shield vgn ib vbp vcp vgp shield enb en shield}]
+  set y [qd_channel reference_gate [expr {$yprow + 2.36}] {vgn mid ib vbp vcp vgp shield enb en shield}]
   set qd_taps(n) [list [expr {$ynrow - 1.05}] vss]
   set qd_taps(p) [list [expr {$yprow - 2.76}] vdd]
   set x [qd_row $xleft $ynrow reference_gate reference_strip {
@@ -1894,7 +1894,7 @@ apply {{} {
   qd_tap_strip n $xleft $x [lindex $qd_taps(n) 0]
   set xpstart [expr {$x + 2.0}]
   set x [qd_row $xpstart $yprow reference_gate reference_strip [list \
-    p xmpre1 4 2 2 vbp {prx vdd prx} p xmqd 4 2 5 ib [qd_alternate vdd ib 5] p xmpre2 4 2 2 vbp {pre prx pre} \
+    p xmqd 4 2 5 ib [qd_alternate vdd ib 5] p xmpre 4 2 1 vbp {vdd pre} \
     p xmcnp 4 2 1 vbp {vdd vcn} p xmgnp 4 2 1 vbp {vdd vgn} p xmprec 0.42 0.25 1 vcp {vbs pre} \
     p xmcp1 0.42 8 1 vcp {vcp xcp} p xmcp2 0.42 8 1 vcp {xcp vdd} \
     p xmgp1 0.42 8 1 vgp {vgp xgp} p xmgp2 0.42 8 1 vgp {xgp vdd} \
@@ -1922,23 +1922,23 @@ apply {{} {
   # sink cells
   set steergate sink_steer_gate
   set steerstrip sink_steer_strip
-  set y [qd_channel sink_steer_strip $y {vss vbn - - zs0 zs1 zs2 zs3 zs4 mid - out}]
+  set y [qd_channel sink_steer_strip $y {vss vbn - - - - - - - - - out}]
   set ysteer [expr {$y + 1.25}]
   set ybar [expr {$ysteer - 0.7}]
   lappend bands [expr {$ysteer - 0.2}]
   set y [qd_channel sink_steer_gate [expr {$ysteer + 0.6}] {
     mid gso0 gso1 gso2 gso3 gso4 gsd0 gsd1 gsd2 gsd3 gsd4 shield vgn vcn
   }]
-  set y [qd_channel sink_strip $y {zs0 zs1 zs2 zs3 zs4 vss ys0 ys1 ys2 ys3 ys4 ysx nq}]
+  set y [qd_channel sink_strip $y {vss ys0 ys1 ys2 ys3 ys4 ysx nq}]
   set yunit [expr {$y + 1.6}]
   lappend bands [expr {$yunit - 0.35}]
-  set y [qd_channel sink_gate [expr {$yunit + 0.85}] {vbn vgn}]
+  set y [qd_channel sink_gate [expr {$yunit + 0.85}] {vbn}]
   set qd_taps(n) [list [expr {$yunit - 1.235}] vss]
   set x [expr {$xleft + 1.4}]
   set i 0
-  # Every other cell is mirrored, so that the line cells' strips pair at one cell edge and mid strips at
-  # the other.
-  foreach bit [qd_plan [concat $pattern {{q q} {q q} {x d}}]] {
+  # Every other cell is mirrored, so that out strips pair at one cell edge and mid strips at the
+  # other. The steering pair joins its unit's track through the middle of the cell, above the row.
+  foreach bit [qd_plan [concat $pattern {{q x}}]] {
     set side [expr {$i % 2 ? -1 : 1}]
     set xout [expr {$x - 0.75 * $side}]
     set xdump [expr {$x + 0.75 * $side}]
@@ -1958,13 +1958,19 @@ apply {{} {
         qd_bar $ybar [list [expr {$x + 1.02 * $side}] $xedge]
       }
       q {
-        qd_fet n xmnq_$i $x $yunit 1 2 1 vbn {vss nq} sink_gate sink_strip
+        qd_fet n xmnq $x $yunit 1 2 1 vbn {vss nq} sink_gate sink_strip
         qd_rise $x $ybar sink_strip nq
-        qd_fet n xmnqc_$i $xdump $ysteer 0.42 0.25 1 vcn [qd_sides $side local vbn] $steergate $steerstrip
+        qd_fet n xmnqc $xdump $ysteer 0.42 0.25 1 vcn [qd_sides $side local vbn] $steergate $steerstrip
         qd_bar $ybar $inner
       }
       default {
         qd_fet n xs${bit}_$i $x $yunit 1 2 1 vbn [list vss ys$bit] sink_gate sink_strip
+        qd_rise $x $ybar sink_strip ys$bit
+        qd_fet n xs${bit}o_$i $xout $ysteer 0.42 0.25 1 gso$bit [qd_sides [expr {-$side}] local out] $steergate $steerstrip
+        qd_fet n xs${bit}d_$i $xdump $ysteer 0.42 0.25 1 gsd$bit [qd_sides $side local local] $steergate $steerstrip
+        qd_rise $xedge $ybar $steergate mid
+        qd_bar $ybar [list {*}$inner [expr {$x - 0.48 * $side}]]
+        qd_bar $ybar [list [expr {$x + 1.02 * $side}] $xedge]
       }
     }
     set x [expr {$x + 3.0}]
@@ -1973,38 +1979,14 @@ apply {{} {
   set xcells [expr {$x - 3.0 + 1.3}]
   qd_tap_strip n $xleft $xcells [expr {$ysteer - 0.95}]
   qd_tie [expr {$xleft + 1.4}] [expr {$ysteer - 0.95}] sink_steer_strip vss
-  set cascodes {}
-  for {set k 0} {$k < 5} {incr k} {
-    set nf [expr {1 << $k}]
-    lappend cascodes n xs${k}c 0.84 0.5 $nf vgn [qd_alternate ys$k zs$k $nf]
-  }
-  set x [qd_row [expr {$xcells + 1.0}] $yunit sink_gate sink_strip $cascodes]
-  set xcascodes $x
-  qd_tap_strip n $xleft $x [lindex $qd_taps(n) 0]
-
-  # switch row
-  # A bit's two switches sit beside out and mid, so that only the static unit drains cross the array.
-  # Their size sets only the charge that their gates inject, since the cascodes fix the current.
-  set x [expr {$xcascodes + 0.5}]
-  for {set k 0} {$k < 5} {incr k} {
-    qd_span $x zs$k {sink_strip sink_steer_strip}
-    set x [expr {$x + 0.6}]
-  }
-  set switches {}
-  foreach k {0 1 2 3 4} nf {1 1 1 2 4} {
-    lappend switches n xs${k}o 0.42 0.5 $nf gso$k [qd_alternate zs$k out $nf] n xs${k}d 0.42 0.5 $nf gsd$k [qd_alternate zs$k mid $nf]
-  }
-  set x [qd_row [expr {$x + 0.3}] $ysteer $steergate $steerstrip $switches]
-  qd_span [expr {$x + 0.3}] mid {sink_steer_strip sink_steer_gate}
-  set xswitches [expr {$x + 0.9}]
-  qd_tap_strip n $xleft $xswitches [expr {$ysteer - 0.95}]
+  set x [expr {$xcells + 0.5}]
+  qd_tap_strip n $xleft $xcells [lindex $qd_taps(n) 0]
   set xmax [expr {max($xmax, $x)}]
-  foreach net {vgn vcn} {
+  foreach net {gso0 gso1 gso2 gso3 gso4 gsd0 gsd1 gsd2 gsd3 gsd4 vgn vcn} {
     lappend spinechannels($net) sink_steer_gate
   }
   foreach {net channels} {
     out sink_steer_strip mid sink_steer_gate vbn {sink_steer_strip sink_gate} vss {sink_steer_strip sink_strip}
-    vgn sink_gate
   } {
     lappend spinechannels($net) {*}$channels
   }
@@ -2013,11 +1995,11 @@ apply {{} {
   set steergate source_steer_gate
   set steerstrip source_steer_strip
   # Their steering row sits above the units, so that the logic above reaches its gate channel.
-  set y [qd_channel source_strip $y {vdd yp0 yp1 yp2 yp3 yp4 ypx ypy pq pc pqx}]
+  set y [qd_channel source_strip $y {vdd yp0 yp1 yp2 yp3 yp4 ypx ypy pq pc}]
   set yunit [expr {$y + 3.1}]
   lappend bands [expr {$yunit - 0.35}]
   set y [qd_channel source_gate [expr {$yunit + 2.36}] {vbpq}]
-  set y [qd_channel source_steer_strip $y {vdd vbpq vbn ypx ypy pq pc yp0 yp1 yp2 yp3 yp4 zpx zp0 zp1 zp2 zp3 zp4 mid - out}]
+  set y [qd_channel source_steer_strip $y {vdd vbpq vbn ypx ypy pq pc yp0 yp1 yp2 yp3 yp4 - out}]
   set ysteer [expr {$y + 1.3}]
   set ybar [expr {$ysteer - 0.72}]
   set qd_local $ybar
@@ -2028,13 +2010,12 @@ apply {{} {
   set qd_taps(p) [list [expr {$yunit - 2.76}] vdd]
   set x [expr {$xleft + 1.4}]
   set i 0
-  set diode 0
-  foreach bit [qd_plan [concat $pattern {{y y} {a b} {c c} {b a} {c c} {y x}}]] {
+  foreach bit [qd_plan [concat $pattern {{y y} {q c} {y x}}]] {
     set side [expr {$i % 2 ? -1 : 1}]
     set xout [expr {$x - 0.75 * $side}]
     set xdump [expr {$x + 0.75 * $side}]
     set xedge [expr {$x + 1.5 * $side}]
-    if {$bit eq "y"} {
+    if {$bit in {x y} || [string is integer $bit]} {
       qd_rise $xedge $ybar $steergate mid
       qd_bar $ybar [list [expr {$x + 1.02 * $side}] $xedge]
     }
@@ -2044,56 +2025,40 @@ apply {{} {
       }
       x {
         qd_fet p xpx $x $yunit 4 2 1 vbpq {vdd ypx} source_gate source_strip
+        qd_fet p xpxo $xout $ysteer 0.42 0.25 1 gpox [qd_sides [expr {-$side}] ypx out] $steergate $steerstrip
+        qd_fet p xpxd $xdump $ysteer 0.42 0.25 1 gpdx [qd_sides $side ypx local] $steergate $steerstrip
       }
       y {
         qd_fet p xpy_$i $x $yunit 4 2 1 vbpq {vdd ypy} source_gate source_strip
         qd_fet p xpyd_$i $xdump $ysteer 0.42 0.25 1 vgp [qd_sides $side ypy local] $steergate $steerstrip
       }
-      a {
-        qd_fet p xmpq1_$i $x $yunit 4 2 1 vbpq {vdd pqx} source_gate source_strip
-      }
-      b {
-        qd_fet p xmpq2_$i $x $yunit 4 2 1 vbpq {pqx pq} source_gate source_strip
-        if {!$diode} {
-          qd_fet p xmpqc $xdump $ysteer 0.42 0.25 1 vcp [qd_sides $side vbpq pq] $steergate $steerstrip
-          set diode 1
-        }
+      q {
+        qd_fet p xmpq $x $yunit 4 2 1 vbpq {vdd pq} source_gate source_strip
+        qd_fet p xmpqc $xdump $ysteer 0.42 0.25 1 vcp [qd_sides $side vbpq pq] $steergate $steerstrip
       }
       c {
-        qd_fet p xmpc_$i $x $yunit 4 2 1 vbpq {vdd pc} source_gate source_strip
-        qd_fet p xmpcc_$i $xdump $ysteer 0.42 0.25 1 vcp [qd_sides $side vbn pc] $steergate $steerstrip
+        qd_fet p xmpc $x $yunit 4 2 1 vbpq {vdd pc} source_gate source_strip
+        qd_fet p xmpcc $xdump $ysteer 0.42 0.25 1 vcp [qd_sides $side vbn pc] $steergate $steerstrip
       }
       default {
         qd_fet p xp${bit}_$i $x $yunit 4 2 1 vbpq [list vdd yp$bit] source_gate source_strip
+        qd_fet p xp${bit}o_$i $xout $ysteer 0.42 0.25 1 gpo$bit [qd_sides [expr {-$side}] yp$bit out] $steergate $steerstrip
+        qd_fet p xp${bit}d_$i $xdump $ysteer 0.42 0.25 1 gpd$bit [qd_sides $side yp$bit local] $steergate $steerstrip
       }
     }
     set x [expr {$x + 3.0}]
     incr i
   }
   set xcells [expr {$x - 3.0 + 1.3}]
+  qd_tap_strip p $xleft $xcells [expr {$ysteer - 0.97}]
+  qd_tie [expr {$xleft + 1.4}] [expr {$ysteer - 0.97}] source_steer_strip vdd
   set x [expr {$xcells + 0.5}]
   foreach net {yp0 yp1 yp2 yp3 yp4 ypx ypy pq pc} {
     qd_span $x $net {source_steer_strip source_strip}
     set x [expr {$x + 0.6}]
   }
-  set cascodes {}
-  for {set k 0} {$k < 5} {incr k} {
-    set nf [expr {1 << $k}]
-    lappend cascodes p xp${k}c 0.42 0.5 $nf vgp [qd_alternate yp$k zp$k $nf]
-  }
-  lappend cascodes p xpxc 0.42 0.5 1 vgp {ypx zpx}
-  foreach k {0 1 2 3 4 x} nf {1 1 1 2 4 1} {
-    lappend cascodes p xp${k}o 0.42 0.5 $nf gpo$k [qd_alternate zp$k out $nf] p xp${k}d 0.42 0.5 $nf gpd$k [qd_alternate zp$k mid $nf]
-  }
-  set x [qd_row [expr {$x + 0.6}] $ysteer $steergate $steerstrip $cascodes]
-  qd_span [expr {$x + 0.3}] mid {source_steer_strip source_steer_gate}
-  set x [expr {$x + 0.9}]
-  set xcascodes [expr {max($xcascodes, $xswitches, $x)}]
-  qd_tap_strip p $xleft $x [expr {$ysteer - 0.97}]
-  qd_tie [expr {$xleft + 1.4}] [expr {$ysteer - 0.97}] source_steer_strip vdd
   qd_tap_strip p $xleft $xcells [lindex $qd_taps(p) 0]
   qd_rect nwell [expr {$xleft - 0.8}] [expr {$yunit - 3.2}] [expr {$xcells + 0.8}] [expr {$ysteer + 0.65}]
-  qd_rect nwell [expr {$xcells + 0.8}] [expr {$ysteer - 1.6}] [expr {$x + 0.8}] [expr {$ysteer + 0.65}]
   set xmax [expr {max($xmax, $x)}]
   foreach net {vgp vcp} {
     lappend spinechannels($net) source_steer_gate
@@ -2108,7 +2073,7 @@ apply {{} {
 
   # logic rows
   set y [qd_channel logic_nstrip $y {
-    gso0 gso1 gso2 gso3 gso4 gsd0 gsd1 gsd2 gsd3 gsd4 gr0 gr1 gr2 gr3 gr4 vss - - shield
+    gso0 gso1 gso2 gso3 gso4 gsd0 gsd1 gsd2 gsd3 gsd4 gr0 gr1 gr2 gr3 gr4 vss vgn vgp shield
     {so0x1 so1x1 so2x1 so3x1 so4x1 c0b c1b c2b c3b c4b c5b} {so0b so1b so2b so3b so4b}
     {so0 so1 so2 so3 so4} {po0 po1 po2 po3 po4} {po0b po1b po2b po3b po4b}
     {gpo0 gpo1 gpo2 gpo3 gpo4 vbs} {gpd0 gpd1 gpd2 gpd3 gpd4 gr5}
@@ -2121,7 +2086,7 @@ apply {{} {
     {po0 po1 po2 po3 po4} {po0b po1b po2b po3b po4b}
   }]
   set y [qd_channel logic_pstrip $y {
-    vdd {gpo0 gpo1 gpo2 gpo3 gpo4 gso0 gso1 gso2 gso3 gso4} {gpd0 gpd1 gpd2 gpd3 gpd4 gsd0 gsd1 gsd2 gsd3 gsd4}
+    vdd {gpo0 gpo1 gpo2 gpo3 gpo4} {gpd0 gpd1 gpd2 gpd3 gpd4}
     {so0b so1b so2b so3b so4b c0b c1b c2b c3b c4b c5b} {so0 so1 so2 so3 so4 gr0 gr1 gr2 gr3 gr4 gr5}
     {po0x po1x po2x po3x po4x vbs} {po0 po1 po2 po3 po4} {po0b po1b po2b po3b po4b}
   }]
@@ -2129,7 +2094,7 @@ apply {{} {
   lappend bands [expr {$yprow - 0.35}]
   set y [qd_channel logic_pgate [expr {$yprow + 0.78}] {
     pos_win neg_winb {so0b so1b so2b so3b so4b c0b c1b c2b c3b c4b c5b}
-    {po0 po1 po2 po3 po4 so0 so1 so2 so3 so4} {po0b po1b po2b po3b po4b} {q0 q1 q2 q3 q4 i0 i1 i2 i3 i4 i5}
+    {po0 po1 po2 po3 po4} {po0b po1b po2b po3b po4b} {q0 q1 q2 q3 q4 i0 i1 i2 i3 i4 i5}
   }]
   set qd_taps(n) [list [expr {$ynrow - 1.05}] vss]
   set qd_taps(p) [list [expr {$yprow - 1.2}] vdd]
@@ -2174,19 +2139,17 @@ apply {{} {
     set x [expr {$x + 0.95}]
     qd_span $x so${k}b $logic
     set x [expr {$x + 0.6}]
-    qd_span $x so$k $logic
+    qd_span $x so$k {logic_nstrip logic_ngate logic_pstrip}
     set x [expr {$x + 0.95}]
     qd_fet n xgso${k}_n $x $ynrow 0.42 0.15 1 so${k}b [list gso$k vss] logic_ngate logic_nstrip
-    qd_fet p xgso${k}_p $x $yprow 0.84 0.15 1 so${k}b [list gso$k vdd] logic_pgate logic_pstrip
     set x [expr {$x + 1.4}]
-    qd_span $x gso$k {logic_nstrip logic_pstrip}
+    qd_fet nl xgso${k}_s $x $ynrow 0.42 0.15 1 so$k [list gso$k vgn] logic_ngate logic_nstrip
     qd_span [expr {$x + 0.7}] q$k {logic_ngate logic_pgate}
     lappend qd_pins [list q$k [expr {$x + 0.7}] logic_pgate]
     set x [expr {$x + 1.4}]
-    qd_span $x gsd$k {logic_nstrip logic_pstrip}
+    qd_fet nl xgsd${k}_s $x $ynrow 0.42 0.15 1 so${k}b [list gsd$k vgn] logic_ngate logic_nstrip
     set x [expr {$x + 1.4}]
     qd_fet n xgsd${k}_n $x $ynrow 0.42 0.15 1 so$k [list gsd$k vss] logic_ngate logic_nstrip
-    qd_fet p xgsd${k}_p $x $yprow 0.84 0.15 1 so$k [list gsd$k vdd] logic_pgate logic_pstrip
     set x [expr {$x + 0.95}]
     qd_span $x po$k $logic
     set x [expr {$x + 0.6}]
@@ -2205,11 +2168,11 @@ apply {{} {
     set x [expr {$x + 1.5}]
     qd_span $x gpd$k $gates
     set x [expr {$x + 0.95}]
-    qd_fet n xgpo${k}_s $x $ynrow 0.42 0.15 1 po$k [list gpo$k vss] logic_ngate logic_nstrip
-    qd_fet p xgpo${k}_p $x $yprow 0.84 0.15 1 po$k [list gpo$k vdd] logic_pgate logic_pstrip
+    qd_fet n xgpo${k}_s $x $ynrow 0.42 0.15 1 po$k [list gpo$k vgp] logic_ngate logic_nstrip
+    qd_fet p xgpo${k}_p $x $yprow 0.42 0.15 1 po$k [list gpo$k vdd] logic_pgate logic_pstrip
     set x [expr {$x + 1.4}]
-    qd_fet n xgpd${k}_s $x $ynrow 0.42 0.15 1 po${k}b [list gpd$k vss] logic_ngate logic_nstrip
-    qd_fet p xgpd${k}_p $x $yprow 0.84 0.15 1 po${k}b [list gpd$k vdd] logic_pgate logic_pstrip
+    qd_fet n xgpd${k}_s $x $ynrow 0.42 0.15 1 po${k}b [list gpd$k vgp] logic_ngate logic_nstrip
+    qd_fet p xgpd${k}_p $x $yprow 0.42 0.15 1 po${k}b [list gpd$k vdd] logic_pgate logic_pstrip
     set x [expr {$x + 1.4}]
   }
   set x [expr {$x - 0.45}]
@@ -2219,17 +2182,9 @@ apply {{} {
   qd_tap_strip p $xleft $xright [lindex $qd_taps(p) 0]
   qd_rect nwell [expr {$xleft - 0.6}] [expr {$yprow - 1.6}] [expr {$xright + 0.6}] [expr {$yprow + 0.8}]
   set ytop $y
-  foreach net {gr0 gr1 gr2 gr3 gr4 gr5 vss vbs} {
+  foreach net {gso0 gso1 gso2 gso3 gso4 gsd0 gsd1 gsd2 gsd3 gsd4 gr0 gr1 gr2 gr3 gr4 gr5 vss vgn vgp vbs} {
     lappend spinechannels($net) logic_nstrip
   }
-
-  # sink switch gates down to the switch row, right of the arrays
-  set x [expr {$xcascodes + 0.6}]
-  foreach net {gso0 gsd0 gso1 gsd1 gso2 gsd2 gso3 gsd3 gso4 gsd4} {
-    qd_span $x $net {logic_nstrip sink_steer_gate}
-    set x [expr {$x + 0.6}]
-  }
-  set xcascodes $x
   foreach net {vdd vbs} {
     lappend spinechannels($net) logic_pstrip
   }
@@ -2238,7 +2193,7 @@ apply {{} {
   # Its outside nets leave through the columns on its right, down to the bias channels or up to
   # the source gates, the logic and the en, win and q5 pins.
   set y [qd_channel window_nstrip $ydeck {
-    - vss enb pos_win neg_winb neg_win gpox gpdx pwx1 pwx2 nwx1 nwx2 q5b winb pos_winb
+    vgp vss enb pos_win neg_winb neg_win gpox gpdx pwx1 pwx2 nwx1 nwx2 q5b winb pos_winb
   }]
   set ynrow [expr {$y + 1.35}]
   set y [qd_channel window_ngate [expr {$ynrow + 0.65}] {en win q5 q5b pos_winb neg_winb neg_win}]
@@ -2250,7 +2205,7 @@ apply {{} {
   set window {window_nstrip window_ngate window_pstrip window_pgate}
   # The block starts clear of the source joins, and its columns, 19.85 right of its first device,
   # start clear of the logic.
-  set x [expr {max($xcells + 6.9, $xcascodes + 1.0, $xright + 1.0 - 19.85)}]
+  set x [expr {max($xcells + 6.9, $xright + 1.0 - 19.85)}]
   set xwindow [expr {$x - 0.8}]
   foreach {name gate out} {xsg q5 q5b xen en enb xwin win winb} {
     qd_fet n ${name}_n $x $ynrow 0.42 0.15 1 $gate [list $out vss] window_ngate window_nstrip
@@ -2282,8 +2237,8 @@ apply {{} {
     set x [expr {$x + 0.95}]
   }
   foreach {name gate} {gpox neg_win gpdx neg_winb} {
-    qd_fet n x${name}_s $x $ynrow 0.42 0.15 1 $gate [list $name vss] window_ngate window_nstrip
-    qd_fet p x${name}_p $x $yprow 0.84 0.15 1 $gate [list $name vdd] window_pgate window_pstrip
+    qd_fet n x${name}_s $x $ynrow 0.42 0.15 1 $gate [list $name vgp] window_ngate window_nstrip
+    qd_fet p x${name}_p $x $yprow 0.42 0.15 1 $gate [list $name vdd] window_pgate window_pstrip
     set x [expr {$x + 1.4}]
   }
   set xend [expr {$x - 0.8}]
@@ -2301,6 +2256,7 @@ apply {{} {
     enb {window_nstrip window_pstrip reference_gate prescale_gate}
     win {window_ngate window_pgate}
     vdd {window_pstrip reference_strip}
+    vgp {window_nstrip reference_gate}
     gpox {window_nstrip window_pstrip source_steer_gate}
     gpdx {window_nstrip window_pstrip source_steer_gate}
     pos_win {window_nstrip window_pstrip logic_ngate logic_pgate}
