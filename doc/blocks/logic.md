@@ -13,8 +13,8 @@ The logic holds the register block, the start-up sequencer with band search and 
 | address[2:0], write_data[24:0], write | input | host port, sampled on the rising edge of ref_clk |
 | read_data[24:0] | output | register at `address`, combinational |
 | data | input | transmit data, synchronised to ref_clk |
-| en | output | enable of bias, vco and lobuf |
-| pump_en | output | enable of cp and qdac, high while the loop is closed |
+| en | output | enable of bias, vco, cp and qdac |
+| pump_en | output | high while the loop is closed. The analog core has no input for it, and cp and qdac run whenever `en` is high |
 | coarse[1:0], band[4:0] | output | VCO coarse range and capacitor band |
 | icp[5:0] | output | pump code |
 | frc_lo, frc_mid, frc_hi, pchg | output | tunectl controls |
@@ -77,7 +77,7 @@ icp = K / (count_high − count_low), rounded, with K = 2320.
 
 The forced step is 32 × I_unit × R_force, and the unity-gain frequency is icp × I_unit × R2 × KVCO / (2π N), so icp × (count_high − count_low) = 2π N × fc × 512 us × R_force / R2. K is that product for N = 27.12 (the reset channel), fc = 90 kHz and R_force / R2 = 62.5 kΩ / 230 kΩ. I_unit and KVCO cancel, and the resistor ratio holds over the corners because both are res_high_po. A count difference of zero or less, or a code outside 8 to 63, fails calibration.
 
-pchg stays high from enable through the band search and the trim. The zero node of the filter charges only through R2 and needs up to 63 us, so the loop is not closed before pchg has been high for 140 cycles (70 us), which matters only when both the band and the pump code are held. When the loop closes, pchg and the forced voltages fall, pump_en rises, and the modulator leaves reset once it has taken the frequency word.
+pchg stays high from enable through the band search and the trim. The zero node of the filter charges only through R2 and needs up to 63 us, so the loop is not closed before pchg has been high for 140 cycles (70 us), which matters only when both the band and the pump code are held. cp and qdac take `en`, so the pump drives `fin` against the precharge buffer through the search and trim, and the filter is not at the middle voltage when the loop closes. When the loop closes, pchg and the forced voltages fall, pump_en rises, and the modulator leaves reset once it has taken the frequency word.
 
 Every analog control (`en`, `pump_en`, `pchg`, `frc_lo`, `frc_mid`, `frc_hi`) and the loop's closed flag is a register loaded from the next state on the edge that changes the state, so the change from low to high forcing can't pulse a third output and no forcing outlasts the closing.
 
@@ -86,6 +86,8 @@ Once the loop is closed, the sequencer counts reference cycles while the lock de
 The LO counter's drain gives up 16 reference cycles after the gate closes, answers a count of zero and clears the `lo_dig` side's flops for one reference cycle, so a VCO that stops inside a count can't hang the sequence, and a count after `lo_dig` resumes starts from zero. A normal drain takes three cycles. A count of zero fails calibration in every state but held codes; with both codes held no count runs, and the lock time-out ends the sequence.
 
 A failed calibration switches the analog blocks off (`en` low), with the pump off, no voltage forced and the precharge released, and waits for a write of start or for enable to fall.
+
+The band search and the trim set the codes for the temperature and supply at which they run, and one band does not span the whole temperature range. When the temperature may have moved since the last calibration, write start before the LO is needed. Otherwise the drift ends in a loss of lock and a recalibration.
 
 ## Lock detector
 

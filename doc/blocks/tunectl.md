@@ -34,7 +34,7 @@ fin and fout reach the middle voltage within about 2 us. The node between R2 and
 
 ## Power gating
 
-Every analog branch hangs from an internal rail switched by a PMOS, and the divider has its own switch. In lock the source of the ib diode is open, so bias pulls ib to vss and no reference current flows. The copies of the ladder source sit on a separate gate line that is held at vdd in lock. The ladder centre and the precharge output are grounded in lock, and the op-amp load gates are held at vdd, so each wake starts from a defined state.
+Every analog branch hangs from an internal rail switched by a PMOS, and the divider has its own switch. In lock the source of the ib diode is open, so bias pulls ib to vss and no reference current flows. The copies of the ladder source sit on a separate gate line that is held at vdd in lock. The ladder centre and the precharge output are grounded in lock, and the op-amp load gates are held at vdd, so each wake starts from a defined state. On a wake from lock with the filter charged, the switches join vtune, fin and fout to these grounded nodes before the buffers start, so vtune is pulled toward ground and fin and fout dip until the buffers recover, well inside the sequencer's bias wait.
 
 ## Loop filter
 
@@ -73,7 +73,8 @@ Both buffers have a phase margin of 58.6 to 68 degrees, from loop-gain AC runs a
 | ib current | 1.0 uA while any input is high, none in lock (ib is pulled to vss by bias) |
 | ib port voltage | about 0.64 V below vdd while active |
 | active supply current | 17 to 33 uA (41 uW at typical) |
-| vtune settling after the first input rises from lock | 0.4 to 1.1 us, overshoot at most 6 mV |
+| vtune settling after the first input rises at power-up, filter discharged | 0.4 to 1.1 us, overshoot at most 6 mV |
+| pchg and frc_mid rising together from lock, filter charged (vtune near 0.85 V) | vtune pulled to about 0.02 V and fin and fout down by about 0.45 V while the buffers start, recovered within about 1 us, inside the sequencer's bias wait |
 | entering lock from frc_hi | fout moves by up to 8 mV and settles within 1.5 mV of the precharge voltage |
 | fin and fout precharge from 0 V | 0.75 to 2.1 us |
 | zero node within 10 mV | 36 to 63 us, so pchg must be held for at least 65 us |
