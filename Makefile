@@ -10,7 +10,7 @@ export MPLCONFIGDIR := $(abspath $(BUILD))/matplotlib
 CORNER ?= typical
 PLOTS ?= doc/plots
 
-.PHONY: all setup tools cosim layout layout-plot loop loop-whole loop-quarter settling-quarter mmd-long phase-noise model-split qdac-sequence crossings bench test signoff check pending clean
+.PHONY: all setup tools cosim layout layout-plot loop loop-whole loop-quarter settling-quarter mmd-long phase-noise model-split qdac-sequence-quarter crossings bench test signoff check pending clean
 
 all: check
 
@@ -82,10 +82,10 @@ mmd-long: setup
 phase-noise: setup layout
 	$(call plotted,model,typical,$(BUILD)/signoff/needlo.sim.model/spec/model/typical/phase_noise.png,$(PLOTS)/phase_noise.png)
 
-# not in CI: the dac under the modulator's own words at a TX and an RX channel, each window against its
-# word's charge from the per-word run; its results are kept in signoff/pending until its row is gated
-qdac-sequence: setup layout
-	signoff sim signoff/needlo.toml qdac_sequence --corner $(CORNER)
+# not in CI: the dac under the modulator's own words at the pulse step and at a quarter of it, recorded in
+# doc/notes/qdac-steering-rails.md
+qdac-sequence-quarter: setup layout
+	signoff sim signoff/needlo.toml qdac_sequence_quarter --corner $(CORNER)
 
 # not in CI: the model's rows with the detector and the dac each from the extraction or the schematic,
 # recorded in doc/notes/model-detector-with-dac.md

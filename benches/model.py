@@ -12,9 +12,9 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from model import figures, linear, mash, noise, params as blocks, sequence  # noqa: E402
+from model import figures, linear, noise, params as blocks, sequence  # noqa: E402
 from model.pll import REF_HZ, T_REF, Synth, tune_curve  # noqa: E402
-from sim import cosim, measure, pfdcp_runs, spice  # noqa: E402
+from sim import measure, pfdcp_runs, spice  # noqa: E402
 from sim.pfdcp_measure import dac_detector_errors, sequence_errors, worst_magnitude  # noqa: E402
 
 BIT_RATE = 4800
@@ -23,9 +23,6 @@ FSK_SEED = 7
 JITTER_CYCLES = 8192
 PULSE_TAIL = 200
 TRIM_TARGET = 90e3
-# the dac under the modulator's own words: cycles after the modulator's start-up
-SEQUENCE_CYCLES = 48
-SEQUENCE_SKIP = 16
 SPLIT_FIGURES = ("jitter_ps", "jitter_modulator_ps", "lock_time_us", "fsk_error_pct", "bandwidth_khz",
                  "phase_margin_deg")
 
@@ -298,13 +295,14 @@ def detector_figures(params, icp):
 
 
 def dac_figures(params, icp):
-    """The dac's window charge per word, and its gain error against Icp Tvco / 16 a code at the gain row's words,
-    again at a quarter of the step."""
-    errors = [pfdcp_runs.dac_errors(params[name], icp) for name in ("dac", "dac_quarter")]
+    """The dac's window charge per word, each after a settled cycle, and its gain error against Icp Tvco / 16 a code
+    at the gain row's words, again at a quarter of the step."""
+    windows = params["dac_windows"]
+    errors = [pfdcp_runs.dac_errors(params[name], icp) for name in ("dac_windows", "dac_quarter")]
     spice.figure("qdac_gain_error_pct", abs(worst_magnitude(errors[0])))
     spice.figure("qdac_gain_step_change_pct", max(abs(a - b) for a, b in zip(*errors)))
-    spice.figure("qdac_window_ns", params["dac"]["window_s"] * 1e9)
-    for word, value in zip(params["dac"]["words"], params["dac"]["charge_c"]):
+    spice.figure("qdac_window_ns", windows["window_s"] * 1e9)
+    for word, value in zip(windows["words"], windows["charge_c"]):
         if word:
             spice.figure(f"qdac_charge_{'m' if word < 0 else 'p'}{abs(word)}_fc", value * 1e15)
     for code, error, again in zip(pfdcp_runs.DAC_CODES, *errors):
@@ -312,13 +310,36 @@ def dac_figures(params, icp):
 
     # against the detector's charge for the same time error, from the sweeps with the dac word zero
     detector = params["detector"]
-    words = [word for word in params["dac"]["words"] if word]
-    charges = [q for word, q in zip(params["dac"]["words"], params["dac"]["charge_c"]) if word]
+    words = [word for word in windows["words"] if word]
+    charges = [q for word, q in zip(windows["words"], windows["charge_c"]) if word]
     against = dac_detector_errors(words, charges, detector["offsets_s"], detector["charge_c"], detector["zero_s"],
                                   pfdcp_runs.T_CLK / 16)
     spice.figure("qdac_detector_error_pct", abs(worst_magnitude(against)))
     log("dac charge against the detector's for the same time error, %: "
         + ", ".join(f"{word:+d} {error:.2f}" for word, error in zip(words, against)))
+
+
+def sequence_figures(params, icp):
+    """The dac under the modulator's own words: every window against its word's charge from the run of single
+    windows, and the charge per word of each sign that the model takes."""
+    windows = params["dac_windows"]
+    worst = []
+    for name, run in params["dac_sequence"].items():
+        errors = sequence_errors(run["words"], run["charge_c"], windows["words"], windows["charge_c"])
+        worst.append(worst_magnitude(errors))
+        spice.figure(f"qdac_sequence_{name}_error_pct", abs(worst[-1]))
+        log(f"dac under the words of {name}, word, window charge (fC) and error against the single window (%): "
+            + ", ".join(f"{w:+d} {q * 1e15:.2f} {e:+.1f}" for w, q, e in
+                        zip([w for w in run["words"] if w], [q for w, q in zip(run["words"], run["charge_c"]) if w],
+                            errors)))
+    spice.figure("qdac_sequence_error_pct", abs(worst_magnitude(worst)))
+    unit = icp * pfdcp_runs.T_CLK / 16
+    gains = blocks.sign_gains(params["dac_sequence"].values())
+    for name, gain in gains.items():
+        spice.figure(f"qdac_sequence_{name}_gain_pct", -100 * gain / unit)
+    log(f"the model's dac, fitted from word {blocks.SEQUENCE_FIT_FROM + 1} of each sequence on: "
+        + ", ".join(f"{name} words {-gain * 1e15:.3f} fC a word" for name, gain in gains.items())
+        + f", against {unit * 1e15:.3f} fC for Icp Tvco / 16")
 
 
 def blocks_only(corner, work, started):
@@ -329,35 +350,27 @@ def blocks_only(corner, work, started):
     spice.figure("icp_ua", icp32 * 1e6)
     detector_figures(params, icp32)
     dac_figures(params, icp32)
+    sequence_figures(params, icp32)
     spice.figure("cpu_s", cpu_seconds() - started)
 
 
-def sequence_words(word, cycles=SEQUENCE_CYCLES, skip=SEQUENCE_SKIP):
-    """The modulator's own cancellation words for a channel word (N.F in fraction LSB), after its start-up."""
-    n_int, frac = sequence.split(word)
-    return [int(q) for q in mash.run(frac, skip + cycles, n_int=n_int, cancel_delay=cosim.CANCEL_DELAY).q[skip:]]
-
-
-def sequence_only(corner, work, started):
-    """The dac under the modulator's own words at a TX and an RX channel, each window against its word's charge
-    from the per-word run (no row: make target)."""
+def sequence_quarter(corner, work, started):
+    """The dac under the modulator's own words at the pulse step and at a quarter of it (no row: make target)."""
     delays = pfdcp_runs.detector_timing(corner, work / "timing")
-    tx = sequence.tx_word(sequence.NOISE_CARRIER_HZ)
-    channels = {"tx": tx, "rx": tx - sequence.IF_OFFSET}
-    calls = {"dac": (blocks.measure_dac, corner, work / "dac", delays)}
-    calls |= {name: (pfdcp_runs.sequence_windows, corner, work / name, delays, sequence_words(word))
-              for name, word in channels.items()}
+    calls = {f"{name}_{scale}": (blocks.measure_sequence, corner, work / f"{name}_{scale}", delays, words,
+                                 blocks.DAC_MEASURED_CODE, scale)
+             for name, words in blocks.sequence_channels().items() for scale in (1, 4)}
     found = blocks.side_by_side(calls)
-    table = found["dac"]
     worst = 0.0
-    for name, word in channels.items():
-        run = found[name]
-        errors = sequence_errors(run["words"], run["charge_c"], table["words"], table["charge_c"])
-        spice.figure(f"qdac_sequence_{name}_error_pct", abs(worst_magnitude(errors)))
-        worst = max(worst, abs(worst_magnitude(errors)))
-        log(f"{name}, LO {sequence.lo_hz(word) / 1e6:.3f} MHz, word and window charge (fC): " + ", ".join(
-            f"{w:+d} {q * 1e15:.1f}" for w, q in zip(run["words"], run["charge_c"])))
-    spice.figure("qdac_sequence_error_pct", worst)
+    for name in blocks.sequence_channels():
+        at_step, at_quarter = found[f"{name}_1"]["charge_c"], found[f"{name}_4"]["charge_c"]
+        changes = [abs(a - b) for a, b in zip(at_step, at_quarter)]
+        spice.figure(f"qdac_sequence_{name}_step_change_fc", max(changes) * 1e15)
+        worst = max(worst, max(changes))
+        log(f"{name}: word, window charge at the step and at a quarter of it (fC): " + ", ".join(
+            f"{w:+d} {a * 1e15:.2f} {b * 1e15:.2f}" for w, a, b in zip(found[f"{name}_1"]["words"], at_step,
+                                                                      at_quarter)))
+    spice.figure("qdac_sequence_step_change_fc", worst * 1e15)
     spice.figure("cpu_s", cpu_seconds() - started)
 
 
@@ -368,8 +381,8 @@ def main():
     if sys.argv[1:] == ["blocks"]:
         blocks_only(corner, work, started)
         return
-    if sys.argv[1:] == ["sequence"]:
-        sequence_only(corner, work, started)
+    if sys.argv[1:] == ["sequence_quarter"]:
+        sequence_quarter(corner, work, started)
         return
 
     params = blocks.measure(corner, work / "blocks")
@@ -383,13 +396,14 @@ def main():
     spice.figure("dac_unit_ratio", -pump["dac_slope_a"] / (icp32 / 32))
     detector_figures(params, icp32)
     dac_figures(params, icp32)
+    sequence_figures(params, icp32)
     spice.figure("vco_separable_error_pct", params["vco"]["separable_error_pct"])
     spice.figure("precharge_us", params["tune"]["precharge_s"] * 1e6)
 
     if sys.argv[1:] == ["split"]:
         split(corner, work, params)
     elif sys.argv[1:]:
-        raise SystemExit(f"unknown argument {sys.argv[1]!r}; use split, blocks, sequence or none")
+        raise SystemExit(f"unknown argument {sys.argv[1]!r}; use split, blocks, sequence_quarter or none")
     else:
         loop_figures(params, corner, spice.figure, work / "phase_noise.png")
     spice.figure("cpu_s", cpu_seconds() - started)

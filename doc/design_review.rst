@@ -29,12 +29,10 @@ Findings on the plan
        pump current removes the accumulated error charge in the same reference
        cycle.
      - The model bench's ``fsk_deviation`` row at every corner (at least 200
-       bits). The planted fault ``qdac_sign.patch``, which crossed the DAC's
-       sign decode in its schematic, was withdrawn when the DAC was drawn:
-       the benches simulate the extracted layout, so a schematic patch no
-       longer reaches them, and the rows that caught it (``jitter``,
-       ``fsk_deviation``) miss on the extracted block. It stands in
-       ``signoff/pending`` as ``fault_qdac_sign``.
+       bits), with the DAC's charge from the modulator's own words
+       (``qdac_sequence``). The planted fault
+       ``tests/faults/qdac_sign_crossed.patch`` crosses the DAC's sign decode
+       in the schematic and the drawing and is caught by ``jitter`` (R36).
    * - R2
      - At the slow corner R times C is 1.31 of typical. With a trim that holds
        the unity-gain frequency, the zero and poles move down and the margin
@@ -419,9 +417,8 @@ Findings of the review of the drawn block
 These were found by reading the drawn detector, pump and DAC, their benches and
 their sign-off configuration, with two short schematic runs of the DAC and a
 probe of its extraction. R26, R30 and R32 make the benches see the drawn block
-as it is; the repairs of R27 to R29 and R31 are changes to the circuit and the
-drawing, which are not built yet, and their rows stand in
-``signoff/pending``.
+as it is. R27 and R29 are built in the DAC's circuit and drawing, and R31 in part
+in the retimer's drawing; what is still open stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -453,9 +450,15 @@ drawing, which are not built yet, and their rows stand in
      - The steering rails (200 nA diodes, about 1 MOhm) cannot meet a droop
        budget by decoupling alone.
      - high
-     - A low-impedance rail inside the DAC's power.
-     - Not built: ``qdac_gain`` stands in ``signoff/pending``; the probe's
-       ``vgn`` and ``vgp`` figures show the droop.
+     - No rail carries a steering gate's charge: each bit has a cascode of
+       its own on ``vgn`` or ``vgp``, one finger a unit, and small switches
+       behind it swing between the supplies, gathered with their drivers in
+       one switch row beside the bit's cascodes (the note on the DAC's
+       steering rails). The rails keep their 200 nA diodes and 800 fF.
+     - The pfdcp bench's probe at every corner (``probe_vgn_move_*``,
+       ``probe_vgp_move_*``, the six windows' charges) and the row
+       ``qdac_memory``; ``qdac_gain`` and ``qdac_sequence`` in the model
+       bench.
    * - R28
      - The DAC is matched to the pump, not to the detector.
      - medium
@@ -466,9 +469,11 @@ drawing, which are not built yet, and their rows stand in
    * - R29
      - The DAC's full scale hangs on four single-unit mirrors.
      - medium
-     - Each made of several interleaved units, and the gain row run with
-       mismatch samples.
-     - Not built.
+     - Each made of four units: the prescale source and the source line in
+       series-parallel at 200 nA, the sink line's copy and diode in parallel
+       at 800 nA.
+     - The mismatch run of the DAC's full scale is not built:
+       ``qdac_mismatch`` in ``signoff/pending``.
    * - R30
      - The drawn block's spur bench named the bias, filter, VCO and tune
        control, so signoff judged ``reference_spur_extracted`` on the
@@ -485,8 +490,11 @@ drawing, which are not built yet, and their rows stand in
        376 to 615 ps.
      - medium
      - Master and slave phases on rows of their own, short up and dn lines.
-     - Not built: ``pd_gain`` and the pfdcp bench's ``clk_to_fb_ps`` and
-       ``pd_zero_ps``.
+     - The retimer's two rows are built (the note on the retimer's rows);
+       the pfdcp bench prints ``clk_to_fb_ratio`` and ``pd_zero_shift_ps``
+       against pfdcp's schematic at the same corner, and the model bench
+       ``pd_gain_pct``. The rows on them are not gated yet:
+       ``retimer_rows`` in ``signoff/pending``.
    * - R32
      - The model's detector curve, measured with cancelling DAC words in one
        sweep, held the DAC's collapse (+120 fC at +30 ns) and read a detector
@@ -495,14 +503,14 @@ drawing, which are not built yet, and their rows stand in
      - high
      - The detector's curve swept with the DAC word zero, starting with the
        pfdcp bench's own sweep, and the DAC's window charge per word from a
-       run of its own with a settled cycle before each window; the model
-       takes each from its own run and has no history.
+       run of its own with a settled cycle before each window. The model
+       takes its DAC from the windows under the modulator's own words (R35).
      - The model bench's ``pd_gain_small_pct`` against the pfdcp bench's
        ``pd_gain_pct`` and its ``qdac_charge_*`` against the pfdcp bench's,
        at every corner (the datasheet's extracted section).
        ``tests/test_model.py`` feeds the curve's builder and the DAC's table
        a known detector and DAC in both orders and checks the model's window
-       charge. The block's memory is the pfdcp bench's ``qdac_memory_pct``.
+       charge. The block's memory is the row ``qdac_memory``.
        ``make model-split`` splits the rows between detector and DAC (the note
        on the model's detector and DAC).
 
@@ -513,8 +521,9 @@ These were found by reading the landing that made the model see the drawn block,
 with a clean-clone CI run, the probe with the steering rails held by sources, the
 DAC under the modulator's own words and one reviewer's reading of the repair's
 plan. R33, R36 and R37 change the benches and the faults and are built. R34 is
-kept by ``signoff/pending``. R35, R38 and R39 are changes to the DAC and a row
-against the detector, which are not built yet and stand in ``signoff/pending``.
+kept by ``signoff/pending``. R35 and R38 are met by the DAC's repair, and
+``qdac_sequence`` gates R35. R39's figure is printed, and the row that would
+gate it stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -549,10 +558,14 @@ against the detector, which are not built yet and stand in ``signoff/pending``.
        delivers nothing from the sixth negative word on, so the model's DAC
        per word does not describe the block in lock.
      - high
-     - Low-impedance steering rails (R27, R38) and a row that holds every
-       window of the DAC under the modulator's own words within 5% of its
-       word's charge.
-     - Not built: ``qdac_sequence`` in ``signoff/pending``.
+     - Steering rails that carry no gate charge (R27) and a row that holds
+       every window of the DAC under the modulator's own words within 5% of
+       its word's charge.
+     - The row ``qdac_sequence`` in the model bench at every corner, 30
+       words at each channel with ``out`` held, which also gives the model
+       each sign's charge per word; ``make qdac-sequence-quarter`` reruns it
+       at a quarter of the step. ``tests/test_pfdcp_measure.py`` and
+       ``tests/test_model.py`` test its arithmetic and fit.
    * - R36
      - Moving the filter fault to a bench of the filter left no circuit
        fault on a model row.
@@ -588,13 +601,18 @@ against the detector, which are not built yet and stand in ``signoff/pending``.
      - A 36 kOhm rail at about 0.94 uA a rail does not fit the DAC's 20 uW.
      - medium
      - Each rail sized from the charge that a full-scale window draws on the
-       extraction, within 11.1 uA of DAC supply at typical.
-     - Not built: ``qdac_gain`` and ``pfdcp_memory`` in ``signoff/pending``;
-       ``qdac_power`` holds the power.
+       extraction, within 11.1 uA of DAC supply at typical. With R27's
+       cascodes the rails draw no window charge, so they keep their 200 nA
+       diodes, and the four-unit mirrors add 0.6 uA.
+     - ``qdac_power`` at typical and the probe's rail moves at every
+       corner.
    * - R39
      - The DAC-against-detector ratio at +-16 and +-31 repeats ``qdac_gain``
        and cannot see the detector's slope.
      - medium
      - The ratio at every word of the DAC's run, each against the sweep with
        the DAC word zero at the same time error, held on the worst word.
-     - Not built: ``qdac_detector_ratio`` in ``signoff/pending``.
+     - The model bench prints ``qdac_detector_error_pct`` at every corner,
+       and ``tests/test_pfdcp_measure.py`` checks that the schematic case of
+       R28 fails it. The row is not gated yet: ``qdac_detector_ratio`` in
+       ``signoff/pending``.

@@ -41,23 +41,31 @@ load pfd_retimer -force
 
 # channel tracks on metal2, and the bottom of the p gate pads (row)
 # the phases alternate with the local tracks, so that no two phases lie side by side
+# Master and slave halves stand in rows of their own, the slave row (slave) above the master row.
+# Each row leaves the other's phase tracks free, and the nets between the rows climb on metal3.
 array set retimer {
   mn 4.50 m0 4.92 sn 5.34 m1 5.76
   mp 6.18 m2 6.60 sp 7.02 m3 7.44
-  landing 7.92 row 8.32
+  landing 7.92 row 8.32 slave 12.5
+  dx 0 dy 0 drains {}
 }
 
 proc retimer_rect {layer x1 y1 x2 y2} {
-  rect $layer [format %.3f $x1] [format %.3f $y1] [format %.3f $x2] [format %.3f $y2]
+  global retimer
+  set dx $retimer(dx)
+  set dy $retimer(dy)
+  rect $layer [format %.3f [expr {$x1 + $dx}]] [format %.3f [expr {$y1 + $dy}]] \
+    [format %.3f [expr {$x2 + $dx}]] [format %.3f [expr {$y2 + $dy}]]
 }
 
 # p above n, gate pads facing the channel: n pads end at 4.155
 proc retimer_pair {name x pw nw l} {
   global retimer
-  dev sky130_fd_pr__pfet_01v8 ${name}_p $x [expr {$retimer(row) + 0.76 + ($pw - 0.84) / 2}] w $pw l $l nf 1 guard 0 topc 0 botc 1
-  dev sky130_fd_pr__nfet_01v8 ${name}_n $x [expr {3.5 + (0.84 - $nw) / 2}] w $nw l $l nf 1 guard 0 topc 1 botc 0
+  set x [expr {$x + $retimer(dx)}]
+  set dy $retimer(dy)
+  dev sky130_fd_pr__pfet_01v8 ${name}_p $x [expr {$dy + $retimer(row) + 0.76 + ($pw - 0.84) / 2}] w $pw l $l nf 1 guard 0 topc 0 botc 1
+  dev sky130_fd_pr__nfet_01v8 ${name}_n $x [expr {$dy + 3.5 + (0.84 - $nw) / 2}] w $nw l $l nf 1 guard 0 topc 1 botc 0
 }
-
 # inner edge of a source or drain strip
 proc retimer_inner {l} { expr {$l / 2 + 0.03} }
 
@@ -75,9 +83,9 @@ proc retimer_track {y x1 x2} {
   retimer_rect metal2 [expr {$x1 - 0.16}] [expr {$y - 0.07}] [expr {$x2 + 0.16}] [expr {$y + 0.07}]
 }
 
-# gate wire; a gate on a track gets a via there
+# gate wire at minimum width, to keep it off its column's drain wire; a gate on a track gets a via there
 proc retimer_gate {x y1 y2 args} {
-  retimer_rect metal1 [expr {$x - 0.13}] $y1 [expr {$x + 0.13}] $y2
+  retimer_rect metal1 [expr {$x - 0.07}] $y1 [expr {$x + 0.07}] $y2
   foreach y $args { retimer_via $x $y }
 }
 
@@ -110,10 +118,31 @@ proc retimer_drain {x side l y1 y2 args} {
   set outer [expr {$c + $side * 0.13}]
   set a [expr {min($inner, $outer)}]
   set b [expr {max($inner, $outer)}]
-  retimer_rect metal1 [expr {$c - 0.13}] $y1 [expr {$c + 0.13}] $y2
+  retimer_rect metal1 [expr {$c - 0.07}] $y1 [expr {$c + 0.07}] $y2
+  lappend retimer(drains) [list [expr {$c + $retimer(dx)}] [expr {$y1 + $retimer(dy)}] [expr {$y2 + $retimer(dy)}]]
   if {$y1 < 4} { retimer_rect metal1 $a 3.55 $b 3.765 }
   if {$y2 > $row} { retimer_rect metal1 $a [expr {$row + 0.435}] $b [expr {$row + 0.65}] }
   foreach y $args { retimer_via $c $y }
+}
+
+# drain wires are drawn at minimum width; two of one net in neighbouring columns, 0.21 apart, are
+# joined where they run side by side, so that no gap below the spacing rule is left between them
+proc retimer_bridges {} {
+  global retimer
+  set drains $retimer(drains)
+  set retimer(drains) {}
+  foreach a $drains {
+    foreach b $drains {
+      lassign $a xa ya1 ya2
+      lassign $b xb yb1 yb2
+      set gap [expr {$xb - $xa}]
+      if {$gap <= 0 || $gap > 0.3} continue
+      set y1 [expr {max($ya1, $yb1)}]
+      set y2 [expr {min($ya2, $yb2)}]
+      if {$y2 <= $y1} continue
+      rect metal1 [format %.3f [expr {$xa - 0.07}]] [format %.3f $y1] [format %.3f [expr {$xb + 0.07}]] [format %.3f $y2]
+    }
+  }
 }
 
 proc retimer_drain_through {x side l args} {
@@ -172,8 +201,9 @@ proc retimer_rails {width} {
   retimer_rect metal2 0 1.5 $width 2.5
 }
 
-# taps, straps and labelled rails of the whole row
-proc retimer_power {width row} {
+# taps, straps and rails of one row, labelled in the bottom row
+proc retimer_power {width row {labels 1}} {
+  global retimer
   retimer_rails $width
   retimer_rect metal1 0.3 0.15 [expr {$width - 0.3}] 0.85
   retimer_rect via1 0.5 0.37 [expr {$width - 0.5}] 0.63
@@ -192,16 +222,21 @@ proc retimer_power {width row} {
     retimer_rect metal1 $x 1.55 [expr {$x + 0.6}] [expr {$row + 3.4}]
     retimer_rect via1 [expr {$x + 0.1}] 1.75 [expr {$x + 0.5}] 2.25
   }
-  pin vss metal2 0 0 $width 1.0
-  pin vdd metal2 0 1.5 $width 2.5
+  if {$labels} {
+    pin vss metal2 0 0 $width 1.0
+    pin vdd metal2 0 1.5 $width 2.5
+  }
 }
 
-# a port, dropped on metal2 over the p row onto the wire below
+# a port, dropped on metal2 over the p row onto the wire below, up to the top edge
 proc retimer_pin {name x} {
   global retimer
   set y $retimer(landing)
+  set top [expr {$retimer(height) - $retimer(dy)}]
   retimer_rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-  retimer_rect metal2 [expr {$x - 0.15}] [expr {$y - 0.16}] [expr {$x + 0.15}] $retimer(height)
+  retimer_rect metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+  retimer_rect metal2 [expr {$x - 0.15}] [expr {$y - 0.16}] [expr {$x + 0.15}] $top
+  set x [expr {$x + $retimer(dx)}]
   pin $name metal2 [expr {$x - 0.15}] [expr {$retimer(height) - 0.6}] [expr {$x + 0.15}] $retimer(height)
 }
 
@@ -220,55 +255,29 @@ proc retimer_keeper {name a b clock_p clock_n} {
   retimer_vss $b 1 0.15
 }
 
-# master keeper, slave and output stage, first column at x; the master drives m one column left
-proc retimer_flop_body {x} {
+# master keeper and its inverter, first column at x; the master drives m one column left
+proc retimer_master_body {x} {
   global retimer
-  foreach column {c3 c4 c5 c6 c7 c8 c9 c10} j {0 1 2 3 4 5 6 7} {
-    set $column [expr {$x + 1.05 * $j}]
-  }
+  set c3 $x
+  set c4 [expr {$x + 1.05}]
+  set c5 [expr {$x + 2.1}]
 
-  # master keeper, clocked
   retimer_keeper h $c3 $c4 $retimer(mn) $retimer(mp)
 
-  # master keeper inverter
   retimer_pair k $c5 0.84 0.42 0.15
   retimer_gate_through $c5 $retimer(m0)
   retimer_vdd $c5 -1 0.15
   retimer_vss $c5 -1 0.15
   retimer_drain_through $c5 1 0.15 $retimer(m1)
 
-  # slave clocked inverter
-  retimer_pair s1 $c6 0.84 0.42 0.15
-  retimer_gate_through $c6 $retimer(m0)
-  retimer_vdd $c6 -1 0.15
-  retimer_vss $c6 -1 0.15
-  retimer_strap_p $c6 $c7
-  retimer_strap_n $c6 $c7
-  retimer_pair s2 $c7 0.84 0.42 0.15
-  retimer_gate_p $c7 $retimer(sp)
-  retimer_gate_n $c7 $retimer(sn)
-  retimer_drain_through $c7 1 0.15 $retimer(m0)
-
-  # slave keeper, clocked
-  retimer_keeper j $c8 $c9 $retimer(sn) $retimer(sp)
-
-  # output inverter
-  retimer_pair q $c10 0.84 0.42 0.15
-  retimer_gate_through $c10 $retimer(m0)
-  retimer_vdd $c10 -1 0.15
-  retimer_vss $c10 -1 0.15
-  retimer_drain_through $c10 1 0.15 $retimer(m1)
-
-  # m, q and the keeper nodes
-  retimer_track $retimer(m0) [expr {$x - 0.63}] $c6
-  retimer_track $retimer(m0) [expr {$c7 + 0.42}] $c10
+  # m and the keeper node
+  retimer_track $retimer(m0) [expr {$x - 0.63}] $c5
   retimer_track $retimer(m1) $c4 [expr {$c5 + 0.42}]
-  retimer_track $retimer(m1) $c9 [expr {$c10 + 0.42}]
 }
 
-# clocked flop: d on the first gate wire, q on the last, its complement on the second last
-load ret_flop -force
-retimer_rails 10.5
+# master half of a clocked flop: d on the first gate wire, m on track m0
+load ret_master -force
+retimer_rails 5.25
 retimer_pair m1 0.525 0.84 0.42 0.15
 retimer_gate_through 0.525
 retimer_vdd 0.525 -1 0.15
@@ -279,11 +288,13 @@ retimer_pair m2 1.575 0.84 0.42 0.15
 retimer_gate_p 1.575 $retimer(mp)
 retimer_gate_n 1.575 $retimer(mn)
 retimer_drain_through 1.575 1 0.15 $retimer(m0)
-retimer_flop_body 2.625
+retimer_master_body 2.625
 
-# window flop: a clocked nand of fa (second gate wire) and cqb (first) in the master
-load ret_window -force
-retimer_rails 11.55
+# master half of the window flop: a clocked nand of fa (second gate wire) and cqb (first)
+retimer_bridges
+
+load ret_window_master -force
+retimer_rails 6.3
 retimer_pair mb 0.525 0.84 0.42 0.15
 retimer_gate_through 0.525
 retimer_vdd 0.525 -1 0.15
@@ -301,14 +312,92 @@ retimer_pair mc 2.625 0.84 0.42 0.15
 retimer_gate_p 2.625 $retimer(mp)
 retimer_gate_n 2.625 $retimer(mn)
 retimer_drain_through 2.625 1 0.15 $retimer(m0)
-retimer_flop_body 3.675
+retimer_master_body 3.675
+
+# slave half: m on the first gate wire, q on the last, its complement on the second last;
+# the row above gives m its via on a free track
+retimer_bridges
+
+load ret_slave -force
+retimer_rails 5.25
+retimer_pair s1 0.525 0.84 0.42 0.15
+retimer_gate_through 0.525
+retimer_vdd 0.525 -1 0.15
+retimer_vss 0.525 -1 0.15
+retimer_strap_p 0.525 1.575
+retimer_strap_n 0.525 1.575
+retimer_pair s2 1.575 0.84 0.42 0.15
+retimer_gate_p 1.575 $retimer(sp)
+retimer_gate_n 1.575 $retimer(sn)
+retimer_drain_through 1.575 1 0.15 $retimer(m0)
+retimer_keeper j 2.625 3.675 $retimer(sn) $retimer(sp)
+retimer_pair q 4.725 0.84 0.42 0.15
+retimer_gate_through 4.725 $retimer(m0)
+retimer_vdd 4.725 -1 0.15
+retimer_vss 4.725 -1 0.15
+retimer_drain_through 4.725 1 0.15 $retimer(m1)
+retimer_track $retimer(m0) 1.995 4.725
+retimer_track $retimer(m1) 3.675 5.145
+
+# metal2 to metal3, one cut on the pads that both decks ask for
+proc retimer_via2 {x y} {
+  retimer_rect metal2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+  retimer_rect metal3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+  retimer_rect via2 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+}
+
+# a net from a track of the master row to a track of the slave row
+proc retimer_climb {x low high} {
+  global retimer
+  set up [expr {$retimer(slave) + $high}]
+  retimer_via2 $x $low
+  retimer_via2 $x $up
+  retimer_rect metal3 [expr {$x - 0.15}] $low [expr {$x + 0.15}] $up
+}
+
+# a metal3 strap from the master row's rail to the slave row's
+proc retimer_rail_strap {x y} {
+  global retimer
+  set up [expr {$retimer(slave) + $y}]
+  foreach at [list $y $up] {
+    foreach dx {-0.5 0.5} {
+      retimer_via2 [expr {$x + $dx}] $at
+    }
+  }
+  retimer_rect metal3 [expr {$x - 1.0}] [expr {$y - 0.25}] [expr {$x + 1.0}] [expr {$up + 0.25}]
+}
+
+retimer_bridges
 
 load pfd_retimer
 set retimer(width) 62.6
-set retimer(height) [expr {$retimer(row) + 3.8}]
+set retimer(height) [expr {$retimer(slave) + $retimer(row) + 3.8}]
 
-# power
+# master row: the window's and flop b's halves under the slave of flop a, which feeds both
 retimer_power $retimer(width) $retimer(row)
+place ret_master master_c 38.5 0
+place ret_master master_a 43.75 0
+place ret_window_master master_w 49.0 0
+place ret_master master_b 55.3 0
+
+retimer_track $retimer(mp) 28.67 58.45
+retimer_track $retimer(mn) 30.27 57.925
+
+# bq to flop c, divb to flop a, cqb and fa to the window, fa to flop b
+retimer_via 39.025 $retimer(m2)
+retimer_track $retimer(m2) 39.025 43.8
+retimer_via 44.275 $retimer(m3)
+retimer_track $retimer(m3) 35.9 44.275
+retimer_via 49.525 $retimer(sp)
+retimer_track $retimer(sp) 39.7 49.525
+retimer_via 50.575 $retimer(m3)
+retimer_via 55.825 $retimer(m3)
+retimer_track $retimer(m3) 50.575 55.825
+
+# slave row, with its clock phases and drivers
+set retimer(dy) $retimer(slave)
+retimer_power $retimer(width) $retimer(row) 0
+set retimer(dx) 22.05
 
 # clock phases
 retimer_pair x 2.2 0.84 0.42 0.15
@@ -327,7 +416,7 @@ retimer_pair xd 4.85 0.84 0.42 0.5
 retimer_gate_through 4.85 $retimer(m1)
 retimer_vdd 4.85 -1 0.5
 retimer_vss 4.85 -1 0.5
-retimer_drain_through 4.85 1 0.5 $retimer(m2)
+retimer_drain_through 4.85 1 0.5 $retimer(m3)
 
 retimer_pair mpa 6.2 1.68 0.84 0.15
 retimer_gate_through 6.2 $retimer(m0)
@@ -337,7 +426,7 @@ retimer_drain_n 6.2 -1 0.15 $retimer(mp)
 retimer_strap_p 6.2 7.25
 retimer_strap_n 6.2 7.25
 retimer_pair mpb 7.25 1.68 0.84 0.15
-retimer_gate_through 7.25 $retimer(m2)
+retimer_gate_through 7.25 $retimer(m3)
 retimer_vdd 7.25 1 0.15
 retimer_vss 7.25 1 0.15
 
@@ -355,7 +444,7 @@ retimer_drain_n 9.35 1 0.15 $retimer(sn)
 retimer_strap_p 9.35 10.4
 retimer_strap_n 9.35 10.4
 retimer_pair snb 10.4 1.68 0.84 0.15
-retimer_gate_through 10.4 $retimer(m2)
+retimer_gate_through 10.4 $retimer(m3)
 retimer_drain_p 10.4 1 0.15 $retimer(sn)
 retimer_vss 10.4 1 0.15
 
@@ -367,7 +456,8 @@ retimer_drain_through 11.45 1 0.15 $retimer(sp)
 
 retimer_track $retimer(m0) 2.62 9.35
 retimer_track $retimer(m1) 3.955 4.85
-retimer_track $retimer(m2) 5.355 10.4
+retimer_track $retimer(m3) 5.355 10.4
+retimer_track $retimer(mp) 5.78 8.3
 
 # divider buffer
 retimer_pair dv 12.5 0.84 0.42 0.15
@@ -376,37 +466,39 @@ retimer_vdd 12.5 -1 0.15
 retimer_vss 12.5 -1 0.15
 retimer_drain_through 12.5 1 0.15 $retimer(m2)
 
-# retiming and window flops
-place ret_flop flop_a 13.025 0
-place ret_flop flop_b 23.525 0
-place ret_flop flop_c 34.025 0
-place ret_window flop_w 44.525 0
+retimer_pin clk 2.2
+retimer_pin div 12.5
+set retimer(dx) 0
 
-# phase wires, to the window flop's last clocked gates
-retimer_track $retimer(mp) 5.78 48.62
-retimer_track $retimer(mn) 8.72 48.2
-retimer_track $retimer(sn) 9.77 53.45
-retimer_track $retimer(sp) 11.87 53.87
+# slave halves, flop a last beside the feedback drivers
+place ret_slave slave_c 35.075 $retimer(slave)
+place ret_slave slave_b 40.325 $retimer(slave)
+place ret_slave slave_w 45.575 $retimer(slave)
+place ret_slave slave_a 50.825 $retimer(slave)
 
-# divb to flop a, fa along the row, bq to flop c, cqb and fa to the window
-retimer_via 13.55 $retimer(m2)
-retimer_track $retimer(m2) 12.92 13.55
-retimer_via 21.95 $retimer(m3)
-retimer_via 24.05 $retimer(m3)
-retimer_via 46.1 $retimer(m3)
-retimer_track $retimer(m3) 21.95 56.6
-retimer_via 33.5 $retimer(m2)
-retimer_via 34.55 $retimer(m2)
-retimer_track $retimer(m2) 33.5 34.55
-retimer_via 42.95 $retimer(m2)
-retimer_via 45.05 $retimer(m2)
-retimer_track $retimer(m2) 42.95 45.05
-retimer_via 54.5 $retimer(m2)
-retimer_track $retimer(m2) 54.5 60.5
+# phase wires, to the last slave's clocked gates
+retimer_track $retimer(mn) 30.27 30.77
+retimer_track $retimer(sn) 31.82 53.45
+retimer_track $retimer(sp) 33.92 53.975
+
+# each master's m to its slave, on the tracks that the slave row leaves free
+foreach {x track} {35.6 mn 40.85 mp 46.1 m3 51.35 mn} {
+  retimer_via $x $retimer($track)
+}
+retimer_track $retimer(mn) 35.6 41.7
+retimer_track $retimer(mp) 40.85 58.5
+retimer_track $retimer(m3) 46.1 53.2
+retimer_track $retimer(mn) 46.9 51.35
+
+# fa to its driver, divb and wqb along the row
+retimer_track $retimer(m1) 55.97 56.6
+retimer_track $retimer(m2) 34.97 35.9
+retimer_via 49.25 $retimer(m2)
+retimer_track $retimer(m2) 49.25 60.5
 
 # feedback clock drivers, fb between fbb and fbd to keep those two apart
 retimer_pair fb1 56.6 0.84 0.42 0.15
-retimer_gate_through 56.6 $retimer(m3)
+retimer_gate_through 56.6 $retimer(m1)
 retimer_vdd 56.6 -1 0.15
 retimer_vss 56.6 -1 0.15
 retimer_drain_through 56.6 1 0.15 $retimer(m0)
@@ -432,13 +524,26 @@ retimer_vdd 60.5 -1 0.15
 retimer_vss 60.5 -1 0.15
 retimer_drain_through 60.5 1 0.15
 
-# pins
-retimer_pin clk 2.2
-retimer_pin div 12.5
 retimer_pin fbb 57.02
 retimer_pin fb 58.32
 retimer_pin fbd 59.62
 retimer_pin win 60.92
+
+# between the rows: the phases, each master's m, and the flops' outputs
+set retimer(dy) 0
+foreach {x low high} {
+  28.67 mp mp  30.27 mn mn  35.9 m3 m2  39.7 sp m1  41.7 m0 mn  43.8 m2 m0
+  46.9 m0 mn  53.2 m0 m3  55.025 m3 m1  58.5 m0 mp
+} {
+  retimer_climb $x $retimer($low) $retimer($high)
+}
+
+# the slave row's rails, down to the master row's where the block's straps meet them
+foreach x {2.0 22.0} {
+  retimer_rail_strap $x 0.5
+  retimer_rail_strap [expr {$x + 2.5}] 2.0
+}
+retimer_bridges
 
 
 # phase detector
@@ -1140,9 +1245,8 @@ foreach {net x} {vss 1.0 vdd 1.5 vgp 2.0 vgn 2.435 upb 3.75 out 5.3} {
 foreach {side x} {guard1 2.9 guard2 4.55 guard3 5.95} {
   cp_spine $side vss $x
 }
-# up crosses the nmos code row inside the ring, guo and gud the pmos one
+# up crosses the nmos code row inside the ring and reaches into the pmos one, gud crosses the pmos one
 cp_spine inner up 6.95
-cp_spine inner guo 8.35
 cp_spine inner gud 11.0
 foreach {net x} {en 45.0 vbn 45.435 pc 45.865 ib 46.3 nd 46.735 vcn 47.165 i0 47.6
     su0 48.035 vcp 48.465 i1 48.9 su1 49.335 i2 50.2 su2 50.635 i3 51.5 su3 51.935
@@ -1248,7 +1352,7 @@ set cn_slots {c0b/c1b/c2b/c3b/c4b/c5b c0x/c1x/c2x/c3x/c4x/c5x vss nd/vdd vbn
 set y [cp_channel cn $y $cn_slots]
 
 set steer_n {
-  xuo_n  nfet 0.84 0.15  0.5 b  guo up vgp
+  xuo_n  nfet 0.84 0.15  0.5 b  vgp up guo
   xud_n  nfet 0.84 0.15  1.5 b  vgp upb gud
   xdo_s  lvt  0.84 0.15  2.7 b  vgn dn gdo
   xdo_n  nfet 0.84 0.15  3.7 b  gdo dnb vss
@@ -1273,8 +1377,8 @@ foreach k {0 1 2 3 4 5} {
 set y [cp_row $y $devices]
 set ncode_top $y
 # pmos gates come down to the upper tracks, above the nmos wires at the same place
-set c_mid {gdo/gdd/vgp vss c0/c1/c2/c3/c4/c5 i0/vgn i1/vss:e i2 i3/gud i4/vss:g i5/guo
-  en vcn/upb vcp c0b/c1b/c2b/c3b/c4b/c5b/up vdd}
+set c_mid {gdo/gdd/vgp vss c0/c1/c2/c3/c4/c5 i0/vgn i1/vss:e i2 i3/gud i4/vss:g i5
+  en vcn/upb vcp c0b/c1b/c2b/c3b/c4b/c5b/guo vdd}
 set y [cp_channel cm $y $c_mid]
 foreach {name type w l x side left gate right} $steer_n {
   cp_wire $name cn cm $left $gate $right
@@ -1305,14 +1409,20 @@ cp_reach inner cn up
 foreach net {nd vbn sd0 sd1 sd2 sd3 sd4 sd5} { cp_reach right cn $net }
 
 set steer_p {
-  xuo_p  0.84 0.15 0.5 vdd up guo
+  xuo_p  0.84 0.15 0.5 vdd - guo
   xmuo   4    0.25 1.9 yp guo out
   xmud   4    0.25 3.1 yp gud vss
   xud_p  0.84 0.15 4.5 gud upb vdd
   xmpcc  0.625 0.25 5.9 pc vcp vbn
 }
 set devices {}
+# xuo_p turns its strips to the channel below, so that guo runs straight across it from the
+# drain of xuo_n; its gate takes up from the inner column on a short metal2 jog above it
 foreach {name w l x left gate right} $steer_p {
+  if {$name eq "xuo_p"} {
+    lappend devices [list $name $pfet $w $l [expr {$cp_array_x + $x}] t]
+    continue
+  }
   lappend devices [list $name $pfet $w $l [expr {$cp_array_x + $x}] b [expr {$w < 0.9 ? "high" : ""}]]
 }
 foreach k {0 1 2 3 4 5} {
@@ -1324,7 +1434,7 @@ foreach k {0 1 2 3 4 5} {
   lappend devices [list xsu$k $pfet $xsu_w 0.15 [expr {$sx + 4.1}] b high]
 }
 set y [cp_row $y $devices]
-set c_paux {c0b/c1b/c2b/c3b/c4b/c5b/guo/gud yp - vdd pc vbn out su0 su1 su2 su3/vss su4 su5}
+set c_paux {c0b/c1b/c2b/c3b/c4b/c5b/gud yp - vdd pc vbn out su0 su1 su2 su3/vss su4 su5}
 set y [cp_channel cp $y $c_paux]
 foreach {name w l x left gate right} $steer_p {
   cp_wire $name cm cp $left $gate $right
@@ -1343,22 +1453,18 @@ foreach k {0 1 2 3 4 5} {
   cp_tap cp c${k}b $x
 }
 foreach net {vss vdd vgp vgn upb} { cp_reach left cm $net }
-cp_reach inner cm up
+# up to the gate of xuo_p
+set cp_track(jog,up) [expr {[lindex $cp_dev(xuo_p) 3] + 0.3}]
+cp_drop jog up [expr {$cp_array_x + 0.5}] [expr {[lindex $cp_dev(xuo_p) 3] - 0.1}]
+cp_reach inner jog up
 cp_shield cm vss:g 9.6
 # the track under vgn takes its vss from the source of xdd_n, run on down
 set tie [lindex $cp_dev(xdd_n) 0]
 cp_rect metal1 [expr {$tie - 0.115}] [cp_y cm vss:e] [expr {$tie + 0.115}] [cp_y cm vss] vss
 cp_tap cm vss:e $tie
 cp_widen cp_span cm,vss:e 8.4
-foreach net {guo gud} {
-  cp_reach inner cm $net
-  cp_reach inner cp $net
-}
-# join the guo riser to the drain beside it
-set drain [lindex $cp_dev(xuo_p) 1]
-set track [cp_y cp guo]
-cp_rect metal1 [expr {$drain - 0.16}] [expr {$track - 0.16}] [expr {$cp_column(inner,guo) + 0.16}] [expr {$track + 0.16}] guo
-cp_rect metal2 [expr {$drain - 0.16}] [expr {$track - 0.16}] [expr {$cp_column(inner,guo) + 0.16}] [expr {$track + 0.16}] guo
+cp_reach inner cm gud
+cp_reach inner cp gud
 foreach net {i0 i1 i2 i3 i4 i5 en vcn vcp} { cp_reach right cm $net }
 foreach net {vdd out vss} { cp_reach left cp $net }
 foreach net {pc vbn su0 su1 su2 su3 su4 su5} { cp_reach right cp $net }
@@ -1835,7 +1941,7 @@ apply {{} {
   # spines
   # Out sits alone at the edge, and the rails part the bias spines from the steering gates.
   set spines {
-    out - vss mid vbn vbpq vcn vgn vgp vcp vbp vbs ib vdd -
+    out - mid vss vbn vbpq vcn vgn vgp vcp vbp vbs ib vdd -
     gr0 gr1 gr2 gr3 gr4 gr5 gso0 gso1 gso2 gso3 gso4 gsd0 gsd1 gsd2 gsd3 gsd4
   }
   set i 0
@@ -1879,11 +1985,11 @@ apply {{} {
   set xmax [expr {max($xmax, $x)}]
 
   # references, diode and switches
-  set y [qd_channel reference_strip $y {vss vdd {xgn xgpn xcp xgp pre} vgn vgp mid vbn ib vcn vbs vbp vbpq vcp}]
+  set y [qd_channel reference_strip $y {{mid prx} vss vdd {xgn xgpn xcp xgp pre} vgn vgp vbn ib vcn vbs vbp vbpq vcp}]
   set ynrow [expr {$y + 1.35}]
   set yprow [expr {$y + 3.1}]
   lappend bands [expr {$yprow - 0.35}]
-  set y [qd_channel reference_gate [expr {$yprow + 2.36}] {vgn mid ib vbp vcp vgp shield enb en shield}]
+  set y [qd_channel reference_gate [expr {$yprow + 2.36}] {mid shield vgn ib vbp vcp vgp shield enb en shield}]
   set qd_taps(n) [list [expr {$ynrow - 1.05}] vss]
   set qd_taps(p) [list [expr {$yprow - 2.76}] vdd]
   set x [qd_row $xleft $ynrow reference_gate reference_strip {
@@ -1894,7 +2000,7 @@ apply {{} {
   qd_tap_strip n $xleft $x [lindex $qd_taps(n) 0]
   set xpstart [expr {$x + 2.0}]
   set x [qd_row $xpstart $yprow reference_gate reference_strip [list \
-    p xmqd 4 2 5 ib [qd_alternate vdd ib 5] p xmpre 4 2 1 vbp {vdd pre} \
+    p xmpre1 4 2 2 vbp {prx vdd prx} p xmqd 4 2 5 ib [qd_alternate vdd ib 5] p xmpre2 4 2 2 vbp {pre prx pre} \
     p xmcnp 4 2 1 vbp {vdd vcn} p xmgnp 4 2 1 vbp {vdd vgn} p xmprec 0.42 0.25 1 vcp {vbs pre} \
     p xmcp1 0.42 8 1 vcp {vcp xcp} p xmcp2 0.42 8 1 vcp {xcp vdd} \
     p xmgp1 0.42 8 1 vgp {vgp xgp} p xmgp2 0.42 8 1 vgp {xgp vdd} \
@@ -1922,23 +2028,23 @@ apply {{} {
   # sink cells
   set steergate sink_steer_gate
   set steerstrip sink_steer_strip
-  set y [qd_channel sink_steer_strip $y {vss vbn - - - - - - - - - out}]
+  set y [qd_channel sink_steer_strip $y {vss vbn - - zs0 zs1 zs2 zs3 zs4 mid - out}]
   set ysteer [expr {$y + 1.25}]
   set ybar [expr {$ysteer - 0.7}]
   lappend bands [expr {$ysteer - 0.2}]
   set y [qd_channel sink_steer_gate [expr {$ysteer + 0.6}] {
     mid gso0 gso1 gso2 gso3 gso4 gsd0 gsd1 gsd2 gsd3 gsd4 shield vgn vcn
   }]
-  set y [qd_channel sink_strip $y {vss ys0 ys1 ys2 ys3 ys4 ysx nq}]
+  set y [qd_channel sink_strip $y {zs0 zs1 zs2 zs3 zs4 vss ys0 ys1 ys2 ys3 ys4 ysx nq}]
   set yunit [expr {$y + 1.6}]
   lappend bands [expr {$yunit - 0.35}]
-  set y [qd_channel sink_gate [expr {$yunit + 0.85}] {vbn}]
+  set y [qd_channel sink_gate [expr {$yunit + 0.85}] {vbn vgn}]
   set qd_taps(n) [list [expr {$yunit - 1.235}] vss]
   set x [expr {$xleft + 1.4}]
   set i 0
-  # Every other cell is mirrored, so that out strips pair at one cell edge and mid strips at the
-  # other. The steering pair joins its unit's track through the middle of the cell, above the row.
-  foreach bit [qd_plan [concat $pattern {{q x}}]] {
+  # Every other cell is mirrored, so that the line cells' strips pair at one cell edge and mid strips at
+  # the other.
+  foreach bit [qd_plan [concat $pattern {{q q} {q q} {x d}}]] {
     set side [expr {$i % 2 ? -1 : 1}]
     set xout [expr {$x - 0.75 * $side}]
     set xdump [expr {$x + 0.75 * $side}]
@@ -1958,19 +2064,13 @@ apply {{} {
         qd_bar $ybar [list [expr {$x + 1.02 * $side}] $xedge]
       }
       q {
-        qd_fet n xmnq $x $yunit 1 2 1 vbn {vss nq} sink_gate sink_strip
+        qd_fet n xmnq_$i $x $yunit 1 2 1 vbn {vss nq} sink_gate sink_strip
         qd_rise $x $ybar sink_strip nq
-        qd_fet n xmnqc $xdump $ysteer 0.42 0.25 1 vcn [qd_sides $side local vbn] $steergate $steerstrip
+        qd_fet n xmnqc_$i $xdump $ysteer 0.42 0.25 1 vcn [qd_sides $side local vbn] $steergate $steerstrip
         qd_bar $ybar $inner
       }
       default {
         qd_fet n xs${bit}_$i $x $yunit 1 2 1 vbn [list vss ys$bit] sink_gate sink_strip
-        qd_rise $x $ybar sink_strip ys$bit
-        qd_fet n xs${bit}o_$i $xout $ysteer 0.42 0.25 1 gso$bit [qd_sides [expr {-$side}] local out] $steergate $steerstrip
-        qd_fet n xs${bit}d_$i $xdump $ysteer 0.42 0.25 1 gsd$bit [qd_sides $side local local] $steergate $steerstrip
-        qd_rise $xedge $ybar $steergate mid
-        qd_bar $ybar [list {*}$inner [expr {$x - 0.48 * $side}]]
-        qd_bar $ybar [list [expr {$x + 1.02 * $side}] $xedge]
       }
     }
     set x [expr {$x + 3.0}]
@@ -1979,14 +2079,38 @@ apply {{} {
   set xcells [expr {$x - 3.0 + 1.3}]
   qd_tap_strip n $xleft $xcells [expr {$ysteer - 0.95}]
   qd_tie [expr {$xleft + 1.4}] [expr {$ysteer - 0.95}] sink_steer_strip vss
-  set x [expr {$xcells + 0.5}]
-  qd_tap_strip n $xleft $xcells [lindex $qd_taps(n) 0]
+  set cascodes {}
+  for {set k 0} {$k < 5} {incr k} {
+    set nf [expr {1 << $k}]
+    lappend cascodes n xs${k}c 0.84 0.5 $nf vgn [qd_alternate ys$k zs$k $nf]
+  }
+  set x [qd_row [expr {$xcells + 1.0}] $yunit sink_gate sink_strip $cascodes]
+  set xcascodes $x
+  qd_tap_strip n $xleft $x [lindex $qd_taps(n) 0]
+
+  # switch row
+  # A bit's two switches sit beside out and mid, so that only the static unit drains cross the array.
+  # Their size sets only the charge that their gates inject, since the cascodes fix the current.
+  set x [expr {$xcascodes + 0.5}]
+  for {set k 0} {$k < 5} {incr k} {
+    qd_span $x zs$k {sink_strip sink_steer_strip}
+    set x [expr {$x + 0.6}]
+  }
+  set switches {}
+  foreach k {0 1 2 3 4} nf {1 1 1 2 4} {
+    lappend switches n xs${k}o 0.42 0.5 $nf gso$k [qd_alternate zs$k out $nf] n xs${k}d 0.42 0.5 $nf gsd$k [qd_alternate zs$k mid $nf]
+  }
+  set x [qd_row [expr {$x + 0.3}] $ysteer $steergate $steerstrip $switches]
+  qd_span [expr {$x + 0.3}] mid {sink_steer_strip sink_steer_gate}
+  set xswitches [expr {$x + 0.9}]
+  qd_tap_strip n $xleft $xswitches [expr {$ysteer - 0.95}]
   set xmax [expr {max($xmax, $x)}]
-  foreach net {gso0 gso1 gso2 gso3 gso4 gsd0 gsd1 gsd2 gsd3 gsd4 vgn vcn} {
+  foreach net {vgn vcn} {
     lappend spinechannels($net) sink_steer_gate
   }
   foreach {net channels} {
     out sink_steer_strip mid sink_steer_gate vbn {sink_steer_strip sink_gate} vss {sink_steer_strip sink_strip}
+    vgn sink_gate
   } {
     lappend spinechannels($net) {*}$channels
   }
@@ -1995,11 +2119,11 @@ apply {{} {
   set steergate source_steer_gate
   set steerstrip source_steer_strip
   # Their steering row sits above the units, so that the logic above reaches its gate channel.
-  set y [qd_channel source_strip $y {vdd yp0 yp1 yp2 yp3 yp4 ypx ypy pq pc}]
+  set y [qd_channel source_strip $y {vdd yp0 yp1 yp2 yp3 yp4 ypx ypy pq pc pqx}]
   set yunit [expr {$y + 3.1}]
   lappend bands [expr {$yunit - 0.35}]
   set y [qd_channel source_gate [expr {$yunit + 2.36}] {vbpq}]
-  set y [qd_channel source_steer_strip $y {vdd vbpq vbn ypx ypy pq pc yp0 yp1 yp2 yp3 yp4 - out}]
+  set y [qd_channel source_steer_strip $y {vdd vbpq vbn ypx ypy pq pc yp0 yp1 yp2 yp3 yp4 zpx zp0 zp1 zp2 zp3 zp4 mid - out}]
   set ysteer [expr {$y + 1.3}]
   set ybar [expr {$ysteer - 0.72}]
   set qd_local $ybar
@@ -2010,12 +2134,13 @@ apply {{} {
   set qd_taps(p) [list [expr {$yunit - 2.76}] vdd]
   set x [expr {$xleft + 1.4}]
   set i 0
-  foreach bit [qd_plan [concat $pattern {{y y} {q c} {y x}}]] {
+  set diode 0
+  foreach bit [qd_plan [concat $pattern {{y y} {a b} {c c} {b a} {c c} {y x}}]] {
     set side [expr {$i % 2 ? -1 : 1}]
     set xout [expr {$x - 0.75 * $side}]
     set xdump [expr {$x + 0.75 * $side}]
     set xedge [expr {$x + 1.5 * $side}]
-    if {$bit in {x y} || [string is integer $bit]} {
+    if {$bit eq "y"} {
       qd_rise $xedge $ybar $steergate mid
       qd_bar $ybar [list [expr {$x + 1.02 * $side}] $xedge]
     }
@@ -2025,40 +2150,56 @@ apply {{} {
       }
       x {
         qd_fet p xpx $x $yunit 4 2 1 vbpq {vdd ypx} source_gate source_strip
-        qd_fet p xpxo $xout $ysteer 0.42 0.25 1 gpox [qd_sides [expr {-$side}] ypx out] $steergate $steerstrip
-        qd_fet p xpxd $xdump $ysteer 0.42 0.25 1 gpdx [qd_sides $side ypx local] $steergate $steerstrip
       }
       y {
         qd_fet p xpy_$i $x $yunit 4 2 1 vbpq {vdd ypy} source_gate source_strip
         qd_fet p xpyd_$i $xdump $ysteer 0.42 0.25 1 vgp [qd_sides $side ypy local] $steergate $steerstrip
       }
-      q {
-        qd_fet p xmpq $x $yunit 4 2 1 vbpq {vdd pq} source_gate source_strip
-        qd_fet p xmpqc $xdump $ysteer 0.42 0.25 1 vcp [qd_sides $side vbpq pq] $steergate $steerstrip
+      a {
+        qd_fet p xmpq1_$i $x $yunit 4 2 1 vbpq {vdd pqx} source_gate source_strip
+      }
+      b {
+        qd_fet p xmpq2_$i $x $yunit 4 2 1 vbpq {pqx pq} source_gate source_strip
+        if {!$diode} {
+          qd_fet p xmpqc $xdump $ysteer 0.42 0.25 1 vcp [qd_sides $side vbpq pq] $steergate $steerstrip
+          set diode 1
+        }
       }
       c {
-        qd_fet p xmpc $x $yunit 4 2 1 vbpq {vdd pc} source_gate source_strip
-        qd_fet p xmpcc $xdump $ysteer 0.42 0.25 1 vcp [qd_sides $side vbn pc] $steergate $steerstrip
+        qd_fet p xmpc_$i $x $yunit 4 2 1 vbpq {vdd pc} source_gate source_strip
+        qd_fet p xmpcc_$i $xdump $ysteer 0.42 0.25 1 vcp [qd_sides $side vbn pc] $steergate $steerstrip
       }
       default {
         qd_fet p xp${bit}_$i $x $yunit 4 2 1 vbpq [list vdd yp$bit] source_gate source_strip
-        qd_fet p xp${bit}o_$i $xout $ysteer 0.42 0.25 1 gpo$bit [qd_sides [expr {-$side}] yp$bit out] $steergate $steerstrip
-        qd_fet p xp${bit}d_$i $xdump $ysteer 0.42 0.25 1 gpd$bit [qd_sides $side yp$bit local] $steergate $steerstrip
       }
     }
     set x [expr {$x + 3.0}]
     incr i
   }
   set xcells [expr {$x - 3.0 + 1.3}]
-  qd_tap_strip p $xleft $xcells [expr {$ysteer - 0.97}]
-  qd_tie [expr {$xleft + 1.4}] [expr {$ysteer - 0.97}] source_steer_strip vdd
   set x [expr {$xcells + 0.5}]
   foreach net {yp0 yp1 yp2 yp3 yp4 ypx ypy pq pc} {
     qd_span $x $net {source_steer_strip source_strip}
     set x [expr {$x + 0.6}]
   }
+  set cascodes {}
+  for {set k 0} {$k < 5} {incr k} {
+    set nf [expr {1 << $k}]
+    lappend cascodes p xp${k}c 0.42 0.5 $nf vgp [qd_alternate yp$k zp$k $nf]
+  }
+  lappend cascodes p xpxc 0.42 0.5 1 vgp {ypx zpx}
+  foreach k {0 1 2 3 4 x} nf {1 1 1 2 4 1} {
+    lappend cascodes p xp${k}o 0.42 0.5 $nf gpo$k [qd_alternate zp$k out $nf] p xp${k}d 0.42 0.5 $nf gpd$k [qd_alternate zp$k mid $nf]
+  }
+  set x [qd_row [expr {$x + 0.6}] $ysteer $steergate $steerstrip $cascodes]
+  qd_span [expr {$x + 0.3}] mid {source_steer_strip source_steer_gate}
+  set x [expr {$x + 0.9}]
+  set xcascodes [expr {max($xcascodes, $xswitches, $x)}]
+  qd_tap_strip p $xleft $x [expr {$ysteer - 0.97}]
+  qd_tie [expr {$xleft + 1.4}] [expr {$ysteer - 0.97}] source_steer_strip vdd
   qd_tap_strip p $xleft $xcells [lindex $qd_taps(p) 0]
   qd_rect nwell [expr {$xleft - 0.8}] [expr {$yunit - 3.2}] [expr {$xcells + 0.8}] [expr {$ysteer + 0.65}]
+  qd_rect nwell [expr {$xcells + 0.8}] [expr {$ysteer - 1.6}] [expr {$x + 0.8}] [expr {$ysteer + 0.65}]
   set xmax [expr {max($xmax, $x)}]
   foreach net {vgp vcp} {
     lappend spinechannels($net) source_steer_gate
@@ -2073,7 +2214,7 @@ apply {{} {
 
   # logic rows
   set y [qd_channel logic_nstrip $y {
-    gso0 gso1 gso2 gso3 gso4 gsd0 gsd1 gsd2 gsd3 gsd4 gr0 gr1 gr2 gr3 gr4 vss vgn vgp shield
+    gso0 gso1 gso2 gso3 gso4 gsd0 gsd1 gsd2 gsd3 gsd4 gr0 gr1 gr2 gr3 gr4 vss - - shield
     {so0x1 so1x1 so2x1 so3x1 so4x1 c0b c1b c2b c3b c4b c5b} {so0b so1b so2b so3b so4b}
     {so0 so1 so2 so3 so4} {po0 po1 po2 po3 po4} {po0b po1b po2b po3b po4b}
     {gpo0 gpo1 gpo2 gpo3 gpo4 vbs} {gpd0 gpd1 gpd2 gpd3 gpd4 gr5}
@@ -2086,7 +2227,7 @@ apply {{} {
     {po0 po1 po2 po3 po4} {po0b po1b po2b po3b po4b}
   }]
   set y [qd_channel logic_pstrip $y {
-    vdd {gpo0 gpo1 gpo2 gpo3 gpo4} {gpd0 gpd1 gpd2 gpd3 gpd4}
+    vdd {gpo0 gpo1 gpo2 gpo3 gpo4 gso0 gso1 gso2 gso3 gso4} {gpd0 gpd1 gpd2 gpd3 gpd4 gsd0 gsd1 gsd2 gsd3 gsd4}
     {so0b so1b so2b so3b so4b c0b c1b c2b c3b c4b c5b} {so0 so1 so2 so3 so4 gr0 gr1 gr2 gr3 gr4 gr5}
     {po0x po1x po2x po3x po4x vbs} {po0 po1 po2 po3 po4} {po0b po1b po2b po3b po4b}
   }]
@@ -2094,7 +2235,7 @@ apply {{} {
   lappend bands [expr {$yprow - 0.35}]
   set y [qd_channel logic_pgate [expr {$yprow + 0.78}] {
     pos_win neg_winb {so0b so1b so2b so3b so4b c0b c1b c2b c3b c4b c5b}
-    {po0 po1 po2 po3 po4} {po0b po1b po2b po3b po4b} {q0 q1 q2 q3 q4 i0 i1 i2 i3 i4 i5}
+    {po0 po1 po2 po3 po4 so0 so1 so2 so3 so4} {po0b po1b po2b po3b po4b} {q0 q1 q2 q3 q4 i0 i1 i2 i3 i4 i5}
   }]
   set qd_taps(n) [list [expr {$ynrow - 1.05}] vss]
   set qd_taps(p) [list [expr {$yprow - 1.2}] vdd]
@@ -2139,17 +2280,19 @@ apply {{} {
     set x [expr {$x + 0.95}]
     qd_span $x so${k}b $logic
     set x [expr {$x + 0.6}]
-    qd_span $x so$k {logic_nstrip logic_ngate logic_pstrip}
+    qd_span $x so$k $logic
     set x [expr {$x + 0.95}]
     qd_fet n xgso${k}_n $x $ynrow 0.42 0.15 1 so${k}b [list gso$k vss] logic_ngate logic_nstrip
+    qd_fet p xgso${k}_p $x $yprow 0.84 0.15 1 so${k}b [list gso$k vdd] logic_pgate logic_pstrip
     set x [expr {$x + 1.4}]
-    qd_fet nl xgso${k}_s $x $ynrow 0.42 0.15 1 so$k [list gso$k vgn] logic_ngate logic_nstrip
+    qd_span $x gso$k {logic_nstrip logic_pstrip}
     qd_span [expr {$x + 0.7}] q$k {logic_ngate logic_pgate}
     lappend qd_pins [list q$k [expr {$x + 0.7}] logic_pgate]
     set x [expr {$x + 1.4}]
-    qd_fet nl xgsd${k}_s $x $ynrow 0.42 0.15 1 so${k}b [list gsd$k vgn] logic_ngate logic_nstrip
+    qd_span $x gsd$k {logic_nstrip logic_pstrip}
     set x [expr {$x + 1.4}]
     qd_fet n xgsd${k}_n $x $ynrow 0.42 0.15 1 so$k [list gsd$k vss] logic_ngate logic_nstrip
+    qd_fet p xgsd${k}_p $x $yprow 0.84 0.15 1 so$k [list gsd$k vdd] logic_pgate logic_pstrip
     set x [expr {$x + 0.95}]
     qd_span $x po$k $logic
     set x [expr {$x + 0.6}]
@@ -2168,11 +2311,11 @@ apply {{} {
     set x [expr {$x + 1.5}]
     qd_span $x gpd$k $gates
     set x [expr {$x + 0.95}]
-    qd_fet n xgpo${k}_s $x $ynrow 0.42 0.15 1 po$k [list gpo$k vgp] logic_ngate logic_nstrip
-    qd_fet p xgpo${k}_p $x $yprow 0.42 0.15 1 po$k [list gpo$k vdd] logic_pgate logic_pstrip
+    qd_fet n xgpo${k}_s $x $ynrow 0.42 0.15 1 po$k [list gpo$k vss] logic_ngate logic_nstrip
+    qd_fet p xgpo${k}_p $x $yprow 0.84 0.15 1 po$k [list gpo$k vdd] logic_pgate logic_pstrip
     set x [expr {$x + 1.4}]
-    qd_fet n xgpd${k}_s $x $ynrow 0.42 0.15 1 po${k}b [list gpd$k vgp] logic_ngate logic_nstrip
-    qd_fet p xgpd${k}_p $x $yprow 0.42 0.15 1 po${k}b [list gpd$k vdd] logic_pgate logic_pstrip
+    qd_fet n xgpd${k}_s $x $ynrow 0.42 0.15 1 po${k}b [list gpd$k vss] logic_ngate logic_nstrip
+    qd_fet p xgpd${k}_p $x $yprow 0.84 0.15 1 po${k}b [list gpd$k vdd] logic_pgate logic_pstrip
     set x [expr {$x + 1.4}]
   }
   set x [expr {$x - 0.45}]
@@ -2182,9 +2325,17 @@ apply {{} {
   qd_tap_strip p $xleft $xright [lindex $qd_taps(p) 0]
   qd_rect nwell [expr {$xleft - 0.6}] [expr {$yprow - 1.6}] [expr {$xright + 0.6}] [expr {$yprow + 0.8}]
   set ytop $y
-  foreach net {gso0 gso1 gso2 gso3 gso4 gsd0 gsd1 gsd2 gsd3 gsd4 gr0 gr1 gr2 gr3 gr4 gr5 vss vgn vgp vbs} {
+  foreach net {gr0 gr1 gr2 gr3 gr4 gr5 vss vbs} {
     lappend spinechannels($net) logic_nstrip
   }
+
+  # sink switch gates down to the switch row, right of the arrays
+  set x [expr {$xcascodes + 0.6}]
+  foreach net {gso0 gsd0 gso1 gsd1 gso2 gsd2 gso3 gsd3 gso4 gsd4} {
+    qd_span $x $net {logic_nstrip sink_steer_gate}
+    set x [expr {$x + 0.6}]
+  }
+  set xcascodes $x
   foreach net {vdd vbs} {
     lappend spinechannels($net) logic_pstrip
   }
@@ -2193,7 +2344,7 @@ apply {{} {
   # Its outside nets leave through the columns on its right, down to the bias channels or up to
   # the source gates, the logic and the en, win and q5 pins.
   set y [qd_channel window_nstrip $ydeck {
-    vgp vss enb pos_win neg_winb neg_win gpox gpdx pwx1 pwx2 nwx1 nwx2 q5b winb pos_winb
+    - vss enb pos_win neg_winb neg_win gpox gpdx pwx1 pwx2 nwx1 nwx2 q5b winb pos_winb
   }]
   set ynrow [expr {$y + 1.35}]
   set y [qd_channel window_ngate [expr {$ynrow + 0.65}] {en win q5 q5b pos_winb neg_winb neg_win}]
@@ -2205,7 +2356,7 @@ apply {{} {
   set window {window_nstrip window_ngate window_pstrip window_pgate}
   # The block starts clear of the source joins, and its columns, 19.85 right of its first device,
   # start clear of the logic.
-  set x [expr {max($xcells + 6.9, $xright + 1.0 - 19.85)}]
+  set x [expr {max($xcells + 6.9, $xcascodes + 1.0, $xright + 1.0 - 19.85)}]
   set xwindow [expr {$x - 0.8}]
   foreach {name gate out} {xsg q5 q5b xen en enb xwin win winb} {
     qd_fet n ${name}_n $x $ynrow 0.42 0.15 1 $gate [list $out vss] window_ngate window_nstrip
@@ -2237,8 +2388,8 @@ apply {{} {
     set x [expr {$x + 0.95}]
   }
   foreach {name gate} {gpox neg_win gpdx neg_winb} {
-    qd_fet n x${name}_s $x $ynrow 0.42 0.15 1 $gate [list $name vgp] window_ngate window_nstrip
-    qd_fet p x${name}_p $x $yprow 0.42 0.15 1 $gate [list $name vdd] window_pgate window_pstrip
+    qd_fet n x${name}_s $x $ynrow 0.42 0.15 1 $gate [list $name vss] window_ngate window_nstrip
+    qd_fet p x${name}_p $x $yprow 0.84 0.15 1 $gate [list $name vdd] window_pgate window_pstrip
     set x [expr {$x + 1.4}]
   }
   set xend [expr {$x - 0.8}]
@@ -2256,7 +2407,6 @@ apply {{} {
     enb {window_nstrip window_pstrip reference_gate prescale_gate}
     win {window_ngate window_pgate}
     vdd {window_pstrip reference_strip}
-    vgp {window_nstrip reference_gate}
     gpox {window_nstrip window_pstrip source_steer_gate}
     gpdx {window_nstrip window_pstrip source_steer_gate}
     pos_win {window_nstrip window_pstrip logic_ngate logic_pgate}

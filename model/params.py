@@ -7,7 +7,8 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import least_squares
 
-from sim import pfdcp_runs, spice, tunectl_decks, vco_sweep, workers
+from model import mash
+from sim import cosim, pfdcp_runs, spice, tunectl_decks, vco_sweep, workers
 from sim.measure import MeasureError, crossings
 from sim.measure import window as measure_window
 from sim.pfdcp_measure import line as fitted_line, monotonic, slope_near, zero_crossing
@@ -43,6 +44,11 @@ DETECTOR_HELD_PS = 2000
 DETECTOR_OFFSETS_PS = [-38000, -30000, -20000, -10000, -5000, -2000, 2000, 5000, 10000, 20000, 30000, 38000]
 # the pump code at which measure_pump takes the dac's currents
 DAC_MEASURED_CODE = 32
+# the dac under the modulator's own words: the TX channel of the jitter row and its RX LO, words after the
+# modulator's start-up; the model's dac is fitted from the tenth word on, once the words of both signs have run
+SEQUENCE_WORDS = 30
+SEQUENCE_SKIP = 16
+SEQUENCE_FIT_FROM = 9
 TIMING_STEP = 50e-12
 
 # block simulations that don't depend on each other run side by side, each ngspice on one thread in a
@@ -493,7 +499,8 @@ def pfdcp_calls(corner, workdir, detector_dir, code=32, checks=False):
     places every run's held spans.
 
     With checks, the sweep near zero has its fitted cycles run again at a quarter of the step, the same sweep
-    runs in the reverse order of offsets, and the dac's run at a quarter of the step.
+    runs in the reverse order of offsets, the dac's gain row words run again at a quarter of the step, and the
+    dac runs under the modulator's own words at a TX and an RX channel.
     """
     workdir, detector_dir = Path(workdir), Path(detector_dir)
     delays = pfdcp_runs.detector_timing(corner, detector_dir / "timing")
@@ -501,17 +508,26 @@ def pfdcp_calls(corner, workdir, detector_dir, code=32, checks=False):
              "dac": (measure_dac, corner, workdir / "dac", delays),
              "far": (far_sweep, corner, detector_dir / "far", delays, code)}
     if checks:
+        calls = {f"sequence_{name}": (measure_sequence, corner, workdir / f"sequence_{name}", delays, words)
+                 for name, words in sequence_channels().items()} | calls
         calls |= {"reverse": (near_sweep, corner, detector_dir / "reverse", delays, code, 1, True),
-                  "dac_quarter": (measure_dac, corner, workdir / "dac_quarter", delays, DAC_MEASURED_CODE, 4)}
+                  "dac_quarter": (measure_dac, corner, workdir / "dac_quarter", delays, DAC_MEASURED_CODE, 4,
+                                  pfdcp_runs.DAC_CODES)}
     return calls
 
 
 def assemble_pfdcp(found, pump, code=32, checks=False):
-    """The detector's curve under "detector" and the dac's window charge per word under "dac", and with checks
-    the quarter-step and reverse-order sweeps ("detector_quarter", "detector_reverse") and the dac at a quarter
-    of the step ("dac_quarter")."""
+    """The detector's curve under "detector" and the dac's window charge per word under "dac".
+
+    With checks, the dac under "dac" is the one that the modulator's own words give (sequence_table), the runs
+    of single windows stand under "dac_windows" and "dac_quarter", and the sequences under "dac_sequence";
+    the quarter-step and reverse-order sweeps stand under "detector_quarter" and "detector_reverse".
+    """
     parts = {"detector": detector_curve(joined_sweep(found["near"], found["far"]), pump, code), "dac": found["dac"]}
     if checks:
+        parts["dac_windows"] = found["dac"]
+        parts["dac_sequence"] = {name: found[f"sequence_{name}"] for name in sequence_channels()}
+        parts["dac"] = sequence_table(list(parts["dac_sequence"].values()), found["dac"])
         icp = 0.5 * (pump["up_a"][pump["codes"].index(code)] + pump["down_a"][pump["codes"].index(code)])
         quarter, reverse = found["near"]["quarter"], found["reverse"]
         parts["detector"]["monotonic"] = monotonic(found["near"]["charge_c"])
@@ -774,11 +790,11 @@ def detector_curve(sweep, pump, code):
 
 # dac window charge against its word
 
-def measure_dac(corner, workdir, delays, code=DAC_MEASURED_CODE, step_scale=1):
-    """The dac's window charge into the filter at each word, each window after a settled cycle, with the cycle of
-    the detector's sweep."""
+def measure_dac(corner, workdir, delays, code=DAC_MEASURED_CODE, step_scale=1, words=pfdcp_runs.DAC_WORDS):
+    """The dac's window charge into out at each word, each window after a settled cycle, with the cycle of the
+    detector's sweep."""
     workdir = Path(workdir)
-    return dac_table(pfdcp_runs.dac_windows(corner, workdir, delays, pulse_step=pfdcp_runs.PULSE_STEP / step_scale,
+    return dac_table(pfdcp_runs.dac_windows(corner, workdir, delays, words, pfdcp_runs.PULSE_STEP / step_scale,
                                             code=code))
 
 
@@ -798,9 +814,65 @@ def dac_table(run):
         raise MeasureError("the dac's window length or pump code is out of range")
     if min(words) > 0 or max(words) < 0:
         raise MeasureError("the dac's words must have both signs")
+    # the loop's cancellation takes charge out of the filter for a positive word
+    wrong = [(w, q) for w, q in zip(words, charges) if w * q >= 0]
+    if wrong:
+        raise MeasureError(f"the dac's word {wrong[0][0]:+d} delivers {wrong[0][1] * 1e15:+.1f} fC, where a positive "
+                           "word sinks and a negative one sources")
     points = sorted(zip(words + [0], charges + [0.0]))
     return {"words": [w for w, _ in points], "charge_c": [q for _, q in points], "window_s": window,
             "code": code}
+
+
+def sequence_channels():
+    """The modulator's cancellation words after its start-up, at the TX channel of the jitter row and its RX LO."""
+    from model import sequence
+
+    tx = sequence.tx_word(sequence.NOISE_CARRIER_HZ)
+    return {name: modulator_words(word) for name, word in (("tx", tx), ("rx", tx - sequence.IF_OFFSET))}
+
+
+def modulator_words(word, count=SEQUENCE_WORDS, skip=SEQUENCE_SKIP):
+    """The dac words that the modulator gives for a channel word N.F (in fraction LSB), as the loop's RTL does."""
+    n_int, frac = divmod(int(word), 1 << 20)
+    run = mash.run(frac, skip + count, n_int=n_int, cancel_delay=cosim.CANCEL_DELAY)
+    return [int(q) for q in run.q[skip:]]
+
+
+def measure_sequence(corner, workdir, delays, words, code=DAC_MEASURED_CODE, step_scale=1):
+    """The dac's window charge in every cycle of a run of the modulator's words, a reference period apart."""
+    return pfdcp_runs.sequence_windows(corner, Path(workdir), delays, words, code=code,
+                                       pulse_step=pfdcp_runs.PULSE_STEP / step_scale) | {"code": code}
+
+
+def sign_gains(runs, start=SEQUENCE_FIT_FROM):
+    """Charge per word of each sign under the modulator's words, a least-squares line through zero over every
+    run's windows from the start-th on: {"positive": C, "negative": C}."""
+    words, charges = [], []
+    for run in runs:
+        if len(run["words"]) != len(run["charge_c"]):
+            raise MeasureError("a sequence needs one charge for each word")
+        words += [int(w) for w in run["words"][start:]]
+        charges += [float(q) for q in run["charge_c"][start:]]
+    words, charges = np.asarray(words, dtype=float), np.asarray(charges, dtype=float)
+    if not np.all(np.isfinite(charges)):
+        raise MeasureError("a window charge of the sequence is not finite")
+    gains = {}
+    for name, side in (("positive", words > 0), ("negative", words < 0)):
+        if np.count_nonzero(side) < 2:
+            raise MeasureError(f"the sequences hold fewer than two {name} words from word {start + 1} on")
+        gains[name] = float(np.sum(words[side] * charges[side]) / np.sum(words[side] ** 2))
+    return gains
+
+
+def sequence_table(runs, windows):
+    """The model's dac from the modulator's own words: each sign's fitted charge per word (sign_gains) out to
+    full scale, at the window length and pump code of the run of single windows."""
+    if any(int(run["code"]) != int(windows["code"]) for run in runs):
+        raise MeasureError("the sequences and the single windows ran at different pump codes")
+    gains = sign_gains(runs)
+    return {"words": [-32, 0, 31], "charge_c": [-32 * gains["negative"], 0.0, 31 * gains["positive"]],
+            "window_s": windows["window_s"], "code": windows["code"]}
 
 
 # noise of the pump and dac while they conduct

@@ -215,10 +215,12 @@ def checked_spans(edges, ports, pulse_cycles, window_cycles, long_cycles=()):
     return spans
 
 
-def tran_deck(c, windows=(), pulse_step=PULSE_STEP, max_step=MAX_STEP, code=PUMP_CODE, plan=None, probes=()):
+def tran_deck(c, windows=(), pulse_step=PULSE_STEP, max_step=MAX_STEP, code=PUMP_CODE, plan=None, probes=(),
+              held=False):
     """The sweep: ref edges placed around the expected fb edge, then dac words changed between windows.
 
-    probes are further vectors to write, such as inner nets or a device's @NAME[id].
+    probes are further vectors to write, such as inner nets or a device's @NAME[id]. held puts out on a source
+    at the lock voltage in place of the filter.
     """
     vdd = c["vdd"]
     plan = schedule() if plan is None else plan
@@ -238,6 +240,10 @@ def tran_deck(c, windows=(), pulse_step=PULSE_STEP, max_step=MAX_STEP, code=PUMP
 
     words = [word for _, word in plan]
     changes = [0.0] + [fb_edge(m - 1) + Q_CHANGE for m in range(1, len(plan))]
+    if held:
+        load = f"vhold pump 0 {OUT_V}"
+    else:
+        load = f"xlf 0 pump tune lf\n.ic v(pump)={OUT_V} v(out)={OUT_V} v(tune)={OUT_V} v(xlf.zero)={OUT_V}"
     # the last cycle runs on to where the next one's pulse would start, so that its charge is counted as fully
     # as every other's
     stop = fb_edge(len(plan) - 1) + CYCLE * T_CLK - CYCLE_START + 10e-9
@@ -257,8 +263,7 @@ xdiv div_in div vdd 0 bench_inv
 xdut vdut 0 vdd ref div clk i0 i1 i2 i3 i4 i5 q0 q1 q2 q3 q4 q5 ib out fb pfdcp
 cfb fb 0 5f
 vmeter out pump 0
-xlf 0 pump tune lf
-.ic v(pump)={OUT_V} v(out)={OUT_V} v(tune)={OUT_V} v(xlf.zero)={OUT_V}
+{load}
 * start both flops of the detector cleared, so the operating point holds no half-open pump pulse
 .ic v({spice.detector_node(c, "uq")})=0 v({spice.detector_node(c, "dq")})=0
 .options method=trap klu
@@ -281,7 +286,7 @@ def column(data, *names):
 
 
 def run_sweep(c, workdir, delays, pulse_step=PULSE_STEP, max_step=MAX_STEP, code=PUMP_CODE, cycles=None, shift=0,
-              plan=None, probes=(), long_cycles=()):
+              plan=None, probes=(), long_cycles=(), held=False):
     """Run the sweep deck; returns its waveforms, the plan, edges and the charges of every cycle.
 
     Every pulse of the sweep, from the ref or fb edge that starts it to 0.3 ns after its reset,
@@ -289,12 +294,13 @@ def run_sweep(c, workdir, delays, pulse_step=PULSE_STEP, max_step=MAX_STEP, code
     With cycles named, only their pulses and the window edges are, which is how the quarter-step
     run checks a figure at less cost. shift (ps) moves every offset of the sweep, and a plan of
     (offset, dac word) cycles may replace the sweep's own. The pulses of long_cycles are held at their
-    edges alone (sweep_windows), and probes are further vectors that the deck writes.
+    edges alone (sweep_windows), probes are further vectors that the deck writes, and held puts out on a
+    source in place of the filter (tran_deck).
     """
     plan = schedule(centre(delays) + shift) if plan is None else plan
     dac_cycles = [m for m, (_, word) in enumerate(plan) if word]
     windows = sweep_windows(plan, delays, cycles, long_cycles)
-    spice.run(tran_deck(c, windows, pulse_step, max_step, code, plan, probes), "pfdcp_tran", workdir)
+    spice.run(tran_deck(c, windows, pulse_step, max_step, code, plan, probes, held), "pfdcp_tran", workdir)
     data = spice.read_wrdata(Path(workdir) / "tran.txt")
     t = data["time"]
     level = c["vdd"] / 2
@@ -385,13 +391,17 @@ def small_phase_gain(run, icp):
             "offsets": offsets, "charges": charges, "cycles": near}
 
 
+# The dac's runs hold out on a source. With the filter on out, the charge left on out's own 96 fF at a span's end
+# depends on the words before and lands in the next cycle's count: under the modulator's words at typical two
+# windows of -1 read 7.47 and 7.87 fC with the filter, and 7.45 and 7.52 fC held.
 def dac_windows(c, workdir, delays, words=DAC_WORDS, pulse_step=PULSE_STEP, code=PUMP_CODE):
-    """The dac's window charge into the filter at each word, less the mean window charge of the settled cycles.
+    """The dac's window charge into out, held at the lock voltage, at each word, less the mean window charge of
+    the settled cycles.
 
     Only the window edges are held to pulse_step. window_s is the mean length of the word cycles' windows.
     """
     plan = dac_schedule(centre(delays), words)
-    run = run_sweep(c, workdir, delays, pulse_step, code=code, cycles=[], plan=plan)
+    run = run_sweep(c, workdir, delays, pulse_step, code=code, cycles=[], plan=plan, held=True)
     settled = [m for m in range(SETTLE, len(plan)) if not plan[m][1]]
     windowed = [m for m in range(SETTLE, len(plan)) if plan[m][1]]
     baseline = float(np.mean(run["window_charges"][settled]))
@@ -410,12 +420,13 @@ def dac_errors(dac, icp):
                            icp * T_CLK / 16)
 
 
-def sequence_windows(c, workdir, delays, words, settled=3, code=PUMP_CODE):
-    """The dac's window charge in every cycle of a sequence of words, a reference period apart at the offset where
-    up and dn rise together, less the mean window charge of the settled cycles before it (word zero)."""
+def sequence_windows(c, workdir, delays, words, settled=3, code=PUMP_CODE, pulse_step=PULSE_STEP):
+    """The dac's window charge into out, held at the lock voltage, in every cycle of a sequence of words, a
+    reference period apart at the offset where up and dn rise together, less the mean window charge of the settled
+    cycles before it (word zero)."""
     middle = centre(delays)
     plan = [(middle, 0)] * (SETTLE + settled) + [(middle, int(word)) for word in words]
-    run = run_sweep(c, workdir, delays, code=code, cycles=[], plan=plan)
+    run = run_sweep(c, workdir, delays, pulse_step, code=code, cycles=[], plan=plan, held=True)
     baseline = float(np.mean(run["window_charges"][SETTLE:SETTLE + settled]))
     cycles = range(SETTLE + settled, len(plan))
     return {"words": [plan[m][1] for m in cycles],

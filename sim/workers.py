@@ -3,6 +3,7 @@
 import multiprocessing
 import os
 import re
+import signal
 from concurrent.futures import FIRST_COMPLETED, ProcessPoolExecutor, wait
 from pathlib import Path
 
@@ -31,8 +32,9 @@ def side_by_side(calls, most=2, idle=None):
     """The results of independent calls, {name: (function, *args)}, under their names in the calls' order.
 
     Each call runs in a process of its own, at most `most` at once, started in the order given, so
-    the longest should come first; the first call that raises fails the whole once every call has
-    ended. With most = 1 the calls run here, in turn. Each call must work in a folder of its own.
+    the longest should come first. The first call that raises fails the whole at once: the calls not
+    started are dropped, and the running ones are stopped with the simulators they started. With most = 1
+    the calls run here, in turn. Each call must work in a folder of its own.
 
     With idle, a function that returns the machine's idle cores (idle_cores), a call starts beside
     others only while a core is idle, and one call always runs: a bench that shares a full machine
@@ -45,16 +47,54 @@ def side_by_side(calls, most=2, idle=None):
         return {name: function(*args) for name, (function, *args) in calls.items()}
     queue = list(calls.items())
     futures, running = {}, set()
-    with ProcessPoolExecutor(max_workers=min(most, len(calls)),
-                             mp_context=multiprocessing.get_context("fork")) as pool:
-        while queue:
-            if not running or (len(running) < most and (idle is None or idle() > 0)):
+    pool = ProcessPoolExecutor(max_workers=min(most, len(calls)), mp_context=multiprocessing.get_context("fork"))
+    try:
+        while queue or running:
+            if queue and (not running or (len(running) < most and (idle is None or idle() > 0))):
                 name, (function, *args) = queue.pop(0)
                 futures[name] = pool.submit(function, *args)
                 running.add(futures[name])
                 if idle is not None and queue:
                     wait(running, timeout=POLL_S, return_when=FIRST_COMPLETED)
             else:
-                wait(running, timeout=POLL_S if idle is not None else None, return_when=FIRST_COMPLETED)
-            running = {future for future in running if not future.done()}
+                wait(running, timeout=POLL_S if idle is not None and queue else None, return_when=FIRST_COMPLETED)
+            for future in [future for future in running if future.done()]:
+                running.discard(future)
+                future.result()
+    except BaseException:
+        stop(pool)
+        raise
+    pool.shutdown()
     return {name: futures[name].result() for name in calls}
+
+
+def stop(pool):
+    """Drop a pool's waiting calls and end its workers with every process that they started."""
+    workers = [process.pid for process in list(getattr(pool, "_processes", {}).values())]
+    doomed = [pid for worker in workers for pid in [worker, *descendants(worker)]]
+    pool.shutdown(wait=False, cancel_futures=True)
+    for pid in doomed:
+        try:
+            os.kill(pid, signal.SIGKILL)
+        except (ProcessLookupError, PermissionError):
+            pass
+
+
+def descendants(pid, proc=Path("/proc")):
+    """Every process below pid, from the parents that /proc gives."""
+    children = {}
+    for entry in proc.iterdir():
+        if not entry.name.isdigit():
+            continue
+        try:
+            stat = (entry / "stat").read_text()
+        except OSError:
+            continue
+        parent = int(stat[stat.rindex(")") + 2:].split()[1])
+        children.setdefault(parent, []).append(int(entry.name))
+    found, todo = [], [pid]
+    while todo:
+        for child in children.get(todo.pop(), []):
+            found.append(child)
+            todo.append(child)
+    return found

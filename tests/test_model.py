@@ -177,13 +177,13 @@ def test_detector_correction_scales_from_its_own_code():
     model["detector"] = {"offsets_s": [-20e-9, 20e-9], "correction_c": [-2e-15, -2e-15]}
     synth = pll.Synth(model)
     synth.icp = 16
-    assert synth.detector_correction(0.0) == pytest.approx(-1e-15)
+    assert synth.detector_correction(0.0) == pytest.approx(-1e-15, rel=1e-9)
     model["detector"]["code"] = 16
     synth = pll.Synth(model)
     synth.icp = 16
-    assert synth.detector_correction(0.0) == pytest.approx(-2e-15)
+    assert synth.detector_correction(0.0) == pytest.approx(-2e-15, rel=1e-9)
     synth.icp = 32
-    assert synth.detector_correction(0.0) == pytest.approx(-4e-15)
+    assert synth.detector_correction(0.0) == pytest.approx(-4e-15, rel=1e-9)
 
 
 def test_band_search_and_trim_known_answer():
@@ -417,16 +417,21 @@ def test_dac_table_sorts_the_words_and_puts_zero_at_zero_in_either_order():
     table = params.dac_table(dac_run(short=0.2))
     assert table["words"] == sorted(DAC_WORDS + [0])
     charges = dict(zip(table["words"], table["charge_c"]))
-    assert charges[0] == 0.0 and charges[16] == pytest.approx(-224e-15) and charges[-16] == pytest.approx(179.2e-15)
+    assert charges[0] == 0.0 and charges[16] == pytest.approx(-224e-15, rel=1e-9) and charges[-16] == pytest.approx(179.2e-15, rel=1e-9)
     backwards = dac_run(short=0.2)
     backwards["words"], backwards["charge_c"] = backwards["words"][::-1], backwards["charge_c"][::-1]
     assert params.dac_table(backwards) == table
 
 
-@pytest.mark.parametrize("garble", ["zero", "twice", "one_sign", "nan", "window", "code", "length"])
+@pytest.mark.parametrize("garble", ["zero", "twice", "one_sign", "nan", "window", "code", "length", "crossed",
+                                    "dead"])
 def test_dac_table_refuses_a_garbled_run(garble):
     run = dac_run()
-    if garble == "zero":
+    if garble == "crossed":
+        run["charge_c"] = [-q for q in run["charge_c"]]
+    elif garble == "dead":
+        run["charge_c"][3] = 0.0
+    elif garble == "zero":
         run["words"][0] = 0
     elif garble == "twice":
         run["words"][1] = 1
@@ -442,6 +447,65 @@ def test_dac_table_refuses_a_garbled_run(garble):
         run["charge_c"] = run["charge_c"][:-1]
     with pytest.raises(params.MeasureError):
         params.dac_table(run)
+
+
+def sequence_run(words, positive=-14e-15, negative=-7e-15, code=32):
+    """A run under a sequence of words, whose positive words sink positive a word and negative ones source
+    negative a word, both as charge over word."""
+    return {"words": list(words), "charge_c": [w * (positive if w > 0 else negative) for w in words], "code": code}
+
+
+SEQUENCE = [3, -5, 0, 12, -1, 7, -9, 2, -4, 6, -11, 1, -2, 9, -6]
+
+
+def test_sign_gains_fit_each_sign_from_the_tenth_word_on():
+    gains = params.sign_gains([sequence_run(SEQUENCE)])
+    assert gains["positive"] == pytest.approx(-14e-15, rel=1e-9) and gains["negative"] == pytest.approx(-7e-15, rel=1e-9)
+    # the words before the tenth leave the fit, whatever they carry, in either order of the runs
+    early = sequence_run(SEQUENCE)
+    early["charge_c"][:9] = [0.0] * 9
+    dead = sequence_run(SEQUENCE[::-1], negative=0.0)
+    for runs in ([early, dead], [dead, early]):
+        both = params.sign_gains(runs)
+        assert both["positive"] == pytest.approx(-14e-15, rel=1e-9)
+        # the dead run's negative words from its tenth on (-1, -5) against the early one's (-11, -2, -6)
+        assert both["negative"] == pytest.approx(-7e-15 * 161 / (161 + 26), rel=1e-9)
+
+
+@pytest.mark.parametrize("garble", ["one_sign", "nan", "length"])
+def test_sign_gains_refuse_a_garbled_sequence(garble):
+    run = sequence_run(SEQUENCE)
+    if garble == "one_sign":
+        run["words"] = [abs(w) for w in run["words"]]
+    elif garble == "nan":
+        run["charge_c"][12] = float("nan")
+    else:
+        run["charge_c"] = run["charge_c"][:-1]
+    with pytest.raises(params.MeasureError):
+        params.sign_gains([run])
+
+
+def test_sequence_table_runs_each_sign_out_to_full_scale_at_the_single_windows_length_and_code():
+    table = params.sequence_table([sequence_run(SEQUENCE)], params.dac_table(dac_run()))
+    assert table["words"] == [-32, 0, 31]
+    assert table["charge_c"] == pytest.approx([224e-15, 0.0, -434e-15], rel=1e-9)
+    assert table["window_s"] == 37e-9 and table["code"] == 32
+    with pytest.raises(params.MeasureError):
+        params.sequence_table([sequence_run(SEQUENCE, code=16)], params.dac_table(dac_run()))
+
+
+def test_modulator_words_are_the_cancellation_words_after_the_start_up():
+    from model import mash
+    word = sequence.tx_word(27.120e6)
+    words = params.modulator_words(word, count=8, skip=4)
+    n_int, frac = sequence.split(word)
+    assert n_int == 27
+    assert words == [int(q) for q in mash.run(frac, 12, n_int=27, cancel_delay=1).q[4:]]
+    assert len(params.modulator_words(word)) >= 30
+    channels = params.sequence_channels()
+    assert set(channels) == {"tx", "rx"} and channels["tx"] != channels["rx"]
+    assert all(-32 <= w <= 31 for words in channels.values() for w in words)
+    assert min(channels["tx"]) < 0 < max(channels["tx"])
 
 
 def window_charge(model, word, icp=32):

@@ -70,7 +70,8 @@ def test_edge_groups_are_summed_apart():
                                                 point | {"group": "retimer"}]}
     _, detector = noise.edge_group_timing(edges, "detector", REF_HZ)
     _, retimer = noise.edge_group_timing(edges, "retimer", REF_HZ)
-    assert detector == pytest.approx(2 * retimer)
+    assert detector == pytest.approx(2 * retimer, rel=1e-9)
+    assert np.all(retimer > 0)
     with pytest.raises(ValueError):
         noise.edge_group_timing(edges, "pump", REF_HZ)
 
@@ -81,6 +82,10 @@ def test_reference_timing_passes_the_loop_at_unit_gain():
     low, high = transfer.reference(np.array([1e3, 5e6]))
     assert low == pytest.approx(1.0, abs=0.02)
     assert high < 0.1
+
+
+# the band in which the pump's and the dac's noise scales as their cells and mirrors do
+CELLS_BAND_HZ = 1e5
 
 
 @pytest.fixture(scope="module")
@@ -100,7 +105,11 @@ def test_pump_noise_scales_with_the_code_as_its_current_does(typical, tmp_path):
             assert ratio == pytest.approx(0.5, abs=0.03)
             # the cells' own noise adds as the cells do, and the shared mirror's noise scales with their gain
             density = np.asarray(found[16][name]) / np.asarray(found[32][name])
-            assert np.all(density > 0.9 * ratio ** 2) and np.all(density < 1.1 * ratio)
+            cells = np.asarray(hz) <= CELLS_BAND_HZ
+            assert np.all(density[cells] > 0.9 * ratio ** 2) and np.all(density[cells] < 1.1 * ratio)
+            # above it the dac's ratio wanders (0.21 at 400 kHz, 0.77 at 1 GHz at typical), and from 100 MHz up its
+            # on switch (xs4o) and cascode (xs4c), which do not scale with the code, reach out through zs4
+            assert np.all(density > 0) and np.all(density < 1)
     for code in (16, 32):
         for name in ("up", "down", "dac"):
             assert runs[0][1][code][name] == pytest.approx(runs[1][1][code][name], rel=1e-3)

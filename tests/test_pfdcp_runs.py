@@ -71,3 +71,18 @@ def test_model_small_gain_is_the_slope_near_the_zero():
     record = {"offsets_s": offsets, "charge_c": [0.9 * ICP * (x - 400e-12) for x in offsets],
               "span_s": pfdcp_runs.GAIN_SPAN}
     assert params.small_gain(record) / ICP == pytest.approx(0.9)
+
+
+def test_held_deck_puts_out_on_a_source_in_place_of_the_filter(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt pfdcp vdd vss en ref div clk i0 i1 i2 i3 i4 i5 q0 q1 q2 q3 q4 q5 ib out fb\n"
+                       ".ends pfdcp\n")
+    corner = {"name": "typical", "vdd": 1.8, "header": str(tmp_path / "header.spice"), "netlist": str(netlist)}
+    plan = [(0, 0)] * pfdcp_runs.SETTLE + [(0, 16), (0, -16)]
+    held = pfdcp_runs.tran_deck(corner, plan=plan, held=True).splitlines()
+    loaded = pfdcp_runs.tran_deck(corner, plan=plan).splitlines()
+    for deck in (held, loaded):
+        assert "vmeter out pump 0" in deck and any(line.startswith("wrdata tran.txt i(vmeter)") for line in deck)
+    assert "vhold pump 0 0.85" in held
+    assert not any(line.startswith(("xlf", ".ic v(pump)")) for line in held)
+    assert "xlf 0 pump tune lf" in loaded and not any(line.startswith("vhold") for line in loaded)

@@ -86,3 +86,67 @@ def test_a_failed_load_reading_fails_the_calls(monkeypatch):
 
     with pytest.raises(ValueError, match="unreadable load line"):
         workers.side_by_side({"a": (span, 1), "b": (span, 2)}, 2, idle=garbled)
+
+
+def sleeper(path):
+    """Starts a child process that outlives the call unless it is stopped, then sleeps."""
+    import subprocess
+    import time
+    child = subprocess.Popen(["sleep", "30"])
+    path.write_text(str(child.pid))
+    time.sleep(30)
+    return child.pid
+
+
+def nested_sleeper(path):
+    """A sleeper inside a pool of its own, as a bench's sweep starts its rerun."""
+    return workers.side_by_side({"inner": (sleeper, path), "other": (square, 3)}, 2)
+
+
+def late_refusal(x):
+    import time
+    time.sleep(1.0)
+    raise ValueError(f"refused {x}")
+
+
+def test_a_failed_call_stops_the_others_and_their_children_at_once(tmp_path):
+    import time
+    started = time.monotonic()
+    pid_file, nested_file = tmp_path / "child", tmp_path / "nested"
+    with pytest.raises(ValueError, match="refused 5"):
+        workers.side_by_side({"slow": (sleeper, pid_file), "nested": (nested_sleeper, nested_file),
+                              "bad": (late_refusal, 5), "later": (square, 2)}, 3)
+    assert time.monotonic() - started < 10
+    time.sleep(0.5)
+    for path in (pid_file, nested_file):
+        child = int(path.read_text())
+        assert not alive(child)
+
+
+def test_descendants_follow_the_parents_down():
+    import subprocess
+    import os
+    import signal
+    import time
+    outer = subprocess.Popen(["sh", "-c", "sleep 5 & sleep 5 & wait"])
+    below = []
+    try:
+        time.sleep(0.3)
+        below = workers.descendants(outer.pid)
+        assert len(below) == 2 and all(alive(pid) for pid in below)
+        assert workers.descendants(below[0]) == []
+    finally:
+        for pid in below:
+            os.kill(pid, signal.SIGKILL)
+        outer.kill()
+        outer.wait()
+
+
+def alive(pid):
+    """Whether a process runs; a zombie that waits for its new parent to reap it does not."""
+    from pathlib import Path
+    try:
+        status = Path(f"/proc/{pid}/status").read_text()
+    except FileNotFoundError:
+        return False
+    return "\nState:\tZ" not in status

@@ -24,30 +24,32 @@ Every analog block is a hand-written SPICE subcircuit in `analog/`, the logic an
 
 ## Results
 
-Each figure names its source: "extracted" is the drawn detector, pump and DAC (pfdcp) from Magic's extraction, capacitance only, in the transistor netlists of `analog/`; "schematic" is those netlists with junction areas and estimated wire loads; and "model" is the phase-domain model with parameters measured at the same corner in the same bench run, which takes its detector, pump and DAC from the extracted block. The figures come from the benches of the CI run of revision 3178291 in a clean clone on 8 cores (52.3 minutes of wall time, 347 CPU minutes). Every figure but the model's is the same as in the CI run of revision a815d25, before benches shared the runs of identical decks; the model's moved because its far detector offsets now run after a settled cycle of their own and the VCO's bias-line gains at a finer step (the notes on the model's detector and DAC and on the line gains). The schematic's figures before the block was drawn are those of revision b70d18e, in the datasheet. The open rows are listed in `signoff/pending`.
+Each figure names its source: "extracted" is the drawn detector, pump and DAC (pfdcp) from Magic's extraction, capacitance only, in the transistor netlists of `analog/`; "schematic" is those netlists with junction areas and estimated wire loads; and "model" is the phase-domain model with parameters measured at the same corner in the same bench run, which takes its detector and pump from the extracted block and its DAC from the extracted block's windows under the modulator's own words. The model and pfdcp benches' figures come from development runs (`signoff sim`) of revision 0c3f228 (model bench at typical) and b8c54b6 (model bench at slow and fast, pfdcp bench at typical and slow), and every other figure from the CI run of revision f3377ac in a clean clone on 8 cores. That CI run did not pass: on a machine about three times slower than that of the earlier CI runs (the mmd bench, which did not change, took 1786 to 1919 CPU s a corner against 540 to 589), the model, pfdcp, logic and spur benches ran past their time-outs, which are now longer (the note on CI's CPU budget). The schematic's figures before the block was drawn are those of revision b70d18e, in the datasheet. The open rows are listed in `signoff/pending`.
 
 | Row | Limit | typical | slow | fast | Source |
 |---|---|---|---|---|---|
 | VCO cover, low end (MHz) | at most 53.0 | 27.05 | 22.27 | 31.78 | schematic, bench vco |
 | VCO cover, high end (MHz) | at least 54.6 | 130.27 | 85.41 | 169.42 | schematic, bench vco |
 | Least band overlap (%) | at least 10 | 66.1 | 27.9 | 70.4 | schematic, bench vco |
-| Bandwidth after trim (kHz) | 70 to 130 | 85.5 | 84.0 | 82.3 | model (88.1, 86.0, 86.4 on the schematic) |
-| Phase margin after trim (deg) | at least 50 | 62.3 | 60.2 | 62.0 | model |
-| Lock time from a cold start (us) | at most 400 | 411.0, not met | 262.0 | 488.5, not met | model; two channels do not lock at fast (257.5, 260.5, 250.5 on the schematic) |
-| Integrated jitter, 1 kHz to 1 MHz (ps rms) | at most 1000 at typical, stretch 600 | 424 | 376 | 592 | model estimate, judged at typical (358, 331, 486 on the schematic) |
-| Reference spur at the LO (dBc) | at most -35 | -60.9 | -66.1 | -61.0 | extracted pfdcp with the schematics of bias, filter, tune control and VCO, bench pfdcp and `signoff/pfdcp.toml` |
-| Detector gain near zero phase (% of Icp) | at least 80 | 85.2 | 87.5 | 83.9 | extracted, DAC word zero, bench pfdcp in the CI run and bench model since (91.7, 93.8, 90.9 on the schematic) |
-| DAC gain error (%) | at most 10 | 17.0, not met | 13.6, not met | 29.2, not met | extracted, each window after a settled cycle, bench pfdcp in the CI run and bench model since (3.18, 3.21, 3.43 on the schematic) |
+| Bandwidth after trim (kHz) | 70 to 130 | 86.0 | 84.2 | 83.3 | model (88.1, 86.0, 86.4 on the schematic) |
+| Phase margin after trim (deg) | at least 50 | 62.3 | 60.3 | 63.0 | model |
+| Lock time from a cold start (us) | at most 400 | 257.5 | 263.0 | 248.5 | model (257.5, 260.5, 250.5 on the schematic) |
+| Integrated jitter, 1 kHz to 1 MHz (ps rms) | at most 1000 at typical, stretch 600 | 372 | 364 | 507 | model estimate, judged at typical (358, 331, 486 on the schematic) |
+| Reference spur at the LO (dBc) | at most -35 | -60.7 | -63.9 | -58.9 | extracted pfdcp with the schematics of bias, filter, tune control and VCO, bench pfdcp and `signoff/pfdcp.toml` |
+| Detector gain near zero phase (% of Icp) | at least 80 | 86.5 | 88.7 | 82.5 | extracted, DAC word zero, bench model (91.7, 93.8, 90.9 on the schematic) |
+| DAC gain error (%) | at most 10 | 1.18 | 1.15 | 1.18 | extracted, each window after a settled cycle, `out` held, bench model |
+| DAC window under the modulator's own words, worst error (%) | at most 5 | 2.66 | 2.79 | 2.13 | extracted, 30 words at 27.120 MHz and 30 at its RX LO, `out` held, bench model |
+| DAC memory after full-scale windows (% of Icp Tclk) | at most 2 | 0.54 | 0.60 | 0.42 | extracted, bench pfdcp |
 | LO duty cycle, 20 mismatch samples (%) | 48 to 52 | 50.00 to 50.33 | 50.05 to 50.43 | 49.96 to 50.14 | schematic, bench lobuf |
-| FSK deviation error, worst bit (%) | at most 5 | 2.13 | 1.93 | 4.04 | model, 208 bits (1.58, 1.33, 1.95 on the schematic) |
-| Analog power in lock (mW) | at most 1.0, stretch 0.75 | 0.382 | 0.334 | 0.351 | extracted pfdcp in the ten cycles |
-| LO frequency error in lock (ppm) | at most 37 | 0.91 | 3.19 | 1.88 | bench loop (settling run on the schematic's blocks) |
-| Model against transistors (%) | at most 20 | 113.2, not met | 105.5, not met | 165.8, not met | bench loop; the model on the extracted block, the settling run on the schematic |
-| Logic bench failures, reset unknowns | 0, 0 | 0, 0 | | | bench logic, 40 cases |
-| pfdcp layout: DRC, LVS | 0 errors, match | 0, match | | | `signoff run signoff/pfdcp.toml`, area 45815 um2 |
+| FSK deviation error, worst bit (%) | at most 5 | 1.84 | 1.89 | 2.28 | model, 208 bits (1.58, 1.33, 1.95 on the schematic) |
+| Analog power in lock (mW) | at most 1.0, stretch 0.75 | 0.384 | 0.336 | 0.355 | extracted pfdcp in the ten cycles |
+| LO frequency error in lock (ppm) | at most 37 | 0.30 | 3.64 | 3.61 | bench loop (settling run on the schematic's blocks) |
+| Model against transistors (%) | at most 20 | 20.7, not met | 81.1, not met | 15.1 | bench loop; the model on the extracted block, the settling run on the schematic |
+| Logic bench failures, reset unknowns | 0, 0 | 0, 0 | | | bench logic, 40 cases (CI run of revision 3178291; it ran past its time-out in the run of f3377ac) |
+| pfdcp layout: DRC, LVS | 0 errors, match | 0, match | | | `signoff run signoff/pfdcp.toml`, area 60093 um2 |
 | Flow setup and hold slack, violations | | | | | not built |
 
-The drawn block counts every divider period exactly in the ten transistor cycles and locks at every corner, and its detector and pump meet their gain near zero phase. Its DAC delivers 14 to 29% less charge than the pump's current calls for, and less again in a second and third full-scale window of one sign, because its steering rails (200 nA diodes with 800 fF) fall by about 250 mV in a full-scale window and do not recover before the next; the unit gate lines move by up to 26 mV as well. With the DAC's measured charge the model's jitter and FSK error meet their limits, but the uncancelled share of the modulator's error holds the slowest channels' lock detector past 400 us at typical and fast; the same model with the schematic's DAC locks in 257.5 and 248.5 us. These rows, the model agreement (the settling run still takes the schematic's blocks, because the run on the extracted block less its retimer failed its own checks) and the flow stand in `signoff/pending`. The datasheet has every figure of each bench, the extracted block beside the schematic and the first drawing's readings, and the design review (`doc/design_review.rst`) names the test or run that covers each finding.
+The drawn block counts every divider period exactly in the ten transistor cycles and locks at every corner, its detector and pump meet their gain near zero phase, and its DAC delivers each word's charge within 1.2% of Icp Tvco / 16 a code. The DAC's switches swing between the supplies behind a cascode per bit, so no bias line carries a switch's gate charge, and the block keeps less than 0.6% of Icp Tclk from one cycle to the next. Under the modulator's own words every window lies within 2.8% of its word's charge from a window after a settled cycle, and the model takes each sign's charge per word from those windows, 98.9 to 99.0% of Icp Tvco / 16 for positive words and 100.4 to 100.6% for negative ones. The model agreement (the settling run still takes the schematic's blocks, because the run on the extracted block less its retimer failed its own checks) and the flow stand in `signoff/pending`. The datasheet has every figure of each bench, the extracted block beside the schematic, and the design review (`doc/design_review.rst`) names the test or run that covers each finding.
 
 The closed loop runs as the specification's two runs. The settling run keeps the detector, pump, DAC, filter, tune control and bias on transistors with an event-driven VCO and dividers fitted at the corner, and settles from a 20 ns phase step over 45 to 65 us. The ten cycles run every block on transistors, the extracted pfdcp among them, with the modulator's RTL, started in lock, and count every divider period exactly as the modulator's words give it at every corner, with a correction of the right sign.
 
@@ -61,9 +63,9 @@ make loop       # the drawn block's layout, then the closed loop at typical: set
 make check      # the layout, the tests, the pending list, and signoff run on every configuration (what CI runs)
 ```
 
-`make bench BENCH=vco CORNER=slow` runs one bench at one corner while designing. Every target that runs a bench holding pfdcp builds its layout first, and `make loop` and `make phase-noise` copy their plot even when a row misses, then fail with the status of `signoff sim`. Longer runs are make targets whose results are recorded in the notes and block documents, and no CI row runs them: `make loop-whole` (the whole transistor loop through settling, hours of CPU), `make loop-quarter` and `make settling-quarter` (the loop's runs again at a quarter of their step), `make mmd-long` (the divider over the modulator's own sequence), `make phase-noise` (the model's plot of phase noise by source), `make model-split` (the model's rows with the detector and the DAC each from the extraction or the schematic), `make bench BENCH=pfdcp_probe` (the DAC's probe at the bench's step and at a quarter of it), and `make crossings` (the vco, lobuf, pfdcp and tunectl benches at the four crossings of process, supply, temperature and passives, in the datasheet).
+`make bench BENCH=vco CORNER=slow` runs one bench at one corner while designing. Every target that runs a bench holding pfdcp builds its layout first, and `make loop` and `make phase-noise` copy their plot even when a row misses, then fail with the status of `signoff sim`. Longer runs are make targets whose results are recorded in the notes and block documents, and no CI row runs them: `make loop-whole` (the whole transistor loop through settling, hours of CPU), `make loop-quarter` and `make settling-quarter` (the loop's runs again at a quarter of their step), `make mmd-long` (the divider over the modulator's own sequence), `make phase-noise` (the model's plot of phase noise by source), `make model-split` (the model's rows with the detector and the DAC each from the extraction or the schematic), `make qdac-sequence-quarter` (the DAC under the modulator's own words at a quarter of the step), `make bench BENCH=pfdcp_probe` (the DAC's probe at the bench's step and at a quarter of it), and `make crossings` (the vco, lobuf, pfdcp and tunectl benches at the four crossings of process, supply, temperature and passives, in the datasheet).
 
-Every bench simulates every figure that it prints, at every corner and in every fault's copy, and no run is kept for another. Decks that more than one bench writes live in `sim/` (the detector and DAC runs in `sim/pfdcp_runs.py`, the tune control's sequence in `sim/tunectl_decks.py`, the divider's deck in `sim/mmd_decks.py`). The detector's sweep and the DAC's window charges run in the model bench, which prints their rows; the pfdcp bench finds the zero of net charge for its spur run with a short search of its own. The loop bench's model agreement and the logic bench's plant run the model's block decks again, since their rows are judged on their own benches.
+Every bench simulates every figure that it prints, at every corner and in every fault's copy, and no run is kept for another. Decks that more than one bench writes live in `sim/` (the detector and DAC runs in `sim/pfdcp_runs.py`, the tune control's sequence in `sim/tunectl_decks.py`, the divider's deck in `sim/mmd_decks.py`). The detector's sweep, the DAC's window charges after settled cycles and the DAC under the modulator's own words run in the model bench, which prints their rows; the pfdcp bench finds the zero of net charge for its spur run with a short search of its own. The loop bench's model agreement and the logic bench's plant run the model's block decks again, since their rows are judged on their own benches.
 
 ## Tools
 

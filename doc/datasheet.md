@@ -1,71 +1,51 @@
 # needlo datasheet
 
-needlo is a fractional-N LO synthesizer for the 27 MHz transceiver of a wireless mouse and keyboard, on SKY130 at 1.8 V. A five-stage current-starved ring VCO at 53.0 to 54.6 MHz is divided by two to the 26.50 to 27.30 MHz LO. The loop is a type-II charge-pump PLL on a 2 MHz reference with a 16 + P multi-modulus divider, a dithered 20-bit MASH 1-1-1 modulator, and a 6-bit DAC that removes the modulator's quantization charge in the same reference cycle. A band search and a pump trim in the logic set the band and hold the loop gain over process, supply and temperature.
+needlo is a fractional-N LO synthesizer for the 27 MHz transceiver of a wireless mouse and keyboard, on SKY130 at 1.8 V. A five-stage current-starved ring VCO at 53.0 to 54.6 MHz is divided by two to the 26.50 to 27.30 MHz LO. The loop is a type-II charge-pump PLL on a 2 MHz reference with a 16 + P multi-modulus divider, a dithered 20-bit MASH 1-1-1 modulator, and a 6-bit DAC that removes the modulator's quantization charge in the same reference cycle. A band search and a pump trim in the logic set the band and hold the loop gain over process, supply and temperature. The band search and the trim set the codes for the temperature and supply at which they run, and one band does not span the whole temperature range. When the temperature may have moved since the last calibration, write start before the LO is needed. Otherwise the drift ends in a loss of lock and a recalibration.
 
-The detector, pump and DAC (pfdcp) are drawn, and every bench that runs them whole simulates their extraction (capacitance only): the model bench's detector sweeps and DAC runs, which give both the model's detector curve and DAC table and the block's rows, the pfdcp bench's probe, zero search and spur run, the loop's ten transistor cycles and timing run, and the model's edge noise. Decks that run the pump or the DAC alone at their operating points (pump currents and mismatch, the DAC's dc sweep and power, the pump's noise), the mmd bench's retimer and the loop's settling run take the schematic's blocks, because the extraction is flat and holds all three; the settling run on the extracted block less its retimer failed its own checks (the note on the settling run's core). The section "Extracted block" below gives every row that the extraction moved, beside its schematic figure and the first drawing's reading. Its figures come from the benches of the CI run of revision 3178291 (clean clone, 8 cores, 52.3 minutes). Every figure of the pfdcp, spur and loop benches is the same as in the CI run of revision a815d25. The benches then shared the runs of identical decks for a time; that store is gone, and every bench now simulates every figure that it prints (the note on CI's CPU budget). The model's figures moved a little, because its far detector offsets now run after a settled cycle of their own (the note on the model's detector and DAC) and the VCO's bias-line gains are measured at a finer step (the note on the line gains).
+The detector, pump and DAC (pfdcp) are drawn, and every bench that runs them whole simulates their extraction (capacitance only): the model bench's detector sweeps and DAC runs, which give both the model's detector curve and DAC table and the block's rows, the pfdcp bench's probe, zero search and spur run, the loop's ten transistor cycles and timing run, and the model's edge noise. Decks that run the pump or the DAC alone at their operating points (pump currents and mismatch, the DAC's dc sweep and power, the pump's noise), the mmd bench's retimer and the loop's settling run take the schematic's blocks, because the extraction is flat and holds all three; the settling run on the extracted block less its retimer failed its own checks (the note on the settling run's core). The section "Extracted block" below gives every row that the extraction moved, beside its schematic figure, and names the runs that made them.
 
 Every other figure, unless it says otherwise, comes from one run of `.ci/run` (which runs `signoff run signoff/needlo.toml`) in a clean clone of revision b70d18e on an 8-core machine (the note on CI's CPU budget), on the schematic. Every figure of that run but the model agreement and the CPU times is the same as in the CI run of revision bf315c1, the first with the repairs below. The block benches' figures are the same as in the CI run of revision 641dfce, which earlier versions of this datasheet quoted, but where a figure says it moved: the loop's codes now come from the sequencer's own search and trim on the transistor VCO, the model's lock time from the RTL's sequence, the jitter takes the detector's and the retimer's edge noise and the pump noise at the trimmed code, and the pump's mismatch is measured at three codes. The CPU times in the tables are b70d18e's, with every bench but the loop at nice 10. "Schematic" means the transistor netlists of `analog/` with junction areas and estimated wire loads, simulated in ngspice 45 with the sky130A models. "Extracted" means the drawn block's netlist from Magic, capacitance only, with its arrays of equal units merged into devices with m (the note on the extracted units). "Model" means the phase-domain model of `model/`, whose parameters come from block simulations made at the same corner in the same bench run.
 
 ## Extracted block
 
-The drawn block is slower and carries more capacitance than the schematic's estimates (the layout section under the detector, pump and DAC): the retimer's clock to fb delay is 1.61 ns against 0.77 at typical, and the detector's zero net charge lies at a feedback lag of 621 ps against 376. The loop counts every divider period exactly and locks. The detector and pump meet their gain near zero phase at every corner, but the DAC's window charge is 14 to 29% short of Icp Tvco / 16 a code, and its charge depends on the words before it, because its steering rails do not recover between full-scale windows. The model therefore misses its lock time at typical and fast, and its agreement with the settling run, which still takes the schematic's blocks, fails. These rows stand in `signoff/pending` with their causes.
+The drawn block is slower and carries more capacitance than the schematic's estimates (the layout section under the detector, pump and DAC). With the retimer's master and slave halves in rows of their own its clock to fb delay is 1.43 ns against 0.87 ns on pfdcp's schematic at typical, and with the pump's up steering gate on a wire of its own the detector's zero net charge lies at a feedback lag of 479 ps against 419 ps. The loop counts every divider period exactly and locks. The DAC's switches swing between the supplies behind a cascode per bit, so neither steering rail carries a switch's gate charge (the note on the DAC's steering rails), and every window delivers its word's charge whatever the words before it. Every row holds at every corner but the model's agreement with the settling run, which still takes the schematic's blocks and stands in `signoff/pending`.
 
-Every charge of the pfdcp bench and of the model's detector and DAC is now counted over whole reference cycles, from 50 ns before a cycle's fb edge to 50 ns before the next one's, because `out` holds about 96 fF of its own on the extraction and hands its share of a pulse or window to the filter only as it recovers (the note on the bench's charge span). The first drawing's readings in the last column ended each charge with the window and read about 7% low. The model takes its detector curve from a sweep with the DAC word zero and the DAC's window charge per word from a run of its own, each window after a settled cycle (the note on the model's detector and DAC); the first drawing's model measured its detector with cancelling DAC words, so its detector curve held the DAC's collapse.
+Every charge of the pfdcp bench and of the model's detector is counted over whole reference cycles, from 50 ns before a cycle's fb edge to 50 ns before the next one's, because `out` holds about 96 fF of its own on the extraction and hands its share of a pulse or window to the filter only as it recovers (the note on the bench's charge span). The DAC's runs hold `out` at 0.85 V on a source, because with the filter on `out` the charge still on that capacitance at a cycle's end follows the words before and lands in the next cycle's count (the note on the smallest words). The model takes its detector curve from a sweep with the DAC word zero, and each sign's DAC charge per word from the DAC's windows under the modulator's own words.
 
-| Row | Limit | extracted: typical | slow | fast | schematic (b70d18e): typical, slow, fast | first drawing (1268e06): typical, slow, fast |
-|---|---|---|---|---|---|---|
-| pd_gain_pct, detector and pump near zero phase, DAC word zero | at least 80 | 85.2 | 87.5 | 83.9 | 91.7, 93.8, 90.9 | 79.3, 82.8, 76.3 |
-| pd_gain_small_pct, the model's detector curve | pfdcp bench's within 2 points | 85.2 | 87.5 | 83.9 | 89.7, 91.9, 85.7 | 88.6 at typical |
-| zero net charge at a feedback lag of (ps) | | 621 | 655 | 557 | 376, 440, 298 | 615, 650, 551 |
-| clk_to_fb_ps, retimer | | 1606 | 2187 | 1208 | 770 at typical | 1602 at typical |
-| qdac_gain_error_pct, each window after a settled cycle | at most 10 | 17.0 | 13.6 | 29.2 | 3.18, 3.21, 3.43 | 23.9, 21.4, 35.6 |
-| DAC window charge at +16, -16 (fC) | | -106.7, 98.4 | -104.0, 98.7 | -107.3, 95.3 | | |
-| DAC window charge at +31, -32 (fC); full scale 222.8, 230.0 at typical | | -191.5, 190.8 | -189.2, 194.4 | -190.0, 164.1 | | |
-| qdac_memory_pct, one cycle after three full-scale windows | plan: 2 | 85.2 | 67.7 | 91.7 | 0.86 at typical, development run of the probe on the schematic | |
-| reference spur at the LO, pfdcp bench and `signoff/pfdcp.toml` (dBc) | at most -35 | -60.9 | -66.1 | -61.0 | -59.1, -62.0, -57.1 | -62.1, -66.1, -61.2 |
-| bandwidth after trim, worst channel (kHz) | 70 to 130 | 85.5 | 84.0 | 82.3 | 88.1, 86.0, 86.4 | 113.9, 105.7, 120.8 |
-| phase margin after trim, worst channel (deg) | at least 50 | 62.3 | 60.2 | 62.0 | 62.0, 59.9, 62.9 | 59.4, 57.1, 61.2 |
-| detector gain at lock, model, worst channel (% of Icp) | | 94.4 | 95.5 | 91.5 | 97.5 at typical | 119.8, 115.9, 127.4 |
-| lock time from a cold start (us) | at most 400 | 411.0 | 262.0 | 488.5 | 257.5, 260.5, 250.5 | 488.5, 488.5, 488.5 |
-| jitter, 1 kHz to 1 MHz (ps rms) | at most 1000 at typical | 424 (241 of it the modulator's) | 376 | 592 | 358, 331, 486 | 1073, 848, 1316 |
-| FSK deviation error, worst bit (%) | at most 5 | 2.13 | 1.93 | 4.04 | 1.58, 1.33, 1.95 | 13.4, 10.1, 15.6 |
-| count_errors, ten cycles | 0 | 0 | 0 | 0 | 0, 0, 0 | 0, 0, 0 |
-| analog power in lock, ten cycles (mW) | at most 1.0 | 0.382 | 0.334 | 0.351 | 0.368, 0.321, 0.338 | 0.382, 0.334, 0.351 |
-| model against the settling run (%) | at most 20 | 113.2 | 105.5 | 165.8 | 7.9, 7.3, 6.6 | 213.5, 217.6, 202.6 |
-| LO frequency error in lock, settling run on the schematic's blocks (ppm) | at most 37 | 0.91 | 3.19 | 1.88 | 1.39, 3.45, 1.25 | 0.91, 3.19, 1.88 |
+Figures of the model bench from development runs of revision 0c3f228 at typical and b8c54b6 at slow and fast, of the pfdcp bench from development runs of b8c54b6 at typical and slow and the CI run of f3377ac at fast, and of the loop bench from that CI run (`signoff sim` and `.ci/run`):
 
-Where a channel did not lock within 600 reference periods the lock time is the model run's length, a lower bound; at fast the transmit channel 26.957 MHz and the receive channel of 27.283 MHz did not lock, and at typical the slowest channel locked after 411 us. The detector's and the DAC's rows are now printed by the model bench from the same runs that give the model its detector curve and DAC table, so the two can no longer differ. In the CI run above they were the pfdcp bench's, from the same decks.
-
-### What the DAC loses, by line
-
-The pfdcp bench probes the DAC on the extraction at every corner: three full-scale windows of each sign after settled cycles, with the level of each of its lines before every window and its largest move inside it, and one unit's current of each polarity (the note on the DAC's line probe, from development runs that end each window's charge with the window). In the CI run above the three windows read, in fC:
-
-| Windows | typical | slow | fast |
-|---|---|---|---|
-| +31, three in a row | -188.2, -127.1, -39.9 | -188.8, -152.2, -83.2 | -182.3, -85.7, -10.0 |
-| -32, three in a row | 195.7, 15.9, 0.8 | 207.9, 40.1, -1.0 | 163.7, 3.0, 1.3 |
-| a one-period pulse cancelled by word 16, after settled cycles, three +31 and three -32 windows | 0.6, 98.6, -36.0 | 0.3, 76.5, -11.0 | 1.1, 107.4, -50.0 |
-
-The steering rails cause the loss and all of the memory. At typical `vgn` falls by 247 mV in a +31 window and `vgp` rises by 214 mV in a -32 window, against the plan's 30 mV, and neither recovers in the 463 ns before the next window. Holding both with a source in a development run gave back 34 to 216 fC a window and took the memory from 81% to 0.4%. The unit gate lines `vbn` and `vbpq` move by up to 22 and 26 mV inside a window, which costs up to 18 and 9 fC at 1.6 to 1.8% of cell current a mV. `mid`, `vbs` and `ra` cost nothing that the probe could measure.
-
-### The damage, detector against DAC
-
-`make model-split` runs the model with the detector and the DAC each from the extraction or from pfdcp's schematic with its wire estimates, the rest of the plant from the extraction (development runs of revision 5b6a259, `signoff sim signoff/needlo.toml model_split` at typical and at fast):
-
-| Detector, DAC | Corner | jitter (ps rms), modulator's part | lock time (us) | FSK error, worst bit (%) | bandwidth (kHz) |
+| Row | Limit | extracted: typical | slow | fast | schematic (b70d18e): typical, slow, fast |
 |---|---|---|---|---|---|
-| extracted, extracted | typical | 425, 235 | 411.0 | 2.12 | 85.6 |
-| extracted, schematic | typical | 379, 135 | 257.5 | 1.75 | 85.5 |
-| schematic, extracted | typical | 423, 240 | 391.5 | 2.28 | 87.6 |
-| schematic, schematic | typical | 370, 125 | 257.5 | 1.48 | 87.5 |
-| extracted, extracted | fast | 574, 370 | 488.5, two channels unlocked | 3.76 | 82.0 |
-| extracted, schematic | fast | 470, 138 | 248.5 | 1.79 | 82.3 |
-| schematic, extracted | fast | 596, 370 | 488.5 | 3.44 | 86.6 |
-| schematic, schematic | fast | 489, 143 | 250.5 | 1.46 | 88.9 |
+| pd_gain_pct, detector and pump near zero phase, DAC word zero | at least 80 | 86.5 | 88.7 | 82.5 | 91.7, 93.8, 90.9 |
+| zero net charge at a feedback lag of (ps) | within 150 of pfdcp's schematic (plan) | 479 | 515 | 407 | 419, 469, 330 (pfdcp's schematic, same runs) |
+| clk_to_fb_ps, retimer | at most 1.3 times pfdcp's schematic (plan) | 1433 | 1959 | 1071 | 872, 1192, 650 (pfdcp's schematic, same runs) |
+| qdac_gain_error_pct, each window after a settled cycle | at most 10 | 1.18 | 1.15 | 1.18 | 3.18, 3.21, 3.43 (filter on `out`) |
+| DAC window charge at +16, -16 (fC) | | -115.0, 116.0 | -112.6, 112.6 | -116.0, 116.4 | |
+| DAC window charge at +31, -32 (fC) | | -220.2, 231.6 | -215.5, 224.4 | -222.0, 232.4 | |
+| qdac_sequence_error_pct, every window under the modulator's own words | at most 5 | 2.66 | 2.79 | 2.13 | |
+| the model's DAC, positive and negative words (% of Icp Tvco / 16 a word) | | 98.9, 100.6 | 99.0, 100.6 | 99.0, 100.4 | |
+| qdac_memory_pct, one cycle after three full-scale windows | at most 2 | 0.54 | 0.60 | 0.42 | |
+| largest move of `vgn` and `vgp` in a full-scale window (mV) | plan: 30 | 2.8, 3.2 | 2.2, 2.5 | 2.9, 3.9 | |
+| qdac_power_uw | at most 20 at typical | 18.0 | 16.7 | 19.1 | 16.8, 15.6, 17.9 |
+| reference spur at the LO, pfdcp bench (dBc) | at most -35 | -60.7 | -63.9 | -58.9 | -59.1, -62.0, -57.1 |
+| bandwidth after trim, worst channel (kHz) | 70 to 130 | 86.0 | 84.2 | 83.3 | 88.1, 86.0, 86.4 |
+| phase margin after trim, worst channel (deg) | at least 50 | 62.3 | 60.3 | 63.0 | 62.0, 59.9, 62.9 |
+| detector gain at lock, model, worst channel (% of Icp) | | 94.9 | 95.7 | 92.7 | 97.5 at typical |
+| lock time from a cold start (us) | at most 400 | 257.5 | 263.0 | 248.5 | 257.5, 260.5, 250.5 |
+| jitter, 1 kHz to 1 MHz (ps rms), modulator's part | at most 1000 at typical | 372, 137 | 364, 160 | 507, 151 | 358, 331, 486 |
+| FSK deviation error, worst bit (%) | at most 5 | 1.84 | 1.89 | 2.28 | 1.58, 1.33, 1.95 |
+| count_errors, ten cycles | 0 | 0 | 0 | 0 | 0, 0, 0 |
+| analog power in lock, ten cycles (mW) | at most 1.0 | 0.384 | 0.336 | 0.355 | 0.368, 0.321, 0.338 |
+| model against the settling run (%) | at most 20 | 20.7 | 81.1 | 15.1 | 7.9, 7.3, 6.6 |
+| LO frequency error in lock, settling run on the schematic's blocks (ppm) | at most 37 | 0.30 | 3.64 | 3.61 | 1.39, 3.45, 1.25 |
 
-In the same runs the schematic's detector and pump read 90.3% of Icp near zero phase at typical and 102.0% at fast, against the extraction's 85.2 and 83.9; at fast the schematic's slope steepens below its zero of net charge (14.3 fC a ns between 70 and 170 ps of lag, 5.6 fC a ns above 370 ps). The schematic's DAC gives -220.7 and 227.7 fC at +31 and -32 at typical, and -222.3 and 229.5 at fast.
+The retimer's delay misses the plan's 1.3 times pfdcp's schematic, and the rows that would hold it and the lag of zero net charge are not gated (`signoff/pending`). The DAC's charge against the detector's for the same time error (`qdac_detector_error_pct`) reads 9.7, 19.8 and 16.7%, also printed and not gated.
 
-The DAC carries the damage: with the extracted detector and the schematic's DAC the model locks within the limit at both corners, its jitter comes within 3% of the all-schematic figure (lower at fast) and its FSK error within 0.33 points, and the modulator's part of the jitter falls from 235 and 370 ps to 135 and 138. The extracted detector alone lowers the bandwidth by its lower gain near zero phase.
+### The DAC under its own words
+
+The model bench runs the DAC with `out` held at 0.85 V under the modulator's cancellation words, dither on, for 30 words at the TX channel of 27.120 MHz and 30 at its RX LO of 26.665 MHz, each window a reference period after the last, with the clock running at 54 MHz through two inverters. Every window is held against its word's charge from the windows after a settled cycle, interpolated between the words of that run (±1, ±4, ±8, ±16, +31, -32), and the row `qdac_sequence` takes the worst. From the tenth word of each run on, a least-squares line through zero gives each sign's charge per word, which the model takes as its DAC. At typical the worst windows are a word of +5 (2.7% short) and of +11 (2.5% short), and the windows at +1 and -1 lie within 1.7%.
+
+The pfdcp bench probes the DAC at every corner with three full-scale windows of each sign after settled cycles (filter on `out`). At typical they read -207.1, -205.5 and -204.8 fC at +31 and 229.0, 230.4 and 230.8 fC at -32, The steering rails `vgn` and `vgp` move by at most 3.2 mV in a window and the unit gate lines by at most 1.5 mV, while the dump node `mid`, which only the dumped cells see, moves by up to 113 mV.
 
 | Corner | Process | Supply | Temperature | Resistors and capacitors |
 |---|---|---|---|---|
@@ -160,7 +140,7 @@ The VCO's figures at the four crossings are in the last section. At slow_hot_low
 
 ## Phase-domain model
 
-Bench `model` (every block). It measures the VCO surface against coarse range, band and tune voltage, the pump and DAC currents against code and output voltage, the detector's charge against phase with the DAC word zero and pulses a reference period apart (a sweep near zero phase and, in a run of its own, the longer offsets out to 38 ns, short pulses at a step of at most 10 ps), the DAC's window charge at words from -32 to +31 in a run of its own with a settled cycle before each window, the divider, retimer and window delays, the filter with its parasitics, the forced voltages and precharge time, and noise from `.noise` with the VCO's impulse sensitivity from 24 charge kicks. It then runs the logic's calibration, the cycle-by-cycle loop with the bit-exact modulator and cancellation, and the noise integration, on every channel in TX (26.957 to 27.283 MHz) and RX (455 kHz below).
+Bench `model` (every block). It measures the VCO surface against coarse range, band and tune voltage, the pump and DAC currents against code and output voltage, the detector's charge against phase with the DAC word zero and pulses a reference period apart (a sweep near zero phase and, in a run of its own, the longer offsets out to 38 ns, short pulses at a step of at most 10 ps), the DAC's window charge at words from -32 to +31 in a run of its own with a settled cycle before each window, the DAC under the modulator's own words at a TX and an RX channel, from which the model takes each sign's charge per word, the divider, retimer and window delays, the filter with its parasitics, the forced voltages and precharge time, and noise from `.noise` with the VCO's impulse sensitivity from 24 charge kicks. It then runs the logic's calibration, the cycle-by-cycle loop with the bit-exact modulator and cancellation, and the noise integration, on every channel in TX (26.957 to 27.283 MHz) and RX (455 kHz below).
 
 | Figure | typical | slow | fast | Limit |
 |---|---|---|---|---|
@@ -249,12 +229,12 @@ The spur run drives the detector in lock with the feedback lagging by plus and m
 
 ![pfdcp layout](plots/pfdcp_layout.png)
 
-The detector, pump and DAC are drawn in Magic from the kit's device generators by one script, `layout/pfdcp.tcl` (`make layout` writes `build/gds/pfdcp.gds`; `make layout-plot` the picture above). Four parts stand side by side on shared vdd and vss rails: the retiming flop and window logic, the detector, the pump and the DAC. The short retiming flop and detector sit under a metal3 routing channel that joins the parts' pins, with metal3 straps down to the rails. The pump's current sources are one pfet array of 77 units of 4/2 um and its sinks one nfet array of 68 units of 1/2 um, each binary weight common-centroid about the array's centre with a dummy at each end of every row, inside an nsubdiff and a psubdiff guard ring. The DAC's source and sink cells are two rows of units, common-centroid by bit with end dummies. The MIM capacitors sit over the arrays and the bias rows. The same drawing less the retiming flop is also written as `pfdcp_core`, which the loop's settling run simulates because its stand-ins replace the retimer.
+The detector, pump and DAC are drawn in Magic from the kit's device generators by one script, `layout/pfdcp.tcl` (`make layout` writes `build/gds/pfdcp.gds`; `make layout-plot` the picture above). Four parts stand side by side on shared vdd and vss rails: the retiming flop and window logic, the detector, the pump and the DAC. The retiming flop, whose master and slave halves stand in two rows, and the detector sit under a metal3 routing channel that joins the parts' pins, with metal3 straps down to the rails. The pump's current sources are one pfet array of 77 units of 4/2 um and its sinks one nfet array of 68 units of 1/2 um, each binary weight common-centroid about the array's centre with a dummy at each end of every row, inside an nsubdiff and a psubdiff guard ring. The DAC's source and sink cells are two rows of units, common-centroid by bit with end dummies. The MIM capacitors sit over the arrays and the bias rows. The same drawing less the retiming flop is also written as `pfdcp_core`, which the loop's settling run simulates because its stand-ins replace the retimer.
 
-| Figure (make layout and `signoff run signoff/pfdcp.toml --only drc,lvs,pex`, revision 63f15b3) | pfdcp |
+| Figure (`signoff run signoff/pfdcp.toml` in the CI run of revision f3377ac) | pfdcp |
 |---|---|
-| area (um2) | 45815 (the bounding box, about 321 x 143 um) |
-| wiring capacitance, all nets (fF) | 5117 |
+| area (um2) | 60093 (the bounding box) |
+| wiring capacitance, all nets (fF) | 5516 |
 | DRC (KLayout deck and Magic's full rules) | 0 errors |
 | LVS against the schematic less its wire estimates | match |
 
@@ -263,15 +243,15 @@ Extracted wire capacitance of the nets that move the circuit most, in fF (capaci
 | Net | schematic estimate | first drawing | drawn |
 |---|---|---|---|
 | up, upb, dn, dnb | 3 | 22 to 26 | 12.6 to 14.8 |
-| steering gates guo, gud (pump) | 2 | 9.8, 10.1 | 3.9, 3.8 |
+| steering gates guo, gud (pump) | 2 | 9.8, 10.1 | 2.7, 3.8 |
 | steering sources yp, yn (pump) | 5 | 21.3, 20.8 | 17.0, 11.2 |
 | out (pump and DAC output) | 7 | 173 | 74 |
 | win | 5 | 75 | 47 |
-| fbb, fbd | 2 | 14.3, 15.8 | 10.9, 9.6 |
-| retimer phases mp, mn, sn, sp | 4 | 14.9 to 18.8 | 14.5 to 17.5 |
+| fbb, fbd | 2 | 14.3, 15.8 | 10.7, 9.4 |
+| retimer phases mp, mn, sn, sp | 4 | 14.9 to 18.8 | 15.3, 12.5, 11.7, 10.7 |
 | detector reset rst | none | 14.9 | 12.5 |
 
-The retimer's phase lines stay near their first figures because each phase must reach all four flops along one row; splitting each flop into a master row and a slave row would halve them. The planted layout fault (a via left out of the detector's dn output, `tests/faults/pfdcp_missing_via.patch`) is caught by LVS.
+The retimer's rows of revision 7dca80b give its figures in the table: the slave phases sn and sp, which the clk to fb path crosses, fell by about a third from 17.1 and 15.7 fF, and the master phases by about a seventh, since each phase still reaches four gates through a wire across the row's channel. The clk to fb delay fell by 11% at every corner and stands at 1.65 times the schematic's (the note on the retimer's rows, which also names the pump's up steering gate and the detector's reference buffer as the causes of the lag of zero net charge). The up steering gate guo now runs as one straight wire across the channel between the pump's nmos and pmos rows, off the up line, which brings the zero of net charge within 150 ps of the schematic's at every corner (the note on the pump's up steering gate). The planted layout fault (a via left out of the detector's dn output, `tests/faults/pfdcp_missing_via.patch`) is caught by LVS.
 
 ## Loop filter
 
