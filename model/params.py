@@ -705,16 +705,21 @@ def quarter_sweep(corner, workdir, delays, code=32, shift=0):
 
 def checked_sweep(corner, workdir, delays, code=32):
     """The sweep near zero phase, with the offsets and charges of its fitted cycles under "quarter" from the same
-    sweep at a quarter of the step. The quarter-step run starts beside the sweep and is run again only where the
-    sweep had to be moved to centre its zero."""
+    sweep at a quarter of the step. The quarter-step run starts beside the sweep; where the sweep had to be
+    moved to centre its zero, the moved sweep and its quarter-step run start together."""
     workdir = Path(workdir)
-    found = workers.side_by_side({"sweep": (pfdcp_runs.centred_sweep, corner, workdir, delays,
-                                            pfdcp_runs.PULSE_STEP, pfdcp_runs.MAX_STEP, code),
-                                  "quarter": (quarter_sweep, corner, workdir / "quarter", delays, code)}, 2)
-    run, shift = found["sweep"]
-    quarter = found["quarter"]
+
+    def both(shift, suffix):
+        return workers.side_by_side({
+            "sweep": (pfdcp_runs.sweep_at, corner, workdir / f"step{suffix}", delays, shift, pfdcp_runs.PULSE_STEP,
+                      pfdcp_runs.MAX_STEP, code),
+            "quarter": (quarter_sweep, corner, workdir / f"quarter{suffix}", delays, code, shift)}, 2)
+
+    found = both(0, "")
+    shift = pfdcp_runs.needed_shift(found["sweep"])
     if shift:
-        quarter = quarter_sweep(corner, workdir / "quarter_shifted", delays, code, shift)
+        found = both(shift, "_shifted")
+    run, quarter = found["sweep"], found["quarter"]
     fitted = pfdcp_runs.small_phase_gain(run, 1.0)["cycles"]
     return sweep_record(run) | {"quarter": {"offsets_s": [quarter["offsets_s"][m] for m in fitted],
                                             "charge_c": [quarter["charge_c"][m] for m in fitted],
@@ -814,11 +819,6 @@ def dac_table(run):
         raise MeasureError("the dac's window length or pump code is out of range")
     if min(words) > 0 or max(words) < 0:
         raise MeasureError("the dac's words must have both signs")
-    # the loop's cancellation takes charge out of the filter for a positive word
-    wrong = [(w, q) for w, q in zip(words, charges) if w * q >= 0]
-    if wrong:
-        raise MeasureError(f"the dac's word {wrong[0][0]:+d} delivers {wrong[0][1] * 1e15:+.1f} fC, where a positive "
-                           "word sinks and a negative one sources")
     points = sorted(zip(words + [0], charges + [0.0]))
     return {"words": [w for w, _ in points], "charge_c": [q for _, q in points], "window_s": window,
             "code": code}

@@ -349,20 +349,27 @@ def switching_edges(data, fb_edges, plan, level):
     return found
 
 
-def centred_sweep(c, workdir, delays, pulse_step=PULSE_STEP, max_step=MAX_STEP, code=PUMP_CODE, reverse=False):
-    """The sweep, moved and run again where its zero of net charge lies near an end; returns the run and the move."""
-    middle = centre(delays)
+def sweep_at(c, folder, delays, shift=0, pulse_step=PULSE_STEP, max_step=MAX_STEP, code=PUMP_CODE, reverse=False):
+    """The sweep with every pulse held, its offsets moved by shift (ps)."""
     held = list(range(SETTLE, SETTLE + len(OFFSETS_PS)))
+    return run_sweep(c, folder, delays, pulse_step, max_step, code, cycles=held,
+                     plan=schedule(centre(delays) + shift, reverse))
 
-    def run_at(folder, shift):
-        return run_sweep(c, folder, delays, pulse_step, max_step, code, cycles=held,
-                         plan=schedule(middle + shift, reverse))
 
-    run = run_at(Path(workdir) / "step", 0)
+def needed_shift(run):
+    """sweep_shift, logged where the sweep must run again."""
     shift = sweep_shift(run)
     if shift:
         log(f"zero charge lies within {GAIN_SPAN * 1e12:.0f} ps of the sweep's end: sweep again, moved by {shift:+d} ps")
-        run = run_at(Path(workdir) / "step_shifted", shift)
+    return shift
+
+
+def centred_sweep(c, workdir, delays, pulse_step=PULSE_STEP, max_step=MAX_STEP, code=PUMP_CODE, reverse=False):
+    """The sweep, moved and run again where its zero of net charge lies near an end; returns the run and the move."""
+    run = sweep_at(c, Path(workdir) / "step", delays, 0, pulse_step, max_step, code, reverse)
+    shift = needed_shift(run)
+    if shift:
+        run = sweep_at(c, Path(workdir) / "step_shifted", delays, shift, pulse_step, max_step, code, reverse)
     return run, shift
 
 

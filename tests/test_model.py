@@ -423,15 +423,19 @@ def test_dac_table_sorts_the_words_and_puts_zero_at_zero_in_either_order():
     assert params.dac_table(backwards) == table
 
 
-@pytest.mark.parametrize("garble", ["zero", "twice", "one_sign", "nan", "window", "code", "length", "crossed",
-                                    "dead"])
+def test_dac_table_keeps_a_crossed_dac_as_measured():
+    # a dac whose sign is crossed is a circuit fault for the loop's rows to show, not a run to refuse
+    run = dac_run()
+    run["charge_c"] = [-q for q in run["charge_c"]]
+    table = params.dac_table(run)
+    charges = dict(zip(table["words"], table["charge_c"]))
+    assert charges[16] == pytest.approx(224e-15, rel=1e-9) and charges[-16] == pytest.approx(-179.2e-15, rel=1e-9)
+
+
+@pytest.mark.parametrize("garble", ["zero", "twice", "one_sign", "nan", "window", "code", "length"])
 def test_dac_table_refuses_a_garbled_run(garble):
     run = dac_run()
-    if garble == "crossed":
-        run["charge_c"] = [-q for q in run["charge_c"]]
-    elif garble == "dead":
-        run["charge_c"][3] = 0.0
-    elif garble == "zero":
+    if garble == "zero":
         run["words"][0] = 0
     elif garble == "twice":
         run["words"][1] = 1

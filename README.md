@@ -24,7 +24,7 @@ Every analog block is a hand-written SPICE subcircuit in `analog/`, the logic an
 
 ## Results
 
-Each figure names its source: "extracted" is the drawn detector, pump and DAC (pfdcp) from Magic's extraction, capacitance only, in the transistor netlists of `analog/`; "schematic" is those netlists with junction areas and estimated wire loads; and "model" is the phase-domain model with parameters measured at the same corner in the same bench run, which takes its detector and pump from the extracted block and its DAC from the extracted block's windows under the modulator's own words. The model and pfdcp benches' figures come from development runs (`signoff sim`) of revision 0c3f228 (model bench at typical) and b8c54b6 (model bench at slow and fast, pfdcp bench at typical and slow), and every other figure from the CI run of revision f3377ac in a clean clone on 8 cores. That CI run did not pass: on a machine about three times slower than that of the earlier CI runs (the mmd bench, which did not change, took 1786 to 1919 CPU s a corner against 540 to 589), the model, pfdcp, logic and spur benches ran past their time-outs, which are now longer (the note on CI's CPU budget). The schematic's figures before the block was drawn are those of revision b70d18e, in the datasheet. The open rows are listed in `signoff/pending`.
+Each figure names its source: "extracted" is the drawn detector, pump and DAC (pfdcp) from Magic's extraction, capacitance only, in the transistor netlists of `analog/`; "schematic" is those netlists with junction areas and estimated wire loads; and "model" is the phase-domain model with parameters measured at the same corner in the same bench run, which takes its detector and pump from the extracted block and its DAC from the extracted block's windows under the modulator's own words. Every figure of the extracted block, the model and the other benches comes from the CI run of revision 54abf08 in a clean clone on 8 cores (`.ci/run`), unless the row names another run. The schematic's figures before the block was drawn are those of revision b70d18e, in the datasheet. The open rows are listed in `signoff/pending`.
 
 | Row | Limit | typical | slow | fast | Source |
 |---|---|---|---|---|---|
@@ -45,7 +45,7 @@ Each figure names its source: "extracted" is the drawn detector, pump and DAC (p
 | Analog power in lock (mW) | at most 1.0, stretch 0.75 | 0.384 | 0.336 | 0.355 | extracted pfdcp in the ten cycles |
 | LO frequency error in lock (ppm) | at most 37 | 0.30 | 3.64 | 3.61 | bench loop (settling run on the schematic's blocks) |
 | Model against transistors (%) | at most 20 | 20.7, not met | 81.1, not met | 15.1 | bench loop; the model on the extracted block, the settling run on the schematic |
-| Logic bench failures, reset unknowns | 0, 0 | 0, 0 | | | bench logic, 40 cases (CI run of revision 3178291; it ran past its time-out in the run of f3377ac) |
+| Logic bench failures, reset unknowns | 0, 0 | 0, 0 | | | bench logic, 40 cases |
 | pfdcp layout: DRC, LVS | 0 errors, match | 0, match | | | `signoff run signoff/pfdcp.toml`, area 60093 um2 |
 | Flow setup and hold slack, violations | | | | | not built |
 

@@ -12,7 +12,7 @@ The drawn block is slower and carries more capacitance than the schematic's esti
 
 Every charge of the pfdcp bench and of the model's detector is counted over whole reference cycles, from 50 ns before a cycle's fb edge to 50 ns before the next one's, because `out` holds about 96 fF of its own on the extraction and hands its share of a pulse or window to the filter only as it recovers (the note on the bench's charge span). The DAC's runs hold `out` at 0.85 V on a source, because with the filter on `out` the charge still on that capacitance at a cycle's end follows the words before and lands in the next cycle's count (the note on the smallest words). The model takes its detector curve from a sweep with the DAC word zero, and each sign's DAC charge per word from the DAC's windows under the modulator's own words.
 
-Figures of the model bench from development runs of revision 0c3f228 at typical and b8c54b6 at slow and fast, of the pfdcp bench from development runs of b8c54b6 at typical and slow and the CI run of f3377ac at fast, and of the loop bench from that CI run (`signoff sim` and `.ci/run`):
+Figures of the model, pfdcp and loop benches from the CI run of revision 54abf08 (`.ci/run`, clean clone):
 
 | Row | Limit | extracted: typical | slow | fast | schematic (b70d18e): typical, slow, fast |
 |---|---|---|---|---|---|
@@ -231,7 +231,7 @@ The spur run drives the detector in lock with the feedback lagging by plus and m
 
 The detector, pump and DAC are drawn in Magic from the kit's device generators by one script, `layout/pfdcp.tcl` (`make layout` writes `build/gds/pfdcp.gds`; `make layout-plot` the picture above). Four parts stand side by side on shared vdd and vss rails: the retiming flop and window logic, the detector, the pump and the DAC. The retiming flop, whose master and slave halves stand in two rows, and the detector sit under a metal3 routing channel that joins the parts' pins, with metal3 straps down to the rails. The pump's current sources are one pfet array of 77 units of 4/2 um and its sinks one nfet array of 68 units of 1/2 um, each binary weight common-centroid about the array's centre with a dummy at each end of every row, inside an nsubdiff and a psubdiff guard ring. The DAC's source and sink cells are two rows of units, common-centroid by bit with end dummies. The MIM capacitors sit over the arrays and the bias rows. The same drawing less the retiming flop is also written as `pfdcp_core`, which the loop's settling run simulates because its stand-ins replace the retimer.
 
-| Figure (`signoff run signoff/pfdcp.toml` in the CI run of revision f3377ac) | pfdcp |
+| Figure (`signoff run signoff/pfdcp.toml` in the CI run of revision 54abf08) | pfdcp |
 |---|---|
 | area (um2) | 60093 (the bounding box) |
 | wiring capacitance, all nets (fF) | 5516 |

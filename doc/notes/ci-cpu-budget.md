@@ -192,3 +192,25 @@ The store of runs (attempt 16) is gone, because benches share no results and eac
 20. The filter fault runs the filter's own bench (`benches/lf.py`, 2 s a corner) in place of the model bench at three corners (1044 to 1136 CPU s each in the run of 3178291), and the DAC-sign fault runs the model bench at typical alone. Under the DAC-sign fault the model bench stops at its detector sweep, whose first cycles carry the full-scale source window of word zero (167 and 64 fC), so the fault's model run is shorter than a whole one.
 
 Decks that two locked benches must both run: the loop bench's model agreement runs the model's plant with the detector's near and far sweeps and the DAC's per-word run at the trimmed code (about 750 CPU s a corner), and the logic bench measures the model's plant (VCO surface, pump, timing, filter, tune control) at three corners on the schematic netlists (about 600 CPU s in all).
+
+## The DAC under the modulator's own words
+
+The model bench now runs the DAC on the extraction under the modulator's own words at the TX channel and its RX LO at every corner (545 to 711 CPU s a sequence in CI), and its DAC's windows after settled cycles at a quarter of the step only at the DAC's codes.
+
+The CI run of revision 54abf08 (clean clone, 8 cores, HOME empty) took 4874 s (81.2 minutes) of wall time and 533.6 CPU minutes of user and 5.1 of system time, and failed: needlo SIGNOFF FAIL on its faults, `signoff/pfdcp.toml` SIGNOFF PASS. A development run of `make qdac-sequence-quarter` at nice 19 shared the machine for the first 74 minutes (its four runs took about 2000 CPU s in all and timed out; its CPU is not in CI's count). The specification's rows took 70.7 minutes and printed every figure of the development runs before it to the last digit; every row failed only where `signoff/pending` lists it.
+
+| Bench | started | ended | CPU (s a corner) |
+|---|---|---|---|
+| loop | 2 | 33 to 37 | 3568 to 3944 |
+| model | 2 | 71 to 73 | 3442 to 3717 |
+| logic | 2 | 44 | 836 |
+| pfdcp | 2, 2, 33 | 50 to 57 | 1094 to 1159 |
+| spur, `signoff/pfdcp.toml` | 2 | 37 to 38 | 530 to 601 |
+| vco, lobuf, tunectl | 34 to 50 | 37 to 51 | |
+| mmd | 44 | 53 | 543 to 593 |
+| faults | 73 | 73 to 81 | the DAC-sign fault's model bench stopped at 81 |
+
+Minutes from the clone's creation, from the times of each run's logs, and CPU from the benches' own counts. The mmd bench, whose work did not change, took 543 to 593 CPU s, as in the run of 3178291, so the machine ran at its usual speed. The model bench's calls ran in turn while the machine was full (attempt 14): at typical the detector's timing from 2 to 12 minutes, the TX sequence from 12 to 43 (711 CPU s in 31 minutes, with the loop's runs at nice 0 beside it), the RX sequence to 55, and the sweeps, the DAC's runs and the plant to 73. The run's CPU time, 539 minutes, is 67 minutes of the 8 cores alone, so no order of the same runs brings it within 60.
+
+21. The model's DAC table refused a DAC run whose charge had the wrong sign for a word, so that under the DAC-sign fault the model bench stopped at the DAC's run in place of finishing its loop. signoff counts a bench that stops as no catch: the fault must turn a passing row into a failing one, and `jitter` gave no value (`no item of spec:jitter went from pass to fail`). Not kept: the model takes the crossed DAC as measured, and the fault is caught by the jitter that it gives.
+22. Under the DAC-sign fault the word zero carries a full-scale source window, so the detector's zero of net charge lies 58 ns from its nominal place and the model bench's sweep runs again about it. In a development run of the fault at typical (the model bench under `signoff sim` in a patched copy) the first sweep took 280 CPU s, the moved one 864 s, and the quarter-step run of the moved sweep, started only after it, more than 700 s. The moved sweep and its quarter-step run now start together, as the first sweep and its quarter-step run do; with no move, the runs and figures are unchanged.

@@ -2,7 +2,7 @@
 
 ## Failure
 
-With the repaired DAC on the extraction at typical, the modulator's own words (48 at the TX channel of 27.120 MHz and 48 at its RX LO of 26.665 MHz, the filter on `out`) gave every window within 2.7% of its word's charge from the windows after a settled cycle, except the smallest. Two windows at q = -1 read 7.47 and 7.87 fC against 7.42 fC, and five at +1 read -6.5 to -7.0 fC against -6.58 fC, so the worst window missed by 6.2% (TX) and 6.5% (RX) against the row's 5%. Windows of word zero read -0.7 to +0.5 fC, each with the sign of the word before it. These figures come from the DAC's sequence bench of revision 6f2470f (`signoff sim`, typical), which the model bench has since replaced.
+With the repaired DAC on the extraction at typical, the modulator's own words (48 at the TX channel of 27.120 MHz and 48 at its RX LO of 26.665 MHz, the filter on `out`) gave every window within 2.7% of its word's charge from the windows after a settled cycle, except the smallest. Two windows at q = -1 read 7.47 and 7.87 fC against 7.42 fC, and five at +1 read -6.5 to -7.0 fC against -6.58 fC, so the worst window missed by 6.2% (TX) and 6.5% (RX) against the row's 5%. Windows of word zero read -0.7 to +0.5 fC, each with the sign of the word before it. These figures come from a development run (`signoff sim`, typical) of the DAC's own sequence bench, with the circuit and drawing of revision 54abf08 and before the runs held `out`; the model bench has since replaced that bench, and the development revision was not kept.
 
 ## Cause
 
@@ -14,4 +14,4 @@ The first 20 words of the TX sequence were run again with `out` held at 0.85 V b
 
 The DAC's runs hold `out` at 0.85 V on a source: the windows after a settled cycle, their rerun at a quarter of the step, and the two sequences (`sim/pfdcp_runs.py`, `held`). The detector's sweeps keep the filter, since the detector's own charge is small and its slope near zero phase is taken over whole cycles.
 
-At typical (model bench, revision 0c3f228, `signoff sim`) every window of the two sequences lies within 2.7% of its word's charge (`qdac_sequence_error_pct` 2.66 at TX and 2.46 at RX), the windows at +1 and -1 within 1.7%, and `qdac_gain_error_pct` reads 1.18%, where the same DAC with the filter on `out` read 6.61%.
+At typical (model bench, a development run with the circuit, drawing and benches of revision 54abf08, `signoff sim`) every window of the two sequences lies within 2.7% of its word's charge (`qdac_sequence_error_pct` 2.66 at TX and 2.46 at RX), the windows at +1 and -1 within 1.7%, and `qdac_gain_error_pct` reads 1.18%, where the same DAC with the filter on `out` read 6.61%.

@@ -65,7 +65,7 @@ At typical the pfdcp testbench gave `qdac_power_uw` 18.0 (10.0 uA, against 16.8 
 
 ## Under the modulator's own words
 
-The model bench runs the DAC on the extraction under the modulator's cancellation words, 30 at the TX channel of 27.120 MHz and 30 at its RX LO of 26.665 MHz, with `out` held at 0.85 V, and holds every window against its word's charge from the windows after a settled cycle (row `qdac_sequence`). Development runs (`signoff sim`, revision 0c3f228 at typical and b8c54b6 at slow and fast):
+The model bench runs the DAC on the extraction under the modulator's cancellation words, 30 at the TX channel of 27.120 MHz and 30 at its RX LO of 26.665 MHz, with `out` held at 0.85 V, and holds every window against its word's charge from the windows after a settled cycle (row `qdac_sequence`). Development runs (`signoff sim`, with the circuit, drawing and benches of revision 54abf08, before its commit):
 
 | Figure | typical | slow | fast |
 |---|---|---|---|
@@ -73,7 +73,7 @@ The model bench runs the DAC on the extraction under the modulator's cancellatio
 | charge per positive and negative word from the tenth word on (% of Icp Tvco / 16) | 98.9, 100.6 | 99.0, 100.6 | 99.0, 100.4 |
 | `qdac_gain_error_pct` | 1.18 | 1.15 | 1.18 |
 
-Every negative word delivers its charge in both sequences. The same bench on the first drawing's DAC and layout (revision d8ef76f with the DAC's netlist and drawing of a48c561, typical) read 103.8% for the worst window, 5.3% of Icp Tvco / 16 a negative word, and with that DAC the model's jitter was 2058 ps, its FSK error 23.8% and its lock time 488.5 us.
+Every negative word delivers its charge in both sequences. The same bench on the first drawing's DAC and layout (the benches of revision 54abf08 with the DAC's netlist and drawing of revision a48c561, a development run at typical) read 103.8% for the worst window, 5.3% of Icp Tvco / 16 a negative word, and with that DAC the model's jitter was 2058 ps, its FSK error 23.8% and its lock time 488.5 us.
 
 The windows at +1 and -1 first missed the row's 5% with the filter on `out`, and the cause was the bench's count, not the DAC (the note on the smallest words).
 
