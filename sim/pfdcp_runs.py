@@ -35,6 +35,10 @@ DAC_CODES = [16, -16, 31, -32]
 DAC_WORDS = [1, -1, 4, -4, 8, -8, 16, -16, 31, -32]
 FB_DELAY = 0.45e-9
 GAIN_SPAN = 200e-12
+# a sweep's pulse longer than this is held at its edges alone, as the model's far sweep leaves its longer
+# pulses to the simulator; the sweep near zero phase has none, and one moved far from its centre (a dac that
+# delivers charge at word zero) has only such pulses
+LONG_PULSE_PS = 2000
 
 # Across the detector's pulses and the dac's window edges a 1 pF capacitor is driven by a sine of
 # STEP_CYCLES / step, whose truncation error holds every time step there near `step` without
@@ -349,11 +353,20 @@ def switching_edges(data, fb_edges, plan, level):
     return found
 
 
+def held_cycles(plan, delays, longest_ps=LONG_PULSE_PS):
+    """The cycles after the settling ones whose pulses are held whole, and those whose pulses, more than
+    longest_ps from the offset at which up and dn rise together, are held at their edges alone."""
+    middle = centre(delays)
+    cycles = range(SETTLE, len(plan))
+    long = [m for m in cycles if abs(plan[m][0] - middle) > longest_ps]
+    return [m for m in cycles if m not in long], long
+
+
 def sweep_at(c, folder, delays, shift=0, pulse_step=PULSE_STEP, max_step=MAX_STEP, code=PUMP_CODE, reverse=False):
-    """The sweep with every pulse held, its offsets moved by shift (ps)."""
-    held = list(range(SETTLE, SETTLE + len(OFFSETS_PS)))
-    return run_sweep(c, folder, delays, pulse_step, max_step, code, cycles=held,
-                     plan=schedule(centre(delays) + shift, reverse))
+    """The sweep with its offsets moved by shift (ps), every pulse held (held_cycles)."""
+    plan = schedule(centre(delays) + shift, reverse)
+    whole, long = held_cycles(plan, delays)
+    return run_sweep(c, folder, delays, pulse_step, max_step, code, cycles=whole, plan=plan, long_cycles=long)
 
 
 def needed_shift(run):

@@ -86,3 +86,28 @@ def test_held_deck_puts_out_on_a_source_in_place_of_the_filter(tmp_path):
     assert "vhold pump 0 0.85" in held
     assert not any(line.startswith(("xlf", ".ic v(pump)")) for line in held)
     assert "xlf 0 pump tune lf" in loaded and not any(line.startswith("vhold") for line in loaded)
+
+
+# detector timing (up rise, dn rise, reset fall, window rise, window fall), centre 300 ps
+DELAYS = (1.0e-9, 0.7e-9, 1.5e-9, 18.0e-9, 55.0e-9)
+
+
+def test_a_centred_sweep_holds_every_pulse_whole():
+    plan = pfdcp_runs.schedule(pfdcp_runs.centre(DELAYS))
+    whole, long = pfdcp_runs.held_cycles(plan, DELAYS)
+    assert whole == list(range(pfdcp_runs.SETTLE, len(plan))) and long == []
+
+
+def test_a_sweep_moved_far_from_its_centre_holds_its_pulses_at_their_edges_either_way():
+    for shift in (-58233, 58233):
+        plan = pfdcp_runs.schedule(pfdcp_runs.centre(DELAYS) + shift)
+        whole, long = pfdcp_runs.held_cycles(plan, DELAYS)
+        assert whole == [] and long == list(range(pfdcp_runs.SETTLE, len(plan)))
+
+
+def test_only_the_pulses_past_the_limit_are_held_at_their_edges():
+    # offsets from the centre -100 to 700 ps: with a 250 ps limit, -100, 0, 100 and 200 stay whole
+    plan = pfdcp_runs.schedule(pfdcp_runs.centre(DELAYS))
+    whole, long = pfdcp_runs.held_cycles(plan, DELAYS, longest_ps=250)
+    settle = pfdcp_runs.SETTLE
+    assert whole == list(range(settle, settle + 4)) and long == list(range(settle + 4, len(plan)))

@@ -213,4 +213,4 @@ The CI run of revision 54abf08 (clean clone, 8 cores, HOME empty) took 4874 s (8
 Minutes from the clone's creation, from the times of each run's logs, and CPU from the benches' own counts. The mmd bench, whose work did not change, took 543 to 593 CPU s, as in the run of 3178291, so the machine ran at its usual speed. The model bench's calls ran in turn while the machine was full (attempt 14): at typical the detector's timing from 2 to 12 minutes, the TX sequence from 12 to 43 (711 CPU s in 31 minutes, with the loop's runs at nice 0 beside it), the RX sequence to 55, and the sweeps, the DAC's runs and the plant to 73. The run's CPU time, 539 minutes, is 67 minutes of the 8 cores alone, so no order of the same runs brings it within 60.
 
 21. The model's DAC table refused a DAC run whose charge had the wrong sign for a word, so that under the DAC-sign fault the model bench stopped at the DAC's run in place of finishing its loop. signoff counts a bench that stops as no catch: the fault must turn a passing row into a failing one, and `jitter` gave no value (`no item of spec:jitter went from pass to fail`). Not kept: the model takes the crossed DAC as measured, and the fault is caught by the jitter that it gives.
-22. Under the DAC-sign fault the word zero carries a full-scale source window, so the detector's zero of net charge lies 58 ns from its nominal place and the model bench's sweep runs again about it. In a development run of the fault at typical (the model bench under `signoff sim` in a patched copy) the first sweep took 280 CPU s, the moved one 864 s, and the quarter-step run of the moved sweep, started only after it, more than 700 s. The moved sweep and its quarter-step run now start together, as the first sweep and its quarter-step run do; with no move, the runs and figures are unchanged.
+22. Under the DAC-sign fault the word zero carries a full-scale source window, so the detector's zero of net charge lies 58 ns from its nominal place and the model bench's sweep runs again about it, with pulses of about 58 ns. In a development run of the fault at typical (the model bench under `signoff sim` in a patched copy) the first sweep took 280 CPU s, the moved one 864 s with every pulse held to the step, and the quarter-step run of the moved sweep, which started only after it, had covered about half of its cycles after 1146 CPU s when it was stopped. A sweep's pulse more than 2 ns from the offset at which up and dn rise together is now held at its edges alone, as in the DAC's probe (`pfdcp_runs.held_cycles`), and the moved sweep and its quarter-step run start together, as the first sweep and its quarter-step run do. The sweep near zero phase reaches 700 ps from that offset, so no run of the design changes: no sweep of the CI run of 54abf08 was moved.
