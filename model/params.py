@@ -706,21 +706,16 @@ def quarter_sweep(corner, workdir, delays, code=32, shift=0):
 
 def checked_sweep(corner, workdir, delays, code=32):
     """The sweep near zero phase, with the offsets and charges of its fitted cycles under "quarter" from the same
-    sweep at a quarter of the step. The quarter-step run starts beside the sweep; where the sweep had to be
-    moved to centre its zero, the moved sweep and its quarter-step run start together."""
+    sweep at a quarter of the step. The quarter-step run starts beside the sweep, and is run again after it only
+    where the sweep had to be moved to centre its zero (pfdcp_runs.centre_by_moves)."""
     workdir = Path(workdir)
-
-    def both(shift, suffix):
-        return workers.side_by_side({
-            "sweep": (pfdcp_runs.sweep_at, corner, workdir / f"step{suffix}", delays, shift, pfdcp_runs.PULSE_STEP,
-                      pfdcp_runs.MAX_STEP, code),
-            "quarter": (quarter_sweep, corner, workdir / f"quarter{suffix}", delays, code, shift)}, 2)
-
-    found = both(0, "")
-    shift = pfdcp_runs.needed_shift(found["sweep"])
-    if shift:
-        found = both(shift, "_shifted")
-    run, quarter = found["sweep"], found["quarter"]
+    found = workers.side_by_side({
+        "sweep": (pfdcp_runs.sweep_at, corner, workdir / "step", delays, 0, pfdcp_runs.PULSE_STEP, pfdcp_runs.MAX_STEP,
+                  code),
+        "quarter": (quarter_sweep, corner, workdir / "quarter", delays, code)}, 2)
+    run, shift = pfdcp_runs.centre_by_moves(corner, workdir, delays, found["sweep"], pfdcp_runs.PULSE_STEP,
+                                            pfdcp_runs.MAX_STEP, code)
+    quarter = quarter_sweep(corner, workdir / "quarter_shifted", delays, code, shift) if shift else found["quarter"]
     fitted = pfdcp_runs.small_phase_gain(run, 1.0)["cycles"]
     return sweep_record(run) | {"quarter": {"offsets_s": [quarter["offsets_s"][m] for m in fitted],
                                             "charge_c": [quarter["charge_c"][m] for m in fitted],

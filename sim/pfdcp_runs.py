@@ -39,6 +39,9 @@ GAIN_SPAN = 200e-12
 # pulses to the simulator; the sweep near zero phase has none, and one moved far from its centre (a dac that
 # delivers charge at word zero) has only such pulses
 LONG_PULSE_PS = 2000
+# most moves of a sweep toward its zero of net charge: a move is taken from a straight line through a run that
+# need not hold the zero, so a zero far from the centre can take more than one
+MOVES = 4
 
 # Across the detector's pulses and the dac's window edges a 1 pF capacitor is driven by a sine of
 # STEP_CYCLES / step, whose truncation error holds every time step there near `step` without
@@ -377,13 +380,31 @@ def needed_shift(run):
     return shift
 
 
+def centre_by_moves(c, workdir, delays, run, pulse_step=PULSE_STEP, max_step=MAX_STEP, code=PUMP_CODE, reverse=False,
+                    run_at=None):
+    """From a finished sweep at the centre, the sweep moved and run again while its zero of net charge lies near an
+    end, at most MOVES times, each move from a straight line through the last run's charges; returns the last run
+    and the whole move (ps). run_at(folder, shift) runs a moved sweep (sweep_at by default)."""
+    if run_at is None:
+        def run_at(folder, shift):
+            return sweep_at(c, folder, delays, shift, pulse_step, max_step, code, reverse)
+    shift = 0
+    for moves in range(MOVES + 1):
+        move = needed_shift(run)
+        if not move:
+            return run, shift
+        if moves == MOVES:
+            raise MeasureError(f"the sweep's zero of net charge lies near an end after {MOVES} moves")
+        shift += move
+        run = run_at(Path(workdir) / ("step_shifted" if moves == 0 else f"step_shifted{moves + 1}"), shift)
+    raise AssertionError("unreachable")
+
+
 def centred_sweep(c, workdir, delays, pulse_step=PULSE_STEP, max_step=MAX_STEP, code=PUMP_CODE, reverse=False):
-    """The sweep, moved and run again where its zero of net charge lies near an end; returns the run and the move."""
+    """The sweep, moved and run again while its zero of net charge lies near an end (centre_by_moves); returns the
+    run and the move."""
     run = sweep_at(c, Path(workdir) / "step", delays, 0, pulse_step, max_step, code, reverse)
-    shift = needed_shift(run)
-    if shift:
-        run = sweep_at(c, Path(workdir) / "step_shifted", delays, shift, pulse_step, max_step, code, reverse)
-    return run, shift
+    return centre_by_moves(c, workdir, delays, run, pulse_step, max_step, code, reverse)
 
 
 def sweep_points(run):

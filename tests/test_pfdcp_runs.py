@@ -111,3 +111,40 @@ def test_only_the_pulses_past_the_limit_are_held_at_their_edges():
     whole, long = pfdcp_runs.held_cycles(plan, DELAYS, longest_ps=250)
     settle = pfdcp_runs.SETTLE
     assert whole == list(range(settle, settle + 4)) and long == list(range(settle + 4, len(plan)))
+
+
+def moved_runs(zero_ps, overshoot=0.0):
+    """run_at for centre_by_moves: a sweep at the centre plus shift whose charge line crosses zero at zero_ps where
+    the sweep lies within 2 ns of it, and further away a line whose zero overshoots by a share of the distance;
+    and the shifts asked."""
+    asked = []
+
+    def run_at(folder, shift):
+        asked.append(shift)
+        offsets = forward_offsets(shift)
+        distance = zero_ps - (shift + 300)
+        apparent = zero_ps + overshoot * distance if abs(distance) > 2000 else zero_ps
+        return sweep(offsets, zero_ps=apparent)
+    return run_at, asked
+
+
+def test_a_zero_far_from_the_centre_is_reached_in_more_than_one_move(tmp_path):
+    # the line through a sweep far from its zero overshoots it by 30% of the distance, so it takes four moves
+    run_at, asked = moved_runs(-37000.0, overshoot=0.3)
+    run, shift = pfdcp_runs.centre_by_moves(None, tmp_path, None, run_at(tmp_path, 0), run_at=run_at)
+    assert len(asked) == 5 and asked[1] < -45000 and asked[2] > -37000
+    assert pfdcp_runs.sweep_shift(run) == 0 and shift == asked[-1]
+    assert abs(pfdcp_runs.small_phase_gain(run, ICP)["centre"] * 1e12 + 37000) < 1
+
+
+def test_a_centred_sweep_is_not_moved(tmp_path):
+    run_at, asked = moved_runs(350.0)
+    run, shift = pfdcp_runs.centre_by_moves(None, tmp_path, None, run_at(tmp_path, 0), run_at=run_at)
+    assert shift == 0 and asked == [0]
+
+
+def test_a_zero_that_flees_every_move_fails(tmp_path):
+    def run_at(folder, shift):
+        return sweep(forward_offsets(shift), zero_ps=shift + 5000.0)
+    with pytest.raises(MeasureError):
+        pfdcp_runs.centre_by_moves(None, tmp_path, None, run_at(tmp_path, 0), run_at=run_at)

@@ -214,3 +214,19 @@ Minutes from the clone's creation, from the times of each run's logs, and CPU fr
 
 21. The model's DAC table refused a DAC run whose charge had the wrong sign for a word, so that under the DAC-sign fault the model bench stopped at the DAC's run in place of finishing its loop. signoff counts a bench that stops as no catch: the fault must turn a passing row into a failing one, and `jitter` gave no value (`no item of spec:jitter went from pass to fail`). Not kept: the model takes the crossed DAC as measured, and the fault is caught by the jitter that it gives.
 22. Under the DAC-sign fault the word zero carries a full-scale source window, so the detector's zero of net charge lies 58 ns from its nominal place and the model bench's sweep runs again about it, with pulses of about 58 ns. In a development run of the fault at typical (the model bench under `signoff sim` in a patched copy) the first sweep took 280 CPU s, the moved one 864 s with every pulse held to the step, and the quarter-step run of the moved sweep, which started only after it, had covered about half of its cycles after 1146 CPU s when it was stopped. A sweep's pulse more than 2 ns from the offset at which up and dn rise together is now held at its edges alone, as in the DAC's probe (`pfdcp_runs.held_cycles`), and the moved sweep and its quarter-step run start together, as the first sweep and its quarter-step run do. The sweep near zero phase reaches 700 ps from that offset, so no run of the design changes: no sweep of the CI run of 54abf08 was moved.
+
+The CI run of revision 3e55ab5 (attempts 21 and 22, clean clone, alone on the 8 cores) took 4723 s (78.7 minutes) of wall time and 529.0 CPU minutes of user and 4.8 of system time, and failed on the DAC-sign fault again. The specification's rows took 58.5 minutes and gave the figures of the run of 54abf08.
+
+| Bench | started | ended | CPU (s a corner) |
+|---|---|---|---|
+| loop | 2 | 27 to 31 | 2789 to 3369 |
+| model | 2 | 59 to 60 | 3229 to 3566 |
+| logic | 2 | 35 | 712 |
+| pfdcp | 2, 2, 27 | 41 to 47 | 980 to 1014 |
+| spur, `signoff/pfdcp.toml` | 2 | 30 to 31 | 449 to 506 |
+| mmd | 37 | 44 to 45 | 501 to 549 |
+| faults | 60 | 60 to 78 | the filter, logic and VCO faults ended by 64; the DAC-sign fault's model bench at 78 |
+
+Under the DAC-sign fault the moved sweeps took 297 and 304 CPU s, and the moved sweep's quarter-step run 564 s, with their long pulses held at their edges. The model bench then stopped: the first move, taken from a straight line through the sweep at its centre, put the sweep at -58.2 ns, and the sweep there held no zero of net charge (`the values never cross zero`); the same sweep in the reverse order was moved by -34.9 ns.
+
+23. A sweep is now moved again while its zero lies near an end, at most four times, each move from a straight line through the last run (`pfdcp_runs.centre_by_moves`), and the quarter-step run follows the last move. With no move the runs are unchanged.

@@ -75,6 +75,8 @@ The model bench runs the DAC on the extraction under the modulator's cancellatio
 
 Every negative word delivers its charge in both sequences. The same bench on the first drawing's DAC and layout (the benches of revision 54abf08 with the DAC's netlist and drawing of revision a48c561, a development run at typical) read 103.8% for the worst window, 5.3% of Icp Tvco / 16 a negative word, and with that DAC the model's jitter was 2058 ps, its FSK error 23.8% and its lock time 488.5 us.
 
+At a quarter of the step (`make qdac-sequence-quarter`, typical, a development run with the sources of revision 3e55ab5, 1864.5 CPU s) every window of the two sequences moved by at most 0.88 fC (TX, a word of -15, 108.67 against 107.79 fC) and 0.37 fC (RX), at most 0.81% of its word's charge, so the row's figures hold at the step.
+
 The windows at +1 and -1 first missed the row's 5% with the filter on `out`, and the cause was the bench's count, not the DAC (the note on the smallest words).
 
 ## Open
