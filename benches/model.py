@@ -312,8 +312,14 @@ def dac_figures(params, icp):
     detector = params["detector"]
     words = [word for word in windows["words"] if word]
     charges = [q for word, q in zip(windows["words"], windows["charge_c"]) if word]
-    against = dac_detector_errors(words, charges, detector["offsets_s"], detector["charge_c"], detector["zero_s"],
-                                  pfdcp_runs.T_CLK / 16)
+    try:
+        against = dac_detector_errors(words, charges, detector["offsets_s"], detector["charge_c"], detector["zero_s"],
+                                      pfdcp_runs.T_CLK / 16)
+    except measure.MeasureError as error:
+        # no row holds this figure (qdac_detector_ratio in signoff/pending), so where the sweeps do not reach a word's
+        # time error the figure is left out, said here, and the model's rows still run
+        log(f"qdac_detector_error_pct not measured: {error}")
+        return
     spice.figure("qdac_detector_error_pct", abs(worst_magnitude(against)))
     log("dac charge against the detector's for the same time error, %: "
         + ", ".join(f"{word:+d} {error:.2f}" for word, error in zip(words, against)))

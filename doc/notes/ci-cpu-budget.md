@@ -230,3 +230,7 @@ The CI run of revision 3e55ab5 (attempts 21 and 22, clean clone, alone on the 8 
 Under the DAC-sign fault the moved sweeps took 297 and 304 CPU s, and the moved sweep's quarter-step run 564 s, with their long pulses held at their edges. The model bench then stopped: the first move, taken from a straight line through the sweep at its centre, put the sweep at -58.2 ns, and the sweep there held no zero of net charge (`the values never cross zero`); the same sweep in the reverse order was moved by -34.9 ns.
 
 23. A sweep is now moved again while its zero lies near an end, at most four times, each move from a straight line through the last run (`pfdcp_runs.centre_by_moves`), and the quarter-step run follows the last move. With no move the runs are unchanged.
+
+In a development run of the DAC-sign fault at typical with the moves of attempt 23 (the model bench under `signoff sim` in a patched copy) the sweep moved three times (-58.2, +16.1 and +3.5 ns) and the reverse-order sweep twice, each moved run taking 182 to 220 CPU s and the last quarter-step run 387 s. The bench then stopped at the figure that holds the DAC's charge against the detector's for the same time error, because the sweeps do not reach the time error of word -32 from a zero 38 ns away.
+
+24. That figure holds no row (`qdac_detector_ratio` in `signoff/pending`), so where the sweeps do not reach a word's time error the model bench leaves it out and says so in its log, and its rows still run. The figures and the loop of the model bench were then run outside signoff on that run's measured blocks (its `params.json`) with this change: the model printed jitter 11299.5 ps, FSK error 118.6% and a lock time of 488.5 us with channels unlocked, against 372 ps, 1.84% and 257.5 us on the design, so `jitter` catches the fault. No clean-clone CI run of this last revision has been made.
