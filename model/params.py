@@ -696,10 +696,8 @@ def near_sweep(corner, workdir, delays, code=32, step_scale=1, reverse=False):
 
 def quarter_sweep(corner, workdir, delays, code=32, shift=0):
     """Every cycle of the sweep near zero again at a quarter of the step, with its offsets moved by shift (ps)."""
-    plan = pfdcp_runs.schedule(pfdcp_runs.centre(delays) + shift)
-    whole, long = pfdcp_runs.held_cycles(plan, delays)
-    run = pfdcp_runs.run_sweep(corner, Path(workdir), delays, pfdcp_runs.PULSE_STEP / 4, pfdcp_runs.MAX_STEP, code,
-                               whole, plan=plan, long_cycles=long)
+    run = pfdcp_runs.sweep_at(corner, Path(workdir), delays, shift, pfdcp_runs.PULSE_STEP / 4, pfdcp_runs.MAX_STEP,
+                              code)
     return {"offsets_s": [float(x) for x in run["offsets"]], "charge_c": [float(q) for q in run["cycle_charges"]],
             "step_s": run["largest_step"]}
 

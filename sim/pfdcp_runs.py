@@ -389,15 +389,15 @@ def centre_by_moves(c, workdir, delays, run, pulse_step=PULSE_STEP, max_step=MAX
         def run_at(folder, shift):
             return sweep_at(c, folder, delays, shift, pulse_step, max_step, code, reverse)
     shift = 0
-    for moves in range(MOVES + 1):
+    for moves in range(MOVES):
         move = needed_shift(run)
         if not move:
             return run, shift
-        if moves == MOVES:
-            raise MeasureError(f"the sweep's zero of net charge lies near an end after {MOVES} moves")
         shift += move
         run = run_at(Path(workdir) / ("step_shifted" if moves == 0 else f"step_shifted{moves + 1}"), shift)
-    raise AssertionError("unreachable")
+    if sweep_shift(run):
+        raise MeasureError(f"the sweep's zero of net charge lies near an end after {MOVES} moves")
+    return run, shift
 
 
 def centred_sweep(c, workdir, delays, pulse_step=PULSE_STEP, max_step=MAX_STEP, code=PUMP_CODE, reverse=False):
